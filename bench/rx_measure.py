@@ -1,0 +1,97 @@
+"""Measurements of the rx bench: thresholds from DC sweeps, DAC step and range, input pole."""
+
+import math
+import re
+
+import numpy as np
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file holding `count` vectors; return the scale and a (rows, count) array."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * count:
+        raise ValueError(f"{path}: expected {2 * count} columns and at least 2 rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite values")
+    return data[:, 0], data[:, 1::2]
+
+
+def crossing(x, y, level=0.0):
+    """Input at which y rises through level exactly once, linearly interpolated."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float) - level
+    if x.shape != y.shape or x.size < 2:
+        raise ValueError("sweep and response must be equal-length vectors of two or more points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("non-finite values in the sweep")
+    if np.any(np.diff(x) <= 0):
+        raise ValueError("sweep is not increasing")
+    above = y > 0
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if changes.size == 0:
+        raise ValueError("no crossing inside the sweep")
+    if changes.size > 1:
+        raise ValueError(f"{changes.size} crossings, expected one")
+    k = changes[0]
+    if above[k]:
+        raise ValueError("response falls through the level, expected a rising output")
+    return x[k] + (x[k + 1] - x[k]) * (-y[k]) / (y[k + 1] - y[k])
+
+
+def worst_error(values, reference):
+    """Largest absolute distance of values from reference."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values to compare")
+    return float(np.max(np.abs(values - reference)))
+
+
+def dac_figures(mid, up, down, magnitude):
+    """LSB and guaranteed range from thresholds at mid code and at +magnitude and -magnitude.
+
+    up is the threshold with os5 high, which must lie above mid; down with os5 low, below it.
+    """
+    if magnitude <= 0:
+        raise ValueError("magnitude must be positive")
+    rise = up - mid
+    fall = mid - down
+    if not (rise > 0 and fall > 0):
+        raise ValueError(f"offset DAC moves the threshold the wrong way (up {rise:+.4g}, down {-fall:+.4g})")
+    return (up - down) / (2 * magnitude), min(rise, fall)
+
+
+def input_tau(ratio_imag, frequency):
+    """R_os times gate-node capacitance from Im(v(pad)/v(gin)) at one frequency."""
+    if not (frequency > 0 and math.isfinite(ratio_imag)):
+        raise ValueError("bad frequency or ratio")
+    if ratio_imag <= 0:
+        raise ValueError("gate node does not lag the pad")
+    return ratio_imag / (2 * math.pi * frequency)
+
+
+def signed_code(code):
+    """Offset code os[5:0] as a signed step count: os5 high counts up, os5 low counts down."""
+    if not (0 <= code <= 63) or code != int(code):
+        raise ValueError(f"code {code} outside 0..63")
+    magnitude = int(code) & 31
+    return magnitude if int(code) & 32 else -magnitude
+
+
+def parse_values(text, names):
+    """Values printed by ngspice as `name = number`, for every name asked for."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+        if len(matches) != 1:
+            raise ValueError(f"{name}: printed {len(matches)} times, expected once")
+        try:
+            value = float(matches[0])
+        except ValueError as error:
+            raise ValueError(f"{name}: {matches[0]!r} is no number") from error
+        if not math.isfinite(value):
+            raise ValueError(f"{name}: not finite")
+        found[name] = value
+    return found

@@ -1,0 +1,174 @@
+Design notes
+============
+
+Each note is a failure met while designing, with its cause and the fix.
+
+Lane operating point
+--------------------
+
+The whole lane (about 3,000 transistors, two channels, the VDDR loop) found no operating point:
+gmin and source stepping both failed, and a solve with raised iteration limits ran for minutes
+without an answer. The lane bench now solves the VDDR loop alone with its nine first stages and
+hands that solution to the lane as node sets (``.nodeset``), after which dynamic gmin stepping
+finds the lane's operating point in about 20 s. A start from zero with the loop's nodes forced
+(``uic`` with ``.ic``) was tried first. It converged, but the error amplifier and the pass gate
+started away from the loop's own state, the pass gate swung to 1.13 V and VDDR took more than
+60 ns to return, which is longer than the whole preamble.
+
+Lane run time
+-------------
+
+A first lane with every bit of the byte complete (8 receive chains with their deserialisers,
+5,250 transistors) cost 0.15 s of CPU a time point, about 40 s for each nanosecond simulated.
+The seven bits other than the victim exist only as loads, on VDDR and on the strobe's clocks.
+Their deserialisers were replaced by the deserialiser's clock input buffers, which is all that the
+clock nets see of them, and the lane fell to about 3,000 transistors.
+
+Driver delay through the break-before-make interlock
+----------------------------------------------------
+
+The first tx_driver took 530 ps from d to the pad at tt, because its break-before-make interlock
+ran through the whole pre-driver taper on each side and every edge waited for both chains. The
+interlock now sits in the last stage only: each output gate is turned off by one wide device and
+turned on through a two-device stack that waits for a sense inverter on the other gate. The delay
+fell to about 370 ps.
+
+Driver duty-cycle error
+-----------------------
+
+The second tx_driver showed 62 ps of duty-cycle error at tt, from a slow PMOS-stack turn-on of
+the NMOS gate and a slow turn-off of the pull-up gate. Widening both paths to 20 um left 6 to
+9 ps at tt. The skewed corners still show 31 ps (fs_cold) and 20 ps (sf_hot), from the N/P
+imbalance of the pre-driver.
+
+Driver input capacitance
+------------------------
+
+The driver's d input measured 12.6 fF, mostly Miller capacitance of the first NAND and NOR,
+which loads the last serialiser stage. Shrinking that stage brought it to 8.6 fF for about
+35 ps of delay.
+
+Driver impedance over the corners
+---------------------------------
+
+The output devices (39 um NMOS, 90 um PMOS) give 39.6 ohm both ways at tt with the pad forced
+to 0.6 V. Without impedance calibration the figure moves to 54 to 61 ohm at ss_hot and 28 ohm at
+ff_cold, outside the 40 ohm +-20 % target. The item stays on the pending list.
+
+Delay line losing pulses at the top code
+----------------------------------------
+
+The first dly_line carried eight PMOS-capacitor loads a stage with the switch on the node side.
+At code 127 it lost every pulse, because the heavy stages stretched the falling edges and the
+tails compounded stage after stage. The line now has four loads a stage (one code bit switches one
+load onto stage (i mod 32) + 1), so no stage is loaded much more than its neighbours.
+
+Delay line operating point at fs_cold
+-------------------------------------
+
+With the switch on the node side, the node between switch and capacitor floats when the switch is
+off, and at -40 C nothing conducts to set it, so the operating point failed. The switch now sits
+at the capacitor's ground end (a 1.45 um square cap_cmim over an NMOS). This also loads rising and
+falling edges alike, where the node-side switch lost a threshold and loaded mostly one edge.
+
+Delay bench pairing edges from the start
+----------------------------------------
+
+Early ss_hot delays were off by a whole strobe period. The first strobe pulse after start-up can
+come out of the line narrowed and be swallowed by rx_ckdist, so pairing input and output edges by
+counting from the start slipped by one. The dly bench now stops the strobe, lets the line drain and
+pairs edges from the end, and the lane bench measures the last edges of each run.
+
+Switching a load under a high node
+----------------------------------
+
+Closing a load switch while its stage output is high pulls the node down by about a tenth of VDD,
+which showed as a false pair of 9 ps and 42 ps steps at ss_hot. The dly bench's sweep switches each
+load only while its node is low. The lane walks no codes while it runs.
+
+Clock split duty cycle
+----------------------
+
+rx_ckdist first showed 20 ps of duty-cycle error from the pass gate's slow rise, and then +12/-16 ps
+of skew when driven by the line. An NMOS-heavy first inverter in the clko path, a weaker first
+cross-coupled pair, a wider pass-gate PMOS and a P/N ratio of 3.4 in the input inverter brought the
+skew under 8 ps at every corner into equal loads.
+
+Sampler hysteresis
+------------------
+
+With the set and reset devices at the top of the NAND stacks, their gate load depended on the
+stored bit, and the sampler kept its last decision for inputs up to 10 mV. Moving them to the
+bottom of the stacks, with the longer input pair below, took the hysteresis under 0.8 mV.
+
+Slow small-signal decisions
+---------------------------
+
+At the 0.6 V common mode a 0.13 um NMOS input pair (threshold about 0.46 V) integrates slowly, and
+20 mV took 375 to 435 ps from clock to output at tt. An input pair and cross pair of L = 0.2 um
+(threshold about 0.38 V, 30 % more gm a micron) with lighter NAND and precharge loads gave 215 to
+261 ps.
+
+Odd bit setup at the deserialiser
+---------------------------------
+
+At ss_hot the odd bit leaves its retiming latch 916 ps after the clke edge, 84 ps before the
+deserialiser shifts. Two more inverters in rx_deser4's shift clock buffer delay the shift, which is
+safe because the latches reopen only when clko rises. The 4-inverter buffers (last stages 1.5/3 um)
+also sharpen the clock on the sixteen clocked gates, which had 140 ps edges at ss_hot with 0.6/1.2 um
+buffers.
+
+Net names read as operators
+---------------------------
+
+A net named ``le`` is read as an operator in ngspice's ``.control`` expressions, so ``wrdata v(le)``
+failed. The latch outputs in ``dq_rx`` are named ``latched_even`` and ``latched_odd``.
+
+First-stage duty-cycle error
+----------------------------
+
+The first stage must have a PMOS about 65 times stronger than its NMOS (20u/0.2u against
+0.3u/0.13u) to put VLT0 at 0.645 V at fs_cold, so its output rose far faster than it fell and the
+receiver showed 100 to 200 ps of duty-cycle error. A 1.6 um PMOS in series, with its gate at vss,
+now limits the pull-up current so the two edges are closer. The replica in rx_vddr carries the
+same limiter, so the loop still sets the stage's own threshold. At sf_hot the error is still
+-135 ps, because the second stage runs on vdd while its input swings only to VDDR (0.87 V there),
+so its trip point sits high in that swing. That corner stays on the pending list.
+
+Offset search stuck at code 0
+-----------------------------
+
+At fs_cold pbias sits near 0.48 V, which a PMOS pass switch cannot pass, so the source half of the
+DAC stayed off and the search ended at code 0. The bias lines now go through transmission gates.
+The 6 % source/sink mismatch that was left then flowed through the calibration switch, about
+12 kohm at mid-rail when cold, and moved the pad by 40 mV. The sink reference is now held at vref
+by a small amplifier, so the halves match within 0.5 %, and the calibration switch is four times
+wider.
+
+DAC range on one side
+---------------------
+
+Sign switches in series with the current sources dropped 0.3 to 0.4 V and left too little
+headroom for one polarity. The DAC now has separate source and sink arrays on the pad and the gate
+node, switched at their gates.
+
+DAC step over the corners
+-------------------------
+
+A constant DAC current gave 1.7 to 2.9 mV a step, because R_os alone changes by 1.72 times from
+fs_cold to ss_hot. The DAC current is now set by vref across an rsil copy of 25 times R_os, so the
+step tracks R_os and stays at 2.5 to 2.6 mV.
+
+Error amplifier offset
+----------------------
+
+The error amplifier's mirror load left a systematic offset of up to 12 mV between VLT and vref. A
+short-channel mirror load (L = 0.16 um), whose node tracks the pass gate, brought it within 5 mV.
+
+VDDR droop on a load step
+-------------------------
+
+Nine first stages going from idle to toggling drooped VDDR by 38 to 47 mV. Raising the loop's
+crossover (100 uA tail, 20 kohm zero resistor, a 200 uA minimum load and 44 pF of cap_cmim) took
+the droop to 23 to 28 mV with 63 to 84 degrees of phase margin. A slow tail of 12 to 15 mV remains
+for about 0.3 us after the step, from the pass gate's lead-lag network.

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan of the slice was read, before any design work, by reviewers who had no part in it. They
+worked concrete cases through it by arithmetic and reported only faults they could show. The
+table keeps each fault with its severity, the fix that went into the architecture, and the run in
+this project that covers it. A later reading of the plan added R8 to R10. Where a run does not
+exist yet the table says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Both first-stage devices long at VDDR 1.0 V (tt): the stage trips near 0.42 V, and a
+       PMOS wide enough to reach 0.6 V puts a 0.4 ns pole behind the 2 kohm input. At fs_cold
+       the loop rails near 1.09 V with VLT below 0.6 V.
+     - Breaks the threshold, eye and PRBS rows
+     - First stage sized at fs_cold first, with a short NMOS and a long PMOS, so VLT0 at
+       VDD less 30 mV clears 0.6 V by 30 mV. R_os near 400 ohm, R_os times the gate node
+       under 50 ps at ss_hot.
+     - The rx bench prints VDDR, the pass-gate voltage, VLT0 headroom and the R_os time
+       constant at every corner (VLT0 headroom 45 mV at fs_cold and R_os time constant 30 ps at
+       ss_hot in the rx bench runs of the schematic). The lane bench prints VDDR and the pass
+       gate at its corner. The pad-to-rxp PRBS run and the 20-sample fs_cold make target are not
+       built yet.
+   * - R2
+     - Offset calibration with every driver at oe low stops the strobe, so the samplers,
+       deserialisers and rx_clk4 stop and every search step times out.
+     - Breaks the lane
+     - The DQS driver toggles and the DQS receiver stays in mission mode from power-up, at
+       its mid code. Only the DQ receivers calibrate.
+     - The lane runs the DQS path in mission mode from power-up with the strobe free-running.
+       The calibration run of one DQ receiver with the strobe running, and the logic bench
+       that reaches DONE with clocks from the modelled strobe, are not built yet.
+   * - R3
+     - Centring with wrap-around joins the last code and code 0, which are not 1 UI apart, so
+       the chosen centre sits 10 to 17 ps from an eye edge at ss_hot.
+     - Breaks PRBS rows at some corners and skews
+     - No wrap. The centre is the middle of the longest passing run closed at both ends, and
+       the line covers 1 UI plus the widest common eye at every corner.
+     - The dly bench prints the range in UI at every corner (2.1 UI at ff_cold to 5.3 UI at
+       ss_hot in the dly bench runs of the schematic). The model bench's skew sweep is not
+       built yet.
+   * - R4
+     - A binary-weighted code change while an edge is in the line makes an 80 ps runt, and
+       clk_div slips.
+     - Breaks the lane on silicon
+     - One unit load per code step under a thermometer code, and the logic moves the code one
+       step per word clock.
+     - dly_line has 127 thermometer bits with one unit load each. The dly bench's transient at
+       tt and ss_hot steps the code with the strobe running and prints the input and output
+       edge counts (equal) and the narrowest output pulse (487 ps at tt, 477 ps at ss_hot in
+       the dly bench runs of the schematic).
+   * - R5
+     - The model places the strobe without rx_ckdist's byte load, the sampler's aperture and
+       the lane's own pattern, so the lane samples 0.15 UI late at tt while the eye-width
+       comparison still passes.
+     - Undermines verification
+     - The strobe is characterised from the DQS pad to the sampler's decision instant with the
+       byte's clock load, under the lane's pattern.
+     - The lane bench characterises the strobe in the lane itself (byte clock load,
+       opposite-phase neighbours) and prints each sampler's offset from the transistor eye
+       centre. The model's placement and the code sweep on transistors are not built yet.
+   * - R6
+     - Nine first stages on one VDDR draw 110 to 225 fC, and a byte going from idle to
+       toggling steps the load by 100 to 200 uA, far past the threshold budget with little
+       decoupling.
+     - Costs margin
+     - Decoupling of cap_cmim sized from the charge and the load step, droop held within
+       30 mV and budgeted as timing, and the lane's VDDR carries nine first stages.
+     - The lane hangs nine first stages on VDDR (victim, strobe, both neighbours and five with
+       the victim's pattern). The droop bench at ss_hot and fs_cold is not built yet.
+   * - R7
+     - A configuration of kind models runs no DRC, LVS or extraction, so the receiver is never
+       shown clean and a layout fault has nothing to catch it.
+     - Undermines verification
+     - A configuration of kind analog holds the drawn rx_afe and rx_vddr to DRC, LVS and one
+       row, and the main configuration simulates their extracted netlists.
+     - Not built yet. The receiver is not drawn.
+   * - R8
+     - Nothing aligns the received 16-bit words. clk_div leaves reset at any strobe cycle and
+       the gearbox pairs its halves in any order, so 0x0001 sent can arrive as any of its 16
+       rotations, while the self-synchronising checker and the lane's serial compare pass.
+     - Breaks user data
+     - After strobe training the logic sends a known word, finds the rotation and applies it
+       in a 16-position word aligner. The logic bench compares user words at every divider
+       phase.
+     - Not built yet (logic). The lane compares a serial stream and does not cover it.
+   * - R9
+     - The walk leaves each code before its own data reaches the checker. With three word
+       clocks in the path the counts belong to code k-3, which puts the centre 75 ps late at
+       ss_hot, and 16 bits a code miss the worst patterns.
+     - Costs most of the timing margin
+     - Each code is held for a fixed dwell: the words still in the path are discarded, then at
+       least 127 bits are counted (16 word clocks a code, 2048 of the 4096).
+     - Not built yet (logic).
+   * - R10
+     - At ss_hot the sweep holds about five whole eyes, so the longest may lie near code 110.
+       A supply rise from 1.14 to 1.20 V after training then moves the strobe about 165 ps.
+     - Breaks PRBS after supply drift
+     - Among closed runs nearly as long as the longest, the one at the lowest codes is taken,
+       and its drift is budgeted.
+     - The lane's code computation takes the lowest code within 0.02 UI of the best
+       (``bench/strobe_code.py``, with its tests). The training logic is not built yet.

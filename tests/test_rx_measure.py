@@ -1,0 +1,174 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
+import rx_measure as measure  # noqa: E402
+
+
+def step_response(threshold, low=0.5, high=0.7, step=0.001, swing=1.2):
+    x = np.arange(low, high + step / 2, step)
+    return x, np.where(x < threshold, -swing, swing) + 0.0 * x
+
+
+# crossing
+
+def test_crossing_linear_ramp():
+    x = np.linspace(0.5, 0.7, 201)
+    y = 40.0 * (x - 0.6123)
+    assert measure.crossing(x, y) == pytest.approx(0.6123, abs=1e-9)
+
+
+def test_crossing_step_lands_between_grid_points():
+    x, y = step_response(0.6034)
+    assert measure.crossing(x, y) == pytest.approx(0.6035, abs=1e-9)
+
+
+def test_crossing_level_other_than_zero():
+    x = np.linspace(0.0, 1.0, 11)
+    assert measure.crossing(x, 2.0 * x, level=1.0) == pytest.approx(0.5)
+
+
+def test_crossing_rejects_falling_output():
+    x = np.linspace(0.5, 0.7, 201)
+    with pytest.raises(ValueError, match="falls"):
+        measure.crossing(x, -40.0 * (x - 0.6))
+
+
+def test_crossing_rejects_no_crossing():
+    x = np.linspace(0.5, 0.7, 201)
+    with pytest.raises(ValueError, match="no crossing"):
+        measure.crossing(x, x + 1.0)
+
+
+def test_crossing_rejects_several_crossings():
+    x = np.linspace(0.0, 1.0, 101)
+    with pytest.raises(ValueError, match="crossings"):
+        measure.crossing(x, np.sin(12 * x))
+
+
+def test_crossing_rejects_garbled_input():
+    x = np.linspace(0.5, 0.7, 5)
+    with pytest.raises(ValueError):
+        measure.crossing(x, np.array([-1.0, -1.0, np.nan, 1.0, 1.0]))
+    with pytest.raises(ValueError):
+        measure.crossing(x, np.ones(4))
+    with pytest.raises(ValueError):
+        measure.crossing(x[::-1], np.array([-1.0, -1.0, 0.5, 1.0, 1.0]))
+
+
+# worst error
+
+def test_worst_error_picks_largest_either_order():
+    assert measure.worst_error([0.603, 0.590], 0.6) == pytest.approx(0.010)
+    assert measure.worst_error([0.590, 0.603], 0.6) == pytest.approx(0.010)
+    assert measure.worst_error([0.612, 0.595], 0.6) == pytest.approx(0.012)
+    assert measure.worst_error([0.595, 0.612], 0.6) == pytest.approx(0.012)
+
+
+def test_worst_error_rejects_empty_or_nan():
+    with pytest.raises(ValueError):
+        measure.worst_error([], 0.6)
+    with pytest.raises(ValueError):
+        measure.worst_error([0.6, float("nan")], 0.6)
+
+
+# DAC
+
+def test_dac_figures_known_values():
+    lsb, span = measure.dac_figures(0.600, 0.600 + 31 * 0.0025, 0.600 - 31 * 0.0024, 31)
+    assert lsb == pytest.approx(0.00245)
+    assert span == pytest.approx(31 * 0.0024)
+
+
+def test_dac_range_is_the_smaller_side_either_way():
+    _, span = measure.dac_figures(0.0, 0.080, -0.060, 31)
+    assert span == pytest.approx(0.060)
+    _, span = measure.dac_figures(0.0, 0.060, -0.080, 31)
+    assert span == pytest.approx(0.060)
+
+
+def test_dac_rejects_swapped_sign():
+    with pytest.raises(ValueError, match="wrong way"):
+        measure.dac_figures(0.6, 0.6 - 0.07, 0.6 + 0.07, 31)
+
+
+def test_dac_rejects_dead_half():
+    with pytest.raises(ValueError):
+        measure.dac_figures(0.6, 0.6, 0.53, 31)
+
+
+# input pole
+
+def test_input_tau_single_pole():
+    tau = 25e-12
+    frequency = 1e9
+    ratio = 1 + 1j * 2 * math.pi * frequency * tau  # v(pad)/v(gin) of an RC
+    assert measure.input_tau(ratio.imag, frequency) == pytest.approx(tau)
+
+
+def test_input_tau_rejects_lead_and_bad_frequency():
+    with pytest.raises(ValueError):
+        measure.input_tau(-0.1, 1e9)
+    with pytest.raises(ValueError):
+        measure.input_tau(0.1, 0.0)
+
+
+# codes
+
+def test_signed_code_sign_magnitude():
+    assert measure.signed_code(32) == 0
+    assert measure.signed_code(0) == 0
+    assert measure.signed_code(33) == 1
+    assert measure.signed_code(1) == -1
+    assert measure.signed_code(63) == 31
+    assert measure.signed_code(31) == -31
+
+
+def test_signed_code_rejects_out_of_range():
+    for code in (-1, 64, 3.5):
+        with pytest.raises(ValueError):
+            measure.signed_code(code)
+
+
+# ngspice output
+
+def test_parse_values_reads_prints_and_measures():
+    text = "vddr_cal = 9.7360000000e-01\npg_cal = 6.3620000000e-01\nth_tau              =  6.015000e-01\n"
+    values = measure.parse_values(text, ["vddr_cal", "pg_cal", "th_tau"])
+    assert values == {"vddr_cal": pytest.approx(0.9736), "pg_cal": pytest.approx(0.6362),
+                      "th_tau": pytest.approx(0.6015)}
+
+
+def test_parse_values_rejects_missing_repeated_or_garbled():
+    with pytest.raises(ValueError, match="0 times"):
+        measure.parse_values("pg_cal = 0.6\n", ["vddr_cal"])
+    with pytest.raises(ValueError, match="2 times"):
+        measure.parse_values("vddr_cal = 0.9\nvddr_cal = 0.8\n", ["vddr_cal"])
+    with pytest.raises(ValueError, match="no number"):
+        measure.parse_values("vddr_cal = abc\n", ["vddr_cal"])
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "sweep.dat"
+    x = np.linspace(0.5, 0.7, 5)
+    path.write_text("".join(f"{a} {-a} {a} {2 * a}\n" for a in x))
+    scale, values = measure.read_columns(str(path), 2)
+    assert scale == pytest.approx(x)
+    assert values[:, 1] == pytest.approx(2 * x)
+    assert values[:, 0] == pytest.approx(-x)
+
+
+def test_read_columns_rejects_wrong_shape_and_garbage(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text("0.5 1 0.5 2\n0.6 1 0.6 2\n")
+    with pytest.raises(ValueError):
+        measure.read_columns(str(path), 3)
+    path.write_text("0.5 1\n0.6 x\n")
+    with pytest.raises(ValueError):
+        measure.read_columns(str(path), 1)
+    with pytest.raises(ValueError):
+        measure.read_columns(str(tmp_path / "missing.dat"), 1)
