@@ -39,11 +39,7 @@ def emit(name, value):
 
 def driver_deck(corner, bits):
     vdd = corner.vdd
-    lines = ["* lane: transmitter characterisation", *deck.includes(corner)]
-    supply_lines, _ = deck.supplies(vdd)
-    lines += supply_lines
-    lines += deck.bench_clocks(vdd)
-    lines += deck.data_inputs(bits, vdd, deck.CLOCK_START)
+    lines = deck.transmit_side(corner, "* lane: transmitter characterisation", bits)
     lines += [
         "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ck1g ck1gb vdd_txd tx_pad vdd_txd 0 dq_tx",
         "xpad tx_pad vdd_pad 0 interposer_pad",
@@ -133,11 +129,7 @@ def regulator_start(corner):
 def lane_deck(corner, driver, start, bits, t_stop, code, saves=()):
     """Whole lane: data and strobe transmitters, two channels, nine receivers, the VDDR loop."""
     vdd = corner.vdd
-    lines = ["* lane: DQ bit and DQS on transistors", *deck.includes(corner)]
-    supply_lines, _ = deck.supplies(vdd)
-    lines += supply_lines
-    lines += deck.bench_clocks(vdd)
-    lines += deck.data_inputs(bits, vdd, deck.CLOCK_START)
+    lines = deck.transmit_side(corner, "* lane: DQ bit and DQS on transistors", bits)
 
     # bench levels and the shared reference
     lines += ["vref_src vref_src 0 0.6", "rvref vref_src vref 50",

@@ -74,8 +74,7 @@ def supplies(vdd):
         "vload": "vdd_load",   # the seven other bits' receive chains
         "vpad": "vdd_pad",     # ESD diodes
     }
-    lines = [f"{source} {node} 0 {vdd}" for source, node in names.items()]
-    return lines, names
+    return [f"{source} {node} 0 {vdd}" for source, node in names.items()]
 
 
 def clock(name, node, period, delay, vdd, inverted=False):
@@ -96,6 +95,12 @@ def bench_clocks(vdd):
         lines += clock(name, name, period, delay, vdd)
         lines += clock(name + "b", name + "b", period, delay, vdd, inverted=True)
     return lines
+
+
+def transmit_side(corner, title, bits):
+    """Title, models, cells, supplies, bench clocks and the data inputs of a lane deck."""
+    lines = [title, *includes(corner), *supplies(corner.vdd), *bench_clocks(corner.vdd)]
+    return lines + data_inputs(bits, corner.vdd, CLOCK_START)
 
 
 def pwl(times_values):

@@ -2,11 +2,11 @@
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rx_measure as measure  # noqa: E402
+import spice_run  # noqa: E402
 
 RECEIVERS = 9
 VREF = 0.6
@@ -16,7 +16,6 @@ DRIVE = 100.0
 PARK = 1e5
 MAGNITUDE = 31
 TAU_FREQUENCY = 1e9
-OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
 
 def fail(message):
@@ -31,14 +30,6 @@ def supply(header):
     if not match:
         fail("no supply voltage in SIGNOFF_VDD or the header")
     return float(match.group(1))
-
-
-def write_spiceinit(folder):
-    osdi = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {os.path.join(osdi, name)}.osdi" for name in OSDI]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
 
 
 def code_bits(code):
@@ -164,14 +155,12 @@ def ngspice(folder, name, text):
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    log = os.path.splitext(name)[0] + ".log"
-    with open(os.path.join(folder, log), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0 or re.search(r"^\s*error|failed!", output, re.M | re.I):
-        fail(f"ngspice failed on {name}, see {log}")
-    return output
+    try:
+        spice_run.run(path, folder)
+    except spice_run.SimulationError as error:
+        fail(str(error))
+    with open(os.path.splitext(path)[0] + ".log") as handle:
+        return handle.read()
 
 
 def main():
@@ -182,7 +171,6 @@ def main():
     cells = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
     folder = os.environ["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
-    write_spiceinit(folder)
     vdd = supply(header)
 
     output = ngspice(folder, "rx.sp", netlist(header, cells, vdd) + "\n" + control(vdd))

@@ -172,3 +172,15 @@ Nine first stages going from idle to toggling drooped VDDR by 38 to 47 mV. Raisi
 crossover (100 uA tail, 20 kohm zero resistor, a 200 uA minimum load and 44 pF of cap_cmim) took
 the droop to 23 to 28 mV with 63 to 84 degrees of phase margin. A slow tail of 12 to 15 mV remains
 for about 0.3 us after the step, from the pass gate's lead-lag network.
+
+Trim held against a pad pulled off vref
+---------------------------------------
+
+In one of the 20 mismatch samples at tt the trim left 16.5 mV of threshold error, where the
+others trimmed to 2.5 to 5.5 mV. The sink and source halves of that sample's offset DACs differed
+by up to 14 % (byte-wide, through the nbias reference), so the net DAC current left through the
+pad. In calibration it had to flow through the calibration switch, about 1.2 kohm at mid-rail at
+tt and 2.5 kohm at fs_cold, and the pad sat up to 18 mV below vref while the search ran, so the
+search trimmed against the wrong voltage. The offset current flows only through R_os only while
+the two DAC halves match. The calibration switch is now five times wider at L = 0.2 um (about
+190 ohm at tt), which costs the receiver under 2 ps of delay.

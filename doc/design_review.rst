@@ -44,9 +44,9 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - Breaks PRBS rows at some corners and skews
      - No wrap. The centre is the middle of the longest passing run closed at both ends, and
        the line covers 1 UI plus the widest common eye at every corner.
-     - The dly bench prints the range in UI at every corner (2.1 UI at ff_cold to 5.3 UI at
-       ss_hot in the dly bench runs of the schematic). The model bench's skew sweep is not
-       built yet.
+     - The dly bench prints the range in UI at its corner (2.1 UI at ff_cold and 5.3 UI at
+       ss_hot in CI's ``signoff run`` of the schematic; ``make dly CORNER=...`` runs any other
+       corner). The model bench's skew sweep is not built yet.
    * - R4
      - A binary-weighted code change while an edge is in the line makes an 80 ps runt, and
        clk_div slips.
@@ -55,8 +55,8 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
        step per word clock.
      - dly_line has 127 thermometer bits with one unit load each. The dly bench's transient at
        tt and ss_hot steps the code with the strobe running and prints the input and output
-       edge counts (equal) and the narrowest output pulse (487 ps at tt, 477 ps at ss_hot in
-       the dly bench runs of the schematic).
+       edge counts (94 in, 94 out) and the narrowest output pulse (477 ps at ss_hot in CI's
+       ``signoff run`` of the schematic).
    * - R5
      - The model places the strobe without rx_ckdist's byte load, the sampler's aperture and
        the lane's own pattern, so the lane samples 0.15 UI late at tt while the eye-width
@@ -64,9 +64,10 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - Undermines verification
      - The strobe is characterised from the DQS pad to the sampler's decision instant with the
        byte's clock load, under the lane's pattern.
-     - The lane bench characterises the strobe in the lane itself (byte clock load,
-       opposite-phase neighbours) and prints each sampler's offset from the transistor eye
-       centre. The model's placement and the code sweep on transistors are not built yet.
+     - The lane bench measures the sampler clocks and the data eye in the lane itself (byte
+       clock load, opposite-phase neighbours, the sampler's decision instant) and prints each
+       sampler's offset from the transistor eye centre at every corner. The model's placement
+       and the code sweep on transistors are not built yet.
    * - R6
      - Nine first stages on one VDDR draw 110 to 225 fC, and a byte going from idle to
        toggling steps the load by 100 to 200 uA, far past the threshold budget with little

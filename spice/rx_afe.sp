@@ -18,8 +18,8 @@ XMIos0n os0b os0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMIos0p os0b os0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * calibration switch, pad tied to vref while cal is high
-XMCN pad cal vref vss sg13_lv_nmos w=4u l=0.13u ng=2  $ both halves barely conduct at mid-rail when cold
-XMCP pad calb vref vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMCN pad cal vref vss sg13_lv_nmos w=20u l=0.2u ng=10  $ about 190 ohm at mid-rail, so DAC mismatch current moves the pad little in calibration
+XMCP pad calb vref vdd sg13_lv_pmos w=40u l=0.2u ng=20
 
 * offset resistor
 XROS pad gin vss rsil w=0.5u l=28u  $ about 400 ohm, so a 6 uA step moves the threshold 2.5 mV

@@ -21,7 +21,26 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
 
 ## Results
 
+Figures come from `signoff run signoff/dq_slice.toml`, which runs every bench at every corner on
+the schematic (no block is drawn yet). The lane is every block of one DQ bit and its strobe as
+transistors, carrying PRBS7 through the coupled channel model with both neighbours switching in
+opposite phase. It compares 127 bits after a short preamble, which shows the lane works and
+proves no error rate. ngspice's devices make no noise in transient.
+
 RESULTS_TABLE
+
+The delay code of the lane comes from the lane bench itself until the training logic exists. The
+bench measures the data eye at the sampler input and the sampler clock phases in a short run of
+the lane at code 0, measures the line's delay against code on the line and clock split alone, and
+takes the lowest code that puts both samplers' decision instants within 0.02 UI of the best
+(`bench/strobe_code.py`). The offset codes stay at mid code, since the lane has no mismatch.
+
+The seven other bits of the byte are in the lane as loads. Their receivers hang on VDDR (nine first
+stages in all with the victim, the strobe, both neighbours and five driven with the victim's
+pattern), and their samplers, latches and deserialiser clock inputs load the strobe's clocks. The
+energy counts the data transmitter, the strobe transmitter, the victim's receive chain, the strobe
+receiver with the delay line, clock split and divider (which drive the whole byte's clock load),
+and the VDDR loop with all nine first stages, all charged to the one data bit.
 
 ## Getting started
 
