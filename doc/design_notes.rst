@@ -184,3 +184,11 @@ tt and 2.5 kohm at fs_cold, and the pad sat up to 18 mV below vref while the sea
 search trimmed against the wrong voltage. The offset current flows only through R_os only while
 the two DAC halves match. The calibration switch is now five times wider at L = 0.2 um (about
 190 ohm at tt), which costs the receiver under 2 ps of delay.
+
+Lane time-out under a loaded machine
+------------------------------------
+
+The lane bench at ff_cold, its slowest corner at about 1,450 CPU seconds, ran past the bench's
+40-minute limit in a sign-off run that shared the machine with another lane run. The limit is now
+90 minutes, which also leaves room on a 2-core machine, where the five corners queue for the cores.
+The lane's run time itself stays on the pending list.
