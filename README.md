@@ -21,13 +21,39 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
 
 ## Results
 
-Figures come from `signoff run signoff/dq_slice.toml`, which runs every bench at every corner on
-the schematic (no block is drawn yet). The lane is every block of one DQ bit and its strobe as
-transistors, carrying PRBS7 through the coupled channel model with both neighbours switching in
+Figures come from the benches of `signoff run signoff/dq_slice.toml` in CI's run on a clean clone,
+all on the schematic (no block is drawn yet). The dly bench runs only at the corners of its rows.
+The lane is every block of one DQ bit and its strobe as transistors, carrying PRBS7 through the coupled channel model with both neighbours switching in
 opposite phase. It compares 127 bits after a short preamble, which shows the lane works and
 proves no error rate. ngspice's devices make no noise in transient.
 
-RESULTS_TABLE
+| Lane bench, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot | Limit or target |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors, 127 bits compared | 0 | 0 | 0 | 0 | 0 | 0 at every corner |
+| Eye width at the sampler input (UI) | 0.86 | 0.86 | 0.87 | 0.96 | 0.67 | at least 0.5 at ss_hot (extracted receiver) |
+| Eye height at the receive pad (mV) | 1199 | 1140 | 1260 | 1138 | 1259 | at least 400 at ss_hot |
+| Energy, whole slice (pJ/bit) | 3.54 | 3.10 | 4.00 | 3.18 | 3.96 | at most 12 at tt |
+| Strobe delay code chosen | 15 | 3 | 16 | 3 | 23 |  |
+| Even sampler from the eye centre (UI) | -0.082 | -0.059 | -0.062 | -0.016 | -0.165 |  |
+| Odd sampler from the eye centre (UI) | +0.043 | +0.049 | +0.067 | +0.009 | +0.153 |  |
+| VDDR (V) | 0.973 | 0.928 | 0.986 | 1.041 | 0.871 |  |
+| VDDR pass gate (V) | 0.648 | 0.579 | 0.741 | 0.491 | 0.826 |  |
+| VLT0 headroom over 0.6 V (mV) | 132 | 116 | 170 | 44 | 242 | at least 30 at fs_cold |
+| R_os time constant (ps) | 22 | 30 | 16 | 17 | 27 | under 50 at ss_hot |
+| Driver output resistance at mid-rail (ohm) | 39.6 | 57.5 | 28.1 | 41.8 | 39.9 | 40 +-20 % |
+| Lane CPU time (s) | 1479 | 1099 | 1776 | 1498 | 1391 | 400 budgeted |
+
+| rx and dly benches, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot | Limit |
+|---|---|---|---|---|---|---|
+| Threshold from vref before trim (mV) | 0.75 | 1.75 | 0.25 | 0.75 | 1.75 | at most 40 |
+| Threshold from vref after trim (mV) | 0.50 | 1.50 | 0.50 | 0.50 | 1.50 | at most 15 |
+| DAC step (mV) | 2.56 | 2.52 | 2.56 | 2.52 | 2.52 | 2 to 3 |
+| DAC range each way (mV) | 79 | 77 | 79 | 78 | 77 | at least +-55 |
+| Strobe delay range (ps) | - | 2648 | 1039 | - | - | at least 550 at ff_cold |
+| Largest strobe delay step (ps) | - | 23.9 | 9.0 | - | - | at most 35 at ss_hot |
+
+In the rx bench's 20 fixed-seed mismatch samples at tt, the worst receiver of nine sits 9.3 to
+32.3 mV from vref before trim (limit 40 mV) and 1.5 to 2.5 mV after trim (limit 15 mV).
 
 The delay code of the lane comes from the lane bench itself until the training logic exists. The
 bench measures the data eye at the sampler input and the sampler clock phases in a short run of
@@ -51,7 +77,7 @@ on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs the Python packages, runs the lane bench at tt and prints its figures (about 15 minutes on one core). `make lane CORNER=ss_hot` runs another corner. |
+| `make lane` | Installs the Python packages, runs the lane bench at tt and prints its figures and rows, about 25 minutes on one core. It passes when the lane's PRBS row is met (the model's row is not measured yet). `make lane CORNER=ss_hot` runs another corner. |
 | `make test` | What CI runs: the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/`, failing on FAIL or ERROR. |
 | `make rx`, `make dly` | The receiver and delay-line benches at one corner. |
 | `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first). |
