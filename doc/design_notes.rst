@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while designing, with its cause and the fix.
+Each note is a failure met while designing, with its cause and the fix. The figures in a note come
+from the block's own scratch decks on the schematic, at the corner the note names, unless the note
+names a bench of the project.
 
 Lane operating point
 --------------------
