@@ -66,7 +66,8 @@ def run(deck, folder, outputs=(), limit_s=3600):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+           if line.lower().lstrip().startswith(("error", "fatal")) or "simulation(s) aborted" in line
+           or "failed!" in line.lower()
            or "timestep too small" in line.lower() or "no such vector" in line.lower()]
     if result.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or text.splitlines()[-10:])
