@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane rx dly test unit signoff lock plots clean
+.PHONY: all setup lane rx dly logic reset rtl-check training-trace test unit signoff lock plots clean
 
 all: test
 
@@ -29,6 +29,28 @@ rx: setup
 
 dly: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml dly --corner $(CORNER)
+
+# Byte logic: generic synthesis with no latch or warning, the logic bench around the model,
+# and the reset test
+YOSYS_ALLOWED := ABC: Warning: The network is combinational
+
+rtl-check:
+	mkdir -p build/rtl-check
+	yosys -q -l build/rtl-check/yosys.log -s verif/rtl_check.ys > /dev/null
+	@if grep -E '\b(Warning|WARNING|warning|ERROR|Error|error):' build/rtl-check/yosys.log \
+	    | grep -vF '$(YOSYS_ALLOWED)'; then echo "rtl-check: warnings above"; exit 1; fi
+	@grep -E '^ +[0-9]+ +(cells|[$$]_(DFF|DLATCH|SR))' build/rtl-check/stat.txt
+
+logic: setup
+	$(SIGNOFF) sim signoff/dq_slice.toml logic
+
+reset: setup
+	$(SIGNOFF) sim signoff/dq_slice.toml reset
+
+# Pass maps of the first logic bench case against delay code, with the centre it chose
+training-trace: setup
+	$(PYTHON) bench/logic.py --case phase0 --out build/training-trace
+	$(PYTHON) doc/plots/training_trace.py build/training-trace/phase0/pass_map.txt doc/training_trace.png
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
