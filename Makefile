@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane rx dly logic reset rtl-check training-trace test unit signoff lock plots clean
+.PHONY: all setup lane rx dly logic logic-unit reset rtl-check training-trace test unit signoff lock plots clean
 
 all: test
 
@@ -43,6 +43,13 @@ rtl-check:
 
 logic: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml logic
+
+# Training sequencer alone: offset search and centre choice against made-up pass maps
+logic-unit:
+	mkdir -p build/unit
+	iverilog -g2012 -o build/unit/train_seq_bench.vvp -s train_seq_bench -c rtl/files.f verif/train_seq_bench.sv
+	vvp -n build/unit/train_seq_bench.vvp | tee build/unit/train_seq_bench.log
+	grep -q '^failures = 0$$' build/unit/train_seq_bench.log
 
 reset: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml reset

@@ -19,6 +19,8 @@ DEPOSITS = (None, 11, 12)
 SIGNATURE = re.compile(r"^signature_([a-z_]+) = ([0-9a-fA-FxXzZ]+)$")
 UNKNOWN = re.compile(r"^unknown output: ([a-z_]+)$")
 COUNT = re.compile(r"^unknown_outputs = (\d+)$")
+CHECK_START = re.compile(r"^check_start_ps = (\d+)$")
+ERROR_TIME = re.compile(r"^Time: (\d+) ")
 
 
 class BenchError(Exception):
@@ -26,18 +28,32 @@ class BenchError(Exception):
 
 
 def parse_run(text):
-    """Ports seen unknown and the signature of each port in one run's output."""
+    """Ports seen unknown, the signature of each port and the assertion errors after reset.
+
+    An assertion may fire before reset from a random power-up state; only those from the
+    start of the checks on are counted.
+    """
     unknown = set()
     signatures = {}
     count = None
+    start = None
+    error_times = []
+    previous = ""
     for line in text.splitlines():
         line = line.strip()
-        if match := UNKNOWN.match(line):
+        if (match := ERROR_TIME.match(line)) and previous.startswith("ERROR:"):
+            error_times.append(int(match.group(1)))
+        elif match := CHECK_START.match(line):
+            start = int(match.group(1))
+        elif match := UNKNOWN.match(line):
             unknown.add(match.group(1))
         elif match := SIGNATURE.match(line):
             signatures[match.group(1)] = match.group(2).lower()
         elif match := COUNT.match(line):
             count = int(match.group(1))
+        previous = line
+    if start is None:
+        raise BenchError("the run printed no check_start_ps line")
     if count is None:
         raise BenchError("the run printed no unknown_outputs line")
     missing = [port for port in PORTS if port not in signatures]
@@ -48,7 +64,8 @@ def parse_run(text):
         raise BenchError(f"the run names unknown ports {', '.join(sorted(strange))}")
     if count != len(unknown):
         raise BenchError(f"the run counts {count} unknown outputs and lists {len(unknown)}")
-    return unknown, signatures
+    errors = sum(1 for time in error_times if time >= start)
+    return unknown, signatures, errors
 
 
 def unknown_ports(runs):
@@ -58,10 +75,10 @@ def unknown_ports(runs):
     on the power-up state after reset is as unknown as one that shows X.
     """
     unknown = set()
-    for result, _ in runs.values():
+    for result, _, _ in runs.values():
         unknown |= result
     for stimulus in {key[0] for key in runs}:
-        group = [signatures for (seed, _), (_, signatures) in runs.items() if seed == stimulus]
+        group = [signatures for (seed, _), (_, signatures, _) in runs.items() if seed == stimulus]
         for port in PORTS:
             values = {signatures[port] for signatures in group if port not in unknown}
             if len(values) > 1:
@@ -99,7 +116,11 @@ def main():
     unknown = unknown_ports(runs)
     for port in sorted(unknown):
         print(f"reset bench: {port} is unknown or depends on the power-up state", file=sys.stderr)
+    errors = sum(result[2] for result in runs.values())
+    if errors:
+        print(f"reset bench: {errors} assertion errors after reset", file=sys.stderr)
     print(f"unknown_outputs = {len(unknown)}")
+    print(f"assertion_errors = {errors}")
     print(f"reset_runs = {len(runs)}")
 
 

@@ -118,6 +118,7 @@ module reset_bench;
     #(release_at) rst_n = 1'b1;
     repeat (4) @(negedge clk_word);
     checking = 1'b1;
+    $display("check_start_ps = %0d", $time);
 
     // a few word clocks idle, then training starts on random receive data
     repeat (16) @(negedge clk_word);
