@@ -36,8 +36,9 @@ class BenchError(Exception):
     pass
 
 
-def build(out_dir, sources=SOURCES):
+def build(out_dir, sources=None):
     """Verilator build of the logic, the model and the testbench; returns the binary."""
+    sources = SOURCES if sources is None else sources
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     # Loops stay loops, since unrolling the model's transmitter costs most of the build.
@@ -78,8 +79,9 @@ def parse_run(text):
     return figures, errors
 
 
-def run_case(binary, work_dir, plusargs, parameters=PARAMETERS):
+def run_case(binary, work_dir, plusargs, parameters=None):
     """One run of the testbench; returns its figures and its assertion errors."""
+    parameters = PARAMETERS if parameters is None else parameters
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
     if not Path(parameters).is_file():

@@ -194,3 +194,30 @@ The lane bench at ff_cold, its slowest corner at about 1,450 CPU seconds, ran pa
 40-minute limit in a sign-off run that shared the machine with another lane run. The limit is now
 90 minutes, which also leaves room on a 2-core machine, where the five corners queue for the cores.
 The lane's run time itself stays on the pending list.
+
+Offset search on the running strobe
+-----------------------------------
+
+The first offset search kept each magnitude bit while fewer than half of its 32 samples had
+crossed, and stopped on the last code before the crossing. In the logic bench on the model's
+typical parameters (offset seed 1, divider phase 0) pin 5 ended 2 LSB from the model's offset
+(-1 LSB against -3). The strobe receiver keeps switching while the DQ pads sit on vref, and the
+model lowers every DQ threshold by its switching term (1.5 mV, 0.6 LSB) for a UI after each
+falling strobe pad, so the even and odd samplers see thresholds 0.6 LSB apart. At the code
+between them the samplers split 16 to 16, the tie counted as crossed, and the search stopped one
+code early, on top of its own one-sided error of up to 1 LSB. The search now rounds at the end.
+It keeps the crossed counts of the last kept and the last cleared code and moves up by one code
+when they add up to fewer than 32. In 24 further trainings of the logic bench on the same
+parameters (offset seeds 9 to 32, skews and divider phases varied) every trimmed code lay within
+1 LSB of the model's offset: 84 codes equal to it and 108 one above, none below. The model's offset
+leaves the switching term out, and the samplers see it, so the trim sits a little high.
+
+Logic bench build time
+----------------------
+
+The first Verilator build of the logic bench took 80 s of CPU, against 60 s for the whole bench.
+Most of it went into one C++ function of 43,000 lines: Verilator unrolled the model's transmitter
+loops (eight pins by eight bits, three line responses an edge) and inlined the response functions
+into every copy. The build now keeps loops of more than four passes as loops
+(``--unroll-count 4``) and compiles the code run only at start-up without optimisation, which
+took the build to about 30 s with the same simulation speed.

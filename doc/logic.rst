@@ -1,0 +1,280 @@
+Byte logic
+==========
+
+The byte logic (``rtl/byte_logic.sv``) feeds the eight serialisers, collects the sixteen
+deserialiser outputs, and trains the strobe delay and the eight offset codes of the DQ
+receivers. It runs on three clocks. The word clock ``clk_word`` (125 MHz) and the transmit clock
+``ck250`` (250 MHz) come from one source with coincident rising edges, so every path between them
+is synchronous. ``rx_clk4`` is the received strobe divided by 4. It has the transmit clock's
+frequency and an unknown phase, and it only runs while the strobe receiver is powered.
+
+Clocks and resets
+-----------------
+
+``rst_n`` asserts every flip-flop asynchronously. The word-clock domain (with ``ck250``) releases
+on the second ``clk_word`` edge after ``rst_n`` rises, and the ``rx_clk4`` domain on the second
+``rx_clk4`` edge, so a strobe that starts late keeps its domain in reset until it runs. The DQS
+driver enable ``dqs_oe`` is high from reset, since the samplers, the deserialisers and ``rx_clk4``
+all run from the strobe. The delay code resets to 0, and it only ever moves one step a word clock
+after that, also when a new training walks it back to 0.
+
+Data path
+---------
+
+Each pin carries a 16-bit word a word clock, bit 0 first.
+
+The transmit gearbox registers the word on ``clk_word`` and hands it to the serialiser as two
+frames on ``ck250``, bits 7 to 0 first (``d0`` leaves first). A parity bit toggled on
+``clk_word`` tells the ``ck250`` edge after a new word from the one that coincides with the next
+word clock. The word comes from the pin's PRBS7 generator (x^7 + x^6 + 1, seeds 16 bits apart in
+the sequence so that every pin has its own phase), from ``tx_word`` in user-data mode, or during
+alignment from the known word (``0xED14`` on even pins, its complement on odd pins, so neighbours
+switch in opposite phase).
+
+The receive gearbox interleaves ``q_even`` and ``q_odd`` of a pin in arrival order (e_q0, o_q0,
+e_q1 and so on) at each ``rx_clk4`` edge, and every second group completes a 16-bit word. Words
+cross into ``clk_word`` through an 8-entry FIFO with Gray-coded pointers and a two-flop
+synchroniser. The read side starts once two words are visible and then reads every word clock
+while the FIFO is not empty. The spare word matters because the strobe sweep slides ``rx_clk4``
+against ``clk_word`` by up to a few nanoseconds, and a write that slips past a read edge would
+otherwise leave a word clock without data.
+
+The FIFO output feeds the offset search, the PRBS7 checkers and the word aligners directly. The
+checker is self-synchronising: each bit is compared with the XOR of the bits 6 and 7 before it,
+so it needs no seed and no word alignment, and one flipped bit counts as three errors. The word
+aligner takes each output word from the last two received words at the pin's rotation (0 to 15),
+so ``rx_word`` carries whole transmitted words whatever the divider phase and pairing.
+
+Training
+--------
+
+Writing ``start`` runs the phases below. ``vddr_en`` goes high with the first start and stays
+high. Each phase has a bound, and the sequencer fails with the time-out cause when a phase
+reaches it. The sequencer's own time-out of 3,584 word clocks backs them up, so a failure is
+flagged inside the specification's 4,096 word clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 16 46 12
+
+   * - Phase
+     - DQ drivers
+     - DQ receivers
+     - Work
+     - Bound
+   * - WAIT
+     - off
+     - calibration switch
+     - VDDR settles, the delay code walks to 0, the offset codes sit at mid code. Lasts
+       exactly 256 word clocks.
+     - 256
+   * - OFFSET
+     - off
+     - calibration switch
+     - Binary search of each DQ receiver's offset code, 6 steps of 10 word clocks
+     - 64
+   * - STROBE
+     - PRBS7
+     - pad
+     - Delay codes 0 to 127, each held 16 word clocks, per-pin pass maps
+     - 2,048
+   * - CENTRE
+     - PRBS7
+     - pad
+     - Choice of the byte's eye, walk to its centre one step a word clock
+     - 128
+   * - ALIGN
+     - known word
+     - pad
+     - Rotation of each pin
+     - 32
+   * - DONE or FAIL
+     - mission
+     - pad
+     - Codes held, PRBS7 or user data
+     -
+
+Every step of OFFSET and STROBE first discards 8 words (the flush) and then counts. The flush
+covers the receive path from a code change to the checkers: deserialiser, gearbox, FIFO write,
+synchroniser and read. The logic bench measures that path with the pads on the calibration switch
+(an offset code swung between both rails on every pin) at delay codes 0 and 127 and at each of
+the four divider phases. The first samples of a new code reach the checkers 3 to 4 word clocks
+after the change, and the first word holding only new samples 4 to 5 word clocks after it. A
+synchroniser that resolves late can add one more word on silicon, so the flush of 8 words leaves
+2 words of margin over 6.
+
+**Offset search.** Only the eight DQ receivers calibrate, with their pads on vref through the
+calibration switch. The DQS receiver stays in mission mode at mid code, so the strobe, the
+samplers and ``rx_clk4`` keep running. Each step counts 2 words, 32 samples a pin from both
+samplers. The first step, at mid code, sets the sign: a pin that reads vref high has its threshold
+below vref and gets ``os[5] = 1``, which raises it. The five magnitude bits follow from the top,
+and a bit is kept while fewer than half the samples have crossed to the other side. That search
+ends on the last code before the crossing, so at the end the code moves up by one when the
+samples that crossed at the last kept code and at the last cleared code add up to fewer than 32.
+This puts the crossing nearer to the upper code by a straight line through the two counts. A pin
+whose magnitude ends at 31 never saw a crossing, and training fails with the cause "offset search
+at a rail code".
+
+**Strobe sweep.** The drivers come on with PRBS7 and the pads leave the calibration switch when
+STROBE begins, and the first code's flush covers that change too. Each code is held 16 word
+clocks, 8 flushed and 8 counted (128 bits a pin), and the error counters restart at every step.
+A pin passes a code when its count is zero.
+
+**Centre.** The byte's eye is the AND of the eight pass maps. A run counts only when it is closed
+at both ends, so runs that touch code 0 or code 127 are dropped and the ends never join. Among the
+closed runs that are at most 2 codes shorter than the longest, the one at the lowest codes is
+taken, and the delay walks to its centre, the lower middle code for an even length. For example,
+with closed runs of 21 codes from code 20, 23 codes from code 60 and 21 codes from code 100, the
+run from code 20 is taken and the centre is code 30. The sweep keeps a short list of the runs
+that can still win (each longer than every run below it and within 2 codes of the longest), which
+never holds more than three runs. No closed run at all fails training with the cause "no closed
+common eye".
+
+**Alignment.** All pins send the known word. After the flush each pin looks for it at every
+rotation of its last two words, and keeps a rotation seen in 4 consecutive words. Training ends
+in DONE when every pin has its rotation.
+
+A training at the model's typical parameters takes about 2,470 word clocks: 256 + 60 + 2,048,
+then 128 less the centre code, then about 14 for the alignment.
+
+Registers
+---------
+
+The register port runs on ``clk_word``. A write takes effect on the clock edge that samples
+``reg_write``, and ``reg_rdata`` shows the register at ``reg_addr`` one clock later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 10 62
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0x00
+     - CTRL
+     - R/W
+     - [0] start, write 1 (reads 0); [1] prbs_check, mission checker on (its counters hold at 0
+       while off); [2] user_data, drivers send ``tx_word`` (else PRBS7); [3] vddr_on, VDDR on
+       without training; [4] offset_set, offset codes from OFFSET_SET; [5] delay_set, delay code
+       walks to DELAY_SET; [6] cal_on, pads on the calibration switch and drivers off; [7] tx_on,
+       drivers on before the first training. Bits 4 to 7 act only outside training.
+   * - 0x01
+     - STATUS
+     - R
+     - [3:0] phase, [7:4] cause, [15:8] pins that trained, [31:16] word clocks from start to
+       DONE or FAIL (saturating)
+   * - 0x02
+     - DELAY
+     - R
+     - [6:0] delay code now
+   * - 0x03
+     - OFFSET_LO
+     - R
+     - offset code of pin p (0 to 3) at [6p+5:6p]
+   * - 0x04
+     - OFFSET_HI
+     - R
+     - offset code of pin p (4 to 7) at [6(p-4)+5:6(p-4)]
+   * - 0x05
+     - ALIGN
+     - R
+     - rotation of pin p at [4p+3:4p]
+   * - 0x06
+     - DELAY_SET
+     - R/W
+     - [6:0] delay code for delay_set
+   * - 0x07
+     - EYE
+     - R
+     - [6:0] chosen centre, [14:8] first code of the chosen run, [23:16] its length in codes
+   * - 0x08 to 0x0F
+     - ERRORS
+     - R
+     - [15:0] PRBS7 error count of pin (address - 8), saturating
+   * - 0x10
+     - OFFSET_SET_LO
+     - R/W
+     - offset codes of pins 0 to 3 for offset_set, as OFFSET_LO
+   * - 0x11
+     - OFFSET_SET_HI
+     - R/W
+     - offset codes of pins 4 to 7 for offset_set, as OFFSET_HI
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 10 50
+
+   * - Phase
+     - Name
+     - Cause
+     - Name
+   * - 0
+     - IDLE
+     - 0
+     - none
+   * - 1
+     - WAIT
+     - 1
+     - no closed common eye
+   * - 2
+     - OFFSET
+     - 2
+     - offset search at a rail code
+   * - 3
+     - STROBE
+     - 3
+     - time-out
+   * - 4
+     - CENTRE
+     -
+     -
+   * - 5
+     - ALIGN
+     -
+     -
+   * - 6
+     - DONE
+     -
+     -
+   * - 7
+     - FAIL
+     -
+     -
+
+A pin has trained when its offset search saw a crossing and it found its rotation. After DONE
+the drivers send PRBS7 until ``user_data`` is set, and the checker counts errors while
+``prbs_check`` is set.
+
+Verification
+------------
+
+Assertions sit beside the logic: the delay code moves at most one step a word clock and its
+thermometer matches it, no phase outlasts its bound, training leaves only for DONE or FAIL, a
+FAIL carries a cause, the FIFO never overflows and the known word matches at one rotation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Check
+     - What it does
+   * - ``make rtl-check``
+     - Reads ``rtl/`` with Yosys (``read_slang``), synthesises it generically and fails on any
+       latch, any problem that ``check`` reports, or any warning
+   * - ``make logic-unit``
+     - Icarus testbench of the sequencer alone: offset search against ideal comparators,
+       the centre choice against a reference on made-up pass maps (near-equal runs, a longer
+       run, pins that close the byte's eye, a run from code 1, open runs only, random maps)
+   * - logic bench
+     - Verilator, the logic around the byte model from reset to DONE, with ``rx_clk4`` and the
+       samplers only from the modelled strobe path. Four trainings, one at each divider phase
+       with its own offsets and skews, check VDDR settled before OFFSET, every trimmed code
+       within 1 LSB of the model's offset for that bit, the delay code's single steps, zero
+       PRBS7 errors in mission mode, the chosen code inside the common eye, user words equal to
+       those sent, and the receive-path latency against the flush. A fifth run with one offset
+       beyond the DAC's range must end in FAIL with the rail cause.
+   * - reset test
+     - Icarus, from an unknown state and from two random states (every variable deposited
+       before reset), three stimuli each. An output counts as unknown when it shows X or Z
+       after reset, or when its values differ between runs of one stimulus.
