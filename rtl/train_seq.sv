@@ -199,33 +199,33 @@ module train_seq
   end
 
   // phase sequencing
-  logic       phase_done;
-  logic [4:0] tested;
-  logic [5:0] code;
-  logic [4:0] magnitude;
+  logic            phase_done;
+  logic [4:0]      tested;
+  logic [5:0]      code;
+  logic [4:0]      magnitude;
   logic [Pins-1:0] rail;
 
   assign tested = 5'b10000 >> (step_q - 7'd1);
 
   always_comb begin
-    code           = '0;
-    magnitude      = '0;
-    rail           = '0;
+    phase_d           = phase_q;
+    cause_d           = cause_q;
+    step_d            = step_q;
+    flush_d           = flushed ? flush_q : flush_q + 1'b1;
+    counted_d         = (flushed && rx_valid) ? counted_q + 1'b1 : counted_q;
+    trim_d            = trim_q;
+    ones_d            = ones_q;
     kept_crossed_d    = kept_crossed_q;
     cleared_crossed_d = cleared_crossed_q;
-    phase_d        = phase_q;
-    cause_d        = cause_q;
-    step_d         = step_q;
-    flush_d        = flushed ? flush_q : flush_q + 1'b1;
-    counted_d      = (flushed && rx_valid) ? counted_q + 1'b1 : counted_q;
-    trim_d         = trim_q;
-    ones_d         = ones_q;
-    offset_ok_d    = offset_ok_q;
-    centre_d       = centre_q;
-    eye_start_d    = eye_start_q;
-    eye_length_d   = eye_length_q;
-    vddr_en_d      = vddr_en_q || vddr_on;
-    phase_done     = 1'b0;
+    offset_ok_d       = offset_ok_q;
+    centre_d          = centre_q;
+    eye_start_d       = eye_start_q;
+    eye_length_d      = eye_length_q;
+    vddr_en_d         = vddr_en_q || vddr_on;
+    phase_done        = 1'b0;
+    code              = '0;
+    magnitude         = '0;
+    rail              = '0;
 
     // sampler ones in the count window
     if (phase_q == PhaseOffset && flushed && rx_valid) begin
@@ -249,9 +249,9 @@ module train_seq
         if (offset_decide) begin
           for (int p = 0; p < Pins; p++) begin
             if (step_q == '0) begin
-              trim_d[p]        = {ones_total[p] >= 7'(Samples / 2), 5'b10000};
+              trim_d[p]            = {ones_total[p] >= 7'(Samples / 2), 5'b10000};
               kept_crossed_d[p]    = ones_total[p] >= 7'(Samples / 2) ? 7'(Samples) - ones_total[p]
-                                                                  : ones_total[p];
+                                                                      : ones_total[p];
               cleared_crossed_d[p] = 7'(Samples);
             end else begin
               code      = trim_q[p];
@@ -378,11 +378,6 @@ module train_seq
       step_q         <= '0;
       flush_q        <= '0;
       counted_q      <= '0;
-      trim_q         <= {Pins{OffsetMidCode}};
-      ones_q         <= '0;
-      kept_crossed_q    <= '0;
-      cleared_crossed_q <= '0;
-      offset_ok_q    <= '0;
       centre_q       <= '0;
       eye_start_q    <= '0;
       eye_length_q   <= '0;
@@ -395,11 +390,6 @@ module train_seq
       step_q         <= step_d;
       flush_q        <= flush_d;
       counted_q      <= counted_d;
-      trim_q         <= trim_d;
-      ones_q         <= ones_d;
-      kept_crossed_q    <= kept_crossed_d;
-      cleared_crossed_q <= cleared_crossed_d;
-      offset_ok_q    <= offset_ok_d;
       centre_q       <= centre_d;
       eye_start_q    <= eye_start_d;
       eye_length_q   <= eye_length_d;
@@ -407,6 +397,24 @@ module train_seq
     end
   end
 
+  // offset search
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trim_q            <= {Pins{OffsetMidCode}};
+      ones_q            <= '0;
+      kept_crossed_q    <= '0;
+      cleared_crossed_q <= '0;
+      offset_ok_q       <= '0;
+    end else begin
+      trim_q            <= trim_d;
+      ones_q            <= ones_d;
+      kept_crossed_q    <= kept_crossed_d;
+      cleared_crossed_q <= cleared_crossed_d;
+      offset_ok_q       <= offset_ok_d;
+    end
+  end
+
+  // runs of the common eye
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       in_run_q      <= 1'b0;
@@ -427,13 +435,14 @@ module train_seq
 
   // Analog controls are registered and follow the next phase, so a code and the step that
   // counts it start on the same edge.
-  logic mission_d;
-  logic [6:0] delay_target_d;
+  logic              mission_d, calibrating_d;
+  logic [6:0]        delay_target_d;
   logic [6*Pins-1:0] os_code_q, os_code_d;
-  logic [Pins-1:0] cal_q;
-  logic dq_oe_q, tx_known_word_q, tx_user_data_q;
+  logic [Pins-1:0]   cal_q;
+  logic              dq_oe_q, tx_known_word_q, tx_user_data_q;
 
-  assign mission_d = !in_training(phase_d);
+  assign mission_d     = !in_training(phase_d);
+  assign calibrating_d = phase_d == PhaseWait || phase_d == PhaseOffset || (mission_d && cal_on);
 
   always_comb begin
     unique case (phase_d)
@@ -456,7 +465,7 @@ module train_seq
       tx_user_data_q  <= 1'b0;
     end else begin
       os_code_q       <= os_code_d;
-      cal_q           <= (phase_d == PhaseWait || phase_d == PhaseOffset || (mission_d && cal_on)) ? '1 : '0;
+      cal_q           <= {Pins{calibrating_d}};
       dq_oe_q         <= (phase_d >= PhaseStrobe && phase_d <= PhaseAlign) ||
                          (mission_d && !cal_on && (tx_on || phase_d != PhaseIdle));
       tx_known_word_q <= phase_d == PhaseAlign;
@@ -495,7 +504,8 @@ module train_seq
           else $error("training past %0d word clocks", TrainingBound);
       end
       if (in_training(phase_q) && !in_training(phase_d) && !start)
-        assert (phase_d == PhaseDone || phase_d == PhaseFail) else $error("training left for phase %0d", phase_d);
+        assert (phase_d == PhaseDone || phase_d == PhaseFail)
+          else $error("training left for phase %0d", phase_d);
       if (phase_d == PhaseFail && phase_q != PhaseFail)
         assert (cause_d != CauseNone) else $error("FAIL without a cause");
     end

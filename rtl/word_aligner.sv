@@ -97,7 +97,8 @@ module word_aligner #(
   assign aligned_valid = aligned_valid_q;
 
   always_ff @(posedge clk) begin
-    if (rst_n && search && valid) assert ((hits & (hits - 16'd1)) == 16'd0) else $error("known word seen at two rotations");
+    if (rst_n && search && valid)
+      assert ((hits & (hits - 16'd1)) == 16'd0) else $error("known word seen at two rotations");
   end
 
 endmodule
