@@ -278,3 +278,57 @@ FAIL carries a cause, the FIFO never overflows and the known word matches at one
      - Icarus, from an unknown state and from two random states (every variable deposited
        before reset), three stimuli each. An output counts as unknown when it shows X or Z
        after reset, or when its values differ between runs of one stimulus.
+
+The logic bench's testbench (``verif/byte_bench.sv``) serves the model bench too, from the same
+Verilator build. Besides the model's own plusargs (``+model_params``, ``+byte_skew_ui``,
+``+bit_skew_ui``, ``+skew_seed``, ``+offset_seed``, ``+no_offset``, ``+lane_aggressors``,
+``+cal_fail_bit``, ``+clk4_phase``, ``+rng_seed``) it reads the ones below, and it ends every run
+with its figures as ``name = value`` lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Plusarg
+     - Effect
+   * - ``+pass_map=FILE``
+     - Where the pass maps of the strobe sweep go (default ``pass_map.txt``), one line a code
+       with a column a pin and one for the byte, after the chosen centre and run
+   * - ``+training_only``
+     - Training and the mission PRBS7 check only, without the user words and the latency
+       measurement
+   * - ``+cal_fail_bit=K``
+     - Also tells the testbench to expect FAIL with the rail cause, and to print
+       ``cal_fail_flagged``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``training_result``, ``training_cause``
+     - DONE or FAIL, and the cause (``none``, ``no_closed_common_eye``,
+       ``offset_search_at_rail_code``, ``time_out``)
+   * - ``train_cycles``
+     - Word clocks from start to DONE or FAIL
+   * - ``converged_bits``
+     - Pins that trained
+   * - ``delay_code``, ``eye_first_code``, ``eye_codes``
+     - Chosen delay code, and the run of the byte's eye it is the centre of
+   * - ``offset_code_p``, ``offset_ideal_p``
+     - Trimmed offset code of pin p, and the model's code nearest its offset
+   * - ``rotation_p``
+     - Word rotation of pin p
+   * - ``common_eye_code``, ``centre_margin_ps``
+     - The model's common-eye centre, and the smallest distance from the chosen code's
+       sampling instants to an eye edge, from the mission PRBS7 bits
+   * - ``prbs_errors``, ``prbs_bits``
+     - PRBS7 errors the mission checkers counted, and the bits they saw
+   * - ``user_words_compared``, ``user_word_mismatches``
+     - User words compared with those sent, and those that differed
+   * - ``rx_first_sample_words``, ``rx_latency_words``, ``flush_words``
+     - Receive-path latency in word clocks to the first new sample and to the first word of
+       only new samples, and the flush
+   * - ``failures``
+     - Checks that failed in this run
