@@ -221,3 +221,19 @@ loops (eight pins by eight bits, three line responses an edge) and inlined the r
 into every copy. The build now keeps loops of more than four passes as loops
 (``--unroll-count 4``) and compiles the code run only at start-up without optimisation, which
 took the build to about 30 s with the same simulation speed.
+
+Depth of the receive path in one word clock
+-------------------------------------------
+
+The first logic put the FIFO's read multiplexer, the count of ones, the offset search's decision,
+the phase change and the delay code's next value in one word clock. A scratch timing run (Yosys
+mapping onto the slow library, sg13g2_stdcell_slow_1p08V_125C, then OpenSTA after OpenROAD's
+``repair_design`` without placement) gave 12 ns on that path against the 8 ns word clock, and
+7.4 ns against 4 ns for the write enables of the FIFO's 1,024 storage flip-flops on rx_clk4. The
+FIFO word is now registered together with each pin's count of ones, the read and write selects
+are one-hot registers, the delay target follows the present phase instead of the next one, a
+closed run reaches the list of eye candidates one clock later, and the rounding of the offset
+codes takes the clock after the search. The extra register moved the measured receive path to 5
+to 6 word clocks, which the 8-word flush still covers with 2 words to spare. The same scratch run
+then showed -1.3 ns, on paths whose delay sits almost all in high-fanout nets that only a placed
+flow buffers; the OpenROAD flow of the logic has not been run yet.

@@ -95,13 +95,12 @@ flagged inside the specification's 4,096 word clocks.
      -
 
 Every step of OFFSET and STROBE first discards 8 words (the flush) and then counts. The flush
-covers the receive path from a code change to the checkers: deserialiser, gearbox, FIFO write,
-synchroniser and read. The logic bench measures that path with the pads on the calibration switch
-(an offset code swung between both rails on every pin) at delay codes 0 and 127 and at each of
-the four divider phases. The first samples of a new code reach the checkers 3 to 4 word clocks
-after the change, and the first word holding only new samples 4 to 5 word clocks after it. A
-synchroniser that resolves late can add one more word on silicon, so the flush of 8 words leaves
-2 words of margin over 6.
+covers the receive path from a code change to the counters: deserialiser, gearbox, FIFO write,
+synchroniser, FIFO read and its output register. The logic bench measures that path with the pads
+on the calibration switch (an offset code swung between both rails on every pin) at delay codes 0
+and 127 and at each of the four divider phases. The first samples of a new code reach the
+counters 4 to 5 word clocks after the change, and the first word holding only new samples 5 to 6
+word clocks after it, so the flush of 8 words keeps 2 words of margin.
 
 **Offset search.** Only the eight DQ receivers calibrate, with their pads on vref through the
 calibration switch. The DQS receiver stays in mission mode at mid code, so the strobe, the
@@ -135,7 +134,7 @@ rotation of its last two words, and keeps a rotation seen in 4 consecutive words
 in DONE when every pin has its rotation.
 
 A training at the model's typical parameters takes about 2,470 word clocks: 256 + 60 + 2,048,
-then 128 less the centre code, then about 14 for the alignment.
+then 129 less the centre code, then about 13 for the alignment.
 
 Registers
 ---------

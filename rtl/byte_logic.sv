@@ -79,8 +79,9 @@ module byte_logic
 
   // receive
   logic [127:0]          raw_word;
+  logic [39:0]           raw_ones;
   logic                  raw_valid;
-  logic [Pins-1:0][4:0]  word_errors;
+  logic [Pins-1:0]       word_error;
   logic [Pins-1:0][15:0] errors;
   logic [Pins-1:0]       error_free, aligned;
   logic [Pins-1:0][3:0]  rotation;
@@ -94,6 +95,7 @@ module byte_logic
     .clk_word (clk_word),
     .rst_n    (rst_word_n),
     .word     (raw_word),
+    .ones     (raw_ones),
     .valid    (raw_valid)
   );
 
@@ -107,7 +109,7 @@ module byte_logic
       .valid       (raw_valid),
       .count       (check_count),
       .clear       (check_clear),
-      .word_errors (word_errors[p]),
+      .word_error  (word_error[p]),
       .errors      (errors[p])
     );
 
@@ -152,9 +154,9 @@ module byte_logic
     .offset_set_code (offset_set_code),
     .delay_set       (delay_set),
     .delay_set_code  (delay_set_code),
-    .rx_word         (raw_word),
+    .rx_ones         (raw_ones),
     .rx_valid        (raw_valid),
-    .word_errors     (word_errors),
+    .word_error      (word_error),
     .error_free      (error_free),
     .aligned         (aligned),
     .delay_code      (delay_code),

@@ -10,7 +10,7 @@ module prbs7_check #(
   input  logic                 valid,
   input  logic                 count,
   input  logic                 clear,
-  output logic [4:0]           word_errors,
+  output logic                 word_error,
   output logic [CountBits-1:0] errors
 );
 
@@ -26,6 +26,9 @@ module prbs7_check #(
     for (int k = 0; k < 16; k++) flags[k] = stream[k+7] ^ stream[k+1] ^ stream[k];
   end
 
+  logic [4:0] word_errors;
+
+  assign word_error  = valid && flags != '0;
   assign word_errors = valid ? popcount16(flags) : '0;
 
   logic [CountBits-1:0] errors_q;

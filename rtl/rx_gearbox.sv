@@ -3,8 +3,12 @@
 // cross into clk_word through an 8-entry FIFO with Gray-coded pointers. rx_clk4 has the word
 // rate's frequency and an unknown phase, and the strobe delay sweep slides that phase by up to
 // a few ns, so the read side starts only once two words are visible and then reads every clock
-// while the FIFO is not empty; the spare word absorbs a write that slips past a read edge.
-module rx_gearbox #(
+// while the FIFO is not empty; the spare word absorbs a write that slips past a read edge. The
+// word read is registered before it leaves, with the count of ones of each pin beside it for
+// the offset search.
+module rx_gearbox
+  import byte_logic_pkg::popcount16;
+#(
   parameter int unsigned Pins = 8
 ) (
   input  logic                 rx_clk4,
@@ -15,6 +19,7 @@ module rx_gearbox #(
   input  logic                 clk_word,
   input  logic                 rst_n,
   output logic [16*Pins-1:0]   word,
+  output logic [5*Pins-1:0]    ones,
   output logic                 valid
 );
 
@@ -49,6 +54,7 @@ module rx_gearbox #(
   logic [8*Pins-1:0]   first_q;
   logic                second_q;
   logic [PtrBits-1:0]  write_bin_q, write_gray_q;
+  logic [Depth-1:0]    write_select_q, write_enable_q;
   logic [16*Pins-1:0]  memory_q [Depth];
   logic [16*Pins-1:0]  full_word;
 
@@ -58,29 +64,38 @@ module rx_gearbox #(
 
   always_ff @(posedge rx_clk4 or negedge rx_rst_n) begin
     if (!rx_rst_n) begin
-      first_q      <= '0;
-      second_q     <= 1'b0;
-      write_bin_q  <= '0;
-      write_gray_q <= '0;
+      first_q        <= '0;
+      second_q       <= 1'b0;
+      write_bin_q    <= '0;
+      write_gray_q   <= '0;
+      write_select_q <= Depth'(1);
+      write_enable_q <= '0;
     end else begin
-      second_q <= ~second_q;
+      second_q       <= ~second_q;
+      write_enable_q <= second_q ? '0 : write_select_q;
       if (!second_q) begin
         first_q <= group;
       end else begin
-        write_bin_q  <= write_bin_q + 1'b1;
-        write_gray_q <= bin_to_gray(write_bin_q + 1'b1);
+        write_bin_q    <= write_bin_q + 1'b1;
+        write_gray_q   <= bin_to_gray(write_bin_q + 1'b1);
+        write_select_q <= {write_select_q[Depth-2:0], write_select_q[Depth-1]};
       end
     end
   end
 
-  // The storage has no reset, since a word is only read after its pointer has crossed.
+  // The storage has no reset, since a word is only read after its pointer has crossed. Each
+  // entry's write enable is a flip-flop of its own, set a clock ahead from a one-hot select, so
+  // the rx_clk4 path to the 1,024 storage flip-flops holds no decoder.
   always_ff @(posedge rx_clk4) begin
-    if (second_q) memory_q[write_bin_q[PtrBits-2:0]] <= full_word;
+    for (int i = 0; i < Depth; i++) begin
+      if (write_enable_q[i]) memory_q[i] <= full_word;
+    end
   end
 
   // read side
   logic [PtrBits-1:0] write_gray_sync;
   logic [PtrBits-1:0] read_bin_q;
+  logic [Depth-1:0]   read_select_q;
   logic [PtrBits-1:0] level;
   logic               started_q;
   logic               read;
@@ -95,21 +110,52 @@ module rx_gearbox #(
   assign level = gray_to_bin(write_gray_sync) - read_bin_q;
   assign read  = (started_q || level >= StartLevel) && level != '0;
 
+  logic [16*Pins-1:0] word_q, word_d;
+  logic [5*Pins-1:0]  ones_q, ones_d;
+  logic               valid_q;
+
+  // one-hot read select, as on the write side
+  always_comb begin
+    word_d = '0;
+    for (int i = 0; i < Depth; i++) word_d |= memory_q[i] & {16*Pins{read_select_q[i]}};
+    for (int p = 0; p < Pins; p++) ones_d[5*p +: 5] = popcount16(word_d[16*p +: 16]);
+  end
+
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) begin
-      read_bin_q <= '0;
-      started_q  <= 1'b0;
+      read_bin_q    <= '0;
+      read_select_q <= Depth'(1);
+      started_q     <= 1'b0;
+      valid_q       <= 1'b0;
     end else begin
       if (level >= StartLevel) started_q <= 1'b1;
-      if (read) read_bin_q <= read_bin_q + 1'b1;
+      if (read) begin
+        read_bin_q    <= read_bin_q + 1'b1;
+        read_select_q <= {read_select_q[Depth-2:0], read_select_q[Depth-1]};
+      end
+      valid_q <= read;
     end
   end
 
-  assign word  = memory_q[read_bin_q[PtrBits-2:0]];
-  assign valid = read;
+  always_ff @(posedge clk_word) begin
+    if (read) begin
+      word_q <= word_d;
+      ones_q <= ones_d;
+    end
+  end
+
+  assign word  = word_q;
+  assign ones  = ones_q;
+  assign valid = valid_q;
 
   always_ff @(posedge clk_word) begin
     if (rst_n) assert (level <= PtrBits'(Depth)) else $error("RX FIFO overflow, level %0d", level);
+  end
+
+  always_ff @(posedge rx_clk4) begin
+    if (rx_rst_n)
+      assert (write_select_q != '0 && (write_select_q & (write_select_q - 1'b1)) == '0)
+        else $error("RX FIFO entry select lost");
   end
 
 endmodule

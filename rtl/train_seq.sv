@@ -23,9 +23,9 @@ module train_seq
   input  logic [6:0]            delay_set_code,
 
   // receive path
-  input  logic [16*Pins-1:0]    rx_word,
+  input  logic [5*Pins-1:0]     rx_ones,
   input  logic                  rx_valid,
-  input  logic [Pins-1:0][4:0]  word_errors,
+  input  logic [Pins-1:0]       word_error,
   input  logic [Pins-1:0]       error_free,
   input  logic [Pins-1:0]       aligned,
   input  logic [6:0]            delay_code,
@@ -82,8 +82,9 @@ module train_seq
   logic [3:0]               counted_q, counted_d;
   logic [Pins-1:0][5:0]     trim_q, trim_d;
   logic [Pins-1:0][5:0]     ones_q, ones_d;
-  logic [Pins-1:0][6:0]     kept_crossed_q, kept_crossed_d;
-  logic [Pins-1:0][6:0]     cleared_crossed_q, cleared_crossed_d;
+  logic [Pins-1:0][6:0]     kept_ones_q, kept_ones_d;
+  logic [Pins-1:0][6:0]     cleared_ones_q, cleared_ones_d;
+  logic                     round_q, round_d;
   logic [Pins-1:0]          offset_ok_q, offset_ok_d;
   logic                     in_run_q, in_run_d;
   logic [6:0]               run_start_q, run_start_d;
@@ -106,21 +107,18 @@ module train_seq
   assign offset_decide = phase_q == PhaseOffset && last_count;
   assign strobe_decide = phase_q == PhaseStrobe && last_count;
 
-  // offset search: ones among the samples counted, and the samples that crossed to the other
-  // side from the one the sign step saw
+  // offset search: ones among the 32 samples counted, and whether half of them or more crossed
+  // to the other side from the one the sign step saw
   localparam int unsigned Samples = OffsetCountWords * WordBits;
 
-  logic [Pins-1:0][6:0] ones_total, crossed;
-  logic [Pins-1:0]      sign;
-
-  always_comb begin
-    for (int p = 0; p < Pins; p++) sign[p] = trim_q[p] >= OffsetMidCode;
-  end
+  logic [Pins-1:0][6:0] ones_total;
+  logic [Pins-1:0]      sign, crossed_half;
 
   always_comb begin
     for (int p = 0; p < Pins; p++) begin
-      ones_total[p] = 7'(ones_q[p]) + 7'(popcount16(rx_word[16*p +: 16]));
-      crossed[p]    = sign[p] ? 7'(Samples) - ones_total[p] : ones_total[p];
+      sign[p]         = trim_q[p] >= OffsetMidCode;
+      ones_total[p]   = 7'(ones_q[p]) + 7'(rx_ones[5*p +: 5]);
+      crossed_half[p] = sign[p] ? ones_total[p] <= 7'(Samples / 2) : ones_total[p] >= 7'(Samples / 2);
     end
   end
 
@@ -129,26 +127,26 @@ module train_seq
   logic            common_pass;
 
   always_comb begin
-    for (int p = 0; p < Pins; p++) step_pass[p] = error_free[p] && word_errors[p] == '0;
+    for (int p = 0; p < Pins; p++) step_pass[p] = error_free[p] && !word_error[p];
   end
 
   assign common_pass = &step_pass;
 
-  // A closed run of the common eye is offered to a short list that keeps the runs still able
-  // to win: each is longer than every run below it, and none is more than 2 codes shorter
-  // than the longest. The list therefore never holds more than three runs, and its first
-  // entry is the lowest run within 2 codes of the longest.
-  logic       offer;
-  logic [6:0] offer_start;
-  logic [7:0] offer_length;
+  // A closed run of the common eye is offered, one clock later, to a short list that keeps the
+  // runs still able to win: each is longer than every run below it, and none is more than 2
+  // codes shorter than the longest. The list therefore never holds more than three runs, and
+  // its first entry is the lowest run within 2 codes of the longest.
+  logic       offer_q, offer_d;
+  logic [6:0] offer_start_q, offer_start_d;
+  logic [7:0] offer_length_q, offer_length_d;
 
   always_comb begin
     in_run_d     = in_run_q;
     run_start_d  = run_start_q;
     run_length_d = run_length_q;
-    offer        = 1'b0;
-    offer_start  = run_start_q;
-    offer_length = run_length_q;
+    offer_d        = 1'b0;
+    offer_start_d  = run_start_q;
+    offer_length_d = run_length_q;
 
     if (strobe_decide) begin
       if (common_pass) begin
@@ -162,7 +160,7 @@ module train_seq
         // a run still open at the last code is not closed at both ends
         if (step_q == 7'(DelayCodes - 1)) in_run_d = 1'b0;
       end else begin
-        offer    = in_run_q && run_start_q != '0;
+        offer_d  = in_run_q && run_start_q != '0;
         in_run_d = 1'b0;
       end
     end
@@ -180,10 +178,10 @@ module train_seq
     kept    = 0;
     for (int s = 0; s < Slots; s++) if (slot_valid_q[s]) longest = slot_length_q[s];
 
-    if (offer && (slot_valid_q == '0 || offer_length > longest)) begin
+    if (offer_q && (slot_valid_q == '0 || offer_length_q > longest)) begin
       slot_valid_d = '0;
       for (int s = 0; s < Slots; s++) begin
-        if (slot_valid_q[s] && 9'(slot_length_q[s]) + 9'd2 >= 9'(offer_length)) begin
+        if (slot_valid_q[s] && 9'(slot_length_q[s]) + 9'd2 >= 9'(offer_length_q)) begin
           slot_valid_d[kept]  = 1'b1;
           slot_start_d[kept]  = slot_start_q[s];
           slot_length_d[kept] = slot_length_q[s];
@@ -191,8 +189,8 @@ module train_seq
         end
       end
       slot_valid_d[kept]  = 1'b1;
-      slot_start_d[kept]  = offer_start;
-      slot_length_d[kept] = offer_length;
+      slot_start_d[kept]  = offer_start_q;
+      slot_length_d[kept] = offer_length_q;
     end
 
     if (phase_q == PhaseWait) slot_valid_d = '0;
@@ -204,6 +202,7 @@ module train_seq
   logic [5:0]      code;
   logic [4:0]      magnitude;
   logic [Pins-1:0] rail;
+  logic [7:0]      sum;
 
   assign tested = 5'b10000 >> (step_q - 7'd1);
 
@@ -215,8 +214,9 @@ module train_seq
     counted_d         = (flushed && rx_valid) ? counted_q + 1'b1 : counted_q;
     trim_d            = trim_q;
     ones_d            = ones_q;
-    kept_crossed_d    = kept_crossed_q;
-    cleared_crossed_d = cleared_crossed_q;
+    kept_ones_d       = kept_ones_q;
+    cleared_ones_d    = cleared_ones_q;
+    round_d           = 1'b0;
     offset_ok_d       = offset_ok_q;
     centre_d          = centre_q;
     eye_start_d       = eye_start_q;
@@ -226,10 +226,11 @@ module train_seq
     code              = '0;
     magnitude         = '0;
     rail              = '0;
+    sum               = '0;
 
     // sampler ones in the count window
     if (phase_q == PhaseOffset && flushed && rx_valid) begin
-      for (int p = 0; p < Pins; p++) ones_d[p] = ones_q[p] + 6'(popcount16(rx_word[16*p +: 16]));
+      for (int p = 0; p < Pins; p++) ones_d[p] = ones_q[p] + 6'(rx_ones[5*p +: 5]);
     end
 
     unique case (phase_q)
@@ -243,34 +244,27 @@ module train_seq
       // Sign first: a sampler that reads vref as high has its threshold below vref and needs
       // a raised threshold (os[5] = 1). Each magnitude bit from the top is then kept while
       // fewer than half the samples have crossed. That search stops on the last code before
-      // the crossing, so at the end we round to the code after it when the samples of the two
-      // codes put the crossing nearer to it.
+      // the crossing, so one clock after the last step we round to the code after it when the
+      // samples of the two codes put the crossing nearer to it.
       PhaseOffset: begin
         if (offset_decide) begin
           for (int p = 0; p < Pins; p++) begin
             if (step_q == '0) begin
-              trim_d[p]            = {ones_total[p] >= 7'(Samples / 2), 5'b10000};
-              kept_crossed_d[p]    = ones_total[p] >= 7'(Samples / 2) ? 7'(Samples) - ones_total[p]
-                                                                      : ones_total[p];
-              cleared_crossed_d[p] = 7'(Samples);
+              trim_d[p]         = {ones_total[p] >= 7'(Samples / 2), 5'b10000};
+              kept_ones_d[p]    = ones_total[p];
+              cleared_ones_d[p] = ones_total[p] >= 7'(Samples / 2) ? 7'd0 : 7'(Samples);
             end else begin
               code      = trim_q[p];
               magnitude = code[4:0];
-              if (crossed[p] >= 7'(Samples / 2)) begin
-                magnitude            = magnitude & ~tested;
-                cleared_crossed_d[p] = crossed[p];
+              if (crossed_half[p]) begin
+                magnitude         = magnitude & ~tested;
+                cleared_ones_d[p] = ones_total[p];
               end else begin
-                kept_crossed_d[p] = crossed[p];
+                kept_ones_d[p] = ones_total[p];
               end
-
-              if (step_q == 7'd5) begin
-                rail[p] = magnitude == 5'b11111;
-                if (!rail[p] && 8'(kept_crossed_d[p]) + 8'(cleared_crossed_d[p]) < 8'(Samples))
-                  magnitude = magnitude + 1'b1;
-                trim_d[p] = {code[5], magnitude};
-              end else begin
-                trim_d[p] = {code[5], magnitude | (tested >> 1)};
-              end
+              if (step_q == 7'd5) rail[p] = magnitude == 5'b11111;
+              else magnitude = magnitude | (tested >> 1);
+              trim_d[p] = {code[5], magnitude};
             end
             ones_d[p] = '0;
           end
@@ -280,6 +274,7 @@ module train_seq
 
           if (step_q == 7'd5) begin
             phase_done  = 1'b1;
+            round_d     = 1'b1;
             offset_ok_d = ~rail;
             if (rail != '0) begin
               phase_d = PhaseFail;
@@ -305,8 +300,9 @@ module train_seq
         end
       end
 
+      // The run closed by the last code reaches the list one clock after the sweep.
       PhaseCentre: begin
-        if (phase_cycles_q == '0) begin
+        if (phase_cycles_q == 12'd1) begin
           if (!slot_valid_q[0]) begin
             phase_done = 1'b1;
             phase_d    = PhaseFail;
@@ -316,7 +312,7 @@ module train_seq
             eye_length_d = slot_length_q[0];
             centre_d     = slot_start_q[0] + 7'((slot_length_q[0] - 1'b1) >> 1);
           end
-        end else if (delay_code == centre_q) begin
+        end else if (phase_cycles_q > 12'd1 && delay_code == centre_q) begin
           phase_done = 1'b1;
           phase_d    = PhaseAlign;
         end
@@ -335,6 +331,15 @@ module train_seq
     if (phase_d != phase_q) begin
       flush_d   = '0;
       counted_d = '0;
+    end
+
+    // round the searched codes; the first code of the sweep is still flushing
+    if (round_q) begin
+      for (int p = 0; p < Pins; p++) begin
+        sum = 8'(kept_ones_q[p]) + 8'(cleared_ones_q[p]);
+        if (offset_ok_q[p] && (sign[p] ? sum > 8'(Samples) : sum < 8'(Samples)))
+          trim_d[p] = trim_q[p] + 1'b1;
+      end
     end
 
     // time-outs
@@ -402,14 +407,16 @@ module train_seq
     if (!rst_n) begin
       trim_q            <= {Pins{OffsetMidCode}};
       ones_q            <= '0;
-      kept_crossed_q    <= '0;
-      cleared_crossed_q <= '0;
+      kept_ones_q       <= '0;
+      cleared_ones_q    <= '0;
+      round_q           <= 1'b0;
       offset_ok_q       <= '0;
     end else begin
       trim_q            <= trim_d;
       ones_q            <= ones_d;
-      kept_crossed_q    <= kept_crossed_d;
-      cleared_crossed_q <= cleared_crossed_d;
+      kept_ones_q       <= kept_ones_d;
+      cleared_ones_q    <= cleared_ones_d;
+      round_q           <= round_d;
       offset_ok_q       <= offset_ok_d;
     end
   end
@@ -417,19 +424,25 @@ module train_seq
   // runs of the common eye
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      in_run_q      <= 1'b0;
-      run_start_q   <= '0;
-      run_length_q  <= '0;
-      slot_valid_q  <= '0;
-      slot_start_q  <= '0;
-      slot_length_q <= '0;
+      in_run_q       <= 1'b0;
+      run_start_q    <= '0;
+      run_length_q   <= '0;
+      offer_q        <= 1'b0;
+      offer_start_q  <= '0;
+      offer_length_q <= '0;
+      slot_valid_q   <= '0;
+      slot_start_q   <= '0;
+      slot_length_q  <= '0;
     end else begin
-      in_run_q      <= in_run_d;
-      run_start_q   <= run_start_d;
-      run_length_q  <= run_length_d;
-      slot_valid_q  <= slot_valid_d;
-      slot_start_q  <= slot_start_d;
-      slot_length_q <= slot_length_d;
+      in_run_q       <= in_run_d;
+      run_start_q    <= run_start_d;
+      run_length_q   <= run_length_d;
+      offer_q        <= offer_d;
+      offer_start_q  <= offer_start_d;
+      offer_length_q <= offer_length_d;
+      slot_valid_q   <= slot_valid_d;
+      slot_start_q   <= slot_start_d;
+      slot_length_q  <= slot_length_d;
     end
   end
 
@@ -444,17 +457,20 @@ module train_seq
   assign mission_d     = !in_training(phase_d);
   assign calibrating_d = phase_d == PhaseWait || phase_d == PhaseOffset || (mission_d && cal_on);
 
+  // The delay target follows the present phase, which keeps the offset search's decisions off
+  // the delay code's path; the sweep steps the target as each code is decided.
   always_comb begin
-    unique case (phase_d)
+    unique case (phase_q)
       PhaseWait, PhaseOffset: delay_target_d = '0;
-      PhaseStrobe:            delay_target_d = step_d;
-      PhaseCentre:            delay_target_d = phase_q == PhaseCentre ? centre_d : delay_code;
+      PhaseStrobe:            delay_target_d = (strobe_decide && step_q != 7'(DelayCodes - 1))
+                                               ? step_q + 1'b1 : step_q;
+      PhaseCentre:            delay_target_d = phase_cycles_q != '0 ? centre_d : delay_code;
       PhaseAlign:             delay_target_d = centre_q;
       default:                delay_target_d = delay_set ? delay_set_code : delay_code;
     endcase
   end
 
-  assign os_code_d = (mission_d && offset_set) ? offset_set_code : trim_d;
+  assign os_code_d = (!in_training(phase_q) && offset_set) ? offset_set_code : trim_d;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

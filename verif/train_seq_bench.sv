@@ -15,8 +15,8 @@ module train_seq_bench;
 
   // sequencer and delay code
   logic                  start = 1'b0;
-  logic [127:0]          rx_word;
-  logic [Pins-1:0][4:0]  word_errors;
+  logic [39:0]           rx_ones;
+  logic [Pins-1:0]       word_error;
   logic [Pins-1:0]       error_free, aligned;
   logic [6:0]            delay_target, delay_code, eye_centre, eye_start;
   logic [7:0]            eye_length;
@@ -42,9 +42,9 @@ module train_seq_bench;
     .offset_set_code ('0),
     .delay_set       (1'b0),
     .delay_set_code  ('0),
-    .rx_word         (rx_word),
+    .rx_ones         (rx_ones),
     .rx_valid        (1'b1),
-    .word_errors     (word_errors),
+    .word_error      (word_error),
     .error_free      (error_free),
     .aligned         (aligned),
     .delay_code      (delay_code),
@@ -92,8 +92,8 @@ module train_seq_bench;
 
   always_comb begin
     for (int p = 0; p < Pins; p++)
-      rx_word[16*p +: 16] = (offset[p] + code_value(os_delayed[Latency-1][6*p +: 6]) * Lsb < 0.0)
-                            ? 16'hFFFF : 16'h0000;
+      rx_ones[5*p +: 5] = (offset[p] + code_value(os_delayed[Latency-1][6*p +: 6]) * Lsb < 0.0)
+                          ? 5'd16 : 5'd0;
   end
 
   // pass map of each pin against the delay code
@@ -102,7 +102,7 @@ module train_seq_bench;
   always_comb begin
     for (int p = 0; p < Pins; p++) begin
       error_free[p]  = pass[p][delay_code];
-      word_errors[p] = pass[p][delay_code] ? 5'd0 : 5'd3;
+      word_error[p]  = !pass[p][delay_code];
     end
   end
 
