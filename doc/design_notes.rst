@@ -236,4 +236,4 @@ closed run reaches the list of eye candidates one clock later, and the rounding 
 codes takes the clock after the search. The extra register moved the measured receive path to 5
 to 6 word clocks, which the 8-word flush still covers with 2 words to spare. The same scratch run
 then showed -1.3 ns, on paths whose delay sits almost all in high-fanout nets that only a placed
-flow buffers; the OpenROAD flow of the logic has not been run yet.
+flow buffers.
