@@ -36,8 +36,9 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - The DQS driver toggles and the DQS receiver stays in mission mode from power-up, at
        its mid code. Only the DQ receivers calibrate.
      - The lane runs the DQS path in mission mode from power-up with the strobe free-running.
-       The calibration run of one DQ receiver with the strobe running, and the logic bench
-       that reaches DONE with clocks from the modelled strobe, are not built yet.
+       The logic bench trains the byte logic from reset to DONE on the model, with rx_clk4 and
+       the sampler clocks only from the modelled strobe path, which stays silent until VDDR is
+       on. The calibration run of one DQ receiver with the strobe running is not built yet.
    * - R3
      - Centring with wrap-around joins the last code and code 0, which are not 1 UI apart, so
        the chosen centre sits 10 to 17 ps from an eye edge at ss_hot.
@@ -56,7 +57,9 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - dly_line has 127 thermometer bits with one unit load each. The dly bench's transient at
        tt and ss_hot steps the code with the strobe running and prints the input and output
        edge counts (94 in, 94 out) and the narrowest output pulse (477 ps at ss_hot in CI's
-       ``signoff run`` of the schematic).
+       ``signoff run`` of the schematic). The logic's delay code moves at most one step a word
+       clock, also to the centre and on a new training, which an assertion beside its register
+       and a check of the logic bench on every word clock hold.
    * - R5
      - The model places the strobe without rx_ckdist's byte load, the sampler's aperture and
        the lane's own pattern, so the lane samples 0.15 UI late at tt while the eye-width
@@ -92,7 +95,9 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - After strobe training the logic sends a known word, finds the rotation and applies it
        in a 16-position word aligner. The logic bench compares user words at every divider
        phase.
-     - Not built yet (logic). The lane compares a serial stream and does not cover it.
+     - The logic bench trains once at each of the four divider phases and compares 368 user
+       words of all eight pins with those sent after each training. The lane compares a serial
+       stream and does not cover it.
    * - R9
      - The walk leaves each code before its own data reaches the checker. With three word
        clocks in the path the counts belong to code k-3, which puts the centre 75 ps late at
@@ -100,7 +105,9 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - Costs most of the timing margin
      - Each code is held for a fixed dwell: the words still in the path are discarded, then at
        least 127 bits are counted (16 word clocks a code, 2048 of the 4096).
-     - Not built yet (logic).
+     - The logic holds each code 16 word clocks, 8 flushed and 8 counted (128 bits a pin). The
+       logic bench measures the receive path at 5 to 6 word clocks to the first word of only
+       new samples and fails when the flush leaves less than 2 words over it.
    * - R10
      - At ss_hot the sweep holds about five whole eyes, so the longest may lie near code 110.
        A supply rise from 1.14 to 1.20 V after training then moves the strobe about 165 ps.
@@ -108,4 +115,6 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - Among closed runs nearly as long as the longest, the one at the lowest codes is taken,
        and its drift is budgeted.
      - The lane's code computation takes the lowest code within 0.02 UI of the best
-       (``bench/strobe_code.py``, with its tests). The training logic is not built yet.
+       (``bench/strobe_code.py``, with its tests). The training sequencer takes the lowest
+       closed run within 2 codes of the longest, which its unit testbench (``make logic-unit``)
+       checks against a reference on made-up pass maps.
