@@ -39,7 +39,7 @@ class BenchError(Exception):
 def build(out_dir, sources=None):
     """Verilator build of the logic, the model and the testbench; returns the binary."""
     sources = SOURCES if sources is None else sources
-    out_dir = Path(out_dir)
+    out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     # Loops stay loops, since unrolling the model's transmitter costs most of the build.
     command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint",
@@ -128,7 +128,7 @@ def main():
                         help="run only this case (repeatable); no bench figures are printed")
     parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR or build/logic)")
     arguments = parser.parse_args()
-    work = arguments.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    work = (arguments.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))).resolve()
     binary = build(work / "obj")
 
     results = {}

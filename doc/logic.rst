@@ -129,6 +129,13 @@ that can still win (each longer than every run below it and within 2 codes of th
 never holds more than three runs. No closed run at all fails training with the cause "no closed
 common eye".
 
+.. figure:: training_trace.png
+
+   Pass maps of the strobe sweep on the model, from the logic bench's first training (divider
+   phase 0, offset and skew seed 1, bit skews up to 0.1 UI) with the model's typical parameters,
+   made by ``make training-trace``. Runs that touch code 0 or 127 are open and never chosen;
+   the run from code 22 is the longest, and its centre is code 34.
+
 **Alignment.** All pins send the known word. After the flush each pin looks for it at every
 rotation of its last two words, and keeps a rotation seen in 4 consecutive words. Training ends
 in DONE when every pin has its rotation.
