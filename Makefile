@@ -81,6 +81,7 @@ plots: setup
 	$(PYTHON) doc/plots/channel_loss.py
 	$(MAKE) lane CORNER=tt
 	$(PYTHON) doc/plots/lane_eye.py
+	$(MAKE) training-trace
 
 clean:
 	rm -rf build

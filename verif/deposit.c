@@ -48,9 +48,10 @@ static int walk(vpiHandle scope)
             count += deposit(item);
     }
 
-    items = vpi_iterate(vpiRegArray, scope);
+    /* Icarus lists an unpacked array as a memory of words */
+    items = vpi_iterate(vpiMemory, scope);
     while (items != NULL && (item = vpi_scan(items)) != NULL) {
-        elements = vpi_iterate(vpiReg, item);
+        elements = vpi_iterate(vpiMemoryWord, item);
         while (elements != NULL && (element = vpi_scan(elements)) != NULL)
             count += deposit(element);
     }
