@@ -220,7 +220,8 @@ Most of it went into one C++ function of 43,000 lines: Verilator unrolled the mo
 loops (eight pins by eight bits, three line responses an edge) and inlined the response functions
 into every copy. The build now keeps loops of more than four passes as loops
 (``--unroll-count 4``) and compiles the code run only at start-up without optimisation, which
-took the build to about 30 s with the same simulation speed.
+took the build to about 30 s with the same simulation speed. With the model as merged, the build
+takes about 38 s and the whole bench, its five runs included, 49 s.
 
 Depth of the receive path in one word clock
 -------------------------------------------
