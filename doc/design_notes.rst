@@ -209,7 +209,7 @@ code early, on top of its own one-sided error of up to 1 LSB. The search now rou
 It keeps the crossed counts of the last kept and the last cleared code and moves up by one code
 when they add up to fewer than 32. In 24 further trainings of the logic bench on the same
 parameters (offset seeds 9 to 32, skews and divider phases varied) every trimmed code lay within
-1 LSB of the model's offset: 84 codes equal to it and 108 one above, none below. The model's offset
+1 LSB of the model's offset: 83 codes equal to it and 109 one above, none below. The model's offset
 leaves the switching term out, and the samplers see it, so the trim sits a little high.
 
 Logic bench build time
