@@ -1,8 +1,14 @@
 // Real-number model of the DQ byte slice: eight coupled DQ lines and the strobe line, their
-// receivers, the strobe path, the samplers and the 1:4 deserialisers. Every number comes from the
-// parameter file that the characterisation writes at one corner. The model runs on a fixed step of
-// UI/32 and interpolates each crossing between steps, so timing is kept well below one step.
+// receivers, the strobe path and both samplers of each bit with their 1:4 deserialisers. Edges
+// from the transmitter add their response tables to the lines' far-pad waveforms, and the
+// receivers and the strobe path find their crossings on a fixed step of UI/32, interpolated
+// between steps. Every number comes from a parameter file made at one corner.
 `timescale 1ps/1fs
+
+// Integer indices are wider than the tables they address, and the transmitter's process works
+// with blocking assignments on model variables only
+/* verilator lint_off UNUSEDSIGNAL */
+/* verilator lint_off BLKSEQ */
 
 module byte_model (
   input  logic          ck250,
@@ -96,46 +102,38 @@ module byte_model (
   int  token_length;
   real values [0:MAX_VALUES-1];
 
-  function automatic int name_index(input bit [255:0] name);
-    case (name)
-      "dt":               return 0;
-      "vdd":              return 1;
-      "vref":             return 2;
-      "pad_low":          return 3;
-      "line_rise":        return 4;
-      "line_fall":        return 5;
-      "couple_rise":      return 6;
-      "couple_fall":      return 7;
-      "tx_latency":       return 8;
-      "dqs_tx_offset":    return 9;
-      "rx_threshold":     return 10;
-      "rx_slew":          return 11;
-      "rx_delay_rise":    return 12;
-      "rx_delay_fall":    return 13;
-      "rx_sso":           return 14;
-      "offset_sigma":     return 15;
-      "dqs_even":         return 16;
-      "dqs_odd":          return 17;
-      "sampler_decision": return 18;
-      "clk4_delay":       return 19;
-      "vddr_settle":      return 20;
-      "rj_rms":           return 21;
-      "noise_rms":        return 22;
-      default:            return -1;
+  function automatic string entry_name(input int index);
+    case (index)
+      0:  return "dt";
+      1:  return "vdd";
+      2:  return "vref";
+      3:  return "pad_low";
+      4:  return "line_rise";
+      5:  return "line_fall";
+      6:  return "couple_rise";
+      7:  return "couple_fall";
+      8:  return "tx_latency";
+      9:  return "dqs_tx_offset";
+      10: return "rx_threshold";
+      11: return "rx_slew";
+      12: return "rx_delay_rise";
+      13: return "rx_delay_fall";
+      14: return "rx_sso";
+      15: return "offset_sigma";
+      16: return "dqs_even";
+      17: return "dqs_odd";
+      18: return "sampler_decision";
+      19: return "clk4_delay";
+      20: return "vddr_settle";
+      21: return "rj_rms";
+      default: return "noise_rms";
     endcase
   endfunction
 
-  function automatic string index_name(input int index);
-    case (index)
-      0: return "dt";            1: return "vdd";              2: return "vref";
-      3: return "pad_low";       4: return "line_rise";        5: return "line_fall";
-      6: return "couple_rise";   7: return "couple_fall";      8: return "tx_latency";
-      9: return "dqs_tx_offset"; 10: return "rx_threshold";    11: return "rx_slew";
-      12: return "rx_delay_rise"; 13: return "rx_delay_fall";  14: return "rx_sso";
-      15: return "offset_sigma"; 16: return "dqs_even";        17: return "dqs_odd";
-      18: return "sampler_decision"; 19: return "clk4_delay";  20: return "vddr_settle";
-      21: return "rj_rms";       default: return "noise_rms";
-    endcase
+  function automatic int entry_index(input string name);
+    for (int i = 0; i < NAMES; i++)
+      if (name == entry_name(i)) return i;
+    return -1;
   endfunction
 
   function automatic int expected_count(input int index);
@@ -262,7 +260,6 @@ module byte_model (
     int fd, character, line, field, count, index, value_count;
     bit comment, seen [0:NAMES-1];
     int counts [0:NAMES-1];
-    bit [255:0] name;
     string name_text;
 
     fd = $fopen(path, "r");
@@ -292,10 +289,7 @@ module byte_model (
             if (token[0] == "#") comment = 1;
             else begin
               name_text = token_text();
-              name = '0;
-              if (token_length <= 32)
-                for (int i = 0; i < token_length; i++) name = {name[247:0], token[i]};
-              index = name_index(name);
+              index = entry_index(name_text);
               if (index < 0)
                 $fatal(1, "byte_model: %0s line %0d: unknown name %0s", path, line, name_text);
               if (seen[index])
@@ -351,11 +345,11 @@ module byte_model (
 
     // every name present, tables of one kind equally long
     for (int i = 0; i < NAMES; i++)
-      if (!seen[i]) $fatal(1, "byte_model: %0s: %0s is missing", path, index_name(i));
+      if (!seen[i]) $fatal(1, "byte_model: %0s: %0s is missing", path, entry_name(i));
     response_length = counts[4];
     for (int i = 5; i <= 7; i++)
       if (counts[i] != response_length)
-        $fatal(1, "byte_model: %0s: %0s has %0d values, line_rise %0d", path, index_name(i),
+        $fatal(1, "byte_model: %0s: %0s has %0d values, line_rise %0d", path, entry_name(i),
                counts[i], response_length);
     if (response_length < 2) $fatal(1, "byte_model: %0s: line_rise needs two values", path);
     slew_points = counts[11];
@@ -363,7 +357,7 @@ module byte_model (
       $fatal(1, "byte_model: %0s: rx_slew has more than %0d values", path, MAX_SLEW);
     for (int i = 12; i <= 13; i++)
       if (counts[i] != slew_points)
-        $fatal(1, "byte_model: %0s: %0s has %0d values, rx_slew %0d", path, index_name(i),
+        $fatal(1, "byte_model: %0s: %0s has %0d values, rx_slew %0d", path, entry_name(i),
                counts[i], slew_points);
     for (int i = 1; i < slew_points; i++)
       if (!(rx_slew[i] > rx_slew[i-1])) $fatal(1, "byte_model: %0s: rx_slew must ascend", path);
@@ -445,8 +439,8 @@ module byte_model (
   // ---------------------------------------------------------------------------------------------
   // Lines
 
-  real wave [0:LINES-1][0:RING-1];       // response deviations from the settled level
-  real level_step [0:LINES-1][0:RING-1]; // settled level changes
+  real wave [0:LINES-1][0:RING-1];       // edge responses until they settle
+  real level_step [0:LINES-1][0:RING-1]; // settled level changes, by step
   real settled_level [0:LINES-1];
   real pad [0:LINES-1];
   bit  last_bit [0:BITS-1];
@@ -541,14 +535,15 @@ module byte_model (
   // ---------------------------------------------------------------------------------------------
   // Receivers
 
-  real input_previous [0:LINES-1];
+  real stage_input [0:LINES-1];
+  real previous_input [0:LINES-1];
   real difference_previous [0:LINES-1];
   real last_fall [0:LINES-1];
   real output_time [0:BITS-1][0:OUTPUT_RING-1];
   bit  output_level [0:BITS-1][0:OUTPUT_RING-1];
   int  output_count [0:BITS-1];
   int  output_confirmed [0:BITS-1];
-  real enable_time, ready_time;
+  real ready_time;
   bit  enabled;
 
   function automatic real interpolate_slew(input real slew, input bit rising);
@@ -624,7 +619,6 @@ module byte_model (
 
   logic [31:0] shift_even, shift_odd;
   bit  latched_even [0:BITS-1];
-  longint group_clock_step;
 
   always @(dly_sel) begin : delay_select
     int ones;
@@ -672,6 +666,8 @@ module byte_model (
     clock_tail++;
   endfunction
 
+  // A strobe crossing gives a sampler decision; every fourth clko edge raises rx_clk4 and the
+  // odd decision of that edge closes a word
   function automatic void strobe_crossing(input real instant, input bit rising);
     real decision, clko;
     bit group;
@@ -680,13 +676,10 @@ module byte_model (
     else begin
       decision = instant + dqs_odd[delay_code] + rj_rms * draw_gaussian();
       clko = decision - sampler_decision;
-      group = clko_count % 4 == clk4_phase;
-      if (group) begin
-        push_clock(clko + clk4_delay, 1'b1);
-        group_clock_step = step_at(clko + clk4_delay);
-      end
-      if (clko_count % 4 == (clk4_phase + 2) % 4) push_clock(clko + clk4_delay, 1'b0);
-      push_decision(decision, 1'b1, group, group ? group_clock_step : 0);
+      group = clko_count == clk4_phase;
+      if (group) push_clock(clko + clk4_delay, 1'b1);
+      if (clko_count == (clk4_phase + 2) % 4) push_clock(clko + clk4_delay, 1'b0);
+      push_decision(decision, 1'b1, group, group ? step_at(clko + clk4_delay) : 0);
       clko_count = (clko_count + 1) % 4;
     end
   endfunction
@@ -937,7 +930,7 @@ module byte_model (
   // Step
 
   function automatic void advance();
-    real now, previous, difference, threshold, slew, input_level, crossing, delay;
+    real now, previous, difference, threshold, slew, crossing, delay;
     int index, recent, code;
     bit rising, first_step;
     now = real'(step_index) * DT;
@@ -948,7 +941,6 @@ module byte_model (
     // VDDR
     if (vddr_en === 1'b1 && !enabled) begin
       enabled = 1;
-      enable_time = now;
       ready_time = now + vddr_settle;
     end else if (vddr_en !== 1'b1 && enabled) begin
       enabled = 0;
@@ -963,15 +955,16 @@ module byte_model (
       wave[l][index] = 0.0;
     end
 
-    // first-stage inputs, and the pads that fell for the switching term
+    // first-stage inputs, vref through a closed calibration switch
+    for (int k = 0; k < BITS; k++) stage_input[k] = cal[k] === 1'b1 ? vref : pad[k];
+    stage_input[STROBE] = pad[STROBE];
+
+    // first stages whose input fell through vref within the last UI
     recent = 0;
     for (int l = 0; l < LINES; l++) begin
-      input_level = pad[l];
-      if (l < BITS) if (cal[l[2:0]] === 1'b1) input_level = vref;
-      if (!first_step && input_previous[l] > vref && input_level <= vref)
-        last_fall[l] = previous + DT * (input_previous[l] - vref) / (input_previous[l] - input_level);
+      if (!first_step && previous_input[l] > vref && stage_input[l] <= vref)
+        last_fall[l] = previous + DT * (previous_input[l] - vref) / (previous_input[l] - stage_input[l]);
       if (now - last_fall[l] < UI) recent++;
-      pad[l] = input_level;
     end
 
     // data receivers
@@ -979,21 +972,21 @@ module byte_model (
       code = (^os_code[6*k +: 6]) === 1'bx ? MID_CODE : int'(os_code[6*k +: 6]);
       threshold = rx_threshold[code] + offset[k]
                   + rx_sso * real'(recent - ((now - last_fall[k] < UI) ? 1 : 0));
-      difference = pad[k] - threshold;
+      difference = stage_input[k] - threshold;
       if (difference < NOISE_CLIP * noise_rms && difference > -NOISE_CLIP * noise_rms)
         difference += noise_rms * noise_sample();
       if (first_step || now < ready_time) reset_output(k, difference > 0.0);
       else if ((difference > 0.0) != (difference_previous[k] > 0.0)) begin
         rising = difference > 0.0;
         crossing = previous + DT * difference_previous[k] / (difference_previous[k] - difference);
-        slew = (pad[k] - input_previous[k]) / DT;
+        slew = (stage_input[k] - previous_input[k]) / DT;
         if (slew < 0.0) slew = -slew;
         delay = interpolate_slew(slew, rising) + rj_rms * draw_gaussian();
         if (delay < 0.0) delay = 0.0;
         push_output(k, crossing + delay, rising);
       end
       difference_previous[k] = difference;
-      input_previous[k] = pad[k];
+      previous_input[k] = stage_input[k];
 
       // transitions now in the past are final
       while (output_confirmed[k] < output_count[k]
@@ -1005,7 +998,7 @@ module byte_model (
     end
 
     // strobe receiver, silent while VDDR is off
-    difference = pad[STROBE] - (rx_threshold[MID_CODE] + offset[STROBE]);
+    difference = stage_input[STROBE] - (rx_threshold[MID_CODE] + offset[STROBE]);
     if (difference < NOISE_CLIP * noise_rms && difference > -NOISE_CLIP * noise_rms)
       difference += noise_rms * noise_sample();
     if (!first_step && enabled && (difference > 0.0) != (difference_previous[STROBE] > 0.0)) begin
@@ -1016,7 +1009,7 @@ module byte_model (
       strobe_crossing(crossing, rising);
     end
     difference_previous[STROBE] = difference;
-    input_previous[STROBE] = pad[STROBE];
+    previous_input[STROBE] = stage_input[STROBE];
 
     // decisions that have happened
     while (decision_head < decision_tail && decision_time[decision_head & EVENT_MASK] <= now) begin
@@ -1088,7 +1081,7 @@ module byte_model (
     for (int l = 0; l < LINES; l++) begin
       settled_level[l] = pad_low;
       last_fall[l] = -NEVER;
-      input_previous[l] = pad_low;
+      previous_input[l] = pad_low;
       difference_previous[l] = 0.0;
       for (int i = 0; i < RING; i++) begin
         wave[l][i] = 0.0;
@@ -1111,9 +1104,7 @@ module byte_model (
     word_head = 0;
     word_tail = 0;
     clko_count = 0;
-    group_clock_step = 0;
     enabled = 0;
-    enable_time = NEVER;
     ready_time = NEVER;
     step_index = 0;
     loaded = 1;
@@ -1142,3 +1133,6 @@ module byte_model (
   end
 
 endmodule
+
+/* verilator lint_on BLKSEQ */
+/* verilator lint_on UNUSEDSIGNAL */

@@ -220,6 +220,10 @@ def test_pattern_arrives_in_order(verilator_binary):
     assert len(lags) == 1, f"pins arrive with different lags {lags}"
 
 
+def clk4_rises(outcome):
+    return np.array([int(line.split()[1]) for line in outcome.lines if line.startswith("rx ")]) * PS
+
+
 def test_samples_follow_the_order_of_the_deserialiser(verilator_binary):
     """A clock phase of the divider moves the word boundary, never the bit order."""
     for phase in (1, 3):
@@ -228,6 +232,22 @@ def test_samples_follow_the_order_of_the_deserialiser(verilator_binary):
         sent, received = pin_streams(outcome)
         errors, _, compared = best_lag(sent[5], received[5])
         assert errors == 0 and compared > 1000
+
+
+def test_rx_clk4_follows_clko(verilator_binary):
+    """Strobe falling pads cross vref 1005 + 500 + 500 ps after a ck250 edge, clko rises
+    dqs_odd(0) - sampler_decision = 962 ps later and rx_clk4 100 ps after that: 67 ps past a
+    whole nanosecond, on the model's 62.5 ps output grid. Each divider phase is 1 ns later."""
+    phases = []
+    for phase in (0, 1):
+        outcome = run(verilator_binary, "model_ramp.txt", "+scenario=pattern", "+run_ns=100",
+                      "+no_offset", "+code=0", f"+clk4_phase={phase}")
+        rises = clk4_rises(outcome)
+        assert np.all(np.diff(rises) == pytest.approx(4e-9, abs=0.1 * PS))
+        fraction = np.mod(rises, 1e-9)
+        assert np.all(fraction >= 67 * PS - 0.1 * PS) and np.all(fraction < 67 * PS + 62.5 * PS)
+        phases.append(rises[0] % 4e-9)
+    assert (phases[1] - phases[0]) % 4e-9 == pytest.approx(1e-9, abs=0.1 * PS)
 
 
 def test_common_eye_and_offset_codes(verilator_binary):
@@ -242,6 +262,33 @@ def test_common_eye_and_offset_codes(verilator_binary):
     assert abs(outcome["offset_0"]) < 4 * params["offset_sigma"]
     assert outcome["margin"] > 0.35 * UI
     assert abs(outcome["even_offset_0"]) < 0.1 and abs(outcome["odd_offset_0"]) < 0.1
+
+
+def test_sampling_instant_and_common_eye_code(verilator_binary):
+    """The eye case's data eye is centred 160 ps after each UI boundary. Strobe pads cross vref
+    280 ps after a boundary and dqs_even is 1 ns + 10 ps a code, so the even sampler sits
+    (120 + 10 code) ps after the centre and the odd one 2 ps later: code 38 is the centre."""
+    outcome = run(verilator_binary, "model_eye.txt", "+scenario=pattern", "+run_ns=100", "+no_offset")
+    assert outcome["code"] == 38
+    assert outcome["local_code"] == 38
+    assert outcome["margin"] == pytest.approx(228 * PS, abs=0.05 * PS)
+    assert outcome["even_offset_0"] == pytest.approx(0.0, abs=1e-4)
+    assert outcome["odd_offset_0"] == pytest.approx(0.004, abs=1e-4)
+
+    fixed = run(verilator_binary, "model_eye.txt", "+scenario=pattern", "+run_ns=100", "+no_offset",
+                "+code=0")
+    assert fixed["even_offset_0"] == pytest.approx(0.24, abs=1e-4)
+    assert fixed["odd_offset_0"] == pytest.approx(0.244, abs=1e-4)
+    assert fixed["margin"] == pytest.approx((230 - 122) * PS, abs=0.05 * PS)
+
+
+def test_delay_select_must_be_thermometer(verilator_binary, icarus_binary):
+    outcome = run(verilator_binary, "model_ramp.txt", "+scenario=select", check=False)
+    assert outcome.returncode != 0
+    assert "dly_sel is not a thermometer code" in outcome.text
+    outcome = run(icarus_binary, "model_ramp.txt", "+scenario=select")
+    assert "dly_sel is not a thermometer code" in outcome.text
+    assert outcome["dly_sel_faults"] == 1
 
 
 def test_strobe_stops_without_vddr_or_dqs_oe(verilator_binary):

@@ -1,4 +1,4 @@
-// Testbench of byte_model alone, one scenario a run (+scenario=edges|pattern|strobe|cal)
+// Testbench of byte_model alone, one scenario a run (+scenario=edges|pattern|strobe|cal|select)
 `timescale 1ps/1fs
 
 module model_harness;
@@ -103,6 +103,7 @@ module model_harness;
     print_eyes();
     if (code < 0) code = dut.common_eye_code();
     $display("code = %0d", code);
+    $display("local_code = %0d", dut.local_eye_code(code));
     print_real("margin", dut.sampling_margin(code));
     print_real("even_offset_0", dut.sampling_offset(0, code, 1'b0));
     print_real("odd_offset_0", dut.sampling_offset(0, code, 1'b1));
@@ -175,6 +176,14 @@ module model_harness;
     end
   endtask
 
+  // A delay select that is no thermometer code
+  task automatic run_select();
+    prbs_on = 1;
+    wait_ns(300);
+    dly_sel = 127'b101;
+    wait_ns(10);
+  endtask
+
   initial begin
     for (int p = 0; p < 8; p++) prbs_state[p] = 7'(p * 13 + 1);
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "pattern";
@@ -190,6 +199,7 @@ module model_harness;
     else if (scenario == "pattern") run_pattern();
     else if (scenario == "strobe") run_strobe();
     else if (scenario == "cal") run_cal();
+    else if (scenario == "select") run_select();
     else $fatal(1, "model_harness: unknown scenario %0s", scenario);
     $display("dly_sel_faults = %0d", dut.dly_sel_faults);
     $display("harness done");
