@@ -45,6 +45,8 @@ module byte_model (
   localparam int EYE_BINS = 500;
   localparam int NOISE_TABLE = 4096;
   localparam real NOISE_CLIP = 5.0;      // sigma
+  localparam real NOISE_SCALE = 1.224744871391589;
+  localparam real NOISE_REACH = NOISE_CLIP * NOISE_SCALE;
   localparam real RESPONSE_TOLERANCE = 1.0e-6;
   localparam longint RING_MASK = 64'(RING) - 64'd1;
   localparam int OUTPUT_MASK = OUTPUT_RING - 1;
@@ -973,7 +975,7 @@ module byte_model (
       threshold = rx_threshold[code] + offset[k]
                   + rx_sso * real'(recent - ((now - last_fall[k] < UI) ? 1 : 0));
       difference = stage_input[k] - threshold;
-      if (difference < NOISE_CLIP * noise_rms && difference > -NOISE_CLIP * noise_rms)
+      if (difference < NOISE_REACH * noise_rms && difference > -NOISE_REACH * noise_rms)
         difference += noise_rms * noise_sample();
       if (first_step || now < ready_time) reset_output(k, difference > 0.0);
       else if ((difference > 0.0) != (difference_previous[k] > 0.0)) begin
@@ -999,7 +1001,7 @@ module byte_model (
 
     // strobe receiver, silent while VDDR is off
     difference = stage_input[STROBE] - (rx_threshold[MID_CODE] + offset[STROBE]);
-    if (difference < NOISE_CLIP * noise_rms && difference > -NOISE_CLIP * noise_rms)
+    if (difference < NOISE_REACH * noise_rms && difference > -NOISE_REACH * noise_rms)
       difference += noise_rms * noise_sample();
     if (!first_step && enabled && (difference > 0.0) != (difference_previous[STROBE] > 0.0)) begin
       rising = difference > 0.0;
@@ -1067,13 +1069,15 @@ module byte_model (
       offset[cal_fail_bit] = 1.5 * radius;
     end
 
-    // noise table and the jitter stream
+    // Noise samples are drawn independently for every step and interpolated between steps with
+    // the crossings, which takes a third off their mean square over time. Each sample therefore
+    // carries sqrt(3/2) times noise_rms.
     draw_state = seed_state(rng_seed);
     for (int i = 0; i < NOISE_TABLE; i += 2) begin
       radius = $sqrt(-2.0 * $ln(draw_uniform()));
       angle = 6.283185307179586 * draw_uniform();
-      noise[i] = clip(radius * $cos(angle), NOISE_CLIP);
-      noise[i+1] = clip(radius * $sin(angle), NOISE_CLIP);
+      noise[i] = NOISE_SCALE * clip(radius * $cos(angle), NOISE_CLIP);
+      noise[i+1] = NOISE_SCALE * clip(radius * $sin(angle), NOISE_CLIP);
     end
     noise_state = seed_state(rng_seed + 7919);
 

@@ -1,5 +1,6 @@
 """Known answers of the real-number byte model, run in Verilator and Icarus through verif/model_harness.sv."""
 
+import math
 import re
 import resource
 import shutil
@@ -312,6 +313,40 @@ def test_calibration_switch_ties_the_input_to_vref(verilator_binary):
     assert outcome["words_early"] > 50
     for pin in range(8):
         assert outcome[f"ones_early_{pin}"] > 0.95 * early
+
+
+def test_input_noise_against_the_threshold(verilator_binary):
+    """1 mV rms of noise on vref against a threshold 1 mV above and below it.
+
+    Noise samples are independent at each step and interpolated between steps, each carrying
+    sqrt(3/2) mV. Every decision instant of this case sits at a fixed point of the step, 150 ps
+    (the receiver delay) after which the noise is interpolated at a fraction 0.72 (even) and
+    0.848 (odd) of a step, so the expected share of ones follows from those two fractions; over
+    all fractions it would be 15.9 %.
+    """
+    outcome = run(verilator_binary, "model_noise.txt", "+scenario=cal", "+os=1", "+no_offset")
+    samples = 4 * 8 * outcome["words_late"]
+    above = sum(outcome[f"ones_late_{pin}"] for pin in range(4)) / samples
+    below = sum(outcome[f"ones_late_{pin}"] for pin in range(4, 8)) / samples
+    tail = []
+    for fraction in (0.72, 0.848):
+        sigma = 1e-3 * np.sqrt(1.5 * ((1 - fraction) ** 2 + fraction ** 2))
+        tail.append(0.5 * math.erfc(1e-3 / sigma / math.sqrt(2)))
+    expected = np.mean(tail)
+    assert above == pytest.approx(expected, abs=0.02)
+    assert below == pytest.approx(1 - expected, abs=0.02)
+
+
+def test_offsets_follow_their_seed(verilator_binary):
+    first = run(verilator_binary, "model_params_tt.txt", "+scenario=pattern", "+run_ns=100", "+code=104")
+    second = run(verilator_binary, "model_params_tt.txt", "+scenario=pattern", "+run_ns=100", "+code=104",
+                 "+offset_seed=2")
+    none = run(verilator_binary, "model_params_tt.txt", "+scenario=pattern", "+run_ns=100", "+code=104",
+               "+no_offset")
+    offsets = [first[f"offset_{pin}"] for pin in range(8)]
+    assert offsets != [second[f"offset_{pin}"] for pin in range(8)]
+    assert all(none[f"offset_{pin}"] == 0 for pin in range(8))
+    assert 2e-3 < np.std(offsets) < 14e-3
 
 
 def test_calibration_fails_beyond_the_dac(verilator_binary):

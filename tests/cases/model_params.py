@@ -134,6 +134,15 @@ def tail_case():
     return entries
 
 
+def noise_case():
+    """The linear ramp with 1 mV of input noise, a 1 mV DAC step and equal receiver delays, so no
+    short noise pulse is swallowed: a threshold 1 mV above vref reads 1 in 15.9 % of samples."""
+    entries = ramp_case()
+    entries.update({"rx_threshold": offset_table(VREF, 1e-3), "noise_rms": 1e-3,
+                    "rx_slew": [1e10], "rx_delay_rise": [150e-12], "rx_delay_fall": [150e-12]})
+    return entries
+
+
 def couple_case():
     """The linear ramp, with each neighbour's edge adding a tenth of its own ramp."""
     entries = ramp_case()
@@ -187,6 +196,7 @@ def main():
     write("model_couple.txt", "linear pad ramp, a tenth of it on each neighbour", couple_case())
     write("model_tail.txt", "linear pad ramp with a slow last tenth, 27.8 ps of data-dependent jitter",
           tail_case())
+    write("model_noise.txt", "1 mV of input noise against a 1 mV DAC step", noise_case())
     faulty_files()
 
 

@@ -31,7 +31,9 @@ pad, or vref while `cal` is high (the calibration switch). The threshold is
 
     rx_threshold[os] + offset + rx_sso * (number of other first stages whose input fell through vref within the last UI)
 
-plus input noise of `noise_rms`. The receiver output (rxp above rxn) changes `rx_delay_rise` or
+plus input noise of `noise_rms`. Noise samples are independent at each step and interpolated
+between steps with the crossing, so each sample carries sqrt(3/2) times `noise_rms` to keep the
+mean square over time at `noise_rms` squared. The receiver output (rxp above rxn) changes `rx_delay_rise` or
 `rx_delay_fall` after the crossing, interpolated in `rx_slew` at the input's slope there, plus
 random jitter of `rj_rms`. A pulse shorter than the difference of the two delays is swallowed.
 
