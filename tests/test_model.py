@@ -225,6 +225,16 @@ def clk4_rises(outcome):
     return np.array([int(line.split()[1]) for line in outcome.lines if line.startswith("rx ")]) * PS
 
 
+def test_pattern_arrives_in_order_icarus(icarus_binary):
+    outcome = run(icarus_binary, "model_eye.txt", "+scenario=pattern", "+settle_ns=200", "+eye_ns=300",
+                  "+run_ns=300", "+no_offset")
+    assert outcome["code"] == 38
+    sent, received = pin_streams(outcome)
+    for pin in (0, 7):
+        errors, _, compared = best_lag(sent[pin], received[pin])
+        assert errors == 0 and compared > 300
+
+
 def test_samples_follow_the_order_of_the_deserialiser(verilator_binary):
     """A clock phase of the divider moves the word boundary, never the bit order."""
     for phase in (1, 3):
