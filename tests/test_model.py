@@ -34,7 +34,7 @@ def tool(name):
 def verilator_binary():
     folder = BUILD / "verilator"
     folder.mkdir(parents=True, exist_ok=True)
-    command = [tool("verilator"), "--binary", "--timing", "--no-sched-zero-delay", "-j", "2",
+    command = [tool("verilator"), "--binary", "--timing", "--no-sched-zero-delay", "-j", "1",
                "--top-module", "model_harness", "-Mdir", str(folder), *map(str, SOURCES)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

@@ -20,7 +20,8 @@ even bit boundary of the same frame, `dqs_tx_offset` after it.
 Each edge adds its whole response to the line's waveform ahead of time: the victim response
 (`line_rise` or `line_fall`) to its own line and the coupling response (`couple_rise` or
 `couple_fall`) to lines k-1 and k+1. A line's far-pad voltage is therefore `pad_low` plus the
-superposition of the responses of its own edges and its neighbours'. With `+lane_aggressors` both
+superposition of the responses of its own edges and its neighbours' (lines 0 and 7 have one
+neighbour each). With `+lane_aggressors` both
 neighbours of every line carry the complement of its own bits instead, as in the transistor lane.
 The strobe line has quiet neighbours. Once a response has settled, its final value is carried as
 a level. Rising and falling responses settle on the mean of their two final swings, so a small
@@ -171,7 +172,8 @@ single-bit pulses, and is the worst case rather than the lane's opposite-phase p
 
 `tests/test_model.py` builds `verif/model_harness.sv` with the model in Verilator and Icarus and
 checks known answers, and `tests/test_model_budget.py` checks the reader and the budget. A 25 us
-run of PRBS on every pin with the tt file, the length of a training from reset, took 1.7 s of CPU
-in Verilator with its default build options on this machine (model only, measured by the test
-`test_training_length_run_is_fast`). Icarus is much slower, about 15 s of CPU per simulated
-microsecond, so it suits the reset test and short runs.
+run of PRBS on every pin with the tt file, the length of a training from reset, takes about 1.5 s
+of CPU in Verilator with its default build options on this machine (model only, from the test
+`test_training_length_run_is_fast`, 1.4 to 1.8 s in three runs on a loaded machine). Icarus is
+much slower, 15 to 30 s of CPU per simulated microsecond, so it suits the reset test and short
+runs.
