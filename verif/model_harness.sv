@@ -1,4 +1,4 @@
-// Testbench of byte_model alone, one scenario a run (+scenario=edges|pattern|strobe|cal)
+// Testbench of byte_model alone, one scenario a run (+scenario=edges|pattern|strobe|cal|select)
 `timescale 1ps/1fs
 
 module model_harness;
@@ -20,7 +20,7 @@ module model_harness;
   always #2000 ck250 = ~ck250;
 
   string scenario;
-  int code, offset_code, run_ns, pins, clk4_rises;
+  int code, offset_code, run_ns, settle_ns, eye_ns, pins, clk4_rises;
   bit prbs_on, record;
   logic [6:0] prbs_state [0:7];
 
@@ -97,12 +97,13 @@ module model_harness;
   task automatic run_pattern();
     for (int p = 0; p < 8; p++) os_code[6*p +: 6] = 6'(dut.ideal_offset_code(p));
     prbs_on = 1;
-    wait_ns(1000);
+    wait_ns(settle_ns);
     dut.eye_restart();
-    wait_ns(2000);
+    wait_ns(eye_ns);
     print_eyes();
     if (code < 0) code = dut.common_eye_code();
     $display("code = %0d", code);
+    $display("local_code = %0d", dut.local_eye_code(code));
     print_real("margin", dut.sampling_margin(code));
     print_real("even_offset_0", dut.sampling_offset(0, code, 1'b0));
     print_real("odd_offset_0", dut.sampling_offset(0, code, 1'b1));
@@ -175,12 +176,22 @@ module model_harness;
     end
   endtask
 
+  // A delay select that is no thermometer code
+  task automatic run_select();
+    prbs_on = 1;
+    wait_ns(300);
+    dly_sel = 127'b101;
+    wait_ns(10);
+  endtask
+
   initial begin
     for (int p = 0; p < 8; p++) prbs_state[p] = 7'(p * 13 + 1);
     if (!$value$plusargs("scenario=%s", scenario)) scenario = "pattern";
     if (!$value$plusargs("code=%d", code)) code = -1;
     if (!$value$plusargs("os=%d", offset_code)) offset_code = 32;
     if (!$value$plusargs("run_ns=%d", run_ns)) run_ns = 2000;
+    if (!$value$plusargs("settle_ns=%d", settle_ns)) settle_ns = 1000;
+    if (!$value$plusargs("eye_ns=%d", eye_ns)) eye_ns = 2000;
     if (!$value$plusargs("pins=%h", pins)) pins = 'hff;
     clk4_rises = 0;
     prbs_on = 0;
@@ -190,6 +201,7 @@ module model_harness;
     else if (scenario == "pattern") run_pattern();
     else if (scenario == "strobe") run_strobe();
     else if (scenario == "cal") run_cal();
+    else if (scenario == "select") run_select();
     else $fatal(1, "model_harness: unknown scenario %0s", scenario);
     $display("dly_sel_faults = %0d", dut.dly_sel_faults);
     $display("harness done");
