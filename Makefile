@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane rx dly logic logic-unit reset rtl-check training-trace test unit signoff lock plots clean
+.PHONY: all setup lane rx dly model logic logic-build logic-unit reset rtl-check training-trace test unit signoff lock plots clean
 
 all: test
 
@@ -20,7 +20,7 @@ build/.setup: requirements.txt
 	touch $@
 
 # The model's rows are not measured yet, so the lane passes when its PRBS row is met
-lane: setup
+lane: setup logic-build
 	$(SIGNOFF) sim signoff/dq_slice.toml lane --corner $(CORNER) | tee build/lane-$(CORNER).log
 	grep -q '^row prbs_corners, met' build/lane-$(CORNER).log
 
@@ -29,6 +29,9 @@ rx: setup
 
 dly: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml dly --corner $(CORNER)
+
+model: setup logic-build
+	$(SIGNOFF) sim signoff/dq_slice.toml model --corner $(CORNER)
 
 # Byte logic: generic synthesis with no latch or warning, the logic bench around the model,
 # and the reset test
@@ -41,7 +44,12 @@ rtl-check:
 	    | grep -vF '$(YOSYS_ALLOWED)'; then echo "rtl-check: warnings above"; exit 1; fi
 	@grep -E '^ +[0-9]+ +(cells|[$$]_(DFF|DLATCH|SR))' build/rtl-check/stat.txt
 
-logic: setup
+# Verilator build of the logic bench, shared by the logic, model and lane benches. It rebuilds
+# only when the sources' hash differs from the stamp beside the binary.
+logic-build:
+	$(PYTHON) bench/logic_build.py
+
+logic: setup logic-build
 	$(SIGNOFF) sim signoff/dq_slice.toml logic
 
 # Training sequencer alone: offset search and centre choice against made-up pass maps
@@ -55,25 +63,25 @@ reset: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml reset
 
 # Pass maps of the first logic bench case against delay code, with the centre it chose
-training-trace: setup
+training-trace: setup logic-build
 	$(PYTHON) bench/logic.py --case phase0 --out build/training-trace
 	$(PYTHON) doc/plots/training_trace.py build/training-trace/phase0/pass_map.txt doc/training_trace.png
 
-unit: setup
+unit: setup logic-build
 	$(PYTHON) -m pytest -q tests
 
 lock:
 	$(SIGNOFF) lock
 
 # Every configuration, whole; FAIL or ERROR stops the run
-signoff: setup
+signoff: setup logic-build
 	@set -e; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-test: unit lock signoff
+test: logic-build unit lock signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 # PNGs in doc/, each from its generator in doc/plots/

@@ -9,11 +9,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from logic_build import BuildError, built_binary  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
-SOURCES = ["-f", str(ROOT / "rtl" / "files.f"), str(ROOT / "model" / "byte_model.sv"),
-           str(ROOT / "verif" / "byte_bench.sv")]
-BINARY = "byte_bench"
 
 # One training a divider phase (R8), each with its own offsets and skews, and one bit whose
 # offset lies beyond the DAC's range
@@ -34,24 +35,6 @@ ASSERTION = re.compile(r"%Error: .*Assertion failed|%Error: .*byte_model: ")
 
 class BenchError(Exception):
     pass
-
-
-def build(out_dir, sources=None):
-    """Verilator build of the logic, the model and the testbench; returns the binary."""
-    sources = SOURCES if sources is None else sources
-    out_dir = Path(out_dir).resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    # Loops stay loops, since unrolling the model's transmitter costs most of the build.
-    command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-Wno-lint",
-               "-Wno-style", "--timescale", "1ps/1fs", "--top-module", "byte_bench",
-               "--unroll-count", "4", "--unroll-stmts", "30", "-j", "1",
-               "-MAKEFLAGS", "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1",
-               "-Mdir", str(out_dir), "-o", BINARY, *sources]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    binary = out_dir / BINARY
-    if result.returncode != 0 or not binary.is_file():
-        raise BenchError("Verilator build failed:\n" + result.stdout[-3000:] + result.stderr[-3000:])
-    return binary
 
 
 def parse_run(text):
@@ -129,7 +112,7 @@ def main():
     parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR or build/logic)")
     arguments = parser.parse_args()
     work = (arguments.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))).resolve()
-    binary = build(work / "obj")
+    binary = built_binary()
 
     results = {}
     for name in arguments.case or CASES:
@@ -154,6 +137,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, BuildError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         sys.exit(1)

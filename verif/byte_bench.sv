@@ -222,7 +222,10 @@ module byte_bench;
   int         start_cycle, prbs_errors, converged, chosen_code, common_code;
   int         user_latency, user_mismatches, user_compared;
   int         latency_first, latency_full;
-  real        centre_margin_ps;
+  real        centre_margin_ps, common_margin_ps;
+  real        eye_width_ps [Pins];
+  real        sampling_even [Pins];
+  real        sampling_odd [Pins];
   bit         done;
 
   initial begin
@@ -240,6 +243,7 @@ module byte_bench;
     latency_first = -1;
     latency_full = -1;
     centre_margin_ps = 0.0;
+    common_margin_ps = 0.0;
     common_code = -1;
 
     // reset
@@ -326,6 +330,12 @@ module byte_bench;
       check(prbs_errors == 0, $sformatf("%0d PRBS7 errors in mission mode", prbs_errors));
       common_code = u_model.common_eye_code();
       centre_margin_ps = u_model.sampling_margin(chosen_code) * 1.0e12;
+      common_margin_ps = u_model.sampling_margin(common_code) * 1.0e12;
+      for (int p = 0; p < Pins; p++) begin
+        eye_width_ps[p] = u_model.eye_width(p) * 1.0e12;
+        sampling_even[p] = u_model.sampling_offset(p, chosen_code, 1'b0);
+        sampling_odd[p] = u_model.sampling_offset(p, chosen_code, 1'b1);
+      end
       check(centre_margin_ps > 0.0, $sformatf("chosen code %0d lies outside the common eye", chosen_code));
 
       if (!training_only) begin
@@ -383,6 +393,12 @@ module byte_bench;
     if (common_code >= 0) begin
       $display("common_eye_code = %0d", common_code);
       $display("centre_margin_ps = %.1f", centre_margin_ps);
+      $display("common_margin_ps = %.1f", common_margin_ps);
+      for (int p = 0; p < Pins; p++) begin
+        $display("eye_width_ps_%0d = %.1f", p, eye_width_ps[p]);
+        $display("sampling_even_ui_%0d = %.4f", p, sampling_even[p]);
+        $display("sampling_odd_ui_%0d = %.4f", p, sampling_odd[p]);
+      end
       $display("prbs_errors = %0d", prbs_errors);
       $display("prbs_bits = %0d", Pins * prbs_words * WordBits);
     end

@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Model bench: the corner's characterisation, then the byte logic trained on the byte model."""
+
+import argparse
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+BENCH = Path(__file__).resolve().parent
+ROOT = BENCH.parent
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(ROOT))
+
+import logic  # noqa: E402
+from logic_build import BuildError, built_binary  # noqa: E402
+from model.params import ParameterError, read_parameters  # noqa: E402
+
+UI_PS = 500.0
+
+# Byte skews of the training rows, each with its own bit skews and offsets
+SKEW_CASES = {
+    "early": ["+byte_skew_ui=-0.3", "+bit_skew_ui=0.1", "+skew_seed=11", "+offset_seed=11",
+              "+clk4_phase=0"],
+    "aligned": ["+byte_skew_ui=0", "+bit_skew_ui=0.1", "+skew_seed=12", "+offset_seed=12",
+                "+clk4_phase=1"],
+    "late": ["+byte_skew_ui=0.3", "+bit_skew_ui=0.1", "+skew_seed=13", "+offset_seed=13",
+             "+clk4_phase=2"],
+}
+
+# Byte skew over one UI (R3), bits aligned, so the figure shows the centring alone
+SWEEP_SKEWS = tuple(round(-0.5 + 0.05 * step, 2) for step in range(20))
+
+# Every model line has two neighbours in the complement under +lane_aggressors; pin 3 sits mid-byte
+LANE_PIN = 3
+LANE_PLUSARGS = ["+lane_aggressors", "+no_offset", "+byte_skew_ui=0", "+bit_skew_ui=0"]
+
+
+class ModelBenchError(Exception):
+    pass
+
+
+@dataclass
+class Outcome:
+    result: str
+    cause: str
+    cycles: int
+    bits: int
+    delay_code: int
+    centre_distance_ui: float | None
+
+
+@dataclass
+class LaneTraining:
+    pin: int
+    strobe_code: int
+    offset_code: int
+    eye_width_ui: float
+    sampling_even_ui: float
+    sampling_odd_ui: float
+    train_cycles: int
+
+
+def count(figures, name):
+    text = figures.get(name)
+    if text is None:
+        raise ModelBenchError(f"the run printed no {name}")
+    if not text.isdigit():
+        raise ModelBenchError(f"{name} is not a count: {text!r}")
+    return int(text)
+
+
+def number(figures, name):
+    text = figures.get(name)
+    if text is None:
+        raise ModelBenchError(f"the run printed no {name}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ModelBenchError(f"{name} is not a number: {text!r}") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise ModelBenchError(f"{name} is not a number: {text!r}")
+    return value
+
+
+def outcome(figures):
+    """Result of one training from its figures; a training that never ended is an error."""
+    result = figures.get("training_result")
+    if result not in ("DONE", "FAIL"):
+        raise ModelBenchError(f"training ended in {result!r}, not in DONE or FAIL")
+    distance = None
+    if result == "DONE":
+        # The margin falls by exactly the distance from the common-eye centre, since each bit's
+        # margin changes by one second per second of strobe delay.
+        distance = (number(figures, "common_margin_ps") - number(figures, "centre_margin_ps")) / UI_PS
+        if distance < -1e-3:
+            raise ModelBenchError("the chosen code has more margin than the common-eye centre")
+    return Outcome(result=result, cause=figures.get("training_cause", "?"),
+                   cycles=count(figures, "train_cycles"), bits=count(figures, "converged_bits"),
+                   delay_code=count(figures, "delay_code"), centre_distance_ui=distance)
+
+
+def worst_training(outcomes):
+    """Most word clocks and fewest trained bits over the skew cases."""
+    if not outcomes:
+        raise ModelBenchError("no skew case ran")
+    return max(o.cycles for o in outcomes), min(o.bits for o in outcomes)
+
+
+def worst_distance(outcomes):
+    """Largest distance from the common-eye centre over the trainings that found one."""
+    distances = [o.centre_distance_ui for o in outcomes if o.centre_distance_ui is not None]
+    return max(distances) if distances else None
+
+
+def describe(label, case):
+    text = (f"{label}: {case.result}, cause {case.cause}, delay code {case.delay_code}, "
+            f"{case.cycles} word clocks, {case.bits} bits trained")
+    if case.centre_distance_ui is not None:
+        text += f", {case.centre_distance_ui:.3f} UI from the common-eye centre"
+    return text
+
+
+def train(binary, folder, parameters, plusargs):
+    """One training on the model; returns its figures."""
+    try:
+        figures, errors = logic.run_case(binary, folder, ["+training_only", *plusargs],
+                                         parameters=parameters)
+    except logic.BenchError as error:
+        raise ModelBenchError(str(error)) from None
+    if errors:
+        raise ModelBenchError(f"{' '.join(plusargs)}: {errors} assertion errors, see {folder}/run.log")
+    return figures
+
+
+def lane_figures(figures, pin=LANE_PIN):
+    """Codes, eye width and sampling offsets of the lane's model pin from a lane training."""
+    case = outcome(figures)
+    if case.result != "DONE":
+        raise ModelBenchError(f"the lane bit's training ended in FAIL, cause {case.cause}")
+    code = count(figures, f"offset_code_{pin}")
+    if code > 63:
+        raise ModelBenchError(f"offset_code_{pin} out of range: {code}")
+    width = number(figures, f"eye_width_ps_{pin}")
+    if not 0.0 < width <= UI_PS:
+        raise ModelBenchError(f"eye_width_ps_{pin} out of range: {width}")
+    return LaneTraining(pin=pin, strobe_code=case.delay_code, offset_code=code,
+                        eye_width_ui=width / UI_PS,
+                        sampling_even_ui=number(figures, f"sampling_even_ui_{pin}"),
+                        sampling_odd_ui=number(figures, f"sampling_odd_ui_{pin}"),
+                        train_cycles=case.cycles)
+
+
+def train_lane_bit(parameters, folder, binary=None):
+    """Trains the model's copy of the lane bit under the lane's conditions.
+
+    Opposite-phase neighbours, no random offset and no skew, on the corner's parameter file.
+    Returns the strobe code and the offset code that the logic found for model pin LANE_PIN,
+    that pin's eye width at the sampler input and both samplers' offsets from its eye centre
+    at that code (UI, later is positive).
+    """
+    binary = built_binary() if binary is None else binary
+    parameters = Path(parameters).resolve()
+    try:
+        read_parameters(parameters)
+    except ParameterError as error:
+        raise ModelBenchError(str(error)) from None
+    figures = train(binary, Path(folder), parameters, LANE_PLUSARGS)
+    return lane_figures(figures)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def characterise(folder):
+    """Runs the corner's characterisation, which writes model_params.txt into the run folder."""
+    import characterise as characterisation
+    import spice_run
+    corner = spice_run.Corner()
+    if corner.folder.resolve() != folder.resolve():
+        raise ModelBenchError(f"run folder {folder} is not the corner's {corner.folder}")
+    try:
+        characterisation.Characterisation(corner).run()
+    except spice_run.SimulationError as error:
+        raise ModelBenchError(f"characterisation: {error}") from None
+    return folder / "model_params.txt"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", type=Path,
+                        help="parameter file to train on instead of characterising the corner")
+    parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if arguments.out is None and "SIGNOFF_DIR" not in os.environ:
+        raise ModelBenchError("no work folder: give --out or run under signoff")
+    folder = (arguments.out or Path(os.environ["SIGNOFF_DIR"])).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = built_binary()
+
+    # parameters
+    if arguments.params is None:
+        parameters = characterise(folder)
+    else:
+        parameters = arguments.params.resolve()
+        print(f"model bench: parameters from {parameters}, no characterisation", file=sys.stderr)
+    try:
+        read_parameters(parameters)
+    except ParameterError as error:
+        raise ModelBenchError(str(error)) from None
+    characterised = cpu_seconds()
+
+    # skew cases of the training rows
+    cases = []
+    for name, plusargs in SKEW_CASES.items():
+        case = outcome(train(binary, folder / f"skew_{name}", parameters, plusargs))
+        cases.append(case)
+        print(describe(f"skew case {name} ({' '.join(plusargs)})", case))
+    trained = cpu_seconds()
+
+    # byte skew sweep
+    sweep = []
+    for skew in SWEEP_SKEWS:
+        case = outcome(train(binary, folder / f"sweep_{skew:+.2f}", parameters,
+                             [f"+byte_skew_ui={skew}"]))
+        sweep.append(case)
+        print(describe(f"sweep byte skew {skew:+.2f} UI", case))
+    swept = cpu_seconds()
+
+    cycles, bits = worst_training(cases)
+    print(f"train_cycles = {cycles}")
+    print(f"converged_bits = {bits}")
+    distance = worst_distance(sweep)
+    if distance is not None:
+        print(f"sweep_centre_distance_ui = {distance:.4f}")
+    print(f"sweep_failed_trainings = {sum(case.result != 'DONE' for case in sweep)}")
+    print(f"training_cpu_s = {trained - characterised:.1f}")
+    print(f"sweep_cpu_s = {swept - trained:.1f}")
+    print(f"model_cpu_s = {cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelBenchError, BuildError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
