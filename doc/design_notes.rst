@@ -223,6 +223,13 @@ into every copy. The build now keeps loops of more than four passes as loops
 took the build to about 30 s with the same simulation speed. With the model as merged, the build
 takes about 38 s and the whole bench, its five runs included, 49 s.
 
+The model bench runs at five corners and the lane bench at five more, each on the same binary, so
+rebuilding in every bench would have cost about 400 s of CPU in a sign-off run. ``make
+logic-build`` now builds once before the tests and the sign-off run, and the benches refuse a
+binary whose stamp does not match the hash of its sources. The logic bench alone then took 9.4 s
+of CPU (``signoff sim signoff/dq_slice.toml logic -j 1``). A fault that patches the logic rebuilds
+in its own copy of the project through the fault's build command.
+
 Depth of the receive path in one word clock
 -------------------------------------------
 

@@ -280,13 +280,20 @@ FAIL carries a cause, the FIFO never overflows and the known word matches at one
        PRBS7 errors in mission mode, the chosen code inside the common eye, user words equal to
        those sent, and the receive-path latency against the flush. A fifth run with one offset
        beyond the DAC's range must end in FAIL with the rail cause.
+   * - model bench
+     - The corner's characterisation writes the model's parameters, and the logic trains on the
+       model at byte skews of -0.3, 0 and +0.3 UI, each with bit skews within +-0.1 UI and
+       offsets from fixed seeds, then over a sweep of byte skew (below)
    * - reset test
      - Icarus, from an unknown state and from two random states (every variable deposited
        before reset), three stimuli each. An output counts as unknown when it shows X or Z
        after reset, or when its values differ between runs of one stimulus.
 
-The logic bench's testbench (``verif/byte_bench.sv``) serves the model bench too, from the same
-Verilator build. Besides the model's own plusargs (``+model_params``, ``+byte_skew_ui``,
+The logic bench's testbench (``verif/byte_bench.sv``) serves the model and lane benches too, from
+one Verilator build. ``make logic-build`` makes it in ``build/logic-build/`` with a stamp of the
+sources' hash beside the binary, and rebuilds only when the hash differs. A bench never builds: it
+fails when the binary is missing or its stamp does not match the sources, so ``make test`` runs
+``make logic-build`` first. Besides the model's own plusargs (``+model_params``, ``+byte_skew_ui``,
 ``+bit_skew_ui``, ``+skew_seed``, ``+offset_seed``, ``+no_offset``, ``+lane_aggressors``,
 ``+cal_fail_bit``, ``+clk4_phase``, ``+rng_seed``) it reads the ones below, and it ends every run
 with its figures as ``name = value`` lines.
@@ -326,9 +333,12 @@ with its figures as ``name = value`` lines.
      - Trimmed offset code of pin p, and the model's code nearest its offset
    * - ``rotation_p``
      - Word rotation of pin p
-   * - ``common_eye_code``, ``centre_margin_ps``
+   * - ``common_eye_code``, ``centre_margin_ps``, ``common_margin_ps``
      - The model's common-eye centre, and the smallest distance from the chosen code's
-       sampling instants to an eye edge, from the mission PRBS7 bits
+       sampling instants and from the centre's to an eye edge, from the mission PRBS7 bits
+   * - ``eye_width_ps_p``, ``sampling_even_ui_p``, ``sampling_odd_ui_p``
+     - Eye width of pin p at the sampler input, and the even and odd decision instants at the
+       chosen code from that eye's centre (later is positive)
    * - ``prbs_errors``, ``prbs_bits``
      - PRBS7 errors the mission checkers counted, and the bits they saw
    * - ``user_words_compared``, ``user_word_mismatches``
@@ -338,3 +348,36 @@ with its figures as ``name = value`` lines.
        only new samples, and the flush
    * - ``failures``
      - Checks that failed in this run
+
+Model bench
+-----------
+
+``bench/model_bench.py`` is the command bench ``model``. At each corner it runs the
+characterisation, which writes ``model_params.txt`` into the run folder, and trains the logic on
+the model with that file. The three skew cases give ``train_cycles`` (the most word clocks) and
+``converged_bits`` (the fewest pins that trained). The sweep then trains at byte skews from -0.5
+to +0.45 UI in steps of 0.05 UI with the bits aligned, and prints ``sweep_centre_distance_ui``,
+the largest distance of a chosen code from the common-eye centre. The distance is taken as the
+common-eye centre's ``sampling_margin`` less the chosen code's, since a margin falls by exactly
+the distance moved from the centre. Each training prints a line with its delay code and cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``train_cycles``, ``converged_bits``
+     - Worst of the three skew cases (rows training_cycles and training_bits)
+   * - ``sweep_centre_distance_ui``, ``sweep_failed_trainings``
+     - Largest distance from the common-eye centre over the sweep, and the sweep's trainings
+       that did not end in DONE
+   * - ``training_cpu_s``, ``sweep_cpu_s``, ``model_cpu_s``
+     - CPU of the skew cases, of the sweep, and of the whole bench with the characterisation
+
+The lane bench trains its own copy of the lane bit with ``train_lane_bit(parameters, folder)``
+from the same file. It runs one training with ``+lane_aggressors``, ``+no_offset`` and no skew
+and returns the strobe code and the offset code of model pin 3, that pin's eye width at the
+sampler input in UI, and the even and odd decision instants from its eye centre in UI. Under
+``+lane_aggressors`` every model line has both neighbours in the complement of its own bits, as
+the transistor lane's victim has, and pin 3 is taken from the middle of the byte.

@@ -78,8 +78,9 @@ on the pending list, `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make lane` | Installs the Python packages, runs the lane bench at tt and prints its figures and rows, about 25 minutes on one core. It passes when the lane's PRBS row is met (the model's row is not measured yet). `make lane CORNER=ss_hot` runs another corner. |
-| `make test` | What CI runs: the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/`, failing on FAIL or ERROR. |
-| `make rx`, `make dly` | The receiver and delay-line benches at one corner. |
+| `make test` | What CI runs: `make logic-build`, the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/`, failing on FAIL or ERROR. |
+| `make logic-build` | Builds the logic bench's testbench with the logic and the model in Verilator (`build/logic-build/`, about 40 s), which the logic, model and lane benches and the tests share. It rebuilds only when the sources' hash differs from the stamp beside the binary, and a bench fails on a missing or stale binary. |
+| `make rx`, `make dly`, `make model` | The receiver, delay-line and model benches at one corner. |
 | `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first). |
 
 ## Layout of the repository
