@@ -178,8 +178,11 @@ def cpu_seconds():
 
 def characterise(folder):
     """Runs the corner's characterisation, which writes model_params.txt into the run folder."""
-    import characterise as characterisation
-    import spice_run
+    try:
+        import characterise as characterisation
+        import spice_run
+    except ImportError as error:
+        raise ModelBenchError(f"the characterisation cannot be loaded: {error}") from None
     corner = spice_run.Corner()
     if corner.folder.resolve() != folder.resolve():
         raise ModelBenchError(f"run folder {folder} is not the corner's {corner.folder}")
