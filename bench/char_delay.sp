@@ -1,0 +1,37 @@
+* char: receiver delay against pad slew, with the samplers' input load
+* char_delay_data.inc holds the pad ramps and the run length.
+.include char_corner.inc
+.include char_delay_data.inc
+
+* supplies and references
+vrx vdd_rx 0 {vdd}
+vpad vdd_pad 0 {vdd}
+vref_src vref_src 0 0.6
+rvref vref_src vref 2k
+ibias vdd_rx ibias 10u
+vos_on os_on 0 {vdd}
+vos_off os_off 0 0
+vcal_off cal_off 0 0
+
+* VDDR loop
+xreg vref ibias vddr nbias pbias vdd_rx vdd_rx 0 rx_vddr
+
+* receiver behind a 40 ohm driver, with both samplers and their wire
+rpad pad_src pad 40
+xpad pad vdd_pad 0 interposer_pad
+xrx pad vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp rxn vdd_rx 0 rx_afe
+xse rxp rxn clke se seb vdd_rx 0 rx_sampler
+xso rxp rxn clko so sob vdd_rx 0 rx_sampler
+vclke clke 0 0
+vclko clko 0 {vdd}
+cwrxp rxp 0 15f
+cwrxn rxn 0 15f
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 5p $&delay_stop 0 10p
+let diff = v(rxp) - v(rxn)
+wrdata char_delay.txt v(pad) diff v(rxp)
+.endc
+.end

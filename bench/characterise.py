@@ -1,0 +1,634 @@
+#!/usr/bin/env python3
+"""Block characterisation at one corner, written as the byte model's parameter file."""
+
+import shutil
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import dly  # noqa: E402
+import lane_deck as deck  # noqa: E402
+import spice_run  # noqa: E402
+from char_measure import (code_table, dac_lsb, decision_instant, delays_after,  # noqa: E402
+                          delays_before, droop, falling_codes, format_params, level_at,
+                          on_slew_grid, sampled_response, sampler_decisions,
+                          settle_time, slope_at, slowest_settling, sweep_crossing,
+                          threshold_from_drop)
+from char_program import ReceiverProgram, State  # noqa: E402
+from dly_measure import load_positions, paired_delays, read_waves  # noqa: E402
+from measure import (MeasureError, crossings, first_bit_time, mean_phase,  # noqa: E402
+                     phase_offset, transition_times)
+
+BENCH = Path(__file__).resolve().parent
+UI = deck.UI
+DT = UI / 32
+VREF = 0.6
+CODES = 128
+
+# Model assumptions, stated with every rate the model estimates
+RJ_RMS = 1.5e-12
+NOISE_RMS = 1e-3
+
+# Receiver random offset, from the rx bench's fixed-seed mismatch run (see OFFSET_SIGMA_RUN)
+OFFSET_SIGMA = 10e-3
+OFFSET_SIGMA_RUN = "rx bench, 20 fixed-seed mismatch samples at tt on the schematic"
+
+# Transmitter: a frame of zeros, then a marked frame, d0 first
+TX_MARKER = (1, 0, 1, 1, 0, 0, 1, 0)
+TX_SETTLED = 7e-9
+TX_LATENCY_MAX = 6.5e-9
+
+# Driver inputs of the channel runs, each a ramp with the serialiser's edge
+DRIVE_OHMS = 100.0
+EVENT_START = 1e-9
+
+# Line responses: the window must hold the settling to 2 mV with a quarter of it to spare
+RESPONSE_SAMPLES = 96
+WINDOW = RESPONSE_SAMPLES * DT
+SETTLE_TOLERANCE = 2e-3
+LEVEL_SPAN = 50e-12
+
+# Receiver DC program: sweep spans around the expected thresholds, and the two pads at
+# which each code's drop across R_os is taken, from the expected threshold
+MID_SPAN = 4e-3
+CHECK_SPAN = 4e-3
+CHECK_CODES = (63, 31)
+CHECK_TOLERANCE = 1e-3
+REFERENCE_STEP = 0.01
+REFERENCE_SPAN = 4e-3
+PARKED = (20e-3, 10e-3)
+CODE_ORDER = tuple(range(31, -1, -1)) + tuple(range(32, 64))
+
+# Receiver transient: VDDR start-up in calibration, mission mode, then eight pads falling
+OTHER_FIRST_STAGES = 8
+ENABLE_AT = 5e-9
+LOGIC_EDGE = 50e-12
+MISSION_AT = 0.5e-6
+DRIVE_AFTER = 1e-9
+FALL_AT = 0.65e-6
+MISSION_SPAN = 20e-9
+MISSION_DRIFT = 0.3e-3
+FALL_AFTER = 1.5e-9
+RX_MAX_STEP = 10e-9
+VDDR_TOLERANCE = 2e-3
+VDDR_TAIL = 0.15e-6
+
+# Receiver delay: pad ramps at multiples of the real pad slew
+SLEW_FACTORS = (0.5, 0.7, 1.0, 1.4, 2.0)
+EDGE_HOLD = 0.6e-9
+
+# Strobe: codes 0 and 127 first, on a coarser time step, only to time the sweep's load
+# switches. The sweep's step sets its delays within about 5 ps of a converged run; a
+# 20 ps step would add 15 ps at code 0.
+STATIC_PERIODS = 3
+STATIC_DRAIN = (4e-9, 7e-9)
+STATIC_STEP = 20e-12
+SWEEP_STEP = 10e-12
+STATIC_AGREEMENT = 50e-12
+
+# Sampler decision: one data edge a clock period, coarse sweep then fine around the boundary
+SAMPLER_PERIOD = 1e-9
+SAMPLER_START = 1e-9
+COARSE_OFFSETS = np.arange(-60e-12, 160e-12 + 1e-15, 10e-12)
+FINE_SPAN = 6e-12
+FINE_STEP = 0.5e-12
+DECIDE_AFTER = 0.8e-9
+
+# Divider
+DIVIDER_PERIODS = 12
+DIVIDER_SETTLE = 4
+
+
+class CharacterisationError(spice_run.SimulationError):
+    """A characterisation part whose simulation or measurement failed."""
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def pwl_line(name, node, points):
+    return f"v{name} {node} 0 {deck.pwl(points)}"
+
+
+def ramp_points(edges, low, high, initial):
+    """PWL points of a wave that starts at initial (low or high) and ramps at each (centre, width)."""
+    level = initial
+    points = [(0.0, level)]
+    for centre, width in edges:
+        target = high if level == low else low
+        points += [(centre - width / 2, level), (centre + width / 2, target)]
+        level = target
+    return points
+
+
+def clock_points(first, count, period, width, vdd):
+    edges = []
+    for rise in first + period * np.arange(count):
+        edges += [(rise, width), (rise + period / 2, width)]
+    return ramp_points(edges, 0.0, vdd, 0.0)
+
+
+def table_source(name, node, steps, values, control="v(step)"):
+    """B source whose value follows `values` against the DC program's step variable."""
+    points = []
+    for index, (step, value) in enumerate(zip(steps, values)):
+        inside = 0 < index < len(values) - 1
+        if inside and values[index - 1] == value == values[index + 1]:
+            continue
+        points.append(f"{step:g}, {value:.6g}")
+    rows = [", ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    body = ",\n+ ".join(rows)
+    return f"b{name} {node} 0 v = pwl({control},\n+ {body})"
+
+
+def program_sources(table):
+    """B sources of a DC program's columns: os5..os0, the pad and vref."""
+    steps = np.arange(table.shape[0])
+    nodes = ("os5", "os4", "os3", "os2", "os1", "os0", "p0_src", "vref_src")
+    return [table_source(node.split("_")[0], node, steps, table[:, column])
+            for column, node in enumerate(nodes)]
+
+
+class Characterisation:
+    """One corner's runs, in dependency order, with the CPU that each part used."""
+
+    def __init__(self, corner, report=emit):
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.folder = Path(corner.folder) / "char"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.report = report
+        self.cpu = {}
+        lines = ["* corner models, cells, parents and channel", *deck.includes(corner)]
+        (self.folder / "char_corner.inc").write_text("\n".join(lines) + "\n")
+
+    # running a fixed deck with its data include
+
+    def simulate(self, name, data_lines, run=None):
+        """Copy the fixed deck, write its data include and run it; run names the copy and its log."""
+        run = run or name
+        output = self.folder / f"{name}.txt"
+        shutil.copy(BENCH / f"{name}.sp", self.folder / f"{run}.sp")
+        (self.folder / f"{name}_data.inc").write_text("\n".join(data_lines) + "\n")
+        output.unlink(missing_ok=True)
+        cpu = spice_run.run(self.folder / f"{run}.sp", self.folder, outputs=[output.name])
+        return cpu, read_waves(output)
+
+    def part(self, name, function, *args):
+        started = time.process_time()
+        try:
+            result, spice_cpu = function(*args)
+        except (spice_run.SimulationError, MeasureError, ValueError) as error:
+            raise CharacterisationError(f"{name} failed: {error}") from None
+        self.cpu[name] = spice_cpu + time.process_time() - started
+        return result
+
+    # serialiser latency and strobe launch
+
+    def transmitter(self):
+        vdd = self.vdd
+        bits = np.array([0] * 8 + list(TX_MARKER), dtype=np.uint8)
+        stop = deck.CLOCK_START + bits.size / 8 * deck.FRAME + TX_LATENCY_MAX
+        data = [*deck.bench_clocks(vdd), *deck.data_inputs(list(bits), vdd, deck.CLOCK_START),
+                f".csparam tx_stop={stop:.6e}"]
+        cpu, waves = self.simulate("char_tx", data)
+        t = waves.time
+        serial = waves.vector("v(xtxd.ser)")
+        strobe = waves.vector("v(xtxs.ser)")
+
+        # the frame of zeros is taken on the ck250 edge at CLOCK_START
+        clock = crossings(t, waves.vector("v(ck250)"), vdd / 2, "rising")
+        if clock.size == 0:
+            raise MeasureError("ck250 never rises")
+        take = clock[np.argmin(np.abs(clock - deck.CLOCK_START))]
+        first, errors = first_bit_time(t, serial, vdd / 2, bits, TX_SETTLED, UI, min_overlap=bits.size)
+        if errors:
+            raise MeasureError(f"the serialiser output carries {errors} wrong bits")
+
+        launched = crossings(t, strobe, vdd / 2, "both")
+        launched = launched[launched > TX_SETTLED]
+        offset = phase_offset(mean_phase(launched, UI), np.mod(first, UI), UI) * UI
+        high_first = float(np.interp(first + UI / 2, t, strobe)) > vdd / 2
+
+        late = t > TX_SETTLED
+        rising, falling = transition_times(t[late], serial[late], 0.2 * vdd, 0.8 * vdd, UI)
+        if rising.size == 0 or falling.size == 0:
+            raise MeasureError("the serialiser output never switches both ways")
+        return {"tx_latency": first - take, "dqs_tx_offset": offset, "dqs_high_first": high_first,
+                "edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
+
+    # line and coupling responses
+
+    def line(self, edge):
+        vdd = self.vdd
+        ramp = edge / 0.6
+        events = EVENT_START + WINDOW * np.arange(4)
+        stop = events[-1] + WINDOW + 2 * DT
+        victim = ramp_points([(events[0], ramp), (events[1], ramp)], 0.0, vdd, 0.0)
+        neighbour = ramp_points([(events[2], ramp), (events[3], ramp)], 0.0, vdd, 0.0)
+        data = [pwl_line("d_v", "d_v_src", victim), f"rd_v d_v_src d_v {DRIVE_OHMS}",
+                pwl_line("d_a", "d_a_src", neighbour), f"rd_a d_a_src d_a {DRIVE_OHMS}",
+                "vd_c d_c_src 0 0", f"rd_c d_c_src d_c {DRIVE_OHMS}",
+                f".csparam line_stop={stop:.6e}"]
+        cpu, waves = self.simulate("char_line", data)
+        t = waves.time
+        far = waves.vector("v(v_far)")
+
+        starts = []
+        for node, edges in (("v(d_v)", events[:2]), ("v(d_a)", events[2:])):
+            found = crossings(t, waves.vector(node), vdd / 2, "both")
+            for planned in edges:
+                near = found[np.abs(found - planned) < ramp]
+                if near.size != 1:
+                    raise MeasureError(f"{node} does not cross mid-rail once near {planned:.4g} s")
+                starts.append(float(near[0]))
+
+        names = ("line_rise", "line_fall", "couple_rise", "couple_fall")
+        levels = [level_at(t, far, start, LEVEL_SPAN) for start in starts]
+        responses = {name: sampled_response(t, far, start, DT, RESPONSE_SAMPLES, level)
+                     for name, start, level in zip(names, starts, levels)}
+        settle, slowest = slowest_settling(list(responses.values()), DT, SETTLE_TOLERANCE)
+        if settle > 0.75 * WINDOW:
+            raise MeasureError(f"{names[slowest]} takes {settle * 1e12:.0f} ps to settle within "
+                               f"{SETTLE_TOLERANCE * 1e3:.0f} mV, too long for its window")
+
+        slew_rise, cross_rise = slope_at(t, far, VREF, "rising", after=starts[0])
+        slew_fall, cross_fall = slope_at(t, far, VREF, "falling", after=starts[1])
+
+        # the victim's receiver is loaded as the strobe receiver
+        output = waves.vector("v(rxp_v)")
+        front = [delays_after([cross], crossings(t, output, vdd / 2, kind), WINDOW)[0]
+                 for cross, kind in ((cross_rise, "rising"), (cross_fall, "falling"))]
+        rising, falling = transition_times(t, output, 0.2 * vdd, 0.8 * vdd, UI)
+        if rising.size == 0 or falling.size == 0:
+            raise MeasureError("the receiver output never switches both ways")
+        return {**responses, "pad_low": levels[0], "pad_high": levels[1],
+                "slew_rise": slew_rise, "slew_fall": -slew_fall,
+                "delay_rise": cross_rise - starts[0], "delay_fall": cross_fall - starts[1],
+                "settle": settle, "strobe_rise": front[0], "strobe_fall": front[1],
+                "strobe_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
+
+    # receiver threshold against offset code
+
+    def threshold(self):
+        program = ReceiverProgram(State(pad=0.0))
+        program.build_codes(CODE_ORDER, CHECK_CODES, MID_SPAN, CHECK_SPAN, PARKED,
+                            (("reference_high", VREF + REFERENCE_STEP),
+                             ("reference_low", VREF - REFERENCE_STEP)), REFERENCE_SPAN)
+        table, index = program.expanded(self.vdd)
+        data = ["vstep step 0 0", *program_sources(table), f".csparam last_step={table.shape[0] - 1}"]
+        cpu, sweep = self.simulate("char_threshold", data)
+        if sweep.time.size != table.shape[0] or np.any(sweep.time != np.arange(table.shape[0])):
+            raise MeasureError("the DC program did not run every step")
+        pad, gate, output, vddr = (sweep.vector(name)
+                                   for name in ("v(pad0)", "v(xrx0.gin)", "diff", "v(vddr)"))
+        found = {}
+        for name in program.segments:
+            inputs, outputs, gates, supply = program.segment(name, index, pad, output, gate, vddr)
+            found[name] = sweep_crossing(inputs, outputs, {"gate": gates, "vddr": supply})
+        high, low = found["reference_high"], found["reference_low"]
+        if abs(high["vddr"] - low["vddr"]) < 1e-3:
+            raise MeasureError("vref does not move VDDR")
+        drops = {code: (pad[index[steps]], pad[index[steps]] - gate[index[steps]])
+                 for code, steps in program.code_steps.items()}
+        own = {code: threshold_from_drop(found["mid"]["gate"], *drops[code]) for code in CHECK_CODES}
+        check = max(abs(found[f"check{code}"]["at"] - own[code]) for code in CHECK_CODES)
+        if check > CHECK_TOLERANCE:
+            raise MeasureError(f"rail-code thresholds from R_os and from full sweeps differ by "
+                               f"{check * 1e3:.2f} mV")
+        return {"drops": drops, "mid": found["mid"], "check": check,
+                "per_vddr": (high["at"] - low["at"]) / (high["vddr"] - low["vddr"])}, cpu
+
+    # VDDR start-up and droop on nine first stages
+
+    def receiver(self, line):
+        vdd = self.vdd
+        low, high = line["pad_low"], line["pad_high"]
+        fall = (high - low) / ((line["slew_rise"] + line["slew_fall"]) / 2)
+        enable = [(0.0, 0.0), (ENABLE_AT, 0.0), (ENABLE_AT + LOGIC_EDGE, vdd)]
+        calibration = [(0.0, vdd), (MISSION_AT, vdd), (MISSION_AT + LOGIC_EDGE, 0.0)]
+        driven = MISSION_AT + DRIVE_AFTER
+        others = [(0.0, VREF), (driven, VREF), (driven + fall, high),
+                  (FALL_AT - fall / 2, high), (FALL_AT + fall / 2, low)]
+        data = [pwl_line("en", "en_src", enable), f"ren en_src en {DRIVE_OHMS}",
+                pwl_line("cal", "cal_src", calibration), f"rcal cal_src cal {DRIVE_OHMS}",
+                pwl_line("other", "other_src", others),
+                f".csparam rx_stop={FALL_AT + FALL_AFTER:.6e}",
+                f".csparam rx_max_step={RX_MAX_STEP:.6e}"]
+        cpu, waves = self.simulate("char_rx", data)
+        t = waves.time
+        vddr = waves.vector("v(vddr)")
+
+        enabled = crossings(t, waves.vector("v(en)"), vdd / 2, "rising")
+        if enabled.size != 1:
+            raise MeasureError("en does not rise once")
+        before = t < MISSION_AT
+        settle, calibration_level = settle_time(t[before], vddr[before], enabled[0],
+                                                VDDR_TOLERANCE, VDDR_TAIL)
+        starts = FALL_AT - fall / 2
+        mission_level = level_at(t, vddr, starts, MISSION_SPAN)
+        drift = abs(level_at(t, vddr, starts - MISSION_SPAN, MISSION_SPAN) - mission_level)
+        if drift > MISSION_DRIFT:
+            raise MeasureError(f"VDDR still moves by {drift * 1e3:.2f} mV before the pads fall")
+        fell = crossings(t, waves.vector("v(pad1)"), VREF, "falling")
+        fell = fell[fell > starts]
+        if fell.size == 0:
+            raise MeasureError("the other pads never fall")
+        peak, mean = droop(t, vddr, starts, fell[0], UI)
+        return {"settle": settle, "calibration": calibration_level, "mission": mission_level,
+                "droop": peak, "droop_mean": mean}, cpu
+
+    @staticmethod
+    def thresholds(codes, vddr):
+        """Every code's pad threshold on a VDDR of the nine-stage bench.
+
+        The gate trip point moves with VDDR as the mid-code threshold does against VDDR when
+        vref moves it, and each code adds its own drop across R_os.
+        """
+        trip = codes["mid"]["gate"] + codes["per_vddr"] * (vddr - codes["mid"]["vddr"])
+        return np.array([threshold_from_drop(trip, *codes["drops"][code]) for code in range(64)])
+
+    # receiver delay against pad slew
+
+    def delay(self, line, threshold):
+        vdd = self.vdd
+        low, high = line["pad_low"], line["pad_high"]
+        real = (line["slew_rise"] + line["slew_fall"]) / 2
+        edges, when = [], EVENT_START
+        for factor in SLEW_FACTORS:
+            width = (high - low) / (factor * real)
+            for _ in range(2):
+                edges.append((when + width / 2, width))
+                when += width + EDGE_HOLD
+        data = [pwl_line("ramp", "pad_src", ramp_points(edges, low, high, low)),
+                f".csparam delay_stop={when:.6e}"]
+        cpu, waves = self.simulate("char_delay", data)
+        t = waves.time
+        pad = waves.vector("v(pad)")
+        output = waves.vector("diff")
+
+        slews = {"rising": [], "falling": []}
+        delays = {"rising": [], "falling": []}
+        for index, (centre, width) in enumerate(edges):
+            kind = "rising" if index % 2 == 0 else "falling"
+            slew, crossing = slope_at(t, pad, threshold, kind, after=centre - width)
+            delays[kind].append(delays_after([crossing], crossings(t, output, 0.0, kind), EDGE_HOLD)[0])
+            slews[kind].append(abs(slew))
+        slew = np.sqrt(np.array(slews["rising"]) * np.array(slews["falling"]))
+        rise = on_slew_grid(slew, slews["rising"], delays["rising"])
+        fall = on_slew_grid(slew, slews["falling"], delays["falling"])
+        at_real = SLEW_FACTORS.index(1.0)
+
+        rising, falling = transition_times(t, waves.vector("v(rxp)"), 0.2 * vdd, 0.8 * vdd, UI)
+        if rising.size == 0 or falling.size == 0:
+            raise MeasureError("rxp never switches both ways")
+        return {"slew": slew, "rise": rise, "fall": fall,
+                "rise_real": float(rise[at_real]), "fall_real": float(fall[at_real]),
+                "output_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
+
+    # strobe delay line and clock split, every code
+
+    def strobe_data(self, points, select_lines, stop, step):
+        return [pwl_line("in", "in_src", points), f"rin in_src in {dly.STROBE_OHMS}", *select_lines,
+                f".param phase_load={dly.PHASE_LOAD:.4e} divider_input={dly.DIVIDER_INPUT:.4e}",
+                f".csparam strobe_stop={stop:.6e}", f".csparam strobe_max_step={step:.3e}"]
+
+    def strobe(self, edge):
+        vdd = self.vdd
+        ramp = edge / 0.6
+        band = 0.1 * vdd
+        loads = load_positions(self.corner.netlist.read_text())
+        missing = [bit for bit in range(CODES - 1) if bit not in loads]
+        if missing:
+            raise MeasureError(f"no load found for select bits {missing[:5]}")
+
+        # codes 0 and 127 in one run, the strobe stopped and drained in between
+        span = STATIC_PERIODS * dly.PERIOD
+        switch = dly.STROBE_START + span + STATIC_DRAIN[0]
+        restart = switch + dly.PERIOD / 2
+        stop = restart + span + STATIC_DRAIN[1]
+        points = (clock_points(dly.STROBE_START, STATIC_PERIODS, dly.PERIOD, ramp, vdd)
+                  + clock_points(restart, STATIC_PERIODS, dly.PERIOD, ramp, vdd)[1:])
+        select = deck.pwl([(0.0, 0.0), (switch, 0.0), (switch + dly.SELECT_EDGE, vdd)])
+        selects = [f"vsel{bit} sel{bit} 0 {select}" for bit in range(CODES - 1)]
+        cpu_static, waves = self.simulate("char_strobe", self.strobe_data(points, selects, stop, STATIC_STEP),
+                                          run="char_strobe_static")
+        t = waves.time
+        rises = {node: crossings(t, waves.vector(node), vdd / 2, "rising", hysteresis=band)
+                 for node in ("v(in)", "v(line)", "v(clke)", "v(clko)")}
+        static = {}
+        for code, (begin, end) in ((0, (0.0, switch)), (CODES - 1, (switch, t[-1]))):
+            found = {node: times[(times > begin) & (times < end)] for node, times in rises.items()}
+            if max(times[-1] for times in found.values()) > end - dly.DRAIN_MARGIN:
+                raise MeasureError(f"code {code}: the strobe does not drain in its part of the run")
+            clke = paired_delays(found["v(in)"], found["v(clke)"], 2)
+            if abs(clke[1] - clke[0]) > 2e-12:
+                raise MeasureError(f"code {code}: delay still moving ({(clke[1] - clke[0]) * 1e12:.1f} ps)")
+            static[code] = {"line": paired_delays(found["v(in)"], found["v(line)"], 1)[0],
+                            "clke": clke[1]}
+
+        # the sweep, one code a strobe period
+        changes, _ = dly.sweep_selects(loads, static[0]["line"], static[CODES - 1]["line"])
+        selects = [f"vsel{bit} sel{bit} 0 {deck.pwl(dly.select_points(False, changes[bit], vdd))}"
+                   for bit in range(CODES - 1)]
+        cycles = dly.WARMUP + CODES + dly.TAIL
+        stop = dly.STROBE_START + cycles * dly.PERIOD + static[CODES - 1]["clke"] + 2 * dly.PERIOD
+        points = clock_points(dly.STROBE_START, cycles, dly.PERIOD, ramp, vdd)
+        cpu, waves = self.simulate("char_strobe", self.strobe_data(points, selects, stop, SWEEP_STEP))
+        t = waves.time
+        edges = {name: crossings(t, waves.vector(node), vdd / 2, kind, hysteresis=band)
+                 for name, node, kind in (("in_rise", "v(in)", "rising"), ("in_fall", "v(in)", "falling"),
+                                          ("clke", "v(clke)", "rising"), ("clko", "v(clko)", "rising"))}
+        if max(edges["clke"][-1], edges["clko"][-1]) > t[-1] - dly.DRAIN_MARGIN:
+            raise MeasureError("the last clock edge comes too close to the end of the run")
+
+        count = CODES + dly.TAIL
+        even = paired_delays(edges["in_rise"], edges["clke"], count)
+        odd = paired_delays(edges["in_fall"], edges["clko"], count)
+        for name, delays in (("clke", even), ("clko", odd)):
+            jumps = np.flatnonzero(np.abs(np.diff(delays)) > dly.PERIOD / 4)
+            if jumps.size:
+                raise MeasureError(f"{name} lost or gained a pulse near code {jumps[0] + 1}")
+        even = even[:CODES]
+        for code in (0, CODES - 1):
+            if abs(even[code] - static[code]["clke"]) > STATIC_AGREEMENT:
+                raise MeasureError(f"code {code}: the sweep gives {even[code] * 1e12:.1f} ps, "
+                                   f"the static run {static[code]['clke'] * 1e12:.1f} ps")
+        inverted = [loads[bit].inverted for bit in range(CODES - 1)]
+        odd, interpolated = code_table(falling_codes(inverted, count, CODES), odd, CODES)
+
+        rising, falling = transition_times(t, waves.vector("v(clke)"), 0.2 * vdd, 0.8 * vdd, UI)
+        if rising.size == 0 or falling.size == 0:
+            raise MeasureError("clke never switches both ways")
+        return {"even": even, "odd": odd, "interpolated": interpolated.size,
+                "clock_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu_static + cpu
+
+    # sampler decision instant
+
+    def sampler_sweep(self, run, offsets, clock_edge, data_edge):
+        vdd = self.vdd
+        planned = np.repeat(offsets, 2)
+        cycles = planned.size
+        data_ramp = data_edge / 0.6
+        clock_rises = SAMPLER_START + SAMPLER_PERIOD * np.arange(cycles + 1)
+        data_edges = [(rise + offset, data_ramp) for rise, offset in zip(clock_rises, planned)]
+        stop = clock_rises[-1] + SAMPLER_PERIOD / 2
+        data = [pwl_line("clk", "clk_src", clock_points(SAMPLER_START, cycles + 1, SAMPLER_PERIOD,
+                                                        clock_edge / 0.6, vdd)),
+                f"rclk clk_src clk {deck.CLOCK_OHMS}",
+                pwl_line("inp", "inp_src", ramp_points(data_edges, 0.0, vdd, 0.0)),
+                f"rinp inp_src inp {DRIVE_OHMS}",
+                pwl_line("inn", "inn_src", ramp_points(data_edges, 0.0, vdd, vdd)),
+                f"rinn inn_src inn {DRIVE_OHMS}",
+                f".csparam sampler_stop={stop:.6e}"]
+        cpu, waves = self.simulate("char_sampler", data, run=run)
+        measured, took_new = sampler_decisions(waves.time, waves.vector("v(clk)"), waves.vector("data"),
+                                               waves.vector("v(q)"), vdd, cycles, DECIDE_AFTER)
+        if np.max(np.abs(measured - planned)) > data_ramp:
+            raise MeasureError("data edges do not line up with the clock edges planned")
+        return (decision_instant(measured[0::2], took_new[0::2]),
+                decision_instant(measured[1::2], took_new[1::2])), cpu
+
+    def sampler(self, clock_edge, data_edge):
+        coarse, cpu_coarse = self.sampler_sweep("char_sampler_coarse", COARSE_OFFSETS,
+                                                clock_edge, data_edge)
+        offsets = np.arange(min(coarse) - FINE_SPAN, max(coarse) + FINE_SPAN + FINE_STEP / 2, FINE_STEP)
+        (rise, fall), cpu_fine = self.sampler_sweep("char_sampler_fine", offsets, clock_edge, data_edge)
+        return {"rise": rise, "fall": fall, "decision": (rise + fall) / 2}, cpu_coarse + cpu_fine
+
+    # divider
+
+    def divider(self, clock_edge):
+        vdd = self.vdd
+        release = dly.RESET_RELEASE
+        stop = SAMPLER_START + DIVIDER_PERIODS * dly.PERIOD
+        data = [pwl_line("clko", "clko_src", clock_points(SAMPLER_START, DIVIDER_PERIODS, dly.PERIOD,
+                                                          clock_edge / 0.6, vdd)),
+                f"rclko clko_src clko {deck.CLOCK_OHMS}",
+                pwl_line("rst", "rst", [(0.0, vdd), (release, vdd), (release + LOGIC_EDGE, 0.0)]),
+                f".param clk4_load={dly.CLK4_LOAD:.4e}",
+                f".csparam divider_stop={stop:.6e}"]
+        cpu, waves = self.simulate("char_divider", data)
+        t = waves.time
+        clock = crossings(t, waves.vector("v(clko)"), vdd / 2, "rising")
+        divided = crossings(t, waves.vector("v(div4)"), vdd / 2, "rising", hysteresis=0.1 * vdd)
+        divided = divided[divided > SAMPLER_START + DIVIDER_SETTLE * dly.PERIOD]
+        if divided.size < 2:
+            raise MeasureError("rx_clk4 does not toggle")
+        delays = delays_before(clock, divided, dly.PERIOD)
+        return {"delay": float(np.mean(delays)), "spread": float(np.ptp(delays))}, cpu
+
+    # the whole corner
+
+    def run(self):
+        report = self.report
+
+        tx = self.part("transmitter", self.transmitter)
+        report("tx_latency_ps", tx["tx_latency"] * 1e12)
+        report("dqs_tx_offset_ps", tx["dqs_tx_offset"] * 1e12)
+        report("tx_input_edge_ps", tx["edge"] * 1e12)
+
+        line = self.part("line", self.line, tx["edge"])
+        report("pad_low_mv", line["pad_low"] * 1e3)
+        report("pad_swing_mv", (line["pad_high"] - line["pad_low"]) * 1e3)
+        report("line_delay_rise_ps", line["delay_rise"] * 1e12)
+        report("line_delay_fall_ps", line["delay_fall"] * 1e12)
+        report("pad_slew_rise_v_per_ns", line["slew_rise"] * 1e-9)
+        report("pad_slew_fall_v_per_ns", line["slew_fall"] * 1e-9)
+        report("couple_peak_mv", max(np.abs(line["couple_rise"]).max(),
+                                     np.abs(line["couple_fall"]).max()) * 1e3)
+        report("line_settle_ps", line["settle"] * 1e12)
+
+        codes = self.part("threshold", self.threshold)
+        receiver = self.part("receiver", self.receiver, line)
+        try:
+            thresholds = self.thresholds(codes, receiver["calibration"])
+            mission = self.thresholds(codes, receiver["mission"])[32]
+            lsb = dac_lsb(thresholds)
+        except MeasureError as error:
+            raise CharacterisationError(f"threshold failed: {error}") from None
+        sso = -receiver["droop"] / OTHER_FIRST_STAGES * codes["per_vddr"]
+        report("rx_threshold_mid_mv", (thresholds[32] - VREF) * 1e3)
+        report("rx_lsb_mv", lsb * 1e3)
+        report("rx_range_up_mv", (thresholds[63] - thresholds[32]) * 1e3)
+        report("rx_range_down_mv", (thresholds[32] - thresholds[31]) * 1e3)
+        report("rx_rail_check_mv", codes["check"] * 1e3)
+        report("rx_mission_shift_mv", (mission - thresholds[32]) * 1e3)
+        report("rx_threshold_per_vddr", codes["per_vddr"])
+        report("vddr_calibration_v", receiver["calibration"])
+        report("vddr_mission_v", receiver["mission"])
+        report("vddr_settle_ns", receiver["settle"] * 1e9)
+        report("vddr_droop_mv", receiver["droop"] * 1e3)
+        report("vddr_droop_mean_mv", receiver["droop_mean"] * 1e3)
+        report("rx_sso_mv", sso * 1e3)
+
+        delay = self.part("delay", self.delay, line, mission)
+        report("rx_delay_rise_ps", delay["rise_real"] * 1e12)
+        report("rx_delay_fall_ps", delay["fall_real"] * 1e12)
+        report("rx_duty_error_ps", (delay["rise_real"] - delay["fall_real"]) * 1e12)
+
+        strobe = self.part("strobe", self.strobe, line["strobe_edge"])
+        report("dqs_odd_interpolated", strobe["interpolated"])
+
+        sampler = self.part("sampler", self.sampler, strobe["clock_edge"], delay["output_edge"])
+        report("sampler_decision_ps", sampler["decision"] * 1e12)
+        report("sampler_decision_rise_ps", sampler["rise"] * 1e12)
+        report("sampler_decision_fall_ps", sampler["fall"] * 1e12)
+        even = line["strobe_rise"] + strobe["even"] + sampler["decision"]
+        odd = line["strobe_fall"] + strobe["odd"] + sampler["decision"]
+        for code in (0, CODES - 1):
+            report(f"dqs_even{code}_ps", even[code] * 1e12)
+            report(f"dqs_odd{code}_ps", odd[code] * 1e12)
+        report("strobe_step_max_ps", float(np.diff(even).max()) * 1e12)
+
+        divider = self.part("divider", self.divider, strobe["clock_edge"])
+        report("clk4_delay_ps", divider["delay"] * 1e12)
+        report("clk4_delay_spread_ps", divider["spread"] * 1e12)
+
+        params = {
+            "dt": DT, "vdd": self.vdd, "vref": VREF, "pad_low": line["pad_low"],
+            "line_rise": line["line_rise"], "line_fall": line["line_fall"],
+            "couple_rise": line["couple_rise"], "couple_fall": line["couple_fall"],
+            "tx_latency": tx["tx_latency"], "dqs_tx_offset": tx["dqs_tx_offset"],
+            "rx_threshold": thresholds, "rx_slew": delay["slew"],
+            "rx_delay_rise": delay["rise"], "rx_delay_fall": delay["fall"],
+            "rx_sso": sso, "offset_sigma": OFFSET_SIGMA,
+            "dqs_even": even, "dqs_odd": odd, "sampler_decision": sampler["decision"],
+            "clk4_delay": divider["delay"], "vddr_settle": receiver["settle"],
+            "rj_rms": RJ_RMS, "noise_rms": NOISE_RMS,
+        }
+        strobe_level = "high" if tx["dqs_high_first"] else "low"
+        comments = [
+            f"Byte model parameters at corner {self.corner.name}, from transistor runs of "
+            "bench/characterise.py through the corner's header and netlist",
+            f"offset_sigma from the {OFFSET_SIGMA_RUN}",
+            "rj_rms and noise_rms are assumptions, not measurements",
+            f"DQS is {strobe_level} during the first bit of a frame",
+        ]
+        try:
+            text = format_params(params, comments)
+        except MeasureError as error:
+            raise CharacterisationError(f"parameter file: {error}") from None
+        (Path(self.corner.folder) / "model_params.txt").write_text(text)
+
+        for name, cpu in self.cpu.items():
+            report(f"char_cpu_{name}_s", cpu)
+        report("char_cpu_s", sum(self.cpu.values()))
+        return params
+
+
+def main():
+    try:
+        Characterisation(spice_run.Corner()).run()
+    except spice_run.SimulationError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
