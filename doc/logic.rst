@@ -375,6 +375,12 @@ the distance moved from the centre. Each training prints a line with its delay c
    * - ``training_cpu_s``, ``sweep_cpu_s``, ``model_cpu_s``
      - CPU of the skew cases, of the sweep, and of the whole bench with the characterisation
 
+At tt, in ``signoff sim signoff/dq_slice.toml model --corner tt --samples 0 -j 1`` with
+parameters from the schematic, the skew cases took at most 2,483 word clocks and trained all 8
+bits, and the sweep's largest distance from the common-eye centre was 0.027 UI (13.7 ps, about
+one delay step). Each training took about 1.8 s of CPU, the sweep 36.5 s and the skew cases
+4.8 s.
+
 The lane bench trains its own copy of the lane bit with ``train_lane_bit(parameters, folder)``
 from the same file. It runs one training with ``+lane_aggressors``, ``+no_offset`` and no skew
 and returns the strobe code and the offset code of model pin 3, that pin's eye width at the
