@@ -5,10 +5,12 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS    := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= tt
+BENCH   ?= dly
+CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane rx dly test unit signoff lock plots clean
+.PHONY: all setup lane rx dly crossed test unit signoff lock plots clean
 
 all: test
 
@@ -29,6 +31,19 @@ rx: setup
 
 dly: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml dly --corner $(CORNER)
+
+# One bench at the crossed corners of bench/crossed_corners.toml, one corner at a time, outside
+# CI (dly, tx, rx_chain, rx or lane). Every corner runs, and the target fails if any did.
+crossed: setup
+	@mkdir -p build/crossed; failed=""; for corner in $(CROSSED); do \
+	  echo "== $(BENCH) at $$corner"; \
+	  /usr/bin/time -f "cpu_s = %U user, %S system" -o build/crossed/$(BENCH)-$$corner.cpu \
+	    $(SIGNOFF) sim bench/crossed_corners.toml $(BENCH) --corner $$corner --samples 0 -j 1 \
+	    --out build/crossed/$(BENCH)-$$corner > build/crossed/$(BENCH)-$$corner.log 2>&1 \
+	    || failed="$$failed $$corner"; \
+	  cat build/crossed/$(BENCH)-$$corner.log build/crossed/$(BENCH)-$$corner.cpu; \
+	done; \
+	if [ -n "$$failed" ]; then echo "$(BENCH) failed at:$$failed"; exit 1; fi
 
 unit: setup
 	$(PYTHON) -m pytest -q tests

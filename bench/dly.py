@@ -53,8 +53,8 @@ TAIL = 2
 SWITCH_AFTER_EDGE = 150e-12
 SWEEP_AGREEMENT = 3e-12
 
-# Code steps with the strobe running (tt and ss_hot)
-STEP_CORNERS = ("tt", "ss_hot")
+# Code steps with the strobe running, at tt, ss_hot and the crossed corners
+STEP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "tt_rc_wcs", "tt_rc_bcs")
 STEP_START_CODE = 64
 SINGLE_STEPS = 8
 SINGLE_SPACING = 2.125e-9
