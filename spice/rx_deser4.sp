@@ -2,13 +2,17 @@
 .subckt rx_deser4 d clk clk4 q3 q2 q1 q0 vdd vss
 
 * shift clock buffers
-* The shift clock is delayed by two extra stages to give the odd bit, which leaves its latch
+* The shift clock is delayed by four extra stages to give the odd bit, which leaves its latch
 * late in the clke period, setup margin. Hold margin is half a period, since the latches only
-* open again when clko rises.
+* open again after clko rises.
 XCMP1 shift_delay1 clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XCMN1 shift_delay1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u
-XCMP2 shift_delay2 shift_delay1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-XCMN2 shift_delay2 shift_delay1 vss vss sg13_lv_nmos w=0.8u l=0.13u
+XCMP1B shift_delay1b shift_delay1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XCMN1B shift_delay1b shift_delay1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XCMP1C shift_delay1c shift_delay1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XCMN1C shift_delay1c shift_delay1b vss vss sg13_lv_nmos w=0.6u l=0.13u
+XCMP2 shift_delay2 shift_delay1c vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+XCMN2 shift_delay2 shift_delay1c vss vss sg13_lv_nmos w=0.8u l=0.13u
 XCMP3 shift_clk_b shift_delay2 vdd vdd sg13_lv_pmos w=3u l=0.13u  $ sixteen clocked gates of four flops
 XCMN3 shift_clk_b shift_delay2 vss vss sg13_lv_nmos w=1.5u l=0.13u
 XCMP4 shift_clk shift_clk_b vdd vdd sg13_lv_pmos w=3u l=0.13u
