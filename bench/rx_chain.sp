@@ -18,8 +18,8 @@ cclk4 clk4 0 164f $ eight deserialisers' load clocks and 500 um of wire
 
 * data: +-10 mV about mid-rail on each input through 200 ohm, 2 Gb/s
 * One 8 ns period of 1001110100010110 repeats. Each bit starts 150 ps after a strobe edge at
-* the source. The samplers decide 300 to 470 ps after that edge over the corners (clock split
-* and aperture), so they take every bit 150 to 320 ps into its 500 ps.
+* the source. The clock split and the samplers' aperture place the samples 250 to 490 ps after
+* that edge over the corners, so every bit is taken 100 to 340 ps into its 500 ps.
 vinp_mid inp_mid 0 {vdd/2}
 vinn_mid inn_mid 0 {vdd/2}
 vinp_bits inp_src inp_mid pwl(0p -10m 50p 10m 500p 10m 550p -10m 1500p -10m 1550p 10m 3000p 10m

@@ -203,19 +203,21 @@ clko edge to its output at ss, 1.14 V and -40 C (434 ps at ss_hot). At 1.14 V an
 0.2 um input pair has little gate drive at 0.57 V, and an output of the NAND SR latch falls
 only after the other NAND has risen, so the falling edge took two slow gate delays. The odd bit
 then reached its retiming latch after clko had fallen, and the odd bits came out one strobe
-period late. The input pair is now 0.3 um long (lower threshold, about 2 fF more input
-capacitance in evaluation), the set and reset pull-ups are 0.7 um, and small inverters on set_b
+period late. The input pair is now 0.3 um long (lower threshold, 0.4 fF more input capacitance
+with the clock low and 3.5 fF more with it high, small-signal at tt), the set and reset pull-ups
+are 0.7 um, and small inverters on set_b
 and reset_b drive an NMOS that pulls each output low directly. The same input now takes 420 ps
 at ss and -40 C, 380 ps at ss_hot and 250 ps at tt, with no added hysteresis at 1 mV.
 
 Odd bit past the retiming latch and the shift edge
 --------------------------------------------------
 
-Even with the faster sampler, the odd bit at ss and -40 C reached the retiming latch about
-60 ps before clko fell, too late to flip it, and once the latch was given more time it missed
-the setup of the deserialiser's first flip-flop (156 ps left where it needs about 170 ps). The
+Even with the faster sampler, the odd bit at ss and -40 C reached the retiming latch less than
+100 ps before clko fell, too late to flip it, and once the latch was given more time it missed
+the setup of the deserialiser's first flip-flop, where 156 ps failed and 183 ps passed. The
 retiming latch now runs from its own clock delayed by two inverters (about 130 ps at ss and
 -40 C), which also lightens the load on clko, and the deserialiser's shift clock has two more
-inverters. Both moves are safe because every sampler output holds until that sampler's next
-decision, half a strobe period after the latch closes. At ss and -40 C the odd bit now arrives
-233 ps before the shift edge, and the shortest hold anywhere is 419 ps.
+inverters. Both moves are safe because each sampler output holds until that sampler's next
+decision, well after the latch has closed and the shift edge has passed. At ss and -40 C the odd bit now arrives
+233 ps before the shift edge, and the shortest hold at the five locked corners, ss_cold and
+ff_hot is 419 ps.

@@ -1,0 +1,378 @@
+Crossed corners
+===============
+
+The five locked corners pair the slow process with high temperature and low supply, and the
+fast process with low temperature and high supply. The specification's ranges (1.14 to 1.26 V,
+-40 to 125 C) also allow the crossings in between. At 1.14 V some circuits are slower at
+-40 C than at 125 C (the sampler resolving a small input at mid-rail, the delay line's largest
+step), so a slow corner at -40 C can be further out than ss_hot. Before the corners count as
+closed, each block's shortest bench runs once at four crossed corners, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - rsil and cap_cmim
+     - Same as
+   * - ss_cold
+     - ss
+     - 1.14
+     - -40
+     - wcs
+     - ss_hot at -40 C
+   * - ff_hot
+     - ff
+     - 1.14
+     - 125
+     - bcs
+     - ff_cold at 1.14 V and 125 C
+   * - tt_rc_wcs
+     - tt
+     - 1.20
+     - 27
+     - wcs
+     -
+   * - tt_rc_bcs
+     - tt
+     - 1.20
+     - 27
+     - bcs
+     -
+
+The slow and fast crossings keep the passives of their process side, as ss_hot and ff_cold do.
+The two typical corners move only the passives. Of the blocks, only dly_line (its cap_cmim
+loads), rx_afe and rx_vddr hold kit passives, so the transmitter and receive chain benches give
+the same figures at tt_rc_wcs, tt_rc_bcs and tt.
+
+How to run
+----------
+
+The corners and the benches are in ``bench/crossed_corners.toml``, a configuration of the same
+cells and benches as ``signoff/dq_slice.toml``. It lives outside ``signoff/`` because CI runs
+every configuration there. Its rows are the specification's rows that hold at every corner, the
+delay range and step and the lane's eye rows held at every crossing, and bit-error rows for the
+two short benches below. One bench runs at every crossed corner, one corner at a time, with
+
+.. code-block:: sh
+
+   make crossed BENCH=dly                      # or tx, rx_chain, rx, lane
+   make crossed BENCH=tx CROSSED="ss_cold"     # some corners only
+
+which calls ``signoff sim bench/crossed_corners.toml BENCH --corner C --samples 0 -j 1`` for
+each corner and leaves the log, the CPU time and the run folder in ``build/crossed/``. The target
+runs every corner and fails at the end if any run failed or missed a row. At a locked corner the
+same benches run from the sign-off configuration, for example
+``signoff sim signoff/dq_slice.toml tx --corner sf_hot --samples 0 -j 1``. The receive chain
+bench has one row there at ss_hot moved to -40 C, so for rx_chain give the corner's own
+temperature as well (``--corner sf_hot --at temp=125``), or the run stays at -40 C.
+
+Benches
+-------
+
+Every figure below is from the schematic. A CPU time is the user and system time of the whole
+``signoff sim`` run of one bench at one corner, on one thread of a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Blocks
+     - What it shows
+   * - dly (``bench/dly.py``)
+     - dly_line, rx_ckdist, clk_div
+     - Delay against code, range and largest step, clock duty cycle and split skew, and, at tt,
+       ss_hot and every crossed corner, edge counts and the narrowest clock pulse while the code
+       steps under a running strobe
+   * - tx (``bench/tx.sp``)
+     - tx_mux2 (serialiser tree and DQS mux), tx_driver
+     - Output resistance at mid-rail both ways, 20-80 % edge at the near pad (180 fF of pad and
+       ESD), DQS duty-cycle error (high time less 500 ps), and bit errors of a 16-bit pattern
+       with isolated bits and runs, from 10 ns on
+   * - rx_chain (``bench/rx_chain.sp``)
+     - rx_sampler, rx_latch, rx_deser4, with rx_ckdist and clk_div making the strobe's clocks
+     - Both samplers take a 2 Gb/s pattern of +-10 mV on each input about mid-rail (20 mV
+       between the inputs) through 200 ohm, and the bits are compared at the deserialiser
+       outputs. It also gives the slowest clock-to-output time of each sampler.
+   * - rx (``bench/rx.py``)
+     - rx_afe, rx_vddr
+     - Not run at the crossed corners yet (see below)
+
+In rx_chain each bit starts 150 ps after a strobe edge at the source. The clock split delay
+(224 ps at ff_cold to 418 ps at ss_hot) and the sampler's aperture (33 ps at ff_hot, 45 ps at tt
+and 71 ps at ss_cold, from a scratch sweep of a 20 mV step across the clke edge) put every
+sample about 100 to 340 ps into its 500 ps bit.
+
+Delay line, clock split and divider
+-----------------------------------
+
+``make crossed BENCH=dly``, schematic. The ss_hot and ff_cold columns are the dly bench's
+figures in the README, from the sign-off run at the corners of its rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - dly bench
+     - ss_cold
+     - ff_hot
+     - tt_rc_wcs
+     - tt_rc_bcs
+     - ss_hot
+     - ff_cold
+     - Limit or target
+   * - Range (ps)
+     - 2590
+     - 1318
+     - 1840
+     - 1494
+     - 2648
+     - 1039
+     - at least 550 (specification, fast corner); 950 (architecture)
+   * - Largest step (ps)
+     - 26.1 (code 113)
+     - 11.2
+     - 16.5
+     - 13.2
+     - 23.9
+     - 9.0
+     - at most 35 (specification, slow corner); 25 (architecture)
+   * - Smallest step (ps)
+     - 14.8
+     - 8.5
+     - 12.8
+     - 10.5
+     -
+     -
+     -
+   * - Duty-cycle error, worst (ps)
+     - 9.6
+     - 11.3
+     - 1.3
+     - 1.0
+     -
+     -
+     -
+   * - clke/clko skew from 180 degrees (ps)
+     - 3.3
+     - 3.3
+     - 1.7
+     - 1.7
+     -
+     -
+     - 10 (architecture)
+   * - Edges in and out while stepping
+     - 94 / 94
+     - 92 / 92
+     - 92 / 92
+     - 92 / 92
+     -
+     -
+     - equal
+   * - Narrowest clock pulse while stepping (ps)
+     - 475
+     - 480
+     - 486
+     - 488
+     -
+     -
+     -
+   * - Narrowest rx_clk4 pulse (ps)
+     - 1959
+     - 1977
+     - 1985
+     - 1985
+     -
+     -
+     -
+   * - Delay at code 0 (ps)
+     - 2127
+     - 1418
+     - 1556
+     - 1551
+     -
+     -
+     -
+   * - CPU (s)
+     - 811
+     - 263
+     - 282
+     - 289
+     -
+     -
+     - 60 budgeted
+
+Every crossing meets the specification's rows. At ss_cold the largest step is 26.1 ps, over the
+architecture's 25 ps (23.9 ps at ss_hot) and under the specification's 35 ps. The step stays as
+it is and is listed here. The bench costs 811 CPU seconds at ss_cold, most of it in the code
+sweep of 133 strobe periods and in the running steps, against the 60 s that the architecture
+budgets for the dly bench.
+
+Transmitter
+-----------
+
+``make crossed BENCH=tx`` at the crossed corners and
+``signoff sim signoff/dq_slice.toml tx --corner C --samples 0 -j 1`` at the locked ones,
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tx bench
+     - ss_cold
+     - ff_hot
+     - tt_rc_wcs, tt_rc_bcs
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
+     - Limit or target
+   * - Output resistance up / down (ohm)
+     - 50.8 / 51.5
+     - 34.5 / 40.9
+     - 39.6 / 39.6
+     - 39.6 / 39.6
+     - 56.3 / 58.8
+     - 27.0 / 29.2
+     - 45.5 / 38.1
+     - 34.3 / 45.6
+     - 32 to 48 (architecture)
+   * - 20-80 % edge, rise / fall (ps)
+     - 36.3 / 33.2
+     - 31.3 / 27.0
+     - 29.6 / 26.2
+     - 29.6 / 26.2
+     - 41.2 / 37.1
+     - 22.2 / 20.1
+     - 29.6 / 27.5
+     - 30.8 / 27.1
+     -
+   * - DQS duty-cycle error (ps)
+     - +12.9
+     - -12.4
+     - +10.2
+     - +10.2
+     - +2.4
+     - +1.5
+     - +33.9
+     - -19.1
+     -
+   * - Bit errors from 10 ns to 40 ns
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CPU (s)
+     - 99
+     - 76
+     - 88, 88
+     - 96
+     - 70
+     - 81
+     - 84
+     - 84
+     -
+
+The serialiser carries its bits at every corner. The driver's output resistance is 51 ohm at
+ss_cold, outside the architecture's 40 ohm +-20 % as at ss_hot and ff_cold. There is no
+impedance calibration, so the case is listed with those corners in the pending list. The DQS
+duty-cycle errors at the crossings lie inside those of the locked corners (fs_cold +33.9 ps,
+sf_hot -19.1 ps).
+
+Receive chain
+-------------
+
+``make crossed BENCH=rx_chain`` at the crossed corners, and ``signoff sim signoff/dq_slice.toml
+rx_chain --corner C --at temp=T --samples 0 -j 1`` at the locked ones, schematic, 72 bits
+compared in each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rx_chain bench
+     - ss_cold
+     - ff_hot
+     - tt_rc_wcs, tt_rc_bcs
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
+   * - Bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Slowest sampler clock to output, 20 mV (ps)
+     - 424
+     - 234
+     - 253
+     - 253
+     - 383
+     - 174
+     - 279
+     - 244
+   * - Strobe to clke (ps)
+     - 402
+     - 281
+     - 303
+     - 303
+     - 418
+     - 224
+     - 333
+     - 289
+   * - CPU (s)
+     - 154
+     - 117
+     - 118, 118
+     - 135
+     - 107
+     - 150
+     - 130
+     - 111
+
+This bench failed at ss_cold on the first blocks. With the sampler, latch and deserialiser as
+they were, the same deck gave 18 bit errors of 72 at ss_cold, with the samplers taking 567 ps
+from the clock to their outputs. The odd bit reached its retiming latch after clko had fallen,
+so the odd bits came out one strobe period late. A faster sampler alone (423 ps) left 9 errors,
+since the odd bit then reached the retiming latch less than 100 ps before clko fell, too late to
+flip it, and once the latch closed later it missed the setup of the deserialiser's first
+flip-flop. The design notes give the causes and the three fixes (the sampler's input pair and
+output latch, a delayed clock inside the retiming latch, two more inverters before the shift
+clock). After them every corner above passes. Scratch runs of the same deck at the five locked
+corners, ss_cold and ff_hot gave at least 233 ps of setup for the odd bit at the shift edge (at
+ss_cold) and at least 419 ps of hold. The case is kept as the row ``rx_chain_bits_ss_cold`` in
+the sign-off configuration, at ss_hot moved to -40 C, which is met (0 errors, 187 CPU seconds).
+
+The fixes change blocks that the lane runs. The lane bench at ss_hot with them
+(``signoff sim signoff/dq_slice.toml lane --corner ss_hot --samples 0 -j 1``, schematic) gave
+0 errors in 127 bits at code 3, an eye width of 0.859 UI at the sampler input, 1140 mV of eye
+height at the pad and 3.12 pJ/bit, where the README has 0.86 UI, 1140 mV and 3.10 pJ/bit. The
+lane bench counted 1,901 CPU seconds (2,528 s for the whole run) against 1,099 s in the README.
+A 22 ns probe deck of the same lane, run back to back on the shared machine, took 401 s with
+the new blocks and 437 s with the old ones, so the rise comes from the machine's load and every
+CPU time in this document reads high for the same reason. The lane has not been run with the
+fixes at the other locked corners or at the crossed ones.
+
+Receiver
+--------
+
+Not run yet. The rx bench (rx_afe and rx_vddr) runs at the crossed corners with
+``make crossed BENCH=rx`` once the changes to those two blocks are in, and its results go in
+this section.
+
+Lane at slow-cold
+-----------------
+
+Not run yet.

@@ -80,6 +80,7 @@ on the pending list, `signoff/pending`.
 | `make lane` | Installs the Python packages, runs the lane bench at tt and prints its figures and rows, about 25 minutes on one core. It passes when the lane's PRBS row is met (the model's row is not measured yet). `make lane CORNER=ss_hot` runs another corner. |
 | `make test` | What CI runs: the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/`, failing on FAIL or ERROR. |
 | `make rx`, `make dly` | The receiver and delay-line benches at one corner. |
+| `make crossed BENCH=dly` | One bench (`dly`, `tx`, `rx_chain`, `rx` or `lane`) at the crossed corners of `bench/crossed_corners.toml`, outside CI; results in `doc/crossed_corners.rst`. |
 | `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first). |
 
 ## Layout of the repository
@@ -88,7 +89,7 @@ on the pending list, `signoff/pending`.
 |---|---|
 | `spice/` | One leaf block a file, and the parents that only wire leaves (`dq_tx`, `dqs_tx`, `tx_serialiser`, `dq_rx`, `dqs_rx`) |
 | `channel/` | The coupled interposer model with its pads |
-| `bench/` | The command benches (`lane.py`, `rx.py`, `dly.py`) and their measurement code (`measure/`) |
+| `bench/` | The command benches (`lane.py`, `rx.py`, `dly.py`), the short transmitter and receive chain decks (`tx.sp`, `rx_chain.sp`), their measurement code (`measure/`), and the crossed-corner configuration |
 | `signoff/` | `dq_slice.toml`, the copy of the locked limits, and `pending` |
 | `tests/` | Tests of the channel and of the measurement code |
 | `doc/` | Design review, design notes and plots |
