@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Lane bench: one DQ bit and its strobe on transistors, PRBS7 through the coupled channel."""
 
-import os
-import subprocess
+import argparse
+import resource
 import sys
 import time
 from pathlib import Path
@@ -19,8 +19,20 @@ from measure import (MeasureError, align, crossings, energy_per_bit, eye_height,
 from strobe_code import centre_code  # noqa: E402
 
 UI = deck.UI
-PREAMBLE_FRAMES = 4
+VREF = 0.6
 COMPARED = 127
+
+# Deck span. The compared bits are the last 127 that reach the deserialisers, so the run
+# ends once the last of them is read from its word. WORD_TAIL covers a bit's way from the pad
+# into a word (1.1 to 1.6 ns at tt), the wait for clk4 (up to 4 ns) and the read, so at least
+# SETTLE_UI bits run through the pad ahead of the compared ones. The eye, the sampling
+# instants and VDDR came out the same within 0.002 UI and 1 mV at tt whether the window
+# started 0 or 40 UI after the first bit.
+SETTLE_UI = 4
+WORD_TAIL = 7.5e-9
+WORD_READ = 1.5e-9
+RX_WINDOW = 1e-9
+
 DELAY_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 DELAY_RUN = 9e-9
 LANE_PROBE = 22e-9
@@ -35,26 +47,24 @@ def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def own_cpu():
+    """CPU seconds of this process and of every simulation it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
 # Driver edge, output impedance and launch time
 
-def driver_deck(corner, bits):
-    vdd = corner.vdd
+def driver_deck(corner, bits, stop):
     lines = deck.transmit_side(corner, "* lane: transmitter characterisation", bits)
     lines += [
         "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ck1g ck1gb vdd_txd tx_pad vdd_txd 0 dq_tx",
         "xpad tx_pad vdd_pad 0 interposer_pad",
-        "* output impedance at mid-rail, pulling up and pulling down",
-        "xup vdd_txd vdd_txd up_pad vdd_txd 0 tx_driver",
-        "vup up_pad 0 {vdd/2}",
-        "xdown 0 vdd_txd down_pad vdd_txd 0 tx_driver",
-        "vdown down_pad 0 {vdd/2}",
         ".control",
-        "op",
-        f"let rup = {vdd / 2} / i(vup)",
-        f"let rdown = {vdd / 2} / i(vdown)",
-        "echo \"r_up = $&rup\"",
-        "echo \"r_down = $&rdown\"",
-        f"tran 5p {deck.CLOCK_START + (len(bits) // 8 + 2) * deck.FRAME:.4e} 0 20p",
+        f"tran 5p {stop:.4e} 0 20p",
         "set wr_vecnames",
         "set wr_singlescale",
         "wrdata driver.txt v(tx_pad)",
@@ -64,24 +74,45 @@ def driver_deck(corner, bits):
     return lines
 
 
+def impedance_deck(corner):
+    """Output resistance at mid-rail, pulling up and pulling down."""
+    vdd = corner.vdd
+    return ["* lane: driver output resistance", *deck.corner_include(corner),
+            f"vdd vdd 0 {vdd}",
+            "xup vdd vdd up_pad vdd 0 tx_driver", f"vup up_pad 0 {vdd / 2}",
+            "xdown 0 vdd down_pad vdd 0 tx_driver", f"vdown down_pad 0 {vdd / 2}",
+            ".control", "op",
+            f"let rup = {vdd / 2} / i(vup)",
+            f"let rdown = {vdd / 2} / i(vdown)",
+            "echo \"r_up = $&rup\"",
+            "echo \"r_down = $&rdown\"",
+            ".endc", ".end"]
+
+
 def characterise_driver(corner):
-    bits = list(prbs7(8 * 6, seed=0x55))
-    path = corner.folder / "driver.sp"
-    path.write_text("\n".join(driver_deck(corner, bits)) + "\n")
-    spice_run.run(path, corner.folder, outputs=["driver.txt"])
-    log = (corner.folder / "driver.log").read_text()
-    values = spice_run.measures(log, ["r_up", "r_down"])
+    path = corner.folder / "impedance.sp"
+    path.write_text("\n".join(impedance_deck(corner)) + "\n")
+    spice_run.run(path, corner.folder)
+    values = spice_run.measures((corner.folder / "impedance.log").read_text(), ["r_up", "r_down"])
     r_up, r_down = abs(values["r_up"]), abs(values["r_down"])
+
+    # The first bit leaves about 6 ns after the first frame is taken (8 ns at ss_hot), and
+    # the launch time needs 24 bits after the serialiser has settled.
+    bits = list(prbs7(8 * 6, seed=0x55))
+    start = deck.CLOCK_START + 2 * deck.FRAME
+    stop = start + 28 * UI
+    path = corner.folder / "driver.sp"
+    path.write_text("\n".join(driver_deck(corner, bits, stop)) + "\n")
+    spice_run.run(path, corner.folder, outputs=["driver.txt"])
+    check_node_names(corner.folder / "driver.log")
 
     waves = read_wrdata(corner.folder / "driver.txt")
     t, pad = waves.time, waves.vector("v(tx_pad)")
-    start = deck.CLOCK_START + 2 * deck.FRAME
     late = t > start
     rising, falling = transition_times(t[late], pad[late], 0.2 * corner.vdd, 0.8 * corner.vdd, UI)
     if rising.size == 0 or falling.size == 0:
         raise MeasureError("the driver output never switched both ways")
     edges = np.concatenate((rising, falling))
-    edge_20_80 = float(np.mean(edges))
 
     # launch time of the first bit sent
     launch0, errors = first_bit_time(t, pad, corner.vdd / 2, np.array(bits, dtype=np.uint8), start, UI,
@@ -89,7 +120,7 @@ def characterise_driver(corner):
     if errors:
         raise MeasureError(f"serialiser output does not carry the sent bits ({errors} errors)")
     return {"r_out": (r_up + r_down) / 2, "r_up": r_up, "r_down": r_down,
-            "edge_20_80": edge_20_80, "launch0": launch0}
+            "edge_20_80": float(np.mean(edges)), "launch0": launch0}
 
 
 # VDDR loop start
@@ -100,10 +131,11 @@ def regulator_start(corner):
     Without these values as node sets, ngspice finds no operating point for the whole lane.
     """
     vdd = corner.vdd
-    offset = " ".join(deck.offset_nodes(deck.MID_CODE))
-    lines = ["* lane: VDDR loop start", *deck.includes(corner),
-             f"vdd vdd_reg 0 {vdd}", "vref vref 0 0.6", "ibias vdd_reg ibias 10u",
-             f"vos_on os_on 0 {vdd}", "vos_off os_off 0 0", "vcal_off cal_off 0 0",
+    offset = " ".join(deck.offset_levels(deck.MID_CODE))
+    lines = ["* lane: VDDR loop start", *deck.corner_include(corner),
+             ".options rshunt=1e12",
+             f"vdd vdd_reg 0 {vdd}", f"vref vref 0 {VREF}", "ibias vdd_reg ibias 10u",
+             f"vhigh code_high 0 {vdd}", "vlow code_low 0 0", "vcal_off cal_off 0 0",
              "xreg vref ibias vddr nbias pbias vdd_reg vdd_reg 0 rx_vddr"]
     for index in range(9):
         lines.append(f"xfirst{index} 0 vref cal_off {offset} nbias pbias vddr rxp{index} rxn{index} "
@@ -126,74 +158,40 @@ def regulator_start(corner):
 
 # The lane
 
-def lane_deck(corner, driver, start, bits, t_stop, code, saves=()):
-    """Whole lane: data and strobe transmitters, two channels, nine receivers, the VDDR loop."""
-    vdd = corner.vdd
-    lines = deck.transmit_side(corner, "* lane: DQ bit and DQS on transistors", bits)
+def lane_bits(stop):
+    """PRBS7 serial bits in whole frames from the first frame to past the end of the run."""
+    frames = int(np.ceil((stop - deck.CLOCK_START) / deck.FRAME)) + 1
+    return np.resize(prbs7(127), frames * 8)
 
-    # bench levels and the shared reference
-    lines += ["vref_src vref_src 0 0.6", "rvref vref_src vref 50",
-              "ibias vdd_reg ibias 10u",
-              "vos_on os_on 0 {vdd}", "vos_off os_off 0 0",
-              "vcal_off cal_off 0 0",
-              "vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)"]
 
-    # transmitters
-    lines += ["xtxd d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ck1g ck1gb vdd_txd dq_near "
-              "vdd_txd 0 dq_tx",
-              "xtxs ck1g ck1gb vdd_txs dqs_near vdd_txs 0 dqs_tx"]
+def write_lane(corner, name, driver, start, bits, stop, strobe_code, offset_codes):
+    """The include files of bench/lane.sp and a run deck NAME.sp that takes it whole."""
+    folder = corner.folder
+    files = {
+        "lane_corner.inc": deck.corner_include(corner),
+        "lane_stimulus.inc": deck.stimulus_include(list(bits), driver, stop, corner.vdd),
+        "lane_codes.inc": deck.codes_include(strobe_code, offset_codes),
+        "lane_start.inc": deck.start_include(start),
+    }
+    for file, lines in files.items():
+        (folder / file).write_text("\n".join(lines) + "\n")
+    title = f"* lane at {corner.name}, strobe code {strobe_code}, offset codes {' '.join(map(str, offset_codes))}"
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(deck.run_deck(title)) + "\n")
+    return path
 
-    # neighbours in opposite phase, strobe neighbours held low
-    ohms, edge = driver["r_out"], driver["edge_20_80"] / 0.6
-    complement = [1 - bit for bit in bits]
-    lines += deck.aggressor("agg_a", "nba_near", complement, driver["launch0"], edge, ohms, vdd)
-    lines += deck.aggressor("agg_c", "nbc_near", complement, driver["launch0"], edge, ohms, vdd)
-    lines += [f"rsa_low sa_near 0 {ohms:.3f}", f"rsc_low sc_near 0 {ohms:.3f}"]
 
-    # channels
-    lines += ["xchd nba_near dq_near nbc_near nba_far dq_far nbc_far vdd_pad 0 interposer3",
-              "xchs sa_near dqs_near sc_near sa_far dqs_far sc_far vdd_pad 0 interposer3"]
+def lane_stop(driver):
+    return driver["launch0"] + (SETTLE_UI + COMPARED) * UI + WORD_TAIL
 
-    # five more first stages with the victim's pattern, for simultaneous switching
-    for index in range(deck.EXTRA_BITS):
-        name = f"x{index}"
-        lines += deck.aggressor(f"sso{index}", f"{name}_pad", bits, driver["launch0"] + 40e-12,
-                                edge, ohms, vdd)
-        lines.append(f"x{name}_pad {name}_pad vdd_pad 0 interposer_pad")
 
-    # VDDR loop, one per byte
-    lines.append("xreg vref ibias vddr nbias pbias vdd_reg vdd_reg 0 rx_vddr")
-
-    # receivers: victim, its neighbours, five more
-    offset = " ".join(deck.offset_nodes(deck.MID_CODE))
-    receivers = [("rxv", "dq_far", "vdd_rxd", "v"), ("rxa", "nba_far", "vdd_load", "a"),
-                 ("rxc", "nbc_far", "vdd_load", "c")]
-    receivers += [(f"rxx{index}", f"x{index}_pad", "vdd_load", f"x{index}")
-                  for index in range(deck.EXTRA_BITS)]
-    for instance, pad, supply, tag in receivers:
-        if tag == "v":
-            words = " ".join(f"q{tag}_{side}{bit}" for side in "eo" for bit in (3, 2, 1, 0))
-            lines.append(f"x{instance} {pad} vref cal_off {offset} nbias pbias vddr clke clko clk4 "
-                         f"{words} {supply} 0 dq_rx")
-        else:
-            lines.append(f"x{instance} {pad} vref cal_off {offset} nbias pbias vddr clke clko clk4 "
-                         f"{supply} 0 byte_bit_load")
-
-    # strobe receiver and delay line
-    select = " ".join(deck.code_levels(code))
-    lines += ["vsel_on sel_on 0 {vdd}", "vsel_off sel_off 0 0"]
-    lines.append(f"xrxs dqs_far vref cal_off {offset} nbias pbias vddr {select} rst clke clko clk4 "
-                 f"div2 vdd_rxs 0 dqs_rx")
-
-    lines += [f".nodeset v({node})={value:.6g}" for node, value in start.items()]
-    vectors = " ".join(saves)
-    lines += [".control",
-              f"tran 5p {t_stop:.4e} 0 20p",
-              "set wr_vecnames",
-              "set wr_singlescale",
-              f"wrdata lane.txt {vectors}",
-              ".endc", ".end"]
-    return lines
+def check_node_names(log):
+    """Fails a run whose netlist came out with a parameter reference as a node name."""
+    for line in Path(log).read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) == 2 and "{" in words[0]:
+            raise spice_run.SimulationError(f"{log.name}: node {words[0]} in the operating point, "
+                                            "a parameter name was read as a node")
 
 
 def sampling_times(t, clock, vdd, t_start, t_stop):
@@ -201,11 +199,112 @@ def sampling_times(t, clock, vdd, t_start, t_stop):
     return edges[(edges >= t_start) & (edges <= t_stop)]
 
 
+def worst_deviation(t, v, reference, t_start, t_stop):
+    """Largest |v - reference| over [t_start, t_stop], with the sign of that deviation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (t >= t_start) & (t <= t_stop)
+    if not np.any(inside):
+        raise MeasureError(f"no point between {t_start:.4g} and {t_stop:.4g} s")
+    deviation = v[inside] - reference
+    return float(deviation[np.argmax(np.abs(deviation))])
+
+
+def received_bits(waves, vdd):
+    """Serial bits at the victim's deserialisers, one word pair read after each clk4 edge."""
+    t = waves.time
+    words = sample_at_edges(t, waves.vector("v(clk4)"), [waves.vector(f"v(qv_{side}{bit})")
+                                                          for side in "eo" for bit in (3, 2, 1, 0)],
+                            vdd, delay=WORD_READ, t_start=deck.CLOCK_START)
+    return interleave_words(words[:, :4], words[:, 4:], first="even", oldest="q0")
+
+
+def lane_figures(waves, driver, sent, vdd):
+    """Bit errors, eyes, sampling instants, energy and supplies of one lane run."""
+    t = waves.time
+    figures = {}
+
+    # the last 127 bits received against those sent
+    received = received_bits(waves, vdd)
+    if received.size < COMPARED:
+        raise MeasureError(f"{received.size} bits received, {COMPARED} are compared")
+    result = align(received[-COMPARED:], sent, min_overlap=COMPARED)
+    figures["prbs_errors"] = result.errors
+    figures["bits_compared"] = result.compared
+    figures["prbs_lag"] = result.lag
+
+    # window of the compared bits at the pads
+    t0 = driver["launch0"] - result.lag * UI
+    t1 = t0 + COMPARED * UI
+    if t0 < driver["launch0"] or t1 + RX_WINDOW > t[-1]:
+        raise MeasureError(f"compared bits at {t0:.4g} to {t1:.4g} s lie outside the run")
+
+    data = waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)")
+    eye = eye_width(t, data, UI, 0.0, t0, t1 + RX_WINDOW)
+    figures["eye_width_ui"] = eye.width / UI
+    for name in ("clke", "clko"):
+        instants = sampling_times(t, waves.vector(f"v({name})"), vdd, t0, t1 + RX_WINDOW)
+        figures[f"sampling_offset_{name}_ui"] = phase_offset(mean_phase(instants + DECISION_DELAY, UI),
+                                                             eye.centre, UI)
+
+    pad = waves.vector("v(dq_far)")
+    pad_eye = eye_width(t, pad, UI, vdd / 2, t0, t1)
+    height = eye_height(t, pad, UI, pad_eye.centre, vdd / 2, 0.05 * UI, t0, t1)
+    figures["pad_eye_height_mv"] = height.height * 1e3
+    figures["pad_eye_width_ui"] = pad_eye.width / UI
+
+    supplies = {source: (vdd, waves.vector(f"i({source})"))
+                for source in ("vtxd", "vtxs", "vrxd", "vrxs", "vreg")}
+    energy = energy_per_bit(t, supplies, t0, t1, COMPARED, current_sign=-1)
+    figures["energy_pj_per_bit"] = energy.total
+    for source, value in energy.supplies.items():
+        figures[f"energy_{source}_pj"] = value
+
+    window = (t > t0) & (t < t1)
+    vddr = waves.vector("v(vddr)")
+    mean = float(np.mean(vddr[window]))
+    figures["vddr_v"] = mean
+    figures["vddr_droop_mv"] = (mean - float(np.min(vddr[window]))) * 1e3
+    figures["vddr_deviation_mv"] = worst_deviation(t, vddr, mean, t0, t1) * 1e3
+    figures["vref_deviation_mv"] = worst_deviation(t, waves.vector("v(vref)"), VREF, t0, t1) * 1e3
+    figures["pass_gate_v"] = float(np.mean(waves.vector("v(xreg.pg)")[window]))
+    return figures
+
+
+def run_lane(corner, strobe_code, offset_codes, driver=None, start=None):
+    """The whole lane at a strobe delay code and the eight DQ receivers' offset codes.
+
+    offset_codes is one code for every DQ receiver or eight: victim, neighbours a and c, and
+    the five others, which share one code.
+    The driver and the VDDR loop start are characterised here unless given. Returns the
+    lane's figures in print order.
+    """
+    if np.isscalar(offset_codes):
+        offset_codes = [int(offset_codes)] * deck.DQ_RECEIVERS
+    offset_codes = [int(code) for code in offset_codes]
+    if driver is None:
+        driver = characterise_driver(corner)
+    if start is None:
+        start = regulator_start(corner)
+
+    stop = lane_stop(driver)
+    sent = lane_bits(stop)
+    path = write_lane(corner, "lane", driver, start, sent, stop, strobe_code, offset_codes)
+    started = time.process_time()
+    cpu = spice_run.run(path, corner.folder, outputs=["lane.txt"])
+    check_node_names(corner.folder / "lane.log")
+    figures = lane_figures(read_wrdata(corner.folder / "lane.txt"), driver, sent, corner.vdd)
+    figures["lane_cpu_s"] = cpu + time.process_time() - started
+    return figures
+
+
+# Strobe code from the lane itself, until the model places the strobe
+
 def delay_deck(corner, codes):
     """Strobe delay line and clock split alone, one static code a run."""
     vdd = corner.vdd
     period = 2 * UI
-    lines = ["* lane: strobe delay against code", f".include {corner.header}", f".include {corner.netlist}",
+    lines = ["* lane: strobe delay against code", *deck.corner_include(corner),
              f"vdd vdd 0 {vdd}",
              f"vin in_src 0 pulse(0 {vdd} 0.2n 40p 40p {UI - 40e-12:.4e} {period:.4e})",
              "rin in_src in 150",
@@ -241,19 +340,17 @@ def characterise_delay(corner):
     return np.mod(even, 2 * UI), np.mod(odd, 2 * UI)
 
 
-def characterise_lane(corner, driver, start):
+def probe_lane(corner, driver, start):
     """Short lane run at code 0: data eye and sampler clock phases in the lane itself."""
-    frames = int(np.ceil(LANE_PROBE / deck.FRAME)) + 2
-    bits = list(np.resize(prbs7(127), frames * 8))
-    t_stop = deck.CLOCK_START + LANE_PROBE
-    saves = ["v(xrxv.rxp)", "v(xrxv.rxn)", "v(clke)", "v(clko)"]
-    path = corner.folder / "probe.sp"
-    path.write_text("\n".join(lane_deck(corner, driver, start, bits, t_stop, code=0, saves=saves)) + "\n")
+    stop = deck.CLOCK_START + LANE_PROBE
+    path = write_lane(corner, "probe", driver, start, lane_bits(stop), stop, 0,
+                      [deck.MID_CODE] * deck.DQ_RECEIVERS)
     spice_run.run(path, corner.folder, outputs=["lane.txt"])
+    check_node_names(corner.folder / "probe.log")
     (corner.folder / "lane.txt").rename(corner.folder / "probe.txt")
     waves = read_wrdata(corner.folder / "probe.txt")
     t = waves.time
-    window = (t_stop - LANE_WINDOW, t_stop)
+    window = (stop - LANE_WINDOW, stop)
     data = waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)")
     eye = eye_width(t, data, UI, 0.0, *window)
     phases = []
@@ -265,97 +362,63 @@ def characterise_lane(corner, driver, start):
     return eye, phases
 
 
-def receiver_figures(corner, names):
-    """VLT0 headroom and the input pole from the rx bench, run at this corner in a folder of its own."""
-    folder = corner.folder / "rx"
-    folder.mkdir(exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(Path(__file__).with_name("rx.py"))], env=environment,
-                            capture_output=True, text=True)
-    (folder / "rx.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise spice_run.SimulationError(f"rx bench failed, see {folder / 'rx.out'}")
-    return spice_run.measures(result.stdout, names)
-
-
-def main():
-    corner = spice_run.Corner()
-    driver = characterise_driver(corner)
-    emit("driver_r_out_ohm", driver["r_out"])
-    emit("driver_edge_20_80_ps", driver["edge_20_80"] * 1e12)
-
-    for name, value in receiver_figures(corner, ["vlt0_headroom_mv", "ros_tau_ps"]).items():
-        emit(name, value)
-
-    start = regulator_start(corner)
-    emit("vddr_start_v", start["vddr"])
+def choose_strobe_code(corner, driver, start):
+    """Delay code that centres both samplers, from a probe run at code 0 and the line's delays."""
+    figures = {}
+    before = own_cpu()
     delay_even, delay_odd = characterise_delay(corner)
-    eye, (even0, odd0) = characterise_lane(corner, driver, start)
-    emit("probe_eye_width_ui", eye.width / UI)
+    figures["delay_cpu_s"] = own_cpu() - before
+
+    before = own_cpu()
+    eye, (even0, odd0) = probe_lane(corner, driver, start)
+    figures["probe_cpu_s"] = own_cpu() - before
+    figures["probe_eye_width_ui"] = eye.width / UI
+
     even = np.mod(even0 + delay_even - delay_even[0], 2 * UI)
     odd = np.mod(odd0 + delay_odd - delay_odd[0], 2 * UI)
     choice = centre_code(DELAY_CODES, even, odd, eye.centre, UI, aperture=DECISION_DELAY)
-    emit("strobe_code", choice.code)
-    emit("predicted_offset_ui", choice.offset)
+    figures["strobe_code"] = choice.code
+    figures["predicted_offset_ui"] = choice.offset
+    return choice.code, figures
 
-    frames = PREAMBLE_FRAMES + int(np.ceil(COMPARED / 8)) + 3
-    sent = np.resize(prbs7(127), frames * 8)
-    t_stop = deck.CLOCK_START + frames * deck.FRAME + 6e-9
-    saves = ["v(dq_far)", "v(xrxv.rxp)", "v(xrxv.rxn)", "v(clke)", "v(clko)", "v(clk4)", "v(vddr)",
-             "v(xreg.pg)"]
-    saves += [f"v(qv_{side}{bit})" for side in "eo" for bit in (3, 2, 1, 0)]
-    saves += [f"i({source})" for source in ("vtxd", "vtxs", "vrxd", "vrxs", "vreg")]
-    path = corner.folder / "lane.sp"
-    path.write_text("\n".join(lane_deck(corner, driver, start, list(sent), t_stop, code=choice.code,
-                                        saves=saves)) + "\n")
-    started = time.process_time()
-    cpu = spice_run.run(path, corner.folder, outputs=["lane.txt"])
-    waves = read_wrdata(corner.folder / "lane.txt")
-    t = waves.time
-    vdd = corner.vdd
 
-    # bits at the deserialisers, one word pair per clk4 edge
-    words = sample_at_edges(t, waves.vector("v(clk4)"), [waves.vector(f"v(qv_{side}{bit})")
-                                                          for side in "eo" for bit in (3, 2, 1, 0)],
-                            vdd, delay=deck.FRAME / 2, t_start=deck.CLOCK_START)
-    received = interleave_words(words[:, :4], words[:, 4:], first="even", oldest="q0")
-    preamble = 8 * PREAMBLE_FRAMES
-    result = align(received[preamble:preamble + COMPARED], sent, min_overlap=COMPARED)
-    emit("prbs_errors", result.errors)
-    emit("bits_compared", result.compared)
-    emit("prbs_lag", result.lag)
+def offset_codes_argument(text):
+    codes = [int(code) for code in text.split(",")]
+    if len(codes) not in (1, deck.DQ_RECEIVERS) or not all(0 <= code <= 63 for code in codes):
+        raise argparse.ArgumentTypeError(f"one or {deck.DQ_RECEIVERS} codes of 0 to 63, with commas")
+    return codes if len(codes) > 1 else codes[0]
 
-    # window of the compared bits at the pads
-    t0 = driver["launch0"] + (preamble + 4) * UI
-    t1 = t0 + COMPARED * UI
 
-    data = waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)")
-    eye = eye_width(t, data, UI, 0.0, t0, t1 + 2e-9)
-    emit("eye_width_ui", eye.width / UI)
-    for name in ("clke", "clko"):
-        instants = sampling_times(t, waves.vector(f"v({name})"), vdd, t0, t1 + 2e-9)
-        emit(f"sampling_offset_{name}_ui",
-             phase_offset(mean_phase(instants + DECISION_DELAY, UI), eye.centre, UI))
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--strobe-code", type=int, choices=range(128), metavar="0..127",
+                        help="delay code of the strobe; without it the bench finds one itself")
+    parser.add_argument("--offset-codes", type=offset_codes_argument, default=deck.MID_CODE,
+                        help="offset code of every DQ receiver, or of victim, neighbours and five "
+                             "others in that order (default mid code 32)")
+    args = parser.parse_args(argv)
+    corner = spice_run.Corner()
 
-    pad = waves.vector("v(dq_far)")
-    pad_eye = eye_width(t, pad, UI, vdd / 2, t0, t1)
-    height = eye_height(t, pad, UI, pad_eye.centre, vdd / 2, 0.05 * UI, t0, t1)
-    emit("pad_eye_height_mv", height.height * 1e3)
-    emit("pad_eye_width_ui", pad_eye.width / UI)
+    before = own_cpu()
+    driver = characterise_driver(corner)
+    emit("driver_r_out_ohm", driver["r_out"])
+    emit("driver_edge_20_80_ps", driver["edge_20_80"] * 1e12)
+    emit("driver_cpu_s", own_cpu() - before)
 
-    supplies = {source: (vdd, waves.vector(f"i({source})"))
-                for source in ("vtxd", "vtxs", "vrxd", "vrxs", "vreg")}
-    energy = energy_per_bit(t, supplies, t0, t1, COMPARED, current_sign=-1)
-    emit("energy_pj_per_bit", energy.total)
-    for source, value in energy.supplies.items():
-        emit(f"energy_{source}_pj", value)
+    before = own_cpu()
+    start = regulator_start(corner)
+    emit("vddr_start_v", start["vddr"])
+    emit("vddr_start_cpu_s", own_cpu() - before)
 
-    window = (t > t0) & (t < t1)
-    vddr = waves.vector("v(vddr)")[window]
-    emit("vddr_v", float(np.mean(vddr)))
-    emit("vddr_droop_mv", float(np.mean(vddr) - np.min(vddr)) * 1e3)
-    emit("pass_gate_v", float(np.mean(waves.vector("v(xreg.pg)")[window])))
-    emit("lane_cpu_s", cpu + time.process_time() - started)
+    code = args.strobe_code
+    if code is None:
+        code, figures = choose_strobe_code(corner, driver, start)
+        for name, value in figures.items():
+            emit(name, value)
+
+    for name, value in run_lane(corner, code, args.offset_codes, driver, start).items():
+        emit(name, value)
+    emit("bench_cpu_s", own_cpu())
 
 
 if __name__ == "__main__":

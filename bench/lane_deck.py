@@ -1,13 +1,16 @@
-"""Deck text for the lane bench: sources, channel and the slice's parents."""
+"""Deck text for the lane bench: the include files around bench/lane.sp and the short decks."""
 
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+LANE_DECK = ROOT / "bench" / "lane.sp"
 UI = 500e-12
 FRAME = 8 * UI
 PARENTS = ("tx_serialiser", "dq_tx", "dqs_tx", "dq_rx", "dqs_rx")
 
-# Bench clock phasing against the 250 MHz rising edge at CLOCK_START
+# Bench clock phasing against the 250 MHz rising edge at CLOCK_START. bench/lane.sp carries
+# the same clocks as literal sources.
 CLOCK_START = 2e-9
 PHASE_500M = 1.13e-9
 PHASE_1G = 0.75e-9
@@ -19,47 +22,19 @@ DATA_EDGE = 50e-12
 # Serial bit order in a frame: input d[ORDER[k]] leaves in UI k
 ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
 
-# The byte's eight receivers: victim, two neighbours, five with the victim's pattern
-EXTRA_BITS = 5
-MID_CODE = (1, 0, 0, 0, 0, 0)
-
-
-# Another bit of the byte as a load on VDDR and on the strobe's clocks. Its deserialisers are
-# stood in for by their clock input buffers (sizes as in rx_deser4), which is all the clock
-# nets see of them, to keep the lane's device count down.
-BIT_LOAD = """
-.subckt byte_bit_load pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss
-xafe pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss rx_afe
-xse rxp rxn clke se seb vdd vss rx_sampler
-xso rxp rxn clko so sob vdd vss rx_sampler
-xle se clko latched_even vdd vss rx_latch
-xlo so clko latched_odd vdd vss rx_latch
-cwrxp rxp vss 15f
-cwrxn rxn vss 15f
-cwse se vss 4f
-cwso so vss 4f
-xde clke clk4 vdd vss deser_clock_pins
-xdo clke clk4 vdd vss deser_clock_pins
-.ends byte_bit_load
-
-.subckt deser_clock_pins clk clk4 vdd vss
-xp1 shift_b clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn1 shift_b clk vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp2 shift shift_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn2 shift shift_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp3 load_b clk4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn3 load_b clk4 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp4 load load_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn4 load load_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-.ends deser_clock_pins
-"""
+# The byte's eight DQ receivers in the lane: victim, two neighbours and five with the victim's
+# pattern, which bench/lane.sp holds as one instance and so take one code. The strobe receiver
+# stays at mid code.
+RECEIVERS = ("v", "a", "c", "x")
+DQ_RECEIVERS = 8
+MID_CODE = 32
+SSO_DELAY = 40e-12
 
 
 def includes(corner):
-    lines = [f".include {corner.header}", f".include {corner.netlist}"]
+    lines = corner_include(corner)
     lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in PARENTS]
     lines.append(f".include {ROOT / 'channel' / 'interposer.sp'}")
-    lines.append(BIT_LOAD)
     return lines
 
 
@@ -77,15 +52,23 @@ def supplies(vdd):
     return [f"{source} {node} 0 {vdd}" for source, node in names.items()]
 
 
-def clock(name, node, period, delay, vdd, inverted=False):
-    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+def _seconds(value):
+    """A time as bench/lane.sp writes it: ns or ps, without trailing zeros."""
+    if abs(value) >= 1e-9 or value == 0:
+        return f"{value * 1e9:.6g}n"
+    return f"{value * 1e12:.6g}p"
+
+
+def clock(name, node, period, delay, vdd="{vsupply}", inverted=False):
+    low, high = (vdd, "0") if inverted else ("0", vdd)
     width = period / 2 - CLOCK_EDGE
-    return [f"v{name} {name}_src 0 pulse({low} {high} {delay:.4e} {CLOCK_EDGE:.3e} "
-            f"{CLOCK_EDGE:.3e} {width:.4e} {period:.4e})",
-            f"r{name} {name}_src {node} {CLOCK_OHMS}"]
+    edge = _seconds(CLOCK_EDGE)
+    return [f"v{name} {name}_src 0 pulse({low} {high} {_seconds(delay)} {edge} {edge} "
+            f"{_seconds(width)} {_seconds(period)})",
+            f"r{name} {name}_src {node} {CLOCK_OHMS:g}"]
 
 
-def bench_clocks(vdd):
+def bench_clocks(vdd="{vsupply}"):
     lines = []
     for name, period, phase in (("ck250", 4e-9, 0.0), ("ck500", 2e-9, PHASE_500M),
                                 ("ck1g", 1e-9, PHASE_1G)):
@@ -98,9 +81,10 @@ def bench_clocks(vdd):
 
 
 def transmit_side(corner, title, bits):
-    """Title, models, cells, supplies, bench clocks and the data inputs of a lane deck."""
-    lines = [title, *includes(corner), *supplies(corner.vdd), *bench_clocks(corner.vdd)]
-    return lines + data_inputs(bits, corner.vdd, CLOCK_START)
+    """Title, models, cells, supplies, bench clocks and the data inputs of a short deck."""
+    lines = [title, *includes(corner), *supplies(corner.vdd), *bench_clocks(str(corner.vdd))]
+    lines += data_sources(bits, corner.vdd, CLOCK_START)
+    return lines + [f"rd{index} d{index}_src d{index} {DATA_OHMS:g}" for index in range(8)]
 
 
 def pwl(times_values):
@@ -121,8 +105,8 @@ def nrz(bits, start, period, edge, vdd, initial=None):
     return points
 
 
-def data_inputs(serial_bits, vdd, frames_start):
-    """The eight 250 Mb/s inputs that make the serial stream, through the source impedance.
+def data_sources(serial_bits, vdd, frames_start):
+    """The eight 250 Mb/s sources that make the serial stream, before their 200 ohm.
 
     Each input changes half a 250 MHz period after the edge that samples it.
     """
@@ -132,22 +116,97 @@ def data_inputs(serial_bits, vdd, frames_start):
         slot = ORDER.index(index)
         bits = [serial_bits[8 * frame + slot] for frame in range(frames)]
         points = nrz(bits, frames_start - FRAME / 2, FRAME, DATA_EDGE, vdd)
-        lines += [f"vd{index} d{index}_src 0 {pwl(points)}", f"rd{index} d{index}_src d{index} {DATA_OHMS}"]
+        lines.append(f"vd{index} d{index}_src 0 {pwl(points)}")
     return lines
 
 
-def aggressor(name, node, bits, launch, edge, ohms, vdd):
-    """Bench source with the driver's edge and output impedance."""
+def aggressor_source(name, bits, launch, edge, vdd):
+    """Bench source with the driver's edge, before the driver's output impedance."""
     points = nrz(bits, launch - edge / 2, UI, edge, vdd)
-    return [f"v{name} {name}_src 0 {pwl(points)}", f"r{name} {name}_src {node} {ohms:.3f}"]
+    return f"v{name} {name}_src 0 {pwl(points)}"
 
 
 def code_levels(code):
-    """Thermometer select bits sel126..sel0 for a delay code 0..127, as node names."""
+    """Thermometer select bits sel126..sel0 for a delay code 0..127, as rail node names."""
     if not 0 <= code <= 127:
         raise ValueError(f"delay code {code} out of range")
-    return ["sel_on" if bit < code else "sel_off" for bit in range(126, -1, -1)]
+    return ["code_high" if bit < code else "code_low" for bit in range(126, -1, -1)]
 
 
-def offset_nodes(code):
-    return ["os_on" if bit else "os_off" for bit in code]
+def offset_levels(code):
+    """os5..os0 of a 6-bit offset code as rail node names."""
+    if not 0 <= code <= 63:
+        raise ValueError(f"offset code {code} out of range")
+    return ["code_high" if (code >> bit) & 1 else "code_low" for bit in range(5, -1, -1)]
+
+
+# Include files of bench/lane.sp
+
+def corner_include(corner):
+    """The corner's header and cells, with the supply as vsupply.
+
+    The header's own vdd parameter is left out. With it, ngspice 45 took the vdd node on the
+    delay line's instance inside dqs_rx for that parameter in some lanes and left the line
+    unpowered.
+    """
+    lines = [f"* lane at {corner.name}"]
+    for line in corner.header.read_text().splitlines():
+        if re.match(r"\s*\.param\s+vdd\s*=", line, re.IGNORECASE):
+            continue
+        lines.append(line)
+    return lines + [f".param vsupply={corner.vdd:g}", f".include {corner.netlist}"]
+
+
+def stimulus_include(bits, driver, stop, vdd):
+    """Serialiser inputs, the neighbours and the five other pads, and the run's length.
+
+    driver holds the driver's output resistance r_out (ohm), 20-80 % edge edge_20_80 (s) and
+    launch0, the instant the first serial bit starts at the pad (s). The resistances are written
+    as numbers because a second .param in the lane made ngspice 45 rename the vdd node inside
+    dqs_rx's delay line to {vdd}, which left the strobe path unpowered.
+    """
+    edge = driver["edge_20_80"] / 0.6
+    ohms = driver["r_out"]
+    complement = [1 - bit for bit in bits]
+    return ["* serialiser inputs", *data_sources(bits, vdd, CLOCK_START), "",
+            "* neighbours in opposite phase, strobe neighbours held low",
+            aggressor_source("agg_a", complement, driver["launch0"], edge, vdd),
+            aggressor_source("agg_c", complement, driver["launch0"], edge, vdd),
+            f"ragg_a agg_a_src nba_near {ohms:.4f}",
+            f"ragg_c agg_c_src nbc_near {ohms:.4f}",
+            f"rsa_low sa_near 0 {ohms:.4f}",
+            f"rsc_low sc_near 0 {ohms:.4f}", "",
+            "* five more bits with the victim's pattern, five pads in parallel",
+            aggressor_source("sso", bits, driver["launch0"] + SSO_DELAY, edge, vdd),
+            f"rsso sso_src x_pad {ohms / 5:.4f}", "",
+            f".csparam lane_stop={stop:.6e}"]
+
+
+def codes_include(strobe_code, offset_codes):
+    """Delay select and offset code bits, each tied to a rail of the logic's level.
+
+    offset_codes holds the eight DQ receivers' codes: victim, neighbours and the five others,
+    which must share one code.
+    """
+    if len(offset_codes) != DQ_RECEIVERS:
+        raise ValueError(f"{len(offset_codes)} offset codes, the lane has {DQ_RECEIVERS} DQ receivers")
+    if len(set(offset_codes[3:])) != 1:
+        raise ValueError("the five bits with the victim's pattern are one instance and take one code")
+    lines = [f"* strobe delay code {strobe_code}"]
+    lines += [f"rsel{bit} sel{bit} {level} 1"
+              for bit, level in zip(range(126, -1, -1), code_levels(strobe_code))]
+    for tag, code in (*zip(RECEIVERS, offset_codes[:3]), ("x", offset_codes[3]), ("s", MID_CODE)):
+        lines.append(f"* receiver {tag} offset code {code}")
+        lines += [f"ros{tag}{bit} os{tag}{bit} {level} 1"
+                  for bit, level in zip(range(5, -1, -1), offset_levels(code))]
+    return lines
+
+
+def start_include(start):
+    """The VDDR loop's operating point as node sets."""
+    return ["* VDDR loop start"] + [f".nodeset v({node})={value:.6g}" for node, value in start.items()]
+
+
+def run_deck(title):
+    """Top deck in the run folder: the committed lane deck, whole."""
+    return [title, f".include {LANE_DECK}", ".end"]
