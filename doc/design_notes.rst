@@ -26,6 +26,50 @@ The seven bits other than the victim exist only as loads, on VDDR and on the str
 Their deserialisers were replaced by the deserialiser's clock input buffers, which is all that the
 clock nets see of them, and the lane fell to about 3,000 transistors.
 
+That lane still cost 2,470 CPU seconds at tt for its 100 ns deck (lane bench, schematic, on a
+machine shared with other simulations). ngspice's own accounting (``rusage all``) shows where it
+goes. In a 14 ns run of today's deck at tt, 84 % of the analysis time is spent evaluating the PSP
+devices, at about 3.8 Newton iterations for each of some 98 time points a nanosecond, and the
+matrix factor and solve take the rest. So the time follows the device count and the span simulated.
+Short runs at tt with a larger maximum step (100 ps in place of 20 ps), KLU or Gear integration
+saved nothing worth having, though those runs had the strobe path unpowered (see "A node named
+after a parameter" below). Looser tolerances did save time in whole lane runs at tt, but they moved
+the sampling instants through the long strobe path: reltol 3e-3 saved 32 % and moved both instants
+by 0.013 UI, trtol 14 saved 26 % and moved them by 0.006 to 0.008 UI. Neither was taken.
+
+Two changes took the deck to 1,380 CPU seconds at tt on the same machine, with the eye width,
+sampling offsets, pad eye height and energy within 0.001 UI, 0.1 mV and 0.01 % of the longer run
+(both with vref through 50 ohm, code 15):
+
+- The five bits that carry the victim's pattern are identical, so one instance with ``m=5``
+  stands for all five (2,840 transistors down to 2,070). ngspice passes the multiplier on to a
+  nested subcircuit only where the instance inside also says ``m=1``, and fails with
+  "Mismatch: 0 formal but 1 actual params" otherwise.
+- The deck ends once the last 127 bits are read from the deserialiser words, about 80 ns at tt
+  in place of 100 ns. In the longer run the eye, the sampling instants and VDDR came out the same
+  within 0.002 UI and 1 mV whether the 127-bit window started at the first bit or 40 bits later,
+  so only a few bits run ahead of the compared ones.
+
+Lane operating point at slow-cold
+---------------------------------
+
+At ss and -40 C the lane found no operating point. With the strobe low at t = 0, clke is high
+and the samplers on it sit in evaluate, where the node under the input device that is off is
+held only by leakage, which is smallest at ss and -40 C. Every node of the lane now has 1 pS to
+ground (``.options rshunt=1e12``). In an evaluate phase of 500 ps that draws under 1 aC from a
+node of a few femtofarads, and the lane at tt gives the same figures with and without it (see
+the crossed corners document, section "Lane at slow-cold").
+
+A node named after a parameter
+------------------------------
+
+In one form of the lane deck the strobe clocks never toggled. ngspice 45 had read the ``vdd``
+node on the delay line's instance inside ``dqs_rx`` as the corner header's ``.param vdd`` and
+made it a floating internal node ``{vdd}``, so the delay line ran unpowered. Whether it happened
+depended on lines elsewhere in the deck (the PWL sources), not on that instance. The lane bench
+now writes the corner's header without its ``vdd`` parameter and gives the supply as
+``vsupply``, and it fails a run whose operating point lists a node name with a brace.
+
 Driver delay through the break-before-make interlock
 ----------------------------------------------------
 

@@ -24,8 +24,11 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
 Figures come from the benches of `signoff run signoff/dq_slice.toml` in CI's run on a clean clone,
 all on the schematic (no block is drawn yet). The dly bench runs only at the corners of its rows.
 The lane is every block of one DQ bit and its strobe as transistors, carrying PRBS7 through the coupled channel model with both neighbours switching in
-opposite phase. It compares 127 bits after a short preamble, which shows the lane works and
-proves no error rate. ngspice's devices make no noise in transient.
+opposite phase. It compares the last 127 bits that reach the deserialisers, a few bits after the
+first one leaves the driver, which shows the lane works and proves no error rate. ngspice's
+devices make no noise in transient. vref reaches the lane through 2 kohm, the source impedance of
+a resistive reference, and the bench prints the worst deviation of vref from 0.6 V and of VDDR
+from its mean over the compared bits (`vref_deviation_mv`, `vddr_deviation_mv`).
 
 | Lane bench, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot | Limit or target |
 |---|---|---|---|---|---|---|
@@ -38,10 +41,8 @@ proves no error rate. ngspice's devices make no noise in transient.
 | Odd sampler from the eye centre (UI) | +0.043 | +0.049 | +0.067 | +0.009 | +0.153 |  |
 | VDDR (V) | 0.973 | 0.928 | 0.986 | 1.041 | 0.871 |  |
 | VDDR pass gate (V) | 0.648 | 0.579 | 0.741 | 0.491 | 0.826 |  |
-| VLT0 headroom over 0.6 V (mV) | 132 | 116 | 170 | 44 | 242 | at least 30 at fs_cold |
-| R_os time constant (ps) | 22 | 30 | 16 | 17 | 27 | under 50 at ss_hot |
 | Driver output resistance at mid-rail (ohm) | 39.6 | 57.5 | 28.1 | 41.8 | 39.9 | 40 +-20 % |
-| Lane CPU time (s) | 1479 | 1099 | 1776 | 1498 | 1391 | 400 budgeted |
+| Lane CPU time, deck alone (s) | 1479 | 1099 | 1776 | 1498 | 1391 | whole bench 600 budgeted |
 
 | rx and dly benches, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -49,6 +50,8 @@ proves no error rate. ngspice's devices make no noise in transient.
 | Threshold from vref after trim (mV) | 0.50 | 1.50 | 0.50 | 0.50 | 1.50 | at most 15 |
 | DAC step (mV) | 2.56 | 2.52 | 2.56 | 2.52 | 2.52 | 2 to 3 |
 | DAC range each way (mV) | 79 | 77 | 79 | 78 | 77 | at least +-55 |
+| VLT0 headroom over 0.6 V (mV) | 132 | 116 | 170 | 44 | 242 | at least 30 at fs_cold |
+| R_os time constant (ps) | 22 | 30 | 16 | 17 | 27 | under 50 at ss_hot |
 | Strobe delay range (ps) | - | 2648 | 1039 | - | - | at least 550 at ff_cold |
 | Largest strobe delay step (ps) | - | 23.9 | 9.0 | - | - | at most 35 at ss_hot |
 
@@ -60,13 +63,46 @@ bench measures the data eye at the sampler input and the sampler clock phases in
 the lane at code 0, measures the line's delay against code on the line and clock split alone, and
 takes the lowest code that puts both samplers' decision instants within 0.02 UI of the best
 (`bench/strobe_code.py`). The offset codes stay at mid code, since the lane has no mismatch.
+`bench/lane.py --strobe-code N --offset-codes C` runs the lane at given codes and leaves both
+short runs out, which is how the model's codes will reach it (`run_lane` in the same script).
+
+The lane's fixed part is a plain deck, `bench/lane.sp`, which a designer can open in ngspice from
+a lane run folder. The bench writes only what changes around it: the corner (`lane_corner.inc`),
+the serialiser and neighbour patterns with the driver's measured impedance (`lane_stimulus.inc`),
+the codes (`lane_codes.inc`) and the VDDR loop's start as node sets (`lane_start.inc`).
 
 The seven other bits of the byte are in the lane as loads. Their receivers hang on VDDR (nine first
 stages in all with the victim, the strobe, both neighbours and five driven with the victim's
-pattern), and their samplers, latches and deserialiser clock inputs load the strobe's clocks. The
+pattern), and their samplers, latches and deserialiser clock inputs load the strobe's clocks.
+The five bits with the victim's pattern are identical, so the deck holds them as one instance with
+`m=5`. The
 energy counts the data transmitter, the strobe transmitter, the victim's receive chain, the strobe
 receiver with the delay line, clock split and divider (which drive the whole byte's clock load),
 and the VDDR loop with all nine first stages, all charged to the one data bit.
+
+### Lane bench run time
+
+The lane bench is budgeted at 600 CPU seconds a corner in all. The table gives its parts from
+`signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1` on the schematic, before
+and after the lane's deck became `bench/lane.sp` with the five identical bits as one instance,
+the shorter span and no nested rx bench run. Both were run on a machine shared with other
+simulations, which raised every figure by a varying amount (the unchanged delay-line run took
+76 s and 100 s at tt), so they are not CI's figures. The ff_cold deck before is the earlier
+bench's deck rerun alone with ngspice, and the whole bench before is the sum of its parts there.
+
+| Part, CPU seconds | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| Driver edge, impedance and launch time | 58 | 27 | 60 | 33 |
+| rx bench run inside the lane | 89 | - | 104 | - |
+| VDDR loop start | 12 | 9 | 10 | 13 |
+| Strobe delay against code, until the model places the strobe | 76 | 100 | 86 | 83 |
+| Lane probe at code 0, until the model places the strobe | 476 | 362 | 551 | 515 |
+| Lane deck (`lane_cpu_s`) | 2,471 | 1,394 | 2,838 | 1,806 |
+| Whole bench (`bench_cpu_s`) | 3,183 | 1,892 | 3,650 | 2,449 |
+
+The lane still runs past its budget (pending item `lane_cpu_time`). Nearly all of a lane run is
+spent evaluating the PSP devices (see the design notes, "Lane run time"), so the time follows the
+device count and the span: about 2,070 transistors and 81 ns at tt.
 
 ## Getting started
 
@@ -77,7 +113,7 @@ on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs the Python packages, runs the lane bench at tt and prints its figures and rows, about 25 minutes on one core. It passes when the lane's PRBS row is met (the model's row is not measured yet). `make lane CORNER=ss_hot` runs another corner. |
+| `make lane` | Installs the Python packages, runs the lane bench at tt and prints its figures and rows, about 30 minutes on one core. It passes when the lane's PRBS row is met (the model's row is not measured yet). `make lane CORNER=ss_hot` runs another corner. |
 | `make test` | What CI runs: the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/`, failing on FAIL or ERROR. |
 | `make rx`, `make dly` | The receiver and delay-line benches at one corner. |
 | `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first). |
