@@ -415,6 +415,8 @@ def main(argv=None):
         code, figures = choose_strobe_code(corner, driver, start)
         for name, value in figures.items():
             emit(name, value)
+    else:
+        emit("strobe_code", code)
 
     for name, value in run_lane(corner, code, args.offset_codes, driver, start).items():
         emit(name, value)
