@@ -33,9 +33,11 @@ CODES = 128
 RJ_RMS = 1.5e-12
 NOISE_RMS = 1e-3
 
-# Receiver random offset, from the rx bench's fixed-seed mismatch run (see OFFSET_SIGMA_RUN)
-OFFSET_SIGMA = 10e-3
-OFFSET_SIGMA_RUN = "rx bench, 20 fixed-seed mismatch samples at tt on the schematic"
+# Receiver random offset: the spread of the mid-code thresholds of all 180 receivers in the
+# rx bench's fixed-seed mismatch run. About three quarters of its variance is common to the
+# nine receivers of a sample (replica and error amplifier), which draws per bit do not keep.
+OFFSET_SIGMA = 9.9e-3
+OFFSET_SIGMA_RUN = "rx bench's 20 fixed-seed mismatch samples at tt on the schematic, nine receivers each"
 
 # Transmitter: a frame of zeros, then a marked frame, d0 first
 TX_MARKER = (1, 0, 1, 1, 0, 0, 1, 0)
