@@ -56,12 +56,12 @@ LEVEL_SPAN = 50e-12
 
 # Receiver DC program: sweep spans around the expected thresholds, and the two pads at
 # which each code's drop across R_os is taken, from the expected threshold
-MID_SPAN = 4e-3
-CHECK_SPAN = 4e-3
+MID_SPAN = 5e-3
+CHECK_SPAN = 8e-3
 CHECK_CODES = (63, 31)
 CHECK_TOLERANCE = 1e-3
 REFERENCE_STEP = 0.01
-REFERENCE_SPAN = 4e-3
+REFERENCE_SPAN = 5e-3
 PARKED = (20e-3, 10e-3)
 CODE_ORDER = tuple(range(31, -1, -1)) + tuple(range(32, 64))
 
@@ -81,12 +81,12 @@ VDDR_TAIL = 0.15e-6
 
 # Receiver delay: pad ramps at multiples of the real pad slew
 SLEW_FACTORS = (0.5, 0.7, 1.0, 1.4, 2.0)
-EDGE_HOLD = 0.6e-9
+EDGE_HOLD = 1.0e-9
 
 # Strobe: codes 0 and 127 first, on a coarser time step, only to time the sweep's load
 # switches. The sweep's step sets its delays within about 5 ps of a converged run; a
 # 20 ps step would add 15 ps at code 0.
-STATIC_PERIODS = 3
+STATIC_PERIODS = 5
 STATIC_DRAIN = (4e-9, 7e-9)
 STATIC_STEP = 20e-12
 SWEEP_STEP = 10e-12
