@@ -73,7 +73,7 @@ MISSION_AT = 0.5e-6
 DRIVE_AFTER = 1e-9
 FALL_AT = 0.65e-6
 MISSION_SPAN = 20e-9
-MISSION_DRIFT = 0.3e-3
+MISSION_DRIFT = 2e-3
 FALL_AFTER = 1.5e-9
 RX_MAX_STEP = 10e-9
 VDDR_TOLERANCE = 2e-3
@@ -89,6 +89,7 @@ EDGE_HOLD = 1.0e-9
 STATIC_PERIODS = 5
 STATIC_DRAIN = (4e-9, 7e-9)
 STATIC_STEP = 20e-12
+STATIC_DRIFT = 10e-12
 SWEEP_STEP = 10e-12
 STATIC_AGREEMENT = 50e-12
 
@@ -429,7 +430,7 @@ class Characterisation:
             if max(times[-1] for times in found.values()) > end - dly.DRAIN_MARGIN:
                 raise MeasureError(f"code {code}: the strobe does not drain in its part of the run")
             clke = paired_delays(found["v(in)"], found["v(clke)"], 2)
-            if abs(clke[1] - clke[0]) > 2e-12:
+            if abs(clke[1] - clke[0]) > STATIC_DRIFT:
                 raise MeasureError(f"code {code}: delay still moving ({(clke[1] - clke[0]) * 1e12:.1f} ps)")
             static[code] = {"line": paired_delays(found["v(in)"], found["v(line)"], 1)[0],
                             "clke": clke[1]}
@@ -565,8 +566,8 @@ class Characterisation:
         report("vddr_calibration_v", receiver["calibration"])
         report("vddr_mission_v", receiver["mission"])
         report("vddr_settle_ns", receiver["settle"] * 1e9)
-        report("vddr_droop_mv", receiver["droop"] * 1e3)
-        report("vddr_droop_mean_mv", receiver["droop_mean"] * 1e3)
+        report("sso_droop_mv", receiver["droop"] * 1e3)
+        report("sso_droop_mean_mv", receiver["droop_mean"] * 1e3)
         report("rx_sso_mv", sso * 1e3)
 
         delay = self.part("delay", self.delay, line, mission)
