@@ -16,9 +16,11 @@ PAD_MOVE = 5e-3
 VREF_MOVE = 5e-3
 MARGIN = 5e-3
 
-# A logic input of the receiver moves across the supply in this many steps of a DC sweep.
-# In one step Newton fails on the offset DAC's switches and falls back to gmin stepping.
-LOGIC_STEPS = 8
+# A logic input of the receiver moves across the supply in these shares of a step of the DC
+# sweep, finely where its inverters switch. In coarser steps Newton fails on the offset
+# DAC's switches, most at the cold corners, and falls back to gmin stepping.
+LOGIC_SHARES = tuple(np.round(np.concatenate(([0.2, 0.32], np.arange(0.38, 0.6401, 0.02),
+                                              [0.7, 0.8, 0.9, 1.0])), 3))
 
 
 class State(NamedTuple):
@@ -113,20 +115,18 @@ class ReceiverProgram:
         for name, reference in references:
             self.sweep(name, reference, reference_span, code=32, vref=reference)
 
-    def expanded(self, vdd, logic_steps=LOGIC_STEPS):
+    def expanded(self, vdd, shares=LOGIC_SHARES):
         """Source values at every sweep step, and the sweep step of every program row.
 
         Columns are os5..os0, pad and vref. Where a row changes an offset bit, that change is
-        spread over logic_steps steps.
+        spread over steps at the given shares of the swing.
         """
         table = [[vdd * (row.code >> bit & 1) for bit in range(5, -1, -1)] + [row.pad, row.vref]
                  for row in self.rows]
         table = np.array(table)
         rows, index = [table[0]], [0]
         for before, after in zip(table[:-1], table[1:]):
-            logic = np.any(before[:6] != after[:6])
-            for k in range(1, (logic_steps if logic else 1) + 1):
-                share = k / (logic_steps if logic else 1)
+            for share in (shares if np.any(before[:6] != after[:6]) else (1.0,)):
                 rows.append(before + (after - before) * share)
             index.append(len(rows) - 1)
         return np.array(rows), np.array(index)

@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
-from char_program import MARGIN, PAD_STEP, ReceiverProgram, State, estimate, predicted  # noqa: E402
+from char_program import (LOGIC_SHARES, MARGIN, PAD_STEP, ReceiverProgram, State,  # noqa: E402
+                          estimate, predicted)
 from measure import MeasureError  # noqa: E402
 
 CODES = tuple(range(31, -1, -1)) + tuple(range(32, 64))
@@ -75,10 +76,17 @@ def test_expanded_spreads_each_bit_flip_and_maps_every_row():
     program = ReceiverProgram(State(code=32, pad=0.7))
     program.move(code=33)
     program.move(pad=0.71)
-    table, index = program.expanded(1.2, logic_steps=4)
+    table, index = program.expanded(1.2, shares=(0.25, 0.5, 0.75, 1.0))
     assert list(index) == [0, 4, 5]
     np.testing.assert_allclose(table[:5, 5], [0.0, 0.3, 0.6, 0.9, 1.2])
     np.testing.assert_allclose(table[5, 6], 0.71)
+
+
+def test_logic_shares_are_fine_where_the_inverters_switch():
+    shares = np.array(LOGIC_SHARES)
+    assert shares[-1] == 1.0 and np.all(np.diff(shares) > 0)
+    middle = (shares > 0.35) & (shares < 0.65)
+    assert np.all(np.diff(shares[middle]) <= 0.02 + 1e-9)
 
 
 def test_move_to_the_wrong_side_fails():
