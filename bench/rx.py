@@ -1,21 +1,37 @@
-"""Receiver bench: rx_vddr with nine rx_afe, threshold before and after trim, VDDR, DAC and input pole."""
+"""Receiver bench: rx_vddr with nine rx_afe, threshold before and after trim, VDDR, DAC, input pole, PRBS delays."""
 
 import os
 import re
+import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import rx_measure as measure  # noqa: E402
 import spice_run  # noqa: E402
+from measure import prbs7, read_wrdata  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
 
-RECEIVERS = 9
+BENCH = os.path.dirname(os.path.abspath(__file__))
+DATA_BITS = 8  # receivers 1 to 8 trim; receiver 9 is the strobe's, in mission mode at mid code
+RECEIVERS = DATA_BITS + 1
+STROBE = RECEIVERS
 VREF = 0.6
+VREF_OHMS = 2000.0  # source impedance of a resistive reference
 LOAD = "40f"  # two sampler inputs of 10 fF and 20 fF of wire
 PAD_CAP = "180f"  # pad metal and ESD
 DRIVE = 100.0
 PARK = 1e5
+OPEN = 1e12
 MAGNITUDE = 31
-TAU_FREQUENCY = 1e9
+TAU_FREQUENCY = 1e9  # the frequency of the AC run in rx_single.sp
+
+# PRBS run through the driver's 40 ohm (in rx_prbs.sp) and 20-80 % edge, as the lane bench measures them
+UI = 500e-12
+DRIVER_EDGE = 55e-12
+PATTERN_START = 2e-9
+LEAD_BITS = 8
+TAIL_BITS = 2
+PATTERN_STOP = 70.5e-9  # the stop time written in rx_prbs.sp
 
 
 def fail(message):
@@ -36,42 +52,39 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(6)]
 
 
+# Thresholds, trim, DAC and input pole
+
 def netlist(header, cells, vdd):
-    # The operating points start from gmin stepping at once, because a plain Newton start
-    # never converges on this circuit and only costs iterations.
+    # Operating points skip the plain Newton start, which never converges on this circuit.
     lines = ["* rx bench", ".options noopiter", f".include {header}", f".include {cells}", ""]
 
-    lines += ["* supplies and references",
+    lines += ["* supplies, and vref through the source impedance of a resistive reference",
               f"vdd vdd 0 {vdd}",
-              f"vref vref 0 {VREF}",
+              f"vref_src vref_src 0 {VREF}",
+              f"rvref vref_src vref {VREF_OHMS}",
               "iib vdd ibias 10u",
               f"ven en 0 {vdd}",
               "vcal cal 0 0",
               "vpark park 0 0",
+              "vmission mission 0 0",
               f"vpad padsrc 0 dc {VREF} ac 1",
+              "vstrobe strobe 0 0",
               "xv vref ibias vddr nbias pbias en vdd 0 rx_vddr", ""]
 
-    lines.append("* nine receivers on one VDDR, mid code")
+    lines.append("* eight data receivers and the strobe's on one VDDR, mid code")
     for i in range(1, RECEIVERS + 1):
         bits = code_bits(32)
         for bit in range(6):
             lines.append(f"vos{bit}_{i} os{bit}_{i} 0 {vdd * bits[bit]}")
         ports = " ".join(f"os{bit}_{i}" for bit in range(5, -1, -1))
+        control = "cal" if i <= 2 else "park" if i <= DATA_BITS else "mission"
         lines += [f"rdrv{i} padsrc pad{i} {DRIVE}",
                   f"cpad{i} pad{i} 0 {PAD_CAP}",
-                  f"xa{i} pad{i} vref {'cal' if i <= 2 else 'park'} {ports} nbias pbias vddr rxp{i} rxn{i} vdd 0 rx_afe",
+                  f"xa{i} pad{i} vref {control} {ports} nbias pbias vddr rxp{i} rxn{i} vdd 0 rx_afe",
                   f"cp{i} rxp{i} 0 {LOAD}",
                   f"cn{i} rxn{i} 0 {LOAD}"]
+    lines.append(f"rstb strobe pad{STROBE} {OPEN}")
     lines.append("")
-
-    # The probe receiver sits on a forced VDDR at the pass device's ceiling, so its pad
-    # threshold stands for VLT0 (the later stages move it by a few millivolts at most).
-    lines += ["* VLT0 probe",
-              f"vceil vceil 0 {vdd - 0.03}",
-              "rprobe padsrc probe 100",
-              "xp probe vref 0 vdd 0 0 0 0 0 nbias pbias vceil rxpp rxnp vdd 0 rx_afe",
-              f"cpp rxpp 0 {LOAD}",
-              f"cnp rxnp 0 {LOAD}", ""]
     return "\n".join(lines)
 
 
@@ -80,40 +93,47 @@ def set_code(i, code, vdd):
     return [f"alter vos{bit}_{i} dc = {vdd * bits[bit]}" for bit in range(6)]
 
 
-def set_mode(cal, vdd, receivers=range(1, RECEIVERS + 1)):
+def set_mode(cal, vdd, receivers=range(1, DATA_BITS + 1)):
     # In calibration the pad hangs on the cal switch, with only a weak pull to the bench source
     # to keep the operating point well posed.
     lines = []
     for i in receivers:
         lines.append(f"alter rdrv{i} = {PARK if cal else DRIVE}")
-    for source, group in (("vcal", range(1, 3)), ("vpark", range(3, RECEIVERS + 1))):
+    for source, group in (("vcal", range(1, 3)), ("vpark", range(3, DATA_BITS + 1))):
         if set(group) & set(receivers):
             lines.append(f"alter {source} dc = {vdd if cal else 0}")
     return lines
 
 
-def sweep(low, high, step, filename):
+def strobe_low(low):
+    # The strobe toggles while the data bits calibrate; its pad is held low here, so VDDR
+    # carries eight first stages at their crossing current and one at rest.
+    return [f"alter rdrv{STROBE} = {OPEN if low else DRIVE}", f"alter rstb = {DRIVE if low else OPEN}"]
+
+
+def sweep(low, high, step, filename, receivers):
     lines = [f"dc vpad {low:.4f} {high:.4f} {step}"]
-    lines += [f"let d{i} = v(rxp{i})-v(rxn{i})" for i in range(1, RECEIVERS + 1)]
-    lines.append(f"wrdata {filename} " + " ".join(f"d{i}" for i in range(1, RECEIVERS + 1)))
+    lines += [f"let d{i} = v(rxp{i})-v(rxn{i})" for i in receivers]
+    lines.append(f"wrdata {filename} " + " ".join(f"d{i}" for i in receivers))
     return lines
 
 
 def search(vdd):
-    # Pad tied to vref with the DQ driver off. The sign comes from the mid-code sweep, then
-    # five magnitude bits are kept while the output still sits where it started.
+    # Pads tied to vref with the DQ drivers off, all eight bits together. The first step reads
+    # the sign at mid code, then five magnitude bits are kept while the output still sits where
+    # it started. vref's distance from its source is printed at every step.
     half = vdd / 2
-    lines = ["* offset search"]
-    for i in range(1, RECEIVERS + 1):
-        lines += [f"meas dc sign_{i} when d{i}=0", f"if sign_{i} lt {VREF}", f"  alter vos5_{i} dc = {vdd}",
+    data = range(1, DATA_BITS + 1)
+    lines = ["* offset search"] + set_mode(True, vdd) + strobe_low(True) + [f"alter vpad dc = {VREF}"]
+    lines += ["op", "let vddr_cal = v(vddr)", "let pg_cal = v(xv.pg)", "print vddr_cal pg_cal",
+              f"let vref_step_5 = v(vref)-{VREF}", "print vref_step_5"]
+    for i in data:
+        lines += [f"if v(rxp{i}) gt v(rxn{i})", f"  alter vos5_{i} dc = {vdd}",
                   "else", f"  alter vos5_{i} dc = 0", "end"]
-    lines += set_mode(True, vdd) + [f"alter vpad dc = {VREF}"]
     for bit in range(4, -1, -1):
-        lines += [f"alter vos{bit}_{i} dc = {vdd}" for i in range(1, RECEIVERS + 1)]
-        lines.append("op")
-        if bit == 4:
-            lines += ["let vddr_cal = v(vddr)", "let pg_cal = v(xv.pg)", "print vddr_cal pg_cal"]
-        for i in range(1, RECEIVERS + 1):
+        lines += [f"alter vos{bit}_{i} dc = {vdd}" for i in data]
+        lines += ["op", f"let vref_step_{bit} = v(vref)-{VREF}", f"print vref_step_{bit}"]
+        for i in data:
             lines += [f"if ((v(rxp{i}) gt v(rxn{i})) ne (v(os5_{i}) gt {half}))", f"  alter vos{bit}_{i} dc = 0"]
             if bit:
                 lines.append("end")
@@ -126,29 +146,74 @@ def search(vdd):
 
 def control(vdd):
     lines = [".control"]
+    every = range(1, RECEIVERS + 1)
+    data = range(1, DATA_BITS + 1)
 
-    lines += ["* threshold at mid code"] + set_mode(False, vdd)
-    lines += sweep(VREF - 0.06, VREF + 0.06, 0.0005, "mid.dat")
-    lines.append("meas dc th_tau when d1=0")
+    lines += ["* threshold at mid code"] + set_mode(False, vdd) + strobe_low(False)
+    lines += sweep(VREF - 0.06, VREF + 0.06, 0.001, "mid.dat", every)
 
     lines += search(vdd)
 
     lines += ["* threshold after trim"] + set_mode(False, vdd)
-    lines += sweep(VREF - 0.03, VREF + 0.03, 0.001, "trim.dat")
-
-    # The probe shares this sweep, which reaches past the highest VLT0 of the corners. The
-    # other receivers are parked on vref so that only three outputs switch.
-    lines += ["* DAC end codes and VLT0"] + set_code(1, 32 + MAGNITUDE, vdd) + set_code(2, MAGNITUDE, vdd)
-    lines += set_mode(True, vdd, range(3, RECEIVERS + 1))
-    lines += [f"dc vpad {VREF - 0.2:.4f} 0.94 0.003", "let e1 = v(rxp1)-v(rxn1)", "let e2 = v(rxp2)-v(rxn2)",
-              "let ep = v(rxpp)-v(rxnp)", "wrdata ends.dat e1 e2 ep"]
-
-    lines += ["* input pole of receiver 1 at its mid-code threshold"] + set_code(1, 32, vdd)
-    lines += ["let pad_tau = dc1.th_tau", "alter vpad dc = pad_tau", "alter rdrv1 = 1e-3",
-              f"ac lin 1 {TAU_FREQUENCY} {TAU_FREQUENCY}",
-              "let ratio_imag = imag(v(pad1)/v(xa1.gin))", "print ratio_imag"]
+    lines += sweep(VREF - 0.02, VREF + 0.02, 0.001, "trim.dat", data)
     lines += [".endc", ".end"]
     return "\n".join(lines)
+
+
+def run_plain(folder, header, cells, name):
+    """Copy a fixed deck of the bench into the run folder beside the corner's includes and run it."""
+    with open(os.path.join(folder, "corner.sp"), "w") as handle:
+        handle.write(f"* corner and cells\n.include {header}\n.include {cells}\n")
+    deck = os.path.join(folder, name)
+    shutil.copyfile(os.path.join(BENCH, name), deck)
+    try:
+        cpu = spice_run.run(deck, folder)
+    except spice_run.SimulationError as error:
+        fail(str(error))
+    with open(os.path.splitext(deck)[0] + ".log") as handle:
+        return handle.read(), cpu
+
+
+# PRBS run
+
+def pattern(vdd):
+    """PWL source of PRBS7 through the driver's edge, and the time span of the whole period."""
+    period = list(prbs7(127))
+    bits = period[-LEAD_BITS:] + period + period[:TAIL_BITS]
+    ramp = DRIVER_EDGE / 0.6
+    points = [(0.0, 0.0)]
+    level = 0
+    for k, bit in enumerate(bits):
+        if bit != level:
+            start = PATTERN_START + k * UI - ramp / 2
+            points += [(start, level * vdd), (start + ramp, bit * vdd)]
+            level = bit
+    stop = PATTERN_START + len(bits) * UI
+    if abs(stop - PATTERN_STOP) > 1e-15:
+        raise ValueError(f"pattern ends at {stop:.4g} s, the deck stops at {PATTERN_STOP:.4g} s")
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    window = (PATTERN_START + (LEAD_BITS - 0.5) * UI, PATTERN_START + (LEAD_BITS + 127 - 0.5) * UI)
+    return f"* PRBS7 at 2 Gb/s, {len(bits)} bits\nvdata data 0 pwl({text})\n", window
+
+
+def prbs_run(folder, header, cells, vdd):
+    text, window = pattern(vdd)
+    with open(os.path.join(folder, "pattern.sp"), "w") as handle:
+        handle.write(text)
+    _, cpu = run_plain(folder, header, cells, "rx_prbs.sp")
+    try:
+        waves = read_wrdata(os.path.join(folder, "rx_prbs.txt"), ["v(pad)", "v(rxp)", "v(rxn)"])
+    except MeasureError as error:
+        fail(str(error))
+
+    inside = (waves.time >= window[0]) & (waves.time <= window[1] + 2 * UI)
+    t = waves.time[inside]
+    pad = waves.vector("v(pad)")[inside]
+    difference = (waves.vector("v(rxp)") - waves.vector("v(rxn)"))[inside]
+    rising, falling = measure.edge_delays(t, pad, difference, VREF, 0.0, 0.1 * vdd, 0.4 * vdd, 2 * UI - 10e-12)
+    if rising.size + falling.size < 60:
+        raise ValueError(f"only {rising.size + falling.size} edges in the PRBS7 period")
+    return rising, falling, cpu
 
 
 def ngspice(folder, name, text):
@@ -156,11 +221,11 @@ def ngspice(folder, name, text):
     with open(path, "w") as handle:
         handle.write(text)
     try:
-        spice_run.run(path, folder)
+        cpu = spice_run.run(path, folder)
     except spice_run.SimulationError as error:
         fail(str(error))
     with open(os.path.splitext(path)[0] + ".log") as handle:
-        return handle.read()
+        return handle.read(), cpu
 
 
 def main():
@@ -172,32 +237,49 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     os.makedirs(folder, exist_ok=True)
     vdd = supply(header)
+    cpu = 0.0
 
-    output = ngspice(folder, "rx.sp", netlist(header, cells, vdd) + "\n" + control(vdd))
+    found, spent = ngspice(folder, "rx.sp", netlist(header, cells, vdd) + "\n" + control(vdd))
+    cpu += spent
     try:
-        state = measure.parse_values(output, ["vddr_cal", "pg_cal", "ratio_imag"])
-        codes = measure.parse_values(output, [f"trim_code_{i}" for i in range(1, RECEIVERS + 1)])
+        state = measure.parse_values(found, ["vddr_cal", "pg_cal"])
+        shifts = measure.parse_values(found, [f"vref_step_{step}" for step in range(6)])
+        codes = measure.parse_values(found, [f"trim_code_{i}" for i in range(1, DATA_BITS + 1)])
+        codes = [int(codes[f"trim_code_{i}"]) for i in range(1, DATA_BITS + 1)]
+        steps = [measure.signed_code(code) for code in codes]
+    except ValueError as error:
+        fail(str(error))
 
+    single, spent = run_plain(folder, header, cells, "rx_single.sp")
+    cpu += spent
+    try:
         scale, mid = measure.read_columns(os.path.join(folder, "mid.dat"), RECEIVERS)
         untrimmed = [measure.crossing(scale, mid[:, k]) for k in range(RECEIVERS)]
 
-        scale, trim = measure.read_columns(os.path.join(folder, "trim.dat"), RECEIVERS)
-        trimmed = [measure.crossing(scale, trim[:, k]) for k in range(RECEIVERS)]
+        scale, trim = measure.read_columns(os.path.join(folder, "trim.dat"), DATA_BITS)
+        trimmed = [measure.crossing(scale, trim[:, k]) for k in range(DATA_BITS)]
 
-        scale, ends = measure.read_columns(os.path.join(folder, "ends.dat"), 3)
-        up = measure.crossing(scale, ends[:, 0])
-        down = measure.crossing(scale, ends[:, 1])
-        lsb, span = measure.dac_figures(0.0, up - untrimmed[0], down - untrimmed[1], MAGNITUDE)
-        vlt0 = measure.crossing(scale, ends[:, 2])
+        scale, alone = measure.read_columns(os.path.join(folder, "single_mid.dat"), 2)
+        centre = measure.crossing(scale, alone[:, 0])
+        vlt0 = measure.crossing(scale, alone[:, 1])
+        ends = []
+        for name in ("single_up.dat", "single_down.dat"):
+            scale, end = measure.read_columns(os.path.join(folder, name), 1)
+            ends.append(measure.crossing(scale, end[:, 0]))
+        lsb, span = measure.dac_figures(centre, ends[0], ends[1], MAGNITUDE)
+        tau = measure.input_tau(measure.parse_values(single, ["ratio_imag"])["ratio_imag"], TAU_FREQUENCY)
 
-        tau = measure.input_tau(state["ratio_imag"], TAU_FREQUENCY)
-        steps = [measure.signed_code(codes[f"trim_code_{i}"]) for i in range(1, RECEIVERS + 1)]
+        rising, falling, spent = prbs_run(folder, header, cells, vdd)
+        cpu += spent
+        duty = measure.duty_cycle_error(rising, falling)
+        jitter = measure.data_dependent_jitter(rising, falling)
     except ValueError as error:
         fail(str(error))
 
     figures = {
         "threshold_error_mv": 1e3 * measure.worst_error(untrimmed, VREF),
         "trimmed_error_mv": 1e3 * measure.worst_error(trimmed, VREF),
+        "strobe_threshold_mv": 1e3 * (untrimmed[STROBE - 1] - VREF),
         "vddr_v": state["vddr_cal"],
         "pass_gate_v": state["pg_cal"],
         "vlt0_v": vlt0,
@@ -206,6 +288,13 @@ def main():
         "dac_lsb_mv": 1e3 * lsb,
         "dac_range_mv": 1e3 * span,
         "trim_steps_max": max(abs(step) for step in steps),
+        "vref_cal_shift_mv": 1e3 * measure.worst_error(list(shifts.values()), 0.0),
+        "duty_cycle_error_ps": 1e12 * abs(duty),
+        "duty_cycle_signed_ps": 1e12 * duty,
+        "ddj_ps": 1e12 * jitter,
+        "rx_delay_ps": 1e12 * (rising.mean() + falling.mean()) / 2,
+        "prbs_edges": rising.size + falling.size,
+        "cpu_s": cpu,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

@@ -1,9 +1,12 @@
-"""Measurements of the rx bench: thresholds from DC sweeps, DAC step and range, input pole."""
+"""Measurements of the rx bench: thresholds from DC sweeps, DAC step and range, input pole, edge delays."""
 
 import math
 import re
 
 import numpy as np
+
+from measure.crossings import crossings
+from measure.waves import MeasureError
 
 
 def read_columns(path, count):
@@ -95,3 +98,60 @@ def parse_values(text, names):
             raise ValueError(f"{name}: not finite")
         found[name] = value
     return found
+
+
+def edge_delays(t, pad, out, pad_level, out_level, pad_band, out_band, longest):
+    """Delays (s) from each pad crossing to the output crossing that follows it in the same sense.
+
+    Crossings are taken with a hysteresis band each, so glitches inside a band add no edges. The
+    pad and the output must show the same sequence of edges, each output edge within `longest`
+    of its pad edge. Returns the delays of rising and of falling pad edges as two arrays.
+    """
+    try:
+        pad_rise = crossings(t, pad, pad_level, "rising", pad_band)
+        pad_fall = crossings(t, pad, pad_level, "falling", pad_band)
+        out_rise = crossings(t, out, out_level, "rising", out_band)
+        out_fall = crossings(t, out, out_level, "falling", out_band)
+    except MeasureError as error:
+        raise ValueError(str(error)) from error
+    if not longest > 0:
+        raise ValueError("longest delay must be positive")
+
+    delays = []
+    for starts, ends, sense in ((pad_rise, out_rise, "rising"), (pad_fall, out_fall, "falling")):
+        if starts.size == 0:
+            raise ValueError(f"no {sense} pad edge")
+        following = np.searchsorted(ends, starts, side="right")
+        if np.any(following >= ends.size):
+            raise ValueError(f"a {sense} pad edge has no output edge after it")
+        delay = ends[following] - starts
+        if np.any(delay > longest):
+            raise ValueError(f"a {sense} output edge comes {1e12 * delay.max():.0f} ps after the pad, "
+                             f"past the {1e12 * longest:.0f} ps allowed")
+        if np.unique(following).size != following.size:
+            raise ValueError(f"two {sense} pad edges map to one output edge")
+        delays.append(delay)
+    if abs(pad_rise.size - pad_fall.size) > 1:
+        raise ValueError(f"{pad_rise.size} rising against {pad_fall.size} falling pad edges")
+    return delays[0], delays[1]
+
+
+def duty_cycle_error(rising, falling):
+    """Mean delay of rising pad edges less that of falling ones (s)."""
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    if rising.size == 0 or falling.size == 0:
+        raise ValueError("delays of both senses are needed")
+    if not (np.all(np.isfinite(rising)) and np.all(np.isfinite(falling))):
+        raise ValueError("non-finite delays")
+    return float(rising.mean() - falling.mean())
+
+
+def data_dependent_jitter(rising, falling):
+    """Peak-to-peak spread of every edge delay, both senses together (s), so it holds the duty-cycle error."""
+    every = np.concatenate((np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)))
+    if np.asarray(rising).size == 0 or np.asarray(falling).size == 0:
+        raise ValueError("delays of both senses are needed")
+    if not np.all(np.isfinite(every)):
+        raise ValueError("non-finite delays")
+    return float(every.max() - every.min())

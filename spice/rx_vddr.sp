@@ -12,17 +12,16 @@ XMB0 ibias ibias vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 * near vref/250 whatever rsil does over the corners
 XMV0 vtail ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=2
 XMV1 vmir vref_r vtail vss sg13_lv_nmos w=4u l=1u ng=2
-XMV2 pbias vref vtail vss sg13_lv_nmos w=4u l=1u ng=2
+XMV2 pref vref vtail vss sg13_lv_nmos w=4u l=1u ng=2
 XMV3 vmir vmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XMV4 pbias vmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XMVR vref_r pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=10  $ ten DAC LSB cells
+XMV4 pref vmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMVR vref_r pref vdd vdd sg13_lv_pmos w=12u l=0.5u ng=10  $ ten 6 uA cells
 XRREF vref_r vss vss rsil w=0.5u l=700u  $ 25 times R_os
-XCB pbias vdd cap_cmim w=10u l=10u
+XCB pref vdd cap_cmim w=10u l=10u
 
-* nbias holds its reference sink at vref, as the DAC sinks sit, so the sink and source
-* halves of the DAC match and no current is left for the calibration switch to carry
-XMN0 nref pbias vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=2
-XMN1 nref nbias vss vss sg13_lv_nmos w=1.2u l=0.5u ng=2  $ two DAC LSB cells at 12 uA
+* nbias holds its reference sink at vref, near where the DAC array cells sit
+XMN0 nref pref vdd vdd sg13_lv_pmos w=2.4u l=0.5u ng=2
+XMN1 nref nbias vss vss sg13_lv_nmos w=2.4u l=1u ng=2  $ two DAC unit cells at 12 uA
 XMW0 ntail ibias vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 XMW1 nmir nref ntail vss sg13_lv_nmos w=4u l=1u ng=2
 XMW2 nbias vref ntail vss sg13_lv_nmos w=4u l=1u ng=2
@@ -30,10 +29,16 @@ XMW3 nmir nmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMW4 nbias nmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XCN nbias vss cap_cmim w=10u l=10u
 
+* first-stage pull-up bias: a copy of the first-stage NMOS at full drive into a PMOS diode on
+* VDDR, so the pull-up current of every first stage tracks its pull-down over the corners
+XMLN pbias vdd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMLD pbias pbias vddr vddr sg13_lv_pmos w=2.8u l=0.13u ng=1  $ the first-stage limiter (2u) runs at 0.7 of this
+XCPB pbias vddr cap_cmim w=20u l=20u
+
 * replica of the rx_afe first stage, input shorted to output
 XMRN vlt vlt vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMRP vlt vlt vltp vddr sg13_lv_pmos w=20u l=0.2u ng=4
-XMRL vltp vss vddr vddr sg13_lv_pmos w=1.6u l=0.13u ng=1
+XMRP vltp vlt vddr vddr sg13_lv_pmos w=22.5u l=0.2u ng=5  $ an eighth wider than the receiver, which decides with n1 near VDDR/2 rather than at vlt
+XMRL vlt pbias vltp vddr sg13_lv_pmos w=2u l=0.13u ng=1
 
 * error amplifier, NMOS pair
 XMTS tailg enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -55,9 +60,12 @@ XMOFF pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMPASS vddr pg vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12  $ 30 mV dropout at about 600 uA, above the byte's 470 uA
 
 * minimum load keeps pass gm and the crossover up while the byte is idle
-XMBL vddr bleedg vss vss sg13_lv_nmos w=20u l=0.5u ng=20
+XMBL vddr bleedg vss vss sg13_lv_nmos w=5u l=0.5u ng=5  $ 50 uA, with the 150 uA of the pull-up bias
 XMBLG ibias en bleedg vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMBLS bleedg enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* vref decoupling against the kick of nine pads through their off calibration switches
+XCVR vref vss cap_cmim w=82u l=82u
 
 * decoupling, 44 pF of MIM over the receivers
 XCD1 vddr vss cap_cmim w=70u l=70u

@@ -172,3 +172,85 @@ def test_read_columns_rejects_wrong_shape_and_garbage(tmp_path):
         measure.read_columns(str(path), 1)
     with pytest.raises(ValueError):
         measure.read_columns(str(tmp_path / "missing.dat"), 1)
+
+
+# PRBS edge delays
+
+def bit_wave(bits, delay_rise, delay_fall, unit=500e-12, step=5e-12, edge=40e-12, swing=1.2):
+    """Pad and output of a receiver with fixed delays: ramps through the bit boundaries."""
+    t = np.arange(0.0, (len(bits) + 2) * unit, step)
+
+    def levels(shift_rise, shift_fall):
+        wave = np.zeros_like(t)
+        level = 0
+        for k, bit in enumerate(bits):
+            if bit == level:
+                continue
+            start = (k + 1) * unit + (shift_rise if bit else shift_fall)
+            ramp = np.clip((t - start) / edge + 0.5, 0.0, 1.0)
+            wave = wave + (ramp if bit else -ramp) * swing
+            level = bit
+        return wave
+
+    pad = levels(0.0, 0.0)
+    out = levels(delay_rise, delay_fall) - swing / 2
+    return t, pad, out
+
+
+BITS = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0]
+
+
+def test_edge_delays_known_rise_and_fall():
+    t, pad, out = bit_wave(BITS, 300e-12, 260e-12)
+    rising, falling = measure.edge_delays(t, pad, out, 0.6, 0.0, 0.1, 0.4, 990e-12)
+    assert rising.size == 4 and falling.size == 4
+    assert rising == pytest.approx(np.full(4, 300e-12), abs=1e-13)
+    assert falling == pytest.approx(np.full(4, 260e-12), abs=1e-13)
+
+
+def test_edge_delays_longer_than_a_bit():
+    t, pad, out = bit_wave(BITS, 700e-12, 620e-12)
+    rising, falling = measure.edge_delays(t, pad, out, 0.6, 0.0, 0.1, 0.4, 990e-12)
+    assert rising == pytest.approx(np.full(4, 700e-12), abs=1e-13)
+    assert falling == pytest.approx(np.full(4, 620e-12), abs=1e-13)
+
+
+def test_edge_delays_reject_an_inverted_output():
+    t, pad, out = bit_wave(BITS, 300e-12, 300e-12)
+    with pytest.raises(ValueError):
+        measure.edge_delays(t, pad, -out, 0.6, 0.0, 0.1, 0.4, 400e-12)
+
+
+def test_edge_delays_reject_a_missing_output_edge():
+    t, pad, out = bit_wave(BITS, 300e-12, 260e-12)
+    out[t > 5.2e-9] = out[np.searchsorted(t, 5.2e-9)]
+    with pytest.raises(ValueError):
+        measure.edge_delays(t, pad, out, 0.6, 0.0, 0.1, 0.4, 990e-12)
+
+
+def test_edge_delays_reject_garbled_input():
+    t, pad, out = bit_wave(BITS, 300e-12, 260e-12)
+    broken = out.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.edge_delays(t, pad, broken, 0.6, 0.0, 0.1, 0.4, 990e-12)
+    with pytest.raises(ValueError):
+        measure.edge_delays(t, pad[:-1], out, 0.6, 0.0, 0.1, 0.4, 990e-12)
+    with pytest.raises(ValueError):
+        measure.edge_delays(t, np.zeros_like(pad), out, 0.6, 0.0, 0.1, 0.4, 990e-12)
+
+
+def test_duty_cycle_error_sign_and_size():
+    assert measure.duty_cycle_error([300e-12, 310e-12], [260e-12, 270e-12]) == pytest.approx(40e-12)
+    assert measure.duty_cycle_error([260e-12, 270e-12], [300e-12, 310e-12]) == pytest.approx(-40e-12)
+    with pytest.raises(ValueError):
+        measure.duty_cycle_error([], [300e-12])
+    with pytest.raises(ValueError):
+        measure.duty_cycle_error([np.nan], [300e-12])
+
+
+def test_data_dependent_jitter_spans_both_senses_either_order():
+    assert measure.data_dependent_jitter([300e-12, 312e-12], [255e-12, 262e-12]) == pytest.approx(57e-12)
+    assert measure.data_dependent_jitter([255e-12, 262e-12], [300e-12, 312e-12]) == pytest.approx(57e-12)
+    with pytest.raises(ValueError):
+        measure.data_dependent_jitter([300e-12], [])
