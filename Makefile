@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane rx dly test unit signoff lock plots clean
+.PHONY: all setup lane rx rx-mismatch droop dly test unit signoff lock plots clean
 
 all: test
 
@@ -26,6 +26,16 @@ lane: setup
 
 rx: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER)
+
+# The rx bench's 20 fixed-seed mismatch samples at one corner (the rows' own samples run at tt),
+# the five corners' plain runs left out
+rx-mismatch: setup
+	mkdir -p build
+	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER) -j 2 --out build/signoff/rx-mismatch-$(CORNER) \
+	  | tee build/rx-mismatch-$(CORNER).log
+
+droop: setup
+	$(SIGNOFF) sim signoff/dq_slice.toml droop --corner $(CORNER)
 
 dly: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml dly --corner $(CORNER)

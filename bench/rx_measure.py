@@ -155,3 +155,32 @@ def data_dependent_jitter(rising, falling):
     if not np.all(np.isfinite(every)):
         raise ValueError("non-finite delays")
     return float(every.max() - every.min())
+
+
+def _window(t, v, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("time and values must be equal-length vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("non-finite values in the trace")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not increasing")
+    if not (start < stop and t[0] <= start and stop <= t[-1]):
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the trace")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two points in the window")
+    return t[inside], v[inside]
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v between start and stop (s), trapezoidal over the simulator's own steps."""
+    t, v = _window(t, v, start, stop)
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def peak_deviation(t, v, reference, start, stop):
+    """Largest distance of v from reference between start and stop (s)."""
+    _, v = _window(t, v, start, stop)
+    return float(np.max(np.abs(v - reference)))

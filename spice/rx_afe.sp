@@ -61,19 +61,26 @@ XM1L n1 pbias n1p vddr sg13_lv_pmos w=2u l=0.13u ng=1  $ mirrors 0.7 of the NMOS
 * second and third stages on vddr, so their trip points follow the swing of n1
 XM2N s2 n1 vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
 XM2P s2 n1 vddr vddr sg13_lv_pmos w=1.8u l=0.13u ng=1
-XM3N s3 s2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XM3P s3 s2 vddr vddr sg13_lv_pmos w=3.4u l=0.13u ng=1
+XM3N s3 s2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XM3P s3 s2 vddr vddr sg13_lv_pmos w=2u l=0.13u ng=1
 
 * phase splitter: x4 and x6 swing to vddr in opposite senses, so the high trip points of the
-* two output inverters on vdd move rxp and rxn the same way and leave their crossing in place
-XM4N x4 vdd s3 vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass gate stands in for the x6 inverter delay
-XM4P x4 vss s3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM6N x6 s3 vss vss sg13_lv_nmos w=2.8u l=0.13u ng=1  $ sets the duty cycle at tt
-XM6P x6 s3 vddr vddr sg13_lv_pmos w=1.3u l=0.13u ng=1
-XM5N rxp x4 vss vss sg13_lv_nmos w=3u l=0.13u ng=1  $ two sampler inputs and 20 fF of wire
-XM5P rxp x4 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XM7N rxn x6 vss vss sg13_lv_nmos w=3u l=0.13u ng=1
-XM7P rxn x6 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* two small inverters on vdd after them shift c4 and c6 the opposite way and leave the
+* crossing of rxp and rxn in place. Only small gates hang on vddr, to keep its switching load low.
+XM4N x4 vdd s3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1  $ pass gate stands in for the x6 inverter delay
+XM4P x4 vss s3 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XM6N x6 s3 vss vss sg13_lv_nmos w=1.4u l=0.13u ng=1  $ sets the duty cycle at tt
+XM6P x6 s3 vddr vddr sg13_lv_pmos w=0.7u l=0.13u ng=1
+XM5N c4 x4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM5P c4 x4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+XM7N c6 x6 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XM7P c6 x6 vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
+
+* output inverters and keeper
+XM10N rxn c4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ two sampler inputs and 20 fF of wire
+XM10P rxn c4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XM11N rxp c6 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM11P rxp c6 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 XM8N rxn rxp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM8P rxn rxp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 XM9N rxp rxn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1

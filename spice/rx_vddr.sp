@@ -43,11 +43,11 @@ XMRL vlt pbias vltp vddr sg13_lv_pmos w=2u l=0.13u ng=1
 * error amplifier, NMOS pair
 XMTS tailg enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMTG ibias en tailg vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMT tail tailg vss vss sg13_lv_nmos w=10u l=0.5u ng=10  $ 100 uA tail sets the pair gm for a 30 MHz crossover
+XMT tail tailg vss vss sg13_lv_nmos w=20u l=0.5u ng=20  $ 200 uA tail sets the pair gm, for the byte's load step with the second stages on VDDR
 XMA1 mir vlt tail vss sg13_lv_nmos w=20u l=2u ng=4
 XMA2 pg vref tail vss sg13_lv_nmos w=20u l=2u ng=4
-XMA3 mir mir vdd vdd sg13_lv_pmos w=8u l=0.16u ng=4  $ short like the pass device, so mir tracks pg
-XMA4 pg mir vdd vdd sg13_lv_pmos w=8u l=0.16u ng=4
+XMA3 mir mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4  $ twice the pass device's length for gain, still close enough for mir to track pg
+XMA4 pg mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4
 
 * lead-lag load on the pass gate: low resistance above a few MHz keeps the gate pole far above crossover
 XRZ pg pgz vss rsil w=0.5u l=1400u
@@ -67,12 +67,13 @@ XMBLS bleedg enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * vref decoupling against the kick of nine pads through their off calibration switches
 XCVR vref vss cap_cmim w=82u l=82u
 
-* decoupling, 44 pF of MIM over the receivers
+* decoupling, 51 pF of MIM over the receivers
 XCD1 vddr vss cap_cmim w=70u l=70u
 XCD2 vddr vss cap_cmim w=70u l=70u
 XCD3 vddr vss cap_cmim w=70u l=70u
 XCD4 vddr vss cap_cmim w=70u l=70u
 XCD5 vddr vss cap_cmim w=70u l=70u
 XCD6 vddr vss cap_cmim w=70u l=70u
+XCD7 vddr vss cap_cmim w=70u l=70u
 
 .ends rx_vddr

@@ -254,3 +254,38 @@ def test_data_dependent_jitter_spans_both_senses_either_order():
     assert measure.data_dependent_jitter([255e-12, 262e-12], [300e-12, 312e-12]) == pytest.approx(57e-12)
     with pytest.raises(ValueError):
         measure.data_dependent_jitter([300e-12], [])
+
+
+# VDDR windows
+
+def test_window_mean_averages_over_time_not_points():
+    t = np.array([0.0, 1.0, 1.1, 1.2, 4.0])
+    v = np.array([1.0, 1.0, 3.0, 3.0, 3.0])
+    # uneven steps: 1 s at 1 V, a 0.1 s ramp, then 2.9 s at 3 V
+    assert measure.window_mean(t, v, 0.0, 4.0) == pytest.approx((1.0 + 0.2 + 3 * 2.9) / 4.0)
+
+
+def test_peak_deviation_either_sense_and_window():
+    t = np.linspace(0.0, 10.0, 101)
+    v = np.full_like(t, 1.0)
+    v[20] = 0.97
+    v[70] = 1.02
+    assert measure.peak_deviation(t, v, 1.0, 0.0, 10.0) == pytest.approx(0.03)
+    assert measure.peak_deviation(t, v, 1.0, 5.0, 10.0) == pytest.approx(0.02)
+    v[20], v[70] = 1.02, 0.97
+    assert measure.peak_deviation(t, v, 1.0, 0.0, 10.0) == pytest.approx(0.03)
+
+
+def test_windows_reject_bad_traces():
+    t = np.linspace(0.0, 10.0, 101)
+    v = np.ones_like(t)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, v, 5.0, 12.0)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, v, 6.0, 5.0)
+    broken = v.copy()
+    broken[3] = np.inf
+    with pytest.raises(ValueError):
+        measure.peak_deviation(t, broken, 1.0, 0.0, 10.0)
+    with pytest.raises(ValueError):
+        measure.peak_deviation(t[::-1], v, 1.0, 0.0, 10.0)
