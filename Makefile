@@ -27,8 +27,8 @@ lane: setup
 rx: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER)
 
-# The rx bench's 20 fixed-seed mismatch samples at one corner (the rows' own samples run at tt),
-# the five corners' plain runs left out
+# The rx bench at one corner, with the 20 fixed-seed mismatch samples of its rows moved there
+# from tt
 rx-mismatch: setup
 	mkdir -p build
 	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER) -j 2 --out build/signoff/rx-mismatch-$(CORNER) \
