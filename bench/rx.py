@@ -22,6 +22,7 @@ PAD_CAP = "180f"  # pad metal and ESD
 DRIVE = 100.0
 PARK = 1e5
 OPEN = 1e12
+SPREAD = 0.006  # pad offset between neighbouring receivers in the sweeps
 MAGNITUDE = 31
 TAU_FREQUENCY = 1e9  # the frequency of the AC run in rx_single.sp
 
@@ -78,7 +79,8 @@ def netlist(header, cells, vdd):
             lines.append(f"vos{bit}_{i} os{bit}_{i} 0 {vdd * bits[bit]}")
         ports = " ".join(f"os{bit}_{i}" for bit in range(5, -1, -1))
         control = "cal" if i <= 2 else "park" if i <= DATA_BITS else "mission"
-        lines += [f"rdrv{i} padsrc pad{i} {DRIVE}",
+        lines += [f"vspread{i} padsrc src{i} 0",
+                  f"rdrv{i} src{i} pad{i} {DRIVE}",
                   f"cpad{i} pad{i} 0 {PAD_CAP}",
                   f"xa{i} pad{i} vref {control} {ports} nbias pbias vddr rxp{i} rxn{i} vdd 0 rx_afe",
                   f"cp{i} rxp{i} 0 {LOAD}",
@@ -111,10 +113,21 @@ def strobe_low(low):
     return [f"alter rdrv{STROBE} = {OPEN if low else DRIVE}", f"alter rstb = {DRIVE if low else OPEN}"]
 
 
+def spread(receivers):
+    # Each pad sits its own offset away from the swept source, so that the receivers cross one
+    # at a time. Several receivers at their crossing together on one VDDR make the operating point
+    # hard to find, and a sweep of the trimmed byte then took up to 300 s.
+    middle = (receivers[0] + receivers[-1]) / 2
+    return {i: SPREAD * (i - middle) for i in receivers}
+
+
 def sweep(low, high, step, filename, receivers):
-    lines = [f"dc vpad {low:.4f} {high:.4f} {step}"]
+    offsets = spread(list(receivers))
+    lines = [f"alter vspread{i} dc = {-offset:.4f}" for i, offset in offsets.items()]
+    lines.append(f"dc vpad {low - max(offsets.values()):.4f} {high + max(offsets.values()):.4f} {step}")
     lines += [f"let d{i} = v(rxp{i})-v(rxn{i})" for i in receivers]
     lines.append(f"wrdata {filename} " + " ".join(f"d{i}" for i in receivers))
+    lines += [f"alter vspread{i} dc = 0" for i in receivers]
     return lines
 
 
@@ -150,12 +163,12 @@ def control(vdd):
     data = range(1, DATA_BITS + 1)
 
     lines += ["* threshold at mid code"] + set_mode(False, vdd) + strobe_low(False)
-    lines += sweep(VREF - 0.06, VREF + 0.06, 0.001, "mid.dat", every)
+    lines += sweep(VREF - 0.06, VREF + 0.06, 0.002, "mid.dat", every)
 
     lines += search(vdd)
 
     lines += ["* threshold after trim"] + set_mode(False, vdd)
-    lines += sweep(VREF - 0.02, VREF + 0.02, 0.001, "trim.dat", data)
+    lines += sweep(VREF - 0.015, VREF + 0.015, 0.001, "trim.dat", data)
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
@@ -253,11 +266,13 @@ def main():
     single, spent = run_plain(folder, header, cells, "rx_single.sp")
     cpu += spent
     try:
+        offsets = spread(list(range(1, RECEIVERS + 1)))
         scale, mid = measure.read_columns(os.path.join(folder, "mid.dat"), RECEIVERS)
-        untrimmed = [measure.crossing(scale, mid[:, k]) for k in range(RECEIVERS)]
+        untrimmed = [measure.crossing(scale, mid[:, k]) + offsets[k + 1] for k in range(RECEIVERS)]
 
+        offsets = spread(list(range(1, DATA_BITS + 1)))
         scale, trim = measure.read_columns(os.path.join(folder, "trim.dat"), DATA_BITS)
-        trimmed = [measure.crossing(scale, trim[:, k]) for k in range(DATA_BITS)]
+        trimmed = [measure.crossing(scale, trim[:, k]) + offsets[k + 1] for k in range(DATA_BITS)]
 
         scale, alone = measure.read_columns(os.path.join(folder, "single_mid.dat"), 2)
         centre = measure.crossing(scale, alone[:, 0])

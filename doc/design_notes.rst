@@ -130,62 +130,142 @@ First-stage duty-cycle error
 ----------------------------
 
 The first stage must have a PMOS about 65 times stronger than its NMOS (20u/0.2u against
-0.3u/0.13u) to put VLT0 at 0.645 V at fs_cold, so its output rose far faster than it fell and the
-receiver showed 100 to 200 ps of duty-cycle error. A 1.6 um PMOS in series, with its gate at vss,
-now limits the pull-up current so the two edges are closer. The replica in rx_vddr carries the
-same limiter, so the loop still sets the stage's own threshold. At sf_hot the error is still
--135 ps, because the second stage runs on vdd while its input swings only to VDDR (0.87 V there),
-so its trip point sits high in that swing. That corner stays on the pending list.
+0.3u/0.13u) to put VLT0 at 0.64 V at fs_cold, so its output rose far faster than it fell and the
+receiver showed 100 to 200 ps of duty-cycle error. A 1.6 um PMOS in series at the source of the big
+PMOS, with its gate at vss, first limited the pull-up current. That limiter followed neither the
+NMOS over the corners nor the kick of the big PMOS's gate-drain capacitance, which pushes n1 up to
+1.5 V and down to -0.4 V on every edge. The limiter now sits between the big PMOS and n1 as a
+cascode, with its gate at pbias, which rx_vddr makes from a copy of the first-stage NMOS at full
+drive into a PMOS diode on VDDR. The pull-up current is then 0.7 of the pull-down current at every
+corner, and the big drain no longer hangs on n1. The replica carries the same cascode.
 
-Offset search stuck at code 0
------------------------------
+Second stage tripping high in the swing of n1
+---------------------------------------------
 
-At fs_cold pbias sits near 0.48 V, which a PMOS pass switch cannot pass, so the source half of the
-DAC stayed off and the search ended at code 0. The bias lines now go through transmission gates.
-The 6 % source/sink mismatch that was left then flowed through the calibration switch, about
-12 kohm at mid-rail when cold, and moved the pad by 40 mV. The sink reference is now held at vref
-by a small amplifier, so the halves match within 0.5 %, and the calibration switch is four times
-wider.
+With the second stage on vdd, its trip point sat near 0.6 V while n1 swings from 0 to VDDR
+(0.87 V at sf_hot), which gave -128 ps of duty-cycle error at sf_hot and -25 ps at tt in the rx
+bench's PRBS run (-155 ps and -40 ps in the first lane). Inverters on VDDR trip within 40 mV of
+VDDR/2 over the corners, where inverters on vdd spread by 100 to 200 mV, so the second and third
+stages now run on VDDR. The trouble then moves to the level change back to vdd: a vdd inverter fed
+from 0 to VDDR still trips high, and with both splitter paths crossing over on the same sense of
+edge it cost -89 ps at sf_hot. The splitter now takes x4 (pass gate) and x6 (inverter) both on
+VDDR, in opposite senses, so the high trip points of the two small vdd inverters after them delay
+one of c4 and c6 and advance the other by the same amount, and the crossing of rxp and rxn stays
+put. The rx bench now gives 1 to 13 ps of duty-cycle error over the five corners.
 
-DAC range on one side
----------------------
+Slow stages on VDDR
+-------------------
 
-Sign switches in series with the current sources dropped 0.3 to 0.4 V and left too little
-headroom for one polarity. The DAC now has separate source and sink arrays on the pad and the gate
-node, switched at their gates.
+VDDR is close to the sum of the two thresholds at short channel, so inverters on it are slow while
+their input sits near its trip point, and a VDDR stage driving the splitter's large gates added
+150 ps a stage with rise and fall 60 ps apart. The VDDR stages are kept small and drive small
+gates only, with the vdd inverters c4, c6 and then the output inverters after them.
+
+Receiver deciding away from the replica's operating point
+----------------------------------------------------------
+
+The replica's input and output sit together at vlt, while the receiver decides with n1 at the
+second stage's trip point near VDDR/2, about 0.1 V lower. Through the first stage's finite gain
+(about 25) the receiver's threshold sat 0.5 to 7.5 mV above vref, most at sf_hot where VDDR is
+lowest. The replica's PMOS is now an eighth wider than the receiver's (22.5u against 20u, fingers
+of equal width), which leaves 0.5 to 4.5 mV over the corners before trim.
+
+Offset DAC with a hundred devices
+---------------------------------
+
+The first DAC had separate binary source and sink arrays on pad and gate node, each cell switched
+at its gate through transmission gates, for 100 of rx_afe's 116 devices, nine times in the lane.
+Its sink and source halves were biased separately from rx_vddr, so a mismatch between the two bias
+lines was byte-wide. The DAC now has 28 devices: a binary NMOS array under the code sets the
+current into a local PMOS diode, whose mirror sources it into one end of R_os through a pair of
+sign switches, and a second NMOS array under the same code sinks it at the other end. rx_afe went
+from 116 to 58 devices.
+
+DAC sink mirrored from the source
+---------------------------------
+
+A sink derived from the source through a second PMOS output and a local NMOS mirror left a nearly
+constant 2 uA more sink than source at every code (27 % at one LSB), because that PMOS output's
+drain sat at the NMOS diode's voltage, well below the source output's. Longer NMOS devices did not
+help. The second array under the same code in place of the two extra mirrors brought the residue at
+small codes to 0.2 to 0.9 uA.
+
+DAC range at full scale
+-----------------------
+
+With a 6u/0.3u PMOS mirror and 2 um sign switches the code of 31 gave only 39 to 63 mV, because the
+mirror left no headroom for the array below it at 190 uA and the source output ran out of drain
+voltage. A 20u/0.3u mirror, 8 um PMOS sign switches and unit array cells of 1.2u/1u give 62 to
+70 mV of range each way over the corners.
 
 DAC step over the corners
 -------------------------
 
 A constant DAC current gave 1.7 to 2.9 mV a step, because R_os alone changes by 1.72 times from
-fs_cold to ss_hot. The DAC current is now set by vref across an rsil copy of 25 times R_os, so the
-step tracks R_os and stays at 2.5 to 2.6 mV.
+fs_cold to ss_hot. The DAC current is set by vref across an rsil copy of 25 times R_os, so the step
+tracks R_os and stays at 2.05 to 2.36 mV (rx bench, schematic, five corners).
+
+DAC residue during the search
+-----------------------------
+
+The PMOS diode sits at its own gate voltage, while the source output's drain sits near the pad, so
+the two halves of the DAC still differ by 1 to 4 % at 16 LSB, in a sense that follows the supply
+(more source than sink at 1.26 V, less at 1.14 V). On the search's first magnitude step all eight
+bits take 16 LSB, and through the 2 kohm of a resistive reference vref moves by 8 to 43 mV
+(rx bench, schematic, sf_hot the largest). At the trimmed codes the shift is a few millivolts. At
+fs_cold, the corner with the least VLT0 headroom, vref moves down, away from railing the loop. An
+NMOS cascode with its gate at vdd over the source array traded the sign at 1.26 V for a larger
+error at fs_cold and was left out.
 
 Error amplifier offset
 ----------------------
 
 The error amplifier's mirror load left a systematic offset of up to 12 mV between VLT and vref. A
-short-channel mirror load (L = 0.16 um), whose node tracks the pass gate, brought it within 5 mV.
+short-channel mirror load, whose node tracks the pass gate, brought it within 5 mV. The load is now
+16u/0.32u, twice the pass device's length, for the DC gain the larger load step needs.
 
 VDDR droop on a load step
 -------------------------
 
 Nine first stages going from idle to toggling drooped VDDR by 38 to 47 mV. Raising the loop's
 crossover (100 uA tail, 20 kohm zero resistor, a 200 uA minimum load and 44 pF of cap_cmim) took
-the droop to 23 to 28 mV with 63 to 84 degrees of phase margin. A slow tail of 12 to 15 mV remains
-for about 0.3 us after the step, from the pass gate's lead-lag network.
+the droop to 23 to 28 mV. With the second stages and the splitter's first half on VDDR, each
+toggling receiver drew 77 uA from VDDR at 2 Gb/s instead of 19 uA, and eight bits toggling 1010
+drooped it by 64 mV at ss_hot. The splitter's VDDR half now drives small gates only (48 uA a
+receiver), the tail is 200 uA, the error amplifier's load is longer for DC gain, and the decap is
+51 pF. The droop bench gives 19 to 21 mV at ss_hot and fs_cold with PRBS7 on all eight bits in
+phase, and 7 to 10 mV when all bits fall with the strobe. The minimum load is now 50 uA beside the
+150 uA of the first-stage pull-up bias.
+
+Reference kicked through the calibration switches
+-------------------------------------------------
+
+The off calibration switch coupled its pad into calb, which only a 0.6 um inverter held, and calb
+coupled into vref, so nine pads switching together kicked the shared reference. Both switch gates
+now come from local 1u/2u inverters, the switch is 4u/8u at 0.13 um in place of 20u/40u at 0.2 um,
+and vref carries 10 pF of cap_cmim inside rx_vddr. The droop bench shows 1.1 mV on vref at ss_hot
+and fs_cold with nine pads switching.
 
 Trim held against a pad pulled off vref
 ---------------------------------------
 
-In one of the 20 mismatch samples at tt the trim left 16.5 mV of threshold error, where the
-others trimmed to 2.5 to 5.5 mV. The sink and source halves of that sample's offset DACs differed
-by up to 14 % (byte-wide, through the nbias reference), so the net DAC current left through the
-pad. In calibration it had to flow through the calibration switch, about 1.2 kohm at mid-rail at
-tt and 2.5 kohm at fs_cold, and the pad sat up to 18 mV below vref while the search ran, so the
-search trimmed against the wrong voltage. The offset current flows only through R_os only while
-the two DAC halves match. The calibration switch is now five times wider at L = 0.2 um (about
-190 ohm at tt), which costs the receiver under 2 ps of delay.
+In one of the 20 mismatch samples at tt the first DAC's trim left 16.5 mV of threshold error, where
+the others trimmed to 2.5 to 5.5 mV. Its sink and source halves differed by up to 14 % (byte-wide,
+through the two bias lines), and the net current held the pad up to 18 mV below vref through the
+calibration switch while the search ran. With both halves now local to each receiver the residue is
+a few percent at most, and the calibration switch went back to 4u/8u at 0.13 um.
+
+rx bench run time
+-----------------
+
+With the new receiver the rx bench first took 120 CPU seconds a corner. Every search step's
+operating point took about 4 s of gmin stepping with nine receivers at their crossing. Node sets
+from a first operating point made the first step fast but slowed the later steps and every DC
+sweep. Source stepping halved the search but failed outright once at ff_cold after 210 s. The
+bench now measures the DAC ends, VLT0 and the input pole on a single receiver in a deck of its own,
+and parks the strobe's pad on a source that is open when unused. A 100 kohm park resistor from each
+data pad to ground first loaded vref through the calibration switches with 36 uA and moved it by
+72 mV; those paths are now 1 Tohm when open. The bench takes 45 to 55 CPU seconds a corner.
 
 Lane time-out under a loaded machine
 ------------------------------------
