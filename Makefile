@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane rx dly model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots clean
+.PHONY: all setup lane rx rx-mismatch droop dly model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots clean
 
 all: test
 
@@ -28,6 +28,16 @@ lane: setup logic-build
 
 rx: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER)
+
+# The rx bench at one corner, with the 20 fixed-seed mismatch samples of its rows moved there
+# from tt
+rx-mismatch: setup
+	mkdir -p build
+	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER) -j 2 --out build/signoff/rx-mismatch-$(CORNER) \
+	  | tee build/rx-mismatch-$(CORNER).log
+
+droop: setup
+	$(SIGNOFF) sim signoff/dq_slice.toml droop --corner $(CORNER)
 
 dly: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml dly --corner $(CORNER)

@@ -1,9 +1,12 @@
-"""Measurements of the rx bench: thresholds from DC sweeps, DAC step and range, input pole."""
+"""Measurements of the rx bench: thresholds from DC sweeps, DAC step and range, input pole, edge delays."""
 
 import math
 import re
 
 import numpy as np
+
+from measure.crossings import crossings
+from measure.waves import MeasureError
 
 
 def read_columns(path, count):
@@ -95,3 +98,89 @@ def parse_values(text, names):
             raise ValueError(f"{name}: not finite")
         found[name] = value
     return found
+
+
+def edge_delays(t, pad, out, pad_level, out_level, pad_band, out_band, longest):
+    """Delays (s) from each pad crossing to the output crossing that follows it in the same sense.
+
+    Crossings are taken with a hysteresis band each, so glitches inside a band add no edges. The
+    pad and the output must show the same sequence of edges, each output edge within `longest`
+    of its pad edge. Returns the delays of rising and of falling pad edges as two arrays.
+    """
+    try:
+        pad_rise = crossings(t, pad, pad_level, "rising", pad_band)
+        pad_fall = crossings(t, pad, pad_level, "falling", pad_band)
+        out_rise = crossings(t, out, out_level, "rising", out_band)
+        out_fall = crossings(t, out, out_level, "falling", out_band)
+    except MeasureError as error:
+        raise ValueError(str(error)) from error
+    if not longest > 0:
+        raise ValueError("longest delay must be positive")
+
+    delays = []
+    for starts, ends, sense in ((pad_rise, out_rise, "rising"), (pad_fall, out_fall, "falling")):
+        if starts.size == 0:
+            raise ValueError(f"no {sense} pad edge")
+        following = np.searchsorted(ends, starts, side="right")
+        if np.any(following >= ends.size):
+            raise ValueError(f"a {sense} pad edge has no output edge after it")
+        delay = ends[following] - starts
+        if np.any(delay > longest):
+            raise ValueError(f"a {sense} output edge comes {1e12 * delay.max():.0f} ps after the pad, "
+                             f"past the {1e12 * longest:.0f} ps allowed")
+        if np.unique(following).size != following.size:
+            raise ValueError(f"two {sense} pad edges map to one output edge")
+        delays.append(delay)
+    if abs(pad_rise.size - pad_fall.size) > 1:
+        raise ValueError(f"{pad_rise.size} rising against {pad_fall.size} falling pad edges")
+    return delays[0], delays[1]
+
+
+def duty_cycle_error(rising, falling):
+    """Mean delay of rising pad edges less that of falling ones (s)."""
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    if rising.size == 0 or falling.size == 0:
+        raise ValueError("delays of both senses are needed")
+    if not (np.all(np.isfinite(rising)) and np.all(np.isfinite(falling))):
+        raise ValueError("non-finite delays")
+    return float(rising.mean() - falling.mean())
+
+
+def data_dependent_jitter(rising, falling):
+    """Peak-to-peak spread of every edge delay, both senses together (s), so it holds the duty-cycle error."""
+    every = np.concatenate((np.asarray(rising, dtype=float), np.asarray(falling, dtype=float)))
+    if np.asarray(rising).size == 0 or np.asarray(falling).size == 0:
+        raise ValueError("delays of both senses are needed")
+    if not np.all(np.isfinite(every)):
+        raise ValueError("non-finite delays")
+    return float(every.max() - every.min())
+
+
+def _window(t, v, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise ValueError("time and values must be equal-length vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("non-finite values in the trace")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not increasing")
+    if not (start < stop and t[0] <= start and stop <= t[-1]):
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the trace")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than two points in the window")
+    return t[inside], v[inside]
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v between start and stop (s), trapezoidal over the simulator's own steps."""
+    t, v = _window(t, v, start, stop)
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))
+
+
+def peak_deviation(t, v, reference, start, stop):
+    """Largest distance of v from reference between start and stop (s)."""
+    _, v = _window(t, v, start, stop)
+    return float(np.max(np.abs(v - reference)))
