@@ -8,7 +8,7 @@ CORNER  ?= tt
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane rx dly model logic logic-build logic-unit reset rtl-check training-trace test unit signoff lock plots clean
+.PHONY: all setup lane rx dly cal model logic logic-build logic-unit reset rtl-check training-trace test unit signoff lock plots clean
 
 all: test
 
@@ -29,6 +29,9 @@ rx: setup
 
 dly: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml dly --corner $(CORNER)
+
+cal: setup
+	$(SIGNOFF) sim signoff/dq_slice.toml cal --corner $(CORNER)
 
 model: setup logic-build
 	$(SIGNOFF) sim signoff/dq_slice.toml model --corner $(CORNER)

@@ -38,7 +38,14 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - The lane runs the DQS path in mission mode from power-up with the strobe free-running.
        The logic bench trains the byte logic from reset to DONE on the model, with rx_clk4 and
        the sampler clocks only from the modelled strobe path, which stays silent until VDDR is
-       on. The calibration run of one DQ receiver with the strobe running is not built yet.
+       on. The cal bench runs one DQ receiver (``dq_rx``) in calibration on transistors, with
+       its driver at oe low, vref through 2 kohm, VDDR from ``rx_vddr`` with nine first stages,
+       and the strobe from ``dqs_tx`` through its channel into ``dqs_rx`` at mid code with the
+       byte's clock load. A DC search finds the trip code, and the transient steps the receiver
+       from two codes below it to two above. In ``signoff sim`` of the schematic all 24 bits of
+       three rx_clk4 words (every q_even and q_odd bit) read one at the lower code and zero at
+       the upper one: codes 2 and 34 around trip code 32 at tt (row ``cal_on_strobe``,
+       366 CPU s), the same codes at ss_hot, and codes 1 and 35 around 33 at fs_cold.
    * - R3
      - Centring with wrap-around joins the last code and code 0, which are not 1 UI apart, so
        the chosen centre sits 10 to 17 ps from an eye edge at ss_hot.

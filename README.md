@@ -68,6 +68,23 @@ energy counts the data transmitter, the strobe transmitter, the victim's receive
 receiver with the delay line, clock split and divider (which drive the whole byte's clock load),
 and the VDDR loop with all nine first stages, all charged to the one data bit.
 
+The cal bench shows offset calibration clocked by the running strobe. One DQ receiver sits in
+calibration with its pad on vref, while the DQS driver toggles and the strobe receiver at mid code
+drives the delay line, clock split and divider with the byte's clock load. A DC search finds the
+trip code, and the transient steps the receiver from two codes below the trip to two above. In
+`signoff sim` of the schematic every bit of three rx_clk4 words reads one at the lower code and
+zero at the upper one at tt, ss_hot and fs_cold.
+
+| cal bench, schematic | tt | ss_hot | fs_cold |
+|---|---|---|---|
+| Trip code (lowest code with the threshold at or above vref) | 32 | 32 | 33 |
+| Codes run, lower and upper | 2, 34 | 2, 34 | 1, 35 |
+| Ones of 24 bits at the lower code | 24 | 24 | 24 |
+| Ones of 24 bits at the upper code | 0 | 0 | 0 |
+| Receiver output settled after the code step (ns) | 3.6 | 4.4 | 2.5 |
+| VDDR sag after the strobe starts (mV) | 3.5 | 3.8 | 7.2 |
+| CPU time (s) | 366 | 307 | 375 |
+
 ## Getting started
 
 The project needs the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, and
@@ -80,7 +97,7 @@ on the pending list, `signoff/pending`.
 | `make lane` | Installs the Python packages, runs the lane bench at tt and prints its figures and rows, about 25 minutes on one core. It passes when the lane's PRBS row is met (the model's row is not measured yet). `make lane CORNER=ss_hot` runs another corner. |
 | `make test` | What CI runs: `make logic-build`, the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/`, failing on FAIL or ERROR. |
 | `make logic-build` | Builds the logic bench's testbench with the logic and the model in Verilator (`build/logic-build/`, about 40 s), which the logic, model and lane benches and the tests share. It rebuilds only when the sources' hash differs from the stamp beside the binary, and a bench fails on a missing or stale binary. |
-| `make rx`, `make dly`, `make model` | The receiver, delay-line and model benches at one corner. |
+| `make rx`, `make dly`, `make cal`, `make model` | The receiver, delay-line, calibration and model benches at one corner. |
 | `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first). |
 
 ## Layout of the repository
@@ -89,7 +106,7 @@ on the pending list, `signoff/pending`.
 |---|---|
 | `spice/` | One leaf block a file, and the parents that only wire leaves (`dq_tx`, `dqs_tx`, `tx_serialiser`, `dq_rx`, `dqs_rx`) |
 | `channel/` | The coupled interposer model with its pads |
-| `bench/` | The command benches (`lane.py`, `rx.py`, `dly.py`) and their measurement code (`measure/`) |
+| `bench/` | The command benches (`lane.py`, `rx.py`, `dly.py`, `cal.py`) and their measurement code (`measure/`) |
 | `signoff/` | `dq_slice.toml`, the copy of the locked limits, and `pending` |
 | `tests/` | Tests of the channel and of the measurement code |
 | `doc/` | Design review, design notes and plots |
