@@ -251,11 +251,13 @@ Calibration bench codes and flush
 
 The cal bench takes the trip code from a DC search with the strobe still, and the first version
 then stepped the receiver to one code above the trip. Its output took 7.8 ns after the step to
-fall (a scratch run at tt). Once the strobe toggles, its first stage draws charge from VDDR, which
-sags by 3.5 to 7.2 mV (the bench's ``signoff sim`` runs at tt, ss_hot and fs_cold) and settles
-about 3 mV below its DC value, and the receiver threshold falls with it by about a code. One code above the DC trip the first stage therefore has almost no overdrive and
-swings slowly. The bench now runs two codes either side of the DC trip and counts words only from
-10 ns after the step, and the output settles 2.5 to 4.4 ns after the step at those corners.
+fall (a scratch run at tt). Once the strobe toggles, the strobe receiver's first stage draws charge
+from VDDR, which sags by 3.5 to 7.2 mV (the bench's ``signoff sim`` runs at tt, ss_hot and
+fs_cold) and settles about 3 mV below its DC value, and the measured receiver's threshold falls
+with it by about a code. One code above the DC trip its first stage therefore has almost no
+overdrive and swings slowly. The bench now runs two codes either side of the DC trip and counts
+words only from 10 ns after the step, and the output settles 2.5 to 4.4 ns after the step at
+those corners.
 
 The same first version stepped the codes of all eight bits together. With no decoupling on vref,
 the step rang on vref by about 4 mV either way at 150 MHz for more than 15 ns, and the words
