@@ -47,11 +47,13 @@ rsa sa_near 0 40
 rsc sc_near 0 40
 xchs sa_near dqs_near sc_near sa_far dqs_far sc_far vdd_pad 0 interposer3
 
-* The byte's seven other bits calibrate at mid code. They are identical and their pads all sit
-* on vref, so one instance with m=7 stands for them, and the measured bit's two neighbour lines
-* end on its pad node beside the other five pads.
+* data channel, the measured bit's driver at oe low and its neighbours' drivers left out
 xtxd ctl_low ctl_low dq_near vdd_tx 0 tx_driver
 xchd nba_near dq_near nbc_near x_pad dq_far x_pad vdd_pad 0 interposer3
+
+* The byte's seven other bits calibrate at mid code. They are identical and their pads all sit
+* on vref, so one instance with m=7 stands for them. Its pad node carries the two neighbour
+* lines and the other five bits' pads.
 xpx x_pad vdd_pad 0 interposer_pad m=5
 xrxx x_pad vref ctl_high ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr clke clko clk4
 + vdd_rx 0 other_bit m=7
@@ -59,7 +61,7 @@ xrxx x_pad vref ctl_high ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias 
 * VDDR loop, one per byte
 xreg vref ibias vddr nbias pbias ctl_high vdd_rx 0 rx_vddr
 
-* measured receiver in calibration, its driver at oe low
+* measured receiver in calibration
 xrxv dq_far vref ctl_high osv5 osv4 osv3 osv2 osv1 osv0 nbias pbias vddr clke clko clk4
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 vdd_rx 0 dq_rx
 
