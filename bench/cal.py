@@ -11,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice_run  # noqa: E402
 from cal_measure import (bracket_steps, code_bits, code_of_step, count_words,  # noqa: E402
-                         filled_after, last_flip, opposite_bits, read_probes, trip_step)
+                         filled_after, last_flip, opposite_bits, read_probes, read_start,
+                         trip_step)
 from measure import MeasureError, read_wrdata  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
@@ -35,6 +36,13 @@ LEAST_WORDS = 3
 CODE_EDGE = 50e-12
 OUTPUTS = [f"v({side}{bit})" for side in ("qe", "qo") for bit in (3, 2, 1, 0)]
 
+# Nodes of the trip deck handed to the transient as node sets, under the transient's names.
+# The strobe path is left to the transient's own operating point.
+SHARED = ("vref", "vddr", "nbias", "pbias", "ibias", "dq_far", "dq_near", "nba_near", "nbc_near", "x_pad")
+RENAMED = {"rxp": "xrxv.rxp", "rxn": "xrxv.rxn", "xrxp": "xrxx.rxp", "xrxn": "xrxx.rxn"}
+INSTANCES = {"xreg.": "xreg.", "xchd.": "xchd.", "xtxd.": "xtxd.", "xrxv.": "xrxv.xafe.",
+             "xrxx.": "xrxx.xafe."}
+
 
 def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -55,6 +63,20 @@ def corner_lines(corner):
     lines = [f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'spice' / (parent + '.sp')}" for parent in PARENTS]
     lines.append(f".include {ROOT / 'channel' / 'interposer.sp'}")
+    return lines
+
+
+def node_sets(voltages):
+    lines = []
+    for name, value in sorted(voltages.items()):
+        target = name if name in SHARED else RENAMED.get(name)
+        for prefix, replacement in INSTANCES.items():
+            if name.startswith(prefix):
+                target = replacement + name[len(prefix):]
+        if target:
+            lines.append(f".nodeset v({target})={value:.8g}")
+    if not any(line.startswith(".nodeset v(vddr)=") for line in lines):
+        raise MeasureError("the trip search's operating point holds no VDDR")
     return lines
 
 
@@ -87,10 +109,11 @@ def main():
     emit("trip_vddr_v", at_trip.vddr)
     emit("trip_vref_shift_mv", (at_trip.vref - 0.6) * 1e3)
 
-    # transient on the running strobe
+    # transient on the running strobe, from the trip deck's operating point at the lower code
     codes = [*code_sources(code_of_step(below), code_of_step(above), vdd),
              f".csparam cal_stop={RUN_LENGTH:.4e}"]
-    _, transient_cpu = run_deck(corner, "cal", {"cal_codes.inc": codes})
+    start = node_sets(read_start(search_log, below))
+    _, transient_cpu = run_deck(corner, "cal", {"cal_codes.inc": codes, "cal_start.inc": start})
     waves = read_wrdata(corner.folder / "cal.txt")
     t = waves.time
     filled = filled_after(t, waves.vector("v(clke)"), vdd, FILL_EDGES)

@@ -3,8 +3,11 @@
 * cal_corner.inc: corner header, cells, the slice's parents and the channel
 * cal_codes.inc: the measured receiver's offset code, the lower code stepping to the upper
 * one, and the run length cal_stop
+* cal_start.inc: node sets from the trip deck's operating point at the lower code, without
+* which the operating point fails at ss_hot and fs_cold
 .include cal_corner.inc
 .include cal_codes.inc
+.include cal_start.inc
 
 * Samplers on the high clock sit in evaluate at t = 0, where the node under the input device
 * that is off is held by leakage alone. At -40 C that can leave no operating point, so every

@@ -9,6 +9,8 @@ from measure import MeasureError, crossings, sample_at_edges
 
 RAIL = 31
 PROBE = re.compile(r"^probe\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+START = re.compile(r"^start\s+(\S+)\s*$")
+VALUE = re.compile(r"^([a-z][a-z0-9_.]*)\s+=\s+(\S+)\s*$")
 
 
 class Probe(NamedTuple):
@@ -59,6 +61,42 @@ def read_probes(log_text):
     if not probes:
         raise MeasureError("the trip search printed no probe")
     return probes
+
+
+def read_start(log_text, step):
+    """Node voltages of the operating point printed after the start line of `step`.
+
+    Branch currents and the simulator's device-internal nodes (n. and l.) are left out.
+    """
+    lines = [line.strip() for line in log_text.splitlines()]
+    marks = [index for index, line in enumerate(lines) if START.match(line)]
+    if len(marks) != 1:
+        raise MeasureError(f"the trip search printed {len(marks)} start lines, expected one")
+    first = marks[0]
+    try:
+        printed = float(START.match(lines[first]).group(1))
+    except ValueError:
+        printed = None
+    if printed != step:
+        raise MeasureError(f"the start operating point is at step {lines[first].split()[1]}, not {step}")
+    voltages = {}
+    for line in lines[first + 1:]:
+        match = VALUE.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+        if "#" in name or name.startswith(("n.", "l.")):
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"unreadable node voltage: {line!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"unreadable node voltage: {line!r}")
+        voltages[name] = value
+    if not voltages:
+        raise MeasureError("the start operating point printed no node voltage")
+    return voltages
 
 
 def trip_step(probes):

@@ -51,12 +51,22 @@ xrxs dqs_far vref ctl_low ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias
 * Binary search over the signed step s of the offset code (os5 high and magnitude s for s >= 0,
 * os5 low and magnitude -s below). The output reads one while the threshold lies below vref, so
 * the search closes on the lowest step that reads zero. Every operating point is printed as a
-* probe line.
+* probe line. A last operating point at two steps below the trip is printed whole after a start
+* line, for the transient's node sets.
 .control
 let low = -32
 let high = 32
-while high - low > 1
-  let probe = floor((low + high) / 2)
+let searching = 1
+while searching
+  if high - low > 1
+    let probe = floor((low + high) / 2)
+  else
+    let searching = 0
+    let probe = high - 2
+    if probe lt -31
+      let probe = -31
+    end
+  end
   let magnitude = abs(probe)
   let level5 = logic_high * (probe ge 0)
   let level4 = logic_high * (floor(magnitude / 16) - 2 * floor(magnitude / 32))
@@ -71,14 +81,19 @@ while high - low > 1
   alter vosv1 dc = $&level1
   alter vosv0 dc = $&level0
   op
-  let decision = v(rxp) - v(rxn)
-  let vddr_trip = v(vddr)
-  let vref_trip = v(vref)
-  echo "probe $&probe $&decision $&vddr_trip $&vref_trip"
-  if decision gt 0
-    let low = probe
+  if searching
+    let decision = v(rxp) - v(rxn)
+    let vddr_trip = v(vddr)
+    let vref_trip = v(vref)
+    echo "probe $&probe $&decision $&vddr_trip $&vref_trip"
+    if decision gt 0
+      let low = probe
+    else
+      let high = probe
+    end
   else
-    let high = probe
+    echo "start $&probe"
+    print all
   end
 end
 .endc

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 from cal_measure import (Probe, Words, bracket_steps, code_bits, code_of_step,  # noqa: E402
                          count_words, filled_after, last_flip, opposite_bits, read_probes,
-                         trip_step)
+                         read_start, trip_step)
 from measure import MeasureError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -61,6 +61,19 @@ def test_read_probes_known_log():
 def test_read_probes_rejects_bad_logs(name):
     with pytest.raises(MeasureError):
         read_probes((CASES / name).read_text())
+
+
+def test_read_start_keeps_node_voltages_only():
+    text = (CASES / "cal_trip_start.log").read_text()
+    assert read_start(text, -2) == {"ctl_high": 1.2, "vddr": 0.975487, "xreg.pg": 0.66883086531,
+                                    "xrxv.gin": 0.59611}
+    assert trip_step(read_probes(text)) == 0
+
+
+@pytest.mark.parametrize("name", ["cal_trip_start_wrong.log", "cal_trip_start_nan.log", "cal_trip_good.log"])
+def test_read_start_rejects_bad_logs(name):
+    with pytest.raises(MeasureError):
+        read_start((CASES / name).read_text(), -2)
 
 
 def test_trip_from_known_log():
