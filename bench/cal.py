@@ -24,12 +24,13 @@ PARENTS = ("dqs_tx", "dq_rx", "dqs_rx")
 # (a sample for the retiming latch, then four shifts), and is read WORD_DELAY after its rx_clk4
 # rising edge. STEP_AT leaves three words at the lower code at ss_hot, where the strobe reaches
 # the samplers 6 ns after the bench clock starts. Words loaded within FLUSH of the step are not
-# counted: two codes from its trip the first stage takes up to 4.5 ns to swing, and a word then
-# still holds bits of the lower code. RUN_LENGTH leaves three words at the upper code whatever
-# the phase of rx_clk4.
+# counted. The strobe's first stage sags VDDR once it toggles, which lowers the threshold by up
+# to two codes while the loop recovers, so two codes above the DC trip the first stage may take
+# 10 ns to swing. FLUSH is still far inside the logic's own flush of eight words. RUN_LENGTH
+# leaves three words at the upper code whatever the phase of rx_clk4.
 STEP_AT = 22.5e-9
-FLUSH = 10e-9
-RUN_LENGTH = 45.5e-9
+FLUSH = 16e-9
+RUN_LENGTH = 51.5e-9
 FILL_EDGES = 5
 WORD_DELAY = 1e-9
 LEAST_WORDS = 3

@@ -253,13 +253,20 @@ The cal bench takes the trip code from a DC search with the strobe still, and th
 then stepped the receiver to one code above the trip. Its output took 7.8 ns after the step to
 fall (a scratch run at tt). Once the strobe toggles, the strobe receiver's first stage draws charge
 from VDDR, which sags by 3.5 to 7.2 mV (the bench's ``signoff sim`` runs at tt, ss_hot and
-fs_cold) and settles about 3 mV below its DC value, and the measured receiver's threshold falls
-with it by about a code. One code above the DC trip its first stage therefore has almost no
-overdrive and swings slowly. The bench now runs two codes either side of the DC trip and counts
-words only from 10 ns after the step, and the output settles 2.5 to 4.4 ns after the step at
-those corners.
+fs_cold) and recovers over tens of nanoseconds, and the measured receiver's threshold falls with
+it by one to two codes. Just above the DC trip the first stage therefore has almost no overdrive
+and swings slowly. The bench now runs two codes either side of the DC trip and counts words only
+from 16 ns after the step. The output settles 2.5 to 4.4 ns after the step in those runs, and took
+9.6 ns in a scratch run at ss_hot with a receiver whose second stage also sits on VDDR. In a real
+byte the strobe runs from power-up, so VDDR has long settled when the search starts, and the
+logic flushes eight words after each step.
 
 The same first version stepped the codes of all eight bits together. With no decoupling on vref,
 the step rang on vref by about 4 mV either way at 150 MHz for more than 15 ns, and the words
 after the step still held ones. The other seven bits now hold mid code and only the measured
 receiver steps, as in a search where each bit moves on its own.
+
+With that receiver the operating point of the cal deck failed at ss_hot and fs_cold: gmin
+stepping, source stepping and the transient start all stopped. The trip deck's last operating
+point, at the lower code, now goes to the cal deck as node sets for the VDDR loop, the data
+channel and the eight DQ first stages, and dynamic gmin stepping then converges.

@@ -45,7 +45,7 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
        from two codes below it to two above. In ``signoff sim`` of the schematic all 24 bits of
        three rx_clk4 words (every q_even and q_odd bit) read one at the lower code and zero at
        the upper one: codes 2 and 34 around trip code 32 at tt (row ``cal_on_strobe``,
-       366 CPU s), the same codes at ss_hot, and codes 1 and 35 around 33 at fs_cold.
+       421 CPU s), the same codes at ss_hot, and codes 1 and 35 around 33 at fs_cold.
    * - R3
      - Centring with wrap-around joins the last code and code 0, which are not 1 UI apart, so
        the chosen centre sits 10 to 17 ps from an eye edge at ss_hot.

@@ -83,7 +83,7 @@ zero at the upper one at tt, ss_hot and fs_cold.
 | Ones of 24 bits at the upper code | 0 | 0 | 0 |
 | Receiver output settled after the code step (ns) | 3.6 | 4.4 | 2.5 |
 | VDDR sag after the strobe starts (mV) | 3.5 | 3.8 | 7.2 |
-| CPU time (s) | 366 | 307 | 375 |
+| CPU time (s) | 421 | 316 | 478 |
 
 ## Getting started
 
