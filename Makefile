@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane rx rx-mismatch droop dly model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots clean
+.PHONY: all setup lane rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots clean
 
 all: test
 
@@ -41,6 +41,9 @@ droop: setup
 
 dly: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml dly --corner $(CORNER)
+
+cal: setup
+	$(SIGNOFF) sim signoff/dq_slice.toml cal --corner $(CORNER)
 
 model: setup logic-build
 	$(SIGNOFF) sim signoff/dq_slice.toml model --corner $(CORNER)
