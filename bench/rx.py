@@ -59,10 +59,12 @@ def netlist(header, cells, vdd):
     # Operating points skip the plain Newton start, which never converges on this circuit.
     lines = ["* rx bench", ".options noopiter", f".include {header}", f".include {cells}", ""]
 
-    lines += ["* supplies, and vref through the source impedance of a resistive reference",
+    # vref comes from a source that the search moves to where the 2 kohm of a resistive reference
+    # would put it. An operating point through the resistor itself fails now and then with eight
+    # receivers at their crossing, and at the fixed point the two are the same circuit.
+    lines += ["* supplies and reference",
               f"vdd vdd 0 {vdd}",
-              f"vref_src vref_src 0 {VREF}",
-              f"rvref vref_src vref {VREF_OHMS}",
+              f"vref_src vref 0 {VREF}",
               "iib vdd ibias 10u",
               f"ven en 0 {vdd}",
               "vcal cal 0 0",
@@ -131,21 +133,29 @@ def sweep(low, high, step, filename, receivers):
     return lines
 
 
+def settle_vref():
+    # Once more where the 2 kohm would move vref with the current that the switches carry. The
+    # loop that this closes has a gain of a few percent, so one more operating point settles it.
+    return ["op", f"let vref_target = {VREF} + {VREF_OHMS} * i(vref_src)",
+            "if abs(vref_target - @vref_src[dc]) gt 0.5m", "  alter vref_src dc = vref_target", "  op", "end"]
+
+
 def search(vdd):
     # Pads tied to vref with the DQ drivers off, all eight bits together. The first step reads
     # the sign at mid code, then five magnitude bits are kept while the output still sits where
     # it started. vref's distance from its source is printed at every step.
     half = vdd / 2
     data = range(1, DATA_BITS + 1)
-    lines = ["* offset search"] + set_mode(True, vdd) + strobe_low(True) + [f"alter vpad dc = {VREF}"]
-    lines += ["op", "let vddr_cal = v(vddr)", "let pg_cal = v(xv.pg)", "print vddr_cal pg_cal",
-              f"let vref_step_5 = v(vref)-{VREF}", "print vref_step_5"]
+    lines = ["* offset search"]
+    lines += set_mode(True, vdd) + strobe_low(True) + [f"alter vpad dc = {VREF}"]
+    lines += settle_vref() + ["let vddr_cal = v(vddr)", "let pg_cal = v(xv.pg)", "print vddr_cal pg_cal",
+                              f"let vref_step_5 = v(vref)-{VREF}", "print vref_step_5"]
     for i in data:
         lines += [f"if v(rxp{i}) gt v(rxn{i})", f"  alter vos5_{i} dc = {vdd}",
                   "else", f"  alter vos5_{i} dc = 0", "end"]
     for bit in range(4, -1, -1):
         lines += [f"alter vos{bit}_{i} dc = {vdd}" for i in data]
-        lines += ["op", f"let vref_step_{bit} = v(vref)-{VREF}", f"print vref_step_{bit}"]
+        lines += settle_vref() + [f"let vref_step_{bit} = v(vref)-{VREF}", f"print vref_step_{bit}"]
         for i in data:
             lines += [f"if ((v(rxp{i}) gt v(rxn{i})) ne (v(os5_{i}) gt {half}))", f"  alter vos{bit}_{i} dc = 0"]
             if bit:
@@ -154,6 +164,7 @@ def search(vdd):
             code = " + ".join(f"{1 << b}*(v(os{b}_{i}) gt {half})" for b in range(6))
             lines += [f"  let trim_code_{i} = {code} - 1", "else", f"  let trim_code_{i} = {code}", "end",
                       f"print trim_code_{i}"]
+    lines.append(f"alter vref_src dc = {VREF}")
     return lines
 
 

@@ -261,11 +261,13 @@ rx bench run time
 With the new receiver the rx bench first took 120 CPU seconds a corner. Every search step's
 operating point took about 4 s of gmin stepping with nine receivers at their crossing. Node sets
 from a first operating point made the first step fast but slowed the later steps and every DC
-sweep. Source stepping halved the search but failed outright once at ff_cold after 210 s. The
-bench now measures the DAC ends, VLT0 and the input pole on a single receiver in a deck of its own,
-and parks the strobe's pad on a source that is open when unused. A 100 kohm park resistor from each
-data pad to ground first loaded vref through the calibration switches with 36 uA and moved it by
-72 mV; those paths are now 1 Tohm when open. The bench takes 45 to 55 CPU seconds a corner.
+sweep, and source stepping halved the search but failed outright once at ff_cold after 210 s. The
+bench now measures the DAC ends, VLT0 and the input pole on a single receiver in a deck of its
+own. In the mismatch samples the sweep of the trimmed byte, with eight receivers crossing within a
+few millivolts of each other, took 50 to 300 s, so each pad now sits 6 mV from its neighbour's in
+the sweeps and the receivers cross one at a time. A 100 kohm park resistor from each data pad to
+ground first loaded vref through the calibration switches with 36 uA and moved it by 72 mV; paths
+that are not in use are now 1 Tohm.
 
 Lane time-out under a loaded machine
 ------------------------------------
