@@ -10,7 +10,7 @@ from measure import MeasureError
 VREF = 0.6
 
 # The predicted step only orders the moves and centres the sweeps.
-PREDICTED_LSB = 2.55e-3
+PREDICTED_LSB = 2.2e-3
 PAD_STEP = 0.1e-3
 PAD_MOVE = 5e-3
 VREF_MOVE = 5e-3

@@ -57,7 +57,7 @@ LEVEL_SPAN = 50e-12
 # Receiver DC program: sweep spans around the expected thresholds, and the two pads at
 # which each code's drop across R_os is taken, from the expected threshold
 MID_SPAN = 5e-3
-CHECK_SPAN = 8e-3
+CHECK_SPAN = 12e-3
 CHECK_CODES = (63, 31)
 CHECK_TOLERANCE = 1e-3
 REFERENCE_STEP = 0.01
@@ -167,7 +167,11 @@ class Characterisation:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.report = report
         self.cpu = {}
-        lines = ["* corner models, cells, parents and channel", *deck.includes(corner)]
+        # The decks take the supply from the header's vdd parameter, so the header goes in whole.
+        lines = ["* corner models, cells, parents and channel", f".include {corner.header}",
+                 f".include {corner.netlist}",
+                 *(f".include {deck.ROOT / 'spice' / (name + '.sp')}" for name in deck.PARENTS),
+                 f".include {deck.ROOT / 'channel' / 'interposer.sp'}"]
         (self.folder / "char_corner.inc").write_text("\n".join(lines) + "\n")
 
     # running a fixed deck with its data include
@@ -197,7 +201,8 @@ class Characterisation:
         vdd = self.vdd
         bits = np.array([0] * 8 + list(TX_MARKER), dtype=np.uint8)
         stop = deck.CLOCK_START + bits.size / 8 * deck.FRAME + TX_LATENCY_MAX
-        data = [*deck.bench_clocks(vdd), *deck.data_inputs(list(bits), vdd, deck.CLOCK_START),
+        data = [*deck.bench_clocks(vdd), *deck.data_sources(list(bits), vdd, deck.CLOCK_START),
+                *(f"rd{index} d{index}_src d{index} {deck.DATA_OHMS:g}" for index in range(8)),
                 f".csparam tx_stop={stop:.6e}"]
         cpu, waves = self.simulate("char_tx", data)
         t = waves.time
