@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Lane bench: one DQ bit and its strobe on transistors, PRBS7 through the coupled channel."""
+"""Model and lane benches: the corner's characterisation, then the logic on the byte model (model)
+or the transistor lane at the codes the logic found on a model copy of the lane bit (lane)."""
 
 import argparse
 import resource
@@ -9,14 +10,19 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+BENCH = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCH))
+sys.path.insert(0, str(BENCH.parent))
 
 import lane_deck as deck  # noqa: E402
+import model_bench  # noqa: E402
 import spice_run  # noqa: E402
+from logic_build import BuildError, built_binary  # noqa: E402
 from measure import (MeasureError, align, crossings, energy_per_bit, eye_height,  # noqa: E402
                      eye_width, interleave_words, mean_phase, phase_offset, prbs7,
                      read_wrdata, sample_at_edges, transition_times, first_bit_time)
-from strobe_code import centre_code  # noqa: E402
+from model.budget import link_budget  # noqa: E402
+from model.params import ParameterError, read_parameters  # noqa: E402
 
 UI = deck.UI
 VREF = 0.6
@@ -33,14 +39,9 @@ WORD_TAIL = 7.5e-9
 WORD_READ = 1.5e-9
 RX_WINDOW = 1e-9
 
-DELAY_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
-DELAY_RUN = 9e-9
-LANE_PROBE = 22e-9
-LANE_WINDOW = 14e-9
-
-# Decision instant after the sampler's clock crossing, from a sweep of a data edge across
-# the clock edge of one rx_sampler (35 ps at tt, 42 ps at ss_hot)
-DECISION_DELAY = 38e-12
+# The lane's victim is the model's pin 3, its neighbours pins 2 and 4, and the five bits with the
+# victim's pattern the other five.
+NEIGHBOUR_PINS = (2, 4)
 
 
 def emit(name, value):
@@ -175,7 +176,8 @@ def write_lane(corner, name, driver, start, bits, stop, strobe_code, offset_code
     }
     for file, lines in files.items():
         (folder / file).write_text("\n".join(lines) + "\n")
-    title = f"* lane at {corner.name}, strobe code {strobe_code}, offset codes {' '.join(map(str, offset_codes))}"
+    title = (f"* lane at {corner.name}, strobe code {strobe_code}, offset codes {offset_codes.victim} "
+             f"(victim), {offset_codes.neighbours} (neighbours), {offset_codes.others} (other bits)")
     path = folder / f"{name}.sp"
     path.write_text("\n".join(deck.run_deck(title)) + "\n")
     return path
@@ -199,6 +201,13 @@ def sampling_times(t, clock, vdd, t_start, t_stop):
     return edges[(edges >= t_start) & (edges <= t_stop)]
 
 
+def sampling_offset(clock_edges, decision, centre):
+    """Mean decision instant from the eye centre (UI, later is positive)."""
+    if len(clock_edges) == 0:
+        raise MeasureError("no sampler clock edge over the compared bits")
+    return phase_offset(mean_phase(np.asarray(clock_edges) + decision, UI), centre, UI)
+
+
 def worst_deviation(t, v, reference, t_start, t_stop):
     """Largest |v - reference| over [t_start, t_stop], with the sign of that deviation."""
     t = np.asarray(t, dtype=float)
@@ -219,8 +228,11 @@ def received_bits(waves, vdd):
     return interleave_words(words[:, :4], words[:, 4:], first="even", oldest="q0")
 
 
-def lane_figures(waves, driver, sent, vdd):
-    """Bit errors, eyes, sampling instants, energy and supplies of one lane run."""
+def lane_figures(waves, driver, sent, vdd, decision):
+    """Bit errors, eyes, sampling instants, energy and supplies of one lane run.
+
+    decision is the sampler's decision instant after its clock crossing (s).
+    """
     t = waves.time
     figures = {}
 
@@ -242,10 +254,9 @@ def lane_figures(waves, driver, sent, vdd):
     data = waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)")
     eye = eye_width(t, data, UI, 0.0, t0, t1 + RX_WINDOW)
     figures["eye_width_ui"] = eye.width / UI
-    for name in ("clke", "clko"):
-        instants = sampling_times(t, waves.vector(f"v({name})"), vdd, t0, t1 + RX_WINDOW)
-        figures[f"sampling_offset_{name}_ui"] = phase_offset(mean_phase(instants + DECISION_DELAY, UI),
-                                                             eye.centre, UI)
+    for side, clock in (("even", "clke"), ("odd", "clko")):
+        instants = sampling_times(t, waves.vector(f"v({clock})"), vdd, t0, t1 + RX_WINDOW)
+        figures[f"sampling_{side}_ui"] = sampling_offset(instants, decision, eye.centre)
 
     pad = waves.vector("v(dq_far)")
     pad_eye = eye_width(t, pad, UI, vdd / 2, t0, t1)
@@ -271,17 +282,13 @@ def lane_figures(waves, driver, sent, vdd):
     return figures
 
 
-def run_lane(corner, strobe_code, offset_codes, driver=None, start=None):
-    """The whole lane at a strobe delay code and the eight DQ receivers' offset codes.
+def run_lane(corner, strobe_code, offset_codes, decision, driver=None, start=None):
+    """The whole lane at a strobe delay code and the DQ receivers' offset codes.
 
-    offset_codes is one code for every DQ receiver or eight: victim, neighbours a and c, and
-    the five others, which share one code.
-    The driver and the VDDR loop start are characterised here unless given. Returns the
-    lane's figures in print order.
+    offset_codes is a lane_deck.OffsetCodes. decision is the sampler's decision instant after
+    its clock crossing (s). The driver and the VDDR loop start are characterised here unless
+    given. Returns the lane's figures in print order.
     """
-    if np.isscalar(offset_codes):
-        offset_codes = [int(offset_codes)] * deck.DQ_RECEIVERS
-    offset_codes = [int(code) for code in offset_codes]
     if driver is None:
         driver = characterise_driver(corner)
     if start is None:
@@ -293,111 +300,58 @@ def run_lane(corner, strobe_code, offset_codes, driver=None, start=None):
     started = time.process_time()
     cpu = spice_run.run(path, corner.folder, outputs=["lane.txt"])
     check_node_names(corner.folder / "lane.log")
-    figures = lane_figures(read_wrdata(corner.folder / "lane.txt"), driver, sent, corner.vdd)
+    figures = lane_figures(read_wrdata(corner.folder / "lane.txt"), driver, sent, corner.vdd, decision)
     figures["lane_cpu_s"] = cpu + time.process_time() - started
     return figures
 
 
-# Strobe code from the lane itself, until the model places the strobe
+# The trained codes
 
-def delay_deck(corner, codes):
-    """Strobe delay line and clock split alone, one static code a run."""
-    vdd = corner.vdd
-    period = 2 * UI
-    lines = ["* lane: strobe delay against code", *deck.corner_include(corner),
-             f"vdd vdd 0 {vdd}",
-             f"vin in_src 0 pulse(0 {vdd} 0.2n 40p 40p {UI - 40e-12:.4e} {period:.4e})",
-             "rin in_src in 150",
-             "xdly in " + " ".join(f"sel{bit}" for bit in range(126, -1, -1)) + " out vdd 0 dly_line",
-             "cwire out 0 10f",
-             "xck out clke clko vdd 0 rx_ckdist",
-             "* byte clock load of samplers, latches and deserialiser clocks",
-             "cload_e clke 0 390f",
-             "cload_o clko 0 310f"]
-    lines += [f"vsel{bit} sel{bit} 0 0" for bit in range(127)]
-    lines += [".control"]
-    code = 0
-    for target in codes:
-        lines += [f"alter vsel{bit} dc={vdd}" for bit in range(code, target)]
-        code = target
-        lines += [f"tran 5p {DELAY_RUN:.4e} 0 10p",
-                  f"meas tran even_{target} when v(clke)={vdd / 2} rise=last",
-                  f"meas tran odd_{target} when v(clko)={vdd / 2} rise=last",
-                  f"meas tran input_{target} when v(in)={vdd / 2} rise=last"]
-    lines += [".endc", ".end"]
-    return lines
+def group_code(codes, pins, label):
+    """One offset code for lane receivers that stand for several model pins.
+
+    The pins see the same pattern and carry no random offset, so the logic normally gives them
+    one code. Where it does not, the code most of them got is taken (the lower on a tie).
+    """
+    chosen = [codes[pin] for pin in pins]
+    code = min(set(chosen), key=lambda value: (-chosen.count(value), value))
+    if len(set(chosen)) > 1:
+        print(f"lane bench: {label} got offset codes {chosen} from the logic, the lane uses {code}",
+              file=sys.stderr)
+    return code
 
 
-def characterise_delay(corner):
-    """Delay from the line input to each clock's last rising edge, modulo the strobe period."""
-    path = corner.folder / "delay.sp"
-    path.write_text("\n".join(delay_deck(corner, DELAY_CODES)) + "\n")
-    spice_run.run(path, corner.folder)
-    names = [f"{kind}_{code}" for code in DELAY_CODES for kind in ("even", "odd", "input")]
-    values = spice_run.measures((corner.folder / "delay.log").read_text(), names)
-    even = np.array([values[f"even_{code}"] - values[f"input_{code}"] for code in DELAY_CODES])
-    odd = np.array([values[f"odd_{code}"] - values[f"input_{code}"] for code in DELAY_CODES])
-    return np.mod(even, 2 * UI), np.mod(odd, 2 * UI)
+def lane_codes(training):
+    """The lane's offset codes from the codes that the logic found for the eight model pins."""
+    others = [pin for pin in range(model_bench.PINS)
+              if pin != training.pin and pin not in NEIGHBOUR_PINS]
+    return deck.OffsetCodes(victim=training.offset_code,
+                            neighbours=group_code(training.offset_codes, NEIGHBOUR_PINS, "the neighbours"),
+                            others=group_code(training.offset_codes, others, "the five other bits"))
 
 
-def probe_lane(corner, driver, start):
-    """Short lane run at code 0: data eye and sampler clock phases in the lane itself."""
-    stop = deck.CLOCK_START + LANE_PROBE
-    path = write_lane(corner, "probe", driver, start, lane_bits(stop), stop, 0,
-                      [deck.MID_CODE] * deck.DQ_RECEIVERS)
-    spice_run.run(path, corner.folder, outputs=["lane.txt"])
-    check_node_names(corner.folder / "probe.log")
-    (corner.folder / "lane.txt").rename(corner.folder / "probe.txt")
-    waves = read_wrdata(corner.folder / "probe.txt")
-    t = waves.time
-    window = (stop - LANE_WINDOW, stop)
-    data = waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)")
-    eye = eye_width(t, data, UI, 0.0, *window)
-    phases = []
-    for name in ("v(clke)", "v(clko)"):
-        instants = sampling_times(t, waves.vector(name), corner.vdd, *window)
-        if instants.size == 0:
-            raise MeasureError(f"no {name} edge in the lane probe")
-        phases.append(mean_phase(instants, 2 * UI))
-    return eye, phases
+def budget_figures(parameters, offset_code):
+    """The numpy link budget at the corner, with the victim's threshold at its trained code."""
+    threshold_error = abs(parameters["rx_threshold"][offset_code] - parameters["vref"])
+    terms = link_budget(parameters, threshold_error)
+    return {"budget_eye_width_ui": terms["eye_width_ui"], "budget_eye_height_mv": terms["eye_height_mv"]}
 
 
-def choose_strobe_code(corner, driver, start):
-    """Delay code that centres both samplers, from a probe run at code 0 and the line's delays."""
-    figures = {}
+# The lane bench after the characterisation
+
+def lane_bench(corner, binary, parameters):
     before = own_cpu()
-    delay_even, delay_odd = characterise_delay(corner)
-    figures["delay_cpu_s"] = own_cpu() - before
+    training = model_bench.train_lane_bit(parameters, Path(corner.folder) / "lane_training", binary)
+    codes = lane_codes(training)
+    emit("strobe_code", training.strobe_code)
+    emit("offset_code", codes.victim)
+    emit("neighbour_offset_code", codes.neighbours)
+    emit("other_offset_code", codes.others)
+    emit("model_train_cycles", training.train_cycles)
+    emit("training_cpu_s", own_cpu() - before)
 
-    before = own_cpu()
-    eye, (even0, odd0) = probe_lane(corner, driver, start)
-    figures["probe_cpu_s"] = own_cpu() - before
-    figures["probe_eye_width_ui"] = eye.width / UI
-
-    even = np.mod(even0 + delay_even - delay_even[0], 2 * UI)
-    odd = np.mod(odd0 + delay_odd - delay_odd[0], 2 * UI)
-    choice = centre_code(DELAY_CODES, even, odd, eye.centre, UI, aperture=DECISION_DELAY)
-    figures["strobe_code"] = choice.code
-    figures["predicted_offset_ui"] = choice.offset
-    return choice.code, figures
-
-
-def offset_codes_argument(text):
-    codes = [int(code) for code in text.split(",")]
-    if len(codes) not in (1, deck.DQ_RECEIVERS) or not all(0 <= code <= 63 for code in codes):
-        raise argparse.ArgumentTypeError(f"one or {deck.DQ_RECEIVERS} codes of 0 to 63, with commas")
-    return codes if len(codes) > 1 else codes[0]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--strobe-code", type=int, choices=range(128), metavar="0..127",
-                        help="delay code of the strobe; without it the bench finds one itself")
-    parser.add_argument("--offset-codes", type=offset_codes_argument, default=deck.MID_CODE,
-                        help="offset code of every DQ receiver, or of victim, neighbours and five "
-                             "others in that order (default mid code 32)")
-    args = parser.parse_args(argv)
-    corner = spice_run.Corner()
+    values = read_parameters(parameters)
+    budget = budget_figures(values, codes.victim)
 
     before = own_cpu()
     driver = characterise_driver(corner)
@@ -410,22 +364,48 @@ def main(argv=None):
     emit("vddr_start_v", start["vddr"])
     emit("vddr_start_cpu_s", own_cpu() - before)
 
-    code = args.strobe_code
-    if code is None:
-        code, figures = choose_strobe_code(corner, driver, start)
-        for name, value in figures.items():
-            emit(name, value)
-    else:
-        emit("strobe_code", code)
-
-    for name, value in run_lane(corner, code, args.offset_codes, driver, start).items():
+    figures = run_lane(corner, training.strobe_code, codes, values["sampler_decision"], driver, start)
+    for name, value in figures.items():
         emit(name, value)
-    emit("bench_cpu_s", own_cpu())
+
+    # model and budget beside the transistors
+    width = figures["eye_width_ui"]
+    emit("model_eye_width_ui", training.eye_width_ui)
+    emit("model_error_pct", abs(training.eye_width_ui - width) / width * 100)
+    emit("model_sampling_even_ui", training.sampling_even_ui)
+    emit("model_sampling_odd_ui", training.sampling_odd_ui)
+    emit("sampling_even_error_ui", figures["sampling_even_ui"] - training.sampling_even_ui)
+    emit("sampling_odd_error_ui", figures["sampling_odd_ui"] - training.sampling_odd_ui)
+    for name, value in budget.items():
+        emit(name, value)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", choices=("model", "lane"), default="lane",
+                        help="logic on the model (model) or the transistor lane at the trained codes (lane)")
+    args = parser.parse_args(argv)
+    corner = spice_run.Corner()
+    binary = built_binary()
+
+    parameters = model_bench.characterise(corner)
+    try:
+        read_parameters(parameters)
+    except ParameterError as error:
+        raise model_bench.ModelBenchError(str(error)) from None
+
+    if args.bench == "model":
+        model_bench.model_bench(binary, Path(corner.folder), parameters, emit)
+        emit("model_cpu_s", own_cpu())
+    else:
+        lane_bench(corner, binary, parameters)
+        emit("bench_cpu_s", own_cpu())
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice_run.SimulationError, MeasureError, ValueError) as error:
-        print(f"lane bench failed: {error}", file=sys.stderr)
+    except (spice_run.SimulationError, MeasureError, ValueError, model_bench.ModelBenchError,
+            BuildError) as error:
+        print(f"{Path(__file__).name} failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -72,7 +72,9 @@ xtxs ck1g ck1gb vdd_txs dqs_near vdd_txs 0 dqs_tx
 * low, each through the driver's output impedance at the corner (lane_stimulus.inc).
 
 * channels
-xchd nba_near dq_near nbc_near nba_far dq_far nbc_far vdd_pad 0 interposer3
+* The two neighbours carry the same waveform (one pattern, a symmetric channel, equal loads), so
+* their far ends are one node and one receiver instance with m=2 stands for both.
+xchd nba_near dq_near nbc_near nb_far dq_far nb_far vdd_pad 0 interposer3
 xchs sa_near dqs_near sc_near sa_far dqs_far sc_far vdd_pad 0 interposer3
 
 * VDDR loop, one per byte
@@ -82,9 +84,9 @@ xreg vref ibias vddr nbias pbias vdd_reg vdd_reg 0 rx_vddr
 xrxv dq_far vref cal_off osv5 osv4 osv3 osv2 osv1 osv0 nbias pbias vddr clke clko clk4
 + qv_e3 qv_e2 qv_e1 qv_e0 qv_o3 qv_o2 qv_o1 qv_o0 vdd_rxd 0 dq_rx
 
-* the byte's seven other bits as loads on VDDR and on the strobe's clocks
-xrxa nba_far vref cal_off osa5 osa4 osa3 osa2 osa1 osa0 nbias pbias vddr clke clko clk4 vdd_load 0 byte_bit_load
-xrxc nbc_far vref cal_off osc5 osc4 osc3 osc2 osc1 osc0 nbias pbias vddr clke clko clk4 vdd_load 0 byte_bit_load
+* the byte's seven other bits as loads on VDDR and on the strobe's clocks, first the neighbours
+xrxn nb_far vref cal_off osn5 osn4 osn3 osn2 osn1 osn0 nbias pbias vddr clke clko clk4 vdd_load 0 byte_bit_load
++ m=2
 
 * Five more bits carry the victim's pattern, the worst case for VDDR. They are identical, so one
 * instance with m=5 stands for all five with their pads, behind a fifth of the source impedance.

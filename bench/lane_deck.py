@@ -2,6 +2,7 @@
 
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parents[1]
 LANE_DECK = ROOT / "bench" / "lane.sp"
@@ -22,17 +23,25 @@ DATA_EDGE = 50e-12
 # Serial bit order in a frame: input d[ORDER[k]] leaves in UI k
 ORDER = (0, 1, 2, 3, 4, 5, 6, 7)
 
-# The byte's eight DQ receivers in the lane: victim, two neighbours and five with the victim's
-# pattern, which bench/lane.sp holds as one instance and so take one code. The strobe receiver
-# stays at mid code.
-RECEIVERS = ("v", "a", "c", "x")
-DQ_RECEIVERS = 8
 MID_CODE = 32
 SSO_DELAY = 40e-12
 
 
+class OffsetCodes(NamedTuple):
+    """Offset codes of the lane's DQ receivers. The two neighbours and the five bits with the
+    victim's pattern are each one instance in bench/lane.sp, so each group takes one code. The
+    strobe receiver stays at mid code."""
+    victim: int
+    neighbours: int
+    others: int
+
+
 def includes(corner):
-    lines = corner_include(corner)
+    """The corner's header and cells, the parents and the channel, for the short decks.
+
+    The characterisation's decks take the supply from the header's vdd parameter.
+    """
+    lines = [f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in PARENTS]
     lines.append(f".include {ROOT / 'channel' / 'interposer.sp'}")
     return lines
@@ -82,9 +91,8 @@ def bench_clocks(vdd="{vsupply}"):
 
 def transmit_side(corner, title, bits):
     """Title, models, cells, supplies, bench clocks and the data inputs of a short deck."""
-    lines = [title, *includes(corner), *supplies(corner.vdd), *bench_clocks(str(corner.vdd))]
-    lines += data_sources(bits, corner.vdd, CLOCK_START)
-    return lines + [f"rd{index} d{index}_src d{index} {DATA_OHMS:g}" for index in range(8)]
+    return [title, *includes(corner), *supplies(corner.vdd), *bench_clocks(str(corner.vdd)),
+            *data_inputs(bits, corner.vdd, CLOCK_START)]
 
 
 def pwl(times_values):
@@ -118,6 +126,12 @@ def data_sources(serial_bits, vdd, frames_start):
         points = nrz(bits, frames_start - FRAME / 2, FRAME, DATA_EDGE, vdd)
         lines.append(f"vd{index} d{index}_src 0 {pwl(points)}")
     return lines
+
+
+def data_inputs(serial_bits, vdd, frames_start):
+    """The eight 250 Mb/s sources with their source impedance, for the short decks."""
+    return data_sources(serial_bits, vdd, frames_start) + [f"rd{index} d{index}_src d{index} {DATA_OHMS:g}"
+                                                          for index in range(8)]
 
 
 def aggressor_source(name, bits, launch, edge, vdd):
@@ -183,19 +197,13 @@ def stimulus_include(bits, driver, stop, vdd):
 
 
 def codes_include(strobe_code, offset_codes):
-    """Delay select and offset code bits, each tied to a rail of the logic's level.
-
-    offset_codes holds the eight DQ receivers' codes: victim, neighbours and the five others,
-    which must share one code.
-    """
-    if len(offset_codes) != DQ_RECEIVERS:
-        raise ValueError(f"{len(offset_codes)} offset codes, the lane has {DQ_RECEIVERS} DQ receivers")
-    if len(set(offset_codes[3:])) != 1:
-        raise ValueError("the five bits with the victim's pattern are one instance and take one code")
+    """Delay select and offset code bits, each tied to a rail of the logic's level."""
     lines = [f"* strobe delay code {strobe_code}"]
     lines += [f"rsel{bit} sel{bit} {level} 1"
               for bit, level in zip(range(126, -1, -1), code_levels(strobe_code))]
-    for tag, code in (*zip(RECEIVERS, offset_codes[:3]), ("x", offset_codes[3]), ("s", MID_CODE)):
+    receivers = (("v", offset_codes.victim), ("n", offset_codes.neighbours), ("x", offset_codes.others),
+                 ("s", MID_CODE))
+    for tag, code in receivers:
         lines.append(f"* receiver {tag} offset code {code}")
         lines += [f"ros{tag}{bit} os{tag}{bit} {level} 1"
                   for bit, level in zip(range(5, -1, -1), offset_levels(code))]

@@ -1,8 +1,5 @@
-#!/usr/bin/env python3
-"""Model bench: the corner's characterisation, then the byte logic trained on the byte model."""
+"""Trainings of the byte logic on the byte model, for the model and lane benches (bench/lane.py)."""
 
-import argparse
-import os
 import resource
 import sys
 from dataclasses import dataclass
@@ -14,7 +11,7 @@ sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(ROOT))
 
 import logic  # noqa: E402
-from logic_build import BuildError, built_binary  # noqa: E402
+from logic_build import built_binary  # noqa: E402
 from model.params import ParameterError, read_parameters  # noqa: E402
 
 UI_PS = 500.0
@@ -34,6 +31,7 @@ SWEEP_SKEWS = tuple(round(-0.5 + 0.05 * step, 2) for step in range(20))
 
 # Every model line has two neighbours in the complement under +lane_aggressors; pin 3 sits mid-byte
 LANE_PIN = 3
+PINS = 8
 LANE_PLUSARGS = ["+lane_aggressors", "+no_offset", "+byte_skew_ui=0", "+bit_skew_ui=0"]
 
 
@@ -56,6 +54,7 @@ class LaneTraining:
     pin: int
     strobe_code: int
     offset_code: int
+    offset_codes: list
     eye_width_ui: float
     sampling_even_ui: float
     sampling_odd_ui: float
@@ -139,14 +138,15 @@ def lane_figures(figures, pin=LANE_PIN):
     case = outcome(figures)
     if case.result != "DONE":
         raise ModelBenchError(f"the lane bit's training ended in FAIL, cause {case.cause}")
-    code = count(figures, f"offset_code_{pin}")
-    if code > 63:
-        raise ModelBenchError(f"offset_code_{pin} out of range: {code}")
+    codes = [count(figures, f"offset_code_{p}") for p in range(PINS)]
+    for p, code in enumerate(codes):
+        if code > 63:
+            raise ModelBenchError(f"offset_code_{p} out of range: {code}")
     width = number(figures, f"eye_width_ps_{pin}")
     if not 0.0 < width <= UI_PS:
         raise ModelBenchError(f"eye_width_ps_{pin} out of range: {width}")
-    return LaneTraining(pin=pin, strobe_code=case.delay_code, offset_code=code,
-                        eye_width_ui=width / UI_PS,
+    return LaneTraining(pin=pin, strobe_code=case.delay_code, offset_code=codes[pin],
+                        offset_codes=codes, eye_width_ui=width / UI_PS,
                         sampling_even_ui=number(figures, f"sampling_even_ui_{pin}"),
                         sampling_odd_ui=number(figures, f"sampling_odd_ui_{pin}"),
                         train_cycles=case.cycles)
@@ -156,8 +156,8 @@ def train_lane_bit(parameters, folder, binary=None):
     """Trains the model's copy of the lane bit under the lane's conditions.
 
     Opposite-phase neighbours, no random offset and no skew, on the corner's parameter file.
-    Returns the strobe code and the offset code that the logic found for model pin LANE_PIN,
-    that pin's eye width at the sampler input and both samplers' offsets from its eye centre
+    Returns the strobe code and the offset codes that the logic found (pin LANE_PIN's and all
+    eight), that pin's eye width at the sampler input and both samplers' offsets from its eye centre
     at that code (UI, later is positive).
     """
     binary = built_binary() if binary is None else binary
@@ -176,48 +176,23 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def characterise(folder):
+def characterise(corner):
     """Runs the corner's characterisation, which writes model_params.txt into the run folder."""
     try:
         import characterise as characterisation
         import spice_run
     except ImportError as error:
         raise ModelBenchError(f"the characterisation cannot be loaded: {error}") from None
-    corner = spice_run.Corner()
-    if corner.folder.resolve() != folder.resolve():
-        raise ModelBenchError(f"run folder {folder} is not the corner's {corner.folder}")
     try:
         characterisation.Characterisation(corner).run()
     except spice_run.SimulationError as error:
         raise ModelBenchError(f"characterisation: {error}") from None
-    return folder / "model_params.txt"
+    return Path(corner.folder) / "model_params.txt"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", type=Path,
-                        help="parameter file to train on instead of characterising the corner")
-    parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    if arguments.out is None and "SIGNOFF_DIR" not in os.environ:
-        raise ModelBenchError("no work folder: give --out or run under signoff")
-    folder = (arguments.out or Path(os.environ["SIGNOFF_DIR"])).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    binary = built_binary()
-
-    # parameters
-    if arguments.params is None:
-        parameters = characterise(folder)
-    else:
-        parameters = arguments.params.resolve()
-        print(f"model bench: parameters from {parameters}, no characterisation", file=sys.stderr)
-    try:
-        read_parameters(parameters)
-    except ParameterError as error:
-        raise ModelBenchError(str(error)) from None
-    characterised = cpu_seconds()
-
-    # skew cases of the training rows
+def model_bench(binary, folder, parameters, emit):
+    """The skew cases of the training rows and the byte skew sweep, with their figures."""
+    started = cpu_seconds()
     cases = []
     for name, plusargs in SKEW_CASES.items():
         case = outcome(train(binary, folder / f"skew_{name}", parameters, plusargs))
@@ -225,7 +200,6 @@ def main(argv=None):
         print(describe(f"skew case {name} ({' '.join(plusargs)})", case))
     trained = cpu_seconds()
 
-    # byte skew sweep
     sweep = []
     for skew in SWEEP_SKEWS:
         case = outcome(train(binary, folder / f"sweep_{skew:+.2f}", parameters,
@@ -235,20 +209,11 @@ def main(argv=None):
     swept = cpu_seconds()
 
     cycles, bits = worst_training(cases)
-    print(f"train_cycles = {cycles}")
-    print(f"converged_bits = {bits}")
+    emit("train_cycles", cycles)
+    emit("converged_bits", bits)
     distance = worst_distance(sweep)
     if distance is not None:
-        print(f"sweep_centre_distance_ui = {distance:.4f}")
-    print(f"sweep_failed_trainings = {sum(case.result != 'DONE' for case in sweep)}")
-    print(f"training_cpu_s = {trained - characterised:.1f}")
-    print(f"sweep_cpu_s = {swept - trained:.1f}")
-    print(f"model_cpu_s = {cpu_seconds():.1f}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (ModelBenchError, BuildError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        emit("sweep_centre_distance_ui", distance)
+    emit("sweep_failed_trainings", sum(case.result != "DONE" for case in sweep))
+    emit("training_cpu_s", trained - started)
+    emit("sweep_cpu_s", swept - trained)

@@ -9,10 +9,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import lane  # noqa: E402
 import lane_deck as deck  # noqa: E402
-from measure import MeasureError, Waves, prbs7  # noqa: E402
+from measure import MeasureError, prbs7  # noqa: E402
+from model.budget import link_budget  # noqa: E402
+from model.params import read_parameters  # noqa: E402
+from model_bench import LaneTraining  # noqa: E402
 
 UI = deck.UI
 DECK = deck.LANE_DECK.read_text()
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def deck_lines():
@@ -36,12 +40,12 @@ def test_committed_clocks_match_the_short_decks():
 def test_includes_drive_every_code_pin_of_the_deck():
     pins = set()
     for line in deck_lines():
-        pins.update(re.findall(r"\b(sel\d+|os[vacsx]\d)\b", line))
-    codes = deck.codes_include(5, [33] * 8)
+        pins.update(re.findall(r"\b(sel\d+|os[a-z]\d)\b", line))
+    codes = deck.codes_include(5, deck.OffsetCodes(33, 34, 35))
     driven = [line.split()[1] for line in codes if line.startswith("r")]
     assert len(driven) == len(set(driven))
     assert set(driven) == pins
-    assert len(pins) == 127 + 5 * 6
+    assert 127 < len(pins) <= 127 + 5 * 6
 
 
 def test_includes_drive_every_source_node_of_the_deck():
@@ -63,26 +67,40 @@ def test_includes_drive_every_source_node_of_the_deck():
 
 
 def test_delay_code_is_a_thermometer():
-    levels = dict(line.split()[1:3] for line in deck.codes_include(3, [32] * 8) if line.startswith("rsel"))
+    codes = deck.codes_include(3, deck.OffsetCodes(32, 32, 32))
+    levels = dict(line.split()[1:3] for line in codes if line.startswith("rsel"))
     assert [levels[f"sel{bit}"] for bit in range(5)] == ["code_high"] * 3 + ["code_low"] * 2
     assert levels["sel126"] == "code_low"
 
 
+def code_bits(lines, tag):
+    levels = dict(line.split()[1:3] for line in lines if line.startswith(f"ros{tag}"))
+    assert len(levels) == 6
+    return {bit for bit in range(6) if levels[f"os{tag}{bit}"] == "code_high"}
+
+
 @pytest.mark.parametrize("code, high", [(33, {5, 0}), (30, {4, 3, 2, 1})])
 def test_offset_code_bits(code, high):
-    codes = [32] * 8
-    codes[0] = code
-    levels = dict(line.split()[1:3] for line in deck.codes_include(0, codes) if line.startswith("rosv"))
-    assert {bit for bit in range(6) if levels[f"osv{bit}"] == "code_high"} == high
-    strobe = dict(line.split()[1:3] for line in deck.codes_include(0, codes) if line.startswith("ross"))
-    assert {bit for bit in range(6) if strobe[f"oss{bit}"] == "code_high"} == {5}
+    lines = deck.codes_include(0, deck.OffsetCodes(victim=code, neighbours=32, others=32))
+    assert code_bits(lines, "v") == high
+    assert code_bits(lines, "s") == {5}
 
 
-@pytest.mark.parametrize("strobe, offsets", [(128, [32] * 8), (-1, [32] * 8), (0, [64] + [32] * 7),
-                                             (0, [32] * 7), (0, [32] * 7 + [33])])
+def test_each_receiver_takes_its_own_code():
+    lines = deck.codes_include(0, deck.OffsetCodes(victim=33, neighbours=30, others=1))
+    assert code_bits(lines, "v") == {5, 0}
+    assert code_bits(lines, "x") == {0}
+    neighbours = [tag for tag in "acn" if any(line.startswith(f"ros{tag}") for line in lines)]
+    assert neighbours
+    for tag in neighbours:
+        assert code_bits(lines, tag) == {4, 3, 2, 1}
+
+
+@pytest.mark.parametrize("strobe, offsets", [(128, (32, 32, 32)), (-1, (32, 32, 32)), (0, (64, 32, 32)),
+                                             (0, (32, -1, 32)), (0, (32, 32, 64))])
 def test_bad_codes_fail(strobe, offsets):
     with pytest.raises(ValueError):
-        deck.codes_include(strobe, offsets)
+        deck.codes_include(strobe, deck.OffsetCodes(*offsets))
 
 
 def test_neighbours_carry_the_complement():
@@ -112,12 +130,63 @@ def test_worst_deviation_ignores_points_outside_the_window():
         lane.worst_deviation(t, v, 0.6, 11e-9, 12e-9)
 
 
-def test_offset_codes_argument():
-    assert lane.offset_codes_argument("33") == 33
-    assert lane.offset_codes_argument("33,32,32,32,32,32,32,31") == [33] + [32] * 6 + [31]
-    for text in ("64", "32,32", "a"):
-        with pytest.raises(Exception):
-            lane.offset_codes_argument(text)
+# sampling instants
+
+@pytest.mark.parametrize("decision, expected", [(0.0, -0.2), (40e-12, -0.12)])
+def test_sampling_offset_adds_the_decision_instant(decision, expected):
+    edges = 3e-9 + np.arange(20) * 1e-9 + 100e-12
+    assert lane.sampling_offset(edges, decision, 200e-12) == pytest.approx(expected)
+
+
+def test_sampling_offset_later_is_positive():
+    edges = 3e-9 + np.arange(20) * 1e-9 + 300e-12
+    assert lane.sampling_offset(edges, 0.0, 200e-12 + 4 * UI) == pytest.approx(0.2)
+    with pytest.raises(MeasureError):
+        lane.sampling_offset(np.array([]), 0.0, 200e-12)
+
+
+# trained codes
+
+def training(codes):
+    return LaneTraining(pin=3, strobe_code=40, offset_code=codes[3], offset_codes=list(codes),
+                        eye_width_ui=0.9, sampling_even_ui=-0.05, sampling_odd_ui=0.02, train_cycles=2471)
+
+
+def test_lane_codes_from_the_model_pins():
+    codes = lane.lane_codes(training([20, 20, 31, 33, 31, 20, 20, 20]))
+    assert codes == deck.OffsetCodes(victim=33, neighbours=31, others=20)
+
+
+@pytest.mark.parametrize("codes, expected", [([33, 33, 32, 33, 30, 31, 33, 31], (30, 33)),
+                                             ([31, 30, 32, 33, 31, 31, 31, 30], (31, 31)),
+                                             ([30, 31, 30, 33, 31, 31, 30, 31], (30, 31))])
+def test_groups_take_the_code_most_pins_got(codes, expected, capsys):
+    result = lane.lane_codes(training(codes))
+    assert (result.neighbours, result.others) == expected
+    assert "offset codes" in capsys.readouterr().err
+
+
+def test_unanimous_groups_say_nothing(capsys):
+    lane.lane_codes(training([32] * 8))
+    assert capsys.readouterr().err == ""
+
+
+# budget beside the lane
+
+@pytest.mark.parametrize("code", [32, 40])
+def test_budget_takes_the_victims_threshold(code):
+    parameters = read_parameters(CASES / "model_params_tt.txt")
+    error = abs(parameters["rx_threshold"][code] - parameters["vref"])
+    terms = link_budget(parameters, error)
+    figures = lane.budget_figures(parameters, code)
+    assert figures == {"budget_eye_width_ui": terms["eye_width_ui"],
+                       "budget_eye_height_mv": terms["eye_height_mv"]}
+
+
+def test_budget_narrows_off_the_trimmed_code():
+    parameters = read_parameters(CASES / "model_params_tt.txt")
+    assert (lane.budget_figures(parameters, 52)["budget_eye_width_ui"]
+            < lane.budget_figures(parameters, 32)["budget_eye_width_ui"])
 
 
 def test_corner_include_renames_the_supply(tmp_path):
@@ -144,3 +213,20 @@ def test_node_named_after_a_parameter_fails(tmp_path):
     log.write_text("Node   Voltage\nclke   1.2\nxrxs.{vdd}   0.0066\n")
     with pytest.raises(lane.spice_run.SimulationError):
         lane.check_node_names(log)
+
+
+def test_short_decks_drive_the_serialiser_inputs_through_their_impedance():
+    lines = deck.data_inputs(list(prbs7(64)), 1.2, deck.CLOCK_START)
+    resistors = {line.split()[2]: line.split()[3] for line in lines if line.startswith("rd")}
+    assert resistors == {f"d{index}": "200" for index in range(8)}
+    sources = {line.split()[1] for line in lines if line.startswith("vd")}
+    assert sources == {f"d{index}_src" for index in range(8)}
+
+
+def test_short_decks_keep_the_headers_supply_parameter(tmp_path):
+    class Corner:
+        header = tmp_path / "header.spice"
+        netlist = tmp_path / "cells.spice"
+
+    lines = deck.includes(Corner)
+    assert lines[:2] == [f".include {Corner.header}", f".include {Corner.netlist}"]

@@ -101,6 +101,13 @@ def test_lane_figures_of_the_victim_pin():
     assert lane.sampling_odd_ui == pytest.approx(0.0184)
 
 
+def test_lane_figures_carry_every_pins_offset_code():
+    replace = {f"offset_code_{pin}": str(30 + pin) for pin in range(8)}
+    lane = model_bench.lane_figures(figures("model_run_lane.txt", replace=replace))
+    assert lane.offset_codes == [30, 31, 32, 33, 34, 35, 36, 37]
+    assert lane.offset_code == 33
+
+
 def test_lane_figures_of_another_pin():
     lane = model_bench.lane_figures(figures("model_run_lane.txt"), pin=5)
     assert lane.eye_width_ui == pytest.approx(462.9 / 500)
@@ -112,6 +119,8 @@ def test_lane_figures_of_another_pin():
     ({"eye_width_ps_3": "0.0"}, None, "out of range"),
     ({"eye_width_ps_3": "612.0"}, None, "out of range"),
     ({"offset_code_3": "64"}, None, "out of range"),
+    ({"offset_code_6": "70"}, None, "offset_code_6 out of range"),
+    (None, "offset_code_0", "no offset_code_0"),
     (None, "sampling_odd_ui_3", "no sampling_odd_ui_3"),
     ({"training_result": "FAIL"}, None, "ended in FAIL"),
 ])
