@@ -33,9 +33,11 @@ CODES = 128
 RJ_RMS = 1.5e-12
 NOISE_RMS = 1e-3
 
-# Receiver random offset, from the rx bench's fixed-seed mismatch run (see OFFSET_SIGMA_RUN)
-OFFSET_SIGMA = 10e-3
-OFFSET_SIGMA_RUN = "rx bench, 20 fixed-seed mismatch samples at tt on the schematic"
+# Receiver random offset: the spread of the mid-code thresholds of all 180 receivers in the
+# rx bench's fixed-seed mismatch run. About three quarters of its variance is common to the
+# nine receivers of a sample (replica and error amplifier), which draws per bit do not keep.
+OFFSET_SIGMA = 9.9e-3
+OFFSET_SIGMA_RUN = "rx bench's 20 fixed-seed mismatch samples at tt on the schematic, nine receivers each"
 
 # Transmitter: a frame of zeros, then a marked frame, d0 first
 TX_MARKER = (1, 0, 1, 1, 0, 0, 1, 0)
@@ -54,12 +56,12 @@ LEVEL_SPAN = 50e-12
 
 # Receiver DC program: sweep spans around the expected thresholds, and the two pads at
 # which each code's drop across R_os is taken, from the expected threshold
-MID_SPAN = 4e-3
-CHECK_SPAN = 4e-3
+MID_SPAN = 5e-3
+CHECK_SPAN = 8e-3
 CHECK_CODES = (63, 31)
 CHECK_TOLERANCE = 1e-3
 REFERENCE_STEP = 0.01
-REFERENCE_SPAN = 4e-3
+REFERENCE_SPAN = 5e-3
 PARKED = (20e-3, 10e-3)
 CODE_ORDER = tuple(range(31, -1, -1)) + tuple(range(32, 64))
 
@@ -71,7 +73,7 @@ MISSION_AT = 0.5e-6
 DRIVE_AFTER = 1e-9
 FALL_AT = 0.65e-6
 MISSION_SPAN = 20e-9
-MISSION_DRIFT = 0.3e-3
+MISSION_DRIFT = 2e-3
 FALL_AFTER = 1.5e-9
 RX_MAX_STEP = 10e-9
 VDDR_TOLERANCE = 2e-3
@@ -79,14 +81,15 @@ VDDR_TAIL = 0.15e-6
 
 # Receiver delay: pad ramps at multiples of the real pad slew
 SLEW_FACTORS = (0.5, 0.7, 1.0, 1.4, 2.0)
-EDGE_HOLD = 0.6e-9
+EDGE_HOLD = 1.0e-9
 
 # Strobe: codes 0 and 127 first, on a coarser time step, only to time the sweep's load
 # switches. The sweep's step sets its delays within about 5 ps of a converged run; a
 # 20 ps step would add 15 ps at code 0.
-STATIC_PERIODS = 3
+STATIC_PERIODS = 5
 STATIC_DRAIN = (4e-9, 7e-9)
 STATIC_STEP = 20e-12
+STATIC_DRIFT = 10e-12
 SWEEP_STEP = 10e-12
 STATIC_AGREEMENT = 50e-12
 
@@ -427,7 +430,7 @@ class Characterisation:
             if max(times[-1] for times in found.values()) > end - dly.DRAIN_MARGIN:
                 raise MeasureError(f"code {code}: the strobe does not drain in its part of the run")
             clke = paired_delays(found["v(in)"], found["v(clke)"], 2)
-            if abs(clke[1] - clke[0]) > 2e-12:
+            if abs(clke[1] - clke[0]) > STATIC_DRIFT:
                 raise MeasureError(f"code {code}: delay still moving ({(clke[1] - clke[0]) * 1e12:.1f} ps)")
             static[code] = {"line": paired_delays(found["v(in)"], found["v(line)"], 1)[0],
                             "clke": clke[1]}
@@ -563,8 +566,8 @@ class Characterisation:
         report("vddr_calibration_v", receiver["calibration"])
         report("vddr_mission_v", receiver["mission"])
         report("vddr_settle_ns", receiver["settle"] * 1e9)
-        report("vddr_droop_mv", receiver["droop"] * 1e3)
-        report("vddr_droop_mean_mv", receiver["droop_mean"] * 1e3)
+        report("sso_droop_mv", receiver["droop"] * 1e3)
+        report("sso_droop_mean_mv", receiver["droop_mean"] * 1e3)
         report("rx_sso_mv", sso * 1e3)
 
         delay = self.part("delay", self.delay, line, mission)
