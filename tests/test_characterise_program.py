@@ -96,7 +96,7 @@ def test_move_to_the_wrong_side_fails():
 
 
 def test_moves_keep_their_margin():
-    program = ReceiverProgram(State(code=31, pad=0.53))
+    program = ReceiverProgram(State(code=31, pad=0.54))
     program.move(code=32, pad=0.62, vref=0.61)
     margins = [row.pad - estimate(row) for row in program.rows]
     assert min(margins) >= min(MARGIN, margins[0], margins[-1]) - 1e-12
