@@ -292,22 +292,88 @@ def dac_lsb(thresholds):
     return float(slope)
 
 
-def falling_codes(inverted, periods, codes=128):
-    """Code seen by the falling edge of each sweep period.
+def sweep_codes(step, codes=128):
+    """Codes of the delay sweep, upward in steps of `step`, from 0 to codes - 1."""
+    if step != int(step) or not 1 <= step < codes - 1:
+        raise MeasureError(f"sweep step {step} outside 1..{codes - 2}")
+    return list(range(0, codes - 1, int(step))) + [codes - 1]
 
-    In the code sweep bit j turns on during period j. A load on an inverted node can only
-    turn on between that period's rising and falling edges, so its falling edge already
-    sees code j + 1; any other falling edge sees code j.
+
+def thermometer_code(on):
+    """Code of a set of loads that are on, or None where they are no thermometer code."""
+    on = np.asarray(on, dtype=bool)
+    code = int(np.count_nonzero(on))
+    return code if np.all(on[:code]) else None
+
+
+def plan_sweep(inverted, codes, warmup, tail):
+    """Loads on during every strobe edge of the delay sweep, and the switches between edges.
+
+    Edge 2q is the rising edge of period q and edge 2q + 1 its falling edge. The warmup
+    periods run at the first code and the last of them is measured. Each later code holds for
+    two periods, of which the second is measured. A load may switch only while its node is low, that is after a rising
+    edge has passed it if it hangs on an inverted node and after a falling edge otherwise, so
+    a move takes the first two edges of the next code's first period. Its third edge passes
+    loads switched on 300 ps earlier, still settling, and is not measured. Loads never switch
+    off, so the loads above the code stay in the state the line starts in. The tail periods
+    run at the last code. Returns the loads on during each edge (edges by bits), the code of
+    each measured edge (None elsewhere) and the switches as (edge after which, bit).
     """
-    if len(inverted) != codes - 1:
-        raise MeasureError(f"{len(inverted)} loads where {codes - 1} are needed")
-    seen = []
-    for j in range(periods):
-        code = min(j, codes - 1)
-        if j < codes - 1 and inverted[j]:
-            code += 1
-        seen.append(code)
-    return np.array(seen)
+    inverted = np.asarray(inverted, dtype=bool)
+    bits = inverted.size
+    codes = list(codes)
+    if not codes or any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise MeasureError("sweep codes must rise")
+    if codes[0] < 0 or codes[-1] > bits:
+        raise MeasureError(f"sweep codes must lie within 0..{bits}")
+    if warmup < 1 or tail < 1:
+        raise MeasureError("the sweep needs a warmup and a tail period")
+
+    targets = {edge: codes[0] for edge in range(2 * warmup)}
+    measured = {}
+    for i, code in enumerate(codes):
+        first = 2 * warmup + 4 * i - 2
+        targets[first] = targets[first + 1] = measured[first] = measured[first + 1] = code
+    edges = first + 2 + 2 * tail
+    for edge in range(first + 2, edges):
+        targets[edge] = measured[edge] = codes[-1]
+
+    state = np.zeros(bits, dtype=bool)
+    sets, seen, switches = [], [], []
+    for edge in range(edges):
+        if edge in targets and thermometer_code(state) != targets[edge]:
+            raise MeasureError(f"edge {edge} cannot reach code {targets[edge]} through low nodes alone")
+        sets.append(state.copy())
+        seen.append(measured.get(edge))
+        following = [later for later in targets if later > edge]
+        if not following:
+            break
+        goal = np.arange(bits) < targets[min(following)]
+        movable = inverted if edge % 2 == 0 else ~inverted
+        for bit in np.flatnonzero(movable & ~state & goal):
+            switches.append((edge, int(bit)))
+            state[bit] = True
+    return np.array(sets), seen, switches
+
+
+def passing_time(fractions, on, bit, line0, line_full):
+    """Time an edge takes from the line input to the load of `bit`.
+
+    The bare line's delay is shared out by the load's position (fraction 0 at the input, 1 at
+    the last stage), and each load that is on at or before that position adds an equal share
+    of the delay that all loads add to the line (line_full less line0).
+    """
+    fractions = _finite(fractions, "load positions")
+    on = np.asarray(on, dtype=bool)
+    if on.shape != fractions.shape:
+        raise MeasureError("one on state is needed for every load")
+    if not 0 <= bit < fractions.size:
+        raise MeasureError(f"no load {bit}")
+    if not 0 < line0 < line_full:
+        raise MeasureError("the line delay must grow with its loads")
+    per_load = (line_full - line0) / fractions.size
+    ahead = np.count_nonzero(on & (fractions <= fractions[bit]))
+    return float(fractions[bit] * line0 + per_load * ahead)
 
 
 def code_table(seen, delays, codes=128):
@@ -330,6 +396,16 @@ def code_table(seen, delays, codes=128):
     missing = np.flatnonzero(np.isnan(table))
     table[missing] = np.interp(missing, measured, table[measured])
     return table, missing
+
+
+def repeat_spread(seen, delays):
+    """Largest spread of the delays of any code measured more than once (0 if none repeats)."""
+    seen = np.asarray(seen)
+    delays = _finite(delays, "delays")
+    if seen.shape != delays.shape:
+        raise MeasureError("one code is needed for every delay")
+    spreads = [np.ptp(delays[seen == code]) for code in np.unique(seen)]
+    return float(max(spreads))
 
 
 # Parameter file

@@ -14,10 +14,10 @@ import dly  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import spice_run  # noqa: E402
 from char_measure import (code_table, dac_lsb, decision_instant, delays_after,  # noqa: E402
-                          delays_before, droop, falling_codes, format_params, level_at,
-                          on_slew_grid, sampled_response, sampler_decisions,
-                          settle_time, slope_at, slowest_settling, sweep_crossing,
-                          threshold_from_drop)
+                          delays_before, droop, format_params, level_at, on_slew_grid,
+                          passing_time, plan_sweep, repeat_spread, sampled_response,
+                          sampler_decisions, settle_time, slope_at, slowest_settling,
+                          sweep_codes, sweep_crossing, threshold_from_drop)
 from char_program import ReceiverProgram, State  # noqa: E402
 from dly_measure import load_positions, paired_delays, read_waves  # noqa: E402
 from measure import (MeasureError, crossings, first_bit_time, mean_phase,  # noqa: E402
@@ -92,6 +92,15 @@ STATIC_STEP = 20e-12
 STATIC_DRIFT = 10e-12
 SWEEP_STEP = 10e-12
 STATIC_AGREEMENT = 50e-12
+
+# Strobe sweep: every eighth code measured on both clock phases and the rest interpolated. The
+# delay line's steps scatter by 1.7 ps at tt and 2.7 ps at ss_hot about a straight line through
+# the codes either side, whichever spacing up to 16 codes the line is drawn over, so the
+# interpolation adds no more than the scatter of a single measurement.
+SWEEP_CODE_STEP = 8
+SWEEP_WARMUP = 3
+SWEEP_TAIL = 2
+SWEEP_REPEAT = 3e-12
 
 # Sampler decision: one data edge a clock period, coarse sweep then fine around the boundary
 SAMPLER_PERIOD = 1e-9
@@ -440,11 +449,20 @@ class Characterisation:
             static[code] = {"line": paired_delays(found["v(in)"], found["v(line)"], 1)[0],
                             "clke": clke[1]}
 
-        # the sweep, one code a strobe period
-        changes, _ = dly.sweep_selects(loads, static[0]["line"], static[CODES - 1]["line"])
+        # the sweep, each code seen by a rising and a falling edge
+        inverted = np.array([loads[bit].inverted for bit in range(CODES - 1)])
+        fractions = np.array([loads[bit].fraction for bit in range(CODES - 1)])
+        sets, seen, switches = plan_sweep(inverted, sweep_codes(SWEEP_CODE_STEP, CODES),
+                                          SWEEP_WARMUP, SWEEP_TAIL)
+        changes = [[] for _ in range(CODES - 1)]
+        for after, bit in switches:
+            entry = dly.STROBE_START + after / 2 * dly.PERIOD
+            passing = passing_time(fractions, sets[after], bit, static[0]["line"],
+                                   static[CODES - 1]["line"])
+            changes[bit].append((entry + passing + dly.SWITCH_AFTER_EDGE, True))
         selects = [f"vsel{bit} sel{bit} 0 {deck.pwl(dly.select_points(False, changes[bit], vdd))}"
                    for bit in range(CODES - 1)]
-        cycles = dly.WARMUP + CODES + dly.TAIL
+        cycles = len(seen) // 2
         stop = dly.STROBE_START + cycles * dly.PERIOD + static[CODES - 1]["clke"] + 2 * dly.PERIOD
         points = clock_points(dly.STROBE_START, cycles, dly.PERIOD, ramp, vdd)
         cpu, waves = self.simulate("char_strobe", self.strobe_data(points, selects, stop, SWEEP_STEP))
@@ -455,25 +473,32 @@ class Characterisation:
         if max(edges["clke"][-1], edges["clko"][-1]) > t[-1] - dly.DRAIN_MARGIN:
             raise MeasureError("the last clock edge comes too close to the end of the run")
 
-        count = CODES + dly.TAIL
-        even = paired_delays(edges["in_rise"], edges["clke"], count)
-        odd = paired_delays(edges["in_fall"], edges["clko"], count)
-        for name, delays in (("clke", even), ("clko", odd)):
+        # every period from the first measured one, moves included in the pulse check
+        begin = min(edge for edge, code in enumerate(seen) if code is not None) // 2
+        tables = {}
+        for name, start, phase in (("clke", "in_rise", 0), ("clko", "in_fall", 1)):
+            delays = paired_delays(edges[start], edges[name], cycles - begin)
             jumps = np.flatnonzero(np.abs(np.diff(delays)) > dly.PERIOD / 4)
             if jumps.size:
-                raise MeasureError(f"{name} lost or gained a pulse near code {jumps[0] + 1}")
-        even = even[:CODES]
+                raise MeasureError(f"{name} lost or gained a pulse near period {begin + jumps[0] + 1}")
+            codes = np.array([seen[2 * q + phase] for q in range(begin, cycles)], dtype=object)
+            clean = np.array([code is not None for code in codes])
+            spread = repeat_spread(codes[clean].astype(int), delays[clean])
+            if spread > SWEEP_REPEAT:
+                raise MeasureError(f"{name}: one code measured twice differs by {spread * 1e12:.1f} ps")
+            tables[name] = code_table(codes[clean].astype(int), delays[clean], CODES)
+        even, interpolated_even = tables["clke"]
+        odd, interpolated_odd = tables["clko"]
         for code in (0, CODES - 1):
             if abs(even[code] - static[code]["clke"]) > STATIC_AGREEMENT:
                 raise MeasureError(f"code {code}: the sweep gives {even[code] * 1e12:.1f} ps, "
                                    f"the static run {static[code]['clke'] * 1e12:.1f} ps")
-        inverted = [loads[bit].inverted for bit in range(CODES - 1)]
-        odd, interpolated = code_table(falling_codes(inverted, count, CODES), odd, CODES)
 
         rising, falling = transition_times(t, waves.vector("v(clke)"), 0.2 * vdd, 0.8 * vdd, UI)
         if rising.size == 0 or falling.size == 0:
             raise MeasureError("clke never switches both ways")
-        return {"even": even, "odd": odd, "interpolated": interpolated.size,
+        return {"even": even, "odd": odd, "interpolated_even": interpolated_even.size,
+                "interpolated_odd": interpolated_odd.size,
                 "clock_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu_static + cpu
 
     # sampler decision instant
@@ -581,7 +606,8 @@ class Characterisation:
         report("rx_duty_error_ps", (delay["rise_real"] - delay["fall_real"]) * 1e12)
 
         strobe = self.part("strobe", self.strobe, line["strobe_edge"])
-        report("dqs_odd_interpolated", strobe["interpolated"])
+        report("dqs_even_interpolated", strobe["interpolated_even"])
+        report("dqs_odd_interpolated", strobe["interpolated_odd"])
 
         sampler = self.part("sampler", self.sampler, strobe["clock_edge"], delay["output_edge"])
         report("sampler_decision_ps", sampler["decision"] * 1e12)

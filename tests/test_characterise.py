@@ -225,21 +225,106 @@ def test_offset_step_sign_and_magnitude():
 
 # Delay code tables
 
-def test_falling_codes_skip_past_inverted_loads():
-    inverted = [bit % 2 == 1 for bit in range(127)]
-    seen = cm.falling_codes(inverted, 130)
-    assert list(seen[:6]) == [0, 2, 2, 4, 4, 6]
-    assert list(seen[-4:]) == [126, 127, 127, 127]
+ALTERNATE = np.arange(127) % 2 == 1
+
+
+def test_sweep_codes_end_on_the_last_code():
+    assert cm.sweep_codes(8) == [0, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 127]
+    assert cm.sweep_codes(1) == list(range(128))
+    assert cm.sweep_codes(63) == [0, 63, 126, 127]
+    for step in (0, 127, 2.5):
+        with pytest.raises(MeasureError, match="step"):
+            cm.sweep_codes(step)
+
+
+def test_thermometer_code_of_mixed_loads_is_none():
+    assert cm.thermometer_code([True, True, False, False]) == 2
+    assert cm.thermometer_code([False] * 4) == 0
+    assert cm.thermometer_code([True, False, True, False]) is None
+
+
+def test_plan_sweep_measures_every_code_on_both_phases_once_settled():
+    codes = cm.sweep_codes(8)
+    sets, seen, switches = cm.plan_sweep(ALTERNATE, codes, 3, 2)
+    rising, falling = seen[0::2], seen[1::2]
+    assert len(seen) == 2 * 37 and sets.shape == (74, 127)
+    assert rising[:7] == [None, None, 0, None, 8, None, 16] and falling[:7] == rising[:7]
+    assert [code for code in rising if code is not None] == codes + [127, 127]
+    assert [code for code in falling if code is not None] == codes + [127, 127]
+    assert seen[-6:] == [127] * 6
+    for edge, code in enumerate(seen):
+        if code is not None:
+            assert list(sets[edge]) == [bit < code for bit in range(127)]
+            # the edge before a measured one already saw the same loads
+            assert np.array_equal(sets[edge - 1], sets[edge])
+
+
+@pytest.mark.parametrize("inverted", [ALTERNATE, ~ALTERNATE])
+def test_plan_sweep_switches_loads_on_only_under_a_low_node(inverted):
+    sets, seen, switches = cm.plan_sweep(inverted, cm.sweep_codes(8), 3, 2)
+    assert sorted(bit for _, bit in switches) == list(range(127))
+    for edge, bit in switches:
+        assert inverted[bit] == (edge % 2 == 0)
+        assert not sets[edge][bit] and sets[edge + 1][bit]
+    assert not np.any(sets[:-1] & ~sets[1:])
+
+
+def test_plan_sweep_refuses_codes_it_cannot_reach():
+    with pytest.raises(MeasureError, match="rise"):
+        cm.plan_sweep(ALTERNATE, [0, 16, 8, 127], 3, 2)
+    with pytest.raises(MeasureError, match="within"):
+        cm.plan_sweep(ALTERNATE, [0, 200], 3, 2)
+    # the sweep starts with every load off
+    with pytest.raises(MeasureError, match="cannot reach"):
+        cm.plan_sweep(ALTERNATE, [2, 8], 3, 2)
+    with pytest.raises(MeasureError, match="warmup"):
+        cm.plan_sweep(ALTERNATE, [0, 8], 0, 2)
+
+
+def test_passing_time_adds_the_loads_ahead():
+    fractions = np.array([0.25, 0.5, 0.25, 0.5])
+    line0, full = 1.0 * NS, 1.4 * NS
+    none_on = np.zeros(4, dtype=bool)
+    assert cm.passing_time(fractions, none_on, 1, line0, full) == pytest.approx(0.5 * NS)
+    assert cm.passing_time(fractions, ~none_on, 1, line0, full) == pytest.approx(0.9 * NS)
+    # only the loads at or before the bit's own position count
+    assert cm.passing_time(fractions, ~none_on, 0, line0, full) == pytest.approx(0.45 * NS)
+    assert cm.passing_time(fractions, np.array([False, True, True, False]), 2, line0, full) == \
+        pytest.approx(0.35 * NS)
+
+
+def test_passing_time_refuses_garbled_inputs():
+    fractions = np.array([0.25, 0.5])
+    with pytest.raises(MeasureError, match="grow"):
+        cm.passing_time(fractions, [True, False], 0, 1.4 * NS, 1.0 * NS)
+    with pytest.raises(MeasureError, match="on state"):
+        cm.passing_time(fractions, [True], 0, 1.0 * NS, 1.4 * NS)
+    with pytest.raises(MeasureError, match="no load"):
+        cm.passing_time(fractions, [True, False], 2, 1.0 * NS, 1.4 * NS)
+    with pytest.raises(MeasureError, match="NaN"):
+        cm.passing_time(np.array([0.25, np.nan]), [True, False], 0, 1.0 * NS, 1.4 * NS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_repeat_spread_takes_the_widest_repeat(order):
+    seen = np.array([0, 8, 0, 8, 16])[::order]
+    delays = np.array([1000.0, 1100.0, 1001.0, 1103.0, 1200.0])[::order] * PS
+    assert cm.repeat_spread(seen, delays) == pytest.approx(3 * PS)
+    assert cm.repeat_spread(np.array([0, 8]), np.array([1.0, 1.1]) * NS) == 0.0
+    with pytest.raises(MeasureError, match="one code"):
+        cm.repeat_spread(seen, delays[:-1])
 
 
 def test_code_table_interpolates_the_codes_no_edge_saw():
-    inverted = [bit % 2 == 1 for bit in range(127)]
-    seen = cm.falling_codes(inverted, 130)
+    _, seen, _ = cm.plan_sweep(ALTERNATE, cm.sweep_codes(8), 3, 2)
+    seen = np.array([code for code in seen[1::2] if code is not None])
     true = 1e-9 + 20e-12 * np.arange(128) + np.where(np.arange(128) % 2, 1e-12, 0.0)
     table, missing = cm.code_table(seen, true[seen])
-    assert list(missing) == list(range(1, 127, 2))
-    np.testing.assert_allclose(table[::2], true[::2], atol=1e-18)
-    np.testing.assert_allclose(table[1:127:2], true[1:127:2] - 1e-12, atol=1e-18)
+    measured = cm.sweep_codes(8)
+    assert list(missing) == [code for code in range(128) if code not in measured]
+    np.testing.assert_allclose(table[measured], true[measured], atol=1e-18)
+    np.testing.assert_allclose(table[:121:2], true[:121:2], atol=1e-18)
+    np.testing.assert_allclose(table[1:121:2], true[1:121:2] - 1e-12, atol=1e-18)
 
 
 def test_code_table_needs_both_ends():
