@@ -618,7 +618,8 @@ class Characterisation:
         for code in (0, CODES - 1):
             report(f"dqs_even{code}_ps", even[code] * 1e12)
             report(f"dqs_odd{code}_ps", odd[code] * 1e12)
-        report("strobe_step_max_ps", float(np.diff(even).max()) * 1e12)
+        measured = np.array(sweep_codes(SWEEP_CODE_STEP, CODES))
+        report("strobe_step_mean_max_ps", float(np.max(np.diff(even[measured]) / np.diff(measured))) * 1e12)
 
         divider = self.part("divider", self.divider, strobe["clock_edge"])
         report("clk4_delay_ps", divider["delay"] * 1e12)

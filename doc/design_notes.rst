@@ -423,3 +423,51 @@ With that receiver the operating point of the cal deck failed at ss_hot and fs_c
 stepping, source stepping and the transient start all stopped. The trip deck's last operating
 point, at the lower code, now goes to the cal deck as node sets for the VDDR loop, the data
 channel and the eight DQ first stages, and dynamic gmin stepping then converges.
+
+Model bench run time
+--------------------
+
+The model bench took 354 CPU seconds at tt and 345 s at ss_hot (model bench, schematic), against
+the 300 s a corner that the architecture allows it. The characterisation took 307 s and 298 s of
+that, the strobe part alone 196 s and 192 s, and the trainings on the model about 46 s. The strobe
+part simulates the delay line with all 127 loads and the clock split while a sweep walks one code
+a strobe period, 133 periods in about 139 ns at a 10 ps maximum step. In 20 ns of that deck at tt,
+ngspice's accounting (``rusage all``) put 90 % of the time into evaluating the devices, and KLU in
+place of the default solver gave 31.6 s of CPU against 29.5 s. The cost follows the span simulated,
+so we looked for a shorter sweep.
+
+The line's steps are regular enough to measure only some of the codes. With every code measured,
+the old tables at tt and ss_hot scatter by at most 1.7 ps and 2.7 ps about straight lines through
+codes 2, 4, 8 or 16 apart, and the scatter hardly grows with the spacing. Interpolating between
+codes eight apart therefore costs no more than the scatter of a single measurement. A load may
+only be switched on while its node is low, that is after a rising edge has passed it on an
+inverted node and after a falling edge otherwise, so a move of eight codes takes a rising and a
+falling edge.
+
+Three sweeps were tried:
+
+- Rising edges saw codes 0, 8, ..., 120, 127 on the way up and falling edges the same codes on
+  the way down, with the loads switched off again. The sweep stopped on its own check, because
+  code 0 at the start and at the end differed by 7.5 ps at tt. An off load's capacitor floats on
+  the switch's junction, and after the load has been on it floats at another level than after
+  start-up.
+- Up only, each code seen by the two edges just after its move (30 periods, strobe part 75 s).
+  At ss_hot the measured codes came out up to 4.2 ps later than in the old sweep, and the excess
+  sat on the edges that passed loads switched on 300 ps earlier, four of them in a row where the
+  old sweep switched one.
+- Up only, each code held for two strobe periods and measured in the second (37 periods). Every
+  measured edge passes loads switched on at least 800 ps earlier. This one is in use.
+
+The switch instants come from the time each edge takes to reach a load, the bare line's delay
+shared by the load's position plus an equal share of the loaded line's extra delay for every load
+on at or before it. Scaling the whole line delay of the code by the position, as before, puts the
+edge up to twelve loads too early in the top quarter of the codes (about 250 ps at ss_hot). In a
+scratch run at ss_hot with the line's nodes recorded, every switch came 185 to 214 ps after the
+edge had passed its node and 290 to 370 ps before the next edge.
+
+With the new sweep the strobe part took 83 s at tt and 84 s at ss_hot, the characterisation 197 s
+and 194 s, and the model bench 245 s and 239 s (model bench, schematic, one run a corner). We held
+the strobe tables to 5 ps, the accuracy that the 10 ps step gives them against a converged run.
+dqs_even moved by at most 1.7 ps at tt and 3.9 ps at ss_hot (at code 2, interpolated over one of
+the old table's outliers), and dqs_odd by at most 1.0 ps and 2.6 ps. clk4_delay moved by 0.02 ps
+through the strobe's clock edge, and every other parameter came out identical.
