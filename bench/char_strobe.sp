@@ -1,4 +1,4 @@
-* char: strobe delay line and clock split with the byte's clock load, every code in one run
+* char: strobe delay line and clock split with the byte's clock load, a code sweep in one run
 * char_strobe_data.inc holds the line input (standing for the strobe receiver's output), the
 * 127 select waveforms, the clock load and the run length.
 .include char_corner.inc

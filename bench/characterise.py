@@ -55,13 +55,14 @@ SETTLE_TOLERANCE = 2e-3
 LEVEL_SPAN = 50e-12
 
 # Receiver DC program: sweep spans around the expected thresholds, and the two pads at
-# which each code's drop across R_os is taken, from the expected threshold
-MID_SPAN = 5e-3
+# which each code's drop across R_os is taken, from the expected threshold. The mid-code
+# threshold sits 6.8 mV above vref at sf_hot, so every sweep spans 12 mV either side.
+MID_SPAN = 12e-3
 CHECK_SPAN = 12e-3
 CHECK_CODES = (63, 31)
 CHECK_TOLERANCE = 1e-3
 REFERENCE_STEP = 0.01
-REFERENCE_SPAN = 5e-3
+REFERENCE_SPAN = 12e-3
 PARKED = (20e-3, 10e-3)
 CODE_ORDER = tuple(range(31, -1, -1)) + tuple(range(32, 64))
 
@@ -408,7 +409,7 @@ class Characterisation:
                 "rise_real": float(rise[at_real]), "fall_real": float(fall[at_real]),
                 "output_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
 
-    # strobe delay line and clock split, every code
+    # strobe delay line and clock split, every eighth code measured
 
     def strobe_data(self, points, select_lines, stop, step):
         return [pwl_line("in", "in_src", points), f"rin in_src in {dly.STROBE_OHMS}", *select_lines,
