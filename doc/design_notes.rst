@@ -444,7 +444,7 @@ only be switched on while its node is low, that is after a rising edge has passe
 inverted node and after a falling edge otherwise, so a move of eight codes takes a rising and a
 falling edge.
 
-Three sweeps were tried:
+Three sweeps were tried in scratch runs of the strobe part at tt and ss_hot:
 
 - Rising edges saw codes 0, 8, ..., 120, 127 on the way up and falling edges the same codes on
   the way down, with the loads switched off again. The sweep stopped on its own check, because
@@ -452,22 +452,33 @@ Three sweeps were tried:
   the switch's junction, and after the load has been on it floats at another level than after
   start-up.
 - Up only, each code seen by the two edges just after its move (30 periods, strobe part 75 s).
-  At ss_hot the measured codes came out up to 4.2 ps later than in the old sweep, and the excess
-  sat on the edges that passed loads switched on 300 ps earlier, four of them in a row where the
-  old sweep switched one.
+  At ss_hot the measured codes came out up to 4.2 ps later than in the old sweep. The excess sat
+  on the edges that passed loads switched on 300 ps earlier, four loads on the way where the old
+  sweep had switched one.
 - Up only, each code held for two strobe periods and measured in the second (37 periods). Every
-  measured edge passes loads switched on at least 800 ps earlier. This one is in use.
+  measured edge passes loads switched on at least 800 ps earlier. This sweep is in use.
 
-The switch instants come from the time each edge takes to reach a load, the bare line's delay
-shared by the load's position plus an equal share of the loaded line's extra delay for every load
-on at or before it. Scaling the whole line delay of the code by the position, as before, puts the
-edge up to twelve loads too early in the top quarter of the codes (about 250 ps at ss_hot). In a
-scratch run at ss_hot with the line's nodes recorded, every switch came 185 to 214 ps after the
-edge had passed its node and 290 to 370 ps before the next edge.
+The switch instants come from the time each edge takes to reach a load: the bare line's delay
+shared by the load's position, plus an equal share of the loads' extra delay for every load that
+is on at or before it. Scaling the code's whole line delay by the position, as before, counts up
+to twelve loads too few ahead of a load in the top quarter of the codes, about 250 ps at ss_hot.
+In a scratch run at ss_hot with the line's nodes recorded, every switch came 185 to 214 ps after
+the edge had passed its node and 290 to 370 ps before the next edge.
 
-With the new sweep the strobe part took 83 s at tt and 84 s at ss_hot, the characterisation 197 s
-and 194 s, and the model bench 245 s and 239 s (model bench, schematic, one run a corner). We held
-the strobe tables to 5 ps, the accuracy that the 10 ps step gives them against a converged run.
-dqs_even moved by at most 1.7 ps at tt and 3.9 ps at ss_hot (at code 2, interpolated over one of
-the old table's outliers), and dqs_odd by at most 1.0 ps and 2.6 ps. clk4_delay moved by 0.02 ps
-through the strobe's clock edge, and every other parameter came out identical.
+We held the strobe tables to 5 ps, the accuracy that the 10 ps step gives them against a converged
+run. Against the old sweep, dqs_even moved by at most 1.7 ps at tt and 3.9 ps at ss_hot (at code
+2, interpolated over one of the old table's outliers), and dqs_odd by at most 1.0 ps and 2.6 ps.
+clk4_delay moved by 0.02 ps through the strobe's clock edge, and every other parameter came out
+the same. With the new sweep the strobe part took 64 to 81 s, the characterisation 163 to 204 s
+and the model bench 204 to 245 s at the five locked corners, one run each on a shared machine.
+The figures of each corner are in the model bench's section of the logic document.
+
+Receiver threshold sweeps at sf_hot
+-----------------------------------
+
+The model bench at sf_hot stopped in the receiver threshold part, with no crossing in the mid-code
+sweep from 0.595 to 0.605 V. At sf_hot the measured receiver trips with its pad 6.8 mV above vref
+in that program, where the other locked corners stay inside the 5 mV span, and the two sweeps with
+vref moved by 10 mV missed their crossings for the same reason. The mid-code and reference sweeps
+now span 12 mV either side, as the rail-code checks already did. That adds 420 steps to the DC
+program of about 3,600, and at tt it moved no parameter by more than 0.1 nV.

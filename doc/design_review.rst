@@ -54,7 +54,9 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
        the line covers 1 UI plus the widest common eye at every corner.
      - The dly bench prints the range in UI at its corner (2.1 UI at ff_cold and 5.3 UI at
        ss_hot in CI's ``signoff run`` of the schematic; ``make dly CORNER=...`` runs any other
-       corner). The model bench's skew sweep is not built yet.
+       corner). The model bench's byte skew sweep, -0.5 to +0.45 UI with the bits aligned,
+       trains every time at the five locked corners and ends at most 0.029 UI from the
+       common-eye centre (tt; model bench, parameters from the schematic).
    * - R4
      - A binary-weighted code change while an edge is in the line makes an 80 ps runt, and
        clk_div slips.

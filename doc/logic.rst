@@ -375,11 +375,46 @@ the distance moved from the centre. Each training prints a line with its delay c
    * - ``training_cpu_s``, ``sweep_cpu_s``, ``model_cpu_s``
      - CPU of the skew cases, of the sweep, and of the whole bench with the characterisation
 
-At tt, in ``signoff sim signoff/dq_slice.toml model --corner tt --samples 0 -j 1`` with
-parameters from the schematic, the skew cases took at most 2,483 word clocks and trained all 8
-bits, and the sweep's largest distance from the common-eye centre was 0.027 UI (13.7 ps, about
-one delay step). Each training took about 1.8 s of CPU, the sweep 36.5 s and the skew cases
-4.8 s.
+The five locked corners gave the figures below in ``signoff sim signoff/dq_slice.toml model
+--corner C --samples 0 -j 1``, with parameters from the schematic and one run a corner on a shared
+machine. The largest distance from the common-eye centre, 0.029 UI at tt, is about one delay step.
+Each training took about 1.8 s of CPU, the sweep 34 to 40 s and the skew cases about 6 s, and the
+characterisation took the rest of ``model_cpu_s``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - ``train_cycles``
+     - ``converged_bits``
+     - ``sweep_centre_distance_ui``
+     - ``model_cpu_s``
+   * - tt
+     - 2,483
+     - 8
+     - 0.029
+     - 240
+   * - ss_hot
+     - 2,490
+     - 8
+     - 0.019
+     - 226
+   * - ff_cold
+     - 2,474
+     - 8
+     - 0.016
+     - 245
+   * - fs_cold
+     - 2,482
+     - 8
+     - 0.015
+     - 204
+   * - sf_hot
+     - 2,487
+     - 8
+     - 0.021
+     - 241
 
 The lane bench trains its own copy of the lane bit with ``train_lane_bit(parameters, folder)``
 from the same file. It runs one training with ``+lane_aggressors``, ``+no_offset`` and no skew
