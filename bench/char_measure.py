@@ -313,9 +313,10 @@ def plan_sweep(inverted, codes, warmup, tail):
     periods run at the first code and the last of them is measured. Each later code holds for
     two periods, of which the second is measured. A load may switch only while its node is
     low, that is after a rising edge has passed it if it hangs on an inverted node and after a
-    falling edge otherwise, so a move takes the first two edges of the code's first period.
-    Its third edge passes loads switched on 300 ps earlier, still settling, and is not
-    measured. Loads never switch off, so the loads above the code stay in the state the line
+    falling edge otherwise. A move therefore switches loads after the last edge of the code
+    before and after the rising edge of the code's first period, whose falling edge passes
+    loads switched on 300 ps earlier, still settling, and is not measured. Loads never switch
+    off, so the loads above the code stay in the state the line
     starts in. The tail periods run at the last code. Returns the loads on during each edge
     (edges by bits), the code of each measured edge (None elsewhere) and the switches as
     (edge after which, bit).
