@@ -316,10 +316,9 @@ def plan_sweep(inverted, codes, warmup, tail):
     falling edge otherwise. A move therefore switches loads after the last edge of the code
     before and after the rising edge of the code's first period, whose falling edge passes
     loads switched on 300 ps earlier, still settling, and is not measured. Loads never switch
-    off, so the loads above the code stay in the state the line
-    starts in. The tail periods run at the last code. Returns the loads on during each edge
-    (edges by bits), the code of each measured edge (None elsewhere) and the switches as
-    (edge after which, bit).
+    off, so the loads above the code stay in the state the line starts in. The tail periods
+    run at the last code. Returns the loads on during each edge (edges by bits), the code of
+    each measured edge (None elsewhere) and the switches as (edge after which, bit).
     """
     inverted = np.asarray(inverted, dtype=bool)
     bits = inverted.size
