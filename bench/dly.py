@@ -12,6 +12,7 @@ import spice_run  # noqa: E402
 from dly_measure import (StrobeEdges, antiphase_skew, code_steps, duty_errors,  # noqa: E402
                          load_positions, narrowest_pulse, paired_delays, read_waves,
                          strobe_edges)
+from char_measure import passing_time  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 
 CODES = 128
@@ -188,15 +189,17 @@ def sweep_selects(loads, line0, line127):
     it, which would shift the next edge. The rising edge of period WARMUP + j therefore
     always sees code j. Where the node is low after the rising edge, the bit turns on
     before the falling edge of the same period arrives, so that falling edge already sees
-    code j + 1. The passing time is interpolated from the static delays at codes 0 and 127.
+    code j + 1. The passing time counts the loads already on ahead of bit j, each adding an
+    equal share of the delay between codes 0 and 127.
     Returns the select waveforms and the codes whose period carries both edges.
     """
+    fractions = np.array([loads[bit].fraction for bit in range(BITS)])
     selects, both = [], []
     for bit in range(BITS):
         load = loads[bit]
-        line = line0 + (line127 - line0) * bit / BITS
+        passing = passing_time(fractions, np.arange(BITS) < bit, bit, line0, line127)
         edge = STROBE_START + (WARMUP + bit) * PERIOD + (0.0 if load.inverted else PERIOD / 2)
-        selects.append([(edge + load.fraction * line + SWITCH_AFTER_EDGE, True)])
+        selects.append([(edge + passing + SWITCH_AFTER_EDGE, True)])
         if not load.inverted:
             both.append(bit)
     return selects, both + [BITS]

@@ -235,3 +235,25 @@ def test_select_gating_two_devices_fails():
 def test_absent_line_fails():
     with pytest.raises(MeasureError, match="no .subckt dly_line"):
         load_positions(LINE.replace("dly_line", "other_line"))
+
+
+# Code sweep's select timing
+
+def test_sweep_switches_each_load_after_its_edge_passes():
+    import dly
+    from dly_measure import Load
+
+    # Positions out of order along the line, as in the drawn line's rotation over its stages
+    fractions = [0.5] + [0.9] * 63 + [0.1] * 63
+    loads = {bit: Load(fraction, False) for bit, fraction in enumerate(fractions)}
+    line0, line127 = 1.0 * NS, 1.0 * NS + 127 * 20 * PS
+    selects, _ = dly.sweep_selects(loads, line0, line127)
+
+    def switch(bit):
+        edge = dly.STROBE_START + (dly.WARMUP + bit) * dly.PERIOD + dly.PERIOD / 2
+        return selects[bit][0][0] - edge - dly.SWITCH_AFTER_EDGE
+
+    # load 0 sees the bare line, load 64 the 63 loads at 0.9 ahead of it and load 0 before it
+    assert switch(0) == pytest.approx(0.5 * line0, abs=0.01 * PS)
+    assert switch(64) == pytest.approx(0.1 * line0 + 0 * 20 * PS, abs=0.01 * PS)
+    assert switch(63) == pytest.approx(0.9 * line0 + 63 * 20 * PS, abs=0.01 * PS)
