@@ -423,3 +423,18 @@ With that receiver the operating point of the cal deck failed at ss_hot and fs_c
 stepping, source stepping and the transient start all stopped. The trip deck's last operating
 point, at the lower code, now goes to the cal deck as node sets for the VDDR loop, the data
 channel and the eight DQ first stages, and dynamic gmin stepping then converges.
+
+Characterisation threshold sweep at sf_hot
+------------------------------------------
+
+At sf_hot the model bench stops in the characterisation's threshold program, before any
+parameter is written. The mid-code sweep moves the pad only 5 mV either side of vref (0.595 to
+0.605 V), and the receiver's output stayed low over the whole sweep, so its untrimmed threshold
+lies above 0.605 V there. The rx bench at sf_hot puts the worst of its nine receivers 5 mV above
+vref (2 mV sweep steps, schematic), and a scratch DC sweep of one receiver on rx_vddr gave 7 mV,
+both well inside the 40 mV that the specification allows before trim. The mid-code sweep will
+need to span the untrimmed error that the rx_threshold row allows, not 5 mV. That change is not
+made yet, so the training rows stay pending at sf_hot, and so does the circuit fault aimed at
+training_bits, which needs a clean pass at every corner. The bench ran through at tt, ss_hot,
+ff_cold and fs_cold, with 8 bits trained in at most 2,490 word clocks (model bench, schematic,
+run by the sign-off's fault check on a clean copy).
