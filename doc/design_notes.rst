@@ -482,3 +482,16 @@ in that program, where the other locked corners stay inside the 5 mV span, and t
 vref moved by 10 mV missed their crossings for the same reason. The mid-code and reference sweeps
 now span 12 mV either side, as the rail-code checks already did. That adds 420 steps to the DC
 program of about 3,600, and at tt it moved no parameter by more than 0.1 nV.
+
+Delay bench sweep switching loads early
+---------------------------------------
+
+The dly bench's code sweep switched each select bit a fixed 150 ps after the time its edge was
+expected at the load. That time scaled the whole line delay of the code by the load's position,
+but the loads are spread over the stages out of code order, so in the top quarter of the codes up
+to twelve loads already on sit ahead of the one being switched. At ss_hot some selects then
+switched up to about 110 ps before the edge had passed the node, and the step at that code was
+measured on a disturbed edge. The sweep now counts the loads on ahead of each one, as the
+characterisation's strobe sweep does. In ``signoff sim signoff/dq_slice.toml dly --corner
+ss_hot`` of the schematic the largest step fell from 23.9 ps to 21.9 ps (code 101) and the range
+stayed at 2,648 ps.
