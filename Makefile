@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots clean
+.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots clean
 
 all: test
 
@@ -25,6 +25,14 @@ build/.setup: requirements.txt
 lane: setup logic-build
 	$(SIGNOFF) sim signoff/dq_slice.toml lane --corner $(CORNER) | tee build/lane-$(CORNER).log
 	grep -q '^row prbs_corners, met' build/lane-$(CORNER).log
+
+# The transistor lane at tt at the chosen strobe code and 4 and 8 codes either side, with the
+# offset codes the logic found; SWEEP_JOBS lane runs at a time
+SWEEP_JOBS ?= 1
+code-sweep: setup logic-build
+	mkdir -p build
+	SWEEP_JOBS=$(SWEEP_JOBS) $(SIGNOFF) sim signoff/dq_slice.toml code_sweep --corner tt --samples 0 -j 1 \
+	  --out build/signoff/code-sweep > build/code-sweep.log 2>&1; status=$$?; cat build/code-sweep.log; exit $$status
 
 rx: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER)

@@ -626,7 +626,7 @@ class Characterisation:
 
         for name, cpu in self.cpu.items():
             report(f"char_cpu_{name}_s", cpu)
-        report("char_cpu_s", sum(self.cpu.values()))
+        report("char_parts_cpu_s", sum(self.cpu.values()))
         return params
 
 

@@ -14,6 +14,7 @@ BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent))
 
+import char_cache  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import model_bench  # noqa: E402
 import spice_run  # noqa: E402
@@ -219,6 +220,33 @@ def worst_deviation(t, v, reference, t_start, t_stop):
     return float(deviation[np.argmax(np.abs(deviation))])
 
 
+def receiver_duty_cycle(t, pad, out, vdd, t_start, t_stop, longest=2 * UI):
+    """Mean delay of rising far-pad edges to the receiver output, less that of falling ones (s).
+
+    The pad edges are those crossing vref between t_start and t_stop, and each is paired with
+    the next output crossing of zero in the same sense, which must come within longest. Pad
+    edges of one sense are at least 2 UI apart, so a longer delay could be paired wrongly.
+    """
+    delays = []
+    for sense in ("rising", "falling"):
+        starts = crossings(t, pad, VREF, sense, hysteresis=0.1 * vdd)
+        starts = starts[(starts >= t_start) & (starts <= t_stop)]
+        ends = crossings(t, out, 0.0, sense, hysteresis=0.1 * vdd)
+        if starts.size == 0:
+            raise MeasureError(f"no {sense} pad edge between {t_start:.4g} and {t_stop:.4g} s")
+        following = np.searchsorted(ends, starts, side="right")
+        if np.any(following >= ends.size):
+            raise MeasureError(f"a {sense} pad edge has no receiver output edge after it")
+        delay = ends[following] - starts
+        if np.any(delay > longest):
+            raise MeasureError(f"a {sense} receiver output edge comes {delay.max() * 1e12:.0f} ps "
+                               f"after its pad edge, past the {longest * 1e12:.0f} ps allowed")
+        if np.unique(following).size != following.size:
+            raise MeasureError(f"two {sense} pad edges map to one receiver output edge")
+        delays.append(delay)
+    return float(delays[0].mean() - delays[1].mean())
+
+
 def received_bits(waves, vdd):
     """Serial bits at the victim's deserialisers, one word pair read after each clk4 edge."""
     t = waves.time
@@ -259,6 +287,8 @@ def lane_figures(waves, driver, sent, vdd, decision):
         figures[f"sampling_{side}_ui"] = sampling_offset(instants, decision, eye.centre)
 
     pad = waves.vector("v(dq_far)")
+    figures["rx_duty_cycle_error_ps"] = receiver_duty_cycle(t, pad, data, vdd, t0, t1) * 1e12
+
     pad_eye = eye_width(t, pad, UI, vdd / 2, t0, t1)
     height = eye_height(t, pad, UI, pad_eye.centre, vdd / 2, 0.05 * UI, t0, t1)
     figures["pad_eye_height_mv"] = height.height * 1e3
@@ -301,7 +331,7 @@ def run_lane(corner, strobe_code, offset_codes, decision, driver=None, start=Non
     cpu = spice_run.run(path, corner.folder, outputs=["lane.txt"])
     check_node_names(corner.folder / "lane.log")
     figures = lane_figures(read_wrdata(corner.folder / "lane.txt"), driver, sent, corner.vdd, decision)
-    figures["lane_cpu_s"] = cpu + time.process_time() - started
+    figures["deck_cpu_s"] = cpu + time.process_time() - started
     return figures
 
 
@@ -380,6 +410,33 @@ def lane_bench(corner, binary, parameters):
         emit(name, value)
 
 
+def shared_characterisation(corner):
+    """The corner's characterisation, run here or taken from the cache that the model and lane
+    benches share."""
+    def characterise(folder):
+        figures = []
+
+        def report(name, value):
+            line = f"{name} = {value:.6g}"
+            print(line, flush=True)
+            figures.append(line)
+
+        return model_bench.characterise(corner, report), figures
+
+    try:
+        key = char_cache.cache_key(corner.header, corner.netlist)
+    except char_cache.CacheError as error:
+        raise model_bench.ModelBenchError(f"characterisation cache: {error}") from None
+
+    def check_entry(path):
+        try:
+            read_parameters(path)
+        except ParameterError as error:
+            raise ValueError(str(error)) from None
+
+    return char_cache.characterise_once(key, corner.folder, characterise, check_entry, own_cpu)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", choices=("model", "lane"), default="lane",
@@ -388,18 +445,21 @@ def main(argv=None):
     corner = spice_run.Corner()
     binary = built_binary()
 
-    parameters = model_bench.characterise(corner)
-    try:
-        read_parameters(parameters)
-    except ParameterError as error:
-        raise model_bench.ModelBenchError(str(error)) from None
+    started = own_cpu()
+    characterised = shared_characterisation(corner)
+    emit("char_cpu_s", characterised.cpu_s)
+    emit("char_reused", int(characterised.reused))
 
+    # The bench's CPU counts the characterisation's recorded CPU in place of the time spent
+    # here waiting for or reading the cache, so it is the same whether the entry was reused.
+    spent_here = own_cpu() - started
+    parameters = characterised.parameters
     if args.bench == "model":
         model_bench.model_bench(binary, Path(corner.folder), parameters, emit)
-        emit("model_cpu_s", own_cpu())
+        emit("model_cpu_s", own_cpu() - spent_here + characterised.cpu_s)
     else:
         lane_bench(corner, binary, parameters)
-        emit("bench_cpu_s", own_cpu())
+        emit("lane_cpu_s", own_cpu() - spent_here + characterised.cpu_s)
 
 
 if __name__ == "__main__":

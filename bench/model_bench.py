@@ -176,7 +176,7 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def characterise(corner):
+def characterise(corner, report=None):
     """Runs the corner's characterisation, which writes model_params.txt into the run folder."""
     try:
         import characterise as characterisation
@@ -184,7 +184,7 @@ def characterise(corner):
     except ImportError as error:
         raise ModelBenchError(f"the characterisation cannot be loaded: {error}") from None
     try:
-        characterisation.Characterisation(corner).run()
+        characterisation.Characterisation(corner, report or characterisation.emit).run()
     except spice_run.SimulationError as error:
         raise ModelBenchError(f"characterisation: {error}") from None
     return Path(corner.folder) / "model_params.txt"

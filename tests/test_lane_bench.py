@@ -230,3 +230,54 @@ def test_short_decks_keep_the_headers_supply_parameter(tmp_path):
 
     lines = deck.includes(Corner)
     assert lines[:2] == [f".include {Corner.header}", f".include {Corner.netlist}"]
+
+
+def delayed_square(t, edges, rise_delay, fall_delay, low, high):
+    """A waveform that switches at each edge (rising first), each switch delayed by its sense."""
+    v = np.full_like(t, low)
+    for index, edge in enumerate(edges):
+        rising = index % 2 == 0
+        when = edge + (rise_delay if rising else fall_delay)
+        v = np.where(t >= when, high if rising else low, v)
+    return v
+
+
+def duty_cycle_case(rise_delay, fall_delay):
+    t = np.arange(0, 20e-9, 1e-12)
+    edges = [2e-9 + k * 2 * UI + (UI if k % 3 == 0 else 0.0) for k in range(14)]
+    edges = sorted(set(edges))
+    pad = delayed_square(t, edges, 0.0, 0.0, 0.0, 1.2)
+    out = delayed_square(t, edges, rise_delay, fall_delay, -1.2, 1.2)
+    return t, pad, out
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(460e-12, 440e-12, 20e-12),
+                                                  (440e-12, 460e-12, -20e-12),
+                                                  (700e-12, 600e-12, 100e-12)])
+def test_receiver_duty_cycle_known_answers(rise, fall, expected):
+    t, pad, out = duty_cycle_case(rise, fall)
+    assert lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9) == pytest.approx(expected, abs=1.5e-12)
+
+
+def test_receiver_duty_cycle_takes_pad_edges_in_the_window_alone():
+    t, pad, out = duty_cycle_case(460e-12, 440e-12)
+    late = t > 12e-9
+    out = np.where(late, -1.2, out)
+    with pytest.raises(MeasureError, match="no receiver output edge"):
+        lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
+    assert lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 11e-9) == pytest.approx(20e-12, abs=1.5e-12)
+
+
+def test_receiver_duty_cycle_refuses_a_late_output():
+    t, pad, out = duty_cycle_case(1100e-12, 1050e-12)
+    with pytest.raises(MeasureError, match="past the"):
+        lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
+
+
+def test_receiver_duty_cycle_refuses_an_empty_window_or_garbled_trace():
+    t, pad, out = duty_cycle_case(460e-12, 440e-12)
+    with pytest.raises(MeasureError, match="no rising pad edge"):
+        lane.receiver_duty_cycle(t, pad, out, 1.2, 18e-9, 19e-9)
+    pad[5000] = np.nan
+    with pytest.raises(MeasureError):
+        lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
