@@ -19,7 +19,8 @@ from logic_build import BuildError, built_binary  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model.params import read_parameters  # noqa: E402
 
-STEPS = (0, -8, -4, 4, 8)
+# The chosen code runs last, since the lane bench at the corner runs the same deck.
+STEPS = (-8, 8, -4, 4, 0)
 FIGURES = ("prbs_errors", "bits_compared", "eye_width_ui", "sampling_even_ui", "sampling_odd_ui",
            "deck_cpu_s")
 

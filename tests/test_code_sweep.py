@@ -9,7 +9,8 @@ import code_sweep  # noqa: E402
 
 
 def test_codes_around_the_chosen_one():
-    assert code_sweep.sweep_codes(60) == {0: 60, -8: 52, -4: 56, 4: 64, 8: 68}
+    assert code_sweep.sweep_codes(60) == {-8: 52, 8: 68, -4: 56, 4: 64, 0: 60}
+    assert list(code_sweep.sweep_codes(60))[-1] == 0
 
 
 @pytest.mark.parametrize("chosen", [7, 120])
