@@ -26,13 +26,17 @@ lane: setup logic-build
 	$(SIGNOFF) sim signoff/dq_slice.toml lane --corner $(CORNER) | tee build/lane-$(CORNER).log
 	grep -q '^row prbs_corners, met' build/lane-$(CORNER).log
 
-# The transistor lane at tt at the chosen strobe code and 4 and 8 codes either side, with the
-# offset codes the logic found; SWEEP_JOBS lane runs at a time
+# The transistor lane at tt at the chosen strobe code (the lane bench) and at 4 and 8 codes either
+# side with the same offset codes (the code_sweep bench); SWEEP_JOBS of its lane runs at a time
 SWEEP_JOBS ?= 1
 code-sweep: setup logic-build
 	mkdir -p build
+	$(SIGNOFF) sim signoff/dq_slice.toml lane --corner tt --samples 0 -j 1 \
+	  --out build/signoff/code-sweep-chosen > build/code-sweep-chosen.log 2>&1; status=$$?; \
+	  cat build/code-sweep-chosen.log; test $$status = 0
 	SWEEP_JOBS=$(SWEEP_JOBS) $(SIGNOFF) sim signoff/dq_slice.toml code_sweep --corner tt --samples 0 -j 1 \
-	  --out build/signoff/code-sweep > build/code-sweep.log 2>&1; status=$$?; cat build/code-sweep.log; exit $$status
+	  --out build/signoff/code-sweep > build/code-sweep.log 2>&1; status=$$?; cat build/code-sweep.log; \
+	  test $$status = 0
 
 rx: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Transistor lane at strobe codes around the one the logic chose, with the offset codes it found."""
+"""Transistor lane at strobe codes 4 and 8 either side of the one the logic chose, with the offset
+codes it found. The lane bench at the same corner runs the chosen code itself (make code-sweep)."""
 
 import argparse
 import copy
@@ -19,8 +20,7 @@ from logic_build import BuildError, built_binary  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model.params import read_parameters  # noqa: E402
 
-# The chosen code runs last, since the lane bench at the corner runs the same deck.
-STEPS = (-8, 8, -4, 4, 0)
+STEPS = (-8, 8, -4, 4)
 FIGURES = ("prbs_errors", "bits_compared", "eye_width_ui", "sampling_even_ui", "sampling_odd_ui",
            "deck_cpu_s")
 

@@ -18,8 +18,8 @@
 * Samplers on the high clock sit in evaluate at t = 0, where the node under the input device
 * that is off is held by leakage alone. At ss and -40 C that leaves no operating point, so every
 * node gets 1 pS to ground, which takes under 1 aC from such a node in a 500 ps evaluate phase.
-* KLU factors the lane's matrix in about a third of the time of the default solver.
-.options rshunt=1e12 klu
+* The default solver stays, because with KLU gmin stepping found no operating point at ff_cold.
+.options rshunt=1e12
 
 * supplies, one for each part of the slice so energy can be split
 vtxd vdd_txd 0 {vsupply}

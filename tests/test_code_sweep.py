@@ -9,8 +9,8 @@ import code_sweep  # noqa: E402
 
 
 def test_codes_around_the_chosen_one():
-    assert code_sweep.sweep_codes(60) == {-8: 52, 8: 68, -4: 56, 4: 64, 0: 60}
-    assert list(code_sweep.sweep_codes(60))[-1] == 0
+    assert code_sweep.sweep_codes(60) == {-8: 52, 8: 68, -4: 56, 4: 64}
+    assert code_sweep.sweep_codes(60, steps=(0,)) == {0: 60}
 
 
 @pytest.mark.parametrize("chosen", [7, 120])
