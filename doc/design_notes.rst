@@ -60,6 +60,15 @@ ground (``.options rshunt=1e12``). In an evaluate phase of 500 ps that draws und
 node of a few femtofarads, and the lane at tt gives the same figures with and without it (see
 the crossed corners document, section "Lane at slow-cold").
 
+Lane operating point with KLU
+-----------------------------
+
+With ``.options klu`` in the lane deck, ngspice's dynamic and true gmin stepping and source
+stepping all failed at ff_cold (strobe code 76, offset codes 32), reporting a singular matrix at
+the internal node of an offset resistor, and the lane bench stopped before its transient. The
+same deck on the default solver found the operating point by dynamic gmin stepping in 50 CPU
+seconds. The deck is back on the default solver at every corner.
+
 A node named after a parameter
 ------------------------------
 
