@@ -47,6 +47,16 @@ def hashed_files(root):
     return files
 
 
+def spice_text(path):
+    """A SPICE file without its whole-line comments.
+
+    The sign-off tool names the bench in the netlist's first line, which would otherwise give the
+    model and lane benches different keys for the same cells.
+    """
+    lines = Path(path).read_bytes().splitlines(keepends=True)
+    return b"".join(line for line in lines if not line.lstrip().startswith(b"*"))
+
+
 def cache_key(header, netlist, root=ROOT, environ=os.environ):
     """SHA-256 of everything the characterisation reads.
 
@@ -62,7 +72,7 @@ def cache_key(header, netlist, root=ROOT, environ=os.environ):
         path = Path(path)
         if not path.is_file():
             raise CacheError(f"missing {path}")
-        add(label, path.read_bytes())
+        add(label, spice_text(path))
     for path in hashed_files(root):
         add(path.relative_to(root).as_posix(), path.read_bytes())
     for name in CORNER_SETTINGS:

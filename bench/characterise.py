@@ -55,13 +55,14 @@ SETTLE_TOLERANCE = 2e-3
 LEVEL_SPAN = 50e-12
 
 # Receiver DC program: sweep spans around the expected thresholds, and the two pads at
-# which each code's drop across R_os is taken, from the expected threshold
-MID_SPAN = 5e-3
+# which each code's drop across R_os is taken, from the expected threshold. The mid-code
+# threshold sits up to 7 mV above vref (sf_hot), so every sweep spans 12 mV either side.
+MID_SPAN = 12e-3
 CHECK_SPAN = 12e-3
 CHECK_CODES = (63, 31)
 CHECK_TOLERANCE = 1e-3
 REFERENCE_STEP = 0.01
-REFERENCE_SPAN = 5e-3
+REFERENCE_SPAN = 12e-3
 PARKED = (20e-3, 10e-3)
 CODE_ORDER = tuple(range(31, -1, -1)) + tuple(range(32, 64))
 

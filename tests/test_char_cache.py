@@ -168,3 +168,12 @@ def test_an_unusable_characterisation_is_not_stored(tmp_path):
     entries = [path for path in (tmp_path / "build" / "characterisation").iterdir()
                if not path.name.endswith(".lock")]
     assert entries == []
+
+
+def test_netlist_comments_leave_the_key_alone(tmp_path):
+    root = project(tmp_path)
+    before = key(root)
+    (root / "cells.spice").write_text("* The cells of bench model\n.subckt a x\n  * inner note\n.ends a\n")
+    assert key(root) == before
+    (root / "cells.spice").write_text("* The cells of bench model\n.subckt a x y\n.ends a\n")
+    assert key(root) != before
