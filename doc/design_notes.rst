@@ -299,6 +299,13 @@ now come from local 1u/2u inverters, the switch is 4u/8u at 0.13 um in place of 
 and vref carries 10 pF of cap_cmim inside rx_vddr. The droop bench shows 1.1 mV on vref at ss_hot
 and fs_cold with nine pads switching.
 
+A lane run with the earlier receiver showed vref 58 mV below 0.6 V through its 2 kohm source. In the
+lane with today's receiver, whose calibration switches are held off (cal tied low), vref stays
+within 0.27 mV of 0.6 V over the whole run at tt, ss_hot, ff_cold and fs_cold (lane bench,
+schematic, runs lane-tt to lane-fs_cold). Its mean over the run moves by 0.1 mV at most, so no DC
+current leaves vref, and what is left is the coupling of the pads and of the error amplifier's
+input.
+
 Trim held against a pad pulled off vref
 ---------------------------------------
 
@@ -321,6 +328,15 @@ few millivolts of each other, took 50 to 300 s, so each pad now sits 6 mV from i
 the sweeps and the receivers cross one at a time. A 100 kohm park resistor from each data pad to
 ground first loaded vref through the calibration switches with 36 uA and moved it by 72 mV; paths
 that are not in use are now 1 Tohm.
+
+Threshold sweep missing the crossing at sf_hot
+----------------------------------------------
+
+The lane and model benches stopped at sf_hot in the characterisation's receiver DC program, where
+the mid-code sweep from 0.595 to 0.605 V found no crossing. The rail-code sweeps of the same run
+put the first stage's gate trip at 0.6068 V, so the mid-code threshold sat 6.8 mV above vref, just
+past the sweep's 5 mV span. The mid-code and reference sweeps now span 12 mV either side, on the
+same 0.1 mV grid, so a corner whose crossing lay inside the old span gives the same threshold.
 
 Lane time-out under a loaded machine
 ------------------------------------
