@@ -50,6 +50,52 @@ sampling offsets, pad eye height and energy within 0.001 UI, 0.1 mV and 0.01 % o
   within 0.002 UI and 1 mV whether the 127-bit window started at the first bit or 40 bits later,
   so only a few bits run ahead of the compared ones.
 
+The lane bench's ``lane_cpu_s`` is now the whole bench: the characterisation, the training on
+the model, the driver and VDDR loop runs and the deck (``deck_cpu_s``). The model and lane benches
+at one corner share the characterisation through a cache under ``build/characterisation/``, and a
+bench that takes it from there counts its recorded CPU (``char_cpu_s``, with ``char_reused``
+printed beside it), so the cache saves machine time in a sign-off run but never lowers a bench's
+figure. With the lane on the default solver, the lane bench took these CPU seconds (schematic,
+``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1``, runs lane-C, with up to
+three other lane runs and other simulations on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, CPU seconds
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
+   * - Characterisation (``char_cpu_s``)
+     - 287
+     - 283
+     - 319
+     - 318
+     - 310
+   * - Training, driver and VDDR loop start
+     - 41
+     - 41
+     - 48
+     - 42
+     - 41
+   * - Deck (``deck_cpu_s``)
+     - 1,220
+     - 901
+     - 1,536
+     - 1,221
+     - 1,148
+   * - Whole bench (``lane_cpu_s``)
+     - 1,548
+     - 1,226
+     - 1,904
+     - 1,581
+     - 1,499
+
+The deck alone is past the 600 s that the architecture gives the whole bench, so no tolerance
+setting can close the gap while the figures hold. ATTEMPTS
+
 Lane operating point at slow-cold
 ---------------------------------
 
@@ -206,6 +252,34 @@ VDDR, in opposite senses, so the high trip points of the two small vdd inverters
 one of c4 and c6 and advance the other by the same amount, and the crossing of rxp and rxn stays
 put. The rx bench now gives 1 to 13 ps of duty-cycle error over the five corners.
 
+In the lane, with PRBS7 through the channel and both neighbours in opposite phase, the receiver's
+duty-cycle error from the far pad's crossing of vref to the crossing of rxp and rxn
+(``rx_duty_cycle_error_ps``) and the eye at the sampler input are as follows (lane bench,
+schematic, runs lane-C). sf_hot, whose eye was 0.67 UI with the receiver of the first lane, now has
+the widest eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
+   * - Duty-cycle error, far pad to rxp-rxn (ps)
+     - -6.2
+     - -4.0
+     - -16.6
+     - -7.9
+     - -19.8
+   * - Eye width at the sampler input (UI)
+     - 0.931
+     - 0.912
+     - 0.936
+     - 0.900
+     - 0.943
+
 Slow stages on VDDR
 -------------------
 
@@ -336,7 +410,8 @@ The lane and model benches stopped at sf_hot in the characterisation's receiver 
 the mid-code sweep from 0.595 to 0.605 V found no crossing. The rail-code sweeps of the same run
 put the first stage's gate trip at 0.6068 V, so the mid-code threshold sat 6.8 mV above vref, just
 past the sweep's 5 mV span. The mid-code and reference sweeps now span 12 mV either side, on the
-same 0.1 mV grid, so a corner whose crossing lay inside the old span gives the same threshold.
+same 0.1 mV grid, so at a corner whose crossing lay inside the old span the sweep passes through
+the same points as before.
 
 Lane time-out under a loaded machine
 ------------------------------------
