@@ -82,8 +82,9 @@ before the eye centre, where the model copy of the lane bit puts them 0.011 UI a
 it. The transistor eye centre therefore lies about 3 codes above the chosen one, and with 0.93 UI
 of eye there is still about 0.17 UI of margin on the early side at -8 codes. The lane bench at the
 other corners shows the same sense, with the transistor samplers 0.02 to 0.11 UI earlier than the
-model's (largest at ss_hot), so the model's strobe path is slightly slow against the
-transistors'.
+model's (largest at ss_hot). The model thus places the samplers later in the eye than the
+transistors do, and a sweep alone cannot tell whether its strobe path or its data path accounts
+for the difference.
 
 Run
 ---

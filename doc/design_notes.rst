@@ -94,7 +94,41 @@ three other lane runs and other simulations on the machine):
      - 1,499
 
 The deck alone is past the 600 s that the architecture gives the whole bench, so no tolerance
-setting can close the gap while the figures hold. ATTEMPTS
+setting can close the gap while the figures hold. Two more settings were tried on the lane decks
+of the runs above, rerun alone with ngspice in a scratch folder and measured by the lane bench's
+own code. Each is held to the run it was copied from, which must keep the eye width and both
+sampling instants within 0.005 UI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Deck CPU before and after (s)
+     - Eye width change (UI)
+     - Sampling instant change, even and odd (UI)
+   * - KLU in place of the default solver
+     - tt
+     - 1,220 and 1,113
+     - -0.0005
+     - -0.0002 and -0.0003
+   * - trtol 10 in place of 7
+     - tt
+     - 1,220 and 997
+     - +0.0004
+     - +0.0026 and +0.0029
+   * - trtol 10 in place of 7
+     - ff_cold
+     - 1,536 and 1,298
+     - -0.0012
+     - +0.0040 and +0.0044
+
+KLU saved 9 %, which is within the spread of CPU figures on this shared machine, and it finds no
+operating point at ff_cold (see "Lane operating point with KLU" below), so it was not taken. trtol
+10 saved 15 to 18 % and held the figures at both corners, with 0.0044 UI used of the 0.005 UI at
+ff_cold. It is not in the deck yet, because ss_hot, fs_cold and sf_hot have not been run with it.
+Even with it the whole bench would take about 1,300 CPU seconds at tt.
+
 
 Lane operating point at slow-cold
 ---------------------------------
