@@ -281,3 +281,25 @@ def test_receiver_duty_cycle_refuses_an_empty_window_or_garbled_trace():
     pad[5000] = np.nan
     with pytest.raises(MeasureError):
         lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
+
+
+@pytest.mark.parametrize("bench, figure, reused", [("model", "model_cpu_s", True), ("lane", "lane_cpu_s", False)])
+def test_bench_cpu_counts_the_recorded_characterisation(monkeypatch, capsys, tmp_path, bench, figure, reused):
+    import char_cache
+
+    class FakeCorner:
+        folder = tmp_path
+
+    clock = iter([10.0, 12.0, 50.0])
+    monkeypatch.setattr(lane.spice_run, "Corner", FakeCorner)
+    monkeypatch.setattr(lane, "built_binary", lambda: "byte_bench")
+    monkeypatch.setattr(lane, "own_cpu", lambda: next(clock))
+    monkeypatch.setattr(lane, "shared_characterisation",
+                        lambda corner: char_cache.Characterised(tmp_path / "model_params.txt", 300.0, reused, []))
+    monkeypatch.setattr(lane.model_bench, "model_bench", lambda *args: None)
+    monkeypatch.setattr(lane, "lane_bench", lambda *args: None)
+    lane.main(["--bench", bench])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["char_cpu_s"] == "300"
+    assert printed["char_reused"] == str(int(reused))
+    assert float(printed[figure]) == pytest.approx(50.0 - 2.0 + 300.0)
