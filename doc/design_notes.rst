@@ -50,6 +50,86 @@ sampling offsets, pad eye height and energy within 0.001 UI, 0.1 mV and 0.01 % o
   within 0.002 UI and 1 mV whether the 127-bit window started at the first bit or 40 bits later,
   so only a few bits run ahead of the compared ones.
 
+The lane bench's ``lane_cpu_s`` is now the whole bench: the characterisation, the training on
+the model, the driver and VDDR loop runs and the deck (``deck_cpu_s``). The model and lane benches
+at one corner share the characterisation through a cache under ``build/characterisation/``, and a
+bench that takes it from there counts its recorded CPU (``char_cpu_s``, with ``char_reused``
+printed beside it), so the cache saves machine time in a sign-off run but never lowers a bench's
+figure. With the lane on the default solver, the lane bench took these CPU seconds (schematic,
+``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1``, runs lane-C, with up to
+three other lane runs and other simulations on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, CPU seconds
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
+   * - Characterisation (``char_cpu_s``)
+     - 287
+     - 283
+     - 319
+     - 318
+     - 310
+   * - Training, driver and VDDR loop start
+     - 41
+     - 41
+     - 48
+     - 42
+     - 41
+   * - Deck (``deck_cpu_s``)
+     - 1,220
+     - 901
+     - 1,536
+     - 1,221
+     - 1,148
+   * - Whole bench (``lane_cpu_s``)
+     - 1,548
+     - 1,226
+     - 1,904
+     - 1,581
+     - 1,499
+
+The deck alone is past the 600 s that the architecture gives the whole bench, so no tolerance
+setting can close the gap while the figures hold. Two more settings were tried on the lane decks
+of the runs above, rerun alone with ngspice in a scratch folder and measured by the lane bench's
+own code. Each is held to the run it was copied from, which must keep the eye width and both
+sampling instants within 0.005 UI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Corner
+     - Deck CPU before and after (s)
+     - Eye width change (UI)
+     - Sampling instant change, even and odd (UI)
+   * - KLU in place of the default solver
+     - tt
+     - 1,220 and 1,113
+     - -0.0005
+     - -0.0002 and -0.0003
+   * - trtol 10 in place of 7
+     - tt
+     - 1,220 and 997
+     - +0.0004
+     - +0.0026 and +0.0029
+   * - trtol 10 in place of 7
+     - ff_cold
+     - 1,536 and 1,298
+     - -0.0012
+     - +0.0040 and +0.0044
+
+KLU saved 9 %, which is within the spread of CPU figures on this shared machine, and it finds no
+operating point at ff_cold (see "Lane operating point with KLU" below), so it was not taken. trtol
+10 saved 15 to 18 % and held the figures at both corners, with 0.0044 UI used of the 0.005 UI at
+ff_cold. It is not in the deck yet, because ss_hot, fs_cold and sf_hot have not been run with it.
+Even with it the whole bench would take about 1,300 CPU seconds at tt.
+
+
 Lane operating point at slow-cold
 ---------------------------------
 
@@ -59,6 +139,15 @@ held only by leakage, which is smallest at ss and -40 C. Every node of the lane 
 ground (``.options rshunt=1e12``). In an evaluate phase of 500 ps that draws under 1 aC from a
 node of a few femtofarads, and the lane at tt gives the same figures with and without it (see
 the crossed corners document, section "Lane at slow-cold").
+
+Lane operating point with KLU
+-----------------------------
+
+With ``.options klu`` in the lane deck, ngspice's dynamic and true gmin stepping and source
+stepping all failed at ff_cold (strobe code 76, offset codes 32), reporting a singular matrix at
+the internal node of an offset resistor, and the lane bench stopped before its transient. The
+same deck on the default solver found the operating point by dynamic gmin stepping in 50 CPU
+seconds. The deck is back on the default solver at every corner.
 
 A node named after a parameter
 ------------------------------
@@ -197,6 +286,34 @@ VDDR, in opposite senses, so the high trip points of the two small vdd inverters
 one of c4 and c6 and advance the other by the same amount, and the crossing of rxp and rxn stays
 put. The rx bench now gives 1 to 13 ps of duty-cycle error over the five corners.
 
+In the lane, with PRBS7 through the channel and both neighbours in opposite phase, the receiver's
+duty-cycle error from the far pad's crossing of vref to the crossing of rxp and rxn
+(``rx_duty_cycle_error_ps``) and the eye at the sampler input are as follows (lane bench,
+schematic, runs lane-C). sf_hot, whose eye was 0.67 UI with the receiver of the first lane, now has
+the widest eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane bench
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
+   * - Duty-cycle error, far pad to rxp-rxn (ps)
+     - -6.2
+     - -4.0
+     - -16.6
+     - -7.9
+     - -19.8
+   * - Eye width at the sampler input (UI)
+     - 0.931
+     - 0.912
+     - 0.936
+     - 0.900
+     - 0.943
+
 Slow stages on VDDR
 -------------------
 
@@ -290,6 +407,13 @@ now come from local 1u/2u inverters, the switch is 4u/8u at 0.13 um in place of 
 and vref carries 10 pF of cap_cmim inside rx_vddr. The droop bench shows 1.1 mV on vref at ss_hot
 and fs_cold with nine pads switching.
 
+A lane run with the earlier receiver showed vref 58 mV below 0.6 V through its 2 kohm source. In the
+lane with today's receiver, whose calibration switches are held off (cal tied low), vref stays
+within 0.27 mV of 0.6 V over the whole run at tt, ss_hot, ff_cold and fs_cold (lane bench,
+schematic, runs lane-tt to lane-fs_cold). Its mean over the run moves by 0.1 mV at most, so no DC
+current leaves vref, and what is left is the coupling of the pads and of the error amplifier's
+input.
+
 Trim held against a pad pulled off vref
 ---------------------------------------
 
@@ -312,6 +436,16 @@ few millivolts of each other, took 50 to 300 s, so each pad now sits 6 mV from i
 the sweeps and the receivers cross one at a time. A 100 kohm park resistor from each data pad to
 ground first loaded vref through the calibration switches with 36 uA and moved it by 72 mV; paths
 that are not in use are now 1 Tohm.
+
+Threshold sweep missing the crossing at sf_hot
+----------------------------------------------
+
+The lane and model benches stopped at sf_hot in the characterisation's receiver DC program, where
+the mid-code sweep from 0.595 to 0.605 V found no crossing. The rail-code sweeps of the same run
+put the first stage's gate trip at 0.6068 V, so the mid-code threshold sat 6.8 mV above vref, just
+past the sweep's 5 mV span. The mid-code and reference sweeps now span 12 mV either side, on the
+same 0.1 mV grid, so at a corner whose crossing lay inside the old span the sweep passes through
+the same points as before.
 
 Lane time-out under a loaded machine
 ------------------------------------
