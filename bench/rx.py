@@ -17,6 +17,8 @@ RECEIVERS = DATA_BITS + 1
 STROBE = RECEIVERS
 VREF = 0.6
 VREF_OHMS = 2000.0  # source impedance of a resistive reference
+SHORT = 1.0
+SETTLE_STEPS = 4
 LOAD = "40f"  # two sampler inputs of 10 fF and 20 fF of wire
 PAD_CAP = "180f"  # pad metal and ESD
 DRIVE = 100.0
@@ -59,12 +61,11 @@ def netlist(header, cells, vdd):
     # Operating points skip the plain Newton start, which never converges on this circuit.
     lines = ["* rx bench", ".options noopiter", f".include {header}", f".include {cells}", ""]
 
-    # vref comes from a source that the search moves to where the 2 kohm of a resistive reference
-    # would put it. An operating point through the resistor itself fails now and then with eight
-    # receivers at their crossing, and at the fixed point the two are the same circuit.
+    # vref reaches the receivers through rvref, a short except while the search settles it.
     lines += ["* supplies and reference",
               f"vdd vdd 0 {vdd}",
-              f"vref_src vref 0 {VREF}",
+              f"vref_src vref_src 0 {VREF}",
+              f"rvref vref_src vref {SHORT}",
               "iib vdd ibias 10u",
               f"ven en 0 {vdd}",
               "vcal cal 0 0",
@@ -133,11 +134,16 @@ def sweep(low, high, step, filename, receivers):
     return lines
 
 
-def settle_vref():
-    # Once more where the 2 kohm would move vref with the current that the switches carry. The
-    # loop that this closes has a gain of a few percent, so one more operating point settles it.
-    return ["op", f"let vref_target = {VREF} + {VREF_OHMS} * i(vref_src)",
-            "if abs(vref_target - @vref_src[dc]) gt 0.5m", "  alter vref_src dc = vref_target", "  op", "end"]
+def settle_vref(receivers, half):
+    # A DC sweep takes rvref from a short to the 2 kohm of a resistive reference, each point solved
+    # from the last. A second solve from scratch behind 2 kohm, with eight receivers at their
+    # crossing, failed now and then. The decisions read the last point.
+    lines = [f"dc rvref {SHORT} {SHORT + VREF_OHMS} {VREF_OHMS / SETTLE_STEPS}",
+             "let settled = length(v(vref)) - 1", "let vref_now = v(vref)[settled]"]
+    for i in receivers:
+        lines += [f"let outp{i} = v(rxp{i})[settled]", f"let outn{i} = v(rxn{i})[settled]",
+                  f"let high{i} = outp{i} gt outn{i}", f"let up{i} = v(os5_{i})[settled] gt {half}"]
+    return lines
 
 
 def search(vdd):
@@ -148,23 +154,23 @@ def search(vdd):
     data = range(1, DATA_BITS + 1)
     lines = ["* offset search"]
     lines += set_mode(True, vdd) + strobe_low(True) + [f"alter vpad dc = {VREF}"]
-    lines += settle_vref() + ["let vddr_cal = v(vddr)", "let pg_cal = v(xv.pg)", "print vddr_cal pg_cal",
-                              f"let vref_step_5 = v(vref)-{VREF}", "print vref_step_5"]
+    lines += settle_vref(data, half) + ["let vddr_cal = v(vddr)[settled]", "let pg_cal = v(xv.pg)[settled]",
+                                  "print vddr_cal pg_cal", f"let vref_step_5 = vref_now-{VREF}", "print vref_step_5"]
     for i in data:
-        lines += [f"if v(rxp{i}) gt v(rxn{i})", f"  alter vos5_{i} dc = {vdd}",
+        lines += [f"if high{i}", f"  alter vos5_{i} dc = {vdd}",
                   "else", f"  alter vos5_{i} dc = 0", "end"]
     for bit in range(4, -1, -1):
         lines += [f"alter vos{bit}_{i} dc = {vdd}" for i in data]
-        lines += settle_vref() + [f"let vref_step_{bit} = v(vref)-{VREF}", f"print vref_step_{bit}"]
+        lines += settle_vref(data, half) + [f"let vref_step_{bit} = vref_now-{VREF}", f"print vref_step_{bit}"]
         for i in data:
-            lines += [f"if ((v(rxp{i}) gt v(rxn{i})) ne (v(os5_{i}) gt {half}))", f"  alter vos{bit}_{i} dc = 0"]
+            lines += [f"if high{i} ne up{i}", f"  alter vos{bit}_{i} dc = 0"]
             if bit:
                 lines.append("end")
                 continue
-            code = " + ".join(f"{1 << b}*(v(os{b}_{i}) gt {half})" for b in range(6))
+            code = " + ".join(f"{1 << b}*(v(os{b}_{i})[settled] gt {half})" for b in range(6))
             lines += [f"  let trim_code_{i} = {code} - 1", "else", f"  let trim_code_{i} = {code}", "end",
                       f"print trim_code_{i}"]
-    lines.append(f"alter vref_src dc = {VREF}")
+    lines.append(f"alter rvref = {SHORT}")
     return lines
 
 
