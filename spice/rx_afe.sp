@@ -8,8 +8,8 @@ XMCGN calg calb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMCGP calg calb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * calibration switch, pad tied to vref while cal is high
-XMCN pad calg vref vss sg13_lv_nmos w=4u l=0.13u ng=2  $ about 0.5 kohm at mid-rail; the DAC leaves only its mirror residue to carry
-XMCP pad calb vref vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMCN pad calg vref vss sg13_lv_nmos w=12u l=0.13u ng=6  $ 0.4 kohm at tt, 0.9 kohm at fs_cold; the DAC residue across it goes into the trim
+XMCP pad calb vref vdd sg13_lv_pmos w=24u l=0.13u ng=12
 
 * offset resistor
 XROS pad gin vss rsil w=0.5u l=28u  $ about 400 ohm, so a 6 uA step moves the threshold 2.5 mV
@@ -32,8 +32,8 @@ XMKA1 pd os1 a1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMKA2 pd os2 a2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMKA3 pd os3 a3 vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMKA4 pd os4 a4 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-XMPD pd pd vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10  $ 190 uA at full scale with room for the array below pd at fs_cold
-XMPS sp pd vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10
+XMPD pd pd vdd vdd sg13_lv_pmos w=40u l=0.6u ng=20  $ long, so the output at the pad's level copies the diode within 1 % at fs_cold
+XMPS sp pd vdd vdd sg13_lv_pmos w=40u l=0.6u ng=20
 
 * sink array
 XMB0 b0 nbias vss vss sg13_lv_nmos w=1.2u l=1u ng=1
