@@ -423,3 +423,53 @@ With that receiver the operating point of the cal deck failed at ss_hot and fs_c
 stepping, source stepping and the transient start all stopped. The trip deck's last operating
 point, at the lower code, now goes to the cal deck as node sets for the VDDR loop, the data
 channel and the eight DQ first stages, and dynamic gmin stepping then converges.
+
+Trim pulled by the DAC residue across the calibration switch
+------------------------------------------------------------
+
+With the 20 mismatch seeds moved to fs_cold (``make rx-mismatch CORNER=fs_cold``), two of the
+first nine samples trimmed to 11.5 mV from vref, where the nominal corner trims to 0.5 mV. In
+sample 5 the receivers that needed large codes came out low by about the same share of their
+code: code 11 left -12 mV, code 8 left -5 mV and code 6 left -7 mV, while the bits near mid code
+trimmed to 2 mV or better. The cause is the current that the DAC's two halves fail to share. It
+leaves the pad through the calibration switch, whose on-resistance at mid-rail was 2.7 kohm at
+fs_cold (1.2 kohm at tt), because both of its devices see little gate drive at 1.14 V and
+-40 C. The pad then sat below vref by the residue times that resistance while the search ran,
+the search put the threshold there, and in mission mode the pad is driven and the offset
+remains.
+
+The residue is systematic. At 16 LSB (109 uA) at fs_cold the PMOS diode sat at 0.61 V of
+source-drain voltage and the source output, whose drain follows the pad plus its sign switch, at
+0.37 V, so the output carried 6 % less than the diode. The source array's drains at the diode
+carried 3 % more than the sink array's, which sit below the gate node by the NMOS sign switch's
+drop. The net was 3.7 uA more sink than source (scratch deck, pad held at 0.6 V). The mirror is now
+40u/0.6u in place of 20u/0.3u, with the same ratio of width to length, which halves its error and
+leaves 0.5 uA at 16 LSB at fs_cold, and the calibration switch is 12u/24u, which takes its
+on-resistance at fs_cold to 0.92 kohm. Sample 5 now trims to 2.5 mV, and the 19 samples that
+finished trim to 1.5 to 3.5 mV (the run is in "Receiver trim over mismatch"). At tt, sf_hot and
+ff_cold the two errors add, in the other sense (source 2 to 4 % above sink at 16 LSB), but there
+the switch is 0.2 to 0.4 kohm, so the pad moves by less than 1 mV. The wider switch kicks vref
+harder when nine pads switch together. The droop bench shows 3.8 mV on vref at ss_hot and 3.9 mV at
+fs_cold, where the 4u/8u switch gave 1.1 mV.
+
+Search operating points in the rx bench
+---------------------------------------
+
+Four of the 20 mismatch samples at tt gave no figures. Each step of the offset search solved the
+byte from scratch, then again with vref moved to where the 2 kohm would put it. In samples 8 and 20
+a solve failed outright (dynamic and true gmin stepping, source stepping and the transient start
+all gave up, "timestep too small"), in sample 8 the second solve of a step. In samples 11 and 18 a
+solve fell back to the transient start and the run passed the bench's 10-minute limit. After a
+failed solve ngspice carried on from the unsolved circuit. The search now solves each step once
+with vref through 1 ohm and sweeps that resistor to 2 kohm in four steps, each solved from the
+last, so the final point is the byte behind 2 kohm without another start from scratch. The
+decisions read that point, and vref settles where the one-step estimate had overshot (-55 against
+-80 mV in fs_cold sample 5 on the earlier receiver). In the tt run with the new search (``signoff
+sim signoff/dq_slice.toml rx --corner tt -j 2``, schematic) samples 8, 18 and 20 finished, but
+samples 10 and 11 failed, one in a step's first solve from scratch and the other at a point of the
+sweep, each through every fallback to "timestep too small". In the fs_cold run sample 9 failed the
+same way. The search still meets eight receivers at their crossing in every solve, so the rows
+rx_threshold_mismatch and rx_trimmed_mismatch stay on the pending list. In ngspice a comparison of
+two plain vectors inside brackets, such as ``(a gt b)``, reads as one missing vector and is false,
+so the decisions are first put into vectors of their own. The shared ngspice runner now fails a run
+whose log reports a missing vector.
