@@ -98,7 +98,8 @@ Every figure below is from the schematic. A CPU time is the user and system time
        outputs. It also gives the slowest clock-to-output time of each sampler.
    * - rx (``bench/rx.py``)
      - rx_afe, rx_vddr
-     - Not run at the crossed corners yet (see below)
+     - Thresholds before and after the offset search of eight receivers behind a 2 kohm vref,
+       DAC step and range, VLT0 headroom, input pole, and the duty-cycle error of a PRBS7 run
 
 In rx_chain each bit starts 150 ps after a strobe edge at the source. The clock split delay
 (224 ps at ff_cold to 418 ps at ss_hot) and the sampler's aperture (33 ps at ff_hot, 45 ps at tt
@@ -368,9 +369,95 @@ fixes at the other locked corners or at the crossed ones.
 Receiver
 --------
 
-Not run yet. The rx bench (rx_afe and rx_vddr) runs at the crossed corners with
-``make crossed BENCH=rx`` once the changes to those two blocks are in, and its results go in
-this section.
+``make crossed BENCH=rx`` on 20 December 2026, schematic, with the 40u/0.6u DAC mirror and the
+12u/24u calibration switch in rx_afe. The fs_cold column is the nominal run of
+``make rx-mismatch CORNER=fs_cold`` on the same receiver, for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rx bench
+     - ss_cold
+     - ff_hot
+     - tt_rc_wcs
+     - tt_rc_bcs
+     - fs_cold
+     - Limit or target
+   * - Threshold from vref before trim, worst of nine (mV)
+     - 1
+     - 5
+     - 3
+     - 3
+     - 1
+     - at most 40
+   * - Threshold from vref after trim, worst of eight (mV)
+     - 0.5
+     - 3.5
+     - 2.5
+     - 2.5
+     - 0.5
+     - at most 15
+   * - DAC step (mV)
+     - 2.00
+     - 2.36
+     - 2.23
+     - 2.21
+     - 2.08
+     - 2 to 3
+   * - DAC range each way (mV)
+     - 60.5
+     - 70.5
+     - 67.5
+     - 66.5
+     - 63.5
+     - at least 55
+   * - VLT0 headroom over 0.6 V (mV)
+     - 57
+     - 165
+     - 143
+     - 143
+     - 47
+     - at least 30 at fs_cold
+   * - R_os time constant (ps)
+     - 10.3
+     - 23.3
+     - 19.7
+     - 15.0
+     - 13.9
+     - under 50 at ss_hot
+   * - VDDR in calibration (V)
+     - 1.026
+     - 0.893
+     - 0.972
+     - 0.972
+     - 1.044
+     -
+   * - Duty-cycle error, pad to rxp-rxn (ps)
+     - +6.5
+     - +4.9
+     - +0.1
+     - -1.0
+     - +0.1
+     - at most 25
+   * - vref moved during the search, through 2 kohm (mV)
+     - 5.9
+     - 33.5
+     - 22.1
+     - 22.6
+     - 3.4
+     -
+   * - CPU (s)
+     - 66
+     - 49
+     - 62
+     - 57
+     -
+     -
+
+The receiver meets both threshold rows and the duty-cycle row at every crossing. ss_cold has the least DAC step and the
+highest calibration switch resistance (2.4 kohm at mid-rail in a scratch deck), but its DAC residue is small there (0.5 uA at
+16 LSB), so the trim is unaffected. At ff_hot vref rises by 33.5 mV on the first magnitude step,
+where the VLT0 headroom is 165 mV. No case needed a row of its own.
 
 Lane at slow-cold
 -----------------
