@@ -27,8 +27,11 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - The rx bench prints VDDR, the pass-gate voltage, VLT0 headroom and the R_os time
        constant at every corner (VLT0 headroom 45 mV at fs_cold and R_os time constant 30 ps at
        ss_hot in the rx bench runs of the schematic). The lane bench prints VDDR and the pass
-       gate at its corner. The pad-to-rxp PRBS run and the 20-sample fs_cold make target are not
-       built yet.
+       gate at its corner. The rx bench's PRBS run prints the duty-cycle error and data-dependent
+       jitter at every corner. ``make rx-mismatch CORNER=fs_cold`` runs the 20 mismatch samples
+       at fs_cold. In its run on the schematic 19 samples trimmed to 1.5 to 3.5 mV with 37 to
+       57 mV of VLT0 headroom, and sample 9 stopped on a failed operating point (see the
+       document on the receiver trim over mismatch).
    * - R2
      - Offset calibration with every driver at oe low stops the strobe, so the samplers,
        deserialisers and rx_clk4 stop and every search step times out.
@@ -86,7 +89,10 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - Decoupling of cap_cmim sized from the charge and the load step, droop held within
        30 mV and budgeted as timing, and the lane's VDDR carries nine first stages.
      - The lane hangs nine first stages on VDDR (victim, strobe, both neighbours and five with
-       the victim's pattern). The droop bench at ss_hot and fs_cold is not built yet.
+       the victim's pattern). The droop bench (row ``rx_vddr_droop``, at most 30 mV) hangs nine
+       receivers on one VDDR and takes the byte from calibration through a byte-wide falling edge
+       to PRBS7 on every bit. ``make droop`` on the schematic gave 21.2 mV at ss_hot and 22.0 mV
+       at fs_cold (77 and 93 CPU seconds).
    * - R7
      - A configuration of kind models runs no DRC, LVS or extraction, so the receiver is never
        shown clean and a layout fault has nothing to catch it.

@@ -55,8 +55,13 @@ from its mean over the compared bits (`vref_deviation_mv`, `vddr_deviation_mv`).
 | Strobe delay range (ps) | - | 2648 | 1039 | - | - | at least 550 at ff_cold |
 | Largest strobe delay step (ps) | - | 23.9 | 9.0 | - | - | at most 35 at ss_hot |
 
-In the rx bench's 20 fixed-seed mismatch samples at tt, the worst receiver of nine sits 9.3 to
-32.3 mV from vref before trim (limit 40 mV) and 1.5 to 2.5 mV after trim (limit 15 mV).
+In the rx bench's 20 fixed-seed mismatch samples at tt (`signoff sim signoff/dq_slice.toml rx
+--corner tt -j 2`, schematic, with the receiver's 40u/0.6u DAC mirror and 12u/24u calibration
+switch), the worst receiver of nine sits 7 to 29 mV from vref before trim (limit 40 mV) and 1.5 to
+3.5 mV after trim (limit 15 mV) in the 18 samples that finish. Samples 10 and 11 stop on an
+operating point that ngspice cannot solve, so both mismatch rows are on the pending list. At
+fs_cold (`make rx-mismatch CORNER=fs_cold`) 19 of 20 samples trim to 1.5 to 3.5 mV, as the document
+on the receiver trim over mismatch describes.
 
 The delay code of the lane comes from the lane bench itself until the training logic exists. The
 bench measures the data eye at the sampler input and the sampler clock phases in a short run of
@@ -136,6 +141,8 @@ on the pending list, `signoff/pending`.
 | `make test` | What CI runs: `make logic-build`, the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/`, failing on FAIL or ERROR. |
 | `make logic-build` | Builds the logic bench's testbench with the logic and the model in Verilator (`build/logic-build/`, about 40 s), which the logic, model and lane benches and the tests share. It rebuilds only when the sources' hash differs from the stamp beside the binary, and a bench fails on a missing or stale binary. |
 | `make rx`, `make dly`, `make cal`, `make model` | The receiver, delay-line, calibration and model benches at one corner. |
+| `make rx-mismatch CORNER=fs_cold` | The rx bench at one corner with the 20 mismatch samples of its rows moved there from tt, two runs at a time; results in `doc/rx_trim_mismatch.rst`. |
+| `make droop CORNER=ss_hot` | VDDR droop with nine receivers, all bits falling together and the byte going from idle to toggling (row `rx_vddr_droop`, ss_hot and fs_cold). |
 | `make crossed BENCH=dly` | One bench (`dly`, `tx`, `rx_chain`, `rx` or `lane`) at the crossed corners of `bench/crossed_corners.toml`, outside CI; results in `doc/crossed_corners.rst`. |
 | `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first). |
 
