@@ -307,7 +307,8 @@ it (``cpu_s``).
 
 Of the 19 samples that finished, the worst receiver sits 7 to 27 mV from vref before trim (limit
 40 mV) and 1.5 to 3.5 mV after it (limit 15 mV), and vref moves by 1.9 to 19.7 mV during the
-search. Before the fix, samples 5 and 9 trimmed to 11.5 mV, and vref moved by 32 to 80 mV. The
+search. Before the fix, samples 5 and 9 of the nine that ran trimmed to 11.5 mV, and vref moved by
+32 to 80 mV. The
 VLT0 headroom of the samples is 37 to 57 mV. The whole run took 3,065 CPU seconds (user) and
 38 minutes on two cores of a shared machine. The samples took 87 to 248 s each, against 76 s for
 the nominal corner. The time follows the search's solves that start from scratch: where dynamic
