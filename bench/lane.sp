@@ -19,7 +19,9 @@
 * that is off is held by leakage alone. At ss and -40 C that leaves no operating point, so every
 * node gets 1 pS to ground, which takes under 1 aC from such a node in a 500 ps evaluate phase.
 * The default solver stays, because with KLU gmin stepping found no operating point at ff_cold.
-.options rshunt=1e12
+* trtol 10 in place of 7 takes 15 to 18 % off the deck and moves the sampling instants by at
+* most 0.0044 UI.
+.options rshunt=1e12 trtol=10
 
 * supplies, one for each part of the slice so energy can be split
 vtxd vdd_txd 0 {vsupply}
