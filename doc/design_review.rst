@@ -81,8 +81,14 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
        byte's clock load, under the lane's pattern.
      - The lane bench measures the sampler clocks and the data eye in the lane itself (byte
        clock load, opposite-phase neighbours, the sampler's decision instant) and prints each
-       sampler's offset from the transistor eye centre at every corner. The model's placement
-       and the code sweep on transistors are not built yet.
+       sampler's offset from the transistor eye centre at every corner. It trains a model copy
+       of the lane bit under the lane's conditions with the real logic, runs the transistor deck
+       at the codes found, and prints the model's offsets beside the transistors'. In the lane
+       runs of the schematic the transistor samplers decide 0.02 to 0.11 UI earlier than the
+       model puts them, most at ss_hot. ``make code-sweep`` runs the lane at tt at 4 and 8 codes
+       either side of the chosen one, with 0 errors at every code and the eye centre about
+       3 codes above the chosen code (see the strobe code sweep document). The placement gap
+       stays open in ``signoff/pending``.
    * - R6
      - Nine first stages on one VDDR draw 110 to 225 fC, and a byte going from idle to
        toggling steps the load by 100 to 200 uA, far past the threshold budget with little
@@ -129,7 +135,93 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - Breaks PRBS after supply drift
      - Among closed runs nearly as long as the longest, the one at the lowest codes is taken,
        and its drift is budgeted.
-     - The lane's code computation takes the lowest code within 0.02 UI of the best
-       (``bench/strobe_code.py``, with its tests). The training sequencer takes the lowest
-       closed run within 2 codes of the longest, which its unit testbench (``make logic-unit``)
-       checks against a reference on made-up pass maps.
+     - The training sequencer takes the lowest closed run within 2 codes of the longest, which
+       its unit testbench (``make logic-unit``) checks against a reference on made-up pass maps.
+       The lane runs at the code that the logic chose on the model copy of the lane bit, and the
+       model bench's byte skew sweep trains with the same choice at every corner.
+
+Review of the first lane
+------------------------
+
+After the first lane ran at all five corners, its netlists and waveforms were read as at a design
+review, and the changed plan for the logic and the model was read again (L1 to L8). L4 and L7
+concern the strobe's drift after training and go with the link budget, so no run covers them yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The receiver's duty-cycle error, pad to rxp-rxn in the lane, was -40 ps at tt and
+       -155 ps at sf_hot. The first stage's output swings from 0 to VDDR while the stage after
+       it, on VDD, trips high in that swing.
+     - Costs a third of the eye at sf_hot
+     - The second and third stages sit on VDDR, so their trip point follows the first stage's
+       swing, and the first stage's pull-up tracks through pbias.
+     - The rx bench drives the pad with PRBS7 through the driver's impedance and edge and
+       prints ``duty_cycle_error_ps`` and ``ddj_ps`` at every corner, held by the row
+       ``rx_duty_cycle`` (at most 25 ps). The lane prints ``rx_duty_cycle_error_ps``: -4 to
+       -20 ps at the five corners in the lane runs of the schematic, with eyes of 0.90 to
+       0.94 UI.
+   * - L2
+     - The lane cost 710 to 1,170 CPU s a corner in CI, against 400 s budgeted, before any
+       logic or model existed.
+     - Blocks landing on a smaller machine
+     - The five bits with the victim's pattern are one instance with ``m=5`` and the neighbours
+       one with ``m=2``, the span is the 127 compared bits plus settling, the probe run and the
+       nested rx run are gone, and the model places the strobe.
+     - The README gives ``lane_cpu_s`` at every corner and the run's CPU total. The lane is
+       still past 600 s a corner (``signoff/pending``, ``lane_cpu_time``).
+   * - L3
+     - Every pad kicked the shared vref through its calibration switch, 190 mV through 2 kohm
+       with no decoupling.
+     - Costs threshold margin
+     - The switch's gates are driven by their own inverters, vref has about 10 pF of cap_cmim
+       inside rx_vddr, and the lane feeds vref through 2 kohm.
+     - The lane prints ``vref_deviation_mv`` and ``vddr_deviation_mv``: vref within 0.5 mV and
+       VDDR within 18 mV of their means at the five corners in the lane runs of the schematic.
+   * - L4
+     - The strobe path's long delay, which the data path lacks, moves the strobe about 0.25 UI
+       when the supply rises from 1.14 to 1.20 V after training at ss_hot.
+     - Can break mission mode after drift
+     - Budget the drift from a run and retrain before it exceeds the margin.
+     - Not covered yet. The run at one supply end after training at the other goes with the
+       link budget (``signoff/pending``, ``budget``).
+   * - L5
+     - A flush of 4 words is shorter than the 5.5 word clocks of the receive path, so each
+       offset step decides on the previous code and the trim ends 16 LSB off.
+     - Breaks the trim row on silicon
+     - The sequencer flushes 8 words a step, set from the measured latency with 2 words over.
+     - The logic bench checks every trimmed code within 1 LSB of the model's offset for that
+       bit and measures the latency (6 words). The fault ``short_flush`` puts the flush back to
+       4 words and must fail ``logic_bench``.
+   * - L6
+     - The plan's own figures put the CI run at 12,200 to 14,000 CPU s, past the 12,000 s cap.
+     - Blocks landing on a 2-core machine
+     - The lane bench's budget covers all it does, no bench runs inside another, and every
+       fault is aimed at a row whose bench runs in under 300 s a corner.
+     - The model and lane benches at one corner share one characterisation (a cache keyed by
+       everything it reads). The faults aim at ``logic_bench``, ``dly_step`` and
+       ``training_bits``. The README gives each bench's CPU and the run's total.
+   * - L7
+     - The timing budget has no line for L4's drift.
+     - Mission errors after drift
+     - A drift line in the timing table, from a transistor run at the highest code that
+       training can choose.
+     - Not covered yet, with L4.
+   * - L8
+     - Offset-DAC residue of eight bits trimming together could move the shared vref during
+       calibration, up to 230 mV through 2 kohm.
+     - Breaks the trim row at fs_cold
+     - Each DAC's sink array takes its bias from its own source through a local PMOS mirror,
+       and the mirror and calibration switch are sized so the residue across the switch stays
+       out of the trim at fs_cold.
+     - The rx bench trims all eight DQ receivers together with vref through 2 kohm.
+       ``make rx-mismatch CORNER=fs_cold`` runs that trim over the 20 mismatch seeds: 19
+       trimmed to 1.5 to 3.5 mV and one stopped on a failed operating point (see the document
+       on the receiver trim over mismatch).

@@ -137,10 +137,14 @@ on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs the Python packages, runs the lane bench at tt and prints its figures and rows, about 30 minutes on one core. It passes when the lane's PRBS row is met (the model's row is not measured yet). `make lane CORNER=ss_hot` runs another corner. |
+| `make lane` | Installs the Python packages, characterises the blocks at tt (or takes the model bench's characterisation of the same netlist), trains a model copy of the lane bit with the logic, runs the transistor lane at the codes found and prints its figures and rows, about 25 minutes on one core. `make lane CORNER=ss_hot` runs another corner. |
 | `make test` | What CI runs: `make logic-build`, the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/`, failing on FAIL or ERROR. |
 | `make logic-build` | Builds the logic bench's testbench with the logic and the model in Verilator (`build/logic-build/`, about 40 s), which the logic, model and lane benches and the tests share. It rebuilds only when the sources' hash differs from the stamp beside the binary, and a bench fails on a missing or stale binary. |
 | `make rx`, `make dly`, `make cal`, `make model` | The receiver, delay-line, calibration and model benches at one corner. |
+| `make logic`, `make reset` | The logic bench (training around the model, the case that must end in FAIL, user words at every divider phase) and the reset test with random initial state. |
+| `make logic-unit`, `make rtl-check` | The sequencer's unit testbench, and Yosys with read_slang on the logic (cell count, no latch). |
+| `make code-sweep SWEEP_JOBS=2` | The transistor lane at tt at 4 and 8 strobe codes either side of the chosen one; results in `doc/code_sweep.rst`. |
+| `make training-trace` | Remakes `doc/training_trace.png` from the logic bench's pass maps. |
 | `make rx-mismatch CORNER=fs_cold` | The rx bench at one corner with the 20 mismatch samples of its rows moved there from tt, two runs at a time; results in `doc/rx_trim_mismatch.rst`. |
 | `make droop CORNER=ss_hot` | VDDR droop with nine receivers, all bits falling together and the byte going from idle to toggling (row `rx_vddr_droop`, ss_hot and fs_cold). |
 | `make crossed BENCH=dly` | One bench (`dly`, `tx`, `rx_chain`, `rx` or `lane`) at the crossed corners of `bench/crossed_corners.toml`, outside CI; results in `doc/crossed_corners.rst`. |
@@ -152,7 +156,10 @@ on the pending list, `signoff/pending`.
 |---|---|
 | `spice/` | One leaf block a file, and the parents that only wire leaves (`dq_tx`, `dqs_tx`, `tx_serialiser`, `dq_rx`, `dqs_rx`) |
 | `channel/` | The coupled interposer model with its pads |
-| `bench/` | The command benches (`lane.py`, `rx.py`, `dly.py`, `cal.py`), the short transmitter and receive chain decks (`tx.sp`, `rx_chain.sp`), their measurement code (`measure/`), and the crossed-corner configuration |
+| `bench/` | The command benches (`lane.py` for the model and lane benches, `characterise.py`, `rx.py`, `dly.py`, `cal.py`, `droop.py`, `logic.py`, `reset.py`), the short transmitter and receive chain decks (`tx.sp`, `rx_chain.sp`), their measurement code (`measure/`), and the crossed-corner configuration |
 | `signoff/` | `dq_slice.toml`, the copy of the locked limits, and `pending` |
-| `tests/` | Tests of the channel and of the measurement code |
+| `rtl/` | The byte logic in SystemVerilog, one module a file (`files.f` lists them), described in `doc/logic.rst` |
+| `verif/` | The logic bench, the reset test and the sequencer's unit testbench |
+| `model/` | The real-number model of the byte (`byte_model.sv`), its parameter file reader and the link budget (`budget.py`) |
+| `tests/` | Tests of the channel, the model and the measurement code, and the planted faults (`tests/faults/`) |
 | `doc/` | Design review, design notes and plots |
