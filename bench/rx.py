@@ -134,58 +134,89 @@ def sweep(low, high, step, filename, receivers):
     return lines
 
 
-def settle_vref(receivers, half):
+def settle_vref():
     # A DC sweep takes rvref from a short to the 2 kohm of a resistive reference, each point solved
     # from the last. A second solve from scratch behind 2 kohm, with eight receivers at their
-    # crossing, failed now and then. The decisions read the last point.
-    lines = [f"dc rvref {SHORT} {SHORT + VREF_OHMS} {VREF_OHMS / SETTLE_STEPS}",
-             "let settled = length(v(vref)) - 1", "let vref_now = v(vref)[settled]"]
-    for i in receivers:
-        lines += [f"let outp{i} = v(rxp{i})[settled]", f"let outn{i} = v(rxn{i})[settled]",
-                  f"let high{i} = outp{i} gt outn{i}", f"let up{i} = v(os5_{i})[settled] gt {half}"]
-    return lines
+    # crossing, failed now and then. The sign is read at the last point.
+    return [f"dc rvref {SHORT} {SHORT + VREF_OHMS} {VREF_OHMS / SETTLE_STEPS}"]
 
 
-def search(vdd):
-    # Pads tied to vref with the DQ drivers off, all eight bits together. The first step reads
-    # the sign at mid code, then five magnitude bits are kept while the output still sits where
-    # it started. vref's distance from its source is printed at every step.
-    half = vdd / 2
-    data = range(1, DATA_BITS + 1)
-    lines = ["* offset search"]
-    lines += set_mode(True, vdd) + strobe_low(True) + [f"alter vpad dc = {VREF}"]
-    lines += settle_vref(data, half) + ["let vddr_cal = v(vddr)[settled]", "let pg_cal = v(xv.pg)[settled]",
-                                  "print vddr_cal pg_cal", f"let vref_step_5 = vref_now-{VREF}", "print vref_step_5"]
-    for i in data:
-        lines += [f"if high{i}", f"  alter vos5_{i} dc = {vdd}",
-                  "else", f"  alter vos5_{i} dc = 0", "end"]
-    for bit in range(4, -1, -1):
-        lines += [f"alter vos{bit}_{i} dc = {vdd}" for i in data]
-        lines += settle_vref(data, half) + [f"let vref_step_{bit} = vref_now-{VREF}", f"print vref_step_{bit}"]
-        for i in data:
-            lines += [f"if high{i} ne up{i}", f"  alter vos{bit}_{i} dc = 0"]
-            if bit:
-                lines.append("end")
-                continue
-            code = " + ".join(f"{1 << b}*(v(os{b}_{i})[settled] gt {half})" for b in range(6))
-            lines += [f"  let trim_code_{i} = {code} - 1", "else", f"  let trim_code_{i} = {code}", "end",
-                      f"print trim_code_{i}"]
-    lines.append(f"alter rvref = {SHORT}")
-    return lines
+def calibration(vdd):
+    # Pads tied to vref with the DQ drivers off, all eight bits together
+    return set_mode(True, vdd) + strobe_low(True) + [f"alter vpad dc = {VREF}"]
+
+
+def write_point(name):
+    return ["set filetype=ascii", f"write {name}"]
 
 
 def control(vdd):
     lines = [".control"]
     every = range(1, RECEIVERS + 1)
-    data = range(1, DATA_BITS + 1)
 
     lines += ["* threshold at mid code"] + set_mode(False, vdd) + strobe_low(False)
     lines += sweep(VREF - 0.06, VREF + 0.06, 0.002, "mid.dat", every)
 
-    lines += search(vdd)
+    lines += ["* offset search, sign at mid code"] + calibration(vdd) + settle_vref() + write_point("step_5.raw")
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
 
-    lines += ["* threshold after trim"] + set_mode(False, vdd)
-    lines += sweep(VREF - 0.015, VREF + 0.015, 0.001, "trim.dat", data)
+
+# Offset search steps
+#
+# Each magnitude step runs in a deck of its own, started by node sets from the last step's
+# solution. Solved from scratch, the byte with eight receivers at their crossing sometimes
+# defeated every fallback of the operating point. Node sets stay in force for every later
+# analysis of a deck, which slowed the sweeps, so each deck holds one operating point only.
+
+DRIVEN = re.compile(r"v\((os\d_\d+|vdd|vref_src|padsrc|src\d+|cal|park|mission|en|strobe)\)$")
+
+
+def node_sets(state):
+    """Node sets for every circuit node of a solved point, except nodes a source holds."""
+    lines = []
+    for name, value in state.items():
+        if name.startswith("v(") and "#" not in name and not DRIVEN.match(name):
+            lines.append(f".nodeset {name}={value:.10g}")
+    if not lines:
+        raise ValueError("no circuit node in the last solved point")
+    return lines
+
+
+def decide(state, codes, bit):
+    """Codes after the step that tried bit `bit` (5 for the sign) on top of `codes`.
+
+    The sign follows the output read at mid code. A magnitude bit is kept while the output
+    still sits on the side its sign asks for.
+    """
+    decided = {}
+    for i, code in codes.items():
+        try:
+            high = state[f"v(rxp{i})"] > state[f"v(rxn{i})"]
+        except KeyError as missing:
+            raise ValueError(f"no output {missing.args[0]} in the solved point") from None
+        if bit == 5:
+            decided[i] = (code & 31) | (32 if high else 0)
+        else:
+            decided[i] = code | (1 << bit) if high == bool(code & 32) else code & ~(1 << bit)
+    return decided
+
+
+def step_deck(header, cells, vdd, state, codes, bit, name):
+    lines = [netlist(header, cells, vdd), "* start from the last step's solution"] + node_sets(state)
+    lines += ["", ".control"] + calibration(vdd) + [f"alter rvref = {SHORT + VREF_OHMS}"]
+    for i, code in codes.items():
+        lines += set_code(i, code | (1 << bit), vdd)
+    lines += ["op"] + write_point(name) + [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def trim_deck(header, cells, vdd, codes):
+    lines = [netlist(header, cells, vdd), ".control", "* threshold after trim"]
+    lines += set_mode(False, vdd) + strobe_low(True)
+    for i, code in codes.items():
+        lines += set_code(i, code, vdd)
+    lines += sweep(VREF - 0.015, VREF + 0.015, 0.001, "trim.dat", range(1, DATA_BITS + 1))
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
@@ -246,12 +277,12 @@ def prbs_run(folder, header, cells, vdd):
     return rising, falling, cpu
 
 
-def ngspice(folder, name, text):
+def ngspice(folder, name, text, outputs=()):
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)
     try:
-        cpu = spice_run.run(path, folder)
+        cpu = spice_run.run(path, folder, outputs)
     except spice_run.SimulationError as error:
         fail(str(error))
     with open(os.path.splitext(path)[0] + ".log") as handle:
@@ -269,16 +300,29 @@ def main():
     vdd = supply(header)
     cpu = 0.0
 
-    found, spent = ngspice(folder, "rx.sp", netlist(header, cells, vdd) + "\n" + control(vdd))
+    # mid-code sweep and the sign step, then one deck for each magnitude bit
+    _, spent = ngspice(folder, "rx.sp", netlist(header, cells, vdd) + "\n" + control(vdd), ["step_5.raw"])
     cpu += spent
     try:
-        state = measure.parse_values(found, ["vddr_cal", "pg_cal"])
-        shifts = measure.parse_values(found, [f"vref_step_{step}" for step in range(6)])
-        codes = measure.parse_values(found, [f"trim_code_{i}" for i in range(1, DATA_BITS + 1)])
-        codes = [int(codes[f"trim_code_{i}"]) for i in range(1, DATA_BITS + 1)]
-        steps = [measure.signed_code(code) for code in codes]
-    except ValueError as error:
-        fail(str(error))
+        state = measure.read_last_point(os.path.join(folder, "step_5.raw"))
+        calibrated = {"vddr_cal": state["v(vddr)"], "pg_cal": state["v(xv.pg)"]}
+        shifts = [state["v(vref)"] - VREF]
+        codes = decide(state, {i: 32 for i in range(1, DATA_BITS + 1)}, 5)
+        for bit in range(4, -1, -1):
+            name = f"step_{bit}.raw"
+            deck = step_deck(header, cells, vdd, state, codes, bit, name)
+            _, spent = ngspice(folder, f"rx_step_{bit}.sp", deck, [name])
+            cpu += spent
+            state = measure.read_last_point(os.path.join(folder, name))
+            shifts.append(state["v(vref)"] - VREF)
+            codes = decide(state, codes, bit)
+        steps = [measure.signed_code(codes[i]) for i in range(1, DATA_BITS + 1)]
+    except (KeyError, ValueError) as error:
+        fail(f"offset search: {error}")
+    print("trim codes " + " ".join(str(codes[i]) for i in range(1, DATA_BITS + 1)), file=sys.stderr)
+
+    _, spent = ngspice(folder, "rx_trim.sp", trim_deck(header, cells, vdd, codes), ["trim.dat"])
+    cpu += spent
 
     single, spent = run_plain(folder, header, cells, "rx_single.sp")
     cpu += spent
@@ -312,15 +356,15 @@ def main():
         "threshold_error_mv": 1e3 * measure.worst_error(untrimmed, VREF),
         "trimmed_error_mv": 1e3 * measure.worst_error(trimmed, VREF),
         "strobe_threshold_mv": 1e3 * (untrimmed[STROBE - 1] - VREF),
-        "vddr_v": state["vddr_cal"],
-        "pass_gate_v": state["pg_cal"],
+        "vddr_v": calibrated["vddr_cal"],
+        "pass_gate_v": calibrated["pg_cal"],
         "vlt0_v": vlt0,
         "vlt0_headroom_mv": 1e3 * (vlt0 - VREF),
         "ros_tau_ps": 1e12 * tau,
         "dac_lsb_mv": 1e3 * lsb,
         "dac_range_mv": 1e3 * span,
         "trim_steps_max": max(abs(step) for step in steps),
-        "vref_cal_shift_mv": 1e3 * measure.worst_error(list(shifts.values()), 0.0),
+        "vref_cal_shift_mv": 1e3 * measure.worst_error(shifts, 0.0),
         "duty_cycle_error_ps": 1e12 * abs(duty),
         "duty_cycle_signed_ps": 1e12 * duty,
         "ddj_ps": 1e12 * jitter,

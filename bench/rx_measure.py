@@ -22,6 +22,51 @@ def read_columns(path, count):
     return data[:, 0], data[:, 1::2]
 
 
+def read_last_point(path):
+    """Every vector of an ngspice ASCII raw file at its last point, as a dict of name to value."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: unreadable ({error})") from error
+    header = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{path}: no ASCII raw header ({error})") from error
+    if count < 1 or points < 1 or values_at - names_at != count + 1:
+        raise ValueError(f"{path}: {count} variables and {points} points do not match the listing")
+    names = []
+    for line in lines[names_at:names_at + count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise ValueError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1])
+    if len(set(names)) != count:
+        raise ValueError(f"{path}: repeated variable names")
+
+    values = [line.split() for line in lines[values_at:] if line.strip()]
+    if len(values) != count * points:
+        raise ValueError(f"{path}: {len(values)} values, expected {count * points}")
+    last = values[-count:]
+    if len(last[0]) != 2 or last[0][0] != str(points - 1) or any(len(fields) != 1 for fields in last[1:]):
+        raise ValueError(f"{path}: garbled last point")
+    try:
+        numbers = [float(fields[-1]) for fields in last]
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from error
+    if not all(math.isfinite(number) for number in numbers):
+        raise ValueError(f"{path}: non-finite values")
+    return dict(zip(names, numbers))
+
+
 def crossing(x, y, level=0.0):
     """Input at which y rises through level exactly once, linearly interpolated."""
     x = np.asarray(x, dtype=float)

@@ -36,30 +36,50 @@ def test_missing_vector_in_a_decision_fails(tmp_path, monkeypatch):
         spice_run.run(deck, tmp_path)
 
 
-def search_lines():
-    return [line.strip() for line in rx.search(1.2)]
+def outputs(*highs):
+    state = {}
+    for i, high in enumerate(highs, start=1):
+        state[f"v(rxp{i})"], state[f"v(rxn{i})"] = (0.9, 0.3) if high else (0.3, 0.9)
+    return state
 
 
-def test_search_decides_on_the_last_point_of_each_settling_sweep():
-    lines = search_lines()
-    sweeps = [k for k, line in enumerate(lines) if line.startswith("dc rvref")]
-    assert len(sweeps) == 6
-    for line in (lines[k] for k in sweeps):
-        start, stop = (float(word) for word in line.split()[2:4])
-        assert start == rx.SHORT and stop == rx.SHORT + rx.VREF_OHMS
-    for k, line in enumerate(lines):
-        match = re.match(r"if high(\d)", line)
-        if match:
-            i = match.group(1)
-            last = max(s for s in sweeps if s < k)
-            defined = [n for n in range(last, k) if lines[n].startswith(f"let high{i} = ")]
-            assert defined, f"high{i} is used at line {k} before the sweep at {last} sets it"
-            assert "[settled]" in lines[defined[-1] - 1]
-    assert lines[-1] == f"alter rvref = {rx.SHORT}"
+def test_sign_follows_the_output_at_mid_code():
+    assert rx.decide(outputs(True, False), {1: 32, 2: 32}, 5) == {1: 32, 2: 0}
 
 
-def test_search_compares_no_bare_vectors_inside_brackets():
-    # ngspice glues `(a gt b)` into one missing vector name
-    for line in search_lines():
-        if line.startswith("if"):
-            assert not re.search(r"\(\s*[a-z_]\w*\s+(gt|lt|ne|eq)\s", line), line
+def test_magnitude_bit_kept_while_the_output_stays_on_its_side():
+    # sign up keeps the bit while the output is high, sign down while it is low
+    codes = {1: 32 | 16, 2: 32 | 16, 3: 16, 4: 16}
+    decided = rx.decide(outputs(True, False, False, True), codes, 3)
+    assert decided == {1: 32 | 16 | 8, 2: 32 | 16, 3: 16 | 8, 4: 16}
+
+
+def test_decision_without_an_output_fails():
+    with pytest.raises(ValueError, match="rxn2"):
+        rx.decide({"v(rxp1)": 0.9, "v(rxn1)": 0.3, "v(rxp2)": 0.9}, {1: 32, 2: 32}, 4)
+
+
+def test_node_sets_leave_out_driven_and_device_internal_nodes():
+    state = {"res-sweep": 2001.0, "v(vref)": 0.62, "v(xa1.gin)": 0.61, "v(os3_4)": 1.2, "v(vdd)": 1.2,
+             "v(src2)": 0.6, "v(n.xa1.xm1n.nsg13_lv_nmos#gp)": 0.5, "vdd#branch": -1e-4}
+    assert rx.node_sets(state) == [".nodeset v(vref)=0.62", ".nodeset v(xa1.gin)=0.61"]
+    with pytest.raises(ValueError):
+        rx.node_sets({"v(vdd)": 1.2})
+
+
+def test_step_deck_solves_one_point_behind_the_reference_resistor_with_the_trial_bit():
+    state = outputs(True, False) | {"v(vref)": 0.61}
+    deck = rx.step_deck("corner.spice", "cells.spice", 1.2, state, {1: 32, 2: 0}, 4, "step_4.raw")
+    control = deck[deck.index(".control"):].splitlines()
+    assert [line for line in control if line.split()[0] in ("op", "dc", "tran", "ac")] == ["op"]
+    assert f"alter rvref = {rx.SHORT + rx.VREF_OHMS}" in control
+    assert control.index("op") < control.index("write step_4.raw")
+    assert "alter vos4_1 dc = 1.2" in control and "alter vos5_1 dc = 1.2" in control
+    assert "alter vos4_2 dc = 1.2" in control and "alter vos5_2 dc = 0.0" in control
+    assert ".nodeset v(vref)=0.61" in deck
+
+
+def test_sign_step_reads_the_last_point_of_the_settling_sweep():
+    lines = rx.control(1.2).splitlines()
+    sweep = lines.index(f"dc rvref {rx.SHORT} {rx.SHORT + rx.VREF_OHMS} {rx.VREF_OHMS / rx.SETTLE_STEPS}")
+    assert lines[sweep + 1:sweep + 3] == ["set filetype=ascii", "write step_5.raw"]

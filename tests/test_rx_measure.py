@@ -289,3 +289,23 @@ def test_windows_reject_bad_traces():
         measure.peak_deviation(t, broken, 1.0, 0.0, 10.0)
     with pytest.raises(ValueError):
         measure.peak_deviation(t[::-1], v, 1.0, 0.0, 10.0)
+
+
+# last point of an ASCII raw file
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_read_last_point_takes_the_last_point_by_name():
+    point = measure.read_last_point(os.path.join(CASES, "rx_step_good.raw"))
+    assert point["res-sweep"] == pytest.approx(2001.0)
+    assert point["v(vref)"] == pytest.approx(0.6221)
+    assert point["v(rxp1)"] == pytest.approx(0.9)
+    assert point["vdd#branch"] == pytest.approx(-1.6e-4)
+
+
+@pytest.mark.parametrize("name", ["rx_step_short.raw", "rx_step_garbled.raw", "rx_step_nan.raw",
+                                  "rx_step_count.raw", "rx_step_binary_header.raw", "missing.raw"])
+def test_read_last_point_rejects_bad_files(name):
+    with pytest.raises(ValueError):
+        measure.read_last_point(os.path.join(CASES, name))
