@@ -679,3 +679,44 @@ rx_threshold_mismatch and rx_trimmed_mismatch stay on the pending list. In ngspi
 two plain vectors inside brackets, such as ``(a gt b)``, reads as one missing vector and is false,
 so the decisions are first put into vectors of their own. The shared ngspice runner now fails a run
 whose log reports a missing vector.
+
+Search steps started from the last solution
+-------------------------------------------
+
+With the search above, samples 10 and 11 of the tt mismatch run still gave no figures. In sample
+10 the bit-0 step's first solve, from scratch with vref through 1 ohm and eight receivers at their
+crossing, went through every fallback to "timestep too small". The samples that finished cost 87
+to 248 CPU seconds against 55 to 76 s for the nominal run, and a sample took longer the more of
+its solves fell back from dynamic gmin stepping. Only the sign step now starts from scratch. It stays in the deck
+of the mid-code sweep and settles vref through the sweep of rvref. Each magnitude step runs in a
+deck of its own, with node sets for every circuit node at the last step's final point, and solves
+one operating point behind the 2 kohm with the trial bit set. The bench writes each final point as
+an ASCII raw file and takes the node sets from it, leaving out the nodes that a source holds and
+the device models' internal nodes. The decisions read rxp and rxn at that point, as before, and are
+now made in the bench script. Each step needs a deck of its own because ngspice keeps node sets in
+force for every later analysis of a deck. The sweep after trim runs in a last deck without node
+sets. A deck costs 2.3 CPU s to parse.
+
+The decks draw the same mismatch. In sample 10 the vref shift at steps 4 to 1 came out within
+5 uV of the single-deck run, and the bit-0 step that had failed solved in 14 s. The nominal
+figures are unchanged at tt (threshold error 3 mV, trimmed error 2.5 mV, vref shift 22.23 mV),
+fs_cold (1 mV, 0.5 mV, 3.435 mV) and sf_hot (5 mV, 3.5 mV, 42.02 mV), at 71.5, 82.8 and 72.8 CPU s
+against 56.8, 75.9 and 63.4 s before (``signoff sim signoff/dq_slice.toml rx --corner C --samples 0
+-j 1``, schematic).
+In the tt mismatch run (``signoff sim signoff/dq_slice.toml rx --corner tt -j 2 --out
+build/signoff/rx-mm``, schematic) every one of the 20 samples finished. The 18 that had finished
+before gave the same threshold and trimmed errors, samples 10 and 11 sit 13 and 25 mV from vref
+before trim and trim to 1.5 mV, and the 20 trim to 1.5 to 3.5 mV. The run time did not improve.
+The samples took 89 to 214 CPU s, 2,449 s for the 18 that had finished before against 2,357 s.
+A node set start does not make the step's solve easy, because every receiver whose decision
+flips moves its whole chain from one rail to the other. Most step decks still solve by dynamic
+gmin stepping in 5 to 15 s, but in 10 samples a step fell past gmin stepping and in 4
+samples on to the transient start, which then succeeded (up to 50 s for a step). The run time of
+the mismatch samples therefore stays open.
+
+Two other starts were tried on sample 10 and dropped. A DC sweep that moved the trial and cleared
+bits' gates together from one code to the next, through a divider on one swept source, fell back
+to gmin stepping at mid-rail gate voltages, took 350 CPU s for steps 4 to 1 and failed outright in
+the bit-0 step.
+The plain Newton start from the node sets, without noopiter, failed in every step and fell back,
+and a dynamic gmin factor of 1000 fell back further in the late steps.
