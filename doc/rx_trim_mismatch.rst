@@ -329,12 +329,15 @@ Run at tt
 
 The same samples at their own corner ran with
 ``signoff sim signoff/dq_slice.toml rx --corner tt -j 2 --out build/signoff/rx-mm`` on 20 December
-2026 from 17:02 to 17:30 UTC, on the schematic with the new receiver and search. 18 of the 20
-samples finished. In them the worst receiver sits 7 to 29 mV from vref before trim and 1.5 to
-3.5 mV after it, and vref moves by 12 to 33 mV during the search. They took 98 to 193 CPU seconds
-each (3,152 s for the whole run). Samples 10 and 11 failed on an unsolved operating point in the
-search, as sample 9 did at fs_cold. The earlier run at tt on the earlier receiver and search gave
-16 of 20 samples, trimmed to 1.5 to 5.5 mV, and vref moved by 10 to 30 mV.
+2026, on the schematic with the new receiver. With the search as it was then, 18 of the 20 samples
+finished (17:02 to 17:30 UTC, 3,152 CPU seconds), and samples 10 and 11 failed on an unsolved
+operating point in the search, as sample 9 did at fs_cold. The search now starts each magnitude
+step from the last step's solution (see the design notes, "Search steps started from the last
+solution"). Rerun the same way from 17:45 UTC, all 20 samples finished. The worst receiver sits 7
+to 29 mV from vref before trim and 1.5 to 3.5 mV after it, and the 18 samples that had finished
+before gave the same figures. They took 89 to 214 CPU seconds each (2,785 s for the whole run).
+The earlier run at tt on the earlier receiver and search gave 16 of 20 samples, trimmed to 1.5 to
+5.5 mV, and vref moved by 10 to 30 mV. The fs_cold samples have not been rerun with the new search.
 
 What is left
 ------------
