@@ -126,8 +126,10 @@ sampling instants within 0.005 UI.
 KLU saved 9 %, which is within the spread of CPU figures on this shared machine, and it finds no
 operating point at ff_cold (see "Lane operating point with KLU" below), so it was not taken. trtol
 10 saved 15 to 18 % and held the figures at both corners, with 0.0044 UI used of the 0.005 UI at
-ff_cold. It is not in the deck yet, because ss_hot, fs_cold and sf_hot have not been run with it.
-Even with it the whole bench would take about 1,300 CPU seconds at tt.
+ff_cold. The deck now runs at trtol 10. With it, and with the receiver's wider calibration switch,
+the lane gave 0 errors at ss_hot, fs_cold and sf_hot with decks of 762 to 955 CPU seconds
+(``signoff sim`` of the lane bench on the schematic, shared machine). The bench still runs past
+its 600 s.
 
 
 Lane operating point at slow-cold
