@@ -165,9 +165,9 @@ concern the strobe's drift after training and go with the link budget, so no run
        swing, and the first stage's pull-up tracks through pbias.
      - The rx bench drives the pad with PRBS7 through the driver's impedance and edge and
        prints ``duty_cycle_error_ps`` and ``ddj_ps`` at every corner, held by the row
-       ``rx_duty_cycle`` (at most 25 ps). The lane prints ``rx_duty_cycle_error_ps``: -4 to
-       -20 ps at the five corners in the lane runs of the schematic, with eyes of 0.90 to
-       0.94 UI.
+       ``rx_duty_cycle`` (at most 25 ps): 0.1 to 13.5 ps in CI's run of the schematic. The lane
+       prints ``rx_duty_cycle_error_ps``: -16.3 to +1.6 ps at the five corners in the same run,
+       with eyes of 0.90 to 0.95 UI.
    * - L2
      - The lane cost 710 to 1,170 CPU s a corner in CI, against 400 s budgeted, before any
        logic or model existed.
@@ -183,8 +183,9 @@ concern the strobe's drift after training and go with the link budget, so no run
      - Costs threshold margin
      - The switch's gates are driven by their own inverters, vref has about 10 pF of cap_cmim
        inside rx_vddr, and the lane feeds vref through 2 kohm.
-     - The lane prints ``vref_deviation_mv`` and ``vddr_deviation_mv``: vref within 0.5 mV and
-       VDDR within 18 mV of their means at the five corners in the lane runs of the schematic.
+     - The lane prints ``vref_deviation_mv`` and ``vddr_deviation_mv``: vref within 1.6 mV of
+       0.6 V and VDDR within 17.5 mV of its mean at the five corners in CI's run of the
+       schematic.
    * - L4
      - The strobe path's long delay, which the data path lacks, moves the strobe about 0.25 UI
        when the supply rises from 1.14 to 1.20 V after training at ss_hot.
@@ -223,5 +224,6 @@ concern the strobe's drift after training and go with the link budget, so no run
        out of the trim at fs_cold.
      - The rx bench trims all eight DQ receivers together with vref through 2 kohm.
        ``make rx-mismatch CORNER=fs_cold`` runs that trim over the 20 mismatch seeds: 19
-       trimmed to 1.5 to 3.5 mV and one stopped on a failed operating point (see the document
-       on the receiver trim over mismatch).
+       trimmed to 1.5 to 3.5 mV and one stopped on a failed operating point with the search of
+       that run (see the document on the receiver trim over mismatch). At tt all 20 samples
+       trim to 1.5 to 3.5 mV in CI's run.

@@ -21,55 +21,144 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
 
 ## Results
 
-Figures come from the benches of `signoff run signoff/dq_slice.toml` in CI's run on a clean clone,
-all on the schematic (no block is drawn yet). The dly bench runs only at the corners of its rows.
-The lane is every block of one DQ bit and its strobe as transistors, carrying PRBS7 through the coupled channel model with both neighbours switching in
-opposite phase. It compares the last 127 bits that reach the deserialisers, a few bits after the
-first one leaves the driver, which shows the lane works and proves no error rate. ngspice's
-devices make no noise in transient. vref reaches the lane through 2 kohm, the source impedance of
-a resistive reference, and the bench prints the worst deviation of vref from 0.6 V and of VDDR
-from its mean over the compared bits (`vref_deviation_mv`, `vddr_deviation_mv`).
+Figures come from the benches of `signoff run signoff/dq_slice.toml` in one run of `.ci/run` on a
+clean clone (commit 6e2e782, 20 December 2026, 18:14 to 18:52 UTC on 8 cores). Every transistor
+figure is from the schematic, since no block is drawn yet. The verdict of that run was SIGNOFF
+OPEN, with only the flow's rows failing, all on the pending list. The dly bench runs only at the
+corners of its rows, and the mismatch samples only at tt.
 
-| Lane bench, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot | Limit or target |
-|---|---|---|---|---|---|---|
-| PRBS7 bit errors, 127 bits compared | 0 | 0 | 0 | 0 | 0 | 0 at every corner |
-| Eye width at the sampler input (UI) | 0.86 | 0.86 | 0.87 | 0.96 | 0.67 | at least 0.5 at ss_hot (extracted receiver) |
-| Eye height at the receive pad (mV) | 1199 | 1140 | 1260 | 1138 | 1259 | at least 400 at ss_hot |
-| Energy, whole slice (pJ/bit) | 3.54 | 3.10 | 4.00 | 3.18 | 3.96 | at most 12 at tt |
-| Strobe delay code chosen | 15 | 3 | 16 | 3 | 23 |  |
-| Even sampler from the eye centre (UI) | -0.082 | -0.059 | -0.062 | -0.016 | -0.165 |  |
-| Odd sampler from the eye centre (UI) | +0.043 | +0.049 | +0.067 | +0.009 | +0.153 |  |
-| VDDR (V) | 0.973 | 0.928 | 0.986 | 1.041 | 0.871 |  |
-| VDDR pass gate (V) | 0.648 | 0.579 | 0.741 | 0.491 | 0.826 |  |
-| Driver output resistance at mid-rail (ohm) | 39.6 | 57.5 | 28.1 | 41.8 | 39.9 | 40 +-20 % |
-| Lane CPU time, deck alone (s) | 1479 | 1099 | 1776 | 1498 | 1391 | whole bench 600 budgeted |
+### Training on the model
 
-| rx and dly benches, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot | Limit |
-|---|---|---|---|---|---|---|
-| Threshold from vref before trim (mV) | 0.75 | 1.75 | 0.25 | 0.75 | 1.75 | at most 40 |
-| Threshold from vref after trim (mV) | 0.50 | 1.50 | 0.50 | 0.50 | 1.50 | at most 15 |
-| DAC step (mV) | 2.56 | 2.52 | 2.56 | 2.52 | 2.52 | 2 to 3 |
-| DAC range each way (mV) | 79 | 77 | 79 | 78 | 77 | at least +-55 |
-| VLT0 headroom over 0.6 V (mV) | 132 | 116 | 170 | 44 | 242 | at least 30 at fs_cold |
-| R_os time constant (ps) | 22 | 30 | 16 | 17 | 27 | under 50 at ss_hot |
-| Strobe delay range (ps) | - | 2648 | 1039 | - | - | at least 550 at ff_cold |
-| Largest strobe delay step (ps) | - | 23.9 | 9.0 | - | - | at most 35 at ss_hot |
+The byte logic in `rtl/` trains the byte by itself: it calibrates the eight receivers' offsets,
+walks the strobe delay, takes the centre of the lowest closed common eye and aligns the words
+(`doc/logic.rst`). The model bench characterises every block at the corner on transistors, writes
+the parameter file of the real-number model (`model/byte_model.sv`), and runs the real logic on the
+model in Verilator for byte skews of -0.3, 0 and +0.3 UI with per-bit skews within +-0.1 UI. It
+then sweeps the byte skew over one UI in 0.05 UI steps and prints the chosen code's largest
+distance from the common-eye centre (R3 of the design review).
 
-In the rx bench's 20 fixed-seed mismatch samples at tt (`signoff sim signoff/dq_slice.toml rx
---corner tt -j 2`, schematic, with the receiver's 40u/0.6u DAC mirror and 12u/24u calibration
-switch), the worst receiver of nine sits 7 to 29 mV from vref before trim (limit 40 mV) and 1.5 to
-3.5 mV after trim (limit 15 mV) in the 18 samples that finish. Samples 10 and 11 stop on an
-operating point that ngspice cannot solve, so both mismatch rows are on the pending list. At
-fs_cold (`make rx-mismatch CORNER=fs_cold`) 19 of 20 samples trim to 1.5 to 3.5 mV, as the document
-on the receiver trim over mismatch describes.
+| Model bench (model, parameters from the schematic) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Word clocks to train, worst of three skews | 2483 | 2490 | 2474 | 2483 | 2487 |
+| Bits trained, worst case | 8 | 8 | 8 | 8 | 8 |
+| Skew sweep, largest distance from the common-eye centre (UI) | 0.023 | 0.021 | 0.017 | 0.012 | 0.024 |
+| Skew sweep trainings that failed | 0 | 0 | 0 | 0 | 0 |
+| Whole model bench, model_cpu_s (s) | 213 | 213 | 236 | 233 | 221 |
 
-The delay code of the lane comes from the lane bench itself until the training logic exists. The
-bench measures the data eye at the sampler input and the sampler clock phases in a short run of
-the lane at code 0, measures the line's delay against code on the line and clock split alone, and
-takes the lowest code that puts both samplers' decision instants within 0.02 UI of the best
-(`bench/strobe_code.py`). The offset codes stay at mid code, since the lane has no mismatch.
-`bench/lane.py --strobe-code N --offset-codes C` runs the lane at given codes and leaves both
-short runs out, which is how the model's codes will reach it (`run_lane` in the same script).
+The logic bench closes the training loop around the model from reset to DONE, with every clock
+from the modelled strobe path. It printed `logic.failures` = 0 and
+`logic.cal_fail_flagged` = 1 (a bit whose offset lies past the DAC's range ends in FAIL with
+cause 2). The reset test in Icarus printed `reset.unknown_outputs` = 0. The logic bench runs on
+the model's own parameters and the reset test is a logic simulation, so no corner moves either. `doc/training_trace.png` shows the per-bit
+pass maps against delay code and the chosen centre from the logic bench.
+
+### The lane at the trained codes
+
+The lane is every block of one DQ bit and its strobe as transistors, carrying PRBS7 through the
+coupled channel model with both neighbours switching in opposite phase. Its codes come from the
+logic: the lane bench trains a model copy of the lane bit under the lane's own conditions (its
+pattern, its neighbours and the byte's clock load) with the real logic, then runs the transistor
+deck at the strobe code and offset codes that the logic found. The neighbours are one receiver
+instance and the five bits with the victim's pattern another, so each group runs at one offset
+code (the code that most of them got, the lower on a tie; the bench prints each group's codes). The bench
+compares the last 127 bits that reach the deserialisers, which shows the lane works and proves no
+error rate, since ngspice's devices make no noise in transient. vref reaches the lane through
+2 kohm, the source impedance of a resistive reference.
+
+`model_error_pct` compares the model's eye width at the sampler input with the transistors'. The
+link budget (`model/budget.py`) sums loss, crosstalk, threshold error and jitter into an eye width
+and height at the corner from the same parameters. The sampling offsets are each sampler's decision
+instant from the eye centre, later positive.
+
+| Lane bench, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
+| Bits compared | 127 | 127 | 127 | 127 | 127 |
+| Strobe code chosen by the logic | 51 | 23 | 76 | 34 | 20 |
+| Victim offset code | 1 | 1 | 32 | 33 | 2 |
+| Eye width at the sampler input, transistors (UI) | 0.938 | 0.902 | 0.937 | 0.902 | 0.949 |
+| Eye width, model copy of the lane bit (UI) | 0.972 | 0.967 | 0.972 | 0.952 | 0.970 |
+| Eye width, link budget (UI) | 0.962 | 0.940 | 0.972 | 0.935 | 0.934 |
+| model_error_pct (%) | 3.6 | 7.3 | 3.7 | 5.6 | 2.2 |
+| Even sampler from the eye centre, transistors (UI) | -0.088 | -0.133 | -0.032 | -0.113 | -0.036 |
+| Even sampler from the eye centre, model (UI) | -0.008 | -0.008 | -0.009 | -0.035 | 0.025 |
+| Odd sampler from the eye centre, transistors (UI) | -0.092 | -0.184 | -0.029 | -0.063 | -0.127 |
+| Odd sampler from the eye centre, model (UI) | -0.025 | -0.072 | -0.010 | 0.003 | -0.057 |
+| Receiver duty-cycle error, pad to rxp-rxn (ps) | -3.2 | 1.6 | -16.1 | -7.0 | -16.3 |
+| Eye height at the receive pad (mV) | 1198 | 1139 | 1260 | 1138 | 1258 |
+| Eye height, link budget (mV) | 1188 | 1128 | 1252 | 1128 | 1246 |
+| Energy, whole slice (pJ/bit) | 3.66 | 3.17 | 4.20 | 3.28 | 4.03 |
+| VDDR (V) | 0.963 | 0.915 | 0.976 | 1.036 | 0.856 |
+| vref worst deviation (mV) | -1.01 | -0.77 | -1.21 | -1.02 | 1.56 |
+| VDDR worst deviation (mV) | 17.5 | 14.3 | 15.8 | 16.6 | 14.8 |
+| Driver output resistance at mid-rail (ohm) | 39.6 | 57.5 | 28.1 | 41.8 | 39.9 |
+
+The transistor samplers decide earlier in the eye than the model puts them, by 0.02 to
+0.125 UI (most at ss_hot). `make code-sweep` ran the lane at tt at 4 and 8 codes either side of the chosen code
+with 0 errors at every code and found the transistor eye centre about 3 codes above the chosen one
+(`doc/code_sweep.rst`). The gap is listed in `signoff/pending`.
+
+### Receiver, delay line and calibration
+
+| rx bench, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Threshold from vref before trim (mV) | 3.0 | 3.0 | 1.0 | 1.0 | 5.0 |
+| Threshold from vref after trim (mV) | 2.5 | 1.5 | 1.5 | 0.5 | 3.5 |
+| DAC step (mV) | 2.23 | 2.19 | 2.27 | 2.08 | 2.35 |
+| DAC range each way (mV) | 67.5 | 66.5 | 68.5 | 63.5 | 70.5 |
+| VLT0 headroom over 0.6 V (mV) | 143 | 127 | 187 | 47 | 265 |
+| R_os time constant (ps) | 17 | 22 | 14 | 14 | 22 |
+| Duty-cycle error, pad to rxp-rxn, PRBS7 (ps) | 0.6 | 13.5 | 4.5 | 0.1 | 0.1 |
+| Data-dependent jitter (ps) | 3.2 | 19.0 | 5.8 | 2.4 | 5.8 |
+| vref's shift while eight bits trim (mV) | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
+| CPU (s) | 67 | 80 | 89 | 83 | 74 |
+
+In the rx bench's 20 fixed-seed mismatch samples at tt, the worst receiver of nine sits
+7 to 29 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim (limit 15 mV).
+`make rx-mismatch CORNER=fs_cold` runs the same trim over the 20 seeds at fs_cold, outside CI
+(`doc/rx_trim_mismatch.rst`).
+
+| Other benches, schematic | Corner | Figure | Limit |
+|---|---|---|---|
+| Strobe delay range (dly) | ff_cold | 1,039 ps | at least 550 ps |
+| Largest strobe delay step (dly) | ss_hot | 21.9 ps | at most 35 ps |
+| VDDR droop, nine receivers, byte from idle to toggling (droop) | ss_hot, fs_cold | 21.2 mV, 22.0 mV | at most 30 mV |
+| vref kick with nine pads switching (droop) | ss_hot, fs_cold | 3.8 mV, 3.9 mV | |
+| One DQ receiver in calibration on the running strobe, all 24 bits opposite two codes either side of the trip (cal) | tt | codes 2 and 34 around 32 | |
+| Receive chain bit errors, 20 mV input (rx_chain) | ss at -40 C | 0 | 0 |
+
+The three planted faults were caught: `short_flush` (the sequencer's flush back to 4 words) failed
+`logic_bench` with 38 failures, `large_delay_load` (one delay-line load drawn four times too
+large) failed `dly_step` with 82.2 ps at ss_hot, and `odd_clock_from_even` (rx_ckdist's odd clock
+driver on the even path) failed `training_bits` with 0 bits at all five corners.
+
+### Run time
+
+The run took 11,635 CPU seconds in all (user and system time of `.ci/run` under `/usr/bin/time`,
+including the build, the tests and the faults) and 37.5 minutes on 8 cores. The lane bench is
+still past its 600 s a corner (pending item `lane_cpu_time`). The model and lane benches at one
+corner share one characterisation through a cache keyed by everything it reads, so the lane made
+it and the model bench reused it. `lane_cpu_s` and `model_cpu_s` both count it, so neither figure
+depends on which bench ran first.
+
+| lane_cpu_s at each corner | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Characterisation (s) | 175 | 172 | 193 | 191 | 177 |
+| Deck, `deck_cpu_s` (s) | 967 | 764 | 1,122 | 977 | 881 |
+| Whole lane bench, `lane_cpu_s` (s) | 1,178 | 973 | 1,353 | 1,200 | 1,097 |
+
+| Bench | Runs | CPU (s) |
+|---|---|---|
+| lane | 5 corners | 5,801 (908 of it the characterisation) |
+| model | 5 corners | 208 beyond the reused characterisation (`model_cpu_s` 213 to 236 a corner with it) |
+| rx | 5 corners and 20 mismatch samples at tt | 2,940 (393 and 2,547) |
+| dly | ff_cold, ss_hot | 450 |
+| cal | tt | 383 |
+| droop | ss_hot, fs_cold | 151 |
+| logic | once | 9 |
+| faults | logic at tt, dly at ss_hot, model at 5 corners | 1,260 (7, 256 and 997) |
+| build, tests, the faults' rebuild, rx_chain, reset and the sign-off tool | | 433 |
+| Total | | 11,635 |
 
 The lane's fixed part is a plain deck, `bench/lane.sp`, which a designer can open in ngspice from
 a lane run folder. The bench writes only what changes around it: the corner (`lane_corner.inc`),
@@ -79,54 +168,9 @@ the codes (`lane_codes.inc`) and the VDDR loop's start as node sets (`lane_start
 The seven other bits of the byte are in the lane as loads. Their receivers hang on VDDR (nine first
 stages in all with the victim, the strobe, both neighbours and five driven with the victim's
 pattern), and their samplers, latches and deserialiser clock inputs load the strobe's clocks.
-The five bits with the victim's pattern are identical, so the deck holds them as one instance with
-`m=5`. The
-energy counts the data transmitter, the strobe transmitter, the victim's receive chain, the strobe
-receiver with the delay line, clock split and divider (which drive the whole byte's clock load),
-and the VDDR loop with all nine first stages, all charged to the one data bit.
-
-### Lane bench run time
-
-The lane bench is budgeted at 600 CPU seconds a corner in all. The table gives its parts from
-`signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1` on the schematic, before
-and after the lane's deck became `bench/lane.sp` with the five identical bits as one instance,
-the shorter span and no nested rx bench run. Both were run on a machine shared with other
-simulations, which raised every figure by a varying amount (the unchanged delay-line run took
-76 s and 100 s at tt), so they are not CI's figures. The ff_cold deck before is the earlier
-bench's deck rerun alone with ngspice, and the whole bench before is the sum of its parts there.
-
-| Part, CPU seconds | tt before | tt after | ff_cold before | ff_cold after |
-|---|---|---|---|---|
-| Driver edge, impedance and launch time | 58 | 27 | 60 | 33 |
-| rx bench run inside the lane | 89 | - | 104 | - |
-| VDDR loop start | 12 | 9 | 10 | 13 |
-| Strobe delay against code, until the model places the strobe | 76 | 100 | 86 | 83 |
-| Lane probe at code 0, until the model places the strobe | 476 | 362 | 551 | 515 |
-| Lane deck (`lane_cpu_s`) | 2,471 | 1,394 | 2,838 | 1,806 |
-| Whole bench (`bench_cpu_s`) | 3,183 | 1,892 | 3,650 | 2,449 |
-
-The lane still runs past its budget (pending item `lane_cpu_time`). Nearly all of a lane run is
-spent evaluating the PSP devices (see the design notes, "Lane run time"), so the time follows the
-device count and the span: about 2,070 transistors and 81 ns at tt.
-
-### Calibration on the running strobe
-
-The cal bench shows offset calibration clocked by the running strobe. One DQ receiver sits in
-calibration with its pad on vref, while the DQS driver toggles and the strobe receiver at mid code
-drives the delay line, clock split and divider with the byte's clock load. A DC search finds the
-trip code, and the transient steps the receiver from two codes below the trip to two above. In
-`signoff sim` of the schematic every bit of three rx_clk4 words reads one at the lower code and
-zero at the upper one at tt, ss_hot and fs_cold.
-
-| cal bench, schematic | tt | ss_hot | fs_cold |
-|---|---|---|---|
-| Trip code (lowest code with the threshold at or above vref) | 32 | 32 | 33 |
-| Codes run, lower and upper | 2, 34 | 2, 34 | 1, 35 |
-| Ones of 24 bits at the lower code | 24 | 24 | 24 |
-| Ones of 24 bits at the upper code | 0 | 0 | 0 |
-| Receiver output settled after the code step (ns) | 3.6 | 4.4 | 2.5 |
-| VDDR sag after the strobe starts (mV) | 3.5 | 3.8 | 7.2 |
-| CPU time (s) | 421 | 316 | 478 |
+The energy counts the data transmitter, the strobe transmitter, the victim's receive chain, the
+strobe receiver with the delay line, clock split and divider (which drive the whole byte's clock
+load), and the VDDR loop with all nine first stages, all charged to the one data bit.
 
 ## Getting started
 
