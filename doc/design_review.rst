@@ -83,9 +83,9 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
        clock load, opposite-phase neighbours, the sampler's decision instant) and prints each
        sampler's offset from the transistor eye centre at every corner. It trains a model copy
        of the lane bit under the lane's conditions with the real logic, runs the transistor deck
-       at the codes found, and prints the model's offsets beside the transistors'. In the lane
-       runs of the schematic the transistor samplers decide 0.02 to 0.11 UI earlier than the
-       model puts them, most at ss_hot. ``make code-sweep`` runs the lane at tt at 4 and 8 codes
+       at the codes found, and prints the model's offsets beside the transistors'. In CI's run of
+       the schematic the transistor samplers decide 0.02 to 0.125 UI earlier than the model
+       puts them, most at ss_hot. ``make code-sweep`` runs the lane at tt at 4 and 8 codes
        either side of the chosen one, with 0 errors at every code and the eye centre about
        3 codes above the chosen code (see the strobe code sweep document). The placement gap
        stays open in ``signoff/pending``.
