@@ -16,7 +16,7 @@ sys.path.insert(0, str(BENCH.parent))
 import lane  # noqa: E402
 import model_bench  # noqa: E402
 import spice_run  # noqa: E402
-from logic_build import BuildError, built_binary  # noqa: E402
+from logic_build import built_binary  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model.params import read_parameters  # noqa: E402
 
@@ -79,11 +79,11 @@ def main(argv=None):
     corner = spice_run.Corner()
     binary = built_binary()
 
-    started = lane.own_cpu()
+    started = lane.cpu_seconds()
     characterised = lane.shared_characterisation(corner)
     lane.emit("char_cpu_s", characterised.cpu_s)
     lane.emit("char_reused", int(characterised.reused))
-    spent_here = lane.own_cpu() - started
+    spent_here = lane.cpu_seconds() - started
     parameters = read_parameters(characterised.parameters)
 
     training = model_bench.train_lane_bit(characterised.parameters, Path(corner.folder) / "lane_training",
@@ -115,15 +115,10 @@ def main(argv=None):
         for name in FIGURES:
             lane.emit(f"{label}_{name}", figures[name])
     print("\n".join(table_rows(results, codes)))
-    lane.emit("sweep_cpu_s", lane.own_cpu() - spent_here + characterised.cpu_s)
+    lane.emit("sweep_cpu_s", lane.cpu_seconds() - spent_here + characterised.cpu_s)
     if failed:
         raise spice_run.SimulationError(f"no figures at {', '.join(failed)}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice_run.SimulationError, MeasureError, ValueError, model_bench.ModelBenchError,
-            BuildError) as error:
-        print(f"{Path(__file__).name} failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    lane.run_bench(main, __file__)

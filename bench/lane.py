@@ -3,7 +3,6 @@
 or the transistor lane at the codes the logic found on a model copy of the lane bit (lane)."""
 
 import argparse
-import resource
 import sys
 import time
 from pathlib import Path
@@ -17,6 +16,7 @@ sys.path.insert(0, str(BENCH.parent))
 import char_cache  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import model_bench  # noqa: E402
+from model_bench import cpu_seconds  # noqa: E402
 import spice_run  # noqa: E402
 from logic_build import BuildError, built_binary  # noqa: E402
 from measure import (MeasureError, align, crossings, energy_per_bit, eye_height,  # noqa: E402
@@ -24,6 +24,7 @@ from measure import (MeasureError, align, crossings, energy_per_bit, eye_height,
                      read_wrdata, sample_at_edges, transition_times, first_bit_time)
 from model.budget import link_budget  # noqa: E402
 from model.params import ParameterError, read_parameters  # noqa: E402
+from rx_measure import duty_cycle_error, edge_delays  # noqa: E402
 
 UI = deck.UI
 VREF = 0.6
@@ -47,15 +48,6 @@ NEIGHBOUR_PINS = (2, 4)
 
 def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-
-
-def own_cpu():
-    """CPU seconds of this process and of every simulation it has waited for."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 # Driver edge, output impedance and launch time
@@ -223,28 +215,16 @@ def worst_deviation(t, v, reference, t_start, t_stop):
 def receiver_duty_cycle(t, pad, out, vdd, t_start, t_stop, longest=2 * UI):
     """Mean delay of rising far-pad edges to the receiver output, less that of falling ones (s).
 
-    The pad edges are those crossing vref between t_start and t_stop, and each is paired with
-    the next output crossing of zero in the same sense, which must come within longest. Pad
-    edges of one sense are at least 2 UI apart, so a longer delay could be paired wrongly.
+    The pad edges are those crossing vref between t_start and t_stop, each paired with the next
+    output crossing of zero in the same sense, which must come within longest. Pad edges of one
+    sense are at least 2 UI apart, so a longer delay could be paired wrongly.
     """
-    delays = []
-    for sense in ("rising", "falling"):
-        starts = crossings(t, pad, VREF, sense, hysteresis=0.1 * vdd)
-        starts = starts[(starts >= t_start) & (starts <= t_stop)]
-        ends = crossings(t, out, 0.0, sense, hysteresis=0.1 * vdd)
-        if starts.size == 0:
-            raise MeasureError(f"no {sense} pad edge between {t_start:.4g} and {t_stop:.4g} s")
-        following = np.searchsorted(ends, starts, side="right")
-        if np.any(following >= ends.size):
-            raise MeasureError(f"a {sense} pad edge has no receiver output edge after it")
-        delay = ends[following] - starts
-        if np.any(delay > longest):
-            raise MeasureError(f"a {sense} receiver output edge comes {delay.max() * 1e12:.0f} ps "
-                               f"after its pad edge, past the {longest * 1e12:.0f} ps allowed")
-        if np.unique(following).size != following.size:
-            raise MeasureError(f"two {sense} pad edges map to one receiver output edge")
-        delays.append(delay)
-    return float(delays[0].mean() - delays[1].mean())
+    try:
+        rising, falling = edge_delays(t, pad, out, VREF, 0.0, 0.1 * vdd, 0.1 * vdd, longest,
+                                      window=(t_start, t_stop))
+        return duty_cycle_error(rising, falling)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def received_bits(waves, vdd):
@@ -370,7 +350,7 @@ def budget_figures(parameters, offset_code):
 # The lane bench after the characterisation
 
 def lane_bench(corner, binary, parameters):
-    before = own_cpu()
+    before = cpu_seconds()
     training = model_bench.train_lane_bit(parameters, Path(corner.folder) / "lane_training", binary)
     codes = lane_codes(training)
     emit("strobe_code", training.strobe_code)
@@ -378,21 +358,21 @@ def lane_bench(corner, binary, parameters):
     emit("neighbour_offset_code", codes.neighbours)
     emit("other_offset_code", codes.others)
     emit("model_train_cycles", training.train_cycles)
-    emit("training_cpu_s", own_cpu() - before)
+    emit("training_cpu_s", cpu_seconds() - before)
 
     values = read_parameters(parameters)
     budget = budget_figures(values, codes.victim)
 
-    before = own_cpu()
+    before = cpu_seconds()
     driver = characterise_driver(corner)
     emit("driver_r_out_ohm", driver["r_out"])
     emit("driver_edge_20_80_ps", driver["edge_20_80"] * 1e12)
-    emit("driver_cpu_s", own_cpu() - before)
+    emit("driver_cpu_s", cpu_seconds() - before)
 
-    before = own_cpu()
+    before = cpu_seconds()
     start = regulator_start(corner)
     emit("vddr_start_v", start["vddr"])
-    emit("vddr_start_cpu_s", own_cpu() - before)
+    emit("vddr_start_cpu_s", cpu_seconds() - before)
 
     figures = run_lane(corner, training.strobe_code, codes, values["sampler_decision"], driver, start)
     for name, value in figures.items():
@@ -434,7 +414,7 @@ def shared_characterisation(corner):
         except ParameterError as error:
             raise ValueError(str(error)) from None
 
-    return char_cache.characterise_once(key, corner.folder, characterise, check_entry, own_cpu)
+    return char_cache.characterise_once(key, corner.folder, characterise, check_entry, cpu_seconds)
 
 
 def main(argv=None):
@@ -445,27 +425,32 @@ def main(argv=None):
     corner = spice_run.Corner()
     binary = built_binary()
 
-    started = own_cpu()
+    started = cpu_seconds()
     characterised = shared_characterisation(corner)
     emit("char_cpu_s", characterised.cpu_s)
     emit("char_reused", int(characterised.reused))
 
     # The bench's CPU counts the characterisation's recorded CPU in place of the time spent
     # here waiting for or reading the cache, so it is the same whether the entry was reused.
-    spent_here = own_cpu() - started
+    spent_here = cpu_seconds() - started
     parameters = characterised.parameters
     if args.bench == "model":
         model_bench.model_bench(binary, Path(corner.folder), parameters, emit)
-        emit("model_cpu_s", own_cpu() - spent_here + characterised.cpu_s)
+        emit("model_cpu_s", cpu_seconds() - spent_here + characterised.cpu_s)
     else:
         lane_bench(corner, binary, parameters)
-        emit("lane_cpu_s", own_cpu() - spent_here + characterised.cpu_s)
+        emit("lane_cpu_s", cpu_seconds() - spent_here + characterised.cpu_s)
+
+
+def run_bench(entry, script):
+    """Run a bench's main, and exit non-zero with one line when a simulation or measure fails."""
+    try:
+        entry()
+    except (spice_run.SimulationError, MeasureError, ValueError, model_bench.ModelBenchError,
+            BuildError) as error:
+        print(f"{Path(script).name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice_run.SimulationError, MeasureError, ValueError, model_bench.ModelBenchError,
-            BuildError) as error:
-        print(f"{Path(__file__).name} failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, __file__)

@@ -145,12 +145,13 @@ def parse_values(text, names):
     return found
 
 
-def edge_delays(t, pad, out, pad_level, out_level, pad_band, out_band, longest):
+def edge_delays(t, pad, out, pad_level, out_level, pad_band, out_band, longest, window=None):
     """Delays (s) from each pad crossing to the output crossing that follows it in the same sense.
 
     Crossings are taken with a hysteresis band each, so glitches inside a band add no edges. The
     pad and the output must show the same sequence of edges, each output edge within `longest`
-    of its pad edge. Returns the delays of rising and of falling pad edges as two arrays.
+    of its pad edge. With a window (t_start, t_stop), only pad edges inside it count. Returns the
+    delays of rising and of falling pad edges as two arrays.
     """
     try:
         pad_rise = crossings(t, pad, pad_level, "rising", pad_band)
@@ -161,6 +162,10 @@ def edge_delays(t, pad, out, pad_level, out_level, pad_band, out_band, longest):
         raise ValueError(str(error)) from error
     if not longest > 0:
         raise ValueError("longest delay must be positive")
+    if window is not None:
+        t_start, t_stop = window
+        pad_rise = pad_rise[(pad_rise >= t_start) & (pad_rise <= t_stop)]
+        pad_fall = pad_fall[(pad_fall >= t_start) & (pad_fall <= t_stop)]
 
     delays = []
     for starts, ends, sense in ((pad_rise, out_rise, "rising"), (pad_fall, out_fall, "falling")):

@@ -263,7 +263,7 @@ def test_receiver_duty_cycle_takes_pad_edges_in_the_window_alone():
     t, pad, out = duty_cycle_case(460e-12, 440e-12)
     late = t > 12e-9
     out = np.where(late, -1.2, out)
-    with pytest.raises(MeasureError, match="no receiver output edge"):
+    with pytest.raises(MeasureError, match="has no output edge after it"):
         lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
     assert lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 11e-9) == pytest.approx(20e-12, abs=1.5e-12)
 
@@ -293,7 +293,7 @@ def test_bench_cpu_counts_the_recorded_characterisation(monkeypatch, capsys, tmp
     clock = iter([10.0, 12.0, 50.0])
     monkeypatch.setattr(lane.spice_run, "Corner", FakeCorner)
     monkeypatch.setattr(lane, "built_binary", lambda: "byte_bench")
-    monkeypatch.setattr(lane, "own_cpu", lambda: next(clock))
+    monkeypatch.setattr(lane, "cpu_seconds", lambda: next(clock))
     monkeypatch.setattr(lane, "shared_characterisation",
                         lambda corner: char_cache.Characterised(tmp_path / "model_params.txt", 300.0, reused, []))
     monkeypatch.setattr(lane.model_bench, "model_bench", lambda *args: None)
