@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots clean
+.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots layout clean
 
 all: test
 
@@ -59,6 +59,15 @@ cal: setup
 
 model: setup logic-build
 	$(SIGNOFF) sim signoff/dq_slice.toml model --corner $(CORNER)
+
+# Drawn receiver from the kit's PCells, into build/gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/gds/rx_afe.gds
+build/gds/rx_afe.gds: layout/rx_layout.py
+	mkdir -p build/gds
+	klayout -zz -r layout/rx_layout.py
 
 # Byte logic: generic synthesis with no latch or warning, the logic bench around the model,
 # and the reset test
@@ -114,14 +123,14 @@ lock:
 	$(SIGNOFF) lock
 
 # Every configuration, whole; FAIL or ERROR stops the run
-signoff: setup logic-build
+signoff: setup logic-build layout
 	@set -e; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-test: logic-build unit lock signoff
+test: logic-build layout unit lock signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 # PNGs in doc/, each from its generator in doc/plots/
