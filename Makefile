@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots layout clean
+.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots layout layout-plot clean
 
 all: test
 
@@ -139,6 +139,10 @@ plots: setup
 	$(MAKE) lane CORNER=tt
 	$(PYTHON) doc/plots/lane_eye.py
 	$(MAKE) training-trace
+	$(MAKE) layout-plot
+
+layout-plot: setup layout
+	$(PYTHON) doc/plots/layout.py
 
 clean:
 	rm -rf build
