@@ -37,7 +37,7 @@ XCPB pbias vddr cap_cmim w=20u l=20u
 
 * replica of the rx_afe first stage, input shorted to output
 XMRN vlt vlt vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMRP vltp vlt vddr vddr sg13_lv_pmos w=22.5u l=0.2u ng=5  $ an eighth wider than the receiver, which decides with n1 near VDDR/2 rather than at vlt
+XMRP vltp vlt vddr vddr sg13_lv_pmos w=22.5u l=0.2u ng=9  $ nine of the receiver's 2.5 um fingers against its eight, since the receiver decides with n1 near VDDR/2 rather than at vlt
 XMRL vlt pbias vltp vddr sg13_lv_pmos w=2u l=0.13u ng=1
 
 * error amplifier, NMOS pair
@@ -64,8 +64,10 @@ XMBL vddr bleedg vss vss sg13_lv_nmos w=5u l=0.5u ng=5  $ 50 uA, with the 150 uA
 XMBLG ibias en bleedg vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMBLS bleedg enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* vref decoupling against the kick of nine pads through their off calibration switches
-XCVR vref vss cap_cmim w=82u l=82u
+* vref decoupling against the kick of nine pads through their off calibration switches, 82 um
+* square in two halves because one MIM may not exceed 5625 um2
+XCVR1 vref vss cap_cmim w=70u l=48u
+XCVR2 vref vss cap_cmim w=70u l=48u
 
 * decoupling, 51 pF of MIM over the receivers
 XCD1 vddr vss cap_cmim w=70u l=70u
