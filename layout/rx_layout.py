@@ -135,9 +135,6 @@ def draw_rx_vddr(layout):
 
     # decoupling grid: two columns of 70 um caps, a channel of links, a third column
     pitch = 71.2
-    gap = 20.0
-    x3 = 2 * pitch + gap
-    width = x3 + pitch
     height = 216.0
 
     # device rows from the top edge: rail, channel side, left x, devices (name kind w l ng gate even odd)
@@ -207,8 +204,12 @@ def draw_rx_vddr(layout):
     ]
     links = ["vlt", "tailg", "bleedg", "vtail", "ntail", "nref", "en", "enb", "vmir", "vref_r", "nmir", "pg",
              "nbias", "pbias", "pref", "pgz", "vref"]
-    link_x = {net: 2 * pitch + 1.6 + 0.6 * i for i, net in enumerate(links)}
-    link_x.update({"vss": x3 - 5.6, "vdd": x3 - 4.0, "vddr": x3 - 2.0})
+    link_x = {net: 2 * pitch + 1.4 + 0.6 * i for i, net in enumerate(links)}
+    link_x["vss"] = link_x[links[-1]] + 1.4
+    link_x["vdd"] = link_x["vss"] + 1.6
+    link_x["vddr"] = link_x["vdd"] + 2.0
+    x3 = link_x["vddr"] + 1.6
+    width = x3 + pitch
     link_width = {"vss": 1.0, "vdd": 1.0, "vddr": 2.0}
     link_ys = {net: [] for net in link_x}
 
@@ -252,8 +253,7 @@ def draw_rx_vddr(layout):
     row_extent = []
     for k, (rail, side, x, devices) in enumerate(rows):
         up = side == "up"
-        channel = (k + 1) // 2 if k < 5 else 2
-        channel = {0: 0, 1: 0, 2: 1, 3: 1, 4: 2}[k]
+        channel = k // 2
         r_y = rail_y[(k + 1) // 2]
         rail_edge = r_y + (rail_width / 2 if up else -rail_width / 2)
         left = None
@@ -283,7 +283,6 @@ def draw_rx_vddr(layout):
                 pins.append((point.x, point.y, gate, channel))
             x = active.right + 1.1 + 0.45
         row_extent.append((left, active.right + 0.6))
-        print("row", k, "x", round(left, 2), round(active.right, 2), "edge", round(edge[k], 2))
 
     # resistors below the last channel: 25 and 50 segments of the offset DAC's 28 um unit
     segment = {"w": "0.5u", "l": "28u", "SegmentConnection": "Serial", "SegmentSpacing": "1u"}
@@ -314,7 +313,7 @@ def draw_rx_vddr(layout):
                 a = sorted((y, track_y[channel][net]))
                 b = sorted((y2, track_y[channel2][net2]))
                 if a[0] < b[1] + 0.3 and b[0] < a[1] + 0.3:
-                    print("overlap", net, net2, round(x, 2), round(x2, 2), channel)
+                    raise ValueError(f"{net} and {net2} cross at x = {x:.2f} in channel {channel}")
     for (net, channel), xs in spans.items():
         ty = track_y[channel][net]
         x1 = max(xs)
@@ -364,9 +363,9 @@ def draw_rx_vddr(layout):
     xcn = cap(10, 10, width - 10.6, height - 32.4)
     xcb = cap(10, 10, width - 10.6, height - 44.2)
 
-    def island(net, x, y, bottom="Metal4"):
-        block.via(x, y, bottom, "TopMetal1", 2, 2)
-        link_ys.get(net, []).append(y)
+    def island(net, x, y):
+        block.via(x, y, "Metal4", "TopMetal1", 2, 2)
+        link_ys[net].append(y)
 
     def top_strap(box, x, y, width_tm=4.0):
         x0 = min(x, box.center().x)
