@@ -722,3 +722,27 @@ to gmin stepping at mid-rail gate voltages, took 350 CPU s for steps 4 to 1 and 
 the bit-0 step.
 The plain Newton start from the node sets, without noopiter, failed in every step and fell back,
 and a dynamic gmin factor of 1000 fell back further in the late steps.
+
+Drawn receiver
+--------------
+
+rx_vddr
+~~~~~~~
+
+The vref decoupling of 82 um square cannot be drawn as one MIM, because the kit's DRC allows at
+most 5625 um2 per MIM (MIM.g). The schematic now has two parallel caps of 70 um by 48 um (6720 um2
+against 6724 um2), which also fit the 70 um column of the decoupling grid.
+
+The rsil PCell's SegmentSpacing is the pitch of the segments and not the gap between them. At 0.5u
+the segments of XRZ overlapped and LVS found pg shorted to pgz. At a 1 um pitch the segments are
+0.5 um apart, and then the EXTBlock of each segment fails EXTB.b (0.31 um space). We draw one
+EXTBlock box over each resistor.
+
+The 48 um caps get their TopMetal1 only 0.06 um inside the MIM edge, against 0.35 um for the 70 um
+caps, so the TopMetal1 of a vref cap and of the vddr cap below it came 1.61 um apart (TM1.b asks
+1.64 um). The two vref halves are joined on TopMetal1 over their gap, and the vddr cap below them
+sits 1 um lower with a Metal5 bridge that joins its vss plate to theirs.
+
+A dummy's gate strap lies between its active and the rail, and with the rail 0.6 um from the
+active the strap's contact came within 0.07 um of a rail tap (Gat.d). The rails are now 0.8 um
+from the actives.
