@@ -281,10 +281,12 @@ def draw_rx_vddr(layout):
             else:
                 point = block.gate_strap(mos, "top" if up else "bottom", contact_x=contact)
                 pins.append((point.x, point.y, gate, channel))
-            x = active.right + 1.1 + 0.45
+            x = active.right + 1.55    # room for the next gate contact
         row_extent.append((left, active.right + 0.6))
 
-    # resistors below the last channel: 25 and 50 segments of the offset DAC's 28 um unit
+    # resistors below the last channel, in segments of the offset DAC's 28 um unit
+    # SegmentSpacing is the pitch of the segments. Each resistor gets one EXTBlock box, because the
+    # segments' own boxes sit 0.14 um apart at this pitch (EXTB.b).
     segment = {"w": "0.5u", "l": "28u", "SegmentConnection": "Serial", "SegmentSpacing": "1u"}
     base = resistor_top - 28.33
     x_ref = 64.0
@@ -380,6 +382,8 @@ def draw_rx_vddr(layout):
         island("vddr", link_x["vddr"], y)
     top_strap(cd7, link_x["vddr"], cd7.center().y, 10.0)
 
+    # The 48 um caps' TopMetal1 comes within 0.06 um of the MIM edge, so the vref halves are joined on
+    # it and CD7 sits 1 um lower, its plate bridged on Metal5.
     block.box("Metal5", cd7.left, cd7.top, cd7.right, cvr[1].bottom)
     block.box("TopMetal1", cvr[1].left + 0.35, cvr[1].top - 1.0, cvr[1].right - 0.35, cvr[0].bottom + 1.0)
     for box in cvr:
