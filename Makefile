@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots layout layout-plot clean
+.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots layout extracted layout-plot clean
 
 all: test
 
@@ -69,6 +69,14 @@ build/gds/rx_afe.gds: layout/rx_layout.py
 	mkdir -p build/gds
 	klayout -zz -r layout/rx_layout.py
 
+# Magic's extraction of both blocks with each transistor's fingers merged, which every row of
+# dq_slice simulates
+extracted: layout
+	$(SIGNOFF) extract signoff/rx_layout.toml rx_afe rx_vddr
+	mkdir -p build/pex
+	set -e; for cell in rx_afe rx_vddr; do \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice; done
+
 # Byte logic: generic synthesis with no latch or warning, the logic bench around the model,
 # and the reset test
 YOSYS_ALLOWED := ABC: Warning: The network is combinational
@@ -123,14 +131,14 @@ lock:
 	$(SIGNOFF) lock
 
 # Every configuration, whole; FAIL or ERROR stops the run
-signoff: setup logic-build layout
+signoff: setup logic-build layout extracted
 	@set -e; for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-test: logic-build layout unit lock signoff
+test: logic-build layout extracted unit lock signoff
 	@echo "signoff/pending:"; cat signoff/pending
 
 # PNGs in doc/, each from its generator in doc/plots/
