@@ -55,7 +55,7 @@ XMTP pad os5b sn vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * first stage on vddr, copied by the replica in rx_vddr
 XM1N n1 gin vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  $ short channel, highest VT for VLT0 headroom
-XM1P n1p gin vddr vddr sg13_lv_pmos w=20u l=0.2u ng=4  $ 65:1 over the NMOS puts VLT0 near 0.64 V at fs_cold
+XM1P n1p gin vddr vddr sg13_lv_pmos w=20u l=0.2u ng=8  $ 65:1 over the NMOS puts VLT0 near 0.64 V at fs_cold; 2.5 um fingers, as in the replica
 XM1L n1 pbias n1p vddr sg13_lv_pmos w=2u l=0.13u ng=1  $ mirrors 0.7 of the NMOS full-drive current from rx_vddr and keeps the big drain off n1
 
 * second and third stages on vddr, so their trip points follow the swing of n1
