@@ -4,6 +4,7 @@ Run with `make layout` (klayout -zz -r layout/rx_layout.py). Coordinates are in 
 """
 
 import os
+from types import SimpleNamespace
 
 import pya
 
@@ -126,6 +127,409 @@ class Block:
 
 def draw_rx_afe(layout):
     block = Block(layout, "rx_afe")
+    via = block.via
+
+    def device(kind, w, l, ng, x, y, rotation=0):
+        cell = layout.create_cell(kind, LIBRARY, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
+        trans = pya.DCplxTrans(1, rotation, False, x, y)
+        block.cell.insert(pya.DCellInstArray(cell.cell_index(), trans))
+
+        def boxes(name):
+            region = pya.Region(cell.begin_shapes_rec(block.layer(name))).merged()
+            placed = [polygon.bbox().to_dtype(layout.dbu).transformed(trans) for polygon in region.each()]
+            return sorted(placed, key=lambda b: (b.bottom, b.left) if rotation else (b.left, b.bottom))
+
+        active = pya.Region(cell.begin_shapes_rec(block.layer("Activ"))).bbox().to_dtype(layout.dbu)
+        return SimpleNamespace(stripes=boxes("Metal1"), gates=boxes("GatPoly"), active=active.transformed(trans))
+
+    def m1(x0, y0, x1, y1):
+        block.box("Metal1", x0, y0, x1, y1)
+
+    def m2(x0, y0, x1, y1):
+        block.box("Metal2", x0, y0, x1, y1)
+
+    def m3(x0, y0, x1, y1):
+        block.box("Metal3", x0, y0, x1, y1)
+
+    def poly(x0, y0, x1, y1):
+        block.box("GatPoly", x0, y0, x1, y1)
+
+    # offset DAC column: one row of 1.2u/1u fingers, drawn upwards, with the two arrays' bits
+    # placed as mirror images about the middle so that each array's centroid is the row's centre
+    upper_bits = ["a1", "a2", "b2", "a3", "b3", "a4", "b4", "a4", "b4", "b3", "a3", "b4", "a4", "b4", "a4"]
+    lower_bits = [{"a": "b", "b": "a"}[bit[0]] + bit[1] for bit in upper_bits]
+    dac_left = 2.4
+    dac_right = dac_left + 1.2
+    lower = device("nmos", 37.2, 1, 31, dac_right, 0.6, 90)
+    middle = device("nmos", 2.4, 1, 2, dac_right, 43.98, 90)
+    upper = device("nmos", 37.2, 1, 31, dac_right, 47.34, 90)
+    stripe_nets = (["vss"] + [lower_bits[(30 - i) // 2] if i % 2 == 0 else "vss" for i in range(1, 32)]
+                   + ["a0", "vss", "b0"]
+                   + [upper_bits[(i - 1) // 2] if i % 2 else "vss" for i in range(31)] + ["vss"])
+    dac_stripes = lower.stripes + middle.stripes + upper.stripes
+    dac_gates = lower.gates[1:] + middle.gates + upper.gates[:-1]
+
+    # substrate ties and vss rail on the left, sources run out to it
+    m1(0.2, 0.3, 1.4, 90.7)
+    for y in (1.0, 15.0, 29.0, 44.0, 59.0, 73.0, 87.0):
+        block.tap("ptap1", 0.3, y)
+    dac_bus = {net: dac_right + 0.9 + 0.5 * k
+               for k, net in enumerate(["a4", "a3", "a2", "a1", "a0", "b0", "b1", "b2", "b3", "b4"])}
+    for stripe, net in zip(dac_stripes, stripe_nets):
+        if net == "vss":
+            m1(1.3, stripe.bottom, stripe.left + 0.1, stripe.top)
+        else:
+            x = dac_bus[net]
+            m1(stripe.right - 0.1, stripe.bottom, x + 0.145, stripe.top)
+            via(x, stripe.center().y, "Metal1", "Metal2")
+    switch_y = {}
+    for bit in range(5):
+        switch_y[f"a{bit}"] = 44.6 + 2.6 * bit
+        switch_y[f"b{bit}"] = 45.2 + 2.6 * bit
+    for net, x in dac_bus.items():
+        ys = [s.center().y for s, n in zip(dac_stripes, stripe_nets) if n == net] + [switch_y[net]]
+        m2(x - 0.1, min(ys) - 0.4, x + 0.1, max(ys) + 0.4)
+
+    # end dummies: gates to the vss rail
+    for gate in (lower.gates[0], upper.gates[-1]):
+        y = gate.center().y
+        poly(dac_left - 0.75, y - 0.15, gate.left + 0.05, y + 0.15)
+        via(dac_left - 0.45, y, "GatPoly", "Metal1")
+        m1(1.3, y - 0.08, dac_left - 0.32, y + 0.08)
+
+    # nbias: gate strap on the right, contacted between drains
+    strap_x = dac_right + 0.3
+    poly(dac_right + 0.1, dac_gates[0].bottom, dac_right + 0.5, dac_gates[-1].top)
+    m2(strap_x - 0.15, dac_gates[0].bottom, strap_x + 0.15, dac_gates[-1].top)
+    for gate in dac_gates[2:-2:8]:
+        y = gate.center().y
+        via(strap_x, y, "GatPoly", "Metal2")
+        m1(strap_x - 0.15, y - 0.18, strap_x + 0.15, y + 0.18)
+
+    # receiver chain: PMOS row at the bottom edge (vddr well, then vdd well), NMOS row above,
+    # gates and outputs joined in the channel between them
+    p_y, n_y, channel = 0.8, 4.6, (3.3, 3.9)
+    block.box("NWell", 10.0, 0.0, 24.8, 3.8)
+    block.box("NWell", 26.8, 0.0, 40.6, 3.8)
+    block.box("pSD", 12.82, 0.5, 24.39, 3.6)
+    block.box("pSD", 27.62, 0.5, 37.49, 3.6)
+    m1(10.5, 0.1, 24.6, 0.5)
+    m1(27.0, 0.1, 40.2, 0.5)
+    m1(10.5, 7.0, 40.4, 7.6)
+    for x, net in ((11.3, "vddr"), (38.3, "vdd")):
+        block.tap("ntap1", x, 1.3)
+        m1(x + 0.1, 0.3, x + 0.9, 1.5)
+    for x in (13.2, 16.6, 39.0):
+        block.tap("ptap1", x, 5.6)
+        m1(x + 0.1, 6.5, x + 0.9, 7.2)
+
+    def to_rail(stripe, rail):
+        if rail == "bottom":
+            m1(stripe.left, 0.3, stripe.right, stripe.bottom + 0.1)
+        else:
+            m1(stripe.left, stripe.top - 0.1, stripe.right, 7.1)
+
+    def gate_contact(x, y, top="Metal1", patch=(0.13, 0.18)):
+        via(x, y, "GatPoly", top)
+        m1(x - patch[0], y - patch[1], x + patch[0], y + patch[1])
+
+    def stack(x, y, bottom, top):
+        via(x, y, bottom, top)
+        m2(x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+
+    def inverter(x, wp, ngp, wn, contact_y=channel[1]):
+        pmos = device("pmos", wp, 0.13, ngp, x, p_y)
+        nmos = device("nmos", wn, 0.13, 1, x, n_y)
+        for stripe in pmos.stripes[0::2]:
+            to_rail(stripe, "bottom")
+        to_rail(nmos.stripes[0], "top")
+        poly(x, pmos.active.top + 0.12, pmos.gates[-1].right, n_y - 0.12)
+        poly(x, contact_y - 0.15, x + 0.3, contact_y + 0.15)
+        gate_contact(x + 0.15, contact_y)
+        out = pmos.stripes[1]
+        m1(out.left, out.top - 0.1, out.right, n_y + 0.1)
+        return out.center().x
+
+    def join(x0, x1, y, layer="Metal1"):
+        if layer == "Metal1":
+            m1(x0 - 0.08, y - 0.08, x1 + 0.08, y + 0.08)
+        else:
+            via(x0, y, "Metal1", "Metal2")
+            via(x1, y, "Metal1", "Metal2")
+            m2(x0, y - 0.1, x1, y + 0.1)
+
+    # first stage: XM1P with an end dummy each side in one diffusion, XM1L beside it, XM1N above
+    dummy_left = device("pmos", 2.5, 0.2, 1, 13.0, p_y)
+    first_p = device("pmos", 20, 0.2, 8, 13.58, p_y)
+    dummy_right = device("pmos", 2.5, 0.2, 1, 18.22, p_y)
+    for stripe in first_p.stripes[0::2] + [dummy_left.stripes[0], dummy_right.stripes[1]]:
+        to_rail(stripe, "bottom")
+    for dummy in (dummy_left, dummy_right):
+        gate = dummy.gates[0]
+        x = gate.center().x
+        poly(x - 0.15, 0.3, x + 0.15, gate.bottom + 0.05)
+        via(x, 0.45, "GatPoly", "Metal1")
+        m1(dummy.stripes[0].left, 0.3, dummy.stripes[1].right, 0.6)
+    gin_x = first_p.gates[4].left - 0.19
+    poly(first_p.gates[0].left, first_p.gates[0].top - 0.05, first_p.gates[-1].right, 3.8)
+    gate_contact(gin_x, 3.63, "Metal2", (0.25, 0.105))
+    n1p_y = 2.05
+    for stripe in first_p.stripes[1::2]:
+        via(stripe.center().x, n1p_y, "Metal1", "Metal2")
+    load = device("pmos", 2, 0.13, 1, 19.5, p_y)
+    via(load.stripes[0].center().x, n1p_y, "Metal1", "Metal2")
+    m2(first_p.stripes[1].center().x, n1p_y - 0.15, load.stripes[0].center().x, n1p_y + 0.15)
+    pbias = load.gates[0]
+    poly(19.5, pbias.top - 0.05, pbias.right, 3.5)
+    poly(19.5, 3.2, 19.8, 3.5)
+    gate_contact(19.65, 3.35)
+    first_n = device("nmos", 0.3, 0.13, 1, 19.5, n_y)
+    to_rail(first_n.stripes[0], "top")
+    poly(19.5, 3.95, first_n.gates[0].right, first_n.gates[0].bottom + 0.05)
+    gate_contact(19.65, 4.1, "Metal2")
+    m2(gin_x - 0.15, 3.63, gin_x + 0.15, 4.2)
+    m2(gin_x - 0.15, 4.0, 19.65, 4.2)
+    n1 = load.stripes[1]
+    m1(n1.left, n1.top - 0.1, n1.right, n_y + 0.1)
+
+    # second and third stages and the x6 inverter on vddr
+    s2 = inverter(21.0, 1.8, 1, 0.7)
+    join(n1.center().x, 21.15, channel[1])
+    s3 = inverter(22.2, 2.0, 1, 1.2)
+    join(s2, 22.35, channel[1])
+    x6 = inverter(23.4, 0.7, 1, 1.4)
+    join(s3, 23.55, channel[1])
+
+    # vdd part, from the x6 side: XM7, XM11, XM9, XM8, XM10, XM5 and the XM4 pass gate
+    c6 = inverter(27.8, 0.8, 1, 1.0)
+    join(x6, 27.95, channel[1])
+    rxp = inverter(29.0, 4.0, 2, 2.0)
+    join(c6, 29.15, channel[1])
+    rxp_keeper = inverter(30.7, 1.2, 1, 0.6)
+    join(rxp, rxp_keeper, channel[0])
+    rxn_keeper = inverter(31.9, 1.2, 1, 0.6)
+    join(rxp_keeper, 32.05, channel[1])
+    rxn = inverter(33.1, 4.0, 2, 2.0)
+    join(rxn_keeper, rxn, channel[0])
+    join(30.85, rxn_keeper, channel[1], "Metal2")
+    c4 = inverter(34.8, 0.8, 1, 1.0, channel[0])
+    join(33.25, c4, channel[1], "Metal2")
+
+    pass_p = device("pmos", 0.6, 0.13, 1, 36.5, 1.2)
+    pass_n = device("nmos", 0.6, 0.13, 1, 36.5, n_y)
+    m1(36.57, 1.7, 36.73, n_y + 0.1)
+    m1(37.08, 1.7, 37.24, n_y + 0.1)
+    join(34.95, 37.16, channel[0], "Metal2")
+    via(s3, 4.35, "Metal1", "Metal2")
+    via(36.65, 4.35, "Metal1", "Metal2")
+    m2(s3, 4.25, 36.65, 4.45)
+    gate = pass_p.gates[0]
+    poly(gate.left, 0.7, 37.9, 1.0)
+    poly(gate.left, 0.7, gate.right, gate.bottom + 0.05)
+    gate_contact(37.75, 0.85, "Metal2", (0.25, 0.105))
+    m2(37.65, 0.75, 37.85, 7.3)
+    via(37.75, 7.3, "Metal1", "Metal2")
+    gate = pass_n.gates[0]
+    poly(35.85, 5.4, gate.right, 5.7)
+    poly(gate.left, gate.top - 0.05, gate.right, 5.7)
+    gate_contact(36.0, 5.55, "Metal3")
+    stack(36.0, 5.55, "Metal1", "Metal3")
+    m3(35.9, 0.3, 36.1, 5.65)
+    stack(36.0, 0.3, "Metal1", "Metal3")
+
+    # offset resistor, gin end at the bottom above the first stage
+    block.pcell("rsil", {"w": "0.5u", "l": "28u"}, 15.8, 9.4)
+    stack(gin_x, 9.2, "Metal1", "Metal2")
+    m2(gin_x - 0.1, 4.0, gin_x + 0.1, 9.2)
+
+    # steering at the gin end: XMTG and XMSG, drains on an M1 bus under the resistor's contact
+    sink_gin = device("nmos", 2, 0.13, 1, 14.0, 9.6)
+    source_gin = device("pmos", 8, 0.13, 4, 18.5, 9.6)
+    block.box("NWell", 17.9, 9.29, 22.9, 11.91)
+    block.tap("ntap1", 21.4, 10.1)
+    m1(sink_gin.stripes[1].left, 9.05, source_gin.stripes[3].right, 9.33)
+    for stripe in [sink_gin.stripes[1]] + source_gin.stripes[1::2]:
+        m1(stripe.left, 9.2, stripe.right, stripe.bottom + 0.1)
+    for stripe in source_gin.stripes[0::2]:
+        via(stripe.center().x, 10.6, "Metal1", "Metal2")
+    sp_x = source_gin.stripes[4].center().x
+    m2(source_gin.stripes[0].center().x, 10.45, sp_x, 10.75)
+    sn_x = sink_gin.stripes[0].center().x
+    via(sn_x, 10.6, "Metal1", "Metal2")
+    gate = sink_gin.gates[0]
+    poly(gate.left - 0.085, gate.top - 0.05, gate.right + 0.085, 12.1)
+    gate_contact(gate.center().x, 11.95, patch=(0.25, 0.105))
+    poly(17.3, 11.73, source_gin.gates[-1].right, 12.15)
+    gate_contact(17.45, 11.95, patch=(0.25, 0.105))
+    m1(gate.center().x, 11.845, 17.45, 12.055)
+
+    # calibration switch and steering at the pad end: NMOS left of the resistor, a PMOS row in one
+    # narrow vdd well to its right, and the three gate-drive inverters with their NMOS row above
+    row_p, row_n, row_channel = 38.5, 41.4, 40.95
+    m1(10.7, 37.4, 27.8, 37.85)
+    cal_n = device("nmos", 12, 0.13, 6, 10.2, row_p)
+    sink_pad = device("nmos", 2, 0.13, 1, 14.0, row_p)
+    os5_p = device("pmos", 0.6, 0.13, 1, 17.3, row_p)
+    source_pad = device("pmos", 8, 0.13, 4, 18.5, row_p)
+    cal_p = device("pmos", 24, 0.13, 12, 21.4, row_p)
+    calb_p = device("pmos", 2, 0.13, 1, 28.4, row_p)
+    calg_p = device("pmos", 2, 0.13, 1, 29.6, row_p)
+    os5_n = device("nmos", 0.3, 0.13, 1, 17.3, row_n)
+    calb_n = device("nmos", 1, 0.13, 1, 28.4, row_n)
+    calg_n = device("nmos", 1, 0.13, 1, 29.6, row_n)
+    block.box("NWell", 16.9, 38.19, 32.4, 40.81)
+    block.box("pSD", 17.12, 38.2, 30.59, 40.8)
+    block.tap("ntap1", 30.9, 39.0)
+    block.tap("ptap1", 30.9, 41.6)
+    block.tap("ptap1", 20.0, 41.6)
+    m1(15.4, 42.8, 31.9, 43.3)
+    m1(31.0, 42.4, 31.8, 43.0)
+    m1(20.1, 42.4, 20.9, 43.0)
+    for stripe in cal_n.stripes[1::2] + [sink_pad.stripes[1]] + source_pad.stripes[1::2] + cal_p.stripes[1::2]:
+        m1(stripe.left, 37.6, stripe.right, stripe.bottom + 0.1)
+    for stripe in cal_n.stripes[0::2] + cal_p.stripes[0::2]:
+        stack(stripe.center().x, 39.5, "Metal1", "Metal3")
+    m3(cal_n.stripes[0].center().x, 39.4, cal_p.stripes[-1].center().x, 39.6)
+    for stripe in source_pad.stripes[0::2]:
+        via(stripe.center().x, 39.5, "Metal1", "Metal2")
+    m2(source_pad.stripes[0].center().x, 39.35, sp_x, 39.65)
+    m2(sp_x - 0.15, 10.45, sp_x + 0.15, 39.65)
+    via(sn_x, 39.5, "Metal1", "Metal2")
+    for device_p in (os5_p, calb_p, calg_p):
+        stack(device_p.stripes[0].center().x, 38.9, "Metal1", "Metal3")
+    stack(31.4, 38.9, "Metal1", "Metal3")
+    m3(17.3, 38.75, 35.0, 39.05)
+    for device_n in (os5_n, calb_n, calg_n):
+        stripe = device_n.stripes[0]
+        m1(stripe.left, stripe.top - 0.1, stripe.right, 43.0)
+
+    def row_inverter(device_p, device_n):
+        x = device_p.active.left
+        poly(x, device_p.active.top + 0.12, device_p.gates[0].right, row_n - 0.12)
+        gate_contact(x + 0.15, row_channel)
+        out = device_p.stripes[1]
+        m1(out.left, out.top - 0.1, out.right, row_n + 0.1)
+        return out.center().x
+
+    os5b = row_inverter(os5_p, os5_n)
+    calb = row_inverter(calb_p, calb_n)
+    calg = row_inverter(calg_p, calg_n)
+    join(calb, calg_p.active.left + 0.15, row_channel)
+
+    def gate_bar(device_p, x):
+        poly(device_p.gates[0].left, device_p.gates[0].top - 0.05, device_p.gates[-1].right, 41.1)
+        gate_contact(x, row_channel)
+
+    gate_bar(source_pad, 19.6)
+    join(os5b, 19.6, row_channel)
+    gate_bar(cal_p, 24.6)
+    join(24.6, calb, row_channel, "Metal2")
+    gate_bar(cal_n, 11.85)
+    poly(sink_pad.gates[0].left, sink_pad.gates[0].top - 0.05, 14.9, 41.1)
+    gate_contact(14.75, row_channel)
+    stack(14.75, row_channel, "Metal1", "Metal3")
+    stack(os5b, row_channel, "Metal1", "Metal3")
+    m3(14.75, 40.9, os5b, 41.1)
+    stack(11.85, row_channel, "Metal1", "Metal3")
+    stack(calg, row_channel, "Metal1", "Metal3")
+    m3(11.75, 40.9, 11.95, 41.7)
+    m3(calg - 0.1, 40.9, calg + 0.1, 41.7)
+    m3(11.75, 41.5, calg + 0.1, 41.7)
+    via(16.9, 11.95, "Metal1", "Metal2")
+    via(17.45, row_channel, "Metal1", "Metal2")
+    m2(16.8, 11.85, 17.0, 41.05)
+    m2(16.8, 40.85, 17.45, 41.05)
+
+    # DAC switches, one row a bit, the source array's on the left
+    widths = [0.3, 0.3, 0.3, 0.6, 1.2]
+    pd_x, switch_top = 10.86, 0.0
+    for bit, w in enumerate(widths):
+        y = 44.6 + 2.6 * bit
+        join_y = y + 0.6 + w / 2 + 0.45
+        for net, x, y_device, drain_x in ((f"a{bit}", 10.2, y, pd_x), (f"b{bit}", 13.5, y + 0.6, sn_x)):
+            switch = device("nmos", w, 0.13, 1, x, y_device - w / 2)
+            for stripe in switch.stripes:
+                m1(stripe.center().x - 0.145, y_device - 0.16, stripe.center().x + 0.145, y_device + 0.16)
+            stack(switch.stripes[0].center().x, y_device, "Metal1", "Metal3")
+            via(dac_bus[net], y_device, "Metal2", "Metal3")
+            m3(dac_bus[net], y_device - 0.1, switch.stripes[0].center().x, y_device + 0.1)
+            via(drain_x, y_device, "Metal1", "Metal2")
+            gate = switch.gates[0]
+            poly(gate.left, gate.top - 0.05, gate.right, join_y)
+            poly(gate.center().x - 0.15, join_y - 0.15, gate.center().x + 0.15, join_y + 0.15)
+            gate_contact(gate.center().x, join_y, patch=(0.25, 0.105))
+        m1(10.6, join_y - 0.08, 13.9, join_y + 0.08)
+        block.label(f"os{bit}", "Metal1", 12.2, join_y)
+        switch_top = y + 0.6
+    m2(pd_x - 0.1, 42.1, pd_x + 0.1, switch_top - 0.6 + 0.1)
+    m2(sn_x - 0.1, 10.6, sn_x + 0.1, switch_top + 0.1)
+    for y in (44.6, 49.8, 55.0):
+        block.tap("ptap1", 15.3, y)
+    m1(15.4, 42.8, 16.2, 56.0)
+
+    # mirror XMPD/XMPS: one rotated row of 0.6 um fingers, pairs in ABBA order, gates all on pd
+    mirror_left = 36.6
+    mirror = device("pmos", 84, 0.6, 42, mirror_left + 2.0, 9.4, 90)
+    block.box("NWell", 33.2, 8.6, 39.3, 51.7)
+    m1(34.4, 9.2, 35.7, 51.2)
+    for y in (10.0, 20.0, 30.0, 40.0, 49.6):
+        block.tap("ntap1", 34.5, y)
+    pd_bus, sp_bus = 38.9, 39.6
+    for i, stripe in enumerate(mirror.stripes):
+        if i % 2 or i in (0, 42):
+            m1(35.6, stripe.bottom, stripe.left + 0.1, stripe.top)
+        else:
+            x = pd_bus if (i // 2 - 1) % 4 in (0, 3) else sp_bus
+            m1(stripe.right - 0.1, stripe.bottom, x + 0.145, stripe.top)
+            via(x, stripe.center().y, "Metal1", "Metal2")
+    for gate in (mirror.gates[0], mirror.gates[-1]):
+        y = gate.center().y
+        poly(mirror_left - 0.75, y - 0.15, gate.left + 0.05, y + 0.15)
+        via(mirror_left - 0.45, y, "GatPoly", "Metal1")
+        m1(35.6, y - 0.08, mirror_left - 0.32, y + 0.08)
+    gates = mirror.gates[1:-1]
+    poly(mirror_left + 2.1, gates[0].bottom, mirror_left + 2.5, gates[-1].top)
+    for gate in gates[::4]:
+        y = gate.center().y
+        via(mirror_left + 2.3, y, "GatPoly", "Metal2")
+        m1(mirror_left + 2.15, y - 0.18, mirror_left + 2.45, y + 0.18)
+    m2(pd_bus - 0.15, gates[0].bottom, pd_bus + 0.15, gates[-1].top)
+    m2(sp_bus - 0.1, mirror.stripes[4].bottom, sp_bus + 0.1, mirror.stripes[-5].top)
+
+    # pd and sp over to the switches and the steering on Metal3
+    stack(pd_x, 42.2, "Metal2", "Metal3")
+    stack(pd_bus, 42.2, "Metal2", "Metal3")
+    m3(pd_x, 42.1, pd_bus, 42.3)
+    stack(sp_x, 25.0, "Metal2", "Metal3")
+    stack(sp_bus, 25.0, "Metal2", "Metal3")
+    m3(sp_x, 24.9, sp_bus, 25.1)
+
+    # supplies: vss rails joined on Metal3, vdd wells joined to the mirror's rail
+    for y0, y1, x1 in ((7.05, 7.55, 40.4), (42.8, 43.3, 31.9), (9.85, 10.35, 13.0)):
+        m3(0.3, y0, x1, y1)
+        for x in (0.8, x1 - 0.5):
+            stack(x, (y0 + y1) / 2, "Metal1", "Metal3")
+    block.tap("ptap1", 12.5, 9.6)
+    m1(12.6, 9.9, 13.4, 10.3)
+    for y in (0.3, 9.5):
+        via(35.0, y, "Metal1", "Metal4")
+        m2(34.855, y - 0.25, 35.145, y + 0.25)
+        m3(34.855, y - 0.25, 35.145, y + 0.25)
+    block.box("Metal4", 34.85, 0.2, 35.15, 9.6)
+    stack(21.9, 10.6, "Metal1", "Metal3")
+    stack(35.0, 10.6, "Metal1", "Metal3")
+    m3(21.9, 10.45, 35.0, 10.75)
+    stack(35.0, 38.9, "Metal1", "Metal3")
+    m1(31.0, 38.8, 31.8, 39.5)
+
+    # ports
+    for net, layer, x, y in (("pad", "Metal1", 12.0, 37.6), ("vref", "Metal1", 10.35, 39.0),
+                             ("cal", "Metal1", 28.55, row_channel), ("os5", "Metal1", 17.45, row_channel),
+                             ("nbias", "Metal2", strap_x, 45.0), ("pbias", "Metal1", 19.65, 3.35),
+                             ("vddr", "Metal1", 12.0, 0.3), ("vdd", "Metal1", 30.0, 0.3),
+                             ("vss", "Metal1", 0.8, 45.0), ("rxp", "Metal1", rxp, 3.9), ("rxn", "Metal1", rxn, 3.9)):
+        block.label(net, layer, x, y)
+
     return block.cell
 
 
