@@ -213,8 +213,11 @@ def draw_rx_afe(layout):
     block.box("NWell", 26.8, 0.0, 40.6, 3.8)
     block.box("pSD", 12.82, 0.5, 24.39, 3.6)
     block.box("pSD", 27.62, 0.5, 37.49, 3.6)
-    m1(10.5, 0.1, 24.6, 0.5)
-    m1(27.0, 0.1, 40.2, 0.5)
+    for x0, x1 in ((10.5, 24.6), (27.0, 40.2)):
+        m1(x0, 0.1, x1, 0.5)
+        m2(x0, 0.05, x1, 0.5)
+        for i in range(int((x1 - x0) / 1.5)):
+            via(x0 + 0.5 + 1.5 * i, 0.3, "Metal1", "Metal2")
     m1(10.5, 7.0, 40.4, 7.6)
     for x, net in ((11.3, "vddr"), (38.3, "vdd")):
         block.tap("ntap1", x, 1.3)
@@ -351,9 +354,10 @@ def draw_rx_afe(layout):
     for stripe in [sink_gin.stripes[1]] + source_gin.stripes[1::2]:
         m1(stripe.left, 9.2, stripe.right, stripe.bottom + 0.1)
     for stripe in source_gin.stripes[0::2]:
-        via(stripe.center().x, 10.6, "Metal1", "Metal2")
+        m1(stripe.left, stripe.top - 0.1, stripe.right, 12.7)
+    m1(source_gin.stripes[0].left, 12.4, source_gin.stripes[4].right, 12.7)
     sp_x = source_gin.stripes[4].center().x
-    m2(source_gin.stripes[0].center().x, 10.45, sp_x, 10.75)
+    via(sp_x, 12.55, "Metal1", "Metal2")
     sn_x = sink_gin.stripes[0].center().x
     via(sn_x, 10.6, "Metal1", "Metal2")
     gate = sink_gin.gates[0]
@@ -393,7 +397,7 @@ def draw_rx_afe(layout):
     for stripe in source_pad.stripes[0::2]:
         via(stripe.center().x, 39.5, "Metal1", "Metal2")
     m2(source_pad.stripes[0].center().x, 39.35, sp_x, 39.65)
-    m2(sp_x - 0.15, 10.45, sp_x + 0.15, 39.65)
+    m2(sp_x - 0.15, 12.4, sp_x + 0.15, 39.65)
     via(sn_x, 39.5, "Metal1", "Metal2")
     for device_p in (os5_p, calb_p, calg_p):
         stack(device_p.stripes[0].center().x, 38.9, "Metal1", "Metal3")
