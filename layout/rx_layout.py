@@ -216,8 +216,9 @@ def draw_rx_afe(layout):
     for x0, x1 in ((10.5, 24.6), (27.0, 40.2)):
         m1(x0, 0.1, x1, 0.5)
         m2(x0, 0.05, x1, 0.5)
+        m3(x0, 0.05, x1, 1.5)
         for i in range(int((x1 - x0) / 1.5)):
-            via(x0 + 0.5 + 1.5 * i, 0.3, "Metal1", "Metal2")
+            via(x0 + 0.5 + 1.5 * i, 0.3, "Metal1", "Metal3")
     m1(10.5, 7.0, 40.4, 7.6)
     for x, net in ((11.3, "vddr"), (38.3, "vdd")):
         block.tap("ntap1", x, 1.3)
