@@ -722,3 +722,54 @@ to gmin stepping at mid-rail gate voltages, took 350 CPU s for steps 4 to 1 and 
 the bit-0 step.
 The plain Newton start from the node sets, without noopiter, failed in every step and fell back,
 and a dynamic gmin factor of 1000 fell back further in the late steps.
+
+Drawn receiver
+--------------
+
+rx_afe
+~~~~~~
+
+The offset DAC's two arrays hold 62 fingers of 1.2u/1u. At the 1.38 um finger pitch of a 1 um
+gate that is a row of 85.6 um, too wide for the 55 um lane pitch, so we turn the row on its side.
+Its PCells are rotated by 90 degrees and the row runs up the left edge of the cell, 90 um tall,
+which sets the cell's height. The bits of the two arrays are placed as mirror images about the
+row's middle in pairs that share a drain, the two unit cells get a short diffusion of their own in
+the middle, and a dummy finger closes each end. Each array's centroid then lies 0.016 um from the
+row's centre. The mirror pair XMPD/XMPS is a second rotated row, its finger pairs in ABBA order.
+The first stage sits at the bottom edge in the PCells' own orientation, with XM1P between two
+dummy fingers in one diffusion. The rest of the chain follows in a PMOS row on the vddr and vdd
+wells with the NMOS row above it, so that each stage's gate and output cross only the channel
+between the rows.
+
+The figures below come from ``signoff run signoff/rx_layout.toml --only drc,lvs,pex`` and
+``signoff extract signoff/rx_layout.toml rx_afe`` (extracted, capacitance only). The cell is
+40.6 um wide, 3664.3 um² in all, with 188.7 fF of wiring.
+
+======  ==============  ======  ==============
+Net     Extracted (fF)  Net     Extracted (fF)
+======  ==============  ======  ==============
+gin     4.79            x6      1.74
+n1      1.23            c4      2.35
+n1p     3.30            c6      1.61
+s2      1.28            rxp     2.58
+s3      4.25            rxn     3.12
+x4      1.78            pad     8.17
+======  ==============  ======  ==============
+
+Magic extracts every finger as a device of its own, so the extracted netlist holds 185 devices
+against the schematic's 58 instances. A 6 ns pulse through the block alone at tt took 5.7 CPU s
+on the extracted netlist and 2.6 CPU s on the schematic (ngspice, one thread).
+
+Layout failures met while drawing it:
+
+- PMOS PCells side by side at a 1.2 um pitch leave 0.03 um between their pSD boxes (pSD.b). One
+  pSD box now covers each PMOS row.
+- An ntap whose Metal1 missed its via stack left the calibration switch's well floating. DRC then
+  took it for a well on another net and failed NW.b1, NBL.c and NBL.d against the mirror's well
+  0.8 um away. A Metal1 patch joins the tap to the vdd strap.
+- The vdd jumper from the mirror's rail down to the chain's vdd rail was first drawn on Metal3 and
+  crossed the vss strap on the same layer, and LVS reported vdd and vss shorted. The jumper is on
+  Metal4 now.
+- The DAC's a0 and b0 buses, each fed by a single stripe, ended short of their switch rows, so the
+  Metal3 drops landed on nothing and LVS found the DAC drains unmatched. Each bus now runs on to its
+  switch row.
