@@ -223,7 +223,7 @@ def draw_rx_afe(layout):
     for x, net in ((11.3, "vddr"), (38.3, "vdd")):
         block.tap("ntap1", x, 1.3)
         m1(x + 0.1, 0.3, x + 0.9, 1.5)
-    for x in (13.2, 16.6, 39.0):
+    for x in (13.2, 16.6, 25.3, 39.0):
         block.tap("ptap1", x, 5.6)
         m1(x + 0.1, 6.5, x + 0.9, 7.2)
 
@@ -324,9 +324,11 @@ def draw_rx_afe(layout):
     m1(36.57, 1.7, 36.73, n_y + 0.1)
     m1(37.08, 1.7, 37.24, n_y + 0.1)
     join(34.95, 37.16, channel[0], "Metal2")
-    via(s3, 4.35, "Metal1", "Metal2")
-    via(36.65, 4.35, "Metal1", "Metal2")
-    m2(s3, 4.25, 36.65, 4.45)
+    via(s3, 5.7, "Metal1", "Metal2")
+    via(36.65, 5.0, "Metal1", "Metal2")
+    m2(s3 - 0.1, 5.7, s3 + 0.1, 6.4)
+    m2(s3 - 0.1, 6.2, 36.75, 6.4)
+    m2(36.55, 5.0, 36.75, 6.4)
     gate = pass_p.gates[0]
     poly(gate.left, 0.7, 37.9, 1.0)
     poly(gate.left, 0.7, gate.right, gate.bottom + 0.05)
