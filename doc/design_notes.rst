@@ -743,22 +743,23 @@ between the rows.
 
 The figures below come from ``signoff run signoff/rx_layout.toml --only drc,lvs,pex`` and
 ``signoff extract signoff/rx_layout.toml rx_afe`` (extracted, capacitance only). The cell is
-40.6 um wide, 3664.3 um² in all, with 188.7 fF of wiring.
+40.6 um wide, 3664.3 um² in all, with 188.5 fF of wiring. Each net's figure is the sum of its
+wiring capacitors, to ground and to other nets.
 
 ======  ==============  ======  ==============
 Net     Extracted (fF)  Net     Extracted (fF)
 ======  ==============  ======  ==============
-gin     4.79            x6      1.74
-n1      1.23            c4      2.35
-n1p     3.30            c6      1.61
-s2      1.28            rxp     2.58
-s3      4.25            rxn     3.12
-x4      1.78            pad     8.17
+gin     4.79            x6      1.69
+n1      1.23            c4      1.95
+n1p     3.30            c6      1.58
+s2      1.28            rxp     2.56
+s3      3.99            rxn     2.80
+x4      1.76            pad     8.17
 ======  ==============  ======  ==============
 
 Magic extracts every finger as a device of its own, so the extracted netlist holds 185 devices
-against the schematic's 58 instances. A 6 ns pulse through the block alone at tt took 5.7 CPU s
-on the extracted netlist and 2.6 CPU s on the schematic (ngspice, one thread).
+against the schematic's 58 instances. A 6 ns pulse through the block alone at tt took about 6 CPU
+s on the extracted netlist and about 3 CPU s on the schematic (ngspice, one thread).
 
 Layout failures met while drawing it:
 

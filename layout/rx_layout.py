@@ -220,7 +220,7 @@ def draw_rx_afe(layout):
         for i in range(int((x1 - x0) / 1.5)):
             via(x0 + 0.5 + 1.5 * i, 0.3, "Metal1", "Metal3")
     m1(10.5, 7.0, 40.4, 7.6)
-    for x, net in ((11.3, "vddr"), (38.3, "vdd")):
+    for x in (11.3, 38.3):
         block.tap("ntap1", x, 1.3)
         m1(x + 0.1, 0.3, x + 0.9, 1.5)
     for x in (13.2, 16.6, 25.3, 39.0):
@@ -319,6 +319,7 @@ def draw_rx_afe(layout):
     c4 = inverter(34.8, 0.8, 1, 1.0, channel[0])
     join(33.25, c4, channel[1], "Metal2")
 
+    # XM4 pass gate: PMOS gate to vss on Metal2, NMOS gate to vdd on Metal3
     pass_p = device("pmos", 0.6, 0.13, 1, 36.5, 1.2)
     pass_n = device("nmos", 0.6, 0.13, 1, 36.5, n_y)
     m1(36.57, 1.7, 36.73, n_y + 0.1)
@@ -448,12 +449,11 @@ def draw_rx_afe(layout):
     m2(16.8, 40.85, 17.45, 41.05)
 
     # DAC switches, one row a bit, the source array's on the left
-    widths = [0.3, 0.3, 0.3, 0.6, 1.2]
-    pd_x, switch_top = 10.86, 0.0
-    for bit, w in enumerate(widths):
-        y = 44.6 + 2.6 * bit
-        join_y = y + 0.6 + w / 2 + 0.45
-        for net, x, y_device, drain_x in ((f"a{bit}", 10.2, y, pd_x), (f"b{bit}", 13.5, y + 0.6, sn_x)):
+    pd_x = 10.86
+    for bit, w in enumerate([0.3, 0.3, 0.3, 0.6, 1.2]):
+        join_y = switch_y[f"b{bit}"] + w / 2 + 0.45
+        for net, x, drain_x in ((f"a{bit}", 10.2, pd_x), (f"b{bit}", 13.5, sn_x)):
+            y_device = switch_y[net]
             switch = device("nmos", w, 0.13, 1, x, y_device - w / 2)
             for stripe in switch.stripes:
                 m1(stripe.center().x - 0.145, y_device - 0.16, stripe.center().x + 0.145, y_device + 0.16)
@@ -467,9 +467,8 @@ def draw_rx_afe(layout):
             gate_contact(gate.center().x, join_y, patch=(0.25, 0.105))
         m1(10.6, join_y - 0.08, 13.9, join_y + 0.08)
         block.label(f"os{bit}", "Metal1", 12.2, join_y)
-        switch_top = y + 0.6
-    m2(pd_x - 0.1, 42.1, pd_x + 0.1, switch_top - 0.6 + 0.1)
-    m2(sn_x - 0.1, 10.6, sn_x + 0.1, switch_top + 0.1)
+    m2(pd_x - 0.1, 42.1, pd_x + 0.1, switch_y["a4"] + 0.1)
+    m2(sn_x - 0.1, 10.6, sn_x + 0.1, switch_y["b4"] + 0.1)
     for y in (44.6, 49.8, 55.0):
         block.tap("ptap1", 15.3, y)
     m1(15.4, 42.8, 16.2, 56.0)
