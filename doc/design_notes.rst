@@ -758,8 +758,8 @@ x4      1.76            pad     8.17
 ======  ==============  ======  ==============
 
 Magic extracts every finger as a device of its own, so the extracted netlist holds 185 devices
-against the schematic's 58 instances. A 6 ns pulse through the block alone at tt took about 6 CPU
-s on the extracted netlist and about 3 CPU s on the schematic (ngspice, one thread).
+against the schematic's 58 instances. A 6 ns pulse through the block alone at tt took about
+6 CPU s on the extracted netlist and about 3 CPU s on the schematic (ngspice, one thread).
 
 Layout failures met while drawing it:
 
