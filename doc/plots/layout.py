@@ -15,10 +15,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-PIXELS_PER_UM = 12
+PIXELS_PER_UM = 6
 
 
 class LayoutError(Exception):
@@ -59,7 +60,7 @@ def main():
 
     cells = ["rx_afe", "rx_vddr"]
     with tempfile.TemporaryDirectory() as folder:
-        figure, axes = plt.subplots(1, len(cells), figsize=(9, 4.5),
+        figure, axes = plt.subplots(1, len(cells), figsize=(8, 4),
                                     gridspec_kw={"width_ratios": [1, 2]})
         for axis, cell in zip(axes, cells):
             image = Path(folder) / f"{cell}.png"
@@ -68,7 +69,10 @@ def main():
             axis.set_title(f"{cell}, {width:.1f} x {height:.1f} um")
             axis.set_xlabel("um")
         figure.tight_layout()
-        figure.savefig(args.out, dpi=110)
+        figure.savefig(args.out, dpi=90)
+
+    # a 64-colour palette keeps the committed PNG small
+    Image.open(args.out).convert("RGB").quantize(colors=64).save(args.out, optimize=True)
 
 
 if __name__ == "__main__":
