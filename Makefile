@@ -75,7 +75,7 @@ extracted: layout
 	$(SIGNOFF) extract signoff/rx_layout.toml rx_afe rx_vddr
 	mkdir -p build/pex
 	set -e; for cell in rx_afe rx_vddr; do \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/pex/$$cell.spice; done
+	  $(PYTHON) layout/reduce_extracted.py build/extracted/$$cell.spice build/pex/$$cell.spice; done
 
 # Byte logic: generic synthesis with no latch or warning, the logic bench around the model,
 # and the reset test
