@@ -10,6 +10,10 @@ Two reductions follow, as a parasitic extractor's device reduction does:
 - rsil segments in series, joined by a net that nothing else but capacitors touches, become one
   resistor of the summed length. A capacitor on an inner joint is split between the chain's two
   ends in proportion to the joint's place along the chain.
+- A net that only capacitors touch (a resistor body, a piece of metal tied to nothing) is a
+  floating conductor, which leaves ngspice's operating point singular there. It is taken out by
+  the star-mesh transform, exact for capacitors: each pair of its neighbours i, j gets
+  Ci * Cj / sum(C).
 Every other line is written as it came.
 
 usage: reduce_extracted.py EXTRACTED.spice OUT.spice
@@ -178,6 +182,34 @@ def join_series(resistors, touched, ports):
     return lines, shares, dropped
 
 
+def eliminate_floating(capacitors, ports, connected):
+    """Capacitors with every net that only capacitors touch taken out by the star-mesh transform."""
+    around = defaultdict(dict)
+    for (a, b), farads in capacitors.items():
+        around[a][b] = around[a].get(b, 0.0) + farads
+        around[b][a] = around[b].get(a, 0.0) + farads
+    floating = [net for net in around if net not in ports and not connected[net]]
+    for net in floating:
+        star = around.pop(net)
+        for other in star:
+            del around[other][net]
+        total = sum(star.values())
+        if total <= 0:
+            raise NetlistError(f"floating net {net} with no capacitance")
+        others = sorted(star)
+        for i, a in enumerate(others):
+            for b in others[i + 1:]:
+                farads = star[a] * star[b] / total
+                around[a][b] = around[a].get(b, 0.0) + farads
+                around[b][a] = around[b].get(a, 0.0) + farads
+    result = {}
+    for a in around:
+        for b, farads in around[a].items():
+            if a < b:
+                result[(a, b)] = farads
+    return result
+
+
 def reduce(text):
     """The reduced netlist, with the transistor and resistor counts before and after."""
     lines = logical_lines(text)
@@ -228,6 +260,11 @@ def reduce(text):
                         capacitors[tuple(sorted((end_a, end_b)))] += farads * share_a * share_b
         else:
             out.append(line)
+    connected = defaultdict(int, touched)
+    for resistor in resistors:
+        for net in resistor["nets"][:2]:
+            connected[net] += 1
+    capacitors = eliminate_floating(capacitors, ports, connected)
     if first_capacitor is not None:
         out[first_capacitor:first_capacitor + 1] = [f"Cw{k} {a} {b} {farads:.6g}"
                                                     for k, ((a, b), farads) in enumerate(capacitors.items())]

@@ -128,3 +128,27 @@ def test_garbled_netlists_fail(text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
         reduce_extracted.main(["reduce_extracted.py", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")])
+
+
+def test_floating_conductor_becomes_series_capacitance_between_its_neighbours():
+    # a metal piece f tied to nothing couples 2 fF to a, 6 fF to b and 4 fF to vss
+    caps = "Cw0 a f 2e-15\nCw1 f b 6e-15\nCw2 vss f 4e-15\nCw3 a b 1e-15\n"
+    _, capacitors, _ = parsed(HEAD + FIRST + caps + TAIL)
+    assert capacitors[("a", "b")] == pytest.approx(1e-15 + 2e-15 * 6e-15 / 12e-15)
+    assert capacitors[("a", "vss")] == pytest.approx(2e-15 * 4e-15 / 12e-15)
+    assert capacitors[("b", "vss")] == pytest.approx(6e-15 * 4e-15 / 12e-15)
+    assert not any("f" in pair for pair in capacitors)
+
+
+def test_two_floating_pieces_in_a_row_reduce_to_their_series_value():
+    # a - 3 fF - f1 - 6 fF - f2 - 2 fF - b: 1 fF between a and b
+    caps = "Cw0 a f1 3e-15\nCw1 f1 f2 6e-15\nCw2 f2 b 2e-15\n"
+    _, capacitors, _ = parsed(HEAD + FIRST + caps + TAIL)
+    assert capacitors == {("a", "b"): pytest.approx(1e-15)}
+
+
+def test_a_resistor_end_or_port_is_not_floating():
+    caps = "Cw0 n9 vss 1e-15\nCw1 c vss 2e-15\n"
+    _, capacitors, _ = parsed(HEAD + "X5 n9 a vss rsil l=10u w=0.5u\n" + caps + TAIL)
+    assert capacitors[("n9", "vss")] == pytest.approx(1e-15)
+    assert capacitors[("c", "vss")] == pytest.approx(2e-15)
