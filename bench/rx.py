@@ -3,6 +3,7 @@
 import os
 import re
 import shutil
+import statistics
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -277,6 +278,23 @@ def prbs_run(folder, header, cells, vdd):
     return rising, falling, cpu
 
 
+def prbs_figures(rising, falling):
+    duty = measure.duty_cycle_error(rising, falling)
+    return {
+        "duty_cycle_error_ps": 1e12 * abs(duty),
+        "duty_cycle_signed_ps": 1e12 * duty,
+        "ddj_ps": 1e12 * measure.data_dependent_jitter(rising, falling),
+        "rx_delay_ps": 1e12 * (statistics.fmean(rising) + statistics.fmean(falling)) / 2,
+        "prbs_edges": len(rising) + len(falling),
+    }
+
+
+def mismatch_sample(environ=os.environ):
+    # Only the threshold rows carry samples, so a mismatch sample skips the PRBS run, whose
+    # figures are judged at the corners alone.
+    return bool(environ.get("SIGNOFF_SEED", "").strip())
+
+
 def ngspice(folder, name, text, outputs=()):
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
@@ -345,10 +363,10 @@ def main():
         lsb, span = measure.dac_figures(centre, ends[0], ends[1], MAGNITUDE)
         tau = measure.input_tau(measure.parse_values(single, ["ratio_imag"])["ratio_imag"], TAU_FREQUENCY)
 
-        rising, falling, spent = prbs_run(folder, header, cells, vdd)
-        cpu += spent
-        duty = measure.duty_cycle_error(rising, falling)
-        jitter = measure.data_dependent_jitter(rising, falling)
+        if not mismatch_sample():
+            rising, falling, spent = prbs_run(folder, header, cells, vdd)
+            cpu += spent
+            delays = prbs_figures(rising, falling)
     except ValueError as error:
         fail(str(error))
 
@@ -365,13 +383,10 @@ def main():
         "dac_range_mv": 1e3 * span,
         "trim_steps_max": max(abs(step) for step in steps),
         "vref_cal_shift_mv": 1e3 * measure.worst_error(shifts, 0.0),
-        "duty_cycle_error_ps": 1e12 * abs(duty),
-        "duty_cycle_signed_ps": 1e12 * duty,
-        "ddj_ps": 1e12 * jitter,
-        "rx_delay_ps": 1e12 * (rising.mean() + falling.mean()) / 2,
-        "prbs_edges": rising.size + falling.size,
-        "cpu_s": cpu,
     }
+    if not mismatch_sample():
+        figures |= delays
+    figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -70,6 +70,8 @@ def run(deck, folder, outputs=(), limit_s=3600):
            or "failed!" in line.lower()
            or "timestep too small" in line.lower() or "no such vector" in line.lower()
            or "is not available or has zero length" in line]
+    with open(log, "a") as handle:
+        handle.write(f"\nngspice CPU time: {cpu:.2f} s\n")
     if result.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or text.splitlines()[-10:])
         raise SimulationError(f"{deck.name} failed (exit {result.returncode}), see {log}:\n{tail}")

@@ -722,3 +722,49 @@ to gmin stepping at mid-rail gate voltages, took 350 CPU s for steps 4 to 1 and 
 the bit-0 step.
 The plain Newton start from the node sets, without noopiter, failed in every step and fell back,
 and a dynamic gmin factor of 1000 fell back further in the late steps.
+
+Where the rx mismatch samples spend their time
+----------------------------------------------
+
+Each deck of the rx bench now ends its log with the CPU time that ngspice used, and the decks of
+tt samples 1 to 3 and of scratch runs of seeds 4 and 7 (schematic) show where a sample goes. A
+deck with nine receivers takes 1.4 s to parse, and one Newton iteration costs about 4.5 ms, 90 %
+of it in evaluating the devices. Three kinds of solve carry most of the time:
+
+* Every operating point starts from zero, because noopiter sends it straight to dynamic gmin
+  stepping, which clears the start and begins with 1 mS on every node. Node sets act only on its
+  first level. Such a solve takes 600 to 700 iterations (about 3 s), whether it is a search step,
+  the first point of a sweep or a fallback.
+* In the threshold sweeps a receiver whose output flips between two points fails the Newton
+  step from the last point, and ngspice solves that point again from zero. About half of the
+  crossings do, so the mid-code sweep took 9 to 33 s and the sweep after trim 11 to 19 s in the
+  samples, against 7 and 5 s at the nominal corner.
+* A search step whose gmin stepping fails goes on to true gmin and source stepping, 14 to 30 s
+  for one step (seed 4 steps 1 and 0, seed 7 step 2).
+
+The plain Newton start does converge from a good start. From node sets at the step's own solution
+it took 6 iterations. It fails only because the receivers that flip start on the wrong side.
+These changes were tried on those decks and dropped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - Newton from the last step's node sets (itl1 = 100 or 1000)
+     - fails, then falls back as before, 25 and 34 s against 16 s (sample 3, step 1)
+   * - itl2 = 100 or 300 in the sweep after trim
+     - the same four solves from zero, 16 and 35 s against 15.5 s
+   * - gminfactor 3, 30 or 100, gshunt = 1e-10, gmin = 1e-11
+     - the same fallbacks, no gain
+   * - source stepping first (gminsteps = 0)
+     - better on some steps, worse on others; seed 4 step 1 went on to the transient start and took 205 s
+   * - a transient of 2 to 10 ns from the last step's state with the new code, then the operating point
+     - 550 to 2,700 iterations, and the operating point after it still started from zero
+   * - a transient of 200 ns instead of the operating point
+     - 740 iterations, and one receiver near its crossing had not settled, so a decision could differ
+
+The rows that carry samples (rx_threshold_mismatch and rx_trimmed_mismatch) need only the sweeps
+and the search, so a mismatch sample now skips the PRBS run, which cost about 9 s a sample. The
+single-receiver deck stays in every sample, because it gives the VLT0 headroom under mismatch.
+The solves from zero remain the main cost of a sample and are still open.

@@ -83,3 +83,42 @@ def test_sign_step_reads_the_last_point_of_the_settling_sweep():
     lines = rx.control(1.2).splitlines()
     sweep = lines.index(f"dc rvref {rx.SHORT} {rx.SHORT + rx.VREF_OHMS} {rx.VREF_OHMS / rx.SETTLE_STEPS}")
     assert lines[sweep + 1:sweep + 3] == ["set filetype=ascii", "write step_5.raw"]
+
+
+def test_deck_log_ends_with_its_cpu_time(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "threshold = 0.6\n")
+    deck = tmp_path / "rx_step_4.sp"
+    deck.write_text("* rx bench\n.end\n")
+    cpu = spice_run.run(deck, tmp_path)
+    last = (tmp_path / "rx_step_4.log").read_text().splitlines()[-1]
+    assert last == f"ngspice CPU time: {cpu:.2f} s"
+    assert spice_run.measures((tmp_path / "rx_step_4.log").read_text(), ["threshold"]) == {"threshold": 0.6}
+
+
+def test_failed_deck_still_logs_its_cpu_time(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "Error: no such vector d1\n", code=1)
+    deck = tmp_path / "rx_trim.sp"
+    deck.write_text("* rx bench\n.end\n")
+    with pytest.raises(spice_run.SimulationError):
+        spice_run.run(deck, tmp_path)
+    assert "ngspice CPU time:" in (tmp_path / "rx_trim.log").read_text()
+
+
+def test_only_a_mismatch_sample_skips_the_prbs_run():
+    assert rx.mismatch_sample({"SIGNOFF_SEED": "3"})
+    assert not rx.mismatch_sample({"SIGNOFF_SEED": ""})
+    assert not rx.mismatch_sample({})
+
+
+def test_prbs_figures_keep_the_sign_of_the_duty_cycle_error():
+    late_rising = rx.prbs_figures([480e-12, 490e-12], [470e-12, 474e-12])
+    assert late_rising["duty_cycle_signed_ps"] == pytest.approx(13.0)
+    assert late_rising["duty_cycle_error_ps"] == pytest.approx(13.0)
+    assert late_rising["ddj_ps"] == pytest.approx(20.0)
+    assert late_rising["rx_delay_ps"] == pytest.approx(478.5)
+    assert late_rising["prbs_edges"] == 4
+    late_falling = rx.prbs_figures([470e-12, 474e-12], [480e-12, 490e-12])
+    assert late_falling["duty_cycle_signed_ps"] == pytest.approx(-13.0)
+    assert late_falling["duty_cycle_error_ps"] == pytest.approx(13.0)
+    with pytest.raises(ValueError):
+        rx.prbs_figures([480e-12], [])
