@@ -723,55 +723,6 @@ the bit-0 step.
 The plain Newton start from the node sets, without noopiter, failed in every step and fell back,
 and a dynamic gmin factor of 1000 fell back further in the late steps.
 
-Net     Extracted (fF)  Net     Extracted (fF)
-======  ==============  ======  ==============
-gin     4.79            x6      1.69
-n1      1.23            c4      1.95
-n1p     3.30            c6      1.58
-s2      1.28            rxp     2.56
-s3      3.99            rxn     2.80
-x4      1.76            pad     8.17
-======  ==============  ======  ==============
-
-Magic extracts every finger as a device of its own, so the extracted netlist holds 185 devices
-against the schematic's 58 instances. A 6 ns pulse through the block alone at tt took about
-6 CPU s on the extracted netlist and about 3 CPU s on the schematic (ngspice, one thread).
-
-Layout failures met while drawing it:
-
-- PMOS PCells side by side at a 1.2 um pitch leave 0.03 um between their pSD boxes (pSD.b). One
-  pSD box now covers each PMOS row.
-- An ntap whose Metal1 missed its via stack left the calibration switch's well floating. DRC then
-  took it for a well on another net and failed NW.b1, NBL.c and NBL.d against the mirror's well
-  0.8 um away. A Metal1 patch joins the tap to the vdd strap.
-- The vdd jumper from the mirror's rail down to the chain's vdd rail was first drawn on Metal3 and
-  crossed the vss strap on the same layer, and LVS reported vdd and vss shorted. The jumper is on
-  Metal4 now.
-- The DAC's a0 and b0 buses, each fed by a single stripe, ended short of their switch rows, so the
-  Metal3 drops landed on nothing and LVS found the DAC drains unmatched. Each bus now runs on to its
-  switch row.
-
-rx_vddr
-~~~~~~~
-
-The vref decoupling of 82 um square cannot be drawn as one MIM, because the kit's DRC allows at
-most 5625 um2 per MIM (MIM.g). The schematic now has two parallel caps of 70 um by 48 um (6720 um2
-against 6724 um2), which also fit the 70 um column of the decoupling grid.
-
-The rsil PCell's SegmentSpacing is the pitch of the segments and not the gap between them. At 0.5u
-the segments of XRZ overlapped and LVS found pg shorted to pgz. At a 1 um pitch the segments are
-0.5 um apart, and then the EXTBlock of each segment fails EXTB.b (0.31 um space). One EXTBlock
-box is now drawn over each resistor.
-
-The 48 um caps get their TopMetal1 only 0.06 um inside the MIM edge, against 0.35 um for the 70 um
-caps, so the TopMetal1 of a vref cap and of the vddr cap below it came 1.61 um apart (TM1.b asks
-1.64 um). The two vref halves are joined on TopMetal1 over their gap, and the vddr cap below them
-sits 1 um lower with a Metal5 bridge that joins its vss plate to theirs.
-
-A dummy's gate strap lies between its active and the rail, and with the rail 0.6 um from the
-active the strap's contact came within 0.07 um of a rail tap (Gat.d). The rails are now 0.8 um
-from the actives.
-=======
 Where the rx mismatch samples spend their time
 ----------------------------------------------
 
@@ -841,4 +792,52 @@ The figures below come from ``signoff run signoff/rx_layout.toml --only drc,lvs,
 40.6 um wide, 3664.3 um² in all, with 188.5 fF of wiring. Each net's figure is the sum of its
 wiring capacitors, to ground and to other nets.
 
-======  ==============  ======  =======
+======  ==============  ======  ==============
+Net     Extracted (fF)  Net     Extracted (fF)
+======  ==============  ======  ==============
+gin     4.79            x6      1.69
+n1      1.23            c4      1.95
+n1p     3.30            c6      1.58
+s2      1.28            rxp     2.56
+s3      3.99            rxn     2.80
+x4      1.76            pad     8.17
+======  ==============  ======  ==============
+
+Magic extracts every finger as a device of its own, so the extracted netlist holds 185 devices
+against the schematic's 58 instances. A 6 ns pulse through the block alone at tt took about
+6 CPU s on the extracted netlist and about 3 CPU s on the schematic (ngspice, one thread).
+
+Layout failures met while drawing it:
+
+- PMOS PCells side by side at a 1.2 um pitch leave 0.03 um between their pSD boxes (pSD.b). One
+  pSD box now covers each PMOS row.
+- An ntap whose Metal1 missed its via stack left the calibration switch's well floating. DRC then
+  took it for a well on another net and failed NW.b1, NBL.c and NBL.d against the mirror's well
+  0.8 um away. A Metal1 patch joins the tap to the vdd strap.
+- The vdd jumper from the mirror's rail down to the chain's vdd rail was first drawn on Metal3 and
+  crossed the vss strap on the same layer, and LVS reported vdd and vss shorted. The jumper is on
+  Metal4 now.
+- The DAC's a0 and b0 buses, each fed by a single stripe, ended short of their switch rows, so the
+  Metal3 drops landed on nothing and LVS found the DAC drains unmatched. Each bus now runs on to its
+  switch row.
+
+rx_vddr
+~~~~~~~
+
+The vref decoupling of 82 um square cannot be drawn as one MIM, because the kit's DRC allows at
+most 5625 um2 per MIM (MIM.g). The schematic now has two parallel caps of 70 um by 48 um (6720 um2
+against 6724 um2), which also fit the 70 um column of the decoupling grid.
+
+The rsil PCell's SegmentSpacing is the pitch of the segments and not the gap between them. At 0.5u
+the segments of XRZ overlapped and LVS found pg shorted to pgz. At a 1 um pitch the segments are
+0.5 um apart, and then the EXTBlock of each segment fails EXTB.b (0.31 um space). One EXTBlock
+box is now drawn over each resistor.
+
+The 48 um caps get their TopMetal1 only 0.06 um inside the MIM edge, against 0.35 um for the 70 um
+caps, so the TopMetal1 of a vref cap and of the vddr cap below it came 1.61 um apart (TM1.b asks
+1.64 um). The two vref halves are joined on TopMetal1 over their gap, and the vddr cap below them
+sits 1 um lower with a Metal5 bridge that joins its vss plate to theirs.
+
+A dummy's gate strap lies between its active and the rail, and with the rail 0.6 um from the
+active the strap's contact came within 0.07 um of a rail tap (Gat.d). The rails are now 0.8 um
+from the actives.
