@@ -61,6 +61,7 @@ model: setup logic-build
 	$(SIGNOFF) sim signoff/dq_slice.toml model --corner $(CORNER)
 
 # Drawn receiver from the kit's PCells, into build/gds
+PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

@@ -4,6 +4,7 @@ Run with `make layout` (klayout -zz -r layout/rx_layout.py). Coordinates are in 
 """
 
 import os
+import sys
 from types import SimpleNamespace
 
 import pya
@@ -850,6 +851,11 @@ def draw_rx_vddr(layout):
 
 
 def main():
+    if pya.Library.library_by_name(LIBRARY) is None:
+        # klayout -r exits 0 on SystemExit with a message, so print and exit with a status
+        print(f"rx_layout: no {LIBRARY} PCell library; set KLAYOUT_PATH to the kit's klayout folder",
+              file=sys.stderr)
+        sys.exit(1)
     os.makedirs(OUT, exist_ok=True)
     for draw in (draw_rx_afe, draw_rx_vddr):
         layout = pya.Layout()
