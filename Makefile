@@ -73,7 +73,7 @@ build/gds/rx_afe.gds: layout/rx_layout.py
 # Magic's extraction of both blocks with each transistor's fingers merged, which every row of
 # dq_slice simulates
 extracted: layout
-	$(SIGNOFF) extract signoff/rx_layout.toml rx_afe rx_vddr
+	$(SIGNOFF) extract layout/extract.toml rx_afe rx_vddr
 	mkdir -p build/pex
 	set -e; for cell in rx_afe rx_vddr; do \
 	  $(PYTHON) layout/reduce_extracted.py build/extracted/$$cell.spice build/pex/$$cell.spice; done
