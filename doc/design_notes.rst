@@ -788,7 +788,7 @@ wells with the NMOS row above it, so that each stage's gate and output cross onl
 between the rows.
 
 The figures below come from ``signoff run signoff/rx_layout.toml --only drc,lvs,pex`` and
-``signoff extract signoff/rx_layout.toml rx_afe`` (extracted, capacitance only). The cell is
+``signoff extract`` of the cell (Magic's extraction, capacitance only). The cell is
 40.6 um wide, 3664.3 um² in all, with 188.5 fF of wiring. Each net's figure is the sum of its
 wiring capacitors, to ground and to other nets.
 
@@ -803,9 +803,10 @@ s3      3.99            rxn     2.80
 x4      1.76            pad     8.17
 ======  ==============  ======  ==============
 
-Magic extracts every finger as a device of its own, so the extracted netlist holds 185 devices
-against the schematic's 58 instances. A 6 ns pulse through the block alone at tt took about
-6 CPU s on the extracted netlist and about 3 CPU s on the schematic (ngspice, one thread).
+Magic extracts every finger as a device of its own, so its netlist holds 185 devices against
+the schematic's 58 instances. A 6 ns pulse through the block alone at tt took about 6 CPU s on
+that netlist and about 3 CPU s on the schematic (ngspice, one thread). The netlist that the
+sign-off simulates is reduced (see Extracted netlist below).
 
 Layout failures met while drawing it:
 
@@ -841,3 +842,27 @@ sits 1 um lower with a Metal5 bridge that joins its vss plate to theirs.
 A dummy's gate strap lies between its active and the rail, and with the rail 0.6 um from the
 active the strap's contact came within 0.07 um of a rail tap (Gat.d). The rails are now 0.8 um
 from the actives.
+
+Extracted netlist
+~~~~~~~~~~~~~~~~~
+
+Magic writes every transistor finger and every rsil segment as a device of its own: 185
+transistors in rx_afe (57 in the schematic) and 109 transistors and 75 resistor segments in
+rx_vddr (33 and 2). rx_afe appears nine times in the lane, so its fingers alone would have added
+about 1,150 PSP instances to the lane's 2,900 devices, and the lane already runs past its CPU
+budget. ``layout/reduce_extracted.py`` (``make extracted``) therefore merges parallel fingers into
+one device with ng fingers and the summed junction areas, joins series resistor segments, and
+drops dummies whose terminals share one net. Every capacitor is kept. Both configurations name the
+reduced netlist, and the sign-off's LVS of it against the schematic and its check of the
+capacitance against Magic's hold it to the layout. The lane at ss_hot with the fingers merged took
+989 CPU s against 973 s on the schematic in the last CI run.
+
+Magic's netlist also has conductors that touch no device: the resistor bodies of rx_vddr (one per
+segment) and a metal piece in rx_afe, each tied to its neighbours only by capacitors. Their nodes
+leave the operating point singular, so every DC solution needed gmin stepping: on the extracted
+receiver the rx bench's decks ran 2 to 4 times slower than on the schematic (the PRBS deck 35 s
+against 9 s at tt) and the DAC step came out 2.13 mV instead of 2.23 mV. Such a node is now taken
+out by the star-mesh transform, exact for capacitors, and the rx bench at tt runs in 62 CPU s with
+the schematic's DC figures (runs of ``signoff sim signoff/dq_slice.toml rx --corner tt`` before and
+after the change).
+

@@ -174,15 +174,18 @@ load), and the VDDR loop with all nine first stages, all charged to the one data
 
 ## Getting started
 
-The project needs the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, and
-`signoff`, the project's sign-off command) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
+The project needs the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, KLayout
+with the kit's PCells, Magic and netgen for `signoff`'s DRC, LVS and extraction, and `signoff`,
+the project's sign-off command) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
 line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is
 on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make lane` | Installs the Python packages, characterises the blocks at tt (or takes the model bench's characterisation of the same netlist), trains a model copy of the lane bit with the logic, runs the transistor lane at the codes found and prints its figures and rows, about 25 minutes on one core. `make lane CORNER=ss_hot` runs another corner. |
-| `make test` | What CI runs: `make logic-build`, the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/`, failing on FAIL or ERROR. |
+| `make test` | What CI runs: `make logic-build`, `make layout` and `make extracted`, the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/` (`rx_layout.toml` and `dq_slice.toml`), failing on FAIL or ERROR. |
+| `make layout` | Draws rx_afe and rx_vddr from the kit's PCells with `layout/rx_layout.py` into `build/gds/`. |
+| `make extracted` | Magic's extraction of both blocks (`layout/extract.toml`), reduced by `layout/reduce_extracted.py` into `build/pex/`, the netlists that both configurations simulate. |
 | `make logic-build` | Builds the logic bench's testbench with the logic and the model in Verilator (`build/logic-build/`, about 40 s), which the logic, model and lane benches and the tests share. It rebuilds only when the sources' hash differs from the stamp beside the binary, and a bench fails on a missing or stale binary. |
 | `make rx`, `make dly`, `make cal`, `make model` | The receiver, delay-line, calibration and model benches at one corner. |
 | `make logic`, `make reset` | The logic bench (training around the model, the case that must end in FAIL, user words at every divider phase) and the reset test with random initial state. |
@@ -192,7 +195,7 @@ on the pending list, `signoff/pending`.
 | `make rx-mismatch CORNER=fs_cold` | The rx bench at one corner with the 20 mismatch samples of its rows moved there from tt, two runs at a time; results in `doc/rx_trim_mismatch.rst`. |
 | `make droop CORNER=ss_hot` | VDDR droop with nine receivers, all bits falling together and the byte going from idle to toggling (row `rx_vddr_droop`, ss_hot and fs_cold). |
 | `make crossed BENCH=dly` | One bench (`dly`, `tx`, `rx_chain`, `rx` or `lane`) at the crossed corners of `bench/crossed_corners.toml`, outside CI; results in `doc/crossed_corners.rst`. |
-| `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first). |
+| `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first); `make layout-plot` remakes `doc/layout.png` alone. |
 
 ## Layout of the repository
 
@@ -201,9 +204,10 @@ on the pending list, `signoff/pending`.
 | `spice/` | One leaf block a file, and the parents that only wire leaves (`dq_tx`, `dqs_tx`, `tx_serialiser`, `dq_rx`, `dqs_rx`) |
 | `channel/` | The coupled interposer model with its pads |
 | `bench/` | The command benches (`lane.py` for the model and lane benches, `characterise.py`, `rx.py`, `dly.py`, `cal.py`, `droop.py`, `logic.py`, `reset.py`), the short transmitter and receive chain decks (`tx.sp`, `rx_chain.sp`), their measurement code (`measure/`), and the crossed-corner configuration |
-| `signoff/` | `dq_slice.toml`, the copy of the locked limits, and `pending` |
+| `layout/` | The layout script of the drawn receiver, the extraction configuration and the netlist reduction |
+| `signoff/` | `dq_slice.toml`, `rx_layout.toml` (the drawn receiver: DRC, LVS, extraction and its threshold row), the copy of the locked limits, and `pending` |
 | `rtl/` | The byte logic in SystemVerilog, one module a file (`files.f` lists them), described in `doc/logic.rst` |
 | `verif/` | The logic bench, the reset test and the sequencer's unit testbench |
 | `model/` | The real-number model of the byte (`byte_model.sv`), its parameter file reader and the link budget (`budget.py`) |
 | `tests/` | Tests of the channel, the model and the measurement code, and the planted faults (`tests/faults/`) |
-| `doc/` | Design review, design notes and plots |
+| `doc/` | Design review, design notes and plots (each PNG made by its generator in `doc/plots/`) |
