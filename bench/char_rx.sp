@@ -5,6 +5,11 @@
 .include char_corner.inc
 .include char_rx_data.inc
 
+* Gear integration: with trap, the start of nine first stages at their threshold stalled at tt
+* (timestep too small) on the extracted receiver, and VDDR rang by 5 to 7 mV in calibration
+* at ff_cold, which gear does not show
+.options method=gear
+
 * supplies and references
 vrx vdd_rx 0 {vdd}
 vpad vdd_pad 0 {vdd}

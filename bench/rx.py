@@ -59,8 +59,10 @@ def code_bits(code):
 # Thresholds, trim, DAC and input pole
 
 def netlist(header, cells, vdd):
-    # Operating points skip the plain Newton start, which never converges on this circuit.
-    lines = ["* rx bench", ".options noopiter", f".include {header}", f".include {cells}", ""]
+    # Operating points skip the plain Newton start, which never converges on this circuit. An
+    # operating point that falls back to the transient start integrates with gear, because trap
+    # stalled there at vref on the extracted receiver (three of the 20 mismatch samples).
+    lines = ["* rx bench", ".options noopiter method=gear", f".include {header}", f".include {cells}", ""]
 
     # vref reaches the receivers through rvref, a short except while the search settles it.
     lines += ["* supplies and reference",
