@@ -866,3 +866,20 @@ out by the star-mesh transform, exact for capacitors, and the rx bench at tt run
 the schematic's DC figures (runs of ``signoff sim signoff/dq_slice.toml rx --corner tt`` before and
 after the change).
 
+Trap integration on the extracted receiver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run on the extracted receiver (commit 79f2ae1) lost two lane corners, two model
+corners and three rx mismatch samples to the integrator. The characterisation's VDDR start-up
+deck (``char_rx.sp``) stalled at tt 15.8 ns into the run with "timestep too small", at the
+instant when VDDR comes up through the trip point of the nine first stages, which sit at their
+threshold in calibration. The node named in the stall moved (en, a DAC node, a splitter output, a
+pad's ESD diode) with changes as small as the floating-conductor step above, so the event itself
+was fragile under trap. At ff_cold the same deck ran but failed the characterisation's settling
+check: VDDR rang by 5 to 7 mV in calibration with trap, on the schematic too with 1 ns steps,
+and by 0.01 mV with gear, so the ringing was trap's own. In the rx bench, seeds 11, 12 and 16
+failed a search step's operating point: gmin and source stepping failed and the transient start
+then stalled at vref. Both decks now integrate with gear (the rx bench only in that transient
+start). Gear passed all three failing steps (33 to 51 CPU s each) and the model bench at tt and
+ff_cold (training 2,484 and 2,475 cycles, 8 bits).
+
