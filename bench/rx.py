@@ -58,11 +58,21 @@ def code_bits(code):
 
 # Thresholds, trim, DAC and input pole
 
-def netlist(header, cells, vdd):
-    # Operating points skip the plain Newton start, which never converges on this circuit. An
-    # operating point that falls back to the transient start integrates with gear, because trap
-    # stalled there at vref on the extracted receiver (three of the 20 mismatch samples).
-    lines = ["* rx bench", ".options noopiter method=gear", f".include {header}", f".include {cells}", ""]
+# Operating points skip the plain Newton start, which never converges on this circuit, and a
+# transient start integrates with gear, where trap stalled at vref on the extracted receiver.
+OPTIONS = ".options noopiter method=gear"
+
+# A search step's operating point tries these in turn. On the extracted receiver each of the first
+# two failed in a few of the 20 mismatch samples (gmin stepping, source stepping and the transient
+# start all failing), and a solved step comes out the same whichever start found it.
+STEP_STARTS = (OPTIONS,
+               ".options noopiter method=gear gminsteps=50 itl1=500",
+               ".options noopiter method=gear rshunt=1e12",
+               ".options method=gear itl1=500")
+
+
+def netlist(header, cells, vdd, options=OPTIONS):
+    lines = ["* rx bench", options, f".include {header}", f".include {cells}", ""]
 
     # vref reaches the receivers through rvref, a short except while the search settles it.
     lines += ["* supplies and reference",
@@ -205,8 +215,8 @@ def decide(state, codes, bit):
     return decided
 
 
-def step_deck(header, cells, vdd, state, codes, bit, name):
-    lines = [netlist(header, cells, vdd), "* start from the last step's solution"] + node_sets(state)
+def step_deck(header, cells, vdd, state, codes, bit, name, options=OPTIONS):
+    lines = [netlist(header, cells, vdd, options), "* start from the last step's solution"] + node_sets(state)
     lines += ["", ".control"] + calibration(vdd) + [f"alter rvref = {SHORT + VREF_OHMS}"]
     for i, code in codes.items():
         lines += set_code(i, code | (1 << bit), vdd)
@@ -297,6 +307,24 @@ def mismatch_sample(environ=os.environ):
     return bool(environ.get("SIGNOFF_SEED", "").strip())
 
 
+def solve_step(folder, header, cells, vdd, state, codes, bit, name):
+    """One search step's operating point, trying each start of STEP_STARTS; returns the CPU."""
+    cpu = 0.0
+    errors = []
+    for attempt, options in enumerate(STEP_STARTS):
+        deck = f"rx_step_{bit}.sp" if attempt == 0 else f"rx_step_{bit}_start{attempt}.sp"
+        path = os.path.join(folder, deck)
+        with open(path, "w") as handle:
+            handle.write(step_deck(header, cells, vdd, state, codes, bit, name, options))
+        try:
+            return cpu + spice_run.run(path, folder, [name])
+        except spice_run.SimulationError as error:
+            cpu += getattr(error, "cpu", 0.0)
+            errors.append(str(error).splitlines()[0])
+            print(f"rx bench: step {bit} start {attempt} failed, trying the next", file=sys.stderr)
+    fail(f"step {bit}: no start found the operating point: " + "; ".join(errors))
+
+
 def ngspice(folder, name, text, outputs=()):
     path = os.path.join(folder, name)
     with open(path, "w") as handle:
@@ -330,8 +358,7 @@ def main():
         codes = decide(state, {i: 32 for i in range(1, DATA_BITS + 1)}, 5)
         for bit in range(4, -1, -1):
             name = f"step_{bit}.raw"
-            deck = step_deck(header, cells, vdd, state, codes, bit, name)
-            _, spent = ngspice(folder, f"rx_step_{bit}.sp", deck, [name])
+            spent = solve_step(folder, header, cells, vdd, state, codes, bit, name)
             cpu += spent
             state = measure.read_last_point(os.path.join(folder, name))
             shifts.append(state["v(vref)"] - VREF)

@@ -74,7 +74,9 @@ def run(deck, folder, outputs=(), limit_s=3600):
         handle.write(f"\nngspice CPU time: {cpu:.2f} s\n")
     if result.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or text.splitlines()[-10:])
-        raise SimulationError(f"{deck.name} failed (exit {result.returncode}), see {log}:\n{tail}")
+        error = SimulationError(f"{deck.name} failed (exit {result.returncode}), see {log}:\n{tail}")
+        error.cpu = cpu
+        raise error
     for name in outputs:
         path = folder / name
         if not path.is_file() or path.stat().st_size == 0:

@@ -122,3 +122,38 @@ def test_prbs_figures_keep_the_sign_of_the_duty_cycle_error():
     assert late_falling["duty_cycle_error_ps"] == pytest.approx(13.0)
     with pytest.raises(ValueError):
         rx.prbs_figures([480e-12], [])
+
+
+def step_inputs():
+    state = {"v(vddr)": 0.97, "v(rxp1)": 0.2, "v(rxn1)": 1.0}
+    return state, {1: 32}
+
+
+def test_failed_step_start_moves_to_the_next_and_counts_its_cpu(tmp_path, monkeypatch):
+    calls = []
+
+    def run(path, folder, outputs):
+        calls.append(Path(path).read_text().splitlines()[1])
+        if len(calls) == 1:
+            error = spice_run.SimulationError("rx_step_3.sp failed (exit 1)")
+            error.cpu = 5.0
+            raise error
+        return 3.0
+
+    monkeypatch.setattr(rx.spice_run, "run", run)
+    state, codes = step_inputs()
+    cpu = rx.solve_step(str(tmp_path), "h.spice", "c.spice", 1.2, state, codes, 3, "step_3.raw")
+    assert cpu == pytest.approx(8.0)
+    assert calls == [rx.STEP_STARTS[0], rx.STEP_STARTS[1]]
+    assert (tmp_path / "rx_step_3_start1.sp").exists()
+
+
+def test_step_with_every_start_failing_fails_the_bench(tmp_path, monkeypatch):
+    def run(path, folder, outputs):
+        raise spice_run.SimulationError(f"{Path(path).name} failed (exit 1)")
+
+    monkeypatch.setattr(rx.spice_run, "run", run)
+    state, codes = step_inputs()
+    with pytest.raises(SystemExit):
+        rx.solve_step(str(tmp_path), "h.spice", "c.spice", 1.2, state, codes, 0, "step_0.raw")
+    assert len(list(tmp_path.glob("rx_step_0*.sp"))) == len(rx.STEP_STARTS)
