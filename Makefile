@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots layout extracted layout-plot clean
+.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots eye-plots margin-plot layout extracted layout-plot clean
 
 all: test
 
@@ -145,10 +145,21 @@ test: logic-build layout extracted unit lock signoff
 # PNGs in doc/, each from its generator in doc/plots/
 plots: setup
 	$(PYTHON) doc/plots/channel_loss.py
-	$(MAKE) lane CORNER=tt
-	$(PYTHON) doc/plots/lane_eye.py
+	$(MAKE) eye-plots margin-plot
 	$(MAKE) training-trace
 	$(MAKE) layout-plot
+
+# Lane bench folder with a folder for each corner, by default the one that make signoff leaves.
+# After make lane CORNER=tt and CORNER=ss_hot, LANE_RUN=build/signoff/dq_slice.sim.lane/spec/lane.
+LANE_RUN ?= build/signoff/dq_slice/spec/lane
+
+eye-plots: setup
+	$(PYTHON) doc/plots/lane_eye.py $(LANE_RUN) tt doc/eye_tt.png
+	$(PYTHON) doc/plots/lane_eye.py $(LANE_RUN) ss_hot doc/eye_ss_hot.png
+
+# Model pass map of the lane bit at tt beside the transistor code sweep's points
+margin-plot: setup
+	$(PYTHON) doc/plots/strobe_margin.py $(LANE_RUN)/tt/lane_training/pass_map.txt doc/strobe_margin.png
 
 layout-plot: setup layout
 	$(PYTHON) doc/plots/layout.py

@@ -195,7 +195,7 @@ on the pending list, `signoff/pending`.
 | `make rx-mismatch CORNER=fs_cold` | The rx bench at one corner with the 20 mismatch samples of its rows moved there from tt, two runs at a time; results in `doc/rx_trim_mismatch.rst`. |
 | `make droop CORNER=ss_hot` | VDDR droop with nine receivers, all bits falling together and the byte going from idle to toggling (row `rx_vddr_droop`, ss_hot and fs_cold). |
 | `make crossed BENCH=dly` | One bench (`dly`, `tx`, `rx_chain`, `rx` or `lane`) at the crossed corners of `bench/crossed_corners.toml`, outside CI; results in `doc/crossed_corners.rst`. |
-| `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first); `make layout-plot` remakes `doc/layout.png` alone. |
+| `make plots` | Remakes the PNGs in `doc/`. `make eye-plots` and `make margin-plot` take the lane bench's folders at tt and ss_hot from the last `make signoff` (or `LANE_RUN=...`), and `make layout-plot` remakes `doc/layout.png` alone. |
 
 ## Layout of the repository
 
