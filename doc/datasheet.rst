@@ -1,0 +1,898 @@
+DQ byte slice datasheet
+=======================
+
+The slice carries one HBM-style data byte, eight DQ pins and the forwarded strobe DQS, across a
+3 mm silicon interposer at 2.0 Gb/s per pin, DDR against a 1 GHz strobe. It is built on IHP
+SG13G2 from sg13_lv devices at 1.2 V, with rsil and cap_cmim as its passives. Each receiver is a
+chain of inverters whose first stage runs from VDDR, a local supply that a replica loop regulates
+so that the inverter's logical threshold equals the shared 0.6 V reference, and a per-bit offset
+DAC at its input makes the fine threshold moves. The byte logic, in SystemVerilog on a 125 MHz
+word clock, serialises a 16-bit word per pin, trains the strobe delay and the eight offset codes
+by itself, and returns aligned words.
+
+A byte is made of the blocks below. Every analog block is a hand-written SPICE subcircuit, and
+the parents (``dq_tx``, ``dqs_tx``, ``tx_serialiser``, ``dq_rx``, ``dqs_rx``) only wire them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Block
+     - In a byte
+     - Function
+   * - ``tx_mux2``
+     - 57
+     - 2:1 mux, seven per pin as the 8:1 serialiser tree (250 MHz, 500 MHz and 1 GHz stages),
+       and one with fixed data in front of the DQS driver so that strobe and data edges leave
+       together
+   * - ``tx_driver``
+     - 9
+     - Unterminated push-pull pad driver with a break-before-make pre-driver. ``oe`` low puts
+       the pad in high impedance.
+   * - ``rx_afe``
+     - 9
+     - Calibration switch from pad to vref, series R_os of about 400 ohm, offset DAC (sign and
+       5 bits), three inverter stages on VDDR and a phase splitter giving ``rxp`` and ``rxn``
+   * - ``rx_vddr``
+     - 1
+     - Replica loop that sets VDDR, the DAC's bias from ``ibias``, and the decoupling of VDDR and
+       vref
+   * - ``dly_line``
+     - 1
+     - Strobe delay of 128 codes, one switched unit load per thermometer bit
+   * - ``rx_ckdist``
+     - 1
+     - Complementary sampler clocks ``clke`` and ``clko`` for the whole byte
+   * - ``clk_div``
+     - 1
+     - The delayed strobe divided by 2 and 4, giving ``rx_clk4`` to the logic
+   * - ``rx_sampler``
+     - 16
+     - StrongARM sampler with a NAND latch, even (``clke``) and odd (``clko``) per pin
+   * - ``rx_latch``
+     - 16
+     - Retiming latch that puts both samplers' bits on one clock edge
+   * - ``rx_deser4``
+     - 16
+     - 1:4 flip-flop deserialiser
+   * - ``byte_logic``
+     - 1
+     - Transmit and receive gearboxes, PRBS7 generators and checkers, word aligners, delay code,
+       training sequencer and registers (the document on the byte logic)
+
+In the transmit path the logic hands each pin two 8-bit frames per word clock on ``ck250``. The
+serialiser sends them one bit a UI (``d0`` first) into the driver and the line. At the far end
+``rx_afe`` compares the pad with the VDDR-referenced inverter threshold, and the two samplers take
+the bit on each edge of the delayed strobe. Each deserialiser hands four bits to the logic on
+``rx_clk4``, which crosses them into the word clock through a FIFO.
+
+Pins and levels
+---------------
+
+The slice has one supply, ``vdd``, for every block. The lane bench splits it into separate
+sources only to divide the energy between the parts. Every logic-level pin swings from ``vss`` to
+``vdd``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 20 48
+
+   * - Pin
+     - Block
+     - Level
+     - Notes
+   * - ``vdd``, ``vss``
+     - every block
+     - 1.2 V +-5 %
+     - Junction temperature -40 to 125 C
+   * - ``pad``
+     - ``tx_driver``, ``rx_afe``
+     - 0 to ``vdd``
+     - One DQ pad per pin and one DQS pad. The driver's output resistance and the pad eye are
+       under Characteristics. The benches put the kit's ESD diodes (diodevdd_2kv,
+       diodevss_2kv) and pad metal, about 180 fF together, at each end of a line.
+   * - ``vref``
+     - ``rx_vddr``, every ``rx_afe``
+     - 0.6 V
+     - Shared reference. The benches feed it through 2 kohm, the source impedance of a resistive
+       reference. ``rx_vddr`` decouples it with cap_cmim.
+   * - ``ibias``
+     - ``rx_vddr``
+     - 10 uA into the pin
+     - Bias of the loop's error amplifier and of the offset DAC
+   * - ``vddr``
+     - ``rx_vddr`` to every ``rx_afe``
+     - 0.85 to 1.04 V
+     - Regulated supply of the inverter stages of the nine receivers, internal to the byte. The
+       range is the lane's mean VDDR over the five corners.
+   * - ``nbias``, ``pbias``
+     - ``rx_vddr`` to every ``rx_afe``
+     - analog
+     - Offset DAC bias (``nbias``) and first-stage load bias (``pbias``), internal to the byte
+   * - ``en``
+     - ``rx_vddr``
+     - logic, high enables
+     - From the logic's ``vddr_en``
+   * - ``cal``
+     - ``rx_afe``
+     - logic, high calibrates
+     - Connects the pad node to vref through the calibration switch. From the logic's ``cal``
+       for the DQ receivers. The DQS receiver's is tied low.
+   * - ``os5`` to ``os0``
+     - ``rx_afe``
+     - logic
+     - Offset code. ``os5`` = 1 raises the pad threshold by the magnitude ``os4:os0`` in DAC
+       steps, ``os5`` = 0 lowers it, and codes 32 and 0 both have zero magnitude. From the
+       logic's ``os_code`` for the DQ receivers. The DQS receiver's is tied to mid code (32).
+   * - ``d0`` to ``d7``
+     - ``dq_tx``
+     - logic
+     - Serialiser frame from the logic's ``tx_d``, ``d0`` sent first. The inputs may change from
+       0 to 3.9 ns after a rising edge of ``ck250``.
+   * - ``ck250``, ``ck500``, ``ck1g`` and complements
+     - ``dq_tx``, ``dqs_tx``
+     - logic
+     - Serialiser clocks of 250 MHz, 500 MHz and 1 GHz from one source with ``ck250`` and
+       ``clk_word``. ``ck500`` rises 1.13 ns and ``ck1g`` 0.75 ns after a ``ck250`` rising edge,
+       and a frame taken on a ``ck250`` rising edge leaves from the ``ck1g`` falling edge
+       5.25 ns later.
+   * - ``oe``
+     - ``tx_driver``
+     - logic, high drives
+     - ``dq_oe`` for the eight DQ drivers, ``dqs_oe`` (always high) for the DQS driver
+   * - ``sel126`` to ``sel0``
+     - ``dly_line``
+     - logic
+     - Thermometer delay code from the logic's ``dly_sel``. Code c sets ``sel0`` to
+       ``sel(c-1)``.
+   * - ``rst``
+     - ``clk_div``
+     - logic, high resets
+     - Holds the divider in reset at power-up. Its release reaches the counter two clock edges
+       later, just after a rising edge.
+   * - ``qe3`` to ``qe0``, ``qo3`` to ``qo0``
+     - ``dq_rx``
+     - logic
+     - Even and odd deserialiser outputs on ``rx_clk4`` (``q0`` the oldest), to the logic's
+       ``q_even`` and ``q_odd``
+   * - ``clk4``
+     - ``dqs_rx``
+     - logic, 250 MHz
+     - ``rx_clk4`` to the logic, the delayed strobe divided by 4 with an unknown phase to
+       ``clk_word``
+
+The logic's ports (``rtl/byte_logic.sv``) are listed below. Pin p of the byte takes the bits
+given in each port's description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 8 14 54
+
+   * - Port
+     - Width
+     - Dir
+     - Clock
+     - Function
+   * - ``clk_word``
+     - 1
+     - in
+     - 125 MHz
+     - Word clock
+   * - ``ck250``
+     - 1
+     - in
+     - 250 MHz
+     - Transmit clock, from the same source as ``clk_word`` with coincident rising edges
+   * - ``rst_n``
+     - 1
+     - in
+     - async
+     - Reset, active low. The word-clock domain releases on the second ``clk_word`` edge after
+       it rises, the ``rx_clk4`` domain on the second ``rx_clk4`` edge.
+   * - ``rx_clk4``
+     - 1
+     - in
+     - 250 MHz
+     - Strobe divided by 4, from ``dqs_rx``
+   * - ``tx_d``
+     - 64
+     - out
+     - ``ck250``
+     - Serialiser frames, pin p at [8p+7:8p] as ``d7`` to ``d0``
+   * - ``dq_oe``, ``dqs_oe``
+     - 1, 1
+     - out
+     - ``clk_word``
+     - Driver enables. ``dqs_oe`` is high from reset, since the samplers, deserialisers and
+       ``rx_clk4`` all run from the strobe.
+   * - ``vddr_en``
+     - 1
+     - out
+     - ``clk_word``
+     - VDDR loop on, from the first start or CTRL.vddr_on, and held high after that
+   * - ``cal``
+     - 8
+     - out
+     - ``clk_word``
+     - Calibration switch of pin p
+   * - ``os_code``
+     - 48
+     - out
+     - ``clk_word``
+     - Offset code of pin p at [6p+5:6p], mid code (32) after reset
+   * - ``dly_sel``
+     - 127
+     - out
+     - ``clk_word``
+     - Thermometer delay code, which moves at most one step a word clock
+   * - ``q_even``, ``q_odd``
+     - 32, 32
+     - in
+     - ``rx_clk4``
+     - Deserialiser outputs, pin p at [4p+3:4p] as ``q3`` to ``q0``
+   * - ``tx_word``
+     - 128
+     - in
+     - ``clk_word``
+     - User data, pin p at [16p+15:16p], bit 0 sent first
+   * - ``rx_word``, ``rx_valid``
+     - 128, 1
+     - out
+     - ``clk_word``
+     - Aligned received words in the same order, and their valid flag
+   * - ``reg_write``, ``reg_addr``, ``reg_wdata``
+     - 1, 6, 32
+     - in
+     - ``clk_word``
+     - Register write port. A write takes effect on the edge that samples ``reg_write``.
+   * - ``reg_rdata``
+     - 32
+     - out
+     - ``clk_word``
+     - Register at ``reg_addr``, one clock later
+
+Operating conditions
+--------------------
+
+Every transistor figure below comes from one of five corners of process, supply and temperature.
+The resistor, capacitor and bipolar corners go with the MOS corner at ss_hot (worst case) and
+ff_cold (best case) and stay typical elsewhere.
+
+=======  =======  ==========  ===============  ==========
+Corner   Process  Supply (V)  Temperature (C)  Passives
+=======  =======  ==========  ===============  ==========
+tt       tt       1.20        27               typical
+ss_hot   ss       1.14        125              worst case
+ff_cold  ff       1.26        -40              best case
+fs_cold  fs       1.14        -40              typical
+sf_hot   sf       1.26        125              typical
+=======  =======  ==========  ===============  ==========
+
+The channel is the project's own model of three coupled 3 mm interposer lines (RLGC ladders with
+skin and dielectric loss, 2 dB at 1 GHz, 25 % mutual capacitance per neighbour), and no
+compliance with a standard is claimed. Each victim line has both neighbours switching in opposite
+phase in the lane bench.
+
+.. figure:: channel_loss.png
+
+   The magnitude of S21 of the victim line in a 50 ohm system, bare and with the pads, from the
+   channel model (``make plots``).
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 18 18 28
+
+   * - Mode
+     - Entered by
+     - DQ drivers
+     - DQ receivers
+     - Logic
+   * - Reset
+     - ``rst_n`` low
+     - off
+     - pad
+     - Phase IDLE, delay code 0, offset codes at mid code, ``vddr_en`` low, DQS driver on
+   * - Calibration
+     - start (WAIT and OFFSET), or CTRL.cal_on outside training
+     - off
+     - calibration switch, pad node on vref
+     - Offset search on the sampler outputs, clocked by the running strobe
+   * - Training
+     - start (STROBE, CENTRE, ALIGN)
+     - PRBS7, then the known word
+     - pad
+     - Strobe sweep, centring and word alignment
+   * - Mission
+     - DONE, or FAIL with a cause
+     - PRBS7, or ``tx_word`` with CTRL.user_data
+     - pad
+     - Codes held, PRBS7 checkers count while CTRL.prbs_check is set
+
+The strobe never stops, so the DQS receiver stays in mission mode at its mid code through every
+mode. Outside training the codes can be set by hand: CTRL.offset_set takes the offset codes from
+OFFSET_SET_LO and OFFSET_SET_HI, and CTRL.delay_set walks the delay code to DELAY_SET one step a
+word clock. A new start can be written from any phase and begins again at WAIT.
+
+Training sequence
+-----------------
+
+Writing CTRL.start runs the phases below in order. Each phase has its own bound and fails with
+the time-out cause when it reaches it, and the sequencer's own time-out of 3,584 word clocks backs
+them up, so a failure is flagged inside the specification's 4,096 word clocks. Times are at
+``clk_word`` = 125 MHz (8 ns a word clock).
+
+==================  ================================  ==================================  ===================  ==========
+Phase               Work                              Typical on the model (word clocks)  Bound (word clocks)  Bound (us)
+==================  ================================  ==================================  ===================  ==========
+WAIT                VDDR settles, delay walks to 0    256                                 256                  2.048
+OFFSET              6 search steps of 10 word clocks  60                                  64                   0.512
+STROBE              128 codes of 16 word clocks       2,048                               2,048                16.384
+CENTRE              walk to the chosen centre         129 less the centre code            128                  1.024
+ALIGN               rotation of each pin              about 13                            32                   0.256
+Sequencer time-out                                                                        3,584                28.672
+Specification                                                                             4,096                32.768
+==================  ================================  ==================================  ===================  ==========
+
+The model bench trains the logic on the byte model with parameters from the corner's
+characterisation, at byte skews of -0.3, 0 and +0.3 UI with per-bit skews within +-0.1 UI, and
+prints the most word clocks taken (``training_cycles``). The lane bench's own training of the
+lane bit, with both neighbours in opposite phase and no skew, is given beside it.
+
+=================================================================  =====  ======  =======  =======  ======
+Training, model                                                    tt     ss_hot  ff_cold  fs_cold  sf_hot
+=================================================================  =====  ======  =======  =======  ======
+Word clocks, worst of three skews                                  2,484  2,490   2,475    2,483    2,487
+Time at 125 MHz (us)                                               19.87  19.92   19.80    19.86    19.90
+Bits trained, worst case                                           8      8       8        8        8
+Lane bit's training, word clocks                                   2,455  2,482   2,430    2,471    2,486
+Byte skew sweep, largest distance from the common-eye centre (UI)  0.016  0.031   0.018    0.020    0.023
+Byte skew sweep, trainings that failed                             0      0       0        0        0
+=================================================================  =====  ======  =======  =======  ======
+
+Register map
+------------
+
+The registers sit on ``clk_word``. Reads of an address not listed return 0, and writes to it are
+ignored.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 8 12 54
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x00
+     - CTRL
+     - R/W
+     - 0
+     - [0] start, write 1 (reads 0); [1] prbs_check, mission checkers on (their counts hold at 0
+       while off); [2] user_data, drivers send ``tx_word`` (else PRBS7); [3] vddr_on, VDDR on
+       without training; [4] offset_set, offset codes from OFFSET_SET; [5] delay_set, delay code
+       walks to DELAY_SET; [6] cal_on, pads on the calibration switch and drivers off; [7]
+       tx_on, drivers on before the first training. Bits 4 to 7 act only outside training.
+   * - 0x01
+     - STATUS
+     - R
+     - 0
+     - [3:0] phase, [7:4] cause, [15:8] pins that trained, [31:16] word clocks from start to
+       DONE or FAIL (saturating)
+   * - 0x02
+     - DELAY
+     - R
+     - 0
+     - [6:0] delay code now
+   * - 0x03
+     - OFFSET_LO
+     - R
+     - 0x820820
+     - Offset code of pin p (0 to 3) at [6p+5:6p]
+   * - 0x04
+     - OFFSET_HI
+     - R
+     - 0x820820
+     - Offset code of pin p (4 to 7) at [6(p-4)+5:6(p-4)]
+   * - 0x05
+     - ALIGN
+     - R
+     - 0
+     - Word rotation of pin p at [4p+3:4p]
+   * - 0x06
+     - DELAY_SET
+     - R/W
+     - 0
+     - [6:0] delay code for delay_set
+   * - 0x07
+     - EYE
+     - R
+     - 0
+     - [6:0] chosen centre, [14:8] first code of the chosen run, [23:16] its length in codes
+   * - 0x08 to 0x0F
+     - ERRORS
+     - R
+     - 0
+     - [15:0] PRBS7 error count of pin (address - 8), saturating
+   * - 0x10
+     - OFFSET_SET_LO
+     - R/W
+     - 0x820820
+     - Offset codes of pins 0 to 3 for offset_set, as OFFSET_LO
+   * - 0x11
+     - OFFSET_SET_HI
+     - R/W
+     - 0x820820
+     - Offset codes of pins 4 to 7 for offset_set, as OFFSET_HI
+
+=====  ======  =====  ============================
+Phase  Name    Cause  Name
+=====  ======  =====  ============================
+0      IDLE    0      none
+1      WAIT    1      no closed common eye
+2      OFFSET  2      offset search at a rail code
+3      STROBE  3      time-out
+4      CENTRE
+5      ALIGN
+6      DONE
+7      FAIL
+=====  ======  =====  ============================
+
+A pin has trained when its offset search saw a crossing and its rotation was found. For example,
+the lane bench's training of the lane bit at tt in the CI run (see Characteristics) took the
+closed run of 36 codes from code 34 and chose its centre, code 51, so EYE reads 0x00242233.
+
+Characteristics
+---------------
+
+Every figure below comes from the CI run of commit 2e3afb0 on a clean clone (``.ci/run``, which
+runs ``make test``, 20 December 2026 from 21:04 UTC, 40 minutes on 8 cores) and its ``signoff run
+signoff/dq_slice.toml``, unless a table names another run. The verdict of that configuration was
+SIGNOFF FAIL. The flow's rows failed as listed in ``signoff/pending``, and the two mismatch rows
+of the receiver threshold ended in error because one of their 20 samples gave no figure (see
+Receiver). ``make test`` stops at the first configuration that fails, so the drawn receiver's own
+configuration, ``signoff/rx_layout.toml`` (DRC, LVS and its threshold row), did not run in it.
+
+Each figure is marked with the netlist that made it:
+
+- extracted: rx_afe and rx_vddr from Magic's extraction of the drawn cells, reduced by
+  ``make extracted``, and every other block from its schematic. This is what every row of the
+  slice's configuration simulates wherever a receiver is present. The sign-off report calls the
+  lane's stretch rows met on the schematic, because the lane's other blocks have no layout.
+- schematic: the blocks' transistor netlists with junction areas and estimated wire loads, where
+  no drawn block takes part.
+- model: the real-number byte model, with parameters from the corner's characterisation on the
+  extracted receiver and the other blocks' schematics.
+- logic: a simulation of the byte logic alone.
+
+A PRBS7 run of 127 bits shows that the lane works and proves no error rate, since ngspice's
+devices make no noise in transient.
+
+Specification
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 30 10 10
+
+   * - Row
+     - Requirement
+     - Result
+     - Netlist
+     - State
+   * - ``prbs_tt``
+     - PRBS7 bit errors through the channel, opposite-phase neighbours, trained codes
+     - 0 (at most 0) at tt
+     - extracted
+     - met
+   * - ``prbs_bits_tt``
+     - PRBS7 bits compared with those sent
+     - 127 (at least 127) at tt
+     - extracted
+     - met
+   * - ``prbs_corners``
+     - PRBS7 bit errors through the channel, opposite-phase neighbours, trained codes
+     - 0 (at most 0) at tt; 5 values from 0 to 0
+     - extracted
+     - met
+   * - ``prbs_bits_corners``
+     - PRBS7 bits compared with those sent
+     - 127 (at least 127) at tt; 5 values from 127 to 127
+     - extracted
+     - met
+   * - ``eye_width``
+     - Eye width at the sampler input, extracted receiver
+     - 0.917547 UI (at least 0.5) at ss_hot
+     - extracted
+     - met
+   * - ``eye_width_stretch``
+     - Eye width at the sampler input, extracted receiver (stretch)
+     - 0.917547 UI (at least 0.6) at ss_hot
+     - extracted
+     - met (stretch)
+   * - ``pad_eye_height``
+     - Eye height at the receive pad, with aggressors
+     - 1139.47 mV (at least 400) at ss_hot
+     - extracted
+     - met
+   * - ``energy``
+     - Energy per bit of the whole slice, strobe path counted in full
+     - 3.65373 pJ/bit (at most 12) at tt
+     - extracted
+     - met
+   * - ``energy_stretch``
+     - Energy per bit of the whole slice, strobe path counted in full (stretch)
+     - 3.65373 pJ/bit (at most 6) at tt
+     - extracted
+     - met (stretch)
+   * - ``model_agreement``
+     - Model eye width against the transistor lane
+     - 5.08637 % (at most 20) at fs_cold; 5 values from 2.7482 to 5.0864
+     - extracted
+     - met
+   * - ``rx_threshold``
+     - Receiver threshold from the reference, before trim
+     - 7 mV (at most 40) at sf_hot; 5 values from 1 to 7
+     - extracted
+     - met
+   * - ``rx_threshold_mismatch``
+     - Receiver threshold from the reference, before trim, mismatch
+     - 1 of 20 runs gave no value (see below)
+     - extracted
+     - error
+   * - ``rx_trimmed``
+     - Receiver threshold from the reference, after offset trim
+     - 3.5 mV (at most 15) at sf_hot; 5 values from 0.5 to 3.5
+     - extracted
+     - met
+   * - ``rx_trimmed_mismatch``
+     - Receiver threshold from the reference, after offset trim, mismatch
+     - 1 of 20 runs gave no value (see below)
+     - extracted
+     - error
+   * - ``dly_range``
+     - Strobe delay range
+     - 1039.21 ps (at least 550) at ff_cold
+     - schematic
+     - met
+   * - ``dly_step``
+     - Largest strobe delay step
+     - 21.8623 ps (at most 35) at ss_hot
+     - schematic
+     - met
+   * - ``training_cycles``
+     - Word clocks to train the byte, +-0.3 UI byte skew and +-0.1 UI bit skew
+     - 2490 cycles (at most 4096) at ss_hot; 5 values from 2475 to 2490
+     - model
+     - met
+   * - ``training_bits``
+     - Bits of the byte that trained, in the worst skew case
+     - 8 (at least 8) at tt; 5 values from 8 to 8
+     - model
+     - met
+   * - ``logic_bench``
+     - Failures of the self-checking logic bench around the model
+     - 0 (at most 0) at tt
+     - model
+     - met
+   * - ``logic_cal_fail``
+     - The case where calibration can't succeed is flagged
+     - 1 (at least 1) at tt
+     - model
+     - met
+   * - ``reset_unknowns``
+     - Logic outputs unknown after reset, in Icarus
+     - 0 (at most 0) at tt
+     - logic
+     - met
+   * - ``route_violations``
+     - Violations left in the routed logic
+     - no figure, the logic's OpenROAD flow is not built yet
+     - logic
+     - not built
+   * - ``setup_slack_slow``
+     - Logic setup slack, slow corner, 5 % derate
+     - no figure, the logic's OpenROAD flow is not built yet
+     - logic
+     - not built
+   * - ``hold_slack_slow``
+     - Logic hold slack, slow corner, 5 % derate
+     - no figure, the logic's OpenROAD flow is not built yet
+     - logic
+     - not built
+   * - ``setup_slack_fast``
+     - Logic setup slack, fast corner, 5 % derate
+     - no figure, the logic's OpenROAD flow is not built yet
+     - logic
+     - not built
+   * - ``hold_slack_fast``
+     - Logic hold slack, fast corner, 5 % derate
+     - no figure, the logic's OpenROAD flow is not built yet
+     - logic
+     - not built
+   * - ``cal_on_strobe``
+     - A DQ receiver in calibration, clocked by the running strobe, reads all ones two offset codes below its trip and all zeros two above
+     - 1 (at least 1) at tt
+     - extracted
+     - met
+   * - ``rx_chain_bits_ss_cold``
+     - Bit errors through samplers, retiming latches and deserialisers, 20 mV input, ss at -40 C
+     - 0 (at most 0) at ss_hot temp=-40
+     - schematic
+     - met
+   * - ``rx_duty_cycle``
+     - Receiver duty-cycle error, pad to rxp-rxn, PRBS7 at 2 Gb/s through the driver's impedance and edge
+     - 9.653 ps (at most 25) at tt; 5 values from 2.781 to 9.653
+     - extracted
+     - met
+   * - ``rx_vddr_droop``
+     - Peak VDDR deviation with nine receivers, all bits falling together and a byte going from idle to toggling
+     - 18.16 mV (at most 30) at ss_hot; 2 values from 15.63 to 18.16
+     - extracted
+     - met
+
+Lane
+~~~~
+
+The lane is one DQ bit and the strobe on transistors, every block of the data path, carrying
+PRBS7 through the coupled channel with both neighbours switching in opposite phase, at the strobe
+and offset codes that the logic found on a model copy of the lane bit. The seven other bits of the
+byte are there as loads on VDDR and on the strobe's clocks. The sampling offsets are each
+sampler's decision instant from the eye centre, later positive.
+
+================================================  ======  ======  =======  =======  ======
+Lane bench, extracted                             tt      ss_hot  ff_cold  fs_cold  sf_hot
+================================================  ======  ======  =======  =======  ======
+PRBS7 bit errors                                  0       0       0        0        0
+Bits compared                                     127     127     127      127      127
+Strobe code from the logic                        51      24      76       35       20
+Victim offset code from the logic                 1       1       32       33       2
+Eye width at the sampler input (UI)               0.927   0.918   0.934    0.893    0.947
+Eye width, model copy of the lane bit (UI)        0.956   0.960   0.963    0.938    0.973
+Eye width, link budget (UI)                       0.945   0.911   0.962    0.921    0.919
+Model against transistors, eye width (%)          3.1     4.6     3.2      5.1      2.7
+Even sampler from the eye centre (UI)             -0.090  -0.105  -0.034   -0.084   -0.036
+Even sampler, model (UI)                          -0.011  +0.028  -0.005   -0.006   +0.031
+Odd sampler from the eye centre (UI)              -0.090  -0.143  -0.031   -0.036   -0.123
+Odd sampler, model (UI)                           -0.022  -0.027  -0.007   +0.031   -0.053
+Receiver duty-cycle error, pad to rxp-rxn (ps)    -7.3    -7.3    -17.2    -10.7    -17.7
+Eye height at the receive pad (mV)                1,198   1,139   1,260    1,138    1,258
+Eye height, link budget (mV)                      1,188   1,128   1,252    1,128    1,246
+Pad swing (mV)                                    1,200   1,140   1,260    1,140    1,260
+Driver output resistance at mid-rail (ohm)        39.6    57.5    28.1     41.8     39.9
+Driver edge, 20 to 80 % (ps)                      28      40      21       29       29
+VDDR (V)                                          0.962   0.915   0.975    1.036    0.855
+VDDR worst deviation (mV)                         17.7    13.8    14.8     16.3     14.8
+vref worst deviation (mV)                         +1.66   +1.41   +1.94    +1.51    +2.37
+Largest strobe delay step, characterisation (ps)  13.3    21.1    8.4      15.0     12.5
+================================================  ======  ======  =======  =======  ======
+
+.. figure:: eye_tt.png
+
+   The lane's eye at tt, at the receive pad and at the sampler input, folded over 2 UI and
+   centred on the eye, from the lane bench of the CI run above (extracted receiver, ``make
+   eye-plots``).
+
+.. figure:: eye_ss_hot.png
+
+   The same at ss_hot, the corner of the specification's eye rows.
+
+Receiver
+~~~~~~~~
+
+The rx bench hangs nine receivers on one VDDR loop with vref through 2 kohm, trims the eight DQ
+receivers together, and drives one pad with PRBS7 through the driver's impedance and edge.
+
+========================================  =====  ======  =======  =======  ======
+rx bench, extracted                       tt     ss_hot  ff_cold  fs_cold  sf_hot
+========================================  =====  ======  =======  =======  ======
+Threshold from vref before trim (mV)      3.0    3.0     1.0      1.0      7.0
+Threshold from vref after trim (mV)       2.5    1.5     1.5      0.5      3.5
+DQS receiver at mid code, from vref (mV)  3.0    3.0     1.0      -1.0     5.0
+DAC step (mV)                             2.23   2.19    2.26     2.08     2.35
+DAC range each way (mV)                   67.5   66.5    68.5     63.5     70.5
+VDDR (V)                                  0.971  0.929   0.980    1.044    0.867
+VLT0 headroom over 0.6 V (mV)             145    127     187      47       267
+R_os time constant (ps)                   16     20      12       12       21
+Duty-cycle error, pad to rxp-rxn (ps)     9.7    2.8     8.0      9.6      7.4
+Data-dependent jitter (ps)                11.6   7.4     9.1      11.3     11.1
+Pad to rxp-rxn delay (ps)                 448    634     338      421      514
+vref shift while eight bits trim (mV)     22.2   14.7    48.1     3.4      42.0
+========================================  =====  ======  =======  =======  ======
+
+The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). In the 19 that gave
+figures, the worst of the nine receivers sits 7.0 to 31.0 mV from vref before trim
+(limit 40 mV) and 1.5 to 3.5 mV after trim (limit 15 mV). Sample 15 stopped in a step of its trim
+search, where gmin stepping, source stepping and the transient start all failed to find an
+operating point (timestep too small, at node vref). It gave no figure, so the rows
+``rx_threshold_mismatch`` and ``rx_trimmed_mismatch`` ended in error and are not met in this run.
+
+Strobe path, VDDR and calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 14 14 12
+
+   * - Figure
+     - Bench, netlist
+     - Corner
+     - Value
+     - Limit
+   * - Strobe delay range, code 0 to 127
+     - dly, schematic
+     - ff_cold
+     - 1,039 ps
+     - at least 550 ps
+   * - Largest strobe delay step
+     - dly, schematic
+     - ss_hot
+     - 21.9 ps
+     - at most 35 ps
+   * - Strobe delay range at the slow corner
+     - dly, schematic
+     - ss_hot
+     - 2,648 ps
+     -
+   * - Strobe pad to sampler clock, code 0 and code 127
+     - dly, schematic
+     - ff_cold
+     - 1,118 and 2,157 ps
+     -
+   * - Strobe pad to sampler clock, code 0 and code 127
+     - dly, schematic
+     - ss_hot
+     - 2,211 and 4,859 ps
+     -
+   * - Narrowest output pulse with the code stepping under a running strobe
+     - dly, schematic
+     - ss_hot
+     - 477 ps
+     -
+   * - VDDR droop, nine receivers, byte from idle to toggling
+     - droop, extracted
+     - ss_hot, fs_cold
+     - 18.2 mV, 15.6 mV
+     - at most 30 mV
+   * - vref kick with nine pads switching
+     - droop, extracted
+     - ss_hot, fs_cold
+     - 3.7 mV, 4.0 mV
+     -
+   * - One DQ receiver in calibration on the running strobe: all 24 bits read one at the lower
+       code and zero at the upper
+     - cal, extracted
+     - tt
+     - codes 2 and 34 around 32
+     -
+   * - Supply and temperature change tolerated between retrainings
+     - strobe drift runs
+     -
+     - not yet measured
+     -
+   * - Receive chain bit errors after the front end, 20 mV input
+     - rx_chain, schematic
+     - ss at -40 C
+     - 0 in 72 bits
+     - 0
+
+Energy per bit
+--------------
+
+The lane bench integrates each supply over the 127 compared bits and charges the strobe path in
+full to the one data bit. The data transmitter is the serialiser and driver of the bit. The strobe
+transmitter is the DQS mux and driver. The data receiver is the bit's receive chain on ``vdd``
+(the offset DAC's current, the calibration switch's drivers, the phase splitter's output stages,
+the samplers, latches and deserialisers). The strobe receiver is the same for the DQS bit with the
+delay line, the clock split and the divider, which drive the whole byte's clock load. The VDDR
+loop is ``rx_vddr`` with its bias and the inverter stages on VDDR in each of the nine
+receivers. The other seven bits' receive chains and the pads' ESD diodes are not counted. The specification holds the whole slice to 12 pJ/bit at tt (stretch 6 pJ/bit).
+
+======================================  ====  ======  =======  =======  ======
+Energy, lane bench, extracted (pJ/bit)  tt    ss_hot  ff_cold  fs_cold  sf_hot
+======================================  ====  ======  =======  =======  ======
+Data transmitter (energy_vtxd_pj)       0.72  0.64    0.80     0.64     0.80
+Strobe transmitter (energy_vtxs_pj)     1.22  1.10    1.37     1.10     1.37
+Data receiver (energy_vrxd_pj)          0.31  0.27    0.34     0.28     0.36
+Strobe receiver (energy_vrxs_pj)        1.01  0.84    1.20     0.86     1.11
+VDDR loop (energy_vreg_pj)              0.40  0.32    0.47     0.40     0.38
+Whole slice (energy_pj_per_bit)         3.65  3.18    4.18     3.28     4.02
+======================================  ====  ======  =======  =======  ======
+
+Area
+----
+
+Only rx_afe and rx_vddr are drawn. Their areas (``rx_afe.area_um2`` and ``rx_vddr.area_um2``)
+come from the drawn receiver's configuration, ``signoff run signoff/rx_layout.toml``, which did not
+run in the CI run above, so they are left out here. The other blocks (``tx_mux2``, ``tx_driver``,
+``dly_line``, ``rx_ckdist``, ``clk_div``, ``rx_sampler``, ``rx_latch``, ``rx_deser4``) are not
+drawn, and the logic has not been through a place-and-route flow, so the slice has no total area
+yet.
+
+.. figure:: layout.png
+
+   The drawn rx_afe and rx_vddr (``make layout-plot``).
+
+Margin
+------
+
+The strobe margin plot puts the model's strobe sweep of the lane bit beside the transistor lane.
+The upper panel is the pass map that the lane bench's own training of the lane bit produced at tt
+in the CI run above (model, parameters from the extracted receiver), with the code that the logic
+chose. The lower panel is the strobe code sweep at tt on the schematic (the document on the strobe
+code sweep, ``make code-sweep``), which ran the transistor lane at 4 and 8 codes either side of
+the code then chosen, and gives each sampler's decision instant from the transistor eye centre.
+A straight line through those instants shows where the transistor samplers would leave the eye.
+
+.. figure:: strobe_margin.png
+
+   Strobe margin at tt (``make margin-plot``). Above, the model's pass map of the lane bit and
+   of the byte against delay code, from the lane bench of the CI run (model). Below, the
+   transistor lane's sampling instants against code, from the strobe code sweep (schematic).
+
+In the CI run the model's lane bit passes every code from 34 to 69 at tt and fails at codes 32
+and 33 and at 70 and 71, so the logic chose code 51, the centre of the 36-code run. The transistor
+lane gave no error at any swept code (43 to 59), and its sampling instants move 0.026 UI a code.
+The straight line through them leaves the transistor eye of 0.930 UI at codes 36.5 and 72.2, so
+the transistors' window sits about 3 codes above the model's. At the chosen code the transistor
+samplers keep about 0.38 UI of margin on the early side and 0.55 UI on the late side on that
+line. The line is an estimate beyond the swept codes.
+
+Not met or not built
+--------------------
+
+The items below are open. The flow, the driver impedance, the strobe drift, the sampling
+placement and the lane's CPU time stand in ``signoff/pending``. The mismatch rows' error in this
+run does not, which is why its verdict was SIGNOFF FAIL rather than SIGNOFF OPEN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Item
+     - State
+     - Figures
+   * - Place and route of the logic
+     - not built
+     - The logic's OpenROAD flow is not built, so the rows for route violations and for setup and
+       hold slack at the slow and fast corners (5 % derate) have no figure.
+   * - Driver impedance
+     - not met
+     - The architecture's 40 ohm +-20 % at mid-rail holds at tt (39.6 ohm) but not at ss_hot
+       (57.5 ohm) or ff_cold (28.1 ohm), lane bench, schematic driver. There is no impedance
+       calibration yet.
+   * - Strobe drift between retrainings
+     - not yet measured
+     - The supply and temperature change tolerated between retrainings, and the link budget's
+       drift line, wait for the strobe drift runs. Until then no tolerance is given, and the byte is
+       retrained (CTRL.start) after a change of supply or temperature.
+   * - Sampling placement
+     - open
+     - The transistor samplers decide 0.024 to 0.133 UI earlier in the eye than the model
+       copy of the lane bit puts them, over the five corners. The lane has no bit error at
+       any corner and no error from -8 to +8 codes at tt (see Margin).
+   * - Lane bench CPU time
+     - not met
+     - ``lane_cpu_s`` was 926 to 1,241 s a corner (717 to 1,017 s of it the transistor deck) against
+       the architecture's 600 s. Three recorded attempts did not reach it, and the row stays
+       printed as unmet.
+   * - Other blocks drawn
+     - not built
+     - Only rx_afe and rx_vddr are drawn, so every other block runs from its schematic and the
+       slice has no total area.
+   * - Mismatch rows of the threshold
+     - error in this run
+     - Sample 15 of the rx bench's 20 mismatch samples at tt found no operating point in a step
+       of its trim search, so ``rx_threshold_mismatch`` and ``rx_trimmed_mismatch`` have no
+       result (see Receiver).
+   * - Drawn receiver's configuration
+     - not run
+     - ``signoff/rx_layout.toml`` did not run in the CI run, so this datasheet gives no DRC, LVS,
+       threshold or area figure of the drawn cells from it.
+   * - Error rate
+     - not claimed
+     - The transistor lane compares 127 bits a corner, and ngspice's devices make no noise in
+       transient. The datasheet gives no bit error rate.

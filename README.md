@@ -210,4 +210,4 @@ on the pending list, `signoff/pending`.
 | `verif/` | The logic bench, the reset test and the sequencer's unit testbench |
 | `model/` | The real-number model of the byte (`byte_model.sv`), its parameter file reader and the link budget (`budget.py`) |
 | `tests/` | Tests of the channel, the model and the measurement code, and the planted faults (`tests/faults/`) |
-| `doc/` | Design review, design notes and plots (each PNG made by its generator in `doc/plots/`) |
+| `doc/` | The datasheet, the design review, design notes and plots (each PNG made by its generator in `doc/plots/`) |
