@@ -704,7 +704,7 @@ vref shift while eight bits trim (mV)     22.2   14.7    48.1     3.4      42.0
 ========================================  =====  ======  =======  =======  ======
 
 The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). In the 19 that gave
-figures, the worst of the nine receivers sits 7.0 to 31.0 mV from vref before trim
+figures, the worst receiver sits 7.0 to 31.0 mV from vref before trim
 (limit 40 mV) and 1.5 to 3.5 mV after trim (limit 15 mV). Sample 15 stopped in a step of its trim
 search, where gmin stepping, source stepping and the transient start all failed to find an
 operating point (timestep too small, at node vref). It gave no figure, so the rows
