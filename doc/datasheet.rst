@@ -144,12 +144,13 @@ sources only to divide the energy between the parts. Every logic-level pin swing
      - ``dly_line``
      - logic
      - Thermometer delay code from the logic's ``dly_sel``. Code c sets ``sel0`` to
-       ``sel(c-1)``.
+       ``sel(c-1)`` high and the rest low.
    * - ``rst``
      - ``clk_div``
      - logic, high resets
-     - Holds the divider in reset at power-up. Its release reaches the counter two clock edges
-       later, just after a rising edge.
+     - Holds the divider in reset. The byte logic does not drive it, and the lane bench holds it
+       high for the first 1 ns. Its release reaches the counter two clock edges later, just after
+       a rising edge.
    * - ``qe3`` to ``qe0``, ``qo3`` to ``qo0``
      - ``dq_rx``
      - logic
@@ -371,11 +372,7 @@ ignored.
      - CTRL
      - R/W
      - 0
-     - [0] start, write 1 (reads 0); [1] prbs_check, mission checkers on (their counts hold at 0
-       while off); [2] user_data, drivers send ``tx_word`` (else PRBS7); [3] vddr_on, VDDR on
-       without training; [4] offset_set, offset codes from OFFSET_SET; [5] delay_set, delay code
-       walks to DELAY_SET; [6] cal_on, pads on the calibration switch and drivers off; [7]
-       tx_on, drivers on before the first training. Bits 4 to 7 act only outside training.
+     - [7:0] control bits, below
    * - 0x01
      - STATUS
      - R
@@ -427,6 +424,23 @@ ignored.
      - R/W
      - 0x820820
      - Offset codes of pins 4 to 7 for offset_set, as OFFSET_HI
+
+The control bits of CTRL are listed below. Bits 4 to 7 act only outside training.
+
+===  ==========  =================================================================
+Bit  Name        When set
+===  ==========  =================================================================
+0    start       Starts a training. Write 1, reads 0.
+1    prbs_check  Mission checkers count. Their counts hold at 0 while it is clear.
+2    user_data   The drivers send ``tx_word`` in mission mode, else PRBS7.
+3    vddr_on     VDDR on without a training
+4    offset_set  Offset codes from OFFSET_SET_LO and OFFSET_SET_HI
+5    delay_set   The delay code walks to DELAY_SET.
+6    cal_on      Pads on the calibration switch and drivers off
+7    tx_on       Drivers on before the first training
+===  ==========  =================================================================
+
+STATUS reads the phase and the cause as below.
 
 =====  ======  =====  ============================
 Phase  Name    Cause  Name
