@@ -802,8 +802,9 @@ transmitter is the DQS mux and driver. The data receiver is the bit's receive ch
 (the offset DAC's current, the calibration switch's drivers, the phase splitter's output stages,
 the samplers, latches and deserialisers). The strobe receiver is the same for the DQS bit with the
 delay line, the clock split and the divider, which drive the whole byte's clock load. The VDDR
-loop is ``rx_vddr`` with its bias and the inverter stages on VDDR in each of the nine
-receivers. The other seven bits' receive chains and the pads' ESD diodes are not counted. The specification holds the whole slice to 12 pJ/bit at tt (stretch 6 pJ/bit).
+loop is ``rx_vddr`` with its bias and the inverter stages on VDDR in each of the nine receivers.
+The other seven bits' receive chains and the pads' ESD diodes are not counted. The specification
+holds the whole slice to 12 pJ/bit at tt (stretch 6 pJ/bit).
 
 ======================================  ====  ======  =======  =======  ======
 Energy, lane bench, extracted (pJ/bit)  tt    ss_hot  ff_cold  fs_cold  sf_hot
@@ -847,8 +848,8 @@ A straight line through those instants shows where the transistor samplers would
    of the byte against delay code, from the lane bench of the CI run (model). Below, the
    transistor lane's sampling instants against code, from the strobe code sweep (schematic).
 
-In the CI run the model's lane bit passes every code from 34 to 69 at tt and fails at codes 32
-and 33 and at 70 and 71, so the logic chose code 51, the centre of the 36-code run. The transistor
+In the CI run the model's lane bit at tt passes codes 34 to 69 between failures at codes 32 and
+33 and at 70 and 71, and the logic chose code 51, the centre of that 36-code run. The transistor
 lane gave no error at any swept code (43 to 59), and its sampling instants move 0.026 UI a code.
 The straight line through them leaves the transistor eye of 0.930 UI at codes 36.5 and 72.2, so
 the transistors' window sits about 3 codes above the model's. At the chosen code the transistor
