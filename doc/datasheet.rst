@@ -628,7 +628,8 @@ Specification
      - logic
      - not built
    * - ``cal_on_strobe``
-     - A DQ receiver in calibration, clocked by the running strobe, reads all ones two offset codes below its trip and all zeros two above
+     - A DQ receiver in calibration, clocked by the running strobe, reads all ones two offset codes
+       below its trip and all zeros two above
      - 1 (at least 1) at tt
      - extracted
      - met
@@ -638,12 +639,14 @@ Specification
      - schematic
      - met
    * - ``rx_duty_cycle``
-     - Receiver duty-cycle error, pad to rxp-rxn, PRBS7 at 2 Gb/s through the driver's impedance and edge
+     - Receiver duty-cycle error, pad to rxp-rxn, PRBS7 at 2 Gb/s through the driver's impedance and
+       edge
      - 9.653 ps (at most 25) at tt; 5 values from 2.781 to 9.653
      - extracted
      - met
    * - ``rx_vddr_droop``
-     - Peak VDDR deviation with nine receivers, all bits falling together and a byte going from idle to toggling
+     - Peak VDDR deviation with nine receivers, all bits falling together and a byte going from idle
+       to toggling
      - 18.16 mV (at most 30) at ss_hot; 2 values from 15.63 to 18.16
      - extracted
      - met
