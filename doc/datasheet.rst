@@ -463,11 +463,11 @@ Characteristics
 ---------------
 
 Every figure below comes from the CI run of commit 2e3afb0 on a clean clone (``.ci/run``, which
-runs ``make test``, 20 December 2026 from 21:04 UTC, 40 minutes on 8 cores) and its ``signoff run
-signoff/dq_slice.toml``, unless a table names another run. The verdict of that configuration was
-SIGNOFF FAIL. The flow's rows failed as listed in ``signoff/pending``, and the two mismatch rows
-of the receiver threshold ended in error because one of their 20 samples gave no figure (see
-Receiver). ``make test`` stops at the first configuration that fails, so the drawn receiver's own
+runs ``make test``, 20 December 2026 from 21:04 UTC, 40 minutes and 10,608 CPU seconds on
+8 cores) and its ``signoff run signoff/dq_slice.toml``, unless a table names another run. The
+verdict of that configuration was SIGNOFF FAIL. The flow's rows failed as listed in
+``signoff/pending``, and the two mismatch rows of the receiver threshold ended in error because
+one of their 20 samples gave no figure (see Receiver). ``make test`` stops at the first configuration that fails, so the drawn receiver's own
 configuration, ``signoff/rx_layout.toml`` (DRC, LVS and its threshold row), did not run in it.
 
 Each figure is marked with the netlist that made it:
