@@ -52,6 +52,17 @@ def test_half_extracted_or_missing_receiver_fails(tmp_path):
         lane_eye.receiver_view(path)
 
 
+def test_supply_from_the_header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* ss_hot\n.temp 125\n.param vdd=1.14\n")
+    assert lane_eye.supply(path) == 1.14
+    for text, message in (("* tt\n", "0 times"), (".param vdd=1.2\n.param vdd=1.2\n", "2 times"),
+                          (".param vdd=1.2v\n", "not a number"), (".param vdd=12\n", "12.0 V")):
+        path.write_text(text)
+        with pytest.raises(lane_eye.LaneRunError, match=message):
+            lane_eye.supply(path)
+
+
 def test_folding_cuts_whole_periods():
     t = np.arange(0, 10.5, 0.5)
     traces = lane_eye.folded(t, t * 2, 1.0, 8.0, 2.0)
@@ -96,6 +107,7 @@ def write_run(folder, stop=40e-9):
     np.savetxt(folder / "lane.txt", rows, header=header, comments="", fmt="%.10e")
     (folder / "command.log").write_text((CASES / "lane_command_good.log").read_text())
     (folder / "cells.spice").write_text((CASES / "lane_cells_extracted.spice").read_text())
+    (folder / "header.spice").write_text("* tt\n.temp 27\n.param vdd=1.2\n")
 
 
 def test_plot_of_a_run_is_small(tmp_path):
@@ -106,9 +118,10 @@ def test_plot_of_a_run_is_small(tmp_path):
     assert output.stat().st_size < 80_000
 
 
-def test_plot_of_a_missing_corner_fails(tmp_path):
+def test_plot_of_a_missing_corner_or_file_fails(tmp_path):
     write_run(tmp_path / "run" / "tt")
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(lane_eye.LaneRunError, match="no run folder"):
         lane_eye.plot(tmp_path / "run", "ss_hot", tmp_path / "eye.png")
-    with pytest.raises(lane_eye.LaneRunError, match="unknown corner"):
-        lane_eye.plot(tmp_path / "run", "nocorner", tmp_path / "eye.png")
+    (tmp_path / "run" / "tt" / "lane.txt").unlink()
+    with pytest.raises(lane_eye.MeasureError, match="no such file"):
+        lane_eye.plot(tmp_path / "run", "tt", tmp_path / "eye.png")

@@ -20,7 +20,6 @@ sys.path.insert(0, str(ROOT / "bench"))
 from measure import MeasureError, eye_width, read_wrdata  # noqa: E402
 
 UI = 500e-12
-VDD = {"tt": 1.2, "ss_hot": 1.14, "ff_cold": 1.26, "fs_cold": 1.14, "sf_hot": 1.26}
 FIGURES = ("eye_width_ui", "pad_eye_height_mv", "bits_compared")
 FIGURE_LINE = re.compile(r"(\w+) = (\S+)")
 
@@ -55,6 +54,20 @@ def read_figures(path, names=FIGURES):
     if missing:
         raise LaneRunError(f"{path}: no {', '.join(missing)}")
     return figures
+
+
+def supply(header):
+    """The corner's supply from the run's header (.param vdd=...)."""
+    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", Path(header).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise LaneRunError(f"{header} gives the supply {len(found)} times, not once")
+    try:
+        vdd = float(found[0])
+    except ValueError:
+        raise LaneRunError(f"{header}: supply {found[0]!r} is not a number") from None
+    if not 0.5 < vdd < 2.0:
+        raise LaneRunError(f"{header}: supply of {vdd} V")
+    return vdd
 
 
 def receiver_view(cells):
@@ -95,8 +108,9 @@ def window_start(t, v, threshold, first, last):
 
 def plot(run, corner, output):
     folder = Path(run) / corner
-    if corner not in VDD:
-        raise LaneRunError(f"unknown corner {corner}")
+    if not folder.is_dir():
+        raise LaneRunError(f"no run folder {folder}")
+    vdd = supply(folder / "header.spice")
     figures = read_figures(folder / "command.log")
     view = receiver_view(folder / "cells.spice")
     waves = read_wrdata(folder / "lane.txt")
@@ -106,7 +120,7 @@ def plot(run, corner, output):
 
     pad = waves.vector("v(dq_far)")
     data = waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)")
-    panels = ((pad, VDD[corner] / 2, "Receive pad (dq_far)"),
+    panels = ((pad, vdd / 2, "Receive pad (dq_far)"),
               (data, 0.0, "Sampler input (rxp - rxn)"))
 
     figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=100)
