@@ -195,7 +195,7 @@ on the pending list, `signoff/pending`.
 | `make rx-mismatch CORNER=fs_cold` | The rx bench at one corner with the 20 mismatch samples of its rows moved there from tt, two runs at a time; results in `doc/rx_trim_mismatch.rst`. |
 | `make droop CORNER=ss_hot` | VDDR droop with nine receivers, all bits falling together and the byte going from idle to toggling (row `rx_vddr_droop`, ss_hot and fs_cold). |
 | `make crossed BENCH=dly` | One bench (`dly`, `tx`, `rx_chain`, `rx` or `lane`) at the crossed corners of `bench/crossed_corners.toml`, outside CI; results in `doc/crossed_corners.rst`. |
-| `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first); `make layout-plot` remakes `doc/layout.png` alone. |
+| `make plots` | Remakes the PNGs in `doc/`. `make eye-plots` and `make margin-plot` take the lane bench's folders at tt and ss_hot from the last `make signoff` (or `LANE_RUN=...`), and `make layout-plot` remakes `doc/layout.png` alone. |
 
 ## Layout of the repository
 
@@ -210,4 +210,4 @@ on the pending list, `signoff/pending`.
 | `verif/` | The logic bench, the reset test and the sequencer's unit testbench |
 | `model/` | The real-number model of the byte (`byte_model.sv`), its parameter file reader and the link budget (`budget.py`) |
 | `tests/` | Tests of the channel, the model and the measurement code, and the planted faults (`tests/faults/`) |
-| `doc/` | Design review, design notes and plots (each PNG made by its generator in `doc/plots/`) |
+| `doc/` | The datasheet, the design review, design notes and plots (each PNG made by its generator in `doc/plots/`) |
