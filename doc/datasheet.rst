@@ -462,13 +462,12 @@ closed run of 36 codes from code 34 and chose its centre, code 51, so EYE reads 
 Characteristics
 ---------------
 
-Every figure below comes from the CI run of commit 2e3afb0 on a clean clone (``.ci/run``, which
-runs ``make test``, 20 December 2026 from 21:04 UTC, 40 minutes and 10,608 CPU seconds on
-8 cores) and its ``signoff run signoff/dq_slice.toml``, unless a table names another run. The
-verdict of that configuration was SIGNOFF FAIL. The flow's rows failed as listed in
-``signoff/pending``, and the two mismatch rows of the receiver threshold ended in error because
-one of their 20 samples gave no figure (see Receiver). ``make test`` stops at the first configuration that fails, so the drawn receiver's own
-configuration, ``signoff/rx_layout.toml`` (DRC, LVS and its threshold row), did not run in it.
+Every figure below comes from the CI run of commit 957e95f on a clean clone (``.ci/run``, which
+runs ``make test``, 20 December 2026 from 22:15 UTC, 42 minutes and 11,210 CPU seconds on
+8 cores), from its ``signoff run signoff/dq_slice.toml`` and ``signoff run
+signoff/rx_layout.toml``, unless a table names another run. The verdicts were SIGNOFF OPEN for
+the slice, with only the flow's rows failing as listed in ``signoff/pending``, and SIGNOFF PASS
+for the drawn receiver (DRC, LVS, extraction and its threshold row).
 
 Each figure is marked with the netlist that made it:
 
@@ -554,9 +553,9 @@ Specification
      - met
    * - ``rx_threshold_mismatch``
      - Receiver threshold from the reference, before trim, mismatch
-     - 1 of 20 runs gave no value (see below)
+     - 31 mV (at most 40) at tt sample 11; 20 values from 7 to 31
      - extracted
-     - error
+     - met
    * - ``rx_trimmed``
      - Receiver threshold from the reference, after offset trim
      - 3.5 mV (at most 15) at sf_hot; 5 values from 0.5 to 3.5
@@ -564,9 +563,9 @@ Specification
      - met
    * - ``rx_trimmed_mismatch``
      - Receiver threshold from the reference, after offset trim, mismatch
-     - 1 of 20 runs gave no value (see below)
+     - 3.5 mV (at most 15) at tt sample 4; 20 values from 1.5 to 3.5
      - extracted
-     - error
+     - met
    * - ``dly_range``
      - Strobe delay range
      - 1039.21 ps (at least 550) at ff_cold
@@ -720,12 +719,11 @@ Pad to rxp-rxn delay (ps)                 448    634     338      421      514
 vref shift while eight bits trim (mV)     22.2   14.7    48.1     3.4      42.0
 ========================================  =====  ======  =======  =======  ======
 
-The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). In the 19 that gave
-figures, the worst receiver sits 7.0 to 31.0 mV from vref before trim
-(limit 40 mV) and 1.5 to 3.5 mV after trim (limit 15 mV). Sample 15 stopped in a step of its trim
-search, where gmin stepping, source stepping and the transient start all failed to find an
-operating point (timestep too small, at node vref). It gave no figure, so the rows
-``rx_threshold_mismatch`` and ``rx_trimmed_mismatch`` ended in error and are not met in this run.
+The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). The worst receiver of
+nine sits 7 to 31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim (limit
+15 mV). The drawn receiver's own configuration holds its threshold bench (nine receivers on
+one VDDR at mid code, each pad swept through its crossing) to the same 40 mV: the worst receiver
+sat 2.5, 3.5, 1.5, 0.5 and 6.5 mV from vref at tt, ss_hot, ff_cold, fs_cold and sf_hot.
 
 Strobe path, VDDR and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -823,9 +821,11 @@ Whole slice (energy_pj_per_bit)         3.65  3.18    4.18     3.28     4.02
 Area
 ----
 
-Only rx_afe and rx_vddr are drawn. Their areas (``rx_afe.area_um2`` and ``rx_vddr.area_um2``)
-come from the drawn receiver's configuration, ``signoff run signoff/rx_layout.toml``, which did not
-run in the CI run above, so they are left out here. The other blocks (``tx_mux2``, ``tx_driver``,
+Only rx_afe and rx_vddr are drawn. From ``signoff run signoff/rx_layout.toml`` in the CI run
+above, rx_afe takes 3,664 um2 (40.4 by 90.7 um, one per bit, nine in a byte) and rx_vddr
+49,939 um2 (231.2 by 216.0 um, one per byte, most of it the MIM decoupling over its circuits), so
+the byte's receivers take about 82,900 um2. Their extracted wiring is 184.8 fF and 606.6 fF. The
+other blocks (``tx_mux2``, ``tx_driver``,
 ``dly_line``, ``rx_ckdist``, ``clk_div``, ``rx_sampler``, ``rx_latch``, ``rx_deser4``) are not
 drawn, and the logic has not been through a place-and-route flow, so the slice has no total area
 yet.
@@ -863,8 +863,7 @@ Not met or not built
 --------------------
 
 The items below are open. The flow, the driver impedance, the strobe drift, the sampling
-placement and the lane's CPU time stand in ``signoff/pending``. The mismatch rows' error in this
-run does not, which is why its verdict was SIGNOFF FAIL rather than SIGNOFF OPEN.
+placement and the lane's CPU time stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -894,22 +893,13 @@ run does not, which is why its verdict was SIGNOFF FAIL rather than SIGNOFF OPEN
        any corner and no error from -8 to +8 codes at tt (see Margin).
    * - Lane bench CPU time
      - not met
-     - ``lane_cpu_s`` was 926 to 1,241 s a corner (717 to 1,017 s of it the transistor deck) against
+     - ``lane_cpu_s`` was 917 to 1,275 s a corner (718 to 1,058 s of it the transistor deck) against
        the architecture's 600 s. Three recorded attempts did not reach it, and the row stays
        printed as unmet.
    * - Other blocks drawn
      - not built
      - Only rx_afe and rx_vddr are drawn, so every other block runs from its schematic and the
        slice has no total area.
-   * - Mismatch rows of the threshold
-     - error in this run
-     - Sample 15 of the rx bench's 20 mismatch samples at tt found no operating point in a step
-       of its trim search, so ``rx_threshold_mismatch`` and ``rx_trimmed_mismatch`` have no
-       result (see Receiver).
-   * - Drawn receiver's configuration
-     - not run
-     - ``signoff/rx_layout.toml`` did not run in the CI run, so this datasheet gives no DRC, LVS,
-       threshold or area figure of the drawn cells from it.
    * - Error rate
      - not claimed
      - The transistor lane compares 127 bits a corner, and ngspice's devices make no noise in

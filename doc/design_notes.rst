@@ -789,7 +789,7 @@ between the rows.
 
 The figures below come from ``signoff run signoff/rx_layout.toml --only drc,lvs,pex`` and
 ``signoff extract`` of the cell (Magic's extraction, capacitance only). The cell is
-40.6 um wide, 3664.3 um² in all, with 188.5 fF of wiring. Each net's figure is the sum of its
+40.4 um wide, 3664.3 um² in all, with 188.5 fF of wiring. Each net's figure is the sum of its
 wiring capacitors, to ground and to other nets.
 
 ======  ==============  ======  ==============
@@ -854,8 +854,9 @@ budget. ``layout/reduce_extracted.py`` (``make extracted``) therefore merges par
 one device with ng fingers and the summed junction areas, joins series resistor segments, and
 drops dummies whose terminals share one net. Every capacitor is kept. Both configurations name the
 reduced netlist, and the sign-off's LVS of it against the schematic and its check of the
-capacitance against Magic's hold it to the layout. The lane at ss_hot with the fingers merged took
-989 CPU s against 973 s on the schematic in the last CI run.
+capacitance against Magic's hold it to the layout. In CI's run of commit 957e95f the lane took 917
+to 1,275 CPU s a corner on the reduced netlist, against 973 to 1,353 s on the schematic (commit
+6e2e782).
 
 Magic's netlist also has conductors that touch no device: the resistor bodies of rx_vddr (one per
 segment) and a metal piece in rx_afe, each tied to its neighbours only by capacitors. Their nodes

@@ -99,15 +99,20 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
      - The lane hangs nine first stages on VDDR (victim, strobe, both neighbours and five with
        the victim's pattern). The droop bench (row ``rx_vddr_droop``, at most 30 mV) hangs nine
        receivers on one VDDR and takes the byte from calibration through a byte-wide falling edge
-       to PRBS7 on every bit. ``make droop`` on the schematic gave 21.2 mV at ss_hot and 22.0 mV
-       at fs_cold (77 and 93 CPU seconds).
+       to PRBS7 on every bit. With the drawn rx_vddr and its 71 pF of MIM over the circuits, the
+       CI run of commit 957e95f on the extracted receiver gave 18.2 mV at ss_hot and 15.6 mV at
+       fs_cold (21.2 and 22.0 mV on the schematic, commit 6e2e782).
    * - R7
      - A configuration of kind models runs no DRC, LVS or extraction, so the receiver is never
        shown clean and a layout fault has nothing to catch it.
      - Undermines verification
      - A configuration of kind analog holds the drawn rx_afe and rx_vddr to DRC, LVS and one
        row, and the main configuration simulates their extracted netlists.
-     - Not built yet. The receiver is not drawn.
+     - ``signoff/rx_layout.toml`` (kind analog) holds the drawn rx_afe and rx_vddr to DRC, LVS,
+       extraction and the threshold row at the five corners, and ``signoff/dq_slice.toml`` gives
+       both their layouts, so every locked row simulates their extracted netlists. In the CI run
+       of commit 957e95f rx_layout ended SIGNOFF PASS, and its fault ``pair_gate_on_vref`` (a gate
+       strap of the regulator's common-centroid pair on the vref track) failed LVS.
    * - R8
      - Nothing aligns the received 16-bit words. clk_div leaves reset at any strobe cycle and
        the gearbox pairs its halves in any order, so 0x0001 sent can arrive as any of its 16

@@ -21,11 +21,35 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
 
 ## Results
 
-Figures come from the benches of `signoff run signoff/dq_slice.toml` in one run of `.ci/run` on a
-clean clone (commit 6e2e782, 20 December 2026, 18:14 to 18:52 UTC on 8 cores). Every transistor
-figure is from the schematic, since no block is drawn yet. The verdict of that run was SIGNOFF
-OPEN, with only the flow's rows failing, all on the pending list. The dly bench runs only at the
-corners of its rows, and the mismatch samples only at tt.
+Figures come from the benches of `signoff run signoff/dq_slice.toml` and
+`signoff run signoff/rx_layout.toml` in one run of `.ci/run` on a clean clone (commit 957e95f,
+20 December 2026, 22:15 to 22:58 UTC on 8 cores). rx_afe and rx_vddr are simulated from their drawn
+layouts (Magic's extraction, reduced as `layout/reduce_extracted.py` describes), and every other
+block from its schematic. Rows marked extracted are from that run. Rows marked schematic are from
+the previous such run (commit 6e2e782), before the receiver was drawn. The verdicts were SIGNOFF
+PASS for rx_layout and SIGNOFF OPEN for dq_slice, with only the flow's rows failing, all on the
+pending list. The dly bench runs only at the corners of its rows, and the mismatch samples only at
+tt.
+
+### Drawn receiver
+
+`layout/rx_layout.py` draws both blocks from the kit's PCells (`doc/layout.png`). rx_afe is one
+receiver, placed nine times in the byte at the bump pitch with its first stage at the edge that
+faces rx_vddr. rx_vddr carries the replica first stage at its edge towards the receivers, in the
+same orientation and finger as the receivers' first stages, and 71 pF of MIM decoupling over its
+circuits. Both have zero DRC errors and match their schematics in LVS. The planted layout fault
+(`pair_gate_on_vref`, one gate strap of the regulator's common-centroid pair on the wrong track)
+failed LVS.
+
+| rx_layout | rx_afe | rx_vddr |
+|---|---|---|
+| Area, `CELL.area_um2` (um2) | 3,664 | 49,939 |
+| Wiring capacitance, `CELL.wiring_fF` (fF) | 184.8 | 606.6 |
+| Devices, Magic's extraction / reduced / schematic | 185 / 57 / 57 transistors and 1 resistor | 109 / 33 / 33 transistors and 75 / 2 / 2 resistors |
+
+| rx_layout threshold bench (extracted) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Worst of nine receivers from vref before trim (mV) | 2.5 | 3.5 | 1.5 | 0.5 | 6.5 |
 
 ### Training on the model
 
@@ -37,13 +61,13 @@ model in Verilator for byte skews of -0.3, 0 and +0.3 UI with per-bit skews with
 then sweeps the byte skew over one UI in 0.05 UI steps and prints the chosen code's largest
 distance from the common-eye centre (R3 of the design review).
 
-| Model bench (model, parameters from the schematic) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+| Model bench (model, parameters from the extracted receiver and the other blocks' schematics) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Word clocks to train, worst of three skews | 2483 | 2490 | 2474 | 2483 | 2487 |
+| Word clocks to train, worst of three skews | 2484 | 2490 | 2475 | 2483 | 2487 |
 | Bits trained, worst case | 8 | 8 | 8 | 8 | 8 |
-| Skew sweep, largest distance from the common-eye centre (UI) | 0.023 | 0.021 | 0.017 | 0.012 | 0.024 |
+| Skew sweep, largest distance from the common-eye centre (UI) | 0.016 | 0.031 | 0.018 | 0.020 | 0.023 |
 | Skew sweep trainings that failed | 0 | 0 | 0 | 0 | 0 |
-| Whole model bench, model_cpu_s (s) | 213 | 213 | 236 | 233 | 221 |
+| Whole model bench, model_cpu_s (s) | 221 | 210 | 222 | 208 | 205 |
 
 The logic bench closes the training loop around the model from reset to DONE, with every clock
 from the modelled strobe path. It printed `logic.failures` = 0 and
@@ -70,95 +94,131 @@ link budget (`model/budget.py`) sums loss, crosstalk, threshold error and jitter
 and height at the corner from the same parameters. The sampling offsets are each sampler's decision
 instant from the eye centre, later positive.
 
-| Lane bench, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+| Lane bench | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | 0 |
-| Bits compared | 127 | 127 | 127 | 127 | 127 |
-| Strobe code chosen by the logic | 51 | 23 | 76 | 34 | 20 |
-| Victim offset code | 1 | 1 | 32 | 33 | 2 |
-| Eye width at the sampler input, transistors (UI) | 0.938 | 0.902 | 0.937 | 0.902 | 0.949 |
-| Eye width, model copy of the lane bit (UI) | 0.972 | 0.967 | 0.972 | 0.952 | 0.970 |
-| Eye width, link budget (UI) | 0.962 | 0.940 | 0.972 | 0.935 | 0.934 |
-| model_error_pct (%) | 3.6 | 7.3 | 3.7 | 5.6 | 2.2 |
-| Even sampler from the eye centre, transistors (UI) | -0.088 | -0.133 | -0.032 | -0.113 | -0.036 |
-| Even sampler from the eye centre, model (UI) | -0.008 | -0.008 | -0.009 | -0.035 | 0.025 |
-| Odd sampler from the eye centre, transistors (UI) | -0.092 | -0.184 | -0.029 | -0.063 | -0.127 |
-| Odd sampler from the eye centre, model (UI) | -0.025 | -0.072 | -0.010 | 0.003 | -0.057 |
-| Receiver duty-cycle error, pad to rxp-rxn (ps) | -3.2 | 1.6 | -16.1 | -7.0 | -16.3 |
-| Eye height at the receive pad (mV) | 1198 | 1139 | 1260 | 1138 | 1258 |
-| Eye height, link budget (mV) | 1188 | 1128 | 1252 | 1128 | 1246 |
-| Energy, whole slice (pJ/bit) | 3.66 | 3.17 | 4.20 | 3.28 | 4.03 |
-| VDDR (V) | 0.963 | 0.915 | 0.976 | 1.036 | 0.856 |
-| vref worst deviation (mV) | -1.01 | -0.77 | -1.21 | -1.02 | 1.56 |
-| VDDR worst deviation (mV) | 17.5 | 14.3 | 15.8 | 16.6 | 14.8 |
+| PRBS7 bit errors, extracted | 0 | 0 | 0 | 0 | 0 |
+| Bits compared, extracted | 127 | 127 | 127 | 127 | 127 |
+| Strobe code chosen by the logic, extracted | 51 | 24 | 76 | 35 | 20 |
+| Strobe code chosen by the logic, schematic | 51 | 23 | 76 | 34 | 20 |
+| Victim offset code, extracted | 1 | 1 | 32 | 33 | 2 |
+| Victim offset code, schematic | 1 | 1 | 32 | 33 | 2 |
+| Eye width at the sampler input, transistors (UI), extracted | 0.927 | 0.918 | 0.934 | 0.893 | 0.947 |
+| Eye width at the sampler input, transistors (UI), schematic | 0.938 | 0.902 | 0.937 | 0.902 | 0.949 |
+| Eye width, model copy of the lane bit (UI), extracted | 0.956 | 0.960 | 0.963 | 0.938 | 0.973 |
+| Eye width, model copy of the lane bit (UI), schematic | 0.972 | 0.967 | 0.972 | 0.952 | 0.970 |
+| Eye width, link budget (UI), extracted | 0.945 | 0.911 | 0.962 | 0.921 | 0.919 |
+| Eye width, link budget (UI), schematic | 0.962 | 0.940 | 0.972 | 0.935 | 0.934 |
+| model_error_pct (%), extracted | 3.1 | 4.6 | 3.2 | 5.1 | 2.7 |
+| model_error_pct (%), schematic | 3.6 | 7.3 | 3.7 | 5.6 | 2.2 |
+| Even sampler from the eye centre, transistors (UI), extracted | -0.090 | -0.105 | -0.034 | -0.084 | -0.036 |
+| Even sampler from the eye centre, transistors (UI), schematic | -0.088 | -0.133 | -0.032 | -0.113 | -0.036 |
+| Even sampler from the eye centre, model, extracted (UI) | -0.011 | 0.028 | -0.005 | -0.006 | 0.031 |
+| Odd sampler from the eye centre, transistors (UI), extracted | -0.090 | -0.143 | -0.031 | -0.036 | -0.123 |
+| Odd sampler from the eye centre, transistors (UI), schematic | -0.092 | -0.184 | -0.029 | -0.063 | -0.127 |
+| Odd sampler from the eye centre, model, extracted (UI) | -0.022 | -0.027 | -0.007 | 0.031 | -0.053 |
+| Receiver duty-cycle error, pad to rxp-rxn (ps), extracted | -7.3 | -7.3 | -17.2 | -10.7 | -17.7 |
+| Receiver duty-cycle error, pad to rxp-rxn (ps), schematic | -3.2 | 1.6 | -16.1 | -7.0 | -16.3 |
+| Eye height at the receive pad, extracted (mV) | 1198 | 1139 | 1260 | 1138 | 1258 |
+| Eye height, link budget, extracted (mV) | 1188 | 1128 | 1252 | 1128 | 1246 |
+| Energy, whole slice (pJ/bit), extracted | 3.65 | 3.18 | 4.18 | 3.28 | 4.02 |
+| Energy, whole slice (pJ/bit), schematic | 3.66 | 3.17 | 4.20 | 3.28 | 4.03 |
+| VDDR (V), extracted | 0.962 | 0.915 | 0.975 | 1.036 | 0.855 |
+| VDDR (V), schematic | 0.963 | 0.915 | 0.976 | 1.036 | 0.856 |
+| vref worst deviation (mV), extracted | 1.66 | 1.41 | 1.94 | 1.51 | 2.37 |
+| vref worst deviation (mV), schematic | -1.01 | -0.77 | -1.21 | -1.02 | 1.56 |
+| VDDR worst deviation (mV), extracted | 17.7 | 13.8 | 14.8 | 16.3 | 14.8 |
+| VDDR worst deviation (mV), schematic | 17.5 | 14.3 | 15.8 | 16.6 | 14.8 |
 | Driver output resistance at mid-rail (ohm) | 39.6 | 57.5 | 28.1 | 41.8 | 39.9 |
 
-The transistor samplers decide earlier in the eye than the model puts them, by 0.02 to
-0.125 UI (most at ss_hot). `make code-sweep` ran the lane at tt at 4 and 8 codes either side of the chosen code
-with 0 errors at every code and found the transistor eye centre about 3 codes above the chosen one
-(`doc/code_sweep.rst`). The gap is listed in `signoff/pending`.
+On the extracted receiver the eye at the sampler input is 0.893 to 0.947 UI, within 0.016 UI of
+the schematic's at every corner, and the lane still decodes every bit at the logic's codes. The
+receiver's duty-cycle error in the lane moved by up to 9 ps towards negative, and its delay fell by
+about 25 ps, since the drawn devices' shared diffusions carry less junction capacitance than the
+schematic's defaults. The transistor samplers decide earlier in the eye than the model puts them,
+by 0.024 to 0.133 UI on the extracted receiver (most at ss_hot). `make code-sweep` ran the lane at
+tt on the schematic at 4 and 8 codes either side of the chosen code with 0 errors at every code
+and found the transistor eye centre about 3 codes above the chosen one (`doc/code_sweep.rst`). The
+gap is listed in `signoff/pending`.
 
 ### Receiver, delay line and calibration
 
-| rx bench, schematic | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+| rx bench | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Threshold from vref before trim (mV) | 3.0 | 3.0 | 1.0 | 1.0 | 5.0 |
-| Threshold from vref after trim (mV) | 2.5 | 1.5 | 1.5 | 0.5 | 3.5 |
-| DAC step (mV) | 2.23 | 2.19 | 2.27 | 2.08 | 2.35 |
-| DAC range each way (mV) | 67.5 | 66.5 | 68.5 | 63.5 | 70.5 |
-| VLT0 headroom over 0.6 V (mV) | 143 | 127 | 187 | 47 | 265 |
-| R_os time constant (ps) | 17 | 22 | 14 | 14 | 22 |
-| Duty-cycle error, pad to rxp-rxn, PRBS7 (ps) | 0.6 | 13.5 | 4.5 | 0.1 | 0.1 |
-| Data-dependent jitter (ps) | 3.2 | 19.0 | 5.8 | 2.4 | 5.8 |
-| vref's shift while eight bits trim (mV) | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
-| CPU (s) | 67 | 80 | 89 | 83 | 74 |
+| Threshold from vref before trim (mV), extracted | 3.0 | 3.0 | 1.0 | 1.0 | 7.0 |
+| Threshold from vref before trim (mV), schematic | 3.0 | 3.0 | 1.0 | 1.0 | 5.0 |
+| Threshold from vref after trim (mV), extracted | 2.5 | 1.5 | 1.5 | 0.5 | 3.5 |
+| Threshold from vref after trim (mV), schematic | 2.5 | 1.5 | 1.5 | 0.5 | 3.5 |
+| DAC step (mV), extracted | 2.23 | 2.19 | 2.26 | 2.08 | 2.35 |
+| DAC step (mV), schematic | 2.23 | 2.19 | 2.27 | 2.08 | 2.35 |
+| DAC range each way (mV), extracted | 67.5 | 66.5 | 68.5 | 63.5 | 70.5 |
+| DAC range each way (mV), schematic | 67.5 | 66.5 | 68.5 | 63.5 | 70.5 |
+| VLT0 headroom over 0.6 V (mV), extracted | 145 | 127 | 187 | 47 | 267 |
+| VLT0 headroom over 0.6 V (mV), schematic | 143 | 127 | 187 | 47 | 265 |
+| R_os time constant (ps), extracted | 16 | 20 | 12 | 12 | 21 |
+| R_os time constant (ps), schematic | 17 | 22 | 14 | 14 | 22 |
+| Duty-cycle error, pad to rxp-rxn, PRBS7 (ps), extracted | 9.7 | 2.8 | 8.0 | 9.6 | 7.4 |
+| Duty-cycle error, pad to rxp-rxn, PRBS7 (ps), schematic | 0.6 | 13.5 | 4.5 | 0.1 | 0.1 |
+| Data-dependent jitter (ps), extracted | 11.6 | 7.4 | 9.1 | 11.3 | 11.1 |
+| Data-dependent jitter (ps), schematic | 3.2 | 19.0 | 5.8 | 2.4 | 5.8 |
+| Receiver delay, pad to rxp-rxn (ps), extracted | 448 | 634 | 338 | 421 | 514 |
+| Receiver delay, pad to rxp-rxn (ps), schematic | 474 | 662 | 361 | 446 | 543 |
+| vref's shift while eight bits trim (mV), extracted | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
+| vref's shift while eight bits trim (mV), schematic | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
+| CPU (s), extracted | 78 | 83 | 79 | 84 | 86 |
+| CPU (s), schematic | 67 | 80 | 89 | 83 | 74 |
 
-In the rx bench's 20 fixed-seed mismatch samples at tt, the worst receiver of nine sits
-7 to 29 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim (limit 15 mV).
+In the rx bench's 20 fixed-seed mismatch samples at tt on the extracted receiver, the worst
+receiver of nine sits 7 to 31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim
+(limit 15 mV); on the schematic it was 7 to 29 mV and 1.5 to 3.5 mV. One search step of sample 15
+needed the second of the bench's four operating-point starts.
 `make rx-mismatch CORNER=fs_cold` runs the same trim over the 20 seeds at fs_cold, outside CI
 (`doc/rx_trim_mismatch.rst`).
 
-| Other benches, schematic | Corner | Figure | Limit |
+| Other benches | Corner | Figure | Limit |
 |---|---|---|---|
-| Strobe delay range (dly) | ff_cold | 1,039 ps | at least 550 ps |
-| Largest strobe delay step (dly) | ss_hot | 21.9 ps | at most 35 ps |
-| VDDR droop, nine receivers, byte from idle to toggling (droop) | ss_hot, fs_cold | 21.2 mV, 22.0 mV | at most 30 mV |
-| vref kick with nine pads switching (droop) | ss_hot, fs_cold | 3.8 mV, 3.9 mV | |
-| One DQ receiver in calibration on the running strobe, all 24 bits opposite two codes either side of the trip (cal) | tt | codes 2 and 34 around 32 | |
+| Strobe delay range (dly), schematic blocks | ff_cold | 1,039 ps | at least 550 ps |
+| Largest strobe delay step (dly), schematic blocks | ss_hot | 21.9 ps | at most 35 ps |
+| VDDR droop, nine receivers, byte from idle to toggling (droop), extracted | ss_hot, fs_cold | 18.2 mV, 15.6 mV | at most 30 mV |
+| VDDR droop, as above, schematic | ss_hot, fs_cold | 21.2 mV, 22.0 mV | at most 30 mV |
+| vref kick with nine pads switching (droop), extracted | ss_hot, fs_cold | 3.7 mV, 4.0 mV | |
+| One DQ receiver in calibration on the running strobe, all 24 bits opposite two codes either side of the trip (cal), extracted | tt | codes 2 and 34 around 32 | |
 | Receive chain bit errors, 20 mV input (rx_chain) | ss at -40 C | 0 | 0 |
 
-The three planted faults were caught: `short_flush` (the sequencer's flush back to 4 words) failed
+The four planted faults were caught: `short_flush` (the sequencer's flush back to 4 words) failed
 `logic_bench` with 38 failures, `large_delay_load` (one delay-line load drawn four times too
-large) failed `dly_step` with 82.2 ps at ss_hot, and `odd_clock_from_even` (rx_ckdist's odd clock
-driver on the even path) failed `training_bits` with 0 bits at all five corners.
+large) failed `dly_step` with 82.2 ps at ss_hot, `odd_clock_from_even` (rx_ckdist's odd clock
+driver on the even path) failed `training_bits` with 0 bits at all five corners, and
+`pair_gate_on_vref` (in rx_layout) failed LVS.
 
 ### Run time
 
-The run took 11,635 CPU seconds in all (user and system time of `.ci/run` under `/usr/bin/time`,
-including the build, the tests and the faults) and 37.5 minutes on 8 cores. The lane bench is
-still past its 600 s a corner (pending item `lane_cpu_time`). The model and lane benches at one
-corner share one characterisation through a cache keyed by everything it reads, so the lane made
-it and the model bench reused it. `lane_cpu_s` and `model_cpu_s` both count it, so neither figure
-depends on which bench ran first.
+The run took 11,210 CPU seconds in all (user and system time of `.ci/run` under `/usr/bin/time`,
+including the build, the tests, the faults and both configurations) and 42.2 minutes on 8 cores,
+with another worker's lane runs sharing the machine. The lane bench is still past its 600 s a
+corner (pending item `lane_cpu_time`), by 317 to 675 s. On the extracted receiver it costs 2 to
+6 % less than on the schematic, because the reduced extraction carries the schematic's devices
+and the drawn diffusions are smaller. The model and lane benches at one corner share one
+characterisation through a cache keyed by everything it reads, so the lane made it and the model
+bench reused it. `lane_cpu_s` and `model_cpu_s` both count it, so neither figure depends on which
+bench ran first.
 
-| lane_cpu_s at each corner | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+| lane_cpu_s at each corner, extracted | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Characterisation (s) | 175 | 172 | 193 | 191 | 177 |
-| Deck, `deck_cpu_s` (s) | 967 | 764 | 1,122 | 977 | 881 |
-| Whole lane bench, `lane_cpu_s` (s) | 1,178 | 973 | 1,353 | 1,200 | 1,097 |
+| Characterisation (s) | 182 | 166 | 182 | 170 | 170 |
+| Deck, `deck_cpu_s` (s) | 937 | 718 | 1,058 | 936 | 869 |
+| Whole lane bench, `lane_cpu_s` (s) | 1,157 | 917 | 1,275 | 1,141 | 1,075 |
+| Whole lane bench on the schematic, run of 6e2e782 (s) | 1,178 | 973 | 1,353 | 1,200 | 1,097 |
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| lane | 5 corners | 5,801 (908 of it the characterisation) |
-| model | 5 corners | 208 beyond the reused characterisation (`model_cpu_s` 213 to 236 a corner with it) |
-| rx | 5 corners and 20 mismatch samples at tt | 2,940 (393 and 2,547) |
-| dly | ff_cold, ss_hot | 450 |
-| cal | tt | 383 |
-| droop | ss_hot, fs_cold | 151 |
-| logic | once | 9 |
-| faults | logic at tt, dly at ss_hot, model at 5 corners | 1,260 (7, 256 and 997) |
-| build, tests, the faults' rebuild, rx_chain, reset and the sign-off tool | | 433 |
-| Total | | 11,635 |
+| lane | 5 corners | 5,565 (870 of it the characterisation) |
+| model | 5 corners | 196 beyond the reused characterisation (`model_cpu_s` 205 to 222 a corner with it) |
+| rx | 5 corners and 20 mismatch samples at tt | 2,751 (410 and 2,342) |
+| dly | ff_cold, ss_hot | 424 |
+| cal | tt | 341 |
+| droop | ss_hot, fs_cold | 140 |
+| the rest: the three faults of dq_slice (588 s of wall time), rx_layout with its fault (about 140 CPU s when run alone), the build, the layout and its extraction, the tests, rx_chain, logic, reset and the sign-off tool | | 1,793 |
+| Total | | 11,210 |
 
 The lane's fixed part is a plain deck, `bench/lane.sp`, which a designer can open in ngspice from
 a lane run folder. The bench writes only what changes around it: the corner (`lane_corner.inc`),
