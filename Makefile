@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots layout extracted layout-plot clean
+.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed drift test unit signoff lock plots layout extracted layout-plot clean
 
 all: test
 
@@ -124,6 +124,24 @@ crossed: setup
 	  cat build/crossed/$(BENCH)-$$corner.log build/crossed/$(BENCH)-$$corner.cpu; \
 	done; \
 	if [ -n "$$failed" ]; then echo "$(BENCH) failed at:$$failed"; exit 1; fi
+
+# The strobe's drift after training, outside CI: at each corner of bench/drift_corners.toml the
+# logic trains on the model at the other supply end and the transistor lane runs at the corner's
+# own, DRIFT_JOBS corners at a time. Every corner runs, and the target fails if any did.
+DRIFT      ?= ss_hot_low ss_hot_high sf_hot_low sf_hot_high
+DRIFT_JOBS ?= 2
+
+drift: setup logic-build
+	@mkdir -p build/drift; rm -f build/drift/*.failed
+	@for corner in $(DRIFT); do echo $$corner; done | xargs -P $(DRIFT_JOBS) -I CORNER sh -c \
+	  '/usr/bin/time -f "cpu_s = %U user, %S system" -o build/drift/CORNER.cpu \
+	    $(SIGNOFF) sim bench/drift_corners.toml drift --corner CORNER --samples 0 -j 1 \
+	    --out build/drift/CORNER > build/drift/CORNER.log 2>&1 || touch build/drift/CORNER.failed'
+	@failed=""; for corner in $(DRIFT); do \
+	  echo "== drift at $$corner"; cat build/drift/$$corner.log build/drift/$$corner.cpu; \
+	  if [ -e build/drift/$$corner.failed ]; then failed="$$failed $$corner"; fi; \
+	done; \
+	if [ -n "$$failed" ]; then echo "drift failed at:$$failed"; exit 1; fi
 
 unit: setup logic-build
 	$(PYTHON) -m pytest -q tests

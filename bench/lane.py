@@ -158,8 +158,8 @@ def lane_bits(stop):
     return np.resize(prbs7(127), frames * 8)
 
 
-def write_lane(corner, name, driver, start, bits, stop, strobe_code, offset_codes):
-    """The include files of bench/lane.sp and a run deck NAME.sp that takes it whole."""
+def write_lane(corner, name, driver, start, bits, stop, strobe_code, offset_codes, fixed=deck.LANE_DECK):
+    """The include files of bench/lane.sp and a run deck NAME.sp that takes it (or fixed) whole."""
     folder = corner.folder
     files = {
         "lane_corner.inc": deck.corner_include(corner),
@@ -172,7 +172,7 @@ def write_lane(corner, name, driver, start, bits, stop, strobe_code, offset_code
     title = (f"* lane at {corner.name}, strobe code {strobe_code}, offset codes {offset_codes.victim} "
              f"(victim), {offset_codes.neighbours} (neighbours), {offset_codes.others} (other bits)")
     path = folder / f"{name}.sp"
-    path.write_text("\n".join(deck.run_deck(title)) + "\n")
+    path.write_text("\n".join(deck.run_deck(title, fixed)) + "\n")
     return path
 
 
@@ -292,12 +292,13 @@ def lane_figures(waves, driver, sent, vdd, decision):
     return figures
 
 
-def run_lane(corner, strobe_code, offset_codes, decision, driver=None, start=None):
+def run_lane(corner, strobe_code, offset_codes, decision, driver=None, start=None, fixed=deck.LANE_DECK):
     """The whole lane at a strobe delay code and the DQ receivers' offset codes.
 
     offset_codes is a lane_deck.OffsetCodes. decision is the sampler's decision instant after
     its clock crossing (s). The driver and the VDDR loop start are characterised here unless
-    given. Returns the lane's figures in print order.
+    given. fixed is the committed deck, bench/lane.sp or one that includes the same files.
+    Returns the lane's figures in print order.
     """
     if driver is None:
         driver = characterise_driver(corner)
@@ -306,7 +307,7 @@ def run_lane(corner, strobe_code, offset_codes, decision, driver=None, start=Non
 
     stop = lane_stop(driver)
     sent = lane_bits(stop)
-    path = write_lane(corner, "lane", driver, start, sent, stop, strobe_code, offset_codes)
+    path = write_lane(corner, "lane", driver, start, sent, stop, strobe_code, offset_codes, fixed)
     started = time.process_time()
     cpu = spice_run.run(path, corner.folder, outputs=["lane.txt"])
     check_node_names(corner.folder / "lane.log")

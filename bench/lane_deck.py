@@ -215,6 +215,6 @@ def start_include(start):
     return ["* VDDR loop start"] + [f".nodeset v({node})={value:.6g}" for node, value in start.items()]
 
 
-def run_deck(title):
-    """Top deck in the run folder: the committed lane deck, whole."""
-    return [title, f".include {LANE_DECK}", ".end"]
+def run_deck(title, fixed=LANE_DECK):
+    """Top deck in the run folder: a committed deck (the lane's unless given), whole."""
+    return [title, f".include {fixed}", ".end"]
