@@ -17,8 +17,8 @@ import lane  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import model_bench  # noqa: E402
 import spice_run  # noqa: E402
-from drift_measure import (highest_choice, highest_trained, read_byte_pass_map,  # noqa: E402
-                           sampling_margin)
+from drift_measure import (bit_slip, highest_choice, highest_trained,  # noqa: E402
+                           read_byte_pass_map, sampling_margin)
 from logic_build import built_binary  # noqa: E402
 from measure import MeasureError, eye_width, read_wrdata  # noqa: E402
 from model.params import ParameterError, read_parameters  # noqa: E402
@@ -196,10 +196,38 @@ def strobe_include(skew):
 
 # Margins in the lane
 
-def lane_margins(folder, driver, figures, vdd, decision):
+def char_figure(characterisation, name):
+    """One figure that a characterisation printed."""
+    for line in characterisation.figures:
+        key, equals, value = line.partition(" = ")
+        if equals and key == name:
+            try:
+                return float(value)
+            except ValueError:
+                raise MeasureError(f"characterisation figure {line!r} is not a number") from None
+    raise MeasureError(f"the characterisation printed no {name}")
+
+
+def expected_offsets(training_char, lane_char, model, strobe_changes):
+    """Each sampler's expected offset (UI) from the centre of the bit it was trained on.
+
+    The model's offset at the training supply, moved by the change in the strobe's launch
+    against the data, in the strobe path from its far pad to the decision instant, and in the
+    data receiver's delay, from the two characterisations. It is not folded into one UI.
+    """
+    def change(name):
+        return char_figure(lane_char, name) - char_figure(training_char, name)
+
+    data = (change("rx_delay_rise_ps") + change("rx_delay_fall_ps")) / 2
+    return {side: model[side] + (change("dqs_tx_offset_ps") + strobe_changes[side] - data) * 1e-12 / UI
+            for side in ("even", "odd")}
+
+
+def lane_margins(folder, driver, figures, vdd, decision, slips):
     """Each sampler's margin to the nearer eye edge (s) over the lane's compared bits.
 
-    The window, the eye and the decision instants are those of lane.lane_figures.
+    The window, the eye and the decision instants are those of lane.lane_figures. slips holds
+    each sampler's whole UIs away from the bit it was trained on.
     """
     waves = read_wrdata(Path(folder) / "lane.txt")
     t = waves.time
@@ -212,7 +240,7 @@ def lane_margins(folder, driver, figures, vdd, decision):
     margins = {}
     for side, clock in (("even", "clke"), ("odd", "clko")):
         instants = lane.sampling_times(t, waves.vector(f"v({clock})"), vdd, t0, t1) + decision
-        margins[side] = sampling_margin(instants, eye.centre, eye.width, UI)
+        margins[side] = sampling_margin(instants, eye.centre, eye.width, UI, slips[side])
     return margins
 
 
@@ -241,12 +269,18 @@ def main():
     strobe_code, skew, offset_codes = choice.strobe_code, choice.skew, choice.offset_codes
 
     # strobe path from the DQS far pad to each decision instant at both supplies
+    strobe_changes = {}
     for side in ("even", "odd"):
         at_training = training_params[f"dqs_{side}"][strobe_code]
         at_lane = lane_params[f"dqs_{side}"][strobe_code]
+        strobe_changes[side] = (at_lane - at_training) * 1e12
         emit(f"strobe_{side}_training_ps", at_training * 1e12)
         emit(f"strobe_{side}_lane_ps", at_lane * 1e12)
-        emit(f"strobe_{side}_change_ps", (at_lane - at_training) * 1e12)
+        emit(f"strobe_{side}_change_ps", strobe_changes[side])
+    model = {"even": choice.figures["model_sampling_even_ui"], "odd": choice.figures["model_sampling_odd_ui"]}
+    expected = expected_offsets(training_char, lane_char, model, strobe_changes)
+    for side in ("even", "odd"):
+        emit(f"expected_{side}_ui", expected[side])
 
     # the transistor lane at this supply
     decision = lane_params["sampler_decision"]
@@ -254,12 +288,17 @@ def main():
     start = lane.regulator_start(corner)
     (folder / "drift_strobe.inc").write_text("\n".join(strobe_include(skew)) + "\n")
     figures = lane.run_lane(corner, strobe_code, offset_codes, decision, driver, start, fixed=DECK)
-    margins = lane_margins(folder, driver, figures, corner.vdd, decision)
+
+    # The lane's offsets lie within half a UI of some eye centre, and the expected offsets tell
+    # which bit's eye that is, since no PRBS7 comparison sees a whole-bit slip.
+    slips = {side: bit_slip(expected[side], figures[f"sampling_{side}_ui"]) for side in ("even", "odd")}
+    margins = lane_margins(folder, driver, figures, corner.vdd, decision, slips)
 
     for name, value in figures.items():
         emit(name, value)
     emit("eye_width_ps", figures["eye_width_ui"] * UI * 1e12)
     for side in ("even", "odd"):
+        emit(f"slip_{side}", slips[side])
         emit(f"sampling_{side}_ps", figures[f"sampling_{side}_ui"] * UI * 1e12)
         emit(f"margin_{side}_ui", margins[side] / UI)
         emit(f"margin_{side}_ps", margins[side] * 1e12)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, phase_offset
+from measure import MeasureError, mean_phase, phase_offset
 
 PINS = 8
 HEADER = ["code"] + [f"p{pin}" for pin in range(PINS)] + ["byte"]
@@ -19,11 +19,13 @@ SKEW_POINTS = 500
 
 # Sampling margin
 
-def sampling_margin(instants, centre, width, ui):
+def sampling_margin(instants, centre, width, ui, slip=0):
     """Smallest distance from any decision instant to the nearer edge of the eye (s).
 
     instants are decision instants (s), centre the eye centre's phase (s, modulo ui) and width
-    the eye's width (s). The margin is negative for an instant outside the eye.
+    the eye's width (s). slip whole UIs are added to each instant's offset from the centre, for a
+    sampler known to have left the bit it was trained on. The margin is negative for an instant
+    outside the eye.
     """
     instants = np.asarray(instants, dtype=float)
     if instants.ndim != 1 or instants.size == 0:
@@ -32,7 +34,13 @@ def sampling_margin(instants, centre, width, ui):
         raise MeasureError("a decision instant or the eye centre is not a number")
     if not 0 < width <= ui:
         raise MeasureError(f"eye width {width:.4g} s is outside 0 to one UI")
-    offsets = np.array([phase_offset(instant, centre, ui) for instant in instants]) * ui
+    if slip != int(slip):
+        raise MeasureError(f"a slip of {slip} UI is not a whole number of bits")
+
+    # each instant from the samplers' mean phase, so that a spread across the UI boundary stays whole
+    phase = mean_phase(instants, ui)
+    spread = np.array([phase_offset(instant, phase, ui) for instant in instants])
+    offsets = (phase_offset(phase, centre, ui) + slip + spread) * ui
     return float(width / 2 - np.max(np.abs(offsets)))
 
 
@@ -173,3 +181,14 @@ def highest_trained(trainings):
     best = min((training for training in trainings if training[1] == highest),
                key=lambda training: max(abs(training[2]), abs(training[3])))
     return highest, best[0]
+
+
+def bit_slip(expected, measured):
+    """Whole UIs between an expected sampling offset and a measured one folded into one UI.
+
+    expected may lie anywhere (UI, from the eye centre of the bit trained on), measured lies in
+    [-0.5, 0.5). The slip is the whole number that brings measured nearest to expected.
+    """
+    if not (np.isfinite(expected) and np.isfinite(measured)) or not -0.5 <= measured < 0.5:
+        raise MeasureError(f"offsets {expected} and {measured} UI cannot be compared")
+    return int(np.round(expected - measured))

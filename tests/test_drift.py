@@ -181,3 +181,55 @@ def test_strobe_clocks_move_against_the_data(skew, delay):
 def test_skews_fold_into_one_ui():
     assert drift.wrapped_skew(0.6) == pytest.approx(-0.4)
     assert drift.wrapped_skew(-0.5) == pytest.approx(-0.5)
+
+
+# Whole-bit slips
+
+@pytest.mark.parametrize("expected, measured, slip", [(0.05, -0.1, 0), (0.7, -0.3, 1), (-0.62, 0.4, -1),
+                                                     (1.3, 0.25, 1)])
+def test_slip_brings_the_offset_nearest_the_expected(expected, measured, slip):
+    from drift_measure import bit_slip
+    assert bit_slip(expected, measured) == slip
+
+
+def test_slip_outside_one_ui_fails():
+    from drift_measure import bit_slip
+    with pytest.raises(MeasureError):
+        bit_slip(0.2, 0.6)
+    with pytest.raises(MeasureError):
+        bit_slip(float("nan"), 0.1)
+
+
+def test_margin_of_a_slipped_sampler():
+    # 30 ps early in the next bit's eye is 470 ps late in its own
+    margin = sampling_margin([220 * PS], 250 * PS, 400 * PS, UI, slip=1)
+    assert margin == pytest.approx(-270 * PS)
+    with pytest.raises(MeasureError):
+        sampling_margin([220 * PS], 250 * PS, 400 * PS, UI, slip=0.5)
+
+
+def test_expected_offsets_follow_the_strobe_against_the_data():
+    training = SimpleNamespace(figures=["dqs_tx_offset_ps = 10", "rx_delay_rise_ps = 200",
+                                        "rx_delay_fall_ps = 220"])
+    lane = SimpleNamespace(figures=["dqs_tx_offset_ps = 15", "rx_delay_rise_ps = 180",
+                                    "rx_delay_fall_ps = 190"])
+    # strobe 5 ps later at launch and 100 ps shorter in its path, data 25 ps earlier
+    expected = drift.expected_offsets(training, lane, {"even": 0.02, "odd": -0.04},
+                                      {"even": -100.0, "odd": -90.0})
+    assert expected["even"] == pytest.approx(0.02 + (5 - 100 + 25) / 500)
+    assert expected["odd"] == pytest.approx(-0.04 + (5 - 90 + 25) / 500)
+
+
+def test_missing_characterisation_figure_fails():
+    with pytest.raises(MeasureError, match="rx_delay_rise_ps"):
+        drift.char_figure(SimpleNamespace(figures=["dqs_tx_offset_ps = 1"]), "rx_delay_rise_ps")
+    with pytest.raises(MeasureError, match="not a number"):
+        drift.char_figure(SimpleNamespace(figures=["rx_delay_rise_ps = x"]), "rx_delay_rise_ps")
+
+
+def test_slipped_instants_across_the_boundary_stay_together():
+    # decisions at 480 and 500 ps, 230 and 250 ps late in the next bit's eye, so 270 and 250 ps
+    # early in their own
+    instants = np.array([480, 1500]) * PS
+    margin = sampling_margin(instants, 250 * PS, 400 * PS, UI, slip=-1)
+    assert margin == pytest.approx(200 * PS - 270 * PS)
