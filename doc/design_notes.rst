@@ -883,3 +883,28 @@ then stalled at vref. Both decks now integrate with gear (the rx bench only in t
 start). Gear passed all three failing steps (33 to 51 CPU s each) and the model bench at tt and
 ff_cold (training 2,484 and 2,475 cycles, 8 bits).
 
+
+Strobe drift bench
+------------------
+
+Highest strobe code at zero skew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench was first to run the lane at the highest code that training can choose, with the
+lane's data and strobe unskewed as in the lane bench. At ss_hot training chooses code 23 at zero
+skew and code 35 only with the data about 0.46 UI late, so at zero skew code 35 would have put
+the samplers about 0.5 UI from the eye centre before any drift (model trainings on the lane
+bench's characterisation at ss_hot, commit ad42241). The drift deck (``bench/drift.sp``) now
+clocks the strobe transmitter from bench clocks of its own, launched earlier than the data's by
+the byte skew at which training chooses that code.
+
+Byte skew of the highest code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rule that derives the highest code from the pass map gave code 35 at ss_hot at a byte skew of
++0.474 UI, the last of its skews to give that code, and the logic on the model chose code 11 at
+that skew. The map places each eye edge to half a step only, and there the model's eye before the
+run had already left code 0, so its run was closed and chosen. The bench now trains the logic on
+the model at the sweep's skews and at eleven skews from the rule's skew down in 0.01 UI steps,
+takes the highest code that a training chose, and runs the lane at the skew that gave it with the
+samplers nearest the model's eye centre (code 35 at +0.464 UI in the same case).

@@ -195,6 +195,7 @@ on the pending list, `signoff/pending`.
 | `make rx-mismatch CORNER=fs_cold` | The rx bench at one corner with the 20 mismatch samples of its rows moved there from tt, two runs at a time; results in `doc/rx_trim_mismatch.rst`. |
 | `make droop CORNER=ss_hot` | VDDR droop with nine receivers, all bits falling together and the byte going from idle to toggling (row `rx_vddr_droop`, ss_hot and fs_cold). |
 | `make crossed BENCH=dly` | One bench (`dly`, `tx`, `rx_chain`, `rx` or `lane`) at the crossed corners of `bench/crossed_corners.toml`, outside CI; results in `doc/crossed_corners.rst`. |
+| `make drift` | Trains the logic on the model at one end of the supply range and runs the transistor lane at the other, at ss and sf at 125 C with the strobe at the highest code that training can choose, two corners at a time, outside CI; results in `doc/strobe_drift.rst`. |
 | `make plots` | Remakes the PNGs in `doc/` (the eye plot runs the lane at tt first); `make layout-plot` remakes `doc/layout.png` alone. |
 
 ## Layout of the repository
