@@ -6,6 +6,10 @@
 .include char_corner.inc
 .include char_threshold_data.inc
 
+* At ss, 1.26 V and 125 C the rail-code sweep lost its solution at the receiver's trip point
+* in the default 50 iterations of a DC sweep point, and 200 carried it through.
+.options itl2=200
+
 * supplies and references
 vrx vdd_rx 0 {vdd}
 vpad vdd_pad 0 {vdd}

@@ -22,8 +22,9 @@
 * node gets 1 pS to ground, which takes under 1 aC from such a node in a 500 ps evaluate phase.
 * The default solver stays, because with KLU gmin stepping found no operating point at ff_cold.
 * trtol 10 in place of 7 takes 15 to 18 % off the deck and moves the sampling instants by at
-* most 0.0044 UI.
-.options rshunt=1e12 trtol=10
+* most 0.0044 UI. With the strobe on its own clocks, gmin stepping found no operating point at
+* sf, 1.14 V and 125 C in the default 100 iterations, and 500 let it converge.
+.options rshunt=1e12 trtol=10 itl1=500
 
 * supplies, one for each part of the slice so energy can be split
 vtxd vdd_txd 0 {vsupply}
