@@ -908,3 +908,24 @@ run had already left code 0, so its run was closed and chosen. The bench now tra
 the model at the sweep's skews and at eleven skews from the rule's skew down in 0.01 UI steps,
 takes the highest code that a training chose, and runs the lane at the skew that gave it with the
 samplers nearest the model's eye centre (code 35 at +0.464 UI in the same case).
+
+Threshold sweep at ss and 1.26 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characterisation at ss, 1.26 V and 125 C, a corner that the locked ones leave out, stopped in
+the receiver's threshold sweep (``char_threshold.sp``). At step 2,918 of the single DC sweep, with
+the offset code at 63 and the pad at 0.675 V near the trip point, the point's Newton iteration ran
+out, and gmin and source stepping found no solution either ("timestep too small", naming a pad's
+ESD diode). With 200 iterations a sweep point (``itl2``) in place of ngspice's 50 the same sweep
+passed in 14 CPU seconds. The deck now sets ``itl2=200``. A point that converged before converges
+to the same solution, so the other corners' thresholds stay as they were.
+
+Drift deck operating point at sf and 1.14 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At sf, 1.14 V and 125 C the drift deck found no operating point (dynamic and true gmin stepping
+and source stepping all failed), while the lane deck at the same corner and codes found one in
+50 CPU seconds. The two differ in the strobe transmitter's clock sources only, which sit at the
+same DC levels, so the failure lay in the path of the iterations and not in the circuit. With 500
+iterations for the operating point (``itl1``) in place of 100, dynamic gmin stepping converged in
+66 CPU seconds. ``itl1`` sets the operating point's limit only, so the transient is unchanged.
