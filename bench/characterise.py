@@ -70,9 +70,11 @@ CODE_ORDER = tuple(range(31, -1, -1)) + tuple(range(32, 64))
 OTHER_FIRST_STAGES = 8
 ENABLE_AT = 5e-9
 LOGIC_EDGE = 50e-12
-MISSION_AT = 0.5e-6
+# VDDR took 0.32 us to settle within 2 mV at ss, 1.14 V and 125 C on the schematic, so
+# calibration lasts 0.8 us to leave the settling check its 0.15 us tail.
+MISSION_AT = 0.8e-6
 DRIVE_AFTER = 1e-9
-FALL_AT = 0.65e-6
+FALL_AT = 0.95e-6
 MISSION_SPAN = 20e-9
 MISSION_DRIFT = 2e-3
 FALL_AFTER = 1.5e-9
