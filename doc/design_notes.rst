@@ -929,3 +929,15 @@ and source stepping all failed), while the lane deck at the same corner and code
 same DC levels, so the failure lay in the path of the iterations and not in the circuit. With 500
 iterations for the operating point (``itl1``) in place of 100, dynamic gmin stepping converged in
 66 CPU seconds. ``itl1`` sets the operating point's limit only, so the transient is unchanged.
+
+VDDR settling in the characterisation at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the VDDR start-up deck on gear, the characterisation at ss, 1.14 V and 125 C on the
+schematic stopped in its receiver part ("still moving by 2.23 mV at the end of the run"). VDDR
+sat at 0.923 V until about 315 ns after enable, then rose by 7 mV within 25 ns and settled back
+to 0.929 V, so the last 0.15 us of the 0.5 us calibration window still held the tail of that
+move. With calibration lasting 0.8 us the same deck showed VDDR within 2 mV of its final value
+from 0.32 us on (scratch copy of the deck, 19 CPU s). The characterisation now holds
+calibration for 0.8 us and drives the pads to mission 0.95 us into the run. The logic's WAIT
+phase lasts 256 word clocks (2 us), so the start-up itself stays inside the architecture's bound.
