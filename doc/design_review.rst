@@ -145,7 +145,7 @@ Review of the first lane
 
 After the first lane ran at all five corners, its netlists and waveforms were read as at a design
 review, and the changed plan for the logic and the model was read again (L1 to L8). L4 and L7
-concern the strobe's drift after training and go with the link budget, so no run covers them yet.
+concern the strobe's drift after training, which ``make drift`` measures outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +191,11 @@ concern the strobe's drift after training and go with the link budget, so no run
        when the supply rises from 1.14 to 1.20 V after training at ss_hot.
      - Can break mission mode after drift
      - Budget the drift from a run and retrain before it exceeds the margin.
-     - Not covered yet. The run at one supply end after training at the other goes with the
-       link budget (``signoff/pending``, ``budget``).
+     - ``make drift`` trains at one supply end and runs the transistor lane at the other at ss
+       and sf at 125 C. A step of 0.12 V moved the samplers by 0.8 to 1.1 UI at the highest
+       code, past the neighbouring bit's edge in all four runs, so the drift is confirmed and
+       larger than the finding's estimate (see the strobe drift document). The link budget's
+       drift line stays pending (``budget``).
    * - L5
      - A flush of 4 words is shorter than the 5.5 word clocks of the receive path, so each
        offset step decides on the previous code and the trim ends 16 LSB off.
@@ -214,7 +217,11 @@ concern the strobe's drift after training and go with the link budget, so no run
      - Mission errors after drift
      - A drift line in the timing table, from a transistor run at the highest code that
        training can choose.
-     - Not covered yet, with L4.
+     - ``make drift`` at the highest code that training can choose (35 and 42 at ss, 49 and 60
+       at sf). At ss and 125 C 4.6 ps/mV leaves 20 mV of supply change between retrainings
+       with the budget's 94.5 ps a side, and 9.5 mV with today's sampler placement. The
+       temperature estimate is 1.27 ps/C at 1.26 V. The drift line is not yet in
+       ``model/budget.py``.
    * - L8
      - Offset-DAC residue of eight bits trimming together could move the shared vref during
        calibration, up to 230 mV through 2 kohm.
