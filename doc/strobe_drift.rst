@@ -392,7 +392,7 @@ What the bench prints
      - Whole bits between the folded offset and the expected one
    * - ``margin_even_ui``, ``margin_odd_ui``, ``margin_ui`` (and ``_ps``)
      - Distance from each sampler's decision instants to the nearer edge of its own bit's eye,
-       the worst instant over the 127 compared bits, negative outside the eye; ``margin_ui`` is
+       the worst instant over the 127 compared bits, negative outside the eye. ``margin_ui`` is
        the worse sampler
 
 A PRBS7 comparison finds the alignment with the fewest errors, so a strobe that drifted by a
