@@ -884,3 +884,61 @@ then stalled at vref. Both decks now integrate with gear (the rx bench only in t
 start). Gear passed all three failing steps (33 to 51 CPU s each) and the model bench at tt and
 ff_cold (training 2,484 and 2,475 cycles, 8 bits).
 
+
+Strobe drift bench
+------------------
+
+Highest strobe code at zero skew
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift bench was first to run the lane at the highest code that training can choose, with the
+lane's data and strobe unskewed as in the lane bench. At ss_hot training chooses code 23 at zero
+skew and code 35 only with the data about 0.46 UI late, so at zero skew code 35 would have put
+the samplers about 0.5 UI from the eye centre before any drift (model trainings on the lane
+bench's characterisation at ss_hot, commit ad42241). The drift deck (``bench/drift.sp``) now
+clocks the strobe transmitter from bench clocks of its own, launched earlier than the data's by
+the byte skew at which training chooses that code.
+
+Byte skew of the highest code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rule that derives the highest code from the pass map gave code 35 at ss_hot at a byte skew of
++0.474 UI, the last of its skews to give that code, and the logic on the model chose code 11 at
+that skew. The map places each eye edge to half a step only, and there the model's eye before the
+run had already left code 0, so its run was closed and chosen. The bench now trains the logic on
+the model at the sweep's skews and at eleven skews from the rule's skew down in 0.01 UI steps,
+takes the highest code that a training chose, and runs the lane at the skew that gave it with the
+samplers nearest the model's eye centre (code 35 at +0.464 UI in the same case).
+
+Threshold sweep at ss and 1.26 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characterisation at ss, 1.26 V and 125 C, a corner that the locked ones leave out, stopped in
+the receiver's threshold sweep (``char_threshold.sp``). At step 2,918 of the single DC sweep, with
+the offset code at 63 and the pad at 0.675 V near the trip point, the point's Newton iteration ran
+out, and gmin and source stepping found no solution either ("timestep too small", naming a pad's
+ESD diode). With 200 iterations a sweep point (``itl2``) in place of ngspice's 50 the same sweep
+passed in 14 CPU seconds. The deck now sets ``itl2=200``. A point that converged before converges
+to the same solution, so the other corners' thresholds stay as they were.
+
+Drift deck operating point at sf and 1.14 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At sf, 1.14 V and 125 C the drift deck found no operating point (dynamic and true gmin stepping
+and source stepping all failed), while the lane deck at the same corner and codes found one in
+50 CPU seconds. The two differ in the strobe transmitter's clock sources only, which sit at the
+same DC levels, so the failure lay in the path of the iterations and not in the circuit. With 500
+iterations for the operating point (``itl1``) in place of 100, dynamic gmin stepping converged in
+66 CPU seconds. ``itl1`` sets the operating point's limit only, so the transient is unchanged.
+
+VDDR settling in the characterisation at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the VDDR start-up deck on gear, the characterisation at ss, 1.14 V and 125 C on the
+schematic stopped in its receiver part ("still moving by 2.23 mV at the end of the run"). VDDR
+sat at 0.923 V until about 315 ns after enable, then rose by 7 mV within 25 ns and settled back
+to 0.929 V, so the last 0.15 us of the 0.5 us calibration window still held the tail of that
+move. With calibration lasting 0.8 us the same deck showed VDDR within 2 mV of its final value
+from 0.32 us on (scratch copy of the deck, 19 CPU s). The characterisation now holds
+calibration for 0.8 us and drives the pads to mission 0.95 us into the run. The logic's WAIT
+phase lasts 256 word clocks (2 us), so the start-up itself stays inside the architecture's bound.
