@@ -783,10 +783,10 @@ Strobe path, VDDR and calibration
      - tt
      - codes 2 and 34 around 32
      -
-   * - Supply and temperature change tolerated between retrainings
-     - strobe drift runs
-     -
-     - not yet measured
+   * - Supply change tolerated between retrainings, at the highest delay code training can choose
+     - make drift, schematic, and the link budget
+     - ss, sf at 125 C
+     - 11.4 mV, 19.3 mV (or about 40 C alone at ss)
      -
    * - Receive chain bit errors after the front end, 20 mV input
      - rx_chain, schematic
@@ -862,8 +862,8 @@ line. The line is an estimate beyond the swept codes.
 Not met or not built
 --------------------
 
-The items below are open. The flow, the driver impedance, the strobe drift, the sampling
-placement and the lane's CPU time stand in ``signoff/pending``.
+The items below are open. The flow, the driver impedance, the sampling placement and the
+lane's CPU time stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -882,10 +882,13 @@ placement and the lane's CPU time stand in ``signoff/pending``.
        (57.5 ohm) or ff_cold (28.1 ohm), lane bench, schematic driver. There is no impedance
        calibration yet.
    * - Strobe drift between retrainings
-     - not yet measured
-     - The supply and temperature change tolerated between retrainings, and the link budget's
-       drift line, wait for the strobe drift runs. Until then no tolerance is given, and the byte is
-       retrained (CTRL.start) after a change of supply or temperature.
+     - narrow
+     - A supply step moves both samplers by 4.62 ps/mV at ss and 3.61 ps/mV at sf at the highest
+       code that training can choose (``make drift``, transistor lane, schematic). After the
+       architecture's other timing terms, about 11 mV of supply change (or about 40 C) at ss and
+       125 C is allowed between trainings (``doc/link_budget.rst``), against a supply range of
+       120 mV. The byte must be retrained (CTRL.start) after any larger supply or temperature
+       step. A shorter fixed strobe delay would widen it.
    * - Sampling placement
      - open
      - The transistor samplers decide 0.024 to 0.133 UI earlier in the eye than the model

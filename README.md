@@ -190,6 +190,17 @@ large) failed `dly_step` with 82.2 ps at ss_hot, `odd_clock_from_even` (rx_ckdis
 driver on the even path) failed `training_bits` with 0 bits at all five corners, and
 `pair_gate_on_vref` (in rx_layout) failed LVS.
 
+### Link budget and strobe drift
+
+`doc/link_budget.rst` gives the budget of one bit at every corner from the model's parameters,
+beside the model's and the transistors' eye widths, with its assumptions (1.5 ps rms random jitter,
+1 mV rms noise, rates as estimates). `make drift` trains at one end of the supply range and runs
+the transistor lane at the other at the highest code that training can choose
+(`doc/strobe_drift.rst`). A supply step moves the samplers by 4.62 ps/mV at ss and 3.61 ps/mV at
+sf, so after the architecture's other timing terms the slice takes about 11 mV of supply change
+(or about 40 C) between trainings at ss and 125 C, and the byte must be retrained after any
+larger step.
+
 ### Run time
 
 The run took 11,210 CPU seconds in all (user and system time of `.ci/run` under `/usr/bin/time`,
