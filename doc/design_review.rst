@@ -225,8 +225,9 @@ concern the strobe's drift after training, which ``make drift`` measures outside
      - ``make drift`` at the highest code that training can choose (35 and 42 at ss, 49 and 60
        at sf). At ss and 125 C 4.6 ps/mV leaves 20 mV of supply change between retrainings
        with the budget's 94.5 ps a side, and 9.5 mV with today's sampler placement. The
-       temperature estimate is 1.27 ps/C at 1.26 V. The drift line is not yet in
-       ``model/budget.py``.
+       temperature estimate is 1.27 ps/C at 1.26 V. The timing table of the link budget
+       document carries the drift line with the lane's extracted margins after training (CI run
+       of commit 957e95f): about 11 mV at ss_hot and 19 mV at sf_hot, stated in the datasheet.
    * - L8
      - Offset-DAC residue of eight bits trimming together could move the shared vref during
        calibration, up to 230 mV through 2 kohm.
