@@ -29,7 +29,9 @@ block from its schematic. Rows marked extracted are from that run. Rows marked s
 the previous such run (commit 6e2e782), before the receiver was drawn. The verdicts were SIGNOFF
 PASS for rx_layout and SIGNOFF OPEN for dq_slice, with only the flow's rows failing, all on the
 pending list. The dly bench runs only at the corners of its rows, and the mismatch samples only at
-tt.
+tt. A later run of `.ci/run` on a clean clone of commit 8f20b26 (with `make drift` and the link
+budget added, 23:11 to 23:58 UTC) gave the same verdicts and every figure within 0.1 %, in
+10,269 CPU seconds.
 
 ### Drawn receiver
 
