@@ -1,10 +1,10 @@
 """Generates doc/training_trace.png: per-bit pass maps of the strobe sweep and the chosen centre."""
 
 import argparse
+import sys
 from pathlib import Path
 
 import matplotlib
-import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -12,48 +12,11 @@ from matplotlib.colors import ListedColormap  # noqa: E402
 from matplotlib.patches import Rectangle  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
-PINS = 8
-CODES = 128
-HEADER = ["code"] + [f"p{p}" for p in range(PINS)] + ["byte"]
+sys.path.insert(0, str(ROOT / "bench"))
 
-
-class PassMapError(Exception):
-    pass
-
-
-def read_pass_map(path):
-    """Pass maps (codes by pins plus the byte) and the chosen centre, run start and length."""
-    settings = {}
-    rows = []
-    header_seen = False
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        if fields[0] in ("centre", "eye_start", "eye_codes"):
-            if len(fields) != 2 or not fields[1].isdigit():
-                raise PassMapError(f"{path} line {number}: {line!r}")
-            settings[fields[0]] = int(fields[1])
-        elif fields == HEADER:
-            header_seen = True
-        elif header_seen and len(fields) == len(HEADER) and all(f.isdigit() for f in fields):
-            rows.append([int(f) for f in fields])
-        else:
-            raise PassMapError(f"{path} line {number}: {line!r}")
-
-    missing = [name for name in ("centre", "eye_start", "eye_codes") if name not in settings]
-    if missing or not rows:
-        raise PassMapError(f"{path}: no {', '.join(missing) or 'codes'}")
-    table = np.array(rows)
-    codes = table[:, 0]
-    if np.any(np.diff(codes) != 1) or codes[0] != 0 or codes[-1] >= CODES:
-        raise PassMapError(f"{path}: codes must run from 0 upwards in steps of 1")
-    passes = table[:, 1:]
-    if np.any(passes > 1):
-        raise PassMapError(f"{path}: a pass entry is neither 0 nor 1")
-    if np.any(passes[:, -1] != np.all(passes[:, :-1] == 1, axis=1)):
-        raise PassMapError(f"{path}: the byte column is not the AND of the pins")
-    return codes, passes, settings
+from measure import MeasureError as PassMapError  # noqa: E402
+from measure import read_pass_map  # noqa: E402
+from measure.pass_map import PINS  # noqa: E402
 
 
 def main():
