@@ -205,33 +205,36 @@ larger step.
 
 ### Run time
 
-The run took 11,210 CPU seconds in all (user and system time of `.ci/run` under `/usr/bin/time`,
-including the build, the tests, the faults and both configurations) and 42.2 minutes on 8 cores,
-with another worker's lane runs sharing the machine. The lane bench is still past its 600 s a
-corner (pending item `lane_cpu_time`), by 317 to 675 s. On the extracted receiver it costs 2 to
-6 % less than on the schematic, because the reduced extraction carries the schematic's devices
-and the drawn diffusions are smaller. The model and lane benches at one corner share one
-characterisation through a cache keyed by everything it reads, so the lane made it and the model
-bench reused it. `lane_cpu_s` and `model_cpu_s` both count it, so neither figure depends on which
-bench ran first.
+CPU figures come from the last full run, `.ci/run` on a clean clone of commit 8f20b26 (23:11 to
+23:58 UTC), whose other figures match the run above within 0.1 %. It took 10,269 CPU seconds in
+all (user and system time of `.ci/run` under `/usr/bin/time`, including the build, the tests, the
+faults and both configurations) and 47 minutes on 8 cores, with another worker's layout flow
+sharing the machine. The run of 957e95f took 11,210 s, so CPU varies by about 9 % from run to
+run here. The lane bench is still past its 600 s a corner (pending item `lane_cpu_time`), by 279
+to 623 s. On the extracted receiver it costs no more than on the schematic, because the reduced
+extraction carries the schematic's devices and the drawn diffusions are smaller. The model and
+lane benches at one corner share one characterisation through a cache keyed by everything it
+reads, so the lane made it and the model bench reused it. `lane_cpu_s` and `model_cpu_s` both
+count it, so neither figure depends on which bench ran first.
 
 | lane_cpu_s at each corner, extracted | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Characterisation (s) | 182 | 166 | 182 | 170 | 170 |
-| Deck, `deck_cpu_s` (s) | 937 | 718 | 1,058 | 936 | 869 |
-| Whole lane bench, `lane_cpu_s` (s) | 1,157 | 917 | 1,275 | 1,141 | 1,075 |
+| Characterisation (s) | 160 | 152 | 171 | 155 | 154 |
+| Deck, `deck_cpu_s` (s) | 883 | 697 | 1,019 | 847 | 787 |
+| Whole lane bench, `lane_cpu_s` (s) | 1,076 | 879 | 1,223 | 1,032 | 975 |
+| Whole lane bench, run of 957e95f (s) | 1,157 | 917 | 1,275 | 1,141 | 1,075 |
 | Whole lane bench on the schematic, run of 6e2e782 (s) | 1,178 | 973 | 1,353 | 1,200 | 1,097 |
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| lane | 5 corners | 5,565 (870 of it the characterisation) |
-| model | 5 corners | 196 beyond the reused characterisation (`model_cpu_s` 205 to 222 a corner with it) |
-| rx | 5 corners and 20 mismatch samples at tt | 2,751 (410 and 2,342) |
-| dly | ff_cold, ss_hot | 424 |
-| cal | tt | 341 |
-| droop | ss_hot, fs_cold | 140 |
-| the rest: the three faults of dq_slice (588 s of wall time), rx_layout with its fault (about 140 CPU s when run alone), the build, the layout and its extraction, the tests, rx_chain, logic, reset and the sign-off tool | | 1,793 |
-| Total | | 11,210 |
+| lane | 5 corners | 5,186 (792 of it the characterisation) |
+| model | 5 corners | 138 beyond the reused characterisation (`model_cpu_s` 179 to 198 a corner with it) |
+| rx | 5 corners and 20 mismatch samples at tt | 2,566 (370 and 2,196) |
+| dly | ff_cold, ss_hot | 335 |
+| cal | tt | 353 |
+| droop | ss_hot, fs_cold | 142 |
+| the rest: the three faults of dq_slice (488 s of wall time), rx_layout with its fault (about 140 CPU s when run alone), the build, the layout and its extraction, the tests, rx_chain, logic, reset and the sign-off tool | | 1,549 |
+| Total | | 10,269 |
 
 The lane's fixed part is a plain deck, `bench/lane.sp`, which a designer can open in ngspice from
 a lane run folder. The bench writes only what changes around it: the corner (`lane_corner.inc`),
