@@ -248,6 +248,18 @@ The energy counts the data transmitter, the strobe transmitter, the victim's rec
 strobe receiver with the delay line, clock split and divider (which drive the whole byte's clock
 load), and the VDDR loop with all nine first stages, all charged to the one data bit.
 
+## What the slice does not do yet
+
+- It is one byte: eight DQ pins and their strobe. A 16-bit version, with a spare pin and the
+  lane repair that maps a failed pin onto it, is later work. Nothing in the logic or the register
+  map steers a pin to a spare today.
+- Its training and the lane assume a strobe forwarded with the data, which the slice centres in
+  the eye by its own delay line. A read-path mode, in which the pads turn round between driving
+  and receiving and the slice takes an edge-aligned strobe from the DRAM, is later work. The
+  driver's `oe` already puts the pad in high impedance, which the offset calibration uses.
+- The driver has no impedance calibration, so its 40 ohm holds at tt only (pending item
+  `tx_driver_impedance`).
+
 ## Getting started
 
 The project needs the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, KLayout
