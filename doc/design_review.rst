@@ -199,8 +199,8 @@ concern the strobe's drift after training, which ``make drift`` measures outside
      - ``make drift`` trains at one supply end and runs the transistor lane at the other at ss
        and sf at 125 C. A step of 0.12 V moved the samplers by 0.8 to 1.1 UI at the highest
        code, past the neighbouring bit's edge in all four runs, so the drift is confirmed and
-       larger than the finding's estimate (see the strobe drift document). The link budget's
-       drift line stays pending (``budget``).
+       larger than the finding's estimate (see the strobe drift document). The timing table of
+       the link budget document carries the drift line (L7).
    * - L5
      - A flush of 4 words is shorter than the 5.5 word clocks of the receive path, so each
        offset step decides on the previous code and the trim ends 16 LSB off.
