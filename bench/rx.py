@@ -171,8 +171,44 @@ def control(vdd):
     lines += sweep(VREF - 0.06, VREF + 0.06, 0.002, "mid.dat", every)
 
     lines += ["* offset search, sign at mid code"] + calibration(vdd) + settle_vref() + write_point("step_5.raw")
+    lines += search(vdd)
+    lines += ["* threshold after trim", f"alter rvref = {SHORT}"] + trim_sweep(vdd)
     lines += [".endc", ".end"]
     return "\n".join(lines)
+
+
+# Magnitude steps in the same session
+#
+# Each step solves the byte from zero with vref through 1 ohm and sweeps rvref to 2 kohm, as the
+# sign step does, and its decisions read the last point. The same solve behind 2 kohm with node
+# sets from the last step fell back from dynamic gmin stepping in 15 of 100 steps of a mismatch
+# run, and a fallback cost 20 to 214 s. Dynamic gmin stepping alone is allowed here, and the
+# session ends at the first step that fails, so that the bench goes on from that step with the
+# step decks below. The session decides as decide() does, which the bench checks against the code
+# that each step's point holds.
+
+FULL_LADDER = "optran 0 1 1 100n 10u 0"
+GMIN_ONLY = "optran 0 1 0 0 10u 0"
+
+
+def search(vdd):
+    lines = ["set strict_errorhandling", "set dyngmin", GMIN_ONLY]
+    last = SETTLE_STEPS
+    for i in range(1, DATA_BITS + 1):
+        lines += [f"set up{i} = 1",
+                  f"let out{i} = v(rxp{i})[{last}] - v(rxn{i})[{last}]",
+                  f"if out{i} <= 0", f"set up{i} = -1", f"alter vos5_{i} dc = 0", "end"]
+    for bit in range(4, -1, -1):
+        lines.append(f"* magnitude bit {bit}")
+        lines += [f"alter vos{bit}_{i} dc = {vdd}" for i in range(1, DATA_BITS + 1)]
+        lines += settle_vref() + write_point(f"step_{bit}.raw")
+        for i in range(1, DATA_BITS + 1):
+            # the bit goes when the output leaves its sign's side
+            clear = f"alter vos{bit}_{i} dc = 0"
+            lines += [f"let out{i} = v(rxp{i})[{last}] - v(rxn{i})[{last}]",
+                      f"if out{i} > 0", f"if $up{i} < 0", clear, "end",
+                      "else", f"if $up{i} > 0", clear, "end", "end"]
+    return lines + ["unset dyngmin", FULL_LADDER]
 
 
 # Offset search steps
@@ -215,6 +251,18 @@ def decide(state, codes, bit):
     return decided
 
 
+def holds_codes(state, codes, bit, vdd):
+    """Whether a solved step holds `codes` with bit `bit` set on every data receiver."""
+    for i, code in codes.items():
+        for k, level in enumerate(code_bits(code | (1 << bit))):
+            try:
+                if abs(state[f"v(os{k}_{i})"] - vdd * level) > 1e-3:
+                    return False
+            except KeyError as missing:
+                raise ValueError(f"no code bit {missing.args[0]} in the solved point") from None
+    return True
+
+
 def step_deck(header, cells, vdd, state, codes, bit, name, options=OPTIONS):
     lines = [netlist(header, cells, vdd, options), "* start from the last step's solution"] + node_sets(state)
     lines += ["", ".control"] + calibration(vdd) + [f"alter rvref = {SHORT + VREF_OHMS}"]
@@ -224,13 +272,16 @@ def step_deck(header, cells, vdd, state, codes, bit, name, options=OPTIONS):
     return "\n".join(lines)
 
 
+def trim_sweep(vdd):
+    lines = set_mode(False, vdd) + strobe_low(True)
+    return lines + sweep(VREF - 0.015, VREF + 0.015, 0.001, "trim.dat", range(1, DATA_BITS + 1))
+
+
 def trim_deck(header, cells, vdd, codes):
     lines = [netlist(header, cells, vdd), ".control", "* threshold after trim"]
-    lines += set_mode(False, vdd) + strobe_low(True)
     for i, code in codes.items():
         lines += set_code(i, code, vdd)
-    lines += sweep(VREF - 0.015, VREF + 0.015, 0.001, "trim.dat", range(1, DATA_BITS + 1))
-    lines += [".endc", ".end"]
+    lines += trim_sweep(vdd) + [".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -302,9 +353,34 @@ def prbs_figures(rising, falling):
 
 
 def mismatch_sample(environ=os.environ):
-    # Only the threshold rows carry samples, so a mismatch sample skips the PRBS run, whose
-    # figures are judged at the corners alone.
+    # Only the threshold rows carry samples, so a mismatch sample skips the single-receiver deck
+    # and the PRBS run, whose figures are judged at the corners alone.
     return bool(environ.get("SIGNOFF_SEED", "").strip())
+
+
+def single_figures(folder, header, cells):
+    """DAC step and range, VLT0 and the input pole from rx_single.sp, and the CPU it took."""
+    log, cpu = run_plain(folder, header, cells, "rx_single.sp")
+    try:
+        scale, alone = measure.read_columns(os.path.join(folder, "single_mid.dat"), 2)
+        centre = measure.crossing(scale, alone[:, 0])
+        vlt0 = measure.crossing(scale, alone[:, 1])
+        ends = []
+        for name in ("single_up.dat", "single_down.dat"):
+            scale, end = measure.read_columns(os.path.join(folder, name), 1)
+            ends.append(measure.crossing(scale, end[:, 0]))
+        lsb, span = measure.dac_figures(centre, ends[0], ends[1], MAGNITUDE)
+        tau = measure.input_tau(measure.parse_values(log, ["ratio_imag"])["ratio_imag"], TAU_FREQUENCY)
+    except ValueError as error:
+        fail(str(error))
+    figures = {
+        "vlt0_v": vlt0,
+        "vlt0_headroom_mv": 1e3 * (vlt0 - VREF),
+        "ros_tau_ps": 1e12 * tau,
+        "dac_lsb_mv": 1e3 * lsb,
+        "dac_range_mv": 1e3 * span,
+    }
+    return figures, cpu
 
 
 def solve_step(folder, header, cells, vdd, state, codes, bit, name):
@@ -348,19 +424,45 @@ def main():
     vdd = supply(header)
     cpu = 0.0
 
-    # mid-code sweep and the sign step, then one deck for each magnitude bit
-    _, spent = ngspice(folder, "rx.sp", netlist(header, cells, vdd) + "\n" + control(vdd), ["step_5.raw"])
-    cpu += spent
+    # mid-code sweep, search and sweep after trim in one session, then a deck for each step
+    # from the first that the session did not finish
+    for name in [f"step_{bit}.raw" for bit in range(6)] + ["mid.dat", "trim.dat"]:
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    path = os.path.join(folder, "rx.sp")
+    with open(path, "w") as handle:
+        handle.write(netlist(header, cells, vdd) + "\n" + control(vdd))
+    try:
+        cpu += spice_run.run(path, folder, ["mid.dat", "step_5.raw", "step_0.raw", "trim.dat"])
+        finished = True
+    except spice_run.SimulationError as error:
+        cpu += getattr(error, "cpu", 0.0)
+        finished = False
+        if not all(os.path.exists(os.path.join(folder, name)) for name in ("mid.dat", "step_5.raw")):
+            fail(str(error))
+        print(f"rx bench: the session stopped, going on with step decks ({str(error).splitlines()[0]})",
+              file=sys.stderr)
+
     try:
         state = measure.read_last_point(os.path.join(folder, "step_5.raw"))
         calibrated = {"vddr_cal": state["v(vddr)"], "pg_cal": state["v(xv.pg)"]}
         shifts = [state["v(vref)"] - VREF]
         codes = decide(state, {i: 32 for i in range(1, DATA_BITS + 1)}, 5)
+        in_session = True
         for bit in range(4, -1, -1):
             name = f"step_{bit}.raw"
-            spent = solve_step(folder, header, cells, vdd, state, codes, bit, name)
-            cpu += spent
-            state = measure.read_last_point(os.path.join(folder, name))
+            point = os.path.join(folder, name)
+            in_session = in_session and os.path.exists(point)
+            if in_session:
+                solved = measure.read_last_point(point)
+                in_session = holds_codes(solved, codes, bit, vdd)
+                if not in_session:
+                    print(f"rx bench: step {bit} of the session holds other codes, solving it again",
+                          file=sys.stderr)
+            if not in_session:
+                cpu += solve_step(folder, header, cells, vdd, state, codes, bit, name)
+                solved = measure.read_last_point(point)
+            state = solved
             shifts.append(state["v(vref)"] - VREF)
             codes = decide(state, codes, bit)
         steps = [measure.signed_code(codes[i]) for i in range(1, DATA_BITS + 1)]
@@ -368,11 +470,10 @@ def main():
         fail(f"offset search: {error}")
     print("trim codes " + " ".join(str(codes[i]) for i in range(1, DATA_BITS + 1)), file=sys.stderr)
 
-    _, spent = ngspice(folder, "rx_trim.sp", trim_deck(header, cells, vdd, codes), ["trim.dat"])
-    cpu += spent
+    if not (finished and in_session):
+        _, spent = ngspice(folder, "rx_trim.sp", trim_deck(header, cells, vdd, codes), ["trim.dat"])
+        cpu += spent
 
-    single, spent = run_plain(folder, header, cells, "rx_single.sp")
-    cpu += spent
     try:
         offsets = spread(list(range(1, RECEIVERS + 1)))
         scale, mid = measure.read_columns(os.path.join(folder, "mid.dat"), RECEIVERS)
@@ -381,21 +482,6 @@ def main():
         offsets = spread(list(range(1, DATA_BITS + 1)))
         scale, trim = measure.read_columns(os.path.join(folder, "trim.dat"), DATA_BITS)
         trimmed = [measure.crossing(scale, trim[:, k]) + offsets[k + 1] for k in range(DATA_BITS)]
-
-        scale, alone = measure.read_columns(os.path.join(folder, "single_mid.dat"), 2)
-        centre = measure.crossing(scale, alone[:, 0])
-        vlt0 = measure.crossing(scale, alone[:, 1])
-        ends = []
-        for name in ("single_up.dat", "single_down.dat"):
-            scale, end = measure.read_columns(os.path.join(folder, name), 1)
-            ends.append(measure.crossing(scale, end[:, 0]))
-        lsb, span = measure.dac_figures(centre, ends[0], ends[1], MAGNITUDE)
-        tau = measure.input_tau(measure.parse_values(single, ["ratio_imag"])["ratio_imag"], TAU_FREQUENCY)
-
-        if not mismatch_sample():
-            rising, falling, spent = prbs_run(folder, header, cells, vdd)
-            cpu += spent
-            delays = prbs_figures(rising, falling)
     except ValueError as error:
         fail(str(error))
 
@@ -405,16 +491,22 @@ def main():
         "strobe_threshold_mv": 1e3 * (untrimmed[STROBE - 1] - VREF),
         "vddr_v": calibrated["vddr_cal"],
         "pass_gate_v": calibrated["pg_cal"],
-        "vlt0_v": vlt0,
-        "vlt0_headroom_mv": 1e3 * (vlt0 - VREF),
-        "ros_tau_ps": 1e12 * tau,
-        "dac_lsb_mv": 1e3 * lsb,
-        "dac_range_mv": 1e3 * span,
+    }
+    if not mismatch_sample():
+        single, spent = single_figures(folder, header, cells)
+        figures |= single
+        cpu += spent
+    figures |= {
         "trim_steps_max": max(abs(step) for step in steps),
         "vref_cal_shift_mv": 1e3 * measure.worst_error(shifts, 0.0),
     }
     if not mismatch_sample():
-        figures |= delays
+        try:
+            rising, falling, spent = prbs_run(folder, header, cells, vdd)
+            figures |= prbs_figures(rising, falling)
+        except ValueError as error:
+            fail(str(error))
+        cpu += spent
     figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
