@@ -274,7 +274,23 @@ def step_deck(header, cells, vdd, state, codes, bit, name, options=OPTIONS):
 
 def trim_sweep(vdd):
     lines = set_mode(False, vdd) + strobe_low(True)
-    return lines + sweep(VREF - 0.015, VREF + 0.015, 0.001, "trim.dat", range(1, DATA_BITS + 1))
+    lines += sweep(VREF - 0.015, VREF + 0.015, 0.001, "trim.dat", range(1, DATA_BITS + 1))
+    bits = [f"v(os{bit}_{i})" for i in range(1, DATA_BITS + 1) for bit in range(5, -1, -1)]
+    return lines + ["wrdata trim_codes.dat " + " ".join(bits)]
+
+
+def swept_codes(path, vdd):
+    """Codes that the sweep after trim ran with, read from its code bits."""
+    _, levels = measure.read_columns(path, DATA_BITS * 6)
+    codes = {}
+    for i in range(1, DATA_BITS + 1):
+        code = 0
+        for k, level in enumerate(levels[0, (i - 1) * 6:i * 6]):
+            if min(abs(level), abs(level - vdd)) > 1e-3:
+                raise ValueError(f"{path}: code bit {5 - k} of receiver {i} at {level:.4g} V")
+            code |= (level > vdd / 2) << (5 - k)
+        codes[i] = code
+    return codes
 
 
 def trim_deck(header, cells, vdd, codes):
@@ -426,14 +442,14 @@ def main():
 
     # mid-code sweep, search and sweep after trim in one session, then a deck for each step
     # from the first that the session did not finish
-    for name in [f"step_{bit}.raw" for bit in range(6)] + ["mid.dat", "trim.dat"]:
+    for name in [f"step_{bit}.raw" for bit in range(6)] + ["mid.dat", "trim.dat", "trim_codes.dat"]:
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
     path = os.path.join(folder, "rx.sp")
     with open(path, "w") as handle:
         handle.write(netlist(header, cells, vdd) + "\n" + control(vdd))
     try:
-        cpu += spice_run.run(path, folder, ["mid.dat", "step_5.raw", "step_0.raw", "trim.dat"])
+        cpu += spice_run.run(path, folder, ["mid.dat", "step_5.raw", "step_0.raw", "trim.dat", "trim_codes.dat"])
         finished = True
     except spice_run.SimulationError as error:
         cpu += getattr(error, "cpu", 0.0)
@@ -470,9 +486,22 @@ def main():
         fail(f"offset search: {error}")
     print("trim codes " + " ".join(str(codes[i]) for i in range(1, DATA_BITS + 1)), file=sys.stderr)
 
-    if not (finished and in_session):
-        _, spent = ngspice(folder, "rx_trim.sp", trim_deck(header, cells, vdd, codes), ["trim.dat"])
+    trimmed_in_session = finished and in_session
+    if trimmed_in_session:
+        try:
+            trimmed_in_session = swept_codes(os.path.join(folder, "trim_codes.dat"), vdd) == codes
+        except ValueError as error:
+            fail(str(error))
+        if not trimmed_in_session:
+            print("rx bench: the session swept other codes after trim, sweeping again", file=sys.stderr)
+    if not trimmed_in_session:
+        _, spent = ngspice(folder, "rx_trim.sp", trim_deck(header, cells, vdd, codes), ["trim.dat", "trim_codes.dat"])
         cpu += spent
+        try:
+            if swept_codes(os.path.join(folder, "trim_codes.dat"), vdd) != codes:
+                fail("the sweep after trim ran with other codes")
+        except ValueError as error:
+            fail(str(error))
 
     try:
         offsets = spread(list(range(1, RECEIVERS + 1)))

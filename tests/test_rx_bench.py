@@ -157,3 +157,79 @@ def test_step_with_every_start_failing_fails_the_bench(tmp_path, monkeypatch):
     with pytest.raises(SystemExit):
         rx.solve_step(str(tmp_path), "h.spice", "c.spice", 1.2, state, codes, 0, "step_0.raw")
     assert len(list(tmp_path.glob("rx_step_0*.sp"))) == len(rx.STEP_STARTS)
+
+
+# The session's search on a behavioural byte: each output follows its own input offset less the
+# DAC's shift of 2 mV a step, so the trim codes are known.
+OFFSETS_MV = [10.3, -7.1, 0.9, -0.9, 40.0, -70.0, 3.3, -3.3]
+TRIMMED = [32 | 5, 3, 32, 0, 32 | 19, 31, 32 | 1, 1]
+
+
+def behavioural_byte(vdd=1.2):
+    lines = ["* behavioural byte", f"vref_src vref_src 0 {rx.VREF}", f"rvref vref_src vref {rx.SHORT}",
+             "rload vref 0 100k"]
+    for i, offset in enumerate(OFFSETS_MV, start=1):
+        lines += [f"vos{bit}_{i} os{bit}_{i} 0 {vdd if bit == 5 else 0}" for bit in range(6)]
+        magnitude = " + ".join(f"{1 << bit}*(v(os{bit}_{i}) > {vdd / 2})" for bit in range(5))
+        shift = f"(v(os5_{i}) > {vdd / 2} ? 1 : -1) * 2e-3 * ({magnitude})"
+        lines += [f"brxp{i} rxp{i} 0 v = {rx.VREF} + 10 * ({offset * 1e-3} - {shift})", f"vrxn{i} rxn{i} 0 {rx.VREF}"]
+    return "\n".join(lines)
+
+
+def run_search(folder):
+    codes = " ".join(f"v(os{bit}_{i})" for i in range(1, rx.DATA_BITS + 1) for bit in range(5, -1, -1))
+    deck = [behavioural_byte(), ".control"] + rx.settle_vref() + rx.write_point("step_5.raw")
+    deck += rx.search(1.2) + ["dc rvref 1 2 1", f"wrdata trim_codes.dat {codes}", ".endc", ".end"]
+    (folder / "search.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "search.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+
+
+def test_session_search_finds_the_known_codes_as_decide_does(tmp_path):
+    run_search(tmp_path)
+    assert rx.swept_codes(tmp_path / "trim_codes.dat", 1.2) == dict(enumerate(TRIMMED, start=1))
+
+    codes = rx.decide(rx.measure.read_last_point(tmp_path / "step_5.raw"), {i: 32 for i in range(1, 9)}, 5)
+    for bit in range(4, -1, -1):
+        state = rx.measure.read_last_point(tmp_path / f"step_{bit}.raw")
+        assert rx.holds_codes(state, codes, bit, 1.2)
+        codes = rx.decide(state, codes, bit)
+    assert codes == dict(enumerate(TRIMMED, start=1))
+
+
+def test_step_holding_another_code_is_caught():
+    state = {f"v(os{bit}_1)": 0.0 for bit in range(6)} | {"v(os5_1)": 1.2, "v(os4_1)": 1.2}
+    assert rx.holds_codes(state, {1: 32}, 4, 1.2)
+    assert not rx.holds_codes(state, {1: 32}, 3, 1.2)
+    assert not rx.holds_codes(state, {1: 0}, 4, 1.2)
+    with pytest.raises(ValueError, match="os0_2"):
+        rx.holds_codes(state, {2: 32}, 4, 1.2)
+
+
+def write_codes(path, levels):
+    columns = []
+    for level in levels:
+        columns += [0.6, level]
+    path.write_text(" ".join(f"{value:.6e}" for value in columns) + "\n" + " ".join(f"{value:.6e}" for value in columns) + "\n")
+
+
+def test_swept_codes_read_each_receivers_bits_from_the_top(tmp_path):
+    codes = (37, 3, 32, 0, 51, 31, 33, 1)
+    levels = []
+    for code in codes:
+        levels += [1.2 * ((code >> bit) & 1) for bit in range(5, -1, -1)]
+    write_codes(tmp_path / "trim_codes.dat", levels)
+    assert rx.swept_codes(tmp_path / "trim_codes.dat", 1.2) == dict(enumerate(codes, start=1))
+
+
+def test_swept_codes_fail_on_a_bit_between_the_rails_or_a_short_file(tmp_path):
+    levels = [0.0] * 48
+    levels[7] = 0.6
+    write_codes(tmp_path / "mid_rail.dat", levels)
+    with pytest.raises(ValueError, match="bit 4 of receiver 2"):
+        rx.swept_codes(tmp_path / "mid_rail.dat", 1.2)
+    write_codes(tmp_path / "short.dat", [0.0] * 47)
+    with pytest.raises(ValueError, match="columns"):
+        rx.swept_codes(tmp_path / "short.dat", 1.2)
+    with pytest.raises(ValueError, match="unreadable"):
+        rx.swept_codes(tmp_path / "missing.dat", 1.2)
