@@ -164,7 +164,8 @@ def write_point(name):
 
 
 def control(vdd):
-    lines = [".control"]
+    # Any solve that fails ends the session, so that nothing after it runs from an unsolved circuit
+    lines = [".control", "set strict_errorhandling"]
     every = range(1, RECEIVERS + 1)
 
     lines += ["* threshold at mid code"] + set_mode(False, vdd) + strobe_low(False)
@@ -192,7 +193,7 @@ GMIN_ONLY = "optran 0 1 0 0 10u 0"
 
 
 def search(vdd):
-    lines = ["set strict_errorhandling", "set dyngmin", GMIN_ONLY]
+    lines = ["set dyngmin", GMIN_ONLY]
     last = SETTLE_STEPS
     for i in range(1, DATA_BITS + 1):
         lines += [f"set up{i} = 1",
@@ -211,12 +212,12 @@ def search(vdd):
     return lines + ["unset dyngmin", FULL_LADDER]
 
 
-# Offset search steps
+# Step decks
 #
-# Each magnitude step runs in a deck of its own, started by node sets from the last step's
-# solution. Solved from scratch, the byte with eight receivers at their crossing sometimes
-# defeated every fallback of the operating point. Node sets stay in force for every later
-# analysis of a deck, which slowed the sweeps, so each deck holds one operating point only.
+# From the step where the session stopped, each magnitude step runs in a deck of its own, started
+# by node sets from the last step's solution and solved behind 2 kohm. Node sets stay in force for
+# every later analysis of a deck, which slowed the sweeps, so each deck holds one operating point
+# only.
 
 DRIVEN = re.compile(r"v\((os\d_\d+|vdd|vref_src|padsrc|src\d+|cal|park|mission|en|strobe)\)$")
 

@@ -48,7 +48,7 @@ let dp = v(rxpp)-v(rxnp)
 wrdata single_mid.dat d dp
 meas dc threshold when d=0
 
-* code 63, sign up and full magnitude
+* code 63, sign up and full magnitude, about 67 mV above mid code
 alter rhi4 = 1
 alter rlo4 = 1e12
 alter rhi3 = 1
@@ -59,14 +59,14 @@ alter rhi1 = 1
 alter rlo1 = 1e12
 alter rhi0 = 1
 alter rlo0 = 1e12
-dc vpad 0.45 0.75 0.001
+dc vpad 0.58 0.75 0.001
 let d = v(rxp)-v(rxn)
 wrdata single_up.dat d
 
-* code 31, sign down and full magnitude
+* code 31, sign down and full magnitude, about 67 mV below it
 alter rhi5 = 1e12
 alter rlo5 = 1
-dc vpad 0.45 0.75 0.001
+dc vpad 0.45 0.62 0.001
 let d = v(rxp)-v(rxn)
 wrdata single_down.dat d
 

@@ -233,3 +233,12 @@ def test_swept_codes_fail_on_a_bit_between_the_rails_or_a_short_file(tmp_path):
         rx.swept_codes(tmp_path / "short.dat", 1.2)
     with pytest.raises(ValueError, match="unreadable"):
         rx.swept_codes(tmp_path / "missing.dat", 1.2)
+
+
+def test_session_stops_at_the_first_failed_solve():
+    lines = rx.control(1.2).splitlines()
+    assert lines[lines.index(".control") + 1] == "set strict_errorhandling"
+    steps = [k for k, line in enumerate(lines) if line.startswith("dc rvref")]
+    assert len(steps) == 6
+    assert all(lines[k + 2].startswith("write step_") for k in steps)
+    assert lines.index("unset dyngmin") > steps[-1]
