@@ -769,6 +769,89 @@ and the search, so a mismatch sample now skips the PRBS run, which cost about 9 
 single-receiver deck stays in every sample, because it gives the VLT0 headroom under mismatch.
 The solves from zero remain the main cost of a sample and are still open.
 
+rx bench in one ngspice session
+-------------------------------
+
+In CI's run of commit 8f20b26 (tt, extracted) the 20 mismatch samples of the rx bench took 70 to
+308 CPU s each, 2,196 s in all, and the five corners 68 to 82 s. Each sample ran eight decks, and
+each deck spent 2.3 s parsing the nine receivers. Each magnitude step solved behind 2 kohm from
+node sets of the last step, and in 15 of the 100 steps dynamic gmin stepping failed and the solve
+went on through true gmin and source stepping to the transient start. Such a step took 20 to
+214 s, 43 s on average, against 7 s for a step that solved at once.
+
+The deck of the mid-code sweep (``rx.sp``) now holds the whole search and the sweep after trim.
+Each magnitude step solves the byte from zero with vref through 1 ohm and then sweeps rvref to
+2 kohm, as the sign step does, whose solve never failed in that CI run. The session decides in
+the control language, and the bench checks each decision. Each step's point must hold the code
+that ``decide()`` gives from the step before, and the sweep after trim writes out the code bits
+it ran with (``trim_codes.dat``), which must equal the final codes. A step may use dynamic gmin
+stepping alone, and strict error handling ends the session at the first solve that fails. The
+bench then goes on from that step with the step decks as before and sweeps after trim in a deck
+of its own. A mismatch sample no longer runs ``rx_single.sp``, because only the threshold rows
+carry samples, so the DAC step and range, VLT0 and the input pole are printed at the corners only.
+The VLT0 headroom under mismatch (37 to 57 mV at fs_cold in "Receiver trim over mismatch") is no
+longer printed by a mismatch run. The single receiver's sweeps at the two end codes now span only
+their own side of mid code, on the same 1 mV grid.
+
+The run of record is ``signoff sim signoff/dq_slice.toml rx --corner tt -j 2 --out
+build/signoff/rx-2`` at commit b2f7ee8 (extracted), with the other four corners from the same
+command with ``--samples 0 -j 1``. Every trim code of the 20 samples and the five corners equals
+CI's. Every figure is unchanged apart from ``vref_cal_shift_mv``, by at most 0.02 mV, because the
+magnitude steps now read vref at the last point of a sweep instead of an operating point. In 7
+samples (1, 4, 7, 11, 13, 16 and 17) a step failed in the session and the step decks took over.
+
+===================================  ===========  =============
+CPU (s)                              CI, 8f20b26  rx-2, b2f7ee8
+===================================  ===========  =============
+20 mismatch samples                  2,196        1,348
+one sample                           70 to 308    43 to 158
+the 13 that finished in the session               43 to 65
+the 7 that stopped at a step                      65 to 158
+tt, ss_hot, ff_cold                  69, 72, 68   46, 74, 62
+fs_cold, sf_hot                      82, 79       71, 83
+===================================  ===========  =============
+
+CPU time here moves with the load of other runs on the machine by about as much as the change
+itself. An earlier run with the same solves (rx-1) took 1,856 s for the samples and 58 s at tt, and
+sf_hot took 63 and 83 s in two runs that differ only in the single receiver's sweeps. Run side by
+side with the bench of 8f20b26 on CI's header and cells, under the same load, tt took 68.7 s against
+72.1 s, sample 2 55.4 s against 106.5 s, sample 9 78.5 s against 130.6 s, and sample 16 189.6 s
+against 170.2 s. So the session gains most where the old step decks fell back, and it loses where
+a sample stops early in the session and most of its steps then need the decks' fallbacks. The
+40 s a run that the architecture budgets for the rx bench is met neither at a corner nor in a
+sample.
+
+The samples still spend most of their time in solves from zero, about 4.5 s each at tt. A sample
+needs at least eight of them (the first point of each sweep, the sign step and the five magnitude
+steps), and about half the crossings in the two sweeps add one more, because the Newton step from
+the last point fails there. We think the output keeper (XM8/XM9) makes each crossing a jump in the
+DC solution rather than a slope, so that no continuation in the pad voltage follows it. These
+changes were tried on decks of the CI run and dropped:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - One step deck each of samples 1, 11, 12, 14, 15 and 16: dynamic gmin stepping alone
+     - failed on all four decks tried, after 14 to 19 s each
+   * - the same decks: source stepping alone
+     - solved three of five in 6.5 to 11 s, failed on two after 16 and 18 s
+   * - the same decks: spice3 gmin stepping (gminsteps = 10), then source stepping and the transient start
+     - solved the four hard ones in 11 to 33 s, but took 7.6 to 16.5 s on a step each of samples 3, 5 and 8 that dynamic gmin stepping solved in 3.9 to 8.1 s
+   * - the same decks: the transient start alone (10 us in 100 ns steps)
+     - 8.7 to 16.8 s on three, and stopped unsolved after 46, 46 and 143 s on the other three
+   * - the session's steps as one operating point behind 2 kohm, without node sets (samples 9 and 15)
+     - a step failed in both samples
+   * - the session's steps by the transient start alone, 100 ns in 1 ns steps (samples 16 and 20)
+     - the first step had not solved after 95 s of the run, stopped
+   * - gminfactor 3, 30 or 100 on the sweeps (sweep after trim of samples 1, 9 and 14, fs_cold mid-code sweep)
+     - from 50 % less to 30 % more CPU, no consistent gain
+   * - spice3 gmin stepping (gminsteps = 3 or 10) for the crossings of the sweep after trim (sample 9)
+     - failed at the crossings and went on to source stepping
+   * - the sweep after trim of sample 9 from the top down
+     - one more solve from zero than upwards
+
 Drawn receiver
 --------------
 
