@@ -188,9 +188,161 @@ which loads the last serialiser stage. Shrinking that stage brought it to 8.6 fF
 Driver impedance over the corners
 ---------------------------------
 
-The output devices (39 um NMOS, 90 um PMOS) give 39.6 ohm both ways at tt with the pad forced
-to 0.6 V. Without impedance calibration the figure moves to 54 to 61 ohm at ss_hot and 28 ohm at
-ff_cold, outside the 40 ohm +-20 % target. The item stays on the pending list.
+The first driver had only its output devices (39 um NMOS, 90 um PMOS) at the pad. They gave
+39.6 ohm both ways at tt with the pad forced to mid-rail, but 56.3 ohm up and 58.8 ohm down at
+ss_hot, 27.0 and 29.2 ohm at ff_cold and 50.8 and 51.5 ohm at ss_cold (tx bench, schematic),
+against the architecture's 40 ohm +-20 %. The driver now reaches most of its 40 ohm through an
+rppd resistor between the devices and the pad, shared by both legs, and holds 33.2 to 46.6 ohm
+at every corner without calibration.
+
+The spread comes from the devices themselves. The table gives each element's resistance at a
+corner over its value at tt, from one operating-point deck with a single 3 um finger of each
+device and ten squares of each resistor (0.1 V across). Mid-rail means the drain at VDD/2 with
+the gate at the rail, and linear means 50 mV across.
+
+==========  ========  ========  ========  ========  ====  ====
+Corner      NMOS      PMOS      NMOS      PMOS      rsil  rppd
+            mid-rail  mid-rail  linear    linear
+==========  ========  ========  ========  ========  ====  ====
+tt          1.00      1.00      1.00      1.00      1.00  1.00
+ss_hot      1.49      1.42      1.39      1.36      1.39  1.08
+ff_cold     0.74      0.68      0.83      0.70      0.75  0.93
+fs_cold     0.96      1.15      0.98      1.07      0.79  1.01
+sf_hot      1.15      0.87      1.16      0.92      1.31  1.00
+ss_cold     1.30      1.28      1.07      1.16      0.84  1.08
+==========  ========  ========  ========  ========  ====  ====
+
+From ff_cold to ss_hot a device at mid-rail moves by a factor of 2.0 (NMOS) or 2.1 (PMOS). For
+the NMOS the process alone gives 1.45 (ss over ff at 27 C and 1.2 V), the supply 1.19 (1.14 V
+over 1.26 V) and the temperature 1.17 (125 C over -40 C). The window of 32 to 48 ohm allows a
+factor of 1.5, and a change of sizing scales every corner alike, so no sizing of the devices alone
+can hold it. The best such sizing centres the spread and still misses by about 37 % each way.
+rsil does not help either. Its sheet resistance (6.02 to 7.98 ohm/sq over the process, tc1
+3,100 ppm/K) goes from 4.8 ohm/sq at ff_cold to 10.4 ohm/sq at ss_hot, a factor of 2.2 in the
+same direction as the devices. rppd (234 to 286 ohm/sq, tc1 170 ppm/K) moves by only -7 to +8 %,
+and a device deep in its linear region moves less than at mid-rail, so a stage in which rppd
+carries most of the 40 ohm can stay inside the window.
+
+Four designs were simulated at the five corners and at ss_cold (ss, 1.14 V, -40 C). The first
+three designs' figures come from operating-point runs of copies of the driver with the pad forced to
+VDD/2 as in the tx bench (schematic), and the fourth from the tx bench on the driver as it now
+stands (``signoff sim signoff/dq_slice.toml tx --corner C --samples 0 -j 1``, and
+bench/crossed_corners.toml for ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design, up/down (ohm)
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
+     - ss_cold
+     - Worst from 40 ohm
+   * - Devices alone, widened to 14 NMOS and 31 PMOS fingers to centre the spread
+     - 38.3/36.7
+     - 54.5/54.6
+     - 26.1/27.1
+     - 44.0/35.4
+     - 33.2/42.3
+     - 49.1/47.8
+     - -35 %, +37 %
+   * - rsil in series (20 um by 80.8 um) with 26 NMOS and 60 PMOS fingers
+     - 41.5/38.5
+     - 60.0/56.3
+     - 28.5/27.9
+     - 37.5/32.8
+     - 48.7/48.6
+     - 41.9/38.0
+     - -30 %, +50 %
+   * - Fingers selected by a code, the nearest code at each corner
+     - 39.6/39.6
+     - 40.2/40.2
+     - 40.5/38.0
+     - 40.1/41.3
+     - 39.6/39.5
+     - 38.1/39.4
+     - -5 %, +3 %
+   * - rppd in series (40 um by 4.26 um) with 30 NMOS and 75 PMOS fingers (taken)
+     - 39.3/37.7
+     - 46.6/44.9
+     - 33.3/33.2
+     - 40.1/37.3
+     - 38.8/39.6
+     - 43.8/41.3
+     - -17 %, +17 %
+
+The rsil design was also run with 1.5, 3 and 4 times the first driver's fingers, with the
+resistor's length set for 40 ohm at tt each time. Its highest figure stayed 2.15 to 2.17 times
+its lowest, as the resistor's own spread predicts.
+
+The coded design selects 3 um fingers separately for the pull-down and the pull-up, as an
+impedance calibration would. The nearest codes are 13, 19, 10, 12, 15 and 17 NMOS fingers and
+30, 42, 20, 34, 26 and 40 PMOS fingers at tt, ss_hot, ff_cold, fs_cold, sf_hot and ss_cold. A
+calibrated driver would therefore need about 20 NMOS and 44 PMOS fingers in legs that resolve
+one finger (a step under 10 % at ff_cold), and a reference that is itself within a few percent
+at every corner. An on-chip rsil reference moves as much as the devices, so the reference would
+be an external precision resistor, with a pin, a comparator and a code port on tx_driver that
+the byte's architecture does not have. The rppd design needs none of these.
+
+In the rppd design the devices carry about a quarter of the stage's resistance at tt (8.3 ohm
+NMOS, 9.9 ohm PMOS, resistor 29.4 ohm), and the resistor's length puts the lowest and highest
+figures equally far from 40 ohm. With 26 NMOS and 65 PMOS fingers the worst figure was 18.2 %
+from 40 ohm and with 39 and 95 fingers 15.5 %, so 30 and 75 fingers keep about 3 % of margin for
+a little more than twice the first driver's gate load. The gate stages were scaled by 2.4, the
+inverters and sense inverters before them by 1.55 and the first NAND and NOR by 1.5. With the
+inverters also at 2.4 and the NAND and NOR as they were, 36 ps of DQS duty-cycle error was left
+at tt. The d input rises from 8.6 fF to
+12.9 fF (charge over one rising edge at tt, scratch deck). The kit's own I/O cells also place
+rppd at the pad. The resistor carries up to 15 mA with the pad at mid-rail, 0.37 mA per um of
+width, and the kit's current-density limit for rppd has not been checked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tx bench, first driver, then rppd driver
+     - tt
+     - ss_hot
+     - ff_cold
+     - fs_cold
+     - sf_hot
+     - ss_cold
+   * - 20-80 % edge at the near pad (ps)
+     - 27.9, 24.3
+     - 39.2, 34.3
+     - 21.2, 19.2
+     - 28.5, 25.8
+     - 29.0, 25.4
+     - 34.8, 30.4
+   * - DQS duty-cycle error (ps)
+     - 10.2, 8.6
+     - 2.4, 3.4
+     - 1.5, 0.4
+     - 33.9, 24.7
+     - -19.1, -13.4
+     - 12.9, 10.2
+
+The DQ and DQS transmitters together draw 1.96 pJ per DQ bit at tt against 1.03 pJ before
+(1.73 against 0.91 at ss_hot and 2.24 against 1.17 at ff_cold, a copy of the tx bench without
+the resistance measurement, schematic). The lane bench at tt and ss_hot
+(``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1``, extracted receiver,
+the rest schematic) still decodes all 127 bits, at the same strobe codes (51 and 24) as CI's
+signoff run of commit 957e95f, with the figures below.
+
+==========================================  ==============  ==============
+Lane bench, run of 957e95f, then now        tt              ss_hot
+==========================================  ==============  ==============
+Eye width at the sampler input (UI)         0.927, 0.948    0.918, 0.898
+Eye height at the receive pad (mV)          1198, 1198      1139, 1139
+Receiver duty-cycle error (ps)              -7.3, -3.1      -7.3, -1.2
+Energy, whole slice (pJ/bit)                3.65, 4.54      3.18, 3.94
+Driver output resistance (ohm)              39.6, 38.5      57.5, 45.8
+==========================================  ==============  ==============
+
+The eye at the sampler input widened by 0.021 UI at tt and narrowed by 0.020 UI at ss_hot, where
+the cause has not been looked into. The slice's energy rises by 0.8 to 0.9 pJ/bit and stays under
+the specification's 12 pJ/bit.
 
 Delay line losing pulses at the top code
 ----------------------------------------
