@@ -327,22 +327,27 @@ The DQ and DQS transmitters together draw 1.96 pJ per DQ bit at tt against 1.03 
 (1.73 against 0.91 at ss_hot and 2.24 against 1.17 at ff_cold, a copy of the tx bench without
 the resistance measurement, schematic). The lane bench at tt and ss_hot
 (``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1``, extracted receiver,
-the rest schematic) still decodes all 127 bits, at the same strobe codes (51 and 24) as CI's
-signoff run of commit 957e95f, with the figures below.
+the rest schematic) still decodes all 127 bits at the same strobe codes (51 and 24) as with the
+first driver. The first driver's figures come from the same bench on commit d49e715, and equal
+those of CI's signoff run of commit 957e95f.
 
 ==========================================  ==============  ==============
-Lane bench, run of 957e95f, then now        tt              ss_hot
+Lane bench, first driver, then rppd driver  tt              ss_hot
 ==========================================  ==============  ==============
 Eye width at the sampler input (UI)         0.927, 0.948    0.918, 0.898
+Eye width at the receive pad (UI)           0.953, 0.964    0.946, 0.936
 Eye height at the receive pad (mV)          1198, 1198      1139, 1139
 Receiver duty-cycle error (ps)              -7.3, -3.1      -7.3, -1.2
+Neighbour's coupling peak (mV)              47.0, 60.5      34.0, 51.1
 Energy, whole slice (pJ/bit)                3.65, 4.54      3.18, 3.94
 Driver output resistance (ohm)              39.6, 38.5      57.5, 45.8
+Driver edge, 20 to 80 % (ps)                28.0, 24.7      39.7, 34.5
 ==========================================  ==============  ==============
 
-The eye at the sampler input widened by 0.021 UI at tt and narrowed by 0.020 UI at ss_hot, where
-the cause has not been looked into. The slice's energy rises by 0.8 to 0.9 pJ/bit and stays under
-the specification's 12 pJ/bit.
+The eye at the sampler input widened by 0.021 UI at tt and narrowed by 0.019 UI at ss_hot. The
+faster and stiffer neighbours put more crosstalk on the victim (a coupling peak 17 mV higher at
+ss_hot), which is the likely cause of the narrower eye there, although no run has separated it. The slice's
+energy rises by 0.8 to 0.9 pJ/bit and stays under the specification's 12 pJ/bit.
 
 Delay line losing pulses at the top code
 ----------------------------------------
