@@ -191,9 +191,10 @@ Driver impedance over the corners
 The first driver had only its output devices (39 um NMOS, 90 um PMOS) at the pad. They gave
 39.6 ohm both ways at tt with the pad forced to mid-rail, but 56.3 ohm up and 58.8 ohm down at
 ss_hot, 27.0 and 29.2 ohm at ff_cold and 50.8 and 51.5 ohm at ss_cold (tx bench, schematic),
-against the architecture's 40 ohm +-20 %. The driver now reaches most of its 40 ohm through an
-rppd resistor between the devices and the pad, shared by both legs, and holds 33.2 to 46.6 ohm
-at every corner without calibration.
+against the architecture's 40 ohm +-20 %. With the specification's devices (sg13_lv devices,
+and rsil where a passive is needed) no driver without an impedance calibration holds the window,
+and the calibration needs a pin and a port that the byte does not have. The driver therefore
+stays as it is, and the item stays on the pending list as out of reach.
 
 The spread comes from the devices themselves. The table gives each element's resistance at a
 corner over its value at tt, from one operating-point deck with a single 3 um finger of each
@@ -221,13 +222,16 @@ rsil does not help either. Its sheet resistance (6.02 to 7.98 ohm/sq over the pr
 3,100 ppm/K) goes from 4.8 ohm/sq at ff_cold to 10.4 ohm/sq at ss_hot, a factor of 2.2 in the
 same direction as the devices. rppd (234 to 286 ohm/sq, tc1 170 ppm/K) moves by only -7 to +8 %,
 and a device deep in its linear region moves less than at mid-rail, so a stage in which rppd
-carries most of the 40 ohm can stay inside the window.
+carries most of the 40 ohm can stay inside the window. The specification names only rsil and
+cap_cmim as the slice's passives, so rppd was simulated to see what it would take, not taken.
 
 Four designs were simulated at the five corners and at ss_cold (ss, 1.14 V, -40 C). The first
 three designs' figures come from operating-point runs of copies of the driver with the pad forced to
-VDD/2 as in the tx bench (schematic), and the fourth from the tx bench on the driver as it now
-stands (``signoff sim signoff/dq_slice.toml tx --corner C --samples 0 -j 1``, and
-bench/crossed_corners.toml for ss_cold).
+VDD/2 as in the tx bench (schematic), and the fourth from the tx bench on a copy of the product
+with that driver (``signoff sim signoff/dq_slice.toml tx --corner C --samples 0 -j 1``, and
+bench/crossed_corners.toml for ss_cold, at commit c05df76 of the trial). The first three are the
+three attempts within the specification's devices. The best of them without calibration, the
+widened devices, misses by 35 % below and 37 % above 40 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +268,7 @@ bench/crossed_corners.toml for ss_cold).
      - 39.6/39.5
      - 38.1/39.4
      - -5 %, +3 %
-   * - rppd in series (40 um by 4.26 um) with 30 NMOS and 75 PMOS fingers (taken)
+   * - rppd in series (40 um by 4.26 um) with 30 NMOS and 75 PMOS fingers (not taken, rppd)
      - 39.3/37.7
      - 46.6/44.9
      - 33.3/33.2
@@ -284,9 +288,10 @@ calibrated driver would therefore need about 20 NMOS and 44 PMOS fingers in legs
 one finger (a step under 10 % at ff_cold), and a reference that is itself within a few percent
 at every corner. An on-chip rsil reference moves as much as the devices, so the reference would
 be an external precision resistor, with a pin, a comparator and a code port on tx_driver that
-the byte's architecture does not have. The rppd design needs none of these.
+the byte's architecture does not have. The rppd design would need none of these, but rppd is
+not among the specification's passives.
 
-In the rppd design the devices carry about a quarter of the stage's resistance at tt (8.3 ohm
+The rest of this section records the rppd trial. In it the devices carry about a quarter of the stage's resistance at tt (8.3 ohm
 NMOS, 9.9 ohm PMOS, resistor 29.4 ohm), and the resistor's length puts the lowest and highest
 figures equally far from 40 ohm. With 26 NMOS and 65 PMOS fingers the worst figure was 18.2 %
 from 40 ohm and with 39 and 95 fingers 15.5 %, so 30 and 75 fingers keep about 3 % of margin for
