@@ -10,12 +10,12 @@ PARAMETERS = {
     "line_rise": None, "line_fall": None, "couple_rise": None, "couple_fall": None,
     "tx_latency": 1, "dqs_tx_offset": 1,
     "rx_threshold": 64, "rx_slew": None, "rx_delay_rise": None, "rx_delay_fall": None,
-    "rx_sso": 1, "offset_sigma": 1,
+    "rx_delay_rise_down": None, "rx_delay_fall_down": None, "rx_sso": 1, "offset_sigma": 1,
     "dqs_even": 128, "dqs_odd": 128, "sampler_decision": 1,
     "clk4_delay": 1, "vddr_settle": 1, "rj_rms": 1, "noise_rms": 1,
 }
 SAME_LENGTH = (("line_rise", "line_fall", "couple_rise", "couple_fall"),
-               ("rx_slew", "rx_delay_rise", "rx_delay_fall"))
+               ("rx_slew", "rx_delay_rise", "rx_delay_fall", "rx_delay_rise_down", "rx_delay_fall_down"))
 
 
 def _finite(values, what, least=1):

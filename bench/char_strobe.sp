@@ -1,6 +1,6 @@
 * char: strobe delay line and clock split with the byte's clock load, a code sweep in one run
 * char_strobe_data.inc holds the line input (standing for the strobe receiver's output), the
-* 127 select waveforms, the clock load and the run length.
+* 127 select waveforms and the run length.
 .include char_corner.inc
 .include char_strobe_data.inc
 
@@ -23,10 +23,35 @@ xdly in
 cwline line 0 10f
 xck line clke clko vdd_ck 0 rx_ckdist
 
-* clock load of the whole byte; the divider's input stands in for clk_div
-cclke clke 0 {phase_load}
-cclko clko 0 {phase_load}
-cdiv clko 0 {divider_input}
+* Clock load of the whole byte, the same pins the lane bench hangs on clke and clko. Capacitor
+* estimates of these pins with a clock wire put clke 23 ps later at tt than the pins themselves.
+vrst rst 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
+xdiv clko rst div2 div4 vdd_ck 0 clk_div
+xbyte clke clko div4 vdd_ck 0 bit_clock_pins m=8
+
+* One bit's clock pins: both samplers, the retiming latches and the deserialisers' clock
+* buffers (sizes as in rx_deser4). Each instance inside says m=1, so the multiplier reaches it.
+.subckt bit_clock_pins clke clko clk4 vdd vss
+xse vdd vss clke se seb vdd vss rx_sampler m=1
+xso vdd vss clko so sob vdd vss rx_sampler m=1
+xle se clko latched_even vdd vss rx_latch m=1
+xlo so clko latched_odd vdd vss rx_latch m=1
+cwse se vss 4f
+cwso so vss 4f
+xde clke clk4 vdd vss deser_clock_buffers m=1
+xdo clke clk4 vdd vss deser_clock_buffers m=1
+.ends bit_clock_pins
+
+.subckt deser_clock_buffers clk clk4 vdd vss
+xp1 shift_b clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xn1 shift_b clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp2 shift shift_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xn2 shift shift_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp3 load_b clk4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xn3 load_b clk4 vss vss sg13_lv_nmos w=0.6u l=0.13u
+xp4 load load_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xn4 load load_b vss vss sg13_lv_nmos w=0.6u l=0.13u
+.ends deser_clock_buffers
 
 .control
 set wr_vecnames

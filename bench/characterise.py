@@ -373,7 +373,8 @@ class Characterisation:
 
     # receiver delay against pad slew
 
-    def delay(self, line, threshold):
+    def delay(self, line, threshold, threshold_down):
+        """Delay tables of the receiver at mid code and at code 0, on one slew grid."""
         vdd = self.vdd
         low, high = line["pad_low"], line["pad_high"]
         real = (line["slew_rise"] + line["slew_fall"]) / 2
@@ -387,33 +388,39 @@ class Characterisation:
                 f".csparam delay_stop={when:.6e}"]
         cpu, waves = self.simulate("char_delay", data)
         t = waves.time
-        pad = waves.vector("v(pad)")
-        output = waves.vector("diff")
 
-        slews = {"rising": [], "falling": []}
-        delays = {"rising": [], "falling": []}
-        for index, (centre, width) in enumerate(edges):
-            kind = "rising" if index % 2 == 0 else "falling"
-            slew, crossing = slope_at(t, pad, threshold, kind, after=centre - width)
-            delays[kind].append(delays_after([crossing], crossings(t, output, 0.0, kind), EDGE_HOLD)[0])
-            slews[kind].append(abs(slew))
+        def measured(pad, output, level):
+            slews = {"rising": [], "falling": []}
+            delays = {"rising": [], "falling": []}
+            for index, (centre, width) in enumerate(edges):
+                kind = "rising" if index % 2 == 0 else "falling"
+                slew, crossing = slope_at(t, pad, level, kind, after=centre - width)
+                delays[kind].append(delays_after([crossing], crossings(t, output, 0.0, kind), EDGE_HOLD)[0])
+                slews[kind].append(abs(slew))
+            return slews, delays
+
+        slews, delays = measured(waves.vector("v(pad)"), waves.vector("diff"), threshold)
         slew = np.sqrt(np.array(slews["rising"]) * np.array(slews["falling"]))
         rise = on_slew_grid(slew, slews["rising"], delays["rising"])
         fall = on_slew_grid(slew, slews["falling"], delays["falling"])
+        slews_down, delays_down = measured(waves.vector("v(pad_down)"), waves.vector("diff_down"),
+                                           threshold_down)
+        rise_down = on_slew_grid(slew, slews_down["rising"], delays_down["rising"])
+        fall_down = on_slew_grid(slew, slews_down["falling"], delays_down["falling"])
         at_real = SLEW_FACTORS.index(1.0)
 
         rising, falling = transition_times(t, waves.vector("v(rxp)"), 0.2 * vdd, 0.8 * vdd, UI)
         if rising.size == 0 or falling.size == 0:
             raise MeasureError("rxp never switches both ways")
-        return {"slew": slew, "rise": rise, "fall": fall,
+        return {"slew": slew, "rise": rise, "fall": fall, "rise_down": rise_down, "fall_down": fall_down,
                 "rise_real": float(rise[at_real]), "fall_real": float(fall[at_real]),
+                "rise_down_real": float(rise_down[at_real]), "fall_down_real": float(fall_down[at_real]),
                 "output_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
 
     # strobe delay line and clock split, every eighth code measured
 
     def strobe_data(self, points, select_lines, stop, step):
         return [pwl_line("in", "in_src", points), f"rin in_src in {dly.STROBE_OHMS}", *select_lines,
-                f".param phase_load={dly.PHASE_LOAD:.4e} divider_input={dly.DIVIDER_INPUT:.4e}",
                 f".csparam strobe_stop={stop:.6e}", f".csparam strobe_max_step={step:.3e}"]
 
     def strobe(self, edge):
@@ -582,7 +589,8 @@ class Characterisation:
         receiver = self.part("receiver", self.receiver, line)
         try:
             thresholds = self.thresholds(codes, receiver["calibration"])
-            mission = self.thresholds(codes, receiver["mission"])[32]
+            mission_codes = self.thresholds(codes, receiver["mission"])
+            mission, mission_down = mission_codes[32], mission_codes[0]
             lsb = dac_lsb(thresholds)
         except MeasureError as error:
             raise CharacterisationError(f"threshold failed: {error}") from None
@@ -601,10 +609,12 @@ class Characterisation:
         report("sso_droop_mean_mv", receiver["droop_mean"] * 1e3)
         report("rx_sso_mv", sso * 1e3)
 
-        delay = self.part("delay", self.delay, line, mission)
+        delay = self.part("delay", self.delay, line, mission, mission_down)
         report("rx_delay_rise_ps", delay["rise_real"] * 1e12)
         report("rx_delay_fall_ps", delay["fall_real"] * 1e12)
         report("rx_duty_error_ps", (delay["rise_real"] - delay["fall_real"]) * 1e12)
+        report("rx_delay_rise_down_ps", delay["rise_down_real"] * 1e12)
+        report("rx_delay_fall_down_ps", delay["fall_down_real"] * 1e12)
 
         strobe = self.part("strobe", self.strobe, line["strobe_edge"])
         report("dqs_even_interpolated", strobe["interpolated_even"])
@@ -633,6 +643,7 @@ class Characterisation:
             "tx_latency": tx["tx_latency"], "dqs_tx_offset": tx["dqs_tx_offset"],
             "rx_threshold": thresholds, "rx_slew": delay["slew"],
             "rx_delay_rise": delay["rise"], "rx_delay_fall": delay["fall"],
+            "rx_delay_rise_down": delay["rise_down"], "rx_delay_fall_down": delay["fall_down"],
             "rx_sso": sso, "offset_sigma": OFFSET_SIGMA,
             "dqs_even": even, "dqs_odd": odd, "sampler_decision": sampler["decision"],
             "clk4_delay": divider["delay"], "vddr_settle": receiver["settle"],

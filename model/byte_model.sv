@@ -71,6 +71,8 @@ module byte_model (
   real rx_slew [0:MAX_SLEW-1];
   real rx_delay_rise [0:MAX_SLEW-1];
   real rx_delay_fall [0:MAX_SLEW-1];
+  real rx_delay_rise_down [0:MAX_SLEW-1];  // codes with os[5] = 0
+  real rx_delay_fall_down [0:MAX_SLEW-1];
   real dqs_even [0:CODES-1];
   real dqs_odd [0:CODES-1];
   int  response_length;
@@ -92,7 +94,7 @@ module byte_model (
   // ---------------------------------------------------------------------------------------------
   // Parameter file reader
 
-  localparam int NAMES = 23;
+  localparam int NAMES = 25;
   localparam int GROUP_RESPONSE = -1;
   localparam int GROUP_SLEW = -2;
   localparam int TAB = 9;
@@ -128,7 +130,9 @@ module byte_model (
       19: return "clk4_delay";
       20: return "vddr_settle";
       21: return "rj_rms";
-      default: return "noise_rms";
+      22: return "noise_rms";
+      23: return "rx_delay_rise_down";
+      default: return "rx_delay_fall_down";
     endcase
   endfunction
 
@@ -142,7 +146,7 @@ module byte_model (
     case (index)
       4, 5, 6, 7:   return GROUP_RESPONSE;
       10:           return 64;
-      11, 12, 13:   return GROUP_SLEW;
+      11, 12, 13, 23, 24: return GROUP_SLEW;
       16, 17:       return CODES;
       default:      return 1;
     endcase
@@ -253,6 +257,8 @@ module byte_model (
       11: for (int i = 0; i < count; i++) rx_slew[i] = values[i];
       12: for (int i = 0; i < count; i++) rx_delay_rise[i] = values[i];
       13: for (int i = 0; i < count; i++) rx_delay_fall[i] = values[i];
+      23: for (int i = 0; i < count; i++) rx_delay_rise_down[i] = values[i];
+      24: for (int i = 0; i < count; i++) rx_delay_fall_down[i] = values[i];
       16: for (int i = 0; i < CODES; i++) dqs_even[i] = values[i];
       default: for (int i = 0; i < CODES; i++) dqs_odd[i] = values[i];
     endcase
@@ -357,8 +363,8 @@ module byte_model (
     slew_points = counts[11];
     if (slew_points > MAX_SLEW)
       $fatal(1, "byte_model: %0s: rx_slew has more than %0d values", path, MAX_SLEW);
-    for (int i = 12; i <= 13; i++)
-      if (counts[i] != slew_points)
+    for (int i = 12; i < NAMES; i++)
+      if (expected_count(i) == GROUP_SLEW && counts[i] != slew_points)
         $fatal(1, "byte_model: %0s: %0s has %0d values, rx_slew %0d", path, entry_name(i),
                counts[i], slew_points);
     for (int i = 1; i < slew_points; i++)
@@ -548,18 +554,23 @@ module byte_model (
   real ready_time;
   bit  enabled;
 
-  function automatic real interpolate_slew(input real slew, input bit rising);
+  function automatic real delay_entry(input int i, input bit rising, input bit down);
+    if (down) return rising ? rx_delay_rise_down[i] : rx_delay_fall_down[i];
+    return rising ? rx_delay_rise[i] : rx_delay_fall[i];
+  endfunction
+
+  // The offset code's sign bit picks the DAC switch on the first stage's input, so the two
+  // halves of the code range have their own delay tables (down: os[5] = 0)
+  function automatic real interpolate_slew(input real slew, input bit rising, input bit down);
     real fraction;
     int i;
-    if (slew <= rx_slew[0] || slew_points == 1)
-      return rising ? rx_delay_rise[0] : rx_delay_fall[0];
-    if (slew >= rx_slew[slew_points-1])
-      return rising ? rx_delay_rise[slew_points-1] : rx_delay_fall[slew_points-1];
+    if (slew <= rx_slew[0] || slew_points == 1) return delay_entry(0, rising, down);
+    if (slew >= rx_slew[slew_points-1]) return delay_entry(slew_points - 1, rising, down);
     i = 0;
     while (rx_slew[i+1] < slew) i++;
     fraction = (slew - rx_slew[i]) / (rx_slew[i+1] - rx_slew[i]);
-    return rising ? rx_delay_rise[i] + fraction * (rx_delay_rise[i+1] - rx_delay_rise[i])
-                  : rx_delay_fall[i] + fraction * (rx_delay_fall[i+1] - rx_delay_fall[i]);
+    return delay_entry(i, rising, down)
+           + fraction * (delay_entry(i + 1, rising, down) - delay_entry(i, rising, down));
   endfunction
 
   function automatic void reset_output(input int k, input bit level);
@@ -983,7 +994,7 @@ module byte_model (
         crossing = previous + DT * difference_previous[k] / (difference_previous[k] - difference);
         slew = (stage_input[k] - previous_input[k]) / DT;
         if (slew < 0.0) slew = -slew;
-        delay = interpolate_slew(slew, rising) + rj_rms * draw_gaussian();
+        delay = interpolate_slew(slew, rising, code < MID_CODE) + rj_rms * draw_gaussian();
         if (delay < 0.0) delay = 0.0;
         push_output(k, crossing + delay, rising);
       end

@@ -14,7 +14,7 @@ ENTRIES = {
     "line_rise": "N", "line_fall": "N", "couple_rise": "N", "couple_fall": "N",
     "tx_latency": 1, "dqs_tx_offset": 1,
     "rx_threshold": 64, "rx_slew": "M", "rx_delay_rise": "M", "rx_delay_fall": "M",
-    "rx_sso": 1, "offset_sigma": 1,
+    "rx_delay_rise_down": "M", "rx_delay_fall_down": "M", "rx_sso": 1, "offset_sigma": 1,
     "dqs_even": CODES, "dqs_odd": CODES,
     "sampler_decision": 1, "clk4_delay": 1, "vddr_settle": 1, "rj_rms": 1, "noise_rms": 1,
 }

@@ -81,19 +81,21 @@ def run(binary, case, *plusargs, check=True):
 
 # Expected instants of the linear ramp case
 
-def ramp_expectations(case, threshold, neighbour_scale=0.0):
+def ramp_expectations(case, threshold, neighbour_scale=0.0, down=False):
     """Output instant after the frame edge for a rising and a falling pad.
 
     The pad ramps from 250 ps to 750 ps after the driver input over the full swing; each
-    neighbour that switches the same way adds neighbour_scale of its ramp.
+    neighbour that switches the same way adds neighbour_scale of its ramp. down takes the delay
+    tables of the codes with os[5] = 0.
     """
     params = read_parameters(CASES / case)
     swing = params["line_rise"][-1]
     slope = swing * (1 + neighbour_scale) / 500e-12
     rise_cross = 250e-12 + threshold / slope
     fall_cross = 250e-12 + (swing * (1 + neighbour_scale) - threshold) / slope
-    delay_rise = np.interp(slope, params["rx_slew"], params["rx_delay_rise"])
-    delay_fall = np.interp(slope, params["rx_slew"], params["rx_delay_fall"])
+    half = "_down" if down else ""
+    delay_rise = np.interp(slope, params["rx_slew"], params["rx_delay_rise" + half])
+    delay_fall = np.interp(slope, params["rx_slew"], params["rx_delay_fall" + half])
     latency = params["tx_latency"]
     return latency + rise_cross + delay_rise, latency + fall_cross + delay_fall
 
@@ -124,13 +126,14 @@ def test_ramp_crossing_instant_icarus(icarus_binary):
     assert fall == pytest.approx(expected_fall, abs=0.02 * PS)
 
 
-@pytest.mark.parametrize("code, threshold", [(42, 0.70), (10, 0.50), (63, 0.91), (32, 0.60)])
+@pytest.mark.parametrize("code, threshold", [(42, 0.70), (10, 0.50), (63, 0.91), (32, 0.60), (0, 0.60)])
 def test_offset_code_moves_threshold(verilator_binary, code, threshold):
-    """os[5] = 1 raises the threshold by the magnitude, so rising pads cross later and falling earlier."""
+    """os[5] = 1 raises the threshold by the magnitude, so rising pads cross later and falling
+    earlier. Codes with os[5] = 0 take their own delays, 15 ps longer rising and 3 ps falling."""
     outcome = run(verilator_binary, "model_ramp.txt", "+scenario=edges", "+no_offset", "+pins=1",
                   f"+os={code}")
     rise, fall = edge_outputs(outcome, 0)
-    expected_rise, expected_fall = ramp_expectations("model_ramp.txt", threshold)
+    expected_rise, expected_fall = ramp_expectations("model_ramp.txt", threshold, down=code < 32)
     assert rise == pytest.approx(expected_rise, abs=0.02 * PS)
     assert fall == pytest.approx(expected_fall, abs=0.02 * PS)
 

@@ -21,6 +21,13 @@ def write(name, title, entries):
     (HERE / name).write_text("\n".join(lines) + "\n")
 
 
+def receiver_delays(slew, rise, fall, rise_down=None, fall_down=None):
+    """Delay tables against slew; the lowering half of the codes takes its own or the mid-code ones."""
+    return {"rx_slew": slew, "rx_delay_rise": rise, "rx_delay_fall": fall,
+            "rx_delay_rise_down": rise if rise_down is None else rise_down,
+            "rx_delay_fall_down": fall if fall_down is None else fall_down}
+
+
 def offset_table(vref, lsb, systematic=0.0, bow=0.0):
     """Pad threshold against offset code: os[5] = 1 raises it by the magnitude, 0 lowers it."""
     table = np.empty(64)
@@ -75,7 +82,7 @@ def analytic_tt():
         "line_rise": rise, "line_fall": fall, "couple_rise": couple_rise, "couple_fall": couple_fall,
         "tx_latency": 1.75e-9, "dqs_tx_offset": 5e-12,
         "rx_threshold": offset_table(VREF, 2.56e-3, systematic=0.75e-3, bow=0.002),
-        "rx_slew": slew, "rx_delay_rise": delay_rise, "rx_delay_fall": delay_fall,
+        **receiver_delays(slew, delay_rise, delay_fall, delay_rise + 15e-12, delay_fall + 3e-12),
         "rx_sso": -1.5e-3, "offset_sigma": 6.7e-3,
         "dqs_even": even, "dqs_odd": odd,
         "sampler_decision": 38e-12, "clk4_delay": 180e-12, "vddr_settle": 0.5e-6,
@@ -87,7 +94,8 @@ def analytic_tt():
 
 def ramp_case():
     """A pad edge that starts 250 ps after the driver input and ramps linearly over 500 ps
-    (2.4 V/ns), no crosstalk, no noise or jitter, a 10 mV DAC step and slew-dependent delays."""
+    (2.4 V/ns), no crosstalk, no noise or jitter, a 10 mV DAC step and slew-dependent delays,
+    15 ps (rising) and 3 ps (falling) longer at 2.4 V/ns in the lowering half of the codes."""
     samples = 64
     t = np.arange(samples) * DT
     rise = VDD * np.clip((t - 250e-12) / 500e-12, 0, 1)
@@ -98,7 +106,8 @@ def ramp_case():
         "line_rise": rise, "line_fall": -rise, "couple_rise": zero, "couple_fall": zero,
         "tx_latency": 1.005e-9, "dqs_tx_offset": 0.0,
         "rx_threshold": offset_table(VREF, 0.010),
-        "rx_slew": [1e9, 1e11], "rx_delay_rise": [200e-12, 100e-12], "rx_delay_fall": [300e-12, 200e-12],
+        **receiver_delays([1e9, 1e11], [200e-12, 100e-12], [300e-12, 200e-12],
+                          [215e-12, 115e-12], [303e-12, 203e-12]),
         "rx_sso": 0.0, "offset_sigma": 5e-3,
         "dqs_even": 1.0e-9 + code * 10e-12, "dqs_odd": 1.002e-9 + code * 10e-12,
         "sampler_decision": 40e-12, "clk4_delay": 100e-12, "vddr_settle": 0.2e-6,
@@ -114,7 +123,7 @@ def eye_case(rj_rms):
     t = np.arange(samples) * DT
     rise = VDD * np.clip((t - 250e-12) / 50e-12, 0, 1)
     entries.update({"line_rise": rise, "line_fall": -rise,
-                    "rx_slew": [1e10], "rx_delay_rise": [150e-12], "rx_delay_fall": [110e-12],
+                    **receiver_delays([1e10], [150e-12], [110e-12]),
                     "rj_rms": rj_rms, "vddr_settle": 0.1e-6})
     return entries
 
@@ -129,7 +138,7 @@ def tail_case():
     rise = VDD * (0.9 * np.clip((t - 250e-12) / 500e-12, 0, 1) + 0.1 * np.clip((t - 750e-12) / 500e-12, 0, 1))
     zero = np.zeros(samples)
     entries.update({"line_rise": rise, "line_fall": -rise, "couple_rise": zero, "couple_fall": zero,
-                    "rx_slew": [1e10], "rx_delay_rise": [150e-12], "rx_delay_fall": [150e-12],
+                    **receiver_delays([1e10], [150e-12], [150e-12]),
                     "vddr_settle": 0.1e-6})
     return entries
 
@@ -139,7 +148,7 @@ def noise_case():
     short noise pulse is swallowed: a threshold 1 mV above vref reads 1 in 15.9 % of samples."""
     entries = ramp_case()
     entries.update({"rx_threshold": offset_table(VREF, 1e-3), "noise_rms": 1e-3,
-                    "rx_slew": [1e10], "rx_delay_rise": [150e-12], "rx_delay_fall": [150e-12]})
+                    **receiver_delays([1e10], [150e-12], [150e-12])})
     return entries
 
 
