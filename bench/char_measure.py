@@ -2,13 +2,13 @@
 
 import numpy as np
 
-from measure import MeasureError, checked_trace, crossings
+from measure import MeasureError, checked_trace, crossings, mean_phase, phase_offset
 
 # Entries of the model parameter file and their counts; None where the bench sets the length
 PARAMETERS = {
     "dt": 1, "vdd": 1, "vref": 1, "pad_low": 1,
     "line_rise": None, "line_fall": None, "couple_rise": None, "couple_fall": None,
-    "tx_latency": 1, "dqs_tx_offset": 1,
+    "tx_latency": 1, "dqs_tx_offset": 1, "dqs_tx_duty": 1,
     "rx_threshold": 64, "rx_slew": None, "rx_delay_rise": None, "rx_delay_fall": None,
     "rx_delay_rise_down": None, "rx_delay_fall_down": None, "rx_sso": 1, "offset_sigma": 1,
     "dqs_even": 128, "dqs_odd": 128, "sampler_decision": 1,
@@ -119,6 +119,14 @@ def on_slew_grid(grid, slews, delays):
 
 
 # Edge timing
+
+def launch_duty(rising, falling, ui):
+    """Mean phase of the rising edges less that of the falling ones (s), within half a UI either
+    way, so edges that straddle the UI boundary still give the small difference."""
+    if len(rising) == 0 or len(falling) == 0:
+        raise MeasureError("the launch needs rising and falling edges")
+    return phase_offset(mean_phase(rising, ui), mean_phase(falling, ui), ui) * ui
+
 
 def delays_after(starts, ends, longest):
     """Delay from each start event to the first end event after it, which must come within longest."""

@@ -14,7 +14,7 @@ import dly  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import spice_run  # noqa: E402
 from char_measure import (code_table, dac_lsb, decision_instant, delays_after,  # noqa: E402
-                          delays_before, droop, format_params, level_at, on_slew_grid,
+                          delays_before, droop, format_params, launch_duty, level_at, on_slew_grid,
                           passing_time, plan_sweep, repeat_spread, sampled_response,
                           sampler_decisions, settle_time, slope_at, slowest_settling,
                           sweep_codes, sweep_crossing, threshold_from_drop)
@@ -231,13 +231,17 @@ class Characterisation:
         launched = crossings(t, strobe, vdd / 2, "both")
         launched = launched[launched > TX_SETTLED]
         offset = phase_offset(mean_phase(launched, UI), np.mod(first, UI), UI) * UI
+        strobe_rises, strobe_falls = (edges[edges > TX_SETTLED] for edges in
+                                      (crossings(t, strobe, vdd / 2, kind) for kind in ("rising", "falling")))
+        duty = launch_duty(strobe_rises, strobe_falls, UI)
         high_first = float(np.interp(first + UI / 2, t, strobe)) > vdd / 2
 
         late = t > TX_SETTLED
         rising, falling = transition_times(t[late], serial[late], 0.2 * vdd, 0.8 * vdd, UI)
         if rising.size == 0 or falling.size == 0:
             raise MeasureError("the serialiser output never switches both ways")
-        return {"tx_latency": first - take, "dqs_tx_offset": offset, "dqs_high_first": high_first,
+        return {"tx_latency": first - take, "dqs_tx_offset": offset, "dqs_tx_duty": duty,
+                "dqs_high_first": high_first,
                 "edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
 
     # line and coupling responses
@@ -572,6 +576,7 @@ class Characterisation:
         tx = self.part("transmitter", self.transmitter)
         report("tx_latency_ps", tx["tx_latency"] * 1e12)
         report("dqs_tx_offset_ps", tx["dqs_tx_offset"] * 1e12)
+        report("dqs_tx_duty_ps", tx["dqs_tx_duty"] * 1e12)
         report("tx_input_edge_ps", tx["edge"] * 1e12)
 
         line = self.part("line", self.line, tx["edge"])
@@ -641,6 +646,7 @@ class Characterisation:
             "line_rise": line["line_rise"], "line_fall": line["line_fall"],
             "couple_rise": line["couple_rise"], "couple_fall": line["couple_fall"],
             "tx_latency": tx["tx_latency"], "dqs_tx_offset": tx["dqs_tx_offset"],
+            "dqs_tx_duty": tx["dqs_tx_duty"],
             "rx_threshold": thresholds, "rx_slew": delay["slew"],
             "rx_delay_rise": delay["rise"], "rx_delay_fall": delay["fall"],
             "rx_delay_rise_down": delay["rise_down"], "rx_delay_fall_down": delay["fall_down"],

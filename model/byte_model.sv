@@ -61,7 +61,7 @@ module byte_model (
   // ---------------------------------------------------------------------------------------------
   // Parameters
 
-  real table_step, vdd, vref, pad_low, tx_latency, dqs_tx_offset, rx_sso, offset_sigma;
+  real table_step, vdd, vref, pad_low, tx_latency, dqs_tx_offset, dqs_tx_duty, rx_sso, offset_sigma;
   real sampler_decision, clk4_delay, vddr_settle, rj_rms, noise_rms;
   real response [0:3][0:MAX_VALUES-1];
   real settled [0:3];                    // symmetric final value of each response
@@ -94,7 +94,7 @@ module byte_model (
   // ---------------------------------------------------------------------------------------------
   // Parameter file reader
 
-  localparam int NAMES = 25;
+  localparam int NAMES = 26;
   localparam int GROUP_RESPONSE = -1;
   localparam int GROUP_SLEW = -2;
   localparam int TAB = 9;
@@ -132,7 +132,8 @@ module byte_model (
       21: return "rj_rms";
       22: return "noise_rms";
       23: return "rx_delay_rise_down";
-      default: return "rx_delay_fall_down";
+      24: return "rx_delay_fall_down";
+      default: return "dqs_tx_duty";
     endcase
   endfunction
 
@@ -244,6 +245,7 @@ module byte_model (
       3:  pad_low = values[0];
       8:  tx_latency = values[0];
       9:  dqs_tx_offset = values[0];
+      25: dqs_tx_duty = values[0];
       14: rx_sso = values[0];
       15: offset_sigma = values[0];
       18: sampler_decision = values[0];
@@ -531,10 +533,12 @@ module byte_model (
           end
         end
       end
+      // rising strobe edges leave dqs_tx_duty after the falling ones
       if (dqs_oe === 1'b1) begin
         /*verilator unroll_disable*/
         for (int i = 0; i < 8; i++)
-          add_response(STROBE, start + real'(i) * UI + dqs_tx_offset,
+          add_response(STROBE, start + real'(i) * UI + dqs_tx_offset
+                       + ((i % 2 == 0) ? dqs_tx_duty : -dqs_tx_duty) / 2.0,
                        (i % 2 == 0) ? LINE_RISE : LINE_FALL, 1.0);
       end
     end

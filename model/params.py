@@ -12,7 +12,7 @@ CODES = 128
 ENTRIES = {
     "dt": 1, "vdd": 1, "vref": 1, "pad_low": 1,
     "line_rise": "N", "line_fall": "N", "couple_rise": "N", "couple_fall": "N",
-    "tx_latency": 1, "dqs_tx_offset": 1,
+    "tx_latency": 1, "dqs_tx_offset": 1, "dqs_tx_duty": 1,
     "rx_threshold": 64, "rx_slew": "M", "rx_delay_rise": "M", "rx_delay_fall": "M",
     "rx_delay_rise_down": "M", "rx_delay_fall_down": "M", "rx_sso": 1, "offset_sigma": 1,
     "dqs_even": CODES, "dqs_odd": CODES,

@@ -458,3 +458,28 @@ def test_the_script_fails_outside_signoff():
     result = subprocess.run([sys.executable, str(script)], env=environment, capture_output=True, text=True)
     assert result.returncode == 1
     assert "characterise: not started by signoff" in result.stderr
+
+
+# Strobe launch duty cycle
+
+@pytest.mark.parametrize("rise_at, fall_at, duty", [(110e-12, 96e-12, 14e-12), (96e-12, 110e-12, -14e-12)])
+def test_launch_duty_known_answer(rise_at, fall_at, duty):
+    """Rising edges 110 ps and falling 96 ps after bit boundaries at 40 ps + k UI, in both orders."""
+    ui = 500e-12
+    boundary = 40e-12 + 7 * ui
+    rising = boundary + rise_at + 2 * ui * np.arange(10)
+    falling = boundary + fall_at + ui + 2 * ui * np.arange(10)
+    assert cm.launch_duty(rising, falling, ui) == pytest.approx(duty, abs=1e-15)
+
+
+def test_launch_duty_across_the_ui_wrap():
+    """Rising edges 245 ps and falling 255 ps after the boundaries straddle the wrap: -10 ps."""
+    ui = 500e-12
+    rising = 1e-9 + 245e-12 + ui * np.arange(0, 20, 2)
+    falling = 1e-9 + 255e-12 + ui * np.arange(1, 21, 2)
+    assert cm.launch_duty(rising, falling, ui) == pytest.approx(-10e-12, abs=1e-15)
+
+
+def test_launch_duty_needs_both_edges():
+    with pytest.raises(MeasureError, match="rising and falling"):
+        cm.launch_duty(np.array([1e-9]), np.array([]), 500e-12)

@@ -296,6 +296,15 @@ def test_sampling_instant_and_common_eye_code(verilator_binary):
     assert fixed["margin"] == pytest.approx((230 - 122) * PS, abs=0.05 * PS)
 
 
+def test_strobe_launch_duty(verilator_binary):
+    """Rising strobe edges launched 20 ps after the falling ones move the even sampler 10 ps
+    later and the odd one 10 ps earlier than in the eye case."""
+    fixed = run(verilator_binary, "model_duty.txt", "+scenario=pattern", "+run_ns=100", "+no_offset",
+                "+code=0")
+    assert fixed["even_offset_0"] == pytest.approx(0.26, abs=1e-4)
+    assert fixed["odd_offset_0"] == pytest.approx(0.224, abs=1e-4)
+
+
 def test_delay_select_must_be_thermometer(verilator_binary, icarus_binary):
     outcome = run(verilator_binary, "model_ramp.txt", "+scenario=select", check=False)
     assert outcome.returncode != 0

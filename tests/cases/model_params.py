@@ -80,7 +80,7 @@ def analytic_tt():
     return {
         "dt": DT, "vdd": VDD, "vref": VREF, "pad_low": 0.0,
         "line_rise": rise, "line_fall": fall, "couple_rise": couple_rise, "couple_fall": couple_fall,
-        "tx_latency": 1.75e-9, "dqs_tx_offset": 5e-12,
+        "tx_latency": 1.75e-9, "dqs_tx_offset": 5e-12, "dqs_tx_duty": 0.0,
         "rx_threshold": offset_table(VREF, 2.56e-3, systematic=0.75e-3, bow=0.002),
         **receiver_delays(slew, delay_rise, delay_fall, delay_rise + 15e-12, delay_fall + 3e-12),
         "rx_sso": -1.5e-3, "offset_sigma": 6.7e-3,
@@ -104,7 +104,7 @@ def ramp_case():
     return {
         "dt": DT, "vdd": VDD, "vref": VREF, "pad_low": 0.0,
         "line_rise": rise, "line_fall": -rise, "couple_rise": zero, "couple_fall": zero,
-        "tx_latency": 1.005e-9, "dqs_tx_offset": 0.0,
+        "tx_latency": 1.005e-9, "dqs_tx_offset": 0.0, "dqs_tx_duty": 0.0,
         "rx_threshold": offset_table(VREF, 0.010),
         **receiver_delays([1e9, 1e11], [200e-12, 100e-12], [300e-12, 200e-12],
                           [215e-12, 115e-12], [303e-12, 203e-12]),
@@ -201,6 +201,10 @@ def main():
     sso["rx_sso"] = -0.020
     write("model_sso.txt", "linear pad ramp with 20 mV of threshold fall per other falling pad", sso)
     write("model_eye.txt", "receiver duty-cycle error of 40 ps, no random jitter", eye_case(0.0))
+    duty = eye_case(0.0)
+    duty["dqs_tx_duty"] = 20e-12
+    write("model_duty.txt", "the eye case with the strobe's rising edges launched 20 ps after its falling ones",
+          duty)
     write("model_jitter.txt", "receiver duty-cycle error of 40 ps, 3 ps rms random jitter", eye_case(3e-12))
     write("model_couple.txt", "linear pad ramp, a tenth of it on each neighbour", couple_case())
     write("model_tail.txt", "linear pad ramp with a slow last tenth, 27.8 ps of data-dependent jitter",
