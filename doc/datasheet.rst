@@ -862,8 +862,8 @@ line. The line is an estimate beyond the swept codes.
 Not met or not built
 --------------------
 
-The items below are open. The flow, the driver impedance, the sampling placement and the
-lane's CPU time stand in ``signoff/pending``.
+The items below are open. The flow, the driver impedance and the lane's CPU time stand in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -890,10 +890,12 @@ lane's CPU time stand in ``signoff/pending``.
        120 mV. The byte must be retrained (CTRL.start) after any larger supply or temperature
        step. A shorter fixed strobe delay would widen it.
    * - Sampling placement
-     - open
-     - The transistor samplers decide 0.024 to 0.133 UI earlier in the eye than the model
-       copy of the lane bit puts them, over the five corners. The lane has no bit error at
-       any corner and no error from -8 to +8 codes at tt (see Margin).
+     - closed at tt and ss_hot
+     - The model copy of the lane bit places both samplers within 0.005 UI of the transistor
+       samplers at tt and within 0.023 UI at ss_hot (lane bench, extracted receiver, commit
+       46ec8fe), where CI's run of commit 8f20b26 had them 0.024 to 0.133 UI early over the
+       five corners. The lane has no bit error at any corner and no error from -8 to +8 codes
+       at tt (see Margin).
    * - Lane bench CPU time
      - not met
      - ``lane_cpu_s`` was 917 to 1,275 s a corner (718 to 1,058 s of it the transistor deck) against

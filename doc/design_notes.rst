@@ -942,3 +942,115 @@ move. With calibration lasting 0.8 us the same deck showed VDDR within 2 mV of i
 from 0.32 us on (scratch copy of the deck, 19 CPU s). The characterisation now holds
 calibration for 0.8 us and drives the pads to mission 0.95 us into the run. The logic's WAIT
 phase lasts 256 word clocks (2 us), so the start-up itself stays inside the architecture's bound.
+
+Sampler placement of the model against the lane
+------------------------------------------------
+
+The lane bench trains a model copy of the lane bit and runs the transistor lane at the codes
+found, then prints each sampler's decision instant from the transistor eye centre beside the
+model's. In CI's run of commit 8f20b26 (clean clone, extracted receiver) the transistor samplers
+decided 0.024 to 0.133 UI earlier than the model put them, most at ss_hot, and the code sweep at
+tt had the transistor eye centre about 3 codes above the chosen code.
+
+We split the gap into its legs with a 40 ns copy of the lane deck at tt and ss_hot, at CI's codes,
+that also recorded the strobe pad, the strobe receiver's output (``srxp``) and the delay line's
+output. Each leg was timed in the lane and set against the value that the characterisation gives
+the model. Later in the lane is positive (ps), and in the delay line's row the rising columns are
+clke and the falling ones clko:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Leg, lane less characterisation
+     - tt rising
+     - tt falling
+     - ss_hot rising
+     - ss_hot falling
+   * - DQS pad to ``srxp`` (strobe receiver)
+     - +8.5
+     - +6.7
+     - +16.1
+     - +18.1
+   * - ``srxp`` to clke and clko (delay line and clock split)
+     - -19.4
+     - -19.6
+     - -27.5
+     - -31.1
+   * - DQ pad to the sampler input (data receiver)
+     - +22.0
+     - +20.7
+     - +46.7
+     - +38.0
+
+Most of the gap is two faults of the characterisation and a third of the model:
+
+- Clock load. The strobe deck hung 352 fF on each sampler clock, a capacitor estimate of eight
+  bits' clock pins (19 fF a bit) and 200 fF of clock wire. The lane hangs the pins themselves and
+  no wire, and they come to far less. A scratch strobe deck at code 51 and tt gave 2,222.6 ps from
+  the line input to clke with the capacitors and 2,199.5 ps with the lane's pins, which matches the
+  lane's 2,200.7 ps. The strobe deck (``char_strobe.sp``) now carries the same pins as the lane:
+  both samplers, the retiming latches and the deserialisers' clock buffers of one bit as one
+  instance with m=8, and the real divider. Note that the byte's clock wire is now in neither bench.
+  When the layout gives its capacitance, it belongs in both.
+- Offset code half. The receiver delay was measured at mid code 32 only. Codes 32 and 0 both carry
+  no DAC current, but the sign bit picks which DAC switch hangs on the first stage's input, and
+  training chose codes 1 and 2 at tt, ss_hot and sf_hot. A scratch copy of the delay deck at code 1
+  gave 445.5 ps on rising pads against 430.3 ps at code 32 (tt), and 442.2 against 438.8 ps on
+  falling pads. Clocking the samplers instead of holding them moved the delay by 0.2 ps at most.
+  The delay deck (``char_delay.sp``) now measures a second receiver at code 0, the parameter file
+  carries ``rx_delay_rise_down`` and ``rx_delay_fall_down``, and the model takes the tables of
+  the half that a bit's code lies in.
+- Strobe launch skew. The strobe transmitter launches rising edges 9 ps (tt) and 11 ps (ss_hot)
+  before falling ones, and the line's rising edge is slower by about as much, so at the strobe pad
+  the two edges came within 1 ps of each other in the lane. The model launched both edges at their
+  mean and kept the line's difference, which put the even sampler about 10 ps too late against the
+  odd one. The characterisation now reports the skew (``dqs_tx_duty``), and the model launches
+  each strobe edge with its own half of it.
+
+These were taken one after the other and checked with whole lane runs, ``signoff sim
+signoff/dq_slice.toml lane --corner C --samples 0 -j 1`` on the extracted receiver. Error is the
+transistor's offset less the model's (UI, even / odd):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - Commit
+     - tt
+     - ss_hot
+   * - CI's run (before)
+     - 8f20b26
+     - -0.079 / -0.068
+     - -0.133 / -0.115
+   * - Clock load and code half (runs lane-tt-1, lane-ss_hot-1)
+     - f2efdef
+     - -0.013 / +0.004
+     - -0.035 / -0.009
+   * - With the launch skew (runs lane-tt-2, lane-ss_hot-2)
+     - 46ec8fe
+     - -0.005 / -0.005
+     - -0.023 / -0.019
+
+With all three the chosen strobe code rose from 51 to 55 at tt and from 24 to 27 at ss_hot, and
+the transistor samplers sit within 0.005 UI of the transistor eye centre at tt (-0.002 / -0.000)
+and 0.005 / 0.039 UI early at ss_hot. Every run had 0 bit errors.
+
+What is left comes mostly from VDDR under traffic. In the lane VDDR sits 10 mV (tt) to 17 mV
+(ss_hot) below the mission level of the characterisation's VDDR run, and the six first stages with
+the victim's pattern pull it down together on every edge. That slows both receivers, and it slows
+the data receiver's falling pads, whose first stage pulls its output up from VDDR together with the
+others, by about 14 ps more than the strobe's at ss_hot (the short runs above, at CI's codes). The
+model has the switching term on the threshold only.
+
+The clock pins cost CPU. The strobe part of the characterisation took 94 to 135 s against 62 s in
+CI's run at tt, and the lane bench 1,017 to 1,234 s (``lane_cpu_s`` of the four runs above, shared
+machine). The model bench at tt (``signoff sim signoff/dq_slice.toml model --corner tt --samples 0
+-j 1``, commit 46ec8fe, characterisation reused) trained in 2,491 word clocks with all 8 bits
+against 2,484 in CI's run, and its byte skew sweep ended at most 0.026 UI from the common-eye
+centre against 0.016 UI, with no failed training. The lane's ``model_error_pct`` rose from 3.1 %
+to 5.2 % at tt and fell from 4.6 % to 3.6 % at ss_hot: the model's eye at the sampler input widened
+from 0.956 to 0.977 UI at tt, because the delays at code 1 carry a smaller duty-cycle error than at
+mid code. The logic bench, which runs on the analytic parameters of the tests, gave the same
+figures as in CI's run.

@@ -83,12 +83,16 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
        clock load, opposite-phase neighbours, the sampler's decision instant) and prints each
        sampler's offset from the transistor eye centre at every corner. It trains a model copy
        of the lane bit under the lane's conditions with the real logic, runs the transistor deck
-       at the codes found, and prints the model's offsets beside the transistors'. In CI's run of
-       the schematic the transistor samplers decide 0.02 to 0.125 UI earlier than the model
-       puts them, most at ss_hot. ``make code-sweep`` runs the lane at tt at 4 and 8 codes
-       either side of the chosen one, with 0 errors at every code and the eye centre about
-       3 codes above the chosen code (see the strobe code sweep document). The placement gap
-       stays open in ``signoff/pending``.
+       at the codes found, and prints the model's offsets beside the transistors'. The
+       characterisation now hangs the lane's own clock pins on the strobe, measures the
+       receiver delay in both halves of the offset codes and the strobe transmitter's
+       rising-to-falling skew (design notes, "Sampler placement of the model against the
+       lane"). The model then places both samplers within 0.005 UI of the transistors at tt
+       and within 0.023 UI at ss_hot, against 0.079 and 0.133 UI in CI's run of commit 8f20b26
+       (lane bench on the extracted receiver, runs lane-tt-2 and lane-ss_hot-2 of commit
+       46ec8fe). ``make code-sweep`` at tt on the schematic, around code 51, had 0 errors
+       from -8 to +8 codes with the eye centre about 3 codes above the chosen code, and
+       training now chooses code 55 at tt (see the strobe code sweep document).
    * - R6
      - Nine first stages on one VDDR draw 110 to 225 fC, and a byte going from idle to
        toggling steps the load by 100 to 200 uA, far past the threshold budget with little

@@ -51,9 +51,11 @@ Height margin each side (mV)              581     521     582      519      580
 
 The budget's eye width lies within 0.03 UI of the transistors' at every corner. The model copy
 of the lane, which runs the same parameters through the logic, reads wider by up to 0.045 UI
-(``model_error_pct`` 2.7 to 5.1 %), mostly because the transistor samplers decide earlier than
-the model places them (pending item ``review_r5_placement``). The height is set by the driver's
-full swing on a short interposer line, so the eye is limited in time, not in voltage.
+(``model_error_pct`` 2.7 to 5.1 %). With the model's samplers since placed where the
+transistors decide (design notes, "Sampler placement of the model against the lane"), the
+difference stayed (5.2 % at tt, 3.6 % at ss_hot), so it does not come from the placement. The
+height is set by the driver's full swing on a short interposer line, so the eye is limited in
+time, not in voltage.
 
 Timing budget
 -------------

@@ -155,8 +155,10 @@ offset less the model's offset at training) agrees within 0.03 UI.
      - 3.61
 
 A falling supply moves the samplers 5 to 7 % further than a rising one, since CMOS delay grows
-faster towards the low end. The transistor samplers sit 0.07 to 0.13 UI earlier after training
-than the model puts them, the placement gap of the pending item ``review_r5_placement``.
+faster towards the low end. The transistor samplers sat 0.07 to 0.13 UI earlier after training
+than the model put them in these runs. That placement gap has since been closed at tt and ss_hot
+(design notes, "Sampler placement of the model against the lane"), and the drift runs have not
+been repeated with the mended model.
 
 Supply change allowed between retrainings
 -----------------------------------------
@@ -468,7 +470,8 @@ What remains open
   120 mV. Nothing in the logic senses the drift. The fixed part of the strobe path (1.8 ns of
   stages at ss_hot) is the lever, as L4 and L7 of the design review say, and a retraining
   started on every supply or temperature event is the other.
-- The placement gap of ``review_r5_placement`` costs up to 0.155 UI of the early side.
+- The placement gap of these runs costs up to 0.155 UI of the early side. The runs have not been
+  repeated since the gap was closed.
 - The runs cover ss and sf at 125 C at the highest code. The drift at a lower code is smaller
   (the line's own part of the path shrinks), the temperature figures are an estimate from the
   delay line at ss only, and the drift is taken as linear between the supply ends.
