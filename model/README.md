@@ -15,7 +15,8 @@ linearly between two steps, so its timing resolution is far finer than the step.
 On each ck250 rising edge the transmitter takes each pin's byte of `tx_d` (d0 first) and launches
 its bits one UI apart, the first `tx_latency` after the edge. Every change of a pin's level is an
 edge. DQ edges move by the byte skew and by the pin's own bit skew, and the strobe rises on every
-even bit boundary of the same frame, `dqs_tx_offset` after it.
+even bit boundary of the same frame, `dqs_tx_offset` after it. Its rising edges leave half of
+`dqs_tx_duty` later than that and its falling edges half of it earlier.
 
 Each edge adds its whole response to the line's waveform ahead of time: the victim response
 (`line_rise` or `line_fall`) to its own line and the coupling response (`couple_rise` or
@@ -36,7 +37,8 @@ plus input noise of `noise_rms`. Noise samples are independent at each step and 
 between steps with the crossing, so each sample carries sqrt(3/2) times `noise_rms` to keep the
 mean square over time at `noise_rms` squared. The receiver output (rxp above rxn) changes `rx_delay_rise` or
 `rx_delay_fall` after the crossing, interpolated in `rx_slew` at the input's slope there, plus
-random jitter of `rj_rms`. A pulse shorter than the difference of the two delays is swallowed.
+random jitter of `rj_rms`. At codes 0 to 31 (os[5] = 0) the other DAC switch hangs on the first
+stage's input, and `rx_delay_rise_down` and `rx_delay_fall_down` take their place. A pulse shorter than the difference of the two delays is swallowed.
 
 The strobe receiver stays at mid code. Its crossings of `rx_threshold[32]` plus its own random
 offset, plus `dqs_even[code]` for a rising pad or `dqs_odd[code]` for a falling one, give the
@@ -92,9 +94,11 @@ length M, with `rx_slew` ascending.
 | `couple_rise`, `couple_fall` | N | victim far-pad deviation when one neighbour's driver input switches at t = 0 |
 | `tx_latency` | 1 | ck250 rising edge to the driver-input crossing of the frame's first bit |
 | `dqs_tx_offset` | 1 | strobe driver-input crossing less the DQ bit boundary of the same clock edge |
+| `dqs_tx_duty` | 1 | mean phase of the strobe's rising driver-input crossings less that of its falling ones |
 | `rx_threshold` | 64 | pad threshold without mismatch at offset codes 0 to 63 |
 | `rx_slew` | M | pad slope at the threshold crossing |
-| `rx_delay_rise`, `rx_delay_fall` | M | threshold crossing to the rxp-rxn crossing |
+| `rx_delay_rise`, `rx_delay_fall` | M | threshold crossing to the rxp-rxn crossing at codes 32 to 63 |
+| `rx_delay_rise_down`, `rx_delay_fall_down` | M | the same at codes 0 to 31 |
 | `rx_sso` | 1 | threshold shift per other first stage whose input fell within the last UI |
 | `offset_sigma` | 1 | receiver random offset sigma |
 | `dqs_even`, `dqs_odd` | 128 each | strobe pad crossing (rising, falling) to the even and odd decision instants, per delay code |
