@@ -997,16 +997,17 @@ Most of the gap is two faults of the characterisation and a third of the model:
   no DAC current, but the sign bit picks which DAC switch hangs on the first stage's input, and
   training chose codes 1 and 2 at tt, ss_hot and sf_hot. A scratch copy of the delay deck at code 1
   gave 445.5 ps on rising pads against 430.3 ps at code 32 (tt), and 442.2 against 438.8 ps on
-  falling pads. Clocking the samplers instead of holding them moved the delay by 0.2 ps at most.
+  falling pads. Clocking the samplers instead of holding them moved the delay at the real slew by
+0.2 ps at most.
   The delay deck (``char_delay.sp``) now measures a second receiver at code 0, the parameter file
   carries ``rx_delay_rise_down`` and ``rx_delay_fall_down``, and the model takes the tables of
   the half that a bit's code lies in.
 - Strobe launch skew. The strobe transmitter launches rising edges 9 ps (tt) and 11 ps (ss_hot)
-  before falling ones, and the line's rising edge is slower by about as much, so at the strobe pad
-  the two edges came within 1 ps of each other in the lane. The model launched both edges at their
-  mean and kept the line's difference, which put the even sampler about 10 ps too late against the
-  odd one. The characterisation now reports the skew (``dqs_tx_duty``), and the model launches
-  each strobe edge with its own half of it.
+  before falling ones. The model launched both edges at their mean, so against the odd sampler it
+  put the even one that much too late. In the short lane runs the strobe's rising edges reached the
+  pad 12.5 ps before its falling ones at tt and 0.7 ps at ss_hot, where the line's rising edge is
+  10 ps slower. The characterisation now reports the skew (``dqs_tx_duty``), and the model
+  launches each strobe edge with its own half of it.
 
 These were taken one after the other and checked with whole lane runs, ``signoff sim
 signoff/dq_slice.toml lane --corner C --samples 0 -j 1`` on the extracted receiver. Error is the
