@@ -159,12 +159,14 @@ def delays_before(starts, ends, longest):
     return delays
 
 
-def decision_instant(offsets, took_new):
+def decision_instant(offsets, took_new, metastable=0.0):
     """Data-edge offset from the clock edge at which the sampler stops taking the new bit.
 
     offsets (s) must rise. The sampler must take the new bit at every offset below the
     boundary and the old bit at every offset above it, and the boundary must lie inside
-    the sweep. Returns the midpoint of the two offsets around it.
+    the sweep. Returns the midpoint of the two offsets around it. Within metastable (s) of
+    the boundary a sampler near balance may decide either way, so there the boundary is the
+    midpoint of the first old and the last new decision.
     """
     offsets = _finite(offsets, "offsets", least=2)
     took_new = np.asarray(took_new, dtype=bool)
@@ -174,10 +176,11 @@ def decision_instant(offsets, took_new):
         raise MeasureError("offsets must rise")
     if not took_new[0] or took_new[-1]:
         raise MeasureError("the sweep does not bracket the decision instant")
-    boundary = int(np.argmin(took_new))
-    if np.any(took_new[boundary:]):
+    first_old = int(np.argmin(took_new))
+    last_new = int(np.flatnonzero(took_new)[-1])
+    if last_new > first_old and offsets[last_new] - offsets[first_old] > metastable + 1e-15:
         raise MeasureError("the sampler's decisions are not monotonic in the data-edge offset")
-    return float((offsets[boundary - 1] + offsets[boundary]) / 2)
+    return float((offsets[first_old] + offsets[last_new]) / 2)
 
 
 def sampler_decisions(t, clock, data, q, vdd, cycles, decide_after):

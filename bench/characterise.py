@@ -109,6 +109,9 @@ SAMPLER_START = 1e-9
 COARSE_OFFSETS = np.arange(-60e-12, 160e-12 + 1e-15, 10e-12)
 FINE_SPAN = 6e-12
 FINE_STEP = 0.5e-12
+# Near balance the sampler decided 42.9 ps old and 43.4 ps new at sf_hot, so decisions may
+# disagree over two fine steps at the boundary
+METASTABLE = 1e-12
 DECIDE_AFTER = 0.8e-9
 
 # Divider
@@ -536,8 +539,8 @@ class Characterisation:
                                                waves.vector("v(q)"), vdd, cycles, DECIDE_AFTER)
         if np.max(np.abs(measured - planned)) > data_ramp:
             raise MeasureError("data edges do not line up with the clock edges planned")
-        return (decision_instant(measured[0::2], took_new[0::2]),
-                decision_instant(measured[1::2], took_new[1::2])), cpu
+        return (decision_instant(measured[0::2], took_new[0::2], METASTABLE),
+                decision_instant(measured[1::2], took_new[1::2], METASTABLE)), cpu
 
     def sampler(self, clock_edge, data_edge):
         coarse, cpu_coarse = self.sampler_sweep("char_sampler_coarse", COARSE_OFFSETS,

@@ -150,6 +150,24 @@ def test_decision_instant_needs_a_monotonic_bracketed_sweep():
         cm.decision_instant(offsets[::-1], offsets[::-1] < 20 * PS)
 
 
+@pytest.mark.parametrize("decisions, instant", [
+    ([1, 1, 1, 0, 1, 0, 0, 0], 42.25 * PS),
+    ([1, 1, 1, 1, 0, 1, 0, 0], 42.75 * PS),
+    ([1, 1, 1, 0, 0, 0, 0, 0], 41.75 * PS),
+])
+def test_decision_instant_near_balance(decisions, instant):
+    """A flip within the metastable span at a 0.5 ps step: midpoint of the first old and the last new."""
+    offsets = (40.5 + 0.5 * np.arange(8)) * PS
+    took_new = np.array(decisions, dtype=bool)
+    assert cm.decision_instant(offsets, took_new, metastable=1 * PS) == pytest.approx(instant, abs=1e-15)
+
+
+def test_decision_instant_fails_beyond_the_metastable_span():
+    offsets = (40.5 + 0.5 * np.arange(8)) * PS
+    with pytest.raises(MeasureError, match="monotonic"):
+        cm.decision_instant(offsets, np.array([1, 1, 0, 0, 0, 1, 0, 0], dtype=bool), metastable=1 * PS)
+
+
 def ideal_sampler_run(offsets, instant, vdd=1.2, period=1 * NS, start=1 * NS, step=1 * PS):
     """Clock, differential data and q of an ideal sampler that takes data `instant` after its clock."""
     cycles = offsets.size
