@@ -1055,3 +1055,14 @@ to 5.2 % at tt and fell from 4.6 % to 3.6 % at ss_hot: the model's eye at the sa
 from 0.956 to 0.977 UI at tt, because the delays at code 1 carry a smaller duty-cycle error than at
 mid code. The logic bench, which runs on the analytic parameters of the tests, gave the same
 figures as in CI's run.
+
+Sampler decision near balance at sf_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the byte's clock pins on the strobe the sampler clock's edge got faster, and the
+characterisation at sf_hot then stopped in its sampler part ("not monotonic in the data-edge
+offset", lane bench run lane-sf_hot-2 of commit 7e689f8). On rising data the sampler took the old
+bit at 42.9 ps after its clock and the new one at 43.4 ps, one fine step of 0.5 ps later, and the
+old one again from 43.9 ps on. So close to balance the regeneration can go either way. The
+decision instant now allows the decisions to disagree within 1 ps of the boundary and takes the
+midpoint of the first old and the last new decision there. A wider disorder still fails.
