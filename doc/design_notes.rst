@@ -1061,7 +1061,7 @@ Sampler decision near balance at sf_hot
 
 With the byte's clock pins on the strobe the sampler clock's edge got faster, and the
 characterisation at sf_hot then stopped in its sampler part ("not monotonic in the data-edge
-offset", lane bench run lane-sf_hot-2 of commit 7e689f8). On rising data the sampler took the old
+offset", lane bench run lane-sf_hot-2 of commit 46ec8fe). On rising data the sampler took the old
 bit at 42.9 ps after its clock and the new one at 43.4 ps, one fine step of 0.5 ps later, and the
 old one again from 43.9 ps on. So close to balance the regeneration can go either way. The
 decision instant now allows the decisions to disagree within 1 ps of the boundary and takes the
