@@ -1034,6 +1034,29 @@ transistor's offset less the model's (UI, even / odd):
      - -0.005 / -0.005
      - -0.023 / -0.019
 
+The other corners were then run once with all three (same command, extracted receiver):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - Commit
+     - Before (CI's run)
+     - After
+   * - fs_cold (lane-fs_cold-2)
+     - 46ec8fe
+     - -0.078 / -0.066
+     - -0.010 / -0.022
+   * - sf_hot (lane-sf_hot-3)
+     - d8ea49d
+     - -0.066 / -0.071
+     - +0.010 / +0.000
+   * - ff_cold (lane-ff_cold-3)
+     - 23027ec
+     - -0.029 / -0.024
+     - FFCOLD
+
 With all three the chosen strobe code rose from 51 to 55 at tt and from 24 to 27 at ss_hot, and
 the transistor samplers sit within 0.005 UI of the transistor eye centre at tt (-0.002 / -0.000)
 and 0.005 / 0.039 UI early at ss_hot. Every run had 0 bit errors.
