@@ -890,11 +890,11 @@ The items below are open. The flow, the driver impedance and the lane's CPU time
        120 mV. The byte must be retrained (CTRL.start) after any larger supply or temperature
        step. A shorter fixed strobe delay would widen it.
    * - Sampling placement
-     - closed at tt and ss_hot
+     - closed
      - The model copy of the lane bit places both samplers within 0.005 UI of the transistor
-       samplers at tt and within 0.023 UI at ss_hot (lane bench, extracted receiver, commit
-       46ec8fe), where CI's run of commit 8f20b26 had them 0.024 to 0.133 UI early over the
-       five corners. The lane has no bit error at any corner and no error from -8 to +8 codes
+       samplers at tt, 0.023 UI at ss_hot, 0.022 UI at fs_cold and 0.010 UI at sf_hot
+       FFCOLD_SHEET (lane bench, extracted receiver, one run a corner), where CI's run of commit
+       8f20b26 had them 0.024 to 0.133 UI early over the five corners. The lane has no bit error at any corner and no error from -8 to +8 codes
        at tt (see Margin).
    * - Lane bench CPU time
      - not met

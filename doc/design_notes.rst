@@ -998,8 +998,7 @@ Most of the gap is two faults of the characterisation and a third of the model:
   training chose codes 1 and 2 at tt, ss_hot and sf_hot. A scratch copy of the delay deck at code 1
   gave 445.5 ps on rising pads against 430.3 ps at code 32 (tt), and 442.2 against 438.8 ps on
   falling pads. Clocking the samplers instead of holding them moved the delay at the real slew by
-0.2 ps at most.
-  The delay deck (``char_delay.sp``) now measures a second receiver at code 0, the parameter file
+  0.2 ps at most. The delay deck (``char_delay.sp``) now measures a second receiver at code 0, the parameter file
   carries ``rx_delay_rise_down`` and ``rx_delay_fall_down``, and the model takes the tables of
   the half that a bit's code lies in.
 - Strobe launch skew. The strobe transmitter launches rising edges 9 ps (tt) and 11 ps (ss_hot)
@@ -1009,9 +1008,9 @@ Most of the gap is two faults of the characterisation and a third of the model:
   10 ps slower. The characterisation now reports the skew (``dqs_tx_duty``), and the model
   launches each strobe edge with its own half of it.
 
-These were taken one after the other and checked with whole lane runs, ``signoff sim
-signoff/dq_slice.toml lane --corner C --samples 0 -j 1`` on the extracted receiver. Error is the
-transistor's offset less the model's (UI, even / odd):
+The first two were taken together and the third after them, each checked with whole lane runs
+(``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1``, extracted receiver). The
+error is the transistor's offset less the model's (UI, even / odd):
 
 .. list-table::
    :header-rows: 1
