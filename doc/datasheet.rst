@@ -892,8 +892,8 @@ The items below are open. The flow, the driver impedance and the lane's CPU time
    * - Sampling placement
      - closed
      - The model copy of the lane bit places both samplers within 0.005 UI of the transistor
-       samplers at tt, 0.023 UI at ss_hot, 0.022 UI at fs_cold and 0.010 UI at sf_hot
-       FFCOLD_SHEET (lane bench, extracted receiver, one run a corner), where CI's run of commit
+       samplers at tt, 0.023 UI at ss_hot, 0.022 UI at fs_cold, 0.010 UI at sf_hot and
+       0.009 UI at ff_cold (lane bench, extracted receiver, one run a corner), where CI's run of commit
        8f20b26 had them 0.024 to 0.133 UI early over the five corners. The lane has no bit error at any corner and no error from -8 to +8 codes
        at tt (see Margin).
    * - Lane bench CPU time

@@ -1054,7 +1054,7 @@ The other corners were then run once with all three (same command, extracted rec
    * - ff_cold (lane-ff_cold-3)
      - 23027ec
      - -0.029 / -0.024
-     - FFCOLD
+     - +0.008 / +0.009
 
 With all three the chosen strobe code rose from 51 to 55 at tt and from 24 to 27 at ss_hot, and
 the transistor samplers sit within 0.005 UI of the transistor eye centre at tt (-0.002 / -0.000)
@@ -1067,8 +1067,8 @@ the data receiver's falling pads, whose first stage pulls its output up from VDD
 others, by about 14 ps more than the strobe's at ss_hot (the short runs above, at CI's codes). The
 model has the switching term on the threshold only.
 
-The clock pins cost CPU. The strobe part of the characterisation took 94 to 135 s against 62 s in
-CI's run at tt, and the lane bench 1,017 to 1,234 s (``lane_cpu_s`` of the four runs above, shared
+The clock pins cost CPU. The strobe part of the characterisation took 94 to 164 s against 62 s in
+CI's run at tt, and the lane bench 1,017 to 1,502 s (``lane_cpu_s`` of the runs above, shared
 machine). The model bench at tt (``signoff sim signoff/dq_slice.toml model --corner tt --samples 0
 -j 1``, commit 46ec8fe, characterisation reused) trained in 2,491 word clocks with all 8 bits
 against 2,484 in CI's run, and its byte skew sweep ended at most 0.026 UI from the common-eye

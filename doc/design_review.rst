@@ -90,8 +90,9 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
        lane"). The model then places both samplers within 0.005 UI of the transistors at tt
        and within 0.023 UI at ss_hot, against 0.079 and 0.133 UI in CI's run of commit 8f20b26
        (lane bench on the extracted receiver, runs lane-tt-2 and lane-ss_hot-2 of commit
-       46ec8fe), and within 0.022 UI at fs_cold and 0.010 UI at sf_hot FFCOLD_REVIEW. ``make code-sweep`` at tt on the schematic, around code 51, had 0 errors
-       from -8 to +8 codes with the eye centre about 3 codes above the chosen code, and
+       46ec8fe), within 0.022 UI at fs_cold, 0.010 UI at sf_hot and 0.009 UI at ff_cold.
+       ``make code-sweep`` at tt on the schematic, around code 51, had 0 errors from -8 to +8
+       codes with the eye centre about 3 codes above the chosen code, and
        training now chooses code 55 at tt (see the strobe code sweep document).
    * - R6
      - Nine first stages on one VDDR draw 110 to 225 fC, and a byte going from idle to
