@@ -2,20 +2,20 @@
 
 import numpy as np
 
-from measure import MeasureError, checked_trace, crossings
+from measure import MeasureError, checked_trace, crossings, mean_phase, phase_offset
 
 # Entries of the model parameter file and their counts; None where the bench sets the length
 PARAMETERS = {
     "dt": 1, "vdd": 1, "vref": 1, "pad_low": 1,
     "line_rise": None, "line_fall": None, "couple_rise": None, "couple_fall": None,
-    "tx_latency": 1, "dqs_tx_offset": 1,
+    "tx_latency": 1, "dqs_tx_offset": 1, "dqs_tx_duty": 1,
     "rx_threshold": 64, "rx_slew": None, "rx_delay_rise": None, "rx_delay_fall": None,
-    "rx_sso": 1, "offset_sigma": 1,
+    "rx_delay_rise_down": None, "rx_delay_fall_down": None, "rx_sso": 1, "offset_sigma": 1,
     "dqs_even": 128, "dqs_odd": 128, "sampler_decision": 1,
     "clk4_delay": 1, "vddr_settle": 1, "rj_rms": 1, "noise_rms": 1,
 }
 SAME_LENGTH = (("line_rise", "line_fall", "couple_rise", "couple_fall"),
-               ("rx_slew", "rx_delay_rise", "rx_delay_fall"))
+               ("rx_slew", "rx_delay_rise", "rx_delay_fall", "rx_delay_rise_down", "rx_delay_fall_down"))
 
 
 def _finite(values, what, least=1):
@@ -120,6 +120,14 @@ def on_slew_grid(grid, slews, delays):
 
 # Edge timing
 
+def launch_duty(rising, falling, ui):
+    """Mean phase of the rising edges less that of the falling ones (s), within half a UI either
+    way, so edges that straddle the UI boundary still give the small difference."""
+    if len(rising) == 0 or len(falling) == 0:
+        raise MeasureError("the launch needs rising and falling edges")
+    return phase_offset(mean_phase(rising, ui), mean_phase(falling, ui), ui) * ui
+
+
 def delays_after(starts, ends, longest):
     """Delay from each start event to the first end event after it, which must come within longest."""
     starts = _finite(starts, "start events")
@@ -151,12 +159,14 @@ def delays_before(starts, ends, longest):
     return delays
 
 
-def decision_instant(offsets, took_new):
+def decision_instant(offsets, took_new, metastable=0.0):
     """Data-edge offset from the clock edge at which the sampler stops taking the new bit.
 
     offsets (s) must rise. The sampler must take the new bit at every offset below the
     boundary and the old bit at every offset above it, and the boundary must lie inside
-    the sweep. Returns the midpoint of the two offsets around it.
+    the sweep. Returns the midpoint of the two offsets around it. Within metastable (s) of
+    the boundary a sampler near balance may decide either way, so there the boundary is the
+    midpoint of the first old and the last new decision.
     """
     offsets = _finite(offsets, "offsets", least=2)
     took_new = np.asarray(took_new, dtype=bool)
@@ -166,10 +176,11 @@ def decision_instant(offsets, took_new):
         raise MeasureError("offsets must rise")
     if not took_new[0] or took_new[-1]:
         raise MeasureError("the sweep does not bracket the decision instant")
-    boundary = int(np.argmin(took_new))
-    if np.any(took_new[boundary:]):
+    first_old = int(np.argmin(took_new))
+    last_new = int(np.flatnonzero(took_new)[-1])
+    if last_new > first_old and offsets[last_new] - offsets[first_old] > metastable + 1e-15:
         raise MeasureError("the sampler's decisions are not monotonic in the data-edge offset")
-    return float((offsets[boundary - 1] + offsets[boundary]) / 2)
+    return float((offsets[first_old] + offsets[last_new]) / 2)
 
 
 def sampler_decisions(t, clock, data, q, vdd, cycles, decide_after):
