@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset rtl-check training-trace crossed test unit signoff lock plots layout extracted layout-plot clean
+.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset flow rtl-check training-trace crossed test unit signoff lock plots layout extracted layout-plot clean
 
 all: test
 
@@ -106,6 +106,12 @@ logic-unit:
 
 reset: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml reset
+
+# The logic through the stock OpenROAD flow to the routed design. FLOW_CORES sets its threads;
+# by default it takes every core, and at most 4 where the environment sets CI.
+FLOW_CORES ?=
+flow:
+	FLOW_CORES=$(FLOW_CORES) $(SIGNOFF) sim signoff/dq_slice.toml flow
 
 # Pass maps of the first logic bench case against delay code, with the centre it chose
 training-trace: setup logic-build
