@@ -9,7 +9,9 @@ proc heading {report text} {
 }
 
 heading $report units
-report_units >> $report
+sta::redirect_file_append_begin $report
+report_units
+sta::redirect_file_end
 
 foreach corner $::env(CORNERS) {
   heading $report "$corner setup"
