@@ -866,3 +866,57 @@ out by the star-mesh transform, exact for capacitors, and the rx bench at tt run
 the schematic's DC figures (runs of ``signoff sim signoff/dq_slice.toml rx --corner tt`` before and
 after the change).
 
+
+Logic flow
+----------
+
+The byte logic goes through OpenROAD-flow-scripts on ihp-sg13g2 (the command bench flow, ``make
+flow``). One run times the slow and fast Liberty corners together, with a 5 % derate on cells and
+nets, and the bench reads its figures from the routed design with RCX parasitics. The run below
+used the committed configuration at NUM_CORES 2 on a machine shared with other simulations, by
+hand in ``build/flow-dev`` (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish``
+under ``/usr/bin/time``, with the final report step run again after the fix below).
+
+==============================  ==================
+Figure                          Routed design
+==============================  ==================
+Violations after routing        0
+Setup slack, slow (ns)          0.761
+Hold slack, slow (ns)           0.204
+Setup slack, fast (ns)          2.170
+Hold slack, fast (ns)           0.040
+Logic cells                     18,790
+Cell area (um²)                 330,767
+Core area (um²)                 639,340
+CPU, user and system (s)        6,930
+Wall time (min)                 63
+==============================  ==================
+
+The logic cells leave out the 87,959 fill cells and 2 antenna diodes. The worst setup path runs from the TX gearbox's parity flip-flop on clk_word to a frame flip-flop
+on ck250. The tree builder balances each clock on its own, so at the slow corner clk_word reaches
+the parity flip-flop 1.31 ns after its port and ck250 reaches the frame flip-flop only 0.42 ns
+after its own. That difference is taken out of the 4 ns between the two clocks' edges, which
+leaves 0.76 ns.
+
+Flow run time
+~~~~~~~~~~~~~
+
+The flow took 6,930 CPU seconds, against the 10 minutes on 4 threads that the architecture gives
+it, and it is the largest single bench in CI. Synthesis gives 16,756 cells, 2,790 of them
+flip-flops. The library has no flip-flop without a reset, so the 1,024 storage bits of the receive
+FIFO are sg13g2_dfrbpq_1 cells with an enable multiplexer each. The detailed router took 5,534 CPU
+seconds. Its pin access alone took 545 s, and global routing ran the same pin access again first.
+Each of its first three passes over the whole core took 1,270 to 1,550 s, while the fourth pass
+and the guide pass that left 0 violations took 530 s together. The tracks already sit on the
+cells' grid, and global routing used only 17 % of the derated track capacity, so the
+passes are long because of the number of placed instances and pins rather than congestion. Wider
+cell spacing or padding might shorten them, which was not tried. This is not fixed yet. The logic
+needs far fewer cells (the FIFO storage and its enables are about a fifth of the cell area), or
+the flow needs a share of CI's CPU that the other benches give up.
+
+Final report without units
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first run stopped in its last step because ``report_units`` in this OpenSTA refuses an output
+redirection (STA-0564), so the corner report was never written. The report script now sends the
+units through OpenSTA's file redirection, and the bench fails when the report is missing.
