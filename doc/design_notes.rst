@@ -902,7 +902,9 @@ Flow run time
 ~~~~~~~~~~~~~
 
 The flow took 6,930 CPU seconds, against the 10 minutes on 4 threads that the architecture gives
-it, and it is the largest single bench in CI. Synthesis gives 16,756 cells, 2,790 of them
+it, and it is the largest single bench in CI. The bench itself at FLOW_CORES 4 (``make flow
+FLOW_CORES=4`` under ``/usr/bin/time``, same machine) gave the same five figures in 6,049 CPU
+seconds and 35 minutes. Synthesis gives 16,756 cells, 2,790 of them
 flip-flops. The library has no flip-flop without a reset, so the 1,024 storage bits of the receive
 FIFO are sg13g2_dfrbpq_1 cells with an enable multiplexer each. The detailed router took 5,534 CPU
 seconds. Its pin access alone took 545 s, and global routing ran the same pin access again first.

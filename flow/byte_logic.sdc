@@ -52,8 +52,8 @@ set_input_delay 0.0 -clock clk_word [get_ports rst_n]
 set_max_delay 8.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# Port budgets count from the mean clock arrival at the logic's registers, since the serialisers,
-# the deserialisers and the user logic take their clocks from the same trees.
+# Port budgets count from the mean clock arrival at the logic's registers, so the serialisers,
+# the deserialisers and the user logic must take their clocks at that point of the trees.
 set word_clock [at_mean_arrival clk_word]
 set tx_clock [at_mean_arrival ck250]
 set rx_clock [at_mean_arrival rx_clk4]
