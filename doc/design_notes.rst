@@ -867,6 +867,35 @@ out by the star-mesh transform, exact for capacitors, and the rx bench at tt run
 the schematic's DC figures (runs of ``signoff sim signoff/dq_slice.toml rx --corner tt`` before and
 after the change).
 
+Trap integration on the extracted receiver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first CI run on the extracted receiver (commit 79f2ae1) lost two lane corners, two model
+corners and three rx mismatch samples to the integrator. The characterisation's VDDR start-up
+deck (``char_rx.sp``) stalled at tt 15.8 ns into the run with "timestep too small", at the
+instant when VDDR comes up through the trip point of the nine first stages, which sit at their
+threshold in calibration. The node named in the stall moved (en, a DAC node, a splitter output, a
+pad's ESD diode) with changes as small as the floating-conductor step above, so the event itself
+was fragile under trap. At ff_cold the same deck ran but failed the characterisation's settling
+check: VDDR rang by 5 to 7 mV in calibration with trap, on the schematic too with 1 ns steps,
+and by 0.01 mV with gear, so the ringing was trap's own. In the rx bench, seeds 11, 12 and 16
+failed a search step's operating point: gmin and source stepping failed and the transient start
+then stalled at vref. Both decks now integrate with gear (the rx bench only in that transient
+start). Gear passed all three failing steps (33 to 51 CPU s each) and the model bench at tt and
+ff_cold (training 2,484 and 2,475 cycles, 8 bits).
+
+
+Logic flow
+----------
+
+The byte logic goes through OpenROAD-flow-scripts on ihp-sg13g2 (the command bench flow, ``make
+flow``). One run times the slow and fast Liberty corners together, with a 5 % derate on cells and
+nets, and the bench reads its figures from the routed design with RCX parasitics. The run below
+used the committed configuration at NUM_CORES 2 on a machine shared with other simulations, by
+hand in ``build/flow-dev`` (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish``
+under ``/usr/bin/time``, with the final report step run again after the fix below).
+
+==============================  ==================
 Figure                          Routed design
 ==============================  ==================
 Violations after routing        0
@@ -911,33 +940,3 @@ Final report without units
 The first run stopped in its last step because ``report_units`` in this OpenSTA refuses an output
 redirection (STA-0564), so the corner report was never written. The report script now sends the
 units through OpenSTA's file redirection, and the bench fails when the report is missing.
-=======
-Trap integration on the extracted receiver
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The first CI run on the extracted receiver (commit 79f2ae1) lost two lane corners, two model
-corners and three rx mismatch samples to the integrator. The characterisation's VDDR start-up
-deck (``char_rx.sp``) stalled at tt 15.8 ns into the run with "timestep too small", at the
-instant when VDDR comes up through the trip point of the nine first stages, which sit at their
-threshold in calibration. The node named in the stall moved (en, a DAC node, a splitter output, a
-pad's ESD diode) with changes as small as the floating-conductor step above, so the event itself
-was fragile under trap. At ff_cold the same deck ran but failed the characterisation's settling
-check: VDDR rang by 5 to 7 mV in calibration with trap, on the schematic too with 1 ns steps,
-and by 0.01 mV with gear, so the ringing was trap's own. In the rx bench, seeds 11, 12 and 16
-failed a search step's operating point: gmin and source stepping failed and the transient start
-then stalled at vref. Both decks now integrate with gear (the rx bench only in that transient
-start). Gear passed all three failing steps (33 to 51 CPU s each) and the model bench at tt and
-ff_cold (training 2,484 and 2,475 cycles, 8 bits).
-
-
-Logic flow
-----------
-
-The byte logic goes through OpenROAD-flow-scripts on ihp-sg13g2 (the command bench flow, ``make
-flow``). One run times the slow and fast Liberty corners together, with a 5 % derate on cells and
-nets, and the bench reads its figures from the routed design with RCX parasitics. The run below
-used the committed configuration at NUM_CORES 2 on a machine shared with other simulations, by
-hand in ``build/flow-dev`` (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish``
-under ``/usr/bin/time``, with the final report step run again after the fix below).
-
-==============================  ===========
