@@ -39,7 +39,8 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN      = 0.05
 
 # routing
-export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export FASTROUTE_TCL        = $(FLOW_DIR)/fastroute.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route.tcl
 
 # worst slack of each corner on the routed design
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_checks.tcl
