@@ -924,13 +924,61 @@ it, and it is the largest single bench in CI. The bench itself at FLOW_CORES 4 (
 FLOW_CORES=4`` under ``/usr/bin/time``, same machine) gave the same five figures in 6,049 CPU
 seconds and 35 minutes. Synthesis gives 16,756 cells, 2,790 of them
 flip-flops. The library has no flip-flop without a reset, so the 1,024 storage bits of the receive
-FIFO are sg13g2_dfrbpq_1 cells with an enable multiplexer each. The detailed router took 5,534 CPU
-seconds. Its pin access alone took 545 s, and global routing ran the same pin access again first.
-Each of its first three passes over the whole core took 1,270 to 1,550 s, while the fourth pass
-and the guide pass that left 0 violations took 530 s together. The tracks already sit on the
-cells' grid, and global routing used only 17 % of the derated track capacity, so the
-passes are long because of the number of placed instances and pins rather than congestion. Wider
-cell spacing or padding might shorten them, which was not tried. This is not fixed yet. The logic
+FIFO are sg13g2_dfrbpq_1 cells with an enable multiplexer each.
+
+In the bench run at FLOW_CORES 4 the steps up to the clock tree took 391 CPU s, global routing
+592 s, detailed routing 4,869 s and the final steps 141 s. Global routing spends 414 s of its share
+in pin access, which the detailed router then repeats (431 s) before its first pass. We looked for
+the cause of the detailed routing time in the router's logs and with ``perf record`` on the running
+router (30 to 40 s of samples in each phase):
+
+- Fill is not in the database during detailed routing. The router reads 18,792 instances, the
+  logic cells and the 2 antenna diodes, because the flow inserts fill only after routing.
+- The end iteration plays no part. The router reached 0 violations in its fifth pass, far below
+  the 64 that the flow allows.
+- In pin access about 45 % of the samples fall in the C library's malloc and free, called from
+  the rule checker that is set up for each candidate pattern. Preloaded jemalloc cut
+  ``pin_access`` alone on the tree's database from 414 to 360 CPU s (``build/pa``). The flow
+  does not use it.
+- In each routing pass about half of the samples fall in the maze search. The first three passes
+  rip up and reroute every net, so each costs about as much as the first.
+- Global routing used Metal2 at 35 % and Metal3 at 29 % of their derated capacity, but Metal4 and
+  Metal5 at only 4 % and 1 %. Nearly every vertical wire thus ran on Metal2 between the Via1
+  landings of the pins, and the first pass left 5,974 violations, 5,043 of them on Metal2
+  (spacing, shorts and rechecks). The passes are long because of this, not because the core is full.
+
+The flow now derates Metal2 and Metal3 harder than Metal4 and Metal5 for global routing only
+(PRE_GLOBAL_ROUTE_TCL), so that placement keeps its own congestion estimate. The two trials below
+started from the bench run's database after the clock tree (same placement and tree) and ran the
+stock flow's ``do-route`` and ``do-finish`` at NUM_CORES 4 in ``build/probe2`` and
+``build/probe3``. Their flow CPU adds the bench run's 391 s up to the clock tree and its 10 s of
+GDS merge. Other simulations loaded the machine during both trials (load average 12 on 8 cores),
+and the same pin access read up to 15 % higher than in the bench run.
+
+========================  ========  ========  ========
+Figure                    Bench     probe2    probe3
+========================  ========  ========  ========
+Metal2, Metal3 derate     0.3, 0.3  0.7, 0.5  0.8, 0.6
+Metal2 usage (%)          35        56        65
+Metal4 usage (%)          4         16        24
+First pass violations     5,974     3,506     3,055
+Passes, CPU (s)           4,356     2,275     1,496
+Detailed routing CPU (s)  4,869     2,823     3,164
+Flow CPU (s)              6,044     4,010     4,330
+Violations                0         0         0
+Setup slack, slow (ns)    0.761     0.760     0.780
+Hold slack, slow (ns)     0.204     0.200     0.200
+Setup slack, fast (ns)    2.170     2.188     2.185
+Hold slack, fast (ns)     0.040     0.036     0.051
+========================  ========  ========  ========
+
+The harder derate of probe3 shortened the passes further, but its routed design had one antenna
+violation. The flow then inserted a diode and ran the detailed router again, with its pin access
+(523 CPU s) and a further 600 s of passes, so probe3 cost more in all. The committed
+configuration is that of probe2. It has not yet been run as a whole through the bench.
+
+This is still far above the 700 CPU s that CI can spare. Even without detailed routing, the steps
+up to the clock tree, global routing and the final steps took 1,124 s in the bench run. The logic
 needs far fewer cells (the FIFO storage and its enables are about a fifth of the cell area), or
 the flow needs a share of CI's CPU that the other benches give up.
 
