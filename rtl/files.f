@@ -1,6 +1,7 @@
 rtl/byte_logic_pkg.sv
 rtl/reset_sync.sv
 rtl/sync_ff.sv
+rtl/clock_gate.sv
 rtl/prbs7_gen.sv
 rtl/prbs7_check.sv
 rtl/tx_gearbox.sv

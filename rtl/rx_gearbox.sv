@@ -55,7 +55,7 @@ module rx_gearbox
   logic                second_q;
   logic [PtrBits-1:0]  write_bin_q, write_gray_q;
   logic [Depth-1:0]    write_select_q, write_enable_q;
-  logic [16*Pins-1:0]  memory_q [Depth];
+  logic [Depth-1:0][16*Pins-1:0] memory_q;
   logic [16*Pins-1:0]  full_word;
 
   always_comb begin
@@ -84,12 +84,19 @@ module rx_gearbox
   end
 
   // The storage has no reset, since a word is only read after its pointer has crossed. Each
-  // entry's write enable is a flip-flop of its own, set a clock ahead from a one-hot select, so
-  // the rx_clk4 path to the 1,024 storage flip-flops holds no decoder.
-  always_ff @(posedge rx_clk4) begin
-    for (int i = 0; i < Depth; i++) begin
-      if (write_enable_q[i]) memory_q[i] <= full_word;
-    end
+  // entry's write enable is a flip-flop of its own, set a clock ahead from a one-hot select, and
+  // it gates the entry's clock. A clock gate per entry replaces an enable multiplexer in front
+  // of each of the 1,024 storage flip-flops, which kept the routed logic's run time too long.
+  for (genvar i = 0; i < Depth; i++) begin : g_entry
+    logic entry_clk;
+
+    clock_gate u_gate (
+      .clk       (rx_clk4),
+      .enable    (write_enable_q[i]),
+      .gated_clk (entry_clk)
+    );
+
+    always_ff @(posedge entry_clk) memory_q[i] <= full_word;
   end
 
   // read side
