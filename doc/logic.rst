@@ -34,8 +34,9 @@ switch in opposite phase).
 The receive gearbox interleaves ``q_even`` and ``q_odd`` of a pin in arrival order (e_q0, o_q0,
 e_q1 and so on) at each ``rx_clk4`` edge, and every second group completes a 16-bit word. Words
 cross into ``clk_word`` through an 8-entry FIFO with Gray-coded pointers and a two-flop
-synchroniser. The read side starts once two words are visible and then reads every word clock
-while the FIFO is not empty. The spare word matters because the strobe sweep slides ``rx_clk4``
+synchroniser. Each entry is written through a clock gate of its own (the kit's sg13g2_lgcp_1),
+which a one-hot enable register opens a clock ahead. The read side starts once two words are
+visible and then reads every word clock while the FIFO is not empty. The spare word matters because the strobe sweep slides ``rx_clk4``
 against ``clk_word`` by up to a few nanoseconds, and a write that slips past a read edge would
 otherwise leave a word clock without data.
 

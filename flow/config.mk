@@ -46,6 +46,7 @@ export HOLD_SLACK_MARGIN      = 0.05
 # routing
 export FASTROUTE_TCL        = $(FLOW_DIR)/fastroute.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/global_route.tcl
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/detail_route.tcl
 
 # The bench reads only its own reports, so the stock timing summaries after each stage are left
 # out.
