@@ -890,97 +890,137 @@ Logic flow
 
 The byte logic goes through OpenROAD-flow-scripts on ihp-sg13g2 (the command bench flow, ``make
 flow``). One run times the slow and fast Liberty corners together, with a 5 % derate on cells and
-nets, and the bench reads its figures from the routed design with RCX parasitics. The run below
-used the committed configuration at NUM_CORES 2 on a machine shared with other simulations, by
-hand in ``build/flow-dev`` (``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish``
-under ``/usr/bin/time``, with the final report step run again after the fix below).
+nets, and the bench reads its figures from the routed design with RCX parasitics. The figures
+below are those of the bench run at FLOW_CORES 4 of commit 77c6fb9 (``FLOW_CORES=4 signoff sim
+signoff/dq_slice.toml flow --samples 0 -j 1 --out build/signoff/flow-7`` under ``/usr/bin/time
+-v``).
 
 ==============================  ==================
 Figure                          Routed design
 ==============================  ==================
 Violations after routing        0
-Setup slack, slow (ns)          0.761
-Hold slack, slow (ns)           0.204
-Setup slack, fast (ns)          2.170
-Hold slack, fast (ns)           0.040
-Logic cells                     18,790
-Cell area (um²)                 330,767
-Core area (um²)                 639,340
-CPU, user and system (s)        6,930
-Wall time (min)                 63
+Setup slack, slow (ns)          0.620
+Hold slack, slow (ns)           0.187
+Setup slack, fast (ns)          2.151
+Hold slack, fast (ns)           0.0345
+Logic cells                     17,660
+Cell area (um²)                 321,229
+Core area (um²)                 590,790
+CPU, user and system (s)        2,729
+Wall time (min)                 16
 ==============================  ==================
 
-The logic cells leave out the 87,959 fill cells and 2 antenna diodes. The worst setup path runs from the TX gearbox's parity flip-flop on clk_word to a frame flip-flop
-on ck250. The tree builder balances each clock on its own, so at the slow corner clk_word reaches
-the parity flip-flop 1.31 ns after its port and ck250 reaches the frame flip-flop only 0.42 ns
-after its own. That difference is taken out of the 4 ns between the two clocks' edges, which
-leaves 0.76 ns.
+The logic cells leave out the fill and tap cells. Synthesis gives 15,261 cells, 2,790 of them
+flip-flops, and the flow adds the tie cells, the clock trees and the hold buffers. The worst setup path runs from the TX gearbox's parity flip-flop on
+clk_word to a frame flip-flop on ck250. The tree builder balances each clock on its own, so at
+the slow corner clk_word reaches the parity flip-flop 1.29 ns after its port and ck250 reaches
+the frame flip-flop only 0.41 ns after its own. That difference is taken out of the 4 ns
+between the two clocks' edges, which leaves 0.62 ns.
 
 Flow run time
 ~~~~~~~~~~~~~
 
-The flow took 6,930 CPU seconds, against the 10 minutes on 4 threads that the architecture gives
-it, and it is the largest single bench in CI. The bench itself at FLOW_CORES 4 (``make flow
-FLOW_CORES=4`` under ``/usr/bin/time``, same machine) gave the same five figures in 6,049 CPU
-seconds and 35 minutes. Synthesis gives 16,756 cells, 2,790 of them
-flip-flops. The library has no flip-flop without a reset, so the 1,024 storage bits of the receive
-FIFO are sg13g2_dfrbpq_1 cells with an enable multiplexer each.
+CI can give the flow about 1,500 CPU seconds at FLOW_CORES 4, since the rest of the run already
+takes most of its 12,000 s. The first bench run at FLOW_CORES 4, with a layer adjustment of 0.3
+on every layer for global routing, took 6,049 CPU s: 391 s up to the clock tree, 592 s in global
+routing, 4,869 s in detailed routing and 141 s in the final steps. Global routing spent 414 s of
+its share in pin access, which the detailed router then repeated (431 s) before its first pass.
+We looked for the cause in the router's logs and with ``perf record`` on the running router (30
+to 40 s of samples in each phase):
 
-In the bench run at FLOW_CORES 4 the steps up to the clock tree took 391 CPU s, global routing
-592 s, detailed routing 4,869 s and the final steps 141 s. Global routing spends 414 s of its share
-in pin access, which the detailed router then repeats (431 s) before its first pass. We looked for
-the cause of the detailed routing time in the router's logs and with ``perf record`` on the running
-router (30 to 40 s of samples in each phase):
-
-- Fill is not in the database during detailed routing. The router reads 18,792 instances, the
-  logic cells and the 2 antenna diodes, because the flow inserts fill only after routing.
+- Fill is not in the database during detailed routing, because the flow inserts it after routing.
 - The end iteration plays no part. The router reached 0 violations in its fifth pass, far below
   the 64 that the flow allows.
 - In pin access about 45 % of the samples fall in the C library's malloc and free, called from
   the rule checker that is set up for each candidate pattern. Preloaded jemalloc cut
-  ``pin_access`` alone on the tree's database from 414 to 360 CPU s (``build/pa``). The flow
-  does not use it.
+  ``pin_access`` alone from 414 to 360 CPU s (``build/pa``). The flow does not use it.
 - In each routing pass about half of the samples fall in the maze search. The first three passes
   rip up and reroute every net, so each costs about as much as the first.
 - Global routing used Metal2 at 35 % and Metal3 at 29 % of their derated capacity, but Metal4 and
-  Metal5 at only 4 % and 1 %. Nearly every vertical wire thus ran on Metal2 between the Via1
-  landings of the pins, and the first pass left 5,974 violations, 5,043 of them on Metal2
-  (spacing, shorts and rechecks). The passes are long because of this, not because the core is full.
+  Metal5 at only 4 % and 1 %. The first pass left 5,974 violations, 5,043 of them on Metal2.
 
-The flow now derates Metal2 and Metal3 harder than Metal4 and Metal5 for global routing only
-(PRE_GLOBAL_ROUTE_TCL), so that placement keeps its own congestion estimate. The two trials below
-started from the bench run's database after the clock tree (same placement and tree) and ran the
-stock flow's ``do-route`` and ``do-finish`` at NUM_CORES 4 in ``build/probe2`` and
-``build/probe3``. Their flow CPU adds the bench run's 391 s up to the clock tree and its 10 s of
-GDS merge. Other simulations loaded the machine during both trials (load average 12 on 8 cores),
-and the same pin access read up to 15 % higher than in the bench run.
+The table gives every attempt since. A probe started from a saved stage database and ran the
+stock flow's later steps in a folder of its own under ``build``. Its flow CPU adds, where noted,
+the CPU of the steps before it from the run it started from. Other simulations loaded the machine
+during all runs after the first bench run (load average 9 to 13 on 8 cores), and the same steps
+then read up to twice the CPU of quieter runs (global placement 128 s at NUM_CORES 2 in
+``build/flow-dev``, 272 s at NUM_CORES 4 in flow-5), so figures from different runs compare only
+roughly.
 
-========================  ========  ========  ========
-Figure                    Bench     probe2    probe3
-========================  ========  ========  ========
-Metal2, Metal3 derate     0.3, 0.3  0.7, 0.5  0.8, 0.6
-Metal2 usage (%)          35        56        65
-Metal4 usage (%)          4         16        24
-First pass violations     5,974     3,506     3,055
-Passes, CPU (s)           4,356     2,275     1,496
-Detailed routing CPU (s)  4,869     2,823     3,164
-Flow CPU (s)              6,044     4,010     4,330
-Violations                0         0         0
-Setup slack, slow (ns)    0.761     0.760     0.780
-Hold slack, slow (ns)     0.204     0.200     0.200
-Setup slack, fast (ns)    2.170     2.188     2.185
-Hold slack, fast (ns)     0.040     0.036     0.051
-========================  ========  ========  ========
+========  ============================================  ======  =========  ====  ======  ======  ======  ======
+Run       Setting                                       Cells   CPU (s)    Viol  Setup   Hold    Setup   Hold
+                                                                                 slow    slow    fast    fast
+========  ============================================  ======  =========  ====  ======  ======  ======  ======
+bench     0.3 on every layer                            18,790  6,049      0     0.761   0.204   2.170   0.040
+probe2    Metal2 0.7, Metal3 0.5 for global routing     18,790  4,010 (a)  0     0.760   0.200   2.188   0.036
+probe3    Metal2 0.8, Metal3 0.6 for global routing     18,791  4,330 (a)  0     0.780   0.200   2.185   0.051
+syn-area  probe2 with ABC_AREA 1, synthesis only        18,405  --         --    --      --      --      --
+pa2       probe2's tree with one site of padding,       --      48 (b)     --    --      --      --      --
+          pin access only
+probe4    probe2's global route, detailed router        --      --         --    --      --      --      --
+          without pin access (-no_pin_access)
+flow-5    probe2 with one site of padding               --      --         --    --      --      --      --
+probe5    flow-5 with the FIFO's clock gates            17,660  3,265      0     0.594   0.188   2.161   0.035
+probe6    flow-5's global route, targeted passes        --      --         --    --      --      --      --
+probe7    probe5's global route, targeted passes with   --      --         0     --      --      --      --
+          rising costs, NUM_CORES 2
+flow-6    probe5 without the stock metrics reports      17,660  3,381      0     0.594   0.188   2.161   0.035
+flow-7    flow-6 with probe7's passes                   17,660  2,729      0     0.620   0.187   2.151   0.035
+========  ============================================  ======  =========  ====  ======  ======  ======  ======
 
-The harder derate of probe3 shortened the passes further, but its routed design had one antenna
-violation. The flow then inserted a diode and ran the detailed router again, with its pin access
-(523 CPU s) and a further 600 s of passes, so probe3 cost more in all. The committed
-configuration is that of probe2. It has not yet been run as a whole through the bench.
+(a) adds the bench run's 391 s up to the clock tree. (b) against 414 s without padding. Cells are
+the routed design's logic cells, except syn-area's, which are synthesis cells (16,756 with the
+speed script).
 
-This is still far above the 700 CPU s that CI can spare. Even without detailed routing, the steps
-up to the clock tree, global routing and the final steps took 1,124 s in the bench run. The logic
-needs far fewer cells (the FIFO storage and its enables are about a fifth of the cell area), or
-the flow needs a share of CI's CPU that the other benches give up.
+- The harder derate of probe2 shortened the passes, and probe3's harder still one left an antenna
+  violation. The flow then inserted a diode and ran the detailed router again with its pin access,
+  so probe3 cost more in all. The flow keeps probe2's derate.
+- ABC's area script maps the multiplexers into smaller gates and gave more cells, so it was left.
+- Without the second pin access (probe4), the first two passes gave exactly the violations of
+  probe2 (3,506 and 624), so the router reads the global router's access points correctly. It
+  was stopped after two passes, and the flow does not use the option, because padding made pin
+  access cheap.
+- One site of padding either side of every cell (CELL_PAD_IN_SITES_DETAIL_PLACEMENT) cut pin
+  access from 414 to 40 CPU s in global routing and to 43 s in the detailed router (flow-5).
+  Detailed placement moved the cells of probe2's tree by 1.8 um on average to make room (pa2).
+  The first pass still took 910 CPU s and left 3,392 violations. flow-5 was stopped in its second
+  pass to free the cores.
+- Each receive FIFO entry now takes its clock through an integrated clock gate in place of a
+  multiplexer in front of each of its 128 flip-flops (probe5). Synthesis gives 15,261 cells
+  instead of 16,756, and the routed design has 1,130 fewer cells. The first pass still took 899
+  CPU s and left 3,419 violations, so the routing time hardly depends on these cells. The passes
+  of probe5 took 899, 630, 440 and 242 CPU s.
+- flow-6 leaves out the stock timing summaries after each stage (SKIP_REPORT_METRICS), which the
+  bench does not read. The steps before detailed routing took 580 CPU s against 789 s in
+  probe5, but the detailed router took 2,649 s against 2,339 s for the same passes with the same
+  violation counts, so the load on the machine hid the gain in the total.
+- In probe6 the detailed router ran single steps (``-single_step_dr`` and ``drt::step_dr``): the
+  stock first pass, then passes that rip up only around the violations, in place of the stock
+  second and third passes that reroute every net. The first targeted pass took 898 CPU s and left
+  297 violations, against 630 s and 624 in the stock second pass. The second left 5 in 98 CPU s
+  and the third 1. The router then skipped every further pass, because their costs equalled those
+  of the pass before, so probe6 was stopped. In probe7 each pass from the third on raises the
+  costs (``flow/detail_route.tcl``). Its passes took 909, 915, 142 and 2 CPU s and left 3,419,
+  248, 6 and 0 violations, 1,968 s in all against 2,211 s for the stock passes of probe5 on
+  the same global route. The detailed routing step took 2,090 CPU s at NUM_CORES 2. The flow
+  now routes this way. In flow-7 the passes took 834, 1,017, 163 and 3 CPU s with the same
+  violation counts, and the whole bench 2,729 CPU s in 16 minutes. The load was lower during
+  flow-7 (load average 5 to 7), so part of its gain over flow-6 is the machine's.
+
+The flow therefore still needs 2,729 CPU s, nearly twice what CI can give it. The first routing pass
+alone takes about 900 CPU s on every configuration tried, and 1,130 fewer cells did not shorten
+it. Cutting it needs a smaller routing problem, for example a denser placement on a smaller core
+(the core is now about half empty), which has not been tried.
+
+Clock gates in the RTL check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clock gate model chose the kit's cell under ``SYNTHESIS``, which Yosys's slang frontend
+defines by itself, so ``make rtl-check`` stopped on the unknown OPENROAD_CLKGATE module. The cell
+is now chosen under OPENROAD_CLKGATE, which only the flow defines, and the RTL check, Icarus and
+Verilator see a model that takes the enable on the falling clock edge. With the storage an
+unpacked array written from eight processes, slang inferred a memory with eight write clocks in
+place of flip-flops, so the storage is now a packed array.
 
 Final report without units
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
