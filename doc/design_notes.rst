@@ -910,9 +910,11 @@ CPU, user and system (s)        2,729
 Wall time (min)                 16
 ==============================  ==================
 
-The logic cells leave out the fill and tap cells. Synthesis gives 15,261 cells, 2,790 of them
-flip-flops, and the flow adds the tie cells, the clock trees and the hold buffers. The worst setup path runs from the TX gearbox's parity flip-flop on
-clk_word to a frame flip-flop on ck250. The tree builder balances each clock on its own, so at
+The logic cells leave out the fill cells and antenna diodes. Synthesis gives 15,261 cells, 2,790
+of them flip-flops, and the flow adds the tie cells, the clock trees and the hold buffers.
+
+The worst setup path runs from the TX gearbox's parity flip-flop on clk_word to a frame flip-flop
+on ck250. The tree builder balances each clock on its own, so at
 the slow corner clk_word reaches the parity flip-flop 1.29 ns after its port and ck250 reaches
 the frame flip-flop only 0.41 ns after its own. That difference is taken out of the 4 ns
 between the two clocks' edges, which leaves 0.62 ns.
@@ -989,7 +991,9 @@ speed script).
   multiplexer in front of each of its 128 flip-flops (probe5). Synthesis gives 15,261 cells
   instead of 16,756, and the routed design has 1,130 fewer cells. The first pass still took 899
   CPU s and left 3,419 violations, so the routing time hardly depends on these cells. The passes
-  of probe5 took 899, 630, 440 and 242 CPU s.
+  of probe5 took 899, 630, 440 and 242 CPU s. After the change the logic bench gave 0 failures,
+  the reset test 0 unknown outputs and the short_flush fault on a patched copy 38 failures, so
+  the fault is still caught (all at tt).
 - flow-6 leaves out the stock timing summaries after each stage (SKIP_REPORT_METRICS), which the
   bench does not read. The steps before detailed routing took 580 CPU s against 789 s in
   probe5, but the detailed router took 2,649 s against 2,339 s for the same passes with the same
@@ -1007,9 +1011,9 @@ speed script).
   violation counts, and the whole bench 2,729 CPU s in 16 minutes. The load was lower during
   flow-7 (load average 5 to 7), so part of its gain over flow-6 is the machine's.
 
-The flow therefore still needs 2,729 CPU s, nearly twice what CI can give it. The first routing pass
-alone takes about 900 CPU s on every configuration tried, and 1,130 fewer cells did not shorten
-it. Cutting it needs a smaller routing problem, for example a denser placement on a smaller core
+The flow therefore still needs 2,729 CPU s, nearly twice what CI can give it. The first routing
+pass alone takes about 900 CPU s on every configuration tried, and 1,130 fewer cells did not
+shorten it. Cutting it needs a smaller routing problem, for example a denser placement on a smaller core
 (the core is now about half empty), which has not been tried.
 
 Clock gates in the RTL check
