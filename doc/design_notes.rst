@@ -1221,6 +1221,12 @@ flow-A and flow-B are bench runs (``signoff sim signoff/dq_slice.toml flow``) of
 with the configuration changed as shown, side by side at FLOW_CORES 4. In flow-B detailed routing
 alone took 4,380 CPU s against 2,839 s in flow-A, so a denser core does not help here.
 
+OpenROAD's threads spin while they wait for work by default. With OMP_WAIT_POLICY=PASSIVE the
+global placement of flow-7's database took 99 CPU s in place of 133 s at NUM_CORES 4 and wrote
+the same database (the flow's own hash of 3_3_place_gp.odb), so the bench sets it. Detailed
+routing from flow-A's global route with it took 2,988 CPU s against flow-A's 2,839 s, on a
+machine loaded by a CI run, so it saves nothing there that these runs can show.
+
 (a) adds the bench run's 391 s up to the clock tree. (b) against 414 s without padding. Cells are
 the routed design's logic cells, except syn-area's, which are synthesis cells (16,756 with the
 speed script).
