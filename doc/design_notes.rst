@@ -1493,3 +1493,37 @@ bit at 42.9 ps after its clock and the new one at 43.4 ps, one fine step of 0.5 
 old one again from 43.9 ps on. So close to balance the regeneration can go either way. The
 decision instant now allows the decisions to disagree within 1 ps of the boundary and takes the
 midpoint of the first old and the last new decision there. A wider disorder still fails.
+
+
+CI run time
+-----------
+
+CI's run of commit 90eaf50 on a clean clone (``.ci/run`` under ``/usr/bin/time``, 8 cores, no other
+work on the machine) took 15,095 CPU seconds and 55 minutes, against the 12,000 s that lets CI
+land on a 2-core machine within 120 minutes. The parts below are the benches' own CPU figures from
+that run.
+
+==============================================  ==========  ============
+Part                                            CPU (s)     Budget (s)
+==============================================  ==========  ============
+Lane, five corners (characterisation included)  6,366       3,000
+Logic flow, FLOW_CORES 4                        2,967       2,400
+rx, five corners and 20 mismatch samples        2,268       1,000
+Faults (odd_clock_from_even 1,413 of it)        1,710
+dly, cal, droop                                 1,014
+Model bench beyond the shared characterisation  207
+Build, tests, rx_layout and the rest            563
+Total                                           15,095      12,000
+==============================================  ==========  ============
+
+The lane and the flow are past their own budgets by 3,366 s and 567 s, more than the 3,095 s by
+which the run is past 12,000 s, and both stand out of reach with their records (Lane run time,
+Logic flow). Three cuts were made on the way and are recorded in their own notes: the rx bench
+searches in one ngspice session (the 20 samples from 2,196 to 1,912 s in CI, 1,348 s on a
+quieter machine), the flow went from 6,049 to 2,967 s, and the lane's deck runs at trtol 10. The
+strobe characterisation now carries the byte's real clock pins (Sampler placement of the model
+against the lane), which costs about 90 s more a corner in the lane and in the circuit fault. Two
+cuts remain untried. The circuit fault characterises every block again at five corners, although
+its patch touches only rx_ckdist, so a cache entry for each part of the characterisation would
+save about 650 s. A cheaper strobe deck would save part of the 90 s a corner. Neither brings the
+run under 12,000 s while the lane and the flow stay where they are.
