@@ -1498,8 +1498,8 @@ midpoint of the first old and the last new decision there. A wider disorder stil
 CI run time
 -----------
 
-CI's run of commit 90eaf50 on a clean clone (``.ci/run`` under ``/usr/bin/time``, 8 cores, no other
-work on the machine) took 15,095 CPU seconds and 55 minutes, against the 12,000 s that lets CI
+CI's run of commit 90eaf50 on a clean clone (``.ci/run`` under ``/usr/bin/time``, 8 cores, with a routing probe of
+4 threads and one model bench sharing the machine for its first 14 minutes) took 15,095 CPU seconds and 55 minutes, against the 12,000 s that lets CI
 land on a 2-core machine within 120 minutes. The parts below are the benches' own CPU figures from
 that run.
 
