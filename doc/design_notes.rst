@@ -1509,10 +1509,10 @@ Part                                            CPU (s)     Budget (s)
 Lane, five corners (characterisation included)  6,366       3,000
 Logic flow, FLOW_CORES 4                        2,967       2,400
 rx, five corners and 20 mismatch samples        2,268       1,000
-Faults (odd_clock_from_even 1,413 of it)        1,710
+Faults (odd_clock_from_even 1,413 of it)        1,667
 dly, cal, droop                                 1,014
 Model bench beyond the shared characterisation  207
-Build, tests, rx_layout and the rest            563
+Build, tests, rx_layout and the rest            605
 Total                                           15,095      12,000
 ==============================================  ==========  ============
 

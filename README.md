@@ -22,16 +22,19 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
 ## Results
 
 Figures come from the benches of `signoff run signoff/dq_slice.toml` and
-`signoff run signoff/rx_layout.toml` in one run of `.ci/run` on a clean clone (commit 957e95f,
-20 December 2026, 22:15 to 22:58 UTC on 8 cores). rx_afe and rx_vddr are simulated from their drawn
+`signoff run signoff/rx_layout.toml` in one run of `.ci/run` on a clean clone (commit 90eaf50,
+21 December 2026, 02:46 to 03:41 UTC on 8 cores). rx_afe and rx_vddr are simulated from their drawn
 layouts (Magic's extraction, reduced as `layout/reduce_extracted.py` describes), and every other
 block from its schematic. Rows marked extracted are from that run. Rows marked schematic are from
-the previous such run (commit 6e2e782), before the receiver was drawn. The verdicts were SIGNOFF
-PASS for rx_layout and SIGNOFF OPEN for dq_slice, with only the flow's rows failing, all on the
-pending list. The dly bench runs only at the corners of its rows, and the mismatch samples only at
-tt. A later run of `.ci/run` on a clean clone of commit 8f20b26 (with `make drift` and the link
-budget added, 23:11 to 23:58 UTC) gave the same verdicts and every figure within 0.1 %, in
-10,269 CPU seconds.
+an earlier such run (commit 6e2e782), before the receiver was drawn and before the model's strobe
+characterisation took the byte's real clock pins, so their codes and sampling offsets differ. The
+verdicts were SIGNOFF PASS for both dq_slice and rx_layout: every row of the specification met,
+the logic's flow included, and all four faults caught. The dly bench runs only at the corners of
+its rows, and the mismatch samples only at tt. What stays on the pending list are three figures
+shown out of reach (the driver's impedance over the corners and the CPU time of the lane, the
+flow and the whole run), each with its records.
+
+@RELEASE@
 
 ### Drawn receiver
 
@@ -65,11 +68,11 @@ distance from the common-eye centre (R3 of the design review).
 
 | Model bench (model, parameters from the extracted receiver and the other blocks' schematics) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Word clocks to train, worst of three skews | 2484 | 2490 | 2475 | 2483 | 2487 |
+| Word clocks to train, worst of three skews | 2491 | 2487 | 2472 | 2480 | 2483 |
 | Bits trained, worst case | 8 | 8 | 8 | 8 | 8 |
-| Skew sweep, largest distance from the common-eye centre (UI) | 0.016 | 0.031 | 0.018 | 0.020 | 0.023 |
+| Skew sweep, largest distance from the common-eye centre (UI) | 0.026 | 0.020 | 0.017 | 0.015 | 0.015 |
 | Skew sweep trainings that failed | 0 | 0 | 0 | 0 | 0 |
-| Whole model bench, model_cpu_s (s) | 221 | 210 | 222 | 208 | 205 |
+| Whole model bench, model_cpu_s (s) | 313 | 298 | 330 | 311 | 305 |
 
 The logic bench closes the training loop around the model from reset to DONE, with every clock
 from the modelled strobe path. It printed `logic.failures` = 0 and
@@ -100,33 +103,33 @@ instant from the eye centre, later positive.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, extracted | 0 | 0 | 0 | 0 | 0 |
 | Bits compared, extracted | 127 | 127 | 127 | 127 | 127 |
-| Strobe code chosen by the logic, extracted | 51 | 24 | 76 | 35 | 20 |
+| Strobe code chosen by the logic, extracted | 55 | 27 | 79 | 37 | 24 |
 | Strobe code chosen by the logic, schematic | 51 | 23 | 76 | 34 | 20 |
 | Victim offset code, extracted | 1 | 1 | 32 | 33 | 2 |
 | Victim offset code, schematic | 1 | 1 | 32 | 33 | 2 |
-| Eye width at the sampler input, transistors (UI), extracted | 0.927 | 0.918 | 0.934 | 0.893 | 0.947 |
+| Eye width at the sampler input, transistors (UI), extracted | 0.928 | 0.918 | 0.934 | 0.893 | 0.947 |
 | Eye width at the sampler input, transistors (UI), schematic | 0.938 | 0.902 | 0.937 | 0.902 | 0.949 |
-| Eye width, model copy of the lane bit (UI), extracted | 0.956 | 0.960 | 0.963 | 0.938 | 0.973 |
+| Eye width, model copy of the lane bit (UI), extracted | 0.977 | 0.951 | 0.960 | 0.935 | 0.951 |
 | Eye width, model copy of the lane bit (UI), schematic | 0.972 | 0.967 | 0.972 | 0.952 | 0.970 |
-| Eye width, link budget (UI), extracted | 0.945 | 0.911 | 0.962 | 0.921 | 0.919 |
+| Eye width, link budget (UI), extracted | 0.943 | 0.909 | 0.960 | 0.919 | 0.917 |
 | Eye width, link budget (UI), schematic | 0.962 | 0.940 | 0.972 | 0.935 | 0.934 |
-| model_error_pct (%), extracted | 3.1 | 4.6 | 3.2 | 5.1 | 2.7 |
+| model_error_pct (%), extracted | 5.2 | 3.6 | 2.8 | 4.6 | 0.5 |
 | model_error_pct (%), schematic | 3.6 | 7.3 | 3.7 | 5.6 | 2.2 |
-| Even sampler from the eye centre, transistors (UI), extracted | -0.090 | -0.105 | -0.034 | -0.084 | -0.036 |
+| Even sampler from the eye centre, transistors (UI), extracted | -0.002 | -0.005 | 0.008 | -0.044 | 0.046 |
 | Even sampler from the eye centre, transistors (UI), schematic | -0.088 | -0.133 | -0.032 | -0.113 | -0.036 |
-| Even sampler from the eye centre, model, extracted (UI) | -0.011 | 0.028 | -0.005 | -0.006 | 0.031 |
-| Odd sampler from the eye centre, transistors (UI), extracted | -0.090 | -0.143 | -0.031 | -0.036 | -0.123 |
+| Even sampler from the eye centre, model, extracted (UI) | 0.003 | 0.019 | -0.001 | -0.035 | 0.036 |
+| Odd sampler from the eye centre, transistors (UI), extracted | -0.000 | -0.039 | 0.011 | 0.005 | -0.042 |
 | Odd sampler from the eye centre, transistors (UI), schematic | -0.092 | -0.184 | -0.029 | -0.063 | -0.127 |
-| Odd sampler from the eye centre, model, extracted (UI) | -0.022 | -0.027 | -0.007 | 0.031 | -0.053 |
-| Receiver duty-cycle error, pad to rxp-rxn (ps), extracted | -7.3 | -7.3 | -17.2 | -10.7 | -17.7 |
+| Odd sampler from the eye centre, model, extracted (UI) | 0.005 | -0.020 | 0.003 | 0.026 | -0.042 |
+| Receiver duty-cycle error, pad to rxp-rxn (ps), extracted | -7.1 | -7.5 | -17.1 | -10.6 | -17.4 |
 | Receiver duty-cycle error, pad to rxp-rxn (ps), schematic | -3.2 | 1.6 | -16.1 | -7.0 | -16.3 |
 | Eye height at the receive pad, extracted (mV) | 1198 | 1139 | 1260 | 1138 | 1258 |
 | Eye height, link budget, extracted (mV) | 1188 | 1128 | 1252 | 1128 | 1246 |
-| Energy, whole slice (pJ/bit), extracted | 3.65 | 3.18 | 4.18 | 3.28 | 4.02 |
+| Energy, whole slice (pJ/bit), extracted | 3.66 | 3.18 | 4.19 | 3.28 | 4.03 |
 | Energy, whole slice (pJ/bit), schematic | 3.66 | 3.17 | 4.20 | 3.28 | 4.03 |
 | VDDR (V), extracted | 0.962 | 0.915 | 0.975 | 1.036 | 0.855 |
 | VDDR (V), schematic | 0.963 | 0.915 | 0.976 | 1.036 | 0.856 |
-| vref worst deviation (mV), extracted | 1.66 | 1.41 | 1.94 | 1.51 | 2.37 |
+| vref worst deviation (mV), extracted | 1.64 | 1.41 | 1.94 | 1.51 | 2.37 |
 | vref worst deviation (mV), schematic | -1.01 | -0.77 | -1.21 | -1.02 | 1.56 |
 | VDDR worst deviation (mV), extracted | 17.7 | 13.8 | 14.8 | 16.3 | 14.8 |
 | VDDR worst deviation (mV), schematic | 17.5 | 14.3 | 15.8 | 16.6 | 14.8 |
@@ -136,11 +139,13 @@ On the extracted receiver the eye at the sampler input is 0.893 to 0.947 UI, wit
 the schematic's at every corner, and the lane still decodes every bit at the logic's codes. The
 receiver's duty-cycle error in the lane moved by up to 9 ps towards negative, and its delay fell by
 about 25 ps, since the drawn devices' shared diffusions carry less junction capacitance than the
-schematic's defaults. The transistor samplers decide earlier in the eye than the model puts them,
-by 0.024 to 0.133 UI on the extracted receiver (most at ss_hot). `make code-sweep` ran the lane at
-tt on the schematic at 4 and 8 codes either side of the chosen code with 0 errors at every code
-and found the transistor eye centre about 3 codes above the chosen one (`doc/code_sweep.rst`). The
-gap is listed in `signoff/pending`.
+schematic's defaults. The model now places both samplers within 0.025 UI of where the transistor
+samplers decide at every corner, and the transistor samplers sit within 0.05 UI of the eye centre.
+Until the strobe characterisation took the byte's real clock pins, the receiver delay of the
+offset code's own half and the strobe transmitter's rising-to-falling skew, the transistors
+decided 0.024 to 0.133 UI earlier than the model said (design notes, Sampler placement of the
+model against the lane). `make code-sweep` ran the lane at tt on the schematic at 4 and 8 codes
+either side of the code then chosen (51) with 0 errors at every code (`doc/code_sweep.rst`).
 
 ### Receiver, delay line and calibration
 
@@ -166,13 +171,14 @@ gap is listed in `signoff/pending`.
 | Receiver delay, pad to rxp-rxn (ps), schematic | 474 | 662 | 361 | 446 | 543 |
 | vref's shift while eight bits trim (mV), extracted | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
 | vref's shift while eight bits trim (mV), schematic | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
-| CPU (s), extracted | 78 | 83 | 79 | 84 | 86 |
+| CPU (s), extracted | 63 | 73 | 61 | 75 | 84 |
 | CPU (s), schematic | 67 | 80 | 89 | 83 | 74 |
 
 In the rx bench's 20 fixed-seed mismatch samples at tt on the extracted receiver, the worst
 receiver of nine sits 7 to 31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim
-(limit 15 mV); on the schematic it was 7 to 29 mV and 1.5 to 3.5 mV. One search step of sample 15
-needed the second of the bench's four operating-point starts.
+(limit 15 mV); on the schematic it was 7 to 29 mV and 1.5 to 3.5 mV. The bench searches in one
+ngspice session, and in 7 of the 20 samples a solve in it failed and the search went on from that
+step with a deck for each step, as before, with the same codes.
 `make rx-mismatch CORNER=fs_cold` runs the same trim over the 20 seeds at fs_cold, outside CI
 (`doc/rx_trim_mismatch.rst`).
 
@@ -192,6 +198,25 @@ large) failed `dly_step` with 82.2 ps at ss_hot, `odd_clock_from_even` (rx_ckdis
 driver on the even path) failed `training_bits` with 0 bits at all five corners, and
 `pair_gate_on_vref` (in rx_layout) failed LVS.
 
+### Logic through the OpenROAD flow
+
+`flow/logic_flow.py` takes the logic of `rtl/` through OpenROAD-flow-scripts on ihp-sg13g2
+(`flow/config.mk`, `flow/byte_logic.sdc`) and times the routed design at the kit's slow and fast
+Liberty corners with a 5 % derate on cells and nets, early and late. The SDC gives clk_word
+(125 MHz) and ck250 (250 MHz) from one source and rx_clk4 (250 MHz) asynchronous to both, crossing
+only through the receive FIFO's Gray pointers. Each FIFO entry takes its clock through the
+library's integrated clock gate. Figures are from the bench `flow` in the run above, at 4 threads.
+
+| Logic flow (routed, RCX parasitics) | Slow corner | Fast corner | Limit |
+|---|---|---|---|
+| Setup slack (ns) | 0.620 | 2.151 | at least 0 |
+| Hold slack (ns) | 0.187 | 0.035 | at least 0 |
+| Violations after detailed routing | 0 | | 0 |
+
+The routed logic holds 17,660 cells (321,229 um2 of cells in a core of 590,790 um2), and the flow
+took 2,967 CPU s and 19 minutes. The flow's run time stays past the architecture's budget (pending item `flow_cpu_time`, out of
+reach after the attempts in the design notes' Logic flow section).
+
 ### Link budget and strobe drift
 
 `doc/link_budget.rst` gives the budget of one bit at every corner from the model's parameters,
@@ -205,36 +230,38 @@ larger step.
 
 ### Run time
 
-CPU figures come from the last full run, `.ci/run` on a clean clone of commit 8f20b26 (23:11 to
-23:58 UTC), whose other figures match the run above within 0.1 %. It took 10,269 CPU seconds in
-all (user and system time of `.ci/run` under `/usr/bin/time`, including the build, the tests, the
-faults and both configurations) and 47 minutes on 8 cores, with another worker's layout flow
-sharing the machine. The run of 957e95f took 11,210 s, so CPU varies by about 9 % from run to
-run here. The lane bench is still past its 600 s a corner (pending item `lane_cpu_time`), by 279
-to 623 s. On the extracted receiver it costs no more than on the schematic, because the reduced
-extraction carries the schematic's devices and the drawn diffusions are smaller. The model and
-lane benches at one corner share one characterisation through a cache keyed by everything it
-reads, so the lane made it and the model bench reused it. `lane_cpu_s` and `model_cpu_s` both
-count it, so neither figure depends on which bench ran first.
+CPU figures come from the run above: 15,095 CPU seconds in all (user and system time of
+`.ci/run` under `/usr/bin/time`, including the build, the tests, the faults and both
+configurations) and 55 minutes on 8 cores. A routing probe of 4 threads and one model bench
+shared the machine for the run's first 14 minutes. CPU varied by about 9 % between runs of the
+same commit here. The run is past the 12,000 s that would let CI land on a 2-core machine within
+120 minutes (pending item `ci_cpu_time`), because the lane bench is past its 600 s a corner by 488
+to 866 s (`lane_cpu_time`) and the flow past its 10 minutes on 4 threads (`flow_cpu_time`); the
+design notes' CI run time section gives the sums. The model and lane benches at one corner share
+one characterisation through a cache keyed by everything it reads, so the lane made it and the
+model bench reused it. `lane_cpu_s` and `model_cpu_s` both count it, so neither figure depends
+on which bench ran first. The characterisation costs about 100 s a corner more than before,
+since its strobe deck now carries the byte's real clock pins and the divider.
 
 | lane_cpu_s at each corner, extracted | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Characterisation (s) | 160 | 152 | 171 | 155 | 154 |
-| Deck, `deck_cpu_s` (s) | 883 | 697 | 1,019 | 847 | 787 |
-| Whole lane bench, `lane_cpu_s` (s) | 1,076 | 879 | 1,223 | 1,032 | 975 |
-| Whole lane bench, run of 957e95f (s) | 1,157 | 917 | 1,275 | 1,141 | 1,075 |
+| Characterisation (s) | 274 | 260 | 285 | 265 | 266 |
+| Deck, `deck_cpu_s` (s) | 1,019 | 795 | 1,137 | 942 | 923 |
+| Whole lane bench, `lane_cpu_s` (s) | 1,335 | 1,088 | 1,466 | 1,249 | 1,228 |
 | Whole lane bench on the schematic, run of 6e2e782 (s) | 1,178 | 973 | 1,353 | 1,200 | 1,097 |
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| lane | 5 corners | 5,186 (792 of it the characterisation) |
-| model | 5 corners | 138 beyond the reused characterisation (`model_cpu_s` 179 to 198 a corner with it) |
-| rx | 5 corners and 20 mismatch samples at tt | 2,566 (370 and 2,196) |
-| dly | ff_cold, ss_hot | 335 |
-| cal | tt | 353 |
-| droop | ss_hot, fs_cold | 142 |
-| the rest: the three faults of dq_slice (488 s of wall time), rx_layout with its fault (about 140 CPU s when run alone), the build, the layout and its extraction, the tests, rx_chain, logic, reset and the sign-off tool | | 1,549 |
-| Total | | 10,269 |
+| lane | 5 corners | 6,366 (1,350 of it the characterisation) |
+| flow | once, 4 threads | 2,967 |
+| rx | 5 corners and 20 mismatch samples at tt | 2,268 (356 and 1,912) |
+| faults of dq_slice | `odd_clock_from_even` at 5 corners, `large_delay_load` at ss_hot, `short_flush` | 1,667 (1,413, 247 and 8), with the fault's logic build besides |
+| dly | ff_cold, ss_hot | 454 |
+| cal | tt | 398 |
+| droop | ss_hot, fs_cold | 162 |
+| model | 5 corners | 207 beyond the reused characterisation (`model_cpu_s` 298 to 330 a corner with it) |
+| the rest: rx_layout with its fault, the build, the layout and its extraction, the tests, rx_chain, logic, reset, the fault's logic build and the sign-off tool | | 605 |
+| Total | | 15,095 |
 
 The lane's fixed part is a plain deck, `bench/lane.sp`, which a designer can open in ngspice from
 a lane run folder. The bench writes only what changes around it: the corner (`lane_corner.inc`),
