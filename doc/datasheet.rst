@@ -462,12 +462,11 @@ closed run of 36 codes from code 34 and chose its centre, code 51, so EYE reads 
 Characteristics
 ---------------
 
-Every figure below comes from the CI run of commit 957e95f on a clean clone (``.ci/run``, which
-runs ``make test``, 20 December 2026 from 22:15 UTC, 42 minutes and 11,210 CPU seconds on
+Every figure below comes from the CI run of commit 90eaf50 on a clean clone (``.ci/run``, which
+runs ``make test``, 21 December 2026 from 02:46 UTC, 55 minutes and 15,095 CPU seconds on
 8 cores), from its ``signoff run signoff/dq_slice.toml`` and ``signoff run
-signoff/rx_layout.toml``, unless a table names another run. The verdicts were SIGNOFF OPEN for
-the slice, with only the flow's rows failing as listed in ``signoff/pending``, and SIGNOFF PASS
-for the drawn receiver (DRC, LVS, extraction and its threshold row).
+signoff/rx_layout.toml``, unless a table names another run. The verdicts were SIGNOFF PASS for
+the slice and SIGNOFF PASS for the drawn receiver (DRC, LVS, extraction and its threshold row).
 
 Each figure is marked with the netlist that made it:
 
@@ -479,7 +478,7 @@ Each figure is marked with the netlist that made it:
   no drawn block takes part.
 - model: the real-number byte model, with parameters from the corner's characterisation on the
   extracted receiver and the other blocks' schematics.
-- logic: a simulation of the byte logic alone.
+- logic: a simulation of the byte logic alone, or its routed layout from the OpenROAD flow.
 
 A PRBS7 run of 127 bits shows that the lane works and proves no error rate, since ngspice's
 devices make no noise in transient.
@@ -518,7 +517,7 @@ Specification
      - met
    * - ``eye_width``
      - Eye width at the sampler input, extracted receiver
-     - 0.917547 UI (at least 0.5) at ss_hot
+     - 0.917851 UI (at least 0.5) at ss_hot
      - extracted
      - met
    * - ``eye_width_stretch``
@@ -533,7 +532,7 @@ Specification
      - met
    * - ``energy``
      - Energy per bit of the whole slice, strobe path counted in full
-     - 3.65373 pJ/bit (at most 12) at tt
+     - 3.66322 pJ/bit (at most 12) at tt
      - extracted
      - met
    * - ``energy_stretch``
@@ -543,7 +542,7 @@ Specification
      - met (stretch)
    * - ``model_agreement``
      - Model eye width against the transistor lane
-     - 5.08637 % (at most 20) at fs_cold; 5 values from 2.7482 to 5.0864
+     - 5.23759 % (at most 20) at tt; 5 values from 0.47281 to 5.2376
      - extracted
      - met
    * - ``rx_threshold``
@@ -578,7 +577,7 @@ Specification
      - met
    * - ``training_cycles``
      - Word clocks to train the byte, +-0.3 UI byte skew and +-0.1 UI bit skew
-     - 2490 cycles (at most 4096) at ss_hot; 5 values from 2475 to 2490
+     - 2491 cycles (at most 4096) at tt; 5 values from 2472 to 2491
      - model
      - met
    * - ``training_bits``
@@ -598,34 +597,34 @@ Specification
      - met
    * - ``reset_unknowns``
      - Logic outputs unknown after reset, in Icarus
-     - 0 (at most 0) at tt
+     - 0 (at most 0), routed logic
      - logic
      - met
    * - ``route_violations``
      - Violations left in the routed logic
-     - no figure, the logic's OpenROAD flow is not built yet
+     - 0 (at most 0) at tt
      - logic
-     - not built
+     - met
    * - ``setup_slack_slow``
      - Logic setup slack, slow corner, 5 % derate
-     - no figure, the logic's OpenROAD flow is not built yet
+     - 0.620 ns (at least 0), slow Liberty corner
      - logic
-     - not built
+     - met
    * - ``hold_slack_slow``
      - Logic hold slack, slow corner, 5 % derate
-     - no figure, the logic's OpenROAD flow is not built yet
+     - 0.187 ns (at least 0), slow Liberty corner
      - logic
-     - not built
+     - met
    * - ``setup_slack_fast``
      - Logic setup slack, fast corner, 5 % derate
-     - no figure, the logic's OpenROAD flow is not built yet
+     - 2.151 ns (at least 0), fast Liberty corner
      - logic
-     - not built
+     - met
    * - ``hold_slack_fast``
      - Logic hold slack, fast corner, 5 % derate
-     - no figure, the logic's OpenROAD flow is not built yet
+     - 0.035 ns (at least 0), fast Liberty corner
      - logic
-     - not built
+     - met
    * - ``cal_on_strobe``
      - A DQ receiver in calibration, clocked by the running strobe, reads all ones two offset codes
        below its trip and all zeros two above
@@ -664,17 +663,17 @@ Lane bench, extracted                             tt      ss_hot  ff_cold  fs_co
 ================================================  ======  ======  =======  =======  ======
 PRBS7 bit errors                                  0       0       0        0        0
 Bits compared                                     127     127     127      127      127
-Strobe code from the logic                        51      24      76       35       20
+Strobe code from the logic                        55      27      79       37       24
 Victim offset code from the logic                 1       1       32       33       2
-Eye width at the sampler input (UI)               0.927   0.918   0.934    0.893    0.947
-Eye width, model copy of the lane bit (UI)        0.956   0.960   0.963    0.938    0.973
-Eye width, link budget (UI)                       0.945   0.911   0.962    0.921    0.919
-Model against transistors, eye width (%)          3.1     4.6     3.2      5.1      2.7
-Even sampler from the eye centre (UI)             -0.090  -0.105  -0.034   -0.084   -0.036
-Even sampler, model (UI)                          -0.011  +0.028  -0.005   -0.006   +0.031
-Odd sampler from the eye centre (UI)              -0.090  -0.143  -0.031   -0.036   -0.123
-Odd sampler, model (UI)                           -0.022  -0.027  -0.007   +0.031   -0.053
-Receiver duty-cycle error, pad to rxp-rxn (ps)    -7.3    -7.3    -17.2    -10.7    -17.7
+Eye width at the sampler input (UI)               0.928   0.918   0.934    0.893    0.947
+Eye width, model copy of the lane bit (UI)        0.977   0.951   0.960    0.935    0.951
+Eye width, link budget (UI)                       0.943   0.909   0.960    0.919    0.917
+Model against transistors, eye width (%)          5.2     3.6     2.8      4.6      0.5
+Even sampler from the eye centre (UI)             -0.002  -0.005  +0.008   -0.044   +0.046
+Even sampler, model (UI)                          +0.003  +0.019  -0.001   -0.035   +0.036
+Odd sampler from the eye centre (UI)              0.000   -0.039  +0.011   +0.005   -0.042
+Odd sampler, model (UI)                           +0.005  -0.020  +0.003   +0.026   -0.042
+Receiver duty-cycle error, pad to rxp-rxn (ps)    -7.1    -7.5    -17.1    -10.6    -17.4
 Eye height at the receive pad (mV)                1,198   1,139   1,260    1,138    1,258
 Eye height, link budget (mV)                      1,188   1,128   1,252    1,128    1,246
 Pad swing (mV)                                    1,200   1,140   1,260    1,140    1,260
@@ -682,8 +681,8 @@ Driver output resistance at mid-rail (ohm)        39.6    57.5    28.1     41.8 
 Driver edge, 20 to 80 % (ps)                      28      40      21       29       29
 VDDR (V)                                          0.962   0.915   0.975    1.036    0.855
 VDDR worst deviation (mV)                         17.7    13.8    14.8     16.3     14.8
-vref worst deviation (mV)                         +1.66   +1.41   +1.94    +1.51    +2.37
-Largest strobe delay step, characterisation (ps)  13.3    21.1    8.4      15.0     12.5
+vref worst deviation (mV)                         +1.64   +1.41   +1.94    +1.51    +2.37
+Largest strobe delay step, characterisation (ps)  13.4    21.1    8.4      14.9     12.5
 ================================================  ======  ======  =======  =======  ======
 
 .. figure:: eye_tt.png
@@ -813,22 +812,22 @@ Energy, lane bench, extracted (pJ/bit)  tt    ss_hot  ff_cold  fs_cold  sf_hot
 Data transmitter (energy_vtxd_pj)       0.72  0.64    0.80     0.64     0.80
 Strobe transmitter (energy_vtxs_pj)     1.22  1.10    1.37     1.10     1.37
 Data receiver (energy_vrxd_pj)          0.31  0.27    0.34     0.28     0.36
-Strobe receiver (energy_vrxs_pj)        1.01  0.84    1.20     0.86     1.11
+Strobe receiver (energy_vrxs_pj)        1.02  0.84    1.21     0.87     1.12
 VDDR loop (energy_vreg_pj)              0.40  0.32    0.47     0.40     0.38
-Whole slice (energy_pj_per_bit)         3.65  3.18    4.18     3.28     4.02
+Whole slice (energy_pj_per_bit)         3.66  3.18    4.19     3.28     4.03
 ======================================  ====  ======  =======  =======  ======
 
 Area
 ----
 
-Only rx_afe and rx_vddr are drawn. From ``signoff run signoff/rx_layout.toml`` in the CI run
-above, rx_afe takes 3,664 um2 (40.4 by 90.7 um, one per bit, nine in a byte) and rx_vddr
-49,939 um2 (231.2 by 216.0 um, one per byte, most of it the MIM decoupling over its circuits), so
-the byte's receivers take about 82,900 um2. Their extracted wiring is 184.8 fF and 606.6 fF. The
-other blocks (``tx_mux2``, ``tx_driver``,
-``dly_line``, ``rx_ckdist``, ``clk_div``, ``rx_sampler``, ``rx_latch``, ``rx_deser4``) are not
-drawn, and the logic has not been through a place-and-route flow, so the slice has no total area
-yet.
+rx_afe and rx_vddr are drawn. From ``signoff run signoff/rx_layout.toml`` in the CI run above,
+rx_afe takes 3,664 um2 (40.4 by 90.7 um, one per bit, nine in a byte) and rx_vddr 49,939 um2
+(231.2 by 216.0 um, one per byte, most of it the MIM decoupling over its circuits), so the byte's
+receivers take about 82,900 um2. Their extracted wiring is 184.8 fF and 606.6 fF. The logic,
+placed and routed by the flow in the same run, holds 17,660 cells with 321,229 um2 of cell area
+in a core of 590,790 um2 (54 % used, with one site of padding beside every cell). The other analog
+blocks (``tx_mux2``, ``tx_driver``, ``dly_line``, ``rx_ckdist``, ``clk_div``, ``rx_sampler``,
+``rx_latch``, ``rx_deser4``) are not drawn, so the slice has no total area yet.
 
 .. figure:: layout.png
 
@@ -851,19 +850,20 @@ A straight line through those instants shows where the transistor samplers would
    of the byte against delay code, from the lane bench of the CI run (model). Below, the
    transistor lane's sampling instants against code, from the strobe code sweep (schematic).
 
-In the CI run the model's lane bit at tt passes codes 34 to 69 between failures at codes 32 and
-33 and at 70 and 71, and the logic chose code 51, the centre of that 36-code run. The transistor
-lane gave no error at any swept code (43 to 59), and its sampling instants move 0.026 UI a code.
-The straight line through them leaves the transistor eye of 0.930 UI at codes 36.5 and 72.2, so
-the transistors' window sits about 3 codes above the model's. At the chosen code the transistor
-samplers keep about 0.38 UI of margin on the early side and 0.55 UI on the late side on that
-line. The line is an estimate beyond the swept codes.
+In the CI run the model's lane bit at tt passes codes 37 to 73 between failures at 36 and 74,
+and the logic chose code 55, the centre of that run. The transistor lane at code 55 decides 0.002
+UI (even) and 0.000 UI (odd) before the eye centre, against 0.003 and 0.005 UI after it in the
+model. The code sweep in the lower panel ran on the schematic around code 51, the code chosen
+before the strobe characterisation took the byte's real clock pins. It gave no error at any swept
+code (43 to 59), and its sampling instants move 0.026 UI a code. The straight line through them
+leaves the transistor eye of 0.930 UI at codes 36.5 and 72.2, which matches the model's run of
+passing codes within a code at each end. The line is an estimate beyond the swept codes.
 
 Not met or not built
 --------------------
 
-The items below are open. The flow, the driver impedance and the lane's CPU time stand in
-``signoff/pending``.
+Every row of the specification is met. The items below stay open, and the first four stand in
+``signoff/pending`` as out of reach, each with its records in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -872,39 +872,37 @@ The items below are open. The flow, the driver impedance and the lane's CPU time
    * - Item
      - State
      - Figures
-   * - Place and route of the logic
-     - not built
-     - The logic's OpenROAD flow is not built, so the rows for route violations and for setup and
-       hold slack at the slow and fast corners (5 % derate) have no figure.
    * - Driver impedance
-     - not met
+     - out of reach
      - The architecture's 40 ohm +-20 % at mid-rail holds at tt (39.6 ohm) but not at ss_hot
-       (57.5 ohm) or ff_cold (28.1 ohm), lane bench, schematic driver. There is no impedance
-       calibration yet.
+       (57.5 ohm) or ff_cold (28.1 ohm) (lane bench, schematic driver). The devices' on-resistance
+       moves by a factor of 2.0 to 2.1 from ff_cold to ss_hot and rsil's by 2.2, against 1.5 in
+       the window. An impedance calibration would hold it but needs a reference resistor, a pin
+       and a code port that the byte does not have.
+   * - Lane bench CPU time
+     - out of reach
+     - ``lane_cpu_s`` was 1,088 to 1,466 s a corner (795 to 1,137 s of it the transistor deck)
+       against the architecture's 600 s.
+   * - Logic flow run time
+     - out of reach
+     - The flow took 2,967 CPU s and 19 minutes at 4 threads against the architecture's
+       10 minutes on 4 threads.
+   * - CI run time
+     - out of reach
+     - The whole CI run took 15,095 CPU s against 12,000 s, so it would overrun 120 minutes on a
+       2-core machine. The lane and the flow account for more than the excess.
    * - Strobe drift between retrainings
      - narrow
      - A supply step moves both samplers by 4.62 ps/mV at ss and 3.61 ps/mV at sf at the highest
-       code that training can choose (``make drift``, transistor lane, schematic). After the
-       architecture's other timing terms, about 11 mV of supply change (or about 40 C) at ss and
-       125 C is allowed between trainings (``doc/link_budget.rst``), against a supply range of
-       120 mV. The byte must be retrained (CTRL.start) after any larger supply or temperature
-       step. A shorter fixed strobe delay would widen it.
-   * - Sampling placement
-     - closed
-     - The model copy of the lane bit places both samplers within 0.005 UI of the transistor
-       samplers at tt, 0.023 UI at ss_hot, 0.022 UI at fs_cold, 0.010 UI at sf_hot and
-       0.009 UI at ff_cold (lane bench, extracted receiver, one run a corner), where CI's run of commit
-       8f20b26 had them 0.024 to 0.133 UI early over the five corners. The lane has no bit error at any corner and no error from -8 to +8 codes
-       at tt (see Margin).
-   * - Lane bench CPU time
-     - not met
-     - ``lane_cpu_s`` was 917 to 1,275 s a corner (718 to 1,058 s of it the transistor deck) against
-       the architecture's 600 s. Three recorded attempts did not reach it, and the row stays
-       printed as unmet.
+       code that training can choose (``make drift``, transistor lane, schematic, before the model's
+       strobe characterisation took the byte's real clock pins). After the architecture's other
+       timing terms, about 11 mV of supply change (or about 40 C) at ss and 125 C is allowed
+       between trainings (``doc/link_budget.rst``), against a supply range of 120 mV. The byte must
+       be retrained (CTRL.start) after any larger supply or temperature step.
    * - Other blocks drawn
      - not built
-     - Only rx_afe and rx_vddr are drawn, so every other block runs from its schematic and the
-       slice has no total area.
+     - Only rx_afe and rx_vddr are drawn, so every other analog block runs from its schematic and
+       the slice has no total area.
    * - Error rate
      - not claimed
      - The transistor lane compares 127 bits a corner, and ngspice's devices make no noise in

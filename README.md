@@ -255,7 +255,7 @@ since its strobe deck now carries the byte's real clock pins and the divider.
 | lane | 5 corners | 6,366 (1,350 of it the characterisation) |
 | flow | once, 4 threads | 2,967 |
 | rx | 5 corners and 20 mismatch samples at tt | 2,268 (356 and 1,912) |
-| faults of dq_slice | `odd_clock_from_even` at 5 corners, `large_delay_load` at ss_hot, `short_flush` | 1,667 (1,413, 247 and 8), with the fault's logic build besides |
+| faults of dq_slice | `odd_clock_from_even` at 5 corners, `large_delay_load` at ss_hot, `short_flush` | 1,667 (1,413, 247 and 8) |
 | dly | ff_cold, ss_hot | 454 |
 | cal | tt | 398 |
 | droop | ss_hot, fs_cold | 162 |
