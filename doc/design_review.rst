@@ -93,7 +93,9 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
        46ec8fe), within 0.022 UI at fs_cold, 0.010 UI at sf_hot and 0.009 UI at ff_cold.
        ``make code-sweep`` at tt on the schematic, around code 51, had 0 errors from -8 to +8
        codes with the eye centre about 3 codes above the chosen code, and
-       training now chooses code 55 at tt (see the strobe code sweep document).
+       training now chooses code 55 at tt (see the strobe code sweep document). In CI's run of
+       commit 90eaf50 the model placed both samplers within 0.024 UI of the transistors at every
+       corner, and the transistor samplers sat within 0.046 UI of the eye centre.
    * - R6
      - Nine first stages on one VDDR draw 110 to 225 fC, and a byte going from idle to
        toggling steps the load by 100 to 200 uA, far past the threshold budget with little
@@ -115,8 +117,8 @@ exist yet the table says so, and the item stands in ``signoff/pending``.
        row, and the main configuration simulates their extracted netlists.
      - ``signoff/rx_layout.toml`` (kind analog) holds the drawn rx_afe and rx_vddr to DRC, LVS,
        extraction and the threshold row at the five corners, and ``signoff/dq_slice.toml`` gives
-       both their layouts, so every locked row simulates their extracted netlists. In the CI run
-       of commit 957e95f rx_layout ended SIGNOFF PASS, and its fault ``pair_gate_on_vref`` (a gate
+       both their layouts, so every locked row simulates their extracted netlists. In the CI runs
+       of commits 957e95f and 90eaf50 rx_layout ended SIGNOFF PASS, and its fault ``pair_gate_on_vref`` (a gate
        strap of the regulator's common-centroid pair on the vref track) failed LVS.
    * - R8
      - Nothing aligns the received 16-bit words. clk_div leaves reset at any strobe cycle and
@@ -185,8 +187,11 @@ concern the strobe's drift after training, which ``make drift`` measures outside
      - The five bits with the victim's pattern are one instance with ``m=5`` and the neighbours
        one with ``m=2``, the span is the 127 compared bits plus settling, the probe run and the
        nested rx run are gone, and the model places the strobe.
-     - The README gives ``lane_cpu_s`` at every corner and the run's CPU total. The lane is
-       still past 600 s a corner (``signoff/pending``, ``lane_cpu_time``).
+     - The README gives ``lane_cpu_s`` at every corner and the run's CPU total. In CI's run of
+       commit 90eaf50 the lane took 1,088 to 1,466 s a corner, the flow 2,967 s and the whole run
+       15,095 s, past the 600 s, the 10 minutes on 4 threads and the 12,000 s. All three stand in
+       ``signoff/pending`` as out of reach (``lane_cpu_time``, ``flow_cpu_time``,
+       ``ci_cpu_time``), with their records in the design notes.
    * - L3
      - Every pad kicked the shared vref through its calibration switch, 190 mV through 2 kohm
        with no decoupling.
