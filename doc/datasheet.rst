@@ -783,9 +783,9 @@ Strobe path, VDDR and calibration
      - codes 2 and 34 around 32
      -
    * - Supply change tolerated between retrainings, at the highest delay code training can choose
-     - make drift, schematic, and the link budget
+     - make drift, schematic, and the link budget from the CI run (an estimate)
      - ss, sf at 125 C
-     - 11.4 mV, 19.3 mV (or about 40 C alone at ss)
+     - 22.6 mV, 30.0 mV (or about 80 C alone at ss)
      -
    * - Receive chain bit errors after the front end, 20 mV input
      - rx_chain, schematic
@@ -896,7 +896,7 @@ Every row of the specification is met. The items below stay open, and the first 
      - A supply step moves both samplers by 4.62 ps/mV at ss and 3.61 ps/mV at sf at the highest
        code that training can choose (``make drift``, transistor lane, schematic, before the model's
        strobe characterisation took the byte's real clock pins). After the architecture's other
-       timing terms, about 11 mV of supply change (or about 40 C) at ss and 125 C is allowed
+       timing terms, about 20 mV of supply change (or about 80 C) at ss and 125 C is allowed
        between trainings (``doc/link_budget.rst``), against a supply range of 120 mV. The byte must
        be retrained (CTRL.start) after any larger supply or temperature step.
    * - Other blocks drawn

@@ -237,7 +237,9 @@ concern the strobe's drift after training, which ``make drift`` measures outside
        with the budget's 94.5 ps a side, and 9.5 mV with today's sampler placement. The
        temperature estimate is 1.27 ps/C at 1.26 V. The timing table of the link budget
        document carries the drift line with the lane's extracted margins after training (CI run
-       of commit 957e95f): about 11 mV at ss_hot and 19 mV at sf_hot, stated in the datasheet.
+       of commit 957e95f): about 11 mV at ss_hot and 19 mV at sf_hot. With the samplers placed
+       nearer the eye centre, CI's run of commit 90eaf50 leaves about 23 mV and 30 mV, which the
+       datasheet states.
    * - L8
      - Offset-DAC residue of eight bits trimming together could move the shared vref during
        calibration, up to 230 mV through 2 kohm.

@@ -224,8 +224,9 @@ beside the model's and the transistors' eye widths, with its assumptions (1.5 ps
 1 mV rms noise, rates as estimates). `make drift` trains at one end of the supply range and runs
 the transistor lane at the other at the highest code that training can choose
 (`doc/strobe_drift.rst`). A supply step moves the samplers by 4.62 ps/mV at ss and 3.61 ps/mV at
-sf, so after the architecture's other timing terms the slice takes about 11 mV of supply change
-(or about 40 C) between trainings at ss and 125 C, and the byte must be retrained after any
+sf, so after the architecture's other timing terms the slice takes about 20 mV of supply change
+(or about 80 C) between trainings at ss and 125 C (an estimate from the slopes of those runs and
+the margins of the run above), and the byte must be retrained after any
 larger step.
 
 ### Run time
