@@ -475,5 +475,5 @@ What remains open
 - The runs cover ss and sf at 125 C at the highest code. The drift at a lower code is smaller
   (the line's own part of the path shrinks), the temperature figures are an estimate from the
   delay line at ss only, and the drift is taken as linear between the supply ends.
-- The link budget (``model/budget.py``) has no drift line yet, and the pending item ``budget``
-  stays.
+- The timing table of the link budget document carries these slopes as its drift line, on the
+  margins of the last CI run.
