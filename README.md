@@ -285,8 +285,8 @@ load), and the VDDR loop with all nine first stages, all charged to the one data
   the eye by its own delay line. A read-path mode, in which the pads turn round between driving
   and receiving and the slice takes an edge-aligned strobe from the DRAM, is later work. The
   driver's `oe` already puts the pad in high impedance, which the offset calibration uses.
-- The driver has no impedance calibration, so its 40 ohm +-20 % holds at tt only, out of reach without one (pending item
-  `tx_driver_impedance`).
+- The driver has no impedance calibration, so its 40 ohm +-20 % holds at tt only and stays out
+  of reach without one (pending item `tx_driver_impedance`).
 
 ## Getting started
 
