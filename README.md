@@ -305,6 +305,7 @@ on the pending list, `signoff/pending`.
 | `make logic-build` | Builds the logic bench's testbench with the logic and the model in Verilator (`build/logic-build/`, about 40 s), which the logic, model and lane benches and the tests share. It rebuilds only when the sources' hash differs from the stamp beside the binary, and a bench fails on a missing or stale binary. |
 | `make rx`, `make dly`, `make cal`, `make model` | The receiver, delay-line, calibration and model benches at one corner. |
 | `make logic`, `make reset` | The logic bench (training around the model, the case that must end in FAIL, user words at every divider phase) and the reset test with random initial state. |
+| `make flow` | The logic through OpenROAD-flow-scripts on ihp-sg13g2 (bench `flow`: synthesis to the routed design, and the slack at the slow and fast Liberty corners with the 5 % derate), at `FLOW_CORES` threads (at most 4 where CI is set), about 20 minutes at 4. |
 | `make logic-unit`, `make rtl-check` | The sequencer's unit testbench, and Yosys with read_slang on the logic (cell count, no latch). |
 | `make flow FLOW_CORES=4` | The logic through OpenROAD-flow-scripts on ihp-sg13g2 (`flow/`) to the routed design, printing the violations left after routing and the worst setup and hold slack at the slow and fast corners with a 5 % derate (the command bench flow, about 6,900 CPU s). FLOW_CORES sets its threads; it takes every core by default, and at most 4 where the environment sets CI. |
 | `make code-sweep SWEEP_JOBS=2` | The transistor lane at tt at 4 and 8 strobe codes either side of the chosen one; results in `doc/code_sweep.rst`. |
@@ -325,6 +326,7 @@ on the pending list, `signoff/pending`.
 | `layout/` | The layout script of the drawn receiver, the extraction configuration and the netlist reduction |
 | `signoff/` | `dq_slice.toml`, `rx_layout.toml` (the drawn receiver: DRC, LVS, extraction and its threshold row), the copy of the locked limits, and `pending` |
 | `rtl/` | The byte logic in SystemVerilog, one module a file (`files.f` lists them), described in `doc/logic.rst` |
+| `flow/` | The flow's script (`logic_flow.py`), its configuration, SDC and the hooks it gives the stock flow |
 | `verif/` | The logic bench, the reset test and the sequencer's unit testbench |
 | `model/` | The real-number model of the byte (`byte_model.sv`), its parameter file reader and the link budget (`budget.py`) |
 | `tests/` | Tests of the channel, the model and the measurement code, and the planted faults (`tests/faults/`) |
