@@ -30,9 +30,9 @@ an earlier such run (commit 6e2e782), before the receiver was drawn and before t
 characterisation took the byte's real clock pins, so their codes and sampling offsets differ. The
 verdicts were SIGNOFF PASS for both dq_slice and rx_layout: every row of the specification met,
 the logic's flow included, and all four faults caught. The dly bench runs only at the corners of
-its rows, and the mismatch samples only at tt. What stays on the pending list are three figures
-shown out of reach (the driver's impedance over the corners and the CPU time of the lane, the
-flow and the whole run), each with its records.
+its rows, and the mismatch samples only at tt. What stays on the pending list are four items
+shown out of reach (the driver's impedance over the corners, and the CPU time of the lane, of the
+flow and of the whole run), each with its records.
 
 @RELEASE@
 
