@@ -34,7 +34,14 @@ its rows, and the mismatch samples only at tt. What stays on the pending list ar
 shown out of reach (the driver's impedance over the corners, and the CPU time of the lane, of the
 flow and of the whole run), each with its records.
 
-@RELEASE@
+`signoff run signoff/dq_slice.toml --release` ran once on that state, in the same clean clone
+right after CI (03:41 to 04:27 UTC, 12,851 CPU seconds, with the lane and model benches taking the
+characterisation that CI's run had cached). Every figure it printed equals the CI run's, and its
+last line was:
+
+```
+SIGNOFF PASS dq_slice: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
 
 ### Drawn receiver
 
