@@ -1,6 +1,6 @@
 * char: strobe delay line and clock split with the byte's clock load, a code sweep in one run
 * char_strobe_data.inc holds the line input (standing for the strobe receiver's output), the
-* 127 select waveforms and the run length.
+* 127 select waveforms, the run length and the byte's clock pins (byte_clock_pins.sp).
 .include char_corner.inc
 .include char_strobe_data.inc
 
@@ -38,20 +38,10 @@ xle se clko latched_even vdd vss rx_latch m=1
 xlo so clko latched_odd vdd vss rx_latch m=1
 cwse se vss 4f
 cwso so vss 4f
-xde clke clk4 vdd vss deser_clock_buffers m=1
-xdo clke clk4 vdd vss deser_clock_buffers m=1
+xde clke clk4 vdd vss deser_clock_pins m=1
+xdo clke clk4 vdd vss deser_clock_pins m=1
 .ends bit_clock_pins
 
-.subckt deser_clock_buffers clk clk4 vdd vss
-xp1 shift_b clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn1 shift_b clk vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp2 shift shift_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn2 shift shift_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp3 load_b clk4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn3 load_b clk4 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp4 load load_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn4 load load_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-.ends deser_clock_buffers
 
 .control
 set wr_vecnames

@@ -132,16 +132,7 @@ xpad pad vdd_pad vss interposer_pad m=1
 xbit pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss byte_bit_load m=1
 .ends byte_bit_copy
 
-.subckt deser_clock_pins clk clk4 vdd vss
-xp1 shift_b clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn1 shift_b clk vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp2 shift shift_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn2 shift shift_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp3 load_b clk4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn3 load_b clk4 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp4 load load_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn4 load load_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-.ends deser_clock_pins
+.include byte_clock_pins.sp
 
 .control
 save v(dq_far) v(xrxv.rxp) v(xrxv.rxn) v(clke) v(clko) v(clk4)
