@@ -1525,5 +1525,7 @@ strobe characterisation now carries the byte's real clock pins (Sampler placemen
 against the lane), which costs about 90 s more a corner in the lane and in the circuit fault. Two
 cuts remain untried. The circuit fault characterises every block again at five corners, although
 its patch touches only rx_ckdist, so a cache entry for each part of the characterisation would
-save about 650 s. A cheaper strobe deck would save part of the 90 s a corner. Neither brings the
+save about 650 s and bring that fault's model bench, 250 to 303 CPU s a corner in this run, back
+under the 300 s a fault's bench may take. A cheaper strobe deck would save part of the 90 s a
+corner. Neither brings the
 run under 12,000 s while the lane and the flow stay where they are.
