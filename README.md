@@ -32,7 +32,9 @@ verdicts were SIGNOFF PASS for both dq_slice and rx_layout: every row of the spe
 the logic's flow included, and all four faults caught. The dly bench runs only at the corners of
 its rows, and the mismatch samples only at tt. What stays on the pending list are four items
 shown out of reach (the driver's impedance over the corners, and the CPU time of the lane, of the
-flow and of the whole run), each with its records.
+flow and of the whole run), each with its records, and one open item: the circuit fault
+`odd_clock_from_even` characterises every block again, and its model bench took up to 303 CPU s
+a corner against the 300 s a fault's bench may take (`fault_bench_time`).
 
 `signoff run signoff/dq_slice.toml --release` ran once on that state, in the same clean clone
 right after CI (03:41 to 04:27 UTC, 12,851 CPU seconds, with the lane and model benches taking the
