@@ -3,9 +3,11 @@
 or the transistor lane at the codes the logic found on a model copy of the lane bit (lane)."""
 
 import argparse
+import functools
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -19,9 +21,11 @@ import model_bench  # noqa: E402
 from model_bench import cpu_seconds  # noqa: E402
 import spice_run  # noqa: E402
 from logic_build import BuildError, built_binary  # noqa: E402
-from measure import (MeasureError, align, crossings, energy_per_bit, eye_height,  # noqa: E402
-                     eye_width, interleave_words, mean_phase, phase_offset, prbs7,
-                     read_wrdata, sample_at_edges, transition_times, first_bit_time)
+from measure import (Figures, MeasureError, align, arrival, bit_errors, boundary_crossings,  # noqa: E402
+                     checked_trace, crossings, decodable_eye, designed_bits, energy_per_bit,
+                     eye_height, eye_width, first_bit_time, interleave_words, mean_phase,
+                     phase_offset, prbs7, read_wrdata, sample_at_edges, sampling_edges,
+                     transition_times, word_decision_edges)
 from model.budget import link_budget  # noqa: E402
 from model.params import ParameterError, read_parameters  # noqa: E402
 from rx_measure import duty_cycle_error, edge_delays  # noqa: E402
@@ -40,6 +44,11 @@ SETTLE_UI = 4
 WORD_TAIL = 7.5e-9
 WORD_READ = 1.5e-9
 RX_WINDOW = 1e-9
+
+# The bits reach the sampler input about 0.5 ns after they leave the pad at tt. Their arrival is
+# searched up to 4 ns, which leaves room at every corner and is far below the pattern's period.
+ARRIVAL_LONGEST = 4e-9
+DECODE_STEP = 1e-12
 
 # The lane's victim is the model's pin 3, its neighbours pins 2 and 4, and the five bits with the
 # victim's pattern the other five.
@@ -227,68 +236,166 @@ def receiver_duty_cycle(t, pad, out, vdd, t_start, t_stop, longest=2 * UI):
         raise MeasureError(str(error)) from None
 
 
+class Received(NamedTuple):
+    bits: np.ndarray
+    edges: np.ndarray   # s, the sampler clock edge that decided each bit, NaN before the compared words
+
+
 def received_bits(waves, vdd):
-    """Serial bits at the victim's deserialisers, one word pair read after each clk4 edge."""
+    """Serial bits at the victim's deserialisers, one word pair read after each clk4 edge, with
+    the sampler clock edge that decided each of the compared bits."""
     t = waves.time
-    words = sample_at_edges(t, waves.vector("v(clk4)"), [waves.vector(f"v(qv_{side}{bit})")
-                                                          for side in "eo" for bit in (3, 2, 1, 0)],
-                            vdd, delay=WORD_READ, t_start=deck.CLOCK_START)
-    return interleave_words(words[:, :4], words[:, 4:], first="even", oldest="q0")
+    clk4 = waves.vector("v(clk4)")
+    outputs = [waves.vector(f"v(qv_{side}{bit})") for side in "eo" for bit in (3, 2, 1, 0)]
+    words = sample_at_edges(t, clk4, outputs, vdd, delay=WORD_READ, t_start=deck.CLOCK_START)
+    loads = sampling_edges(t, clk4, vdd, delay=WORD_READ, t_start=deck.CLOCK_START)
+    bits = interleave_words(words[:, :4], words[:, 4:], first="even", oldest="q0")
+
+    compared_words = -(-COMPARED // 8)
+    even = crossings(t, waves.vector("v(clke)"), vdd / 2, "rising", hysteresis=0.1 * vdd)
+    odd = crossings(t, waves.vector("v(clko)"), vdd / 2, "rising", hysteresis=0.1 * vdd)
+    edges = np.full((len(loads), 8), np.nan)
+    edges[-compared_words:] = word_decision_edges(even, odd, loads[-compared_words:])
+    return Received(bits, edges.reshape(-1))
 
 
 def lane_figures(waves, driver, sent, vdd, decision):
-    """Bit errors, eyes, sampling instants, energy and supplies of one lane run.
+    """Bit errors, crossings, eyes, sampling instants, energy and supplies of one lane run.
 
-    decision is the sampler's decision instant after its clock crossing (s).
+    decision is the sampler's decision instant after its clock crossing (s). Each figure is
+    measured on its own. One that can't be measured is left out, with its reason in the
+    returned figures' failures.
     """
     t = waves.time
-    figures = {}
+    launch0 = driver["launch0"]
+    figures = Figures()
 
-    # the last 127 bits received against those sent
-    received = received_bits(waves, vdd)
-    if received.size < COMPARED:
-        raise MeasureError(f"{received.size} bits received, {COMPARED} are compared")
-    result = align(received[-COMPARED:], sent, min_overlap=COMPARED)
-    figures["prbs_errors"] = result.errors
-    figures["bits_compared"] = result.compared
-    figures["prbs_lag"] = result.lag
+    @functools.cache
+    def output():
+        try:
+            return checked_trace(t, waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)"))[1]
+        except MeasureError as error:
+            raise MeasureError(f"receiver output rxp - rxn: {error}") from None
 
-    # window of the compared bits at the pads
-    t0 = driver["launch0"] - result.lag * UI
-    t1 = t0 + COMPARED * UI
-    if t0 < driver["launch0"] or t1 + RX_WINDOW > t[-1]:
-        raise MeasureError(f"compared bits at {t0:.4g} to {t1:.4g} s lie outside the run")
+    @functools.cache
+    def received():
+        bits = received_bits(waves, vdd)
+        if bits.bits.size < COMPARED:
+            raise MeasureError(f"{bits.bits.size} bits received, {COMPARED} are compared")
+        return bits
 
-    data = waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)")
-    eye = eye_width(t, data, UI, 0.0, t0, t1 + RX_WINDOW)
-    figures["eye_width_ui"] = eye.width / UI
+    @functools.cache
+    def found():
+        return align(received().bits[-COMPARED:], sent, min_overlap=COMPARED)
+
+    # The found lag places the compared bits in time, so figures that only need the window
+    # do not hang on the designed one.
+    @functools.cache
+    def window():
+        t0 = launch0 - found().lag * UI
+        t1 = t0 + COMPARED * UI
+        if t0 < launch0 or t1 + RX_WINDOW > t[-1]:
+            raise MeasureError(f"compared bits at {t0:.4g} to {t1:.4g} s lie outside the run")
+        return t0, t1
+
+    @functools.cache
+    def arrived():
+        return arrival(t, output(), sent, launch0, UI, -found().lag, COMPARED, ARRIVAL_LONGEST)
+
+    # The lane is designed to decide each bit on the sampler edge that falls inside that bit's
+    # span at the sampler input, so the designed lag follows from the measured arrival, the
+    # sampling instants and the deserialisers' fixed order, at this corner and strobe code.
+    @functools.cache
+    def designed():
+        instants = received().edges[-COMPARED:] + decision
+        return -int(designed_bits(instants, launch0, arrived().delay, UI)[0])
+
+    # error count at the designed lag, first
+    with figures.group("prbs_errors", "bits_compared"):
+        errors, compared = bit_errors(received().bits[-COMPARED:], sent, designed())
+        figures["prbs_errors"] = errors
+        figures["bits_compared"] = compared
+    with figures.group("prbs_lag", "prbs_lag_errors"):
+        figures["prbs_lag"] = found().lag
+        figures["prbs_lag_errors"] = found().errors
+    with figures.group("prbs_designed_lag", "rx_arrival_ps"):
+        figures["rx_arrival_ps"] = arrived().delay * 1e12
+        figures["prbs_designed_lag"] = designed()
+
+    # receiver output's crossings against the transitions sent
+    boundaries = None
+    with figures.group("rx_crossings", "sent_transitions", "rx_crossing_faults"):
+        boundaries = boundary_crossings(t, output(), sent, -found().lag, COMPARED, launch0, arrived().delay, UI)
+        figures["rx_crossings"] = int(boundaries.crossings.sum())
+        figures["sent_transitions"] = int(boundaries.transitions.sum())
+        figures["rx_crossing_faults"] = boundaries.faults
+
+    # Where a boundary lacks its crossing or has one too many, the span between crossings is no
+    # longer an eye: a dropped isolated bit leaves a wide gap that no phase decodes. The eye is
+    # then the widest span of phases that decide every compared bit, which is 0 when none does,
+    # and the figure stays judged against its row.
+    eye = None
+    with figures.group("eye_width_ui"):
+        if boundaries is None:
+            raise MeasureError("the receiver output's crossings could not be checked: "
+                               + figures.failures["rx_crossings"])
+        t0, t1 = window()
+        if boundaries.faults == 0:
+            eye = eye_width(t, output(), UI, 0.0, t0, t1 + RX_WINDOW)
+        else:
+            eye = decodable_eye(t, output(), sent, -found().lag, COMPARED, launch0, arrived().delay, UI,
+                                DECODE_STEP)
+            figures.note(f"eye_width_ui: {boundaries.faults} of {boundaries.crossings.size} boundaries at "
+                         f"the receiver output differ from the bits sent ({figures['rx_crossings']} "
+                         f"crossings, {figures['sent_transitions']} transitions), so the eye is the span "
+                         f"of phases that decide every compared bit, {eye.width / UI:.3f} UI")
+        figures["eye_width_ui"] = eye.width / UI
     for side, clock in (("even", "clke"), ("odd", "clko")):
-        instants = sampling_times(t, waves.vector(f"v({clock})"), vdd, t0, t1 + RX_WINDOW)
-        figures[f"sampling_{side}_ui"] = sampling_offset(instants, decision, eye.centre)
+        with figures.group(f"sampling_{side}_ui"):
+            if eye is None:
+                raise MeasureError("no eye: " + figures.failures["eye_width_ui"])
+            if eye.width == 0:
+                raise MeasureError("no phase decides every compared bit, so the eye has no centre")
+            t0, t1 = window()
+            instants = sampling_times(t, waves.vector(f"v({clock})"), vdd, t0, t1 + RX_WINDOW)
+            figures[f"sampling_{side}_ui"] = sampling_offset(instants, decision, eye.centre)
 
     pad = waves.vector("v(dq_far)")
-    figures["rx_duty_cycle_error_ps"] = receiver_duty_cycle(t, pad, data, vdd, t0, t1) * 1e12
+    with figures.group("rx_duty_cycle_error_ps"):
+        figures["rx_duty_cycle_error_ps"] = receiver_duty_cycle(t, pad, output(), vdd, *window()) * 1e12
 
-    pad_eye = eye_width(t, pad, UI, vdd / 2, t0, t1)
-    height = eye_height(t, pad, UI, pad_eye.centre, vdd / 2, 0.05 * UI, t0, t1)
-    figures["pad_eye_height_mv"] = height.height * 1e3
-    figures["pad_eye_width_ui"] = pad_eye.width / UI
+    with figures.group("pad_eye_height_mv", "pad_eye_width_ui"):
+        t0, t1 = window()
+        pad_eye = eye_width(t, pad, UI, vdd / 2, t0, t1)
+        figures["pad_eye_width_ui"] = pad_eye.width / UI
+        height = eye_height(t, pad, UI, pad_eye.centre, vdd / 2, 0.05 * UI, t0, t1)
+        figures["pad_eye_height_mv"] = height.height * 1e3
 
-    supplies = {source: (vdd, waves.vector(f"i({source})"))
-                for source in ("vtxd", "vtxs", "vrxd", "vrxs", "vreg")}
-    energy = energy_per_bit(t, supplies, t0, t1, COMPARED, current_sign=-1)
-    figures["energy_pj_per_bit"] = energy.total
-    for source, value in energy.supplies.items():
-        figures[f"energy_{source}_pj"] = value
+    sources = ("vtxd", "vtxs", "vrxd", "vrxs", "vreg")
+    with figures.group("energy_pj_per_bit", *[f"energy_{source}_pj" for source in sources]):
+        supplies = {source: (vdd, waves.vector(f"i({source})")) for source in sources}
+        energy = energy_per_bit(t, supplies, *window(), COMPARED, current_sign=-1)
+        figures["energy_pj_per_bit"] = energy.total
+        for source, value in energy.supplies.items():
+            figures[f"energy_{source}_pj"] = value
 
-    window = (t > t0) & (t < t1)
-    vddr = waves.vector("v(vddr)")
-    mean = float(np.mean(vddr[window]))
-    figures["vddr_v"] = mean
-    figures["vddr_droop_mv"] = (mean - float(np.min(vddr[window]))) * 1e3
-    figures["vddr_deviation_mv"] = worst_deviation(t, vddr, mean, t0, t1) * 1e3
-    figures["vref_deviation_mv"] = worst_deviation(t, waves.vector("v(vref)"), VREF, t0, t1) * 1e3
-    figures["pass_gate_v"] = float(np.mean(waves.vector("v(xreg.pg)")[window]))
+    def inside():
+        t0, t1 = window()
+        span = (t > t0) & (t < t1)
+        if not np.any(span):
+            raise MeasureError(f"no point between {t0:.4g} and {t1:.4g} s")
+        return span
+
+    with figures.group("vddr_v", "vddr_droop_mv", "vddr_deviation_mv"):
+        vddr = waves.vector("v(vddr)")
+        mean = float(np.mean(vddr[inside()]))
+        figures["vddr_v"] = mean
+        figures["vddr_droop_mv"] = (mean - float(np.min(vddr[inside()]))) * 1e3
+        figures["vddr_deviation_mv"] = worst_deviation(t, vddr, mean, *window()) * 1e3
+    with figures.group("vref_deviation_mv"):
+        figures["vref_deviation_mv"] = worst_deviation(t, waves.vector("v(vref)"), VREF, *window()) * 1e3
+    with figures.group("pass_gate_v"):
+        figures["pass_gate_v"] = float(np.mean(waves.vector("v(xreg.pg)")[inside()]))
     return figures
 
 
@@ -376,19 +483,40 @@ def lane_bench(corner, binary, parameters):
     emit("vddr_start_cpu_s", cpu_seconds() - before)
 
     figures = run_lane(corner, training.strobe_code, codes, values["sampler_decision"], driver, start)
-    for name, value in figures.items():
-        emit(name, value)
 
     # model and budget beside the transistors
-    width = figures["eye_width_ui"]
-    emit("model_eye_width_ui", training.eye_width_ui)
-    emit("model_error_pct", abs(training.eye_width_ui - width) / width * 100)
-    emit("model_sampling_even_ui", training.sampling_even_ui)
-    emit("model_sampling_odd_ui", training.sampling_odd_ui)
-    emit("sampling_even_error_ui", figures["sampling_even_ui"] - training.sampling_even_ui)
-    emit("sampling_odd_error_ui", figures["sampling_odd_ui"] - training.sampling_odd_ui)
+    figures["model_eye_width_ui"] = training.eye_width_ui
+    with figures.group("model_error_pct"):
+        width = figures["eye_width_ui"]
+        if width == 0:
+            raise MeasureError("the transistor lane has no eye to set the model against")
+        figures["model_error_pct"] = abs(training.eye_width_ui - width) / width * 100
+    figures["model_sampling_even_ui"] = training.sampling_even_ui
+    figures["model_sampling_odd_ui"] = training.sampling_odd_ui
+    for side in ("even", "odd"):
+        with figures.group(f"sampling_{side}_error_ui"):
+            figures[f"sampling_{side}_error_ui"] = (figures[f"sampling_{side}_ui"]
+                                                    - getattr(training, f"sampling_{side}_ui"))
     for name, value in budget.items():
+        figures[name] = value
+    report_figures(figures)
+    return figures
+
+
+def report_figures(figures):
+    """Prints the figures, and on stderr the notes and each figure that was not measured."""
+    for name, value in figures.items():
         emit(name, value)
+    for text in figures.notes:
+        print(f"lane bench: {text}", file=sys.stderr)
+    for name, reason in figures.failures.items():
+        print(f"lane bench: {name} not measured: {reason}", file=sys.stderr)
+
+
+def unmeasured(figures):
+    """Fails a bench whose figures were printed but some of which could not be measured."""
+    if figures.failures:
+        raise MeasureError(f"{len(figures.failures)} figures not measured: {', '.join(figures.failures)}")
 
 
 def shared_characterisation(corner):
@@ -439,8 +567,9 @@ def main(argv=None):
         model_bench.model_bench(binary, Path(corner.folder), parameters, emit)
         emit("model_cpu_s", cpu_seconds() - spent_here + characterised.cpu_s)
     else:
-        lane_bench(corner, binary, parameters)
+        figures = lane_bench(corner, binary, parameters)
         emit("lane_cpu_s", cpu_seconds() - spent_here + characterised.cpu_s)
+        unmeasured(figures)
 
 
 def run_bench(entry, script):

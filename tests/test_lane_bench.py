@@ -297,7 +297,7 @@ def test_bench_cpu_counts_the_recorded_characterisation(monkeypatch, capsys, tmp
     monkeypatch.setattr(lane, "shared_characterisation",
                         lambda corner: char_cache.Characterised(tmp_path / "model_params.txt", 300.0, reused, []))
     monkeypatch.setattr(lane.model_bench, "model_bench", lambda *args: None)
-    monkeypatch.setattr(lane, "lane_bench", lambda *args: None)
+    monkeypatch.setattr(lane, "lane_bench", lambda *args: lane.Figures())
     lane.main(["--bench", bench])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert printed["char_cpu_s"] == "300"

@@ -131,6 +131,14 @@ def sample_at_edges(t, clock, signals, vdd, delay=0.0, t_start=None, t_stop=None
     t, clock, *signals = checked_trace(t, clock, *signals)
     if not signals:
         raise MeasureError("no signals to sample")
+    edges = sampling_edges(t, clock, vdd, delay, t_start, t_stop)
+    samples = np.column_stack([np.interp(edges + delay, t, signal) for signal in signals])
+    return (samples > vdd / 2).astype(np.uint8)
+
+
+def sampling_edges(t, clock, vdd, delay=0.0, t_start=None, t_stop=None):
+    """The rising clock edges (s) on which sample_at_edges takes its rows."""
+    t, clock = checked_trace(t, clock)
     edges = crossings(t, clock, vdd / 2, "rising", hysteresis=0.1 * vdd)
     start = t[0] if t_start is None else t_start
     stop = t[-1] if t_stop is None else t_stop
@@ -138,9 +146,7 @@ def sample_at_edges(t, clock, signals, vdd, delay=0.0, t_start=None, t_stop=None
                   & (edges + delay >= t[0])]
     if edges.size == 0:
         raise MeasureError("no rising clock edge to sample on")
-
-    samples = np.column_stack([np.interp(edges + delay, t, signal) for signal in signals])
-    return (samples > vdd / 2).astype(np.uint8)
+    return edges
 
 
 def first_bit_time(t, v, threshold, sent, t_start, ui, min_overlap):
