@@ -48,7 +48,9 @@ def run_code(corner, code, offset_codes, decision, driver, start):
     own.folder = Path(corner.folder) / f"code_{code}"
     own.folder.mkdir(parents=True, exist_ok=True)
     try:
-        return lane.run_lane(own, code, offset_codes, decision, driver, start), None
+        figures = lane.run_lane(own, code, offset_codes, decision, driver, start)
+        lane.unmeasured(figures)
+        return figures, None
     except (spice_run.SimulationError, MeasureError, ValueError) as error:
         return None, str(error)
 

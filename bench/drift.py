@@ -306,6 +306,7 @@ def main():
     emit("margin_ui", worst / UI)
     emit("margin_ps", worst * 1e12)
     emit("drift_cpu_s", cpu_seconds() - spent_here + training_char.cpu_s + lane_char.cpu_s)
+    lane.unmeasured(figures)
 
 
 if __name__ == "__main__":

@@ -50,6 +50,11 @@ RX_WINDOW = 1e-9
 ARRIVAL_LONGEST = 4e-9
 DECODE_STEP = 1e-12
 
+# rx_deser4's shift clock passes two more inverters than its load clock, so a word whose clk4
+# edge comes less than LOAD_HOLD after a clke edge may be loaded before that edge's shift. There
+# the clock crossings alone do not fix the word's framing, and the bits decide between the two.
+LOAD_HOLD = 200e-12
+
 # The lane's victim is the model's pin 3, its neighbours pins 2 and 4, and the five bits with the
 # victim's pattern the other five.
 NEIGHBOUR_PINS = (2, 4)
@@ -238,7 +243,9 @@ def receiver_duty_cycle(t, pad, out, vdd, t_start, t_stop, longest=2 * UI):
 
 class Received(NamedTuple):
     bits: np.ndarray
-    edges: np.ndarray   # s, the sampler clock edge that decided each bit, NaN before the compared words
+    edges: np.ndarray      # s, the sampler clock edge that decided each bit, NaN before the compared words
+    held: np.ndarray       # the same where each word is loaded ahead of a shift less than LOAD_HOLD before it
+    load_after: float      # s, least time from a clke edge to a compared word's clk4 edge
 
 
 def received_bits(waves, vdd):
@@ -255,8 +262,13 @@ def received_bits(waves, vdd):
     even = crossings(t, waves.vector("v(clke)"), vdd / 2, "rising", hysteresis=0.1 * vdd)
     odd = crossings(t, waves.vector("v(clko)"), vdd / 2, "rising", hysteresis=0.1 * vdd)
     edges = np.full((len(loads), 8), np.nan)
+    held = edges.copy()
     edges[-compared_words:] = word_decision_edges(even, odd, loads[-compared_words:])
-    return Received(bits, edges.reshape(-1))
+    held[-compared_words:] = word_decision_edges(even, odd, loads[-compared_words:], hold=LOAD_HOLD)
+    after = [load - even[even < load][-1] for load in loads[-compared_words:] if np.any(even < load)]
+    if not after:
+        raise MeasureError("no clke edge before the compared words")
+    return Received(bits, edges.reshape(-1), held.reshape(-1), float(min(after)))
 
 
 def lane_figures(waves, driver, sent, vdd, decision):
@@ -307,8 +319,18 @@ def lane_figures(waves, driver, sent, vdd, decision):
     # sampling instants and the deserialisers' fixed order, at this corner and strobe code.
     @functools.cache
     def designed():
-        instants = received().edges[-COMPARED:] + decision
-        return -int(designed_bits(instants, launch0, arrived().delay, UI)[0])
+        lags = []
+        for edges in (received().edges, received().held):
+            instants = edges[-COMPARED:] + decision
+            lags.append(-int(designed_bits(instants, launch0, arrived().delay, UI)[0]))
+        if lags[0] == lags[1]:
+            return lags[0]
+        compared = received().bits[-COMPARED:]
+        lag = min(lags, key=lambda candidate: bit_errors(compared, sent, candidate)[0])
+        figures.note(f"prbs_designed_lag: clk4 rises {received().load_after * 1e12:.0f} ps after a clke "
+                     f"edge, so the word may be loaded before or after that edge's shift; of the "
+                     f"designed lags {lags[0]} and {lags[1]} the bits fit {lag} better")
+        return lag
 
     # error count at the designed lag, first
     with figures.group("prbs_errors", "bits_compared"):
@@ -325,15 +347,16 @@ def lane_figures(waves, driver, sent, vdd, decision):
     # receiver output's crossings against the transitions sent
     boundaries = None
     with figures.group("rx_crossings", "sent_transitions", "rx_crossing_faults"):
-        boundaries = boundary_crossings(t, output(), sent, -found().lag, COMPARED, launch0, arrived().delay, UI)
+        boundaries = boundary_crossings(t, output(), sent, -found().lag, COMPARED, launch0,
+                                        arrived().delay, UI)
         figures["rx_crossings"] = int(boundaries.crossings.sum())
         figures["sent_transitions"] = int(boundaries.transitions.sum())
         figures["rx_crossing_faults"] = boundaries.faults
 
-    # Where a boundary lacks its crossing or has one too many, the span between crossings is no
-    # longer an eye: a dropped isolated bit leaves a wide gap that no phase decodes. The eye is
-    # then the widest span of phases that decide every compared bit, which is 0 when none does,
-    # and the figure stays judged against its row.
+    # Where a boundary lacks its crossing or has one too many, the span between crossings no
+    # longer stands for an eye, because a dropped isolated bit leaves a wide gap that no phase
+    # decodes. The eye is then the widest span of phases that decide every compared bit, 0 when
+    # none does, so the figure is not printed as if open and stays judged against its row.
     eye = None
     with figures.group("eye_width_ui"):
         if boundaries is None:
@@ -504,19 +527,18 @@ def lane_bench(corner, binary, parameters):
 
 
 def report_figures(figures):
-    """Prints the figures, and on stderr the notes and each figure that was not measured."""
+    """Prints the figures, and the notes on them on stderr."""
     for name, value in figures.items():
         emit(name, value)
     for text in figures.notes:
         print(f"lane bench: {text}", file=sys.stderr)
-    for name, reason in figures.failures.items():
-        print(f"lane bench: {name} not measured: {reason}", file=sys.stderr)
 
 
 def unmeasured(figures):
-    """Fails a bench whose figures were printed but some of which could not be measured."""
+    """Fails a bench once its figures are printed if any of them could not be measured."""
     if figures.failures:
-        raise MeasureError(f"{len(figures.failures)} figures not measured: {', '.join(figures.failures)}")
+        reasons = "; ".join(f"{name} ({reason})" for name, reason in figures.failures.items())
+        raise MeasureError(f"figures not measured: {reasons}")
 
 
 def shared_characterisation(corner):

@@ -77,9 +77,10 @@ def isolated_bits(sent, first, count, number):
     return chosen[:number]
 
 
-def build(dropped=0, slip=0, late=None, compared=lane.COMPARED):
+def build(dropped=0, slip=0, late=None, compared=lane.COMPARED, load_after=LOAD_AFTER, hold=0.0):
     """A lane whose output loses `dropped` isolated bits, whose words slip by `slip` bits, and
-    whose output edges in `late` (boundary index: extra delay) come late."""
+    whose output edges in `late` (boundary index: extra delay) come late. clk4 rises load_after
+    past a clke edge, and a word takes the shift on the last clke edge at least hold before it."""
     driver = {"launch0": LAUNCH0, "r_out": 40.0, "edge_20_80": 30e-12}
     stop = lane.lane_stop(driver)
     sent = lane.lane_bits(stop)
@@ -94,7 +95,7 @@ def build(dropped=0, slip=0, late=None, compared=lane.COMPARED):
     odd_edges = even_edges + UI + (ODD_LATE - EVEN_LATE)
     clke = clock(t, even_first, 2 * UI)
     clko = clock(t, odd_edges[0], 2 * UI)
-    load_first = even_edges[even_edges > lane.deck.CLOCK_START][0] + LOAD_AFTER
+    load_first = even_edges[even_edges > lane.deck.CLOCK_START][0] + load_after
     loads = np.arange(load_first, stop, 8 * UI)
     loads = loads[loads + lane.WORD_READ <= t[-1]]
     clk4 = clock(t, load_first, 8 * UI)
@@ -110,7 +111,7 @@ def build(dropped=0, slip=0, late=None, compared=lane.COMPARED):
     # the even edge before that and the odd edge between
     pairs = []
     for load in loads:
-        last = int(np.searchsorted(even_edges, load)) - 1
+        last = int(np.searchsorted(even_edges, load - hold)) - 1
         if last - 4 < 0:
             pairs.append(None)
             continue

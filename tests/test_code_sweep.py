@@ -36,3 +36,17 @@ def test_table_lists_codes_in_order_with_failures():
     rows = code_sweep.table_rows(results, {4: 64, -4: 56})
     assert rows[1].split()[:3] == ["-4", "56", "failed:"]
     assert rows[2].split() == ["+4", "64", "3", "127", "0.812", "-0.123", "+0.046", "1234"]
+
+
+def test_a_lane_with_an_unmeasured_figure_is_a_failed_row(monkeypatch, tmp_path):
+    figures = code_sweep.lane.Figures()
+    figures["prbs_errors"] = 18
+    figures.fail("sampling_even_ui", "no phase decides every compared bit")
+    monkeypatch.setattr(code_sweep.lane, "run_lane", lambda *args: figures)
+
+    class Corner:
+        folder = tmp_path
+
+    result, failure = code_sweep.run_code(Corner(), 60, None, 40e-12, None, None)
+    assert result is None
+    assert failure == "figures not measured: sampling_even_ui (no phase decides every compared bit)"

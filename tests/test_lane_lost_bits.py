@@ -169,8 +169,28 @@ def test_the_bench_prints_what_it_measured_and_then_fails(capsys, dropped):
     assert names[:2] == ["prbs_errors", "bits_compared"]
     assert "prbs_errors = 5" in printed.out and "eye_width_ui = 0" in printed.out
     assert "sampling_even_ui" not in printed.out
-    assert "sampling_even_ui not measured: no phase decides" in printed.err
+    assert "eye_width_ui: 10 of 126 boundaries" in printed.err
     with pytest.raises(SystemExit) as stop:
         lane.run_bench(lambda: lane.unmeasured(figures), "lane.py")
     assert stop.value.code == 1
-    assert "3 figures not measured" in capsys.readouterr().err
+    message = capsys.readouterr().err
+    assert message.startswith("lane.py failed: figures not measured: sampling_even_ui (no phase decides")
+    assert "; sampling_odd_ui (" in message and "; rx_duty_cycle_error_ps (a rising output edge" in message
+
+
+@pytest.mark.parametrize("hold", [0.0, 150e-12])
+def test_a_load_just_after_a_shift_takes_the_framing_that_fits(hold):
+    run = lane_waves.build(load_after=100e-12, hold=hold)
+    figures = figures_of(run)
+    first, _ = run.window
+    assert figures["prbs_errors"] == 0
+    assert figures["prbs_designed_lag"] == figures["prbs_lag"] == -first
+    assert "clk4 rises 100 ps after a clke edge" in figures.notes[0]
+    assert f"fit {-first}" in figures.notes[0]
+
+
+def test_a_slip_just_after_a_shift_still_shows():
+    run = lane_waves.build(load_after=100e-12, slip=1)
+    figures = figures_of(run)
+    assert figures["prbs_errors"] > 60
+    assert abs(figures["prbs_lag"] - figures["prbs_designed_lag"]) in (1, 3)

@@ -17,10 +17,9 @@ FIRST = 10
 COUNT = 127
 
 
-def output(delay, bits=SENT, edge=40e-12, rise_shift=0.0, fall_shift=0.0, stop=None):
+def output(delay, bits=SENT, edge=40e-12, rise_shift=0.0, fall_shift=0.0):
     """Output of +-0.25 whose bit k starts at LAUNCH + delay + k UI, each change centred there."""
-    stop = LAUNCH + delay + (len(bits) + 2) * UI if stop is None else stop
-    t = np.arange(0.0, stop, STEP)
+    t = np.arange(0.0, LAUNCH + delay + (len(bits) + 2) * UI, STEP)
     v = np.full_like(t, 0.25 if bits[0] else -0.25)
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
@@ -123,6 +122,16 @@ def test_word_edges_take_the_even_edge_before_the_load():
     just_after = word_decision_edges(even, odd, [10.01e-9])[0]
     just_before = word_decision_edges(even, odd, [9.99e-9])[0]
     np.testing.assert_allclose(just_after - just_before, 1e-9)
+
+
+def test_word_edges_held_past_a_close_even_edge():
+    even = np.arange(20) * 1e-9
+    odd = even + 0.5e-9
+    plain = word_decision_edges(even, odd, [10.1e-9])[0]
+    held = word_decision_edges(even, odd, [10.1e-9], hold=0.2e-9)[0]
+    np.testing.assert_allclose(plain - held, 1e-9)
+    far = word_decision_edges(even, odd, [10.7e-9], hold=0.2e-9)[0]
+    np.testing.assert_allclose(far, word_decision_edges(even, odd, [10.7e-9])[0])
 
 
 def test_word_edges_need_one_odd_edge_a_period():

@@ -1,5 +1,4 @@
-"""Arrival of the sent bits at the sampler input, the lane's designed latency and the receiver
-output's crossings against the transitions sent."""
+"""Arrival, designed latency and crossings of the bits at a receiver output."""
 
 from typing import NamedTuple
 
@@ -93,20 +92,20 @@ def designed_bits(instants, launch0, delay, ui):
     return bits
 
 
-def word_decision_edges(even_edges, odd_edges, word_edges, pairs=4):
+def word_decision_edges(even_edges, odd_edges, word_edges, pairs=4, hold=0.0):
     """Sampler clock edges that decided each word's bits, one row a word, in serial order.
 
     Each row is even, odd, even, odd from the oldest pair to the newest. The newest pair is the
-    one shifted into the deserialisers on the last even edge before the word's load edge. Its
-    even bit was decided on the even edge before that shift, its odd bit on the odd edge between
-    the two, and each older pair one even period earlier. A row without enough edges before its
-    load is all NaN.
+    one shifted into the deserialisers on the last even edge at least hold (s) before the word's
+    load edge. Its even bit was decided on the even edge before that shift, its odd bit on the
+    odd edge between the two, and each older pair one even period earlier. A row without enough
+    edges before its load is all NaN.
     """
     even = np.sort(np.asarray(even_edges, dtype=float))
     odd = np.sort(np.asarray(odd_edges, dtype=float))
     rows = np.full((len(word_edges), 2 * pairs), np.nan)
     for row, load in enumerate(np.asarray(word_edges, dtype=float)):
-        shift = int(np.searchsorted(even, load, side="left")) - 1
+        shift = int(np.searchsorted(even, load - hold, side="left")) - 1
         first = shift - pairs
         if first < 0:
             continue
