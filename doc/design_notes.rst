@@ -1529,3 +1529,88 @@ save about 650 s and bring that fault's model bench, 250 to 303 CPU s a corner i
 under the 300 s a fault's bench may take. A cheaper strobe deck would save part of the 90 s a
 corner. Neither brings the
 run under 12,000 s while the lane and the flow stay where they are.
+
+
+Lane measurement when bits are lost
+-----------------------------------
+
+With 2 kohm in series between the victim's line and its far pad (a weak bump), the receiver at
+tt drops isolated bits. The pad eye is still 0.350 UI wide and 166 mV high at vref, but the
+receiver output makes 30 crossings where the compared bits carry 63 transitions. The lane bench
+then printed nothing of the lane. Its figures were measured one after the other, and the
+receiver's duty-cycle error, which pairs each pad edge with an output edge, stopped the bench
+with "a rising output edge comes 5934 ps after the pad, past the 1000 ps allowed", so every row,
+the error count included, read not measured. Had the bench gone on, the eye between the output's
+crossings would have read 0.308 UI, although no sampling phase decides every bit. The comparison
+also searched every lag for the fewest errors, so a word or bit that slipped by one position
+would still have read 0 errors.
+
+The bench now measures each figure in a block of its own. A figure that can't be measured is
+left out, and once every other figure has been printed the bench names it with its reason on
+stderr and exits non-zero. The error count comes first and is taken at the designed lag, found
+for each run from measured timing as follows.
+
+1. The bits' arrival at the sampler input is the circular mean phase of the output's crossings
+   from the launch of the first bit, plus the whole UIs (up to 4 ns) at which deciding every
+   compared bit at mid-bit gives the fewest errors.
+2. Each received bit's decision instant is its sampler clock edge plus the characterised
+   decision delay. The deserialisers fix which edge that is. A word's newest pair is the one
+   shifted on the last clke edge before its clk4 edge, its even bit was decided on the clke edge
+   before that and its odd bit on the clko edge between the two, and each older pair one clke
+   period earlier.
+3. The designed bit of each decision is the sent bit whose span at the sampler input holds it.
+   The 127 compared decisions must fall in 127 consecutive sent bits.
+
+The shift clock in rx_deser4 passes two more inverters than the load clock, so a word whose clk4
+edge comes less than 200 ps after a clke edge may be loaded before that edge's shift. For such a
+word the bench works out the designed lag both ways, keeps the one the bits fit and says so on
+stderr. The two differ by two bits, so a one-bit slip still shows. The lag found by the search is
+printed beside the designed one, with its own error count. The receiver output's crossings are
+counted within half a UI of each boundary's arrival between the compared bits and set against
+the transitions sent there. Where any boundary differs, the eye is the widest span of phases that
+decide every compared bit, which is 0 when a bit is lost, and the sampling offsets, which need an
+eye centre, are not measured.
+
+The runs below are the lane bench through `signoff sim` with rx_afe and rx_vddr extracted, on an
+AMD EPYC while other simulations shared the machine, so the CPU figures read high. The tt run is
+of commit b737635 (strobe code 55, offset codes 1, deck 638 CPU s). The weak bump is a copy of
+its run folder with `rbump`, 2 kohm, ahead of the far pad's model, run in ngspice by hand
+(10.5 minutes on one thread, CPU not recorded). Both columns of each are the old and the new
+lane_figures on the same lane.txt.
+
+==========================  ==============  ==============  ==============  ================
+Figure                      tt, before      tt, after       weak, before    weak, after
+==========================  ==============  ==============  ==============  ================
+prbs_errors                 0               0               not measured    18
+bits_compared               127             127             not measured    127
+prbs_lag                    -7              -7              not measured    -6
+prbs_designed_lag                           -7                              -6
+rx_arrival_ps                               513.2                           979.4
+rx_crossings                                63                              30
+sent_transitions                            63                              63
+rx_crossing_faults                          0                               33
+eye_width_ui                0.928           0.928           not measured    0
+sampling_even_ui            -0.002          -0.002          not measured    not measured
+rx_duty_cycle_error_ps      -7.08           -7.08           not measured    not measured
+pad_eye_width_ui            0.953           0.953           not measured    0.350
+pad_eye_height_mv           1198            1198            not measured    166
+energy_pj_per_bit           3.66            3.66            not measured    3.56
+==========================  ==============  ==============  ==============  ================
+
+The weak bump lengthens the arrival by 466 ps, so its designed lag is one bit shorter, and the
+search agrees. The lane bench of commit 6ead07a at ss_hot (strobe code 27, deck 638 CPU s) and
+ff_cold (code 79, deck 925 CPU s) shows the designed lag moving with the corner as well.
+
+==================================  ============  ============  ============
+Lane at the trained codes           tt            ss_hot        ff_cold
+==================================  ============  ============  ============
+prbs_lag and prbs_designed_lag      -7            -10           -6
+rx_arrival_ps                       513           737           377
+Decisions into their bits (UI)      0.48 to 0.52  0.44 to 0.52  0.49 to 0.53
+clk4 after the last clke edge (ps)  855 to 861    977 to 990    756 to 766
+==================================  ============  ============  ============
+
+The decisions sit near the middle of their designed bits, so the designed lag has nearly half a
+UI of margin either way. At ss_hot clk4 rises only 10 to 23 ps before the next clke edge. The
+load still comes ahead of that edge's shift there, because the shift clock's two extra inverters
+delay the shift, but that is the margin the word framing has at the slow corner.
