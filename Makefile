@@ -22,14 +22,14 @@ build/.setup: requirements.txt
 	touch $@
 
 # The model's rows are not measured yet, so the lane passes when its PRBS row is met
-lane: setup logic-build
+lane: setup logic-build extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml lane --corner $(CORNER) | tee build/lane-$(CORNER).log
 	grep -q '^row prbs_corners, met' build/lane-$(CORNER).log
 
 # The transistor lane at tt at the chosen strobe code (the lane bench) and at 4 and 8 codes either
 # side with the same offset codes (the code_sweep bench); SWEEP_JOBS of its lane runs at a time
 SWEEP_JOBS ?= 1
-code-sweep: setup logic-build
+code-sweep: setup logic-build extracted
 	mkdir -p build
 	$(SIGNOFF) sim signoff/dq_slice.toml lane --corner tt --samples 0 -j 1 \
 	  --out build/signoff/code-sweep-chosen > build/code-sweep-chosen.log 2>&1; status=$$?; \
@@ -38,26 +38,26 @@ code-sweep: setup logic-build
 	  --out build/signoff/code-sweep > build/code-sweep.log 2>&1; status=$$?; cat build/code-sweep.log; \
 	  test $$status = 0
 
-rx: setup
+rx: setup extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER)
 
 # The rx bench at one corner, with the 20 fixed-seed mismatch samples of its rows moved there
 # from tt
-rx-mismatch: setup
+rx-mismatch: setup extracted
 	mkdir -p build
 	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER) -j 2 --out build/signoff/rx-mismatch-$(CORNER) \
 	  | tee build/rx-mismatch-$(CORNER).log
 
-droop: setup
+droop: setup extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml droop --corner $(CORNER)
 
-dly: setup
+dly: setup extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml dly --corner $(CORNER)
 
-cal: setup
+cal: setup extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml cal --corner $(CORNER)
 
-model: setup logic-build
+model: setup logic-build extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml model --corner $(CORNER)
 
 # Drawn receiver from the kit's PCells, into build/gds
@@ -71,8 +71,9 @@ build/gds/rx_afe.gds: layout/rx_layout.py
 	klayout -zz -r layout/rx_layout.py
 
 # Magic's extraction of both blocks with each transistor's fingers merged, which every row of
-# dq_slice simulates
-extracted: layout
+# dq_slice simulates, so every target that simulates through dq_slice.toml builds it first
+extracted: build/pex/rx_vddr.spice
+build/pex/rx_vddr.spice: build/gds/rx_afe.gds layout/extract.toml layout/reduce_extracted.py
 	$(SIGNOFF) extract layout/extract.toml rx_afe rx_vddr
 	mkdir -p build/pex
 	set -e; for cell in rx_afe rx_vddr; do \
@@ -94,7 +95,7 @@ rtl-check:
 logic-build:
 	$(PYTHON) bench/logic_build.py
 
-logic: setup logic-build
+logic: setup logic-build extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml logic
 
 # Training sequencer alone: offset search and centre choice against made-up pass maps
@@ -104,13 +105,13 @@ logic-unit:
 	vvp -n build/unit/train_seq_bench.vvp | tee build/unit/train_seq_bench.log
 	grep -q '^failures = 0$$' build/unit/train_seq_bench.log
 
-reset: setup
+reset: setup extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml reset
 
 # The logic through the stock OpenROAD flow to the routed design. FLOW_CORES sets its threads;
 # by default it takes every core, and at most 4 where the environment sets CI.
 FLOW_CORES ?=
-flow:
+flow: extracted
 	FLOW_CORES=$(FLOW_CORES) $(SIGNOFF) sim signoff/dq_slice.toml flow
 
 # Pass maps of the first logic bench case against delay code, with the centre it chose

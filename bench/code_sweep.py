@@ -80,13 +80,11 @@ def main(argv=None):
     binary = built_binary()
 
     started = lane.cpu_seconds()
-    characterised = lane.shared_characterisation(corner)
-    lane.emit("char_cpu_s", characterised.cpu_s)
-    lane.emit("char_reused", int(characterised.reused))
-    spent_here = lane.cpu_seconds() - started
-    parameters = read_parameters(characterised.parameters)
+    parameter_file, char_cpu = lane.characterisation(corner)
+    lane.emit("char_cpu_s", char_cpu)
+    parameters = read_parameters(parameter_file)
 
-    training = model_bench.train_lane_bit(characterised.parameters, Path(corner.folder) / "lane_training",
+    training = model_bench.train_lane_bit(parameter_file, Path(corner.folder) / "lane_training",
                                           binary)
     offset_codes = lane.lane_codes(training)
     codes = sweep_codes(training.strobe_code)
@@ -115,7 +113,7 @@ def main(argv=None):
         for name in FIGURES:
             lane.emit(f"{label}_{name}", figures[name])
     print("\n".join(table_rows(results, codes)))
-    lane.emit("sweep_cpu_s", lane.cpu_seconds() - spent_here + characterised.cpu_s)
+    lane.emit("sweep_cpu_s", lane.cpu_seconds() - started)
     if failed:
         raise spice_run.SimulationError(f"no figures at {', '.join(failed)}")
 

@@ -12,7 +12,6 @@ BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent))
 
-import char_cache  # noqa: E402
 import lane  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import model_bench  # noqa: E402
@@ -48,11 +47,7 @@ def other_end(vdd):
 # The corner at either supply
 
 def corner_at(corner, vdd, folder):
-    """The corner with its header's vdd parameter set to vdd, working in folder.
-
-    Both supplies of a process get the same name, header text and settings, so the two runs of a
-    pair share each characterisation through the cache whichever of them makes it.
-    """
+    """The corner with its header's vdd parameter set to vdd, working in folder."""
     lines = corner.header.read_text().splitlines()
     found = [index for index, line in enumerate(lines) if VDD_LINE.fullmatch(line)]
     if len(found) != 1:
@@ -72,37 +67,31 @@ def corner_at(corner, vdd, folder):
     return moved
 
 
+@dataclass
+class Characterised:
+    parameters: Path
+    cpu_s: float
+    figures: list
+
+
 def characterised(corner):
-    """The corner's characterisation from the shared cache, or run here and stored there.
+    """The corner's characterisation in its own folder, with its CPU and printed figures.
 
     Its figures go to char_figures.txt in the corner's folder, since the bench prints two.
     """
-    settings = {"SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process,
-                "SIGNOFF_VDD": f"{corner.vdd:g}", "SIGNOFF_TEMP": f"{corner.temp:g}",
-                "SIGNOFF_SEED": corner.seed}
-    try:
-        key = char_cache.cache_key(corner.header, corner.netlist, environ=settings)
-    except char_cache.CacheError as error:
-        raise model_bench.ModelBenchError(f"characterisation cache: {error}") from None
-
     lines = []
 
-    def characterise(folder):
-        def report(name, value):
-            lines.append(f"{name} = {value:.6g}")
+    def report(name, value):
+        lines.append(f"{name} = {value:.6g}")
 
-        return model_bench.characterise(corner, report), list(lines)
-
-    def check_entry(path):
-        try:
-            read_parameters(path)
-        except ParameterError as error:
-            raise ValueError(str(error)) from None
-
-    result = char_cache.characterise_once(key, corner.folder, characterise, check_entry, cpu_seconds,
-                                          report=lines.append)
-    (Path(corner.folder) / "char_figures.txt").write_text("".join(f"{line}\n" for line in result.figures))
-    return result
+    before = cpu_seconds()
+    parameters = model_bench.characterise(corner, report)
+    try:
+        read_parameters(parameters)
+    except ParameterError as error:
+        raise model_bench.ModelBenchError(str(error)) from None
+    (Path(corner.folder) / "char_figures.txt").write_text("".join(f"{line}\n" for line in lines))
+    return Characterised(parameters, cpu_seconds() - before, lines)
 
 
 # Highest strobe code
@@ -257,8 +246,6 @@ def main():
     training_char = characterised(corner_at(corner, training_vdd, folder / "training_supply"))
     lane_char = characterised(corner_at(corner, corner.vdd, folder / "lane_supply"))
     emit("char_cpu_s", training_char.cpu_s + lane_char.cpu_s)
-    emit("char_reused", int(training_char.reused) + int(lane_char.reused))
-    spent_here = cpu_seconds() - started
     training_params = read_parameters(training_char.parameters)
     lane_params = read_parameters(lane_char.parameters)
 
@@ -305,7 +292,7 @@ def main():
     worst = min(margins.values())
     emit("margin_ui", worst / UI)
     emit("margin_ps", worst * 1e12)
-    emit("drift_cpu_s", cpu_seconds() - spent_here + training_char.cpu_s + lane_char.cpu_s)
+    emit("drift_cpu_s", cpu_seconds() - started)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,6 @@ BENCH = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent))
 
-import char_cache  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import model_bench  # noqa: E402
 from model_bench import cpu_seconds  # noqa: E402
@@ -391,31 +390,16 @@ def lane_bench(corner, binary, parameters):
         emit(name, value)
 
 
-def shared_characterisation(corner):
-    """The corner's characterisation, run here or taken from the cache that the model and lane
-    benches share."""
-    def characterise(folder):
-        figures = []
-
-        def report(name, value):
-            line = f"{name} = {value:.6g}"
-            print(line, flush=True)
-            figures.append(line)
-
-        return model_bench.characterise(corner, report), figures
-
+def characterisation(corner):
+    """The corner's characterisation in this bench's own run folder; returns the parameter file
+    and the CPU it took."""
+    before = cpu_seconds()
+    parameters = model_bench.characterise(corner, emit)
     try:
-        key = char_cache.cache_key(corner.header, corner.netlist)
-    except char_cache.CacheError as error:
-        raise model_bench.ModelBenchError(f"characterisation cache: {error}") from None
-
-    def check_entry(path):
-        try:
-            read_parameters(path)
-        except ParameterError as error:
-            raise ValueError(str(error)) from None
-
-    return char_cache.characterise_once(key, corner.folder, characterise, check_entry, cpu_seconds)
+        read_parameters(parameters)
+    except ParameterError as error:
+        raise model_bench.ModelBenchError(str(error)) from None
+    return parameters, cpu_seconds() - before
 
 
 def main(argv=None):
@@ -427,20 +411,14 @@ def main(argv=None):
     binary = built_binary()
 
     started = cpu_seconds()
-    characterised = shared_characterisation(corner)
-    emit("char_cpu_s", characterised.cpu_s)
-    emit("char_reused", int(characterised.reused))
-
-    # The bench's CPU counts the characterisation's recorded CPU in place of the time spent
-    # here waiting for or reading the cache, so it is the same whether the entry was reused.
-    spent_here = cpu_seconds() - started
-    parameters = characterised.parameters
+    parameters, char_cpu = characterisation(corner)
+    emit("char_cpu_s", char_cpu)
     if args.bench == "model":
         model_bench.model_bench(binary, Path(corner.folder), parameters, emit)
-        emit("model_cpu_s", cpu_seconds() - spent_here + characterised.cpu_s)
+        emit("model_cpu_s", cpu_seconds() - started)
     else:
         lane_bench(corner, binary, parameters)
-        emit("lane_cpu_s", cpu_seconds() - spent_here + characterised.cpu_s)
+        emit("lane_cpu_s", cpu_seconds() - started)
 
 
 def run_bench(entry, script):

@@ -10,7 +10,7 @@ transistors do, the errors would start at the same distance on either side, and 
 would give offsets near zero.
 
 The sweep is the ``code_sweep`` bench of ``signoff/dq_slice.toml`` (``bench/code_sweep.py``). It
-takes the corner's characterisation from the cache that the model and lane benches share, trains
+characterises the corner in its own run folder, trains
 the model copy of the lane bit exactly as the lane bench does, and runs ``bench/lane.sp`` with the
 moved code in a folder of its own. The chosen code itself is the lane bench at tt, and
 ``make code-sweep`` runs both:

@@ -311,8 +311,7 @@ The corners are in ``bench/drift_corners.toml``, a configuration of the slice's 
 The ``drift`` bench (``bench/drift.py``) does the following at each corner:
 
 1. It characterises the blocks at both supply ends, with the corner's header and its vdd
-   parameter set to each end. Both runs of a process share the two characterisations through the
-   cache that the model and lane benches use, whichever run makes them.
+   parameter set to each end, each in its own folder of the run.
 2. It trains a model copy of the lane bit at the other supply end, exactly as the lane bench does
    (opposite-phase neighbours, no random offset, no skew), which gives the offset codes and the
    byte's pass map against delay code.

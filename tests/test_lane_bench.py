@@ -283,23 +283,36 @@ def test_receiver_duty_cycle_refuses_an_empty_window_or_garbled_trace():
         lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
 
 
-@pytest.mark.parametrize("bench, figure, reused", [("model", "model_cpu_s", True), ("lane", "lane_cpu_s", False)])
-def test_bench_cpu_counts_the_recorded_characterisation(monkeypatch, capsys, tmp_path, bench, figure, reused):
-    import char_cache
-
+@pytest.mark.parametrize("bench, figure", [("model", "model_cpu_s"), ("lane", "lane_cpu_s")])
+def test_bench_cpu_counts_its_own_characterisation(monkeypatch, capsys, tmp_path, bench, figure):
     class FakeCorner:
         folder = tmp_path
 
-    clock = iter([10.0, 12.0, 50.0])
+    parameters = tmp_path / "model_params.txt"
+    parameters.write_text((CASES / "model_params_tt.txt").read_text())
+    # bench start, characterisation start and end, bench end
+    clock = iter([10.0, 12.0, 262.0, 300.0])
     monkeypatch.setattr(lane.spice_run, "Corner", FakeCorner)
     monkeypatch.setattr(lane, "built_binary", lambda: "byte_bench")
     monkeypatch.setattr(lane, "cpu_seconds", lambda: next(clock))
-    monkeypatch.setattr(lane, "shared_characterisation",
-                        lambda corner: char_cache.Characterised(tmp_path / "model_params.txt", 300.0, reused, []))
+    monkeypatch.setattr(lane.model_bench, "characterise", lambda corner, report: parameters)
     monkeypatch.setattr(lane.model_bench, "model_bench", lambda *args: None)
     monkeypatch.setattr(lane, "lane_bench", lambda *args: None)
     lane.main(["--bench", bench])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["char_cpu_s"] == "300"
-    assert printed["char_reused"] == str(int(reused))
-    assert float(printed[figure]) == pytest.approx(50.0 - 2.0 + 300.0)
+    assert float(printed["char_cpu_s"]) == pytest.approx(250.0)
+    assert "char_reused" not in printed
+    assert float(printed[figure]) == pytest.approx(290.0)
+
+
+def test_bench_refuses_a_garbled_parameter_file(monkeypatch, tmp_path):
+    class FakeCorner:
+        folder = tmp_path
+
+    parameters = tmp_path / "model_params.txt"
+    parameters.write_text((CASES / "model_bad_number.txt").read_text())
+    monkeypatch.setattr(lane.spice_run, "Corner", FakeCorner)
+    monkeypatch.setattr(lane, "built_binary", lambda: "byte_bench")
+    monkeypatch.setattr(lane.model_bench, "characterise", lambda corner, report: parameters)
+    with pytest.raises(lane.model_bench.ModelBenchError):
+        lane.main(["--bench", "model"])
