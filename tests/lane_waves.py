@@ -86,7 +86,7 @@ def build(dropped=0, slip=0, late=None, compared=lane.COMPARED, load_after=LOAD_
     sent = lane.lane_bits(stop)
     t = np.arange(0.0, stop, STEP)
 
-    # clocks: even decisions EVEN_LATE past the middle of even bits at the output
+    # clocks, even decisions EVEN_LATE past the middle of even bits at the output
     bit0 = LAUNCH0 + ARRIVAL
     even_first = bit0 + 0.5 * UI + EVEN_LATE - DECISION
     while even_first - 2 * UI > 0:
@@ -107,8 +107,8 @@ def build(dropped=0, slip=0, late=None, compared=lane.COMPARED, load_after=LOAD_
     def decided_index(edge):
         return int(np.floor((edge + DECISION - bit0) / UI))
 
-    # words: the newest pair was shifted on the last even edge before the load, and decided on
-    # the even edge before that and the odd edge between
+    # The newest pair of a word was shifted on the last even edge before its load, and decided on
+    # the even edge before that and the odd edge between.
     pairs = []
     for load in loads:
         last = int(np.searchsorted(even_edges, load - hold)) - 1
