@@ -118,6 +118,21 @@ def on_slew_grid(grid, slews, delays):
     return result
 
 
+def output_resistance(vdd, up_current, down_current):
+    """Output resistance (ohm) pulling up and pulling down, each with its pad held at mid-rail.
+
+    The currents are those of the mid-rail sources as ngspice gives them, positive into the
+    source's positive node, so the pulling-up driver must give a positive current and the
+    pulling-down one a negative current.
+    """
+    for name, value in (("pull-up", up_current), ("pull-down", down_current)):
+        if not np.isfinite(value) or value == 0:
+            raise MeasureError(f"the {name} current is {value}")
+    if up_current < 0 or down_current > 0:
+        raise MeasureError("the driver's mid-rail currents have the wrong signs")
+    return vdd / 2 / up_current, vdd / 2 / -down_current
+
+
 # Edge timing
 
 def launch_duty(rising, falling, ui):
@@ -207,16 +222,33 @@ def sampler_decisions(t, clock, data, q, vdd, cycles, decide_after):
     return flips - rises, decided == (np.arange(cycles) % 2 == 0)
 
 
-def settle_time(t, v, start, tolerance, tail):
+def settle_time(t, v, start, tolerance, tail, flips=(), kick=0.0, shortest=None):
     """Time after start at which v enters and stays within tolerance of its final value.
 
-    The final value is the mean over the last `tail` seconds, over which v must itself
-    stay within tolerance, or the trace is too short to show the settling.
+    The final value is the mean over the checked tail, over which v must itself stay within
+    tolerance, or the trace is too short to show the settling. The checked tail is the last
+    `tail` seconds of the trace. flips are the instants of events that kick v (receivers
+    changing state); the checked tail starts no earlier than `kick` seconds after the last of
+    them and must then still last `shortest` seconds (tail if None), so no flip falls inside it.
     """
     t, v = checked_trace(t, v)
-    if not (tolerance > 0 and tail > 0) or start >= t[-1] - tail:
-        raise MeasureError("settling needs a positive tolerance and a tail after the start")
-    late = t >= t[-1] - tail
+    flips = np.asarray(flips, dtype=float).ravel()
+    if not np.all(np.isfinite(flips)):
+        raise MeasureError("flip instants hold NaN or infinity")
+    shortest = tail if shortest is None else shortest
+    if not (tolerance > 0 and tail > 0 and 0 < shortest <= tail and kick >= 0):
+        raise MeasureError("settling needs a positive tolerance, tail and shortest tail, and a kick of 0 or more")
+    begin = t[-1] - tail
+    if begin <= start:
+        raise MeasureError("settling needs a tail after the start")
+    if flips.size:
+        begin = max(begin, float(flips.max()) + kick)
+    if t[-1] - begin < shortest:
+        raise MeasureError(f"a receiver flips {(t[-1] - flips.max()) * 1e9:.1f} ns before the end of the "
+                           f"run, too late to leave {shortest * 1e9:.0f} ns of settled tail")
+    late = t >= begin
+    if np.count_nonzero(late) < 2:
+        raise MeasureError("the checked tail holds fewer than two points")
     final = float(np.mean(v[late]))
     if np.ptp(v[late]) > tolerance:
         raise MeasureError(f"still moving by {np.ptp(v[late]) * 1e3:.2f} mV at the end of the run")
@@ -228,6 +260,18 @@ def settle_time(t, v, start, tolerance, tail):
     if last + 1 >= t.size:
         raise MeasureError("never settles")
     return float(t[last + 1] - start), final
+
+
+def state_flips(t, outputs, start, stop, band):
+    """Instants, in time order, at which any of the differential outputs changes sign between
+    start and stop. An output must pass from beyond -band/2 to beyond +band/2 (or back) to count."""
+    if len(outputs) == 0:
+        raise MeasureError("no outputs to watch for flips")
+    if not start < stop:
+        raise MeasureError("the flip window must have a positive length")
+    found = [crossings(t, output, 0.0, "both", hysteresis=band) for output in outputs]
+    flips = np.sort(np.concatenate(found))
+    return flips[(flips > start) & (flips < stop)]
 
 
 def sweep_crossing(inputs, output, others=None):
@@ -408,6 +452,17 @@ def code_table(seen, delays, codes=128):
     missing = np.flatnonzero(np.isnan(table))
     table[missing] = np.interp(missing, measured, table[measured])
     return table, missing
+
+
+def pulse_jump(delays, expected, limit):
+    """Index of the first period after which the delay jumps by more than limit (s) beyond the
+    expected change, as a lost or gained pulse does, or None."""
+    delays = _finite(delays, "delays", least=2)
+    expected = _finite(expected, "expected delays", least=2)
+    if delays.shape != expected.shape:
+        raise MeasureError("one expected delay is needed for every delay")
+    jumps = np.flatnonzero(np.abs(np.diff(delays - expected)) > limit)
+    return int(jumps[0]) if jumps.size else None
 
 
 def repeat_spread(seen, delays):

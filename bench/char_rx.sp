@@ -81,6 +81,14 @@ crxn8 rxn8 0 40f
 set wr_vecnames
 set wr_singlescale
 tran 1n $&rx_stop 0 $&rx_max_step
-wrdata char_rx.txt v(en) v(vddr) v(pad1)
+let cal1 = v(rxp1) - v(rxn1)
+let cal2 = v(rxp2) - v(rxn2)
+let cal3 = v(rxp3) - v(rxn3)
+let cal4 = v(rxp4) - v(rxn4)
+let cal5 = v(rxp5) - v(rxn5)
+let cal6 = v(rxp6) - v(rxn6)
+let cal7 = v(rxp7) - v(rxn7)
+let cal8 = v(rxp8) - v(rxn8)
+wrdata char_rx.txt v(en) v(vddr) v(pad1) cal1 cal2 cal3 cal4 cal5 cal6 cal7 cal8
 .endc
 .end

@@ -5,6 +5,7 @@ import shutil
 import sys
 import time
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -15,9 +16,10 @@ import lane_deck as deck  # noqa: E402
 import spice_run  # noqa: E402
 from char_measure import (code_table, dac_lsb, decision_instant, delays_after,  # noqa: E402
                           delays_before, droop, format_params, launch_duty, level_at, on_slew_grid,
-                          passing_time, plan_sweep, repeat_spread, sampled_response,
-                          sampler_decisions, settle_time, slope_at, slowest_settling,
-                          sweep_codes, sweep_crossing, threshold_from_drop)
+                          output_resistance, passing_time, plan_sweep, pulse_jump, repeat_spread,
+                          sampled_response, sampler_decisions, settle_time, slope_at,
+                          slowest_settling, state_flips, sweep_codes, sweep_crossing,
+                          threshold_from_drop)
 from char_program import ReceiverProgram, State  # noqa: E402
 from dly_measure import load_positions, paired_delays, read_waves  # noqa: E402
 from measure import (MeasureError, crossings, first_bit_time, mean_phase,  # noqa: E402
@@ -80,6 +82,13 @@ RX_MAX_STEP = 10e-9
 VDDR_TOLERANCE = 2e-3
 VDDR_TAIL = 0.15e-6
 
+# The eight calibrating receivers sit within a fraction of a millivolt of their trip point and
+# may flip together late in calibration (382 ns at tt, 1.26 V, -40 C), which kicks VDDR by up
+# to 4 mV for about 20 ns. The checked tail therefore starts at least VDDR_KICK after their last
+# flip and must still last VDDR_QUIET.
+VDDR_KICK = 50e-9
+VDDR_QUIET = 50e-9
+
 # Receiver delay: pad ramps at multiples of the real pad slew
 SLEW_FACTORS = (0.5, 0.7, 1.0, 1.4, 2.0)
 EDGE_HOLD = 1.0e-9
@@ -121,6 +130,12 @@ DIVIDER_SETTLE = 4
 
 class CharacterisationError(spice_run.SimulationError):
     """A characterisation part whose simulation or measurement failed."""
+
+
+class Characterised(NamedTuple):
+    """The model's parameters, and the DQ driver's r_out, edge_20_80 and launch0 for the lane."""
+    params: dict
+    driver: dict
 
 
 def emit(name, value):
@@ -218,9 +233,12 @@ class Characterisation:
                 *(f"rd{index} d{index}_src d{index} {deck.DATA_OHMS:g}" for index in range(8)),
                 f".csparam tx_stop={stop:.6e}"]
         cpu, waves = self.simulate("char_tx", data)
+        currents = spice_run.measures((self.folder / "char_tx.log").read_text(errors="replace"),
+                                      ["i(vup)", "i(vdown)"])
         t = waves.time
         serial = waves.vector("v(xtxd.ser)")
         strobe = waves.vector("v(xtxs.ser)")
+        pad = waves.vector("v(dq_near)")
 
         # the frame of zeros is taken on the ck250 edge at CLOCK_START
         clock = crossings(t, waves.vector("v(ck250)"), vdd / 2, "rising")
@@ -243,9 +261,21 @@ class Characterisation:
         rising, falling = transition_times(t[late], serial[late], 0.2 * vdd, 0.8 * vdd, UI)
         if rising.size == 0 or falling.size == 0:
             raise MeasureError("the serialiser output never switches both ways")
+
+        # the driver at its pad, for the lane's deck and its neighbours
+        launch0, errors = first_bit_time(t, pad, vdd / 2, bits, TX_SETTLED, UI, min_overlap=bits.size)
+        if errors:
+            raise MeasureError(f"the DQ pad carries {errors} wrong bits")
+        pad_rising, pad_falling = transition_times(t[late], pad[late], 0.2 * vdd, 0.8 * vdd, UI)
+        if pad_rising.size == 0 or pad_falling.size == 0:
+            raise MeasureError("the DQ pad never switches both ways")
+        r_up, r_down = output_resistance(vdd, currents["i(vup)"], currents["i(vdown)"])
+        driver = {"r_out": (r_up + r_down) / 2, "r_up": r_up, "r_down": r_down,
+                  "edge_20_80": float(np.mean(np.concatenate((pad_rising, pad_falling)))),
+                  "launch0": launch0}
         return {"tx_latency": first - take, "dqs_tx_offset": offset, "dqs_tx_duty": duty,
                 "dqs_high_first": high_first,
-                "edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
+                "edge": float(np.mean(np.concatenate((rising, falling)))), "driver": driver}, cpu
 
     # line and coupling responses
 
@@ -353,8 +383,10 @@ class Characterisation:
         if enabled.size != 1:
             raise MeasureError("en does not rise once")
         before = t < MISSION_AT
-        settle, calibration_level = settle_time(t[before], vddr[before], enabled[0],
-                                                VDDR_TOLERANCE, VDDR_TAIL)
+        outputs = [waves.vector(f"cal{index}")[before] for index in range(1, OTHER_FIRST_STAGES + 1)]
+        flips = state_flips(t[before], outputs, enabled[0], MISSION_AT, 0.1 * vdd)
+        settle, calibration_level = settle_time(t[before], vddr[before], enabled[0], VDDR_TOLERANCE,
+                                                VDDR_TAIL, flips, VDDR_KICK, VDDR_QUIET)
         starts = FALL_AT - fall / 2
         mission_level = level_at(t, vddr, starts, MISSION_SPAN)
         drift = abs(level_at(t, vddr, starts - MISSION_SPAN, MISSION_SPAN) - mission_level)
@@ -489,14 +521,18 @@ class Characterisation:
         if max(edges["clke"][-1], edges["clko"][-1]) > t[-1] - dly.DRAIN_MARGIN:
             raise MeasureError("the last clock edge comes too close to the end of the run")
 
-        # every period from the first measured one, moves included in the pulse check
+        # Every period from the first measured one goes into the pulse check, moves included.
+        # A move of 16 codes adds about 330 ps at ss_hot, so each delay is checked against the
+        # line's mean step times the loads on at its edge.
         begin = min(edge for edge, code in enumerate(seen) if code is not None) // 2
+        per_load = (static[CODES - 1]["clke"] - static[0]["clke"]) / (CODES - 1)
         tables = {}
         for name, start, phase in (("clke", "in_rise", 0), ("clko", "in_fall", 1)):
             delays = paired_delays(edges[start], edges[name], cycles - begin)
-            jumps = np.flatnonzero(np.abs(np.diff(delays)) > dly.PERIOD / 4)
-            if jumps.size:
-                raise MeasureError(f"{name} lost or gained a pulse near period {begin + jumps[0] + 1}")
+            loads_on = [np.count_nonzero(sets[2 * q + phase]) for q in range(begin, cycles)]
+            jump = pulse_jump(delays, per_load * np.array(loads_on), dly.PERIOD / 4)
+            if jump is not None:
+                raise MeasureError(f"{name} lost or gained a pulse near period {begin + jump + 1}")
             codes = np.array([seen[2 * q + phase] for q in range(begin, cycles)], dtype=object)
             clean = np.array([code is not None for code in codes])
             spread = repeat_spread(codes[clean].astype(int), delays[clean])
@@ -676,7 +712,7 @@ class Characterisation:
         for name, cpu in self.cpu.items():
             report(f"char_cpu_{name}_s", cpu)
         report("char_parts_cpu_s", sum(self.cpu.values()))
-        return params
+        return Characterised(params, tx["driver"])
 
 
 def main():

@@ -80,7 +80,7 @@ def main(argv=None):
     binary = built_binary()
 
     started = lane.cpu_seconds()
-    parameter_file, char_cpu = lane.characterisation(corner)
+    parameter_file, driver, char_cpu = lane.characterisation(corner)
     lane.emit("char_cpu_s", char_cpu)
     parameters = read_parameters(parameter_file)
 
@@ -93,7 +93,6 @@ def main(argv=None):
     lane.emit("neighbour_offset_code", offset_codes.neighbours)
     lane.emit("other_offset_code", offset_codes.others)
 
-    driver = lane.characterise_driver(corner)
     start = lane.regulator_start(corner)
     decision = parameters["sampler_decision"]
 

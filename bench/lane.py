@@ -15,6 +15,7 @@ sys.path.insert(0, str(BENCH.parent))
 
 import lane_deck as deck  # noqa: E402
 import model_bench  # noqa: E402
+from characterise import Characterisation  # noqa: E402
 from model_bench import cpu_seconds  # noqa: E402
 import spice_run  # noqa: E402
 from logic_build import BuildError, built_binary  # noqa: E402
@@ -349,7 +350,7 @@ def budget_figures(parameters, offset_code):
 
 # The lane bench after the characterisation
 
-def lane_bench(corner, binary, parameters):
+def lane_bench(corner, binary, parameters, driver):
     before = cpu_seconds()
     training = model_bench.train_lane_bit(parameters, Path(corner.folder) / "lane_training", binary)
     codes = lane_codes(training)
@@ -363,11 +364,9 @@ def lane_bench(corner, binary, parameters):
     values = read_parameters(parameters)
     budget = budget_figures(values, codes.victim)
 
-    before = cpu_seconds()
-    driver = characterise_driver(corner)
     emit("driver_r_out_ohm", driver["r_out"])
     emit("driver_edge_20_80_ps", driver["edge_20_80"] * 1e12)
-    emit("driver_cpu_s", cpu_seconds() - before)
+    emit("driver_launch0_ps", driver["launch0"] * 1e12)
 
     before = cpu_seconds()
     start = regulator_start(corner)
@@ -391,15 +390,16 @@ def lane_bench(corner, binary, parameters):
 
 
 def characterisation(corner):
-    """The corner's characterisation in this bench's own run folder; returns the parameter file
-    and the CPU it took."""
+    """The corner's characterisation in this bench's own run folder; returns the parameter file,
+    the DQ driver's figures from its transmitter part and the CPU it took."""
     before = cpu_seconds()
-    parameters = model_bench.characterise(corner, emit)
+    driver = Characterisation(corner, emit).run().driver
+    parameters = Path(corner.folder) / "model_params.txt"
     try:
         read_parameters(parameters)
     except ParameterError as error:
         raise model_bench.ModelBenchError(str(error)) from None
-    return parameters, cpu_seconds() - before
+    return parameters, driver, cpu_seconds() - before
 
 
 def main(argv=None):
@@ -411,13 +411,13 @@ def main(argv=None):
     binary = built_binary()
 
     started = cpu_seconds()
-    parameters, char_cpu = characterisation(corner)
+    parameters, driver, char_cpu = characterisation(corner)
     emit("char_cpu_s", char_cpu)
     if args.bench == "model":
         model_bench.model_bench(binary, Path(corner.folder), parameters, emit)
         emit("model_cpu_s", cpu_seconds() - started)
     else:
-        lane_bench(corner, binary, parameters)
+        lane_bench(corner, binary, parameters, driver)
         emit("lane_cpu_s", cpu_seconds() - started)
 
 

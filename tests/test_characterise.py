@@ -219,6 +219,103 @@ def test_settle_time_fails_when_still_moving():
         cm.settle_time(t, v, 1 * NS, 2e-3, 300 * NS)
 
 
+def kicked_start(flip, stop=500 * NS):
+    """VDDR coming up to 1 V (20 ns), then at `flip` a 3.8 mV kick (10 ns) onto a level 1.3 mV higher."""
+    t = np.arange(0.0, stop, 0.5 * NS)
+    v = np.where(t > 5 * NS, 1.0 - 0.1 * np.exp(-(t - 5 * NS) / (20 * NS)), 0.9)
+    after = t > flip
+    v[after] += 1.3e-3 + 3.8e-3 * np.exp(-(t[after] - flip) / (10 * NS))
+    return t, v
+
+
+def test_settle_time_starts_the_tail_after_a_late_flip():
+    t, v = kicked_start(380 * NS)
+    with pytest.raises(MeasureError, match="still moving"):
+        cm.settle_time(t, v, 5 * NS, 2e-3, 150 * NS)
+    settle, final = cm.settle_time(t, v, 5 * NS, 2e-3, 150 * NS, [380 * NS], 50 * NS, 50 * NS)
+    assert final == pytest.approx(1.0013, abs=0.05e-3)
+    assert settle == pytest.approx(380 * NS + 10 * NS * np.log(3.8 / 2.0) - 5 * NS, abs=1 * NS)
+
+
+def test_settle_time_takes_the_last_flip_in_either_order():
+    t, v = kicked_start(380 * NS)
+    first = cm.settle_time(t, v, 5 * NS, 2e-3, 150 * NS, [100 * NS, 380 * NS], 50 * NS, 50 * NS)
+    second = cm.settle_time(t, v, 5 * NS, 2e-3, 150 * NS, [380 * NS, 100 * NS], 50 * NS, 50 * NS)
+    assert first == second
+
+
+def test_settle_time_ignores_an_early_flip():
+    t, v = kicked_start(150 * NS)
+    settle, final = cm.settle_time(t, v, 5 * NS, 2e-3, 150 * NS, [150 * NS], 50 * NS, 50 * NS)
+    assert final == pytest.approx(1.0013, abs=0.05e-3)
+    assert settle == pytest.approx(150 * NS + 10 * NS * np.log(3.8 / 2.0) - 5 * NS, abs=1 * NS)
+
+
+def test_settle_time_fails_on_a_flip_too_late_for_its_tail():
+    t, v = kicked_start(470 * NS)
+    with pytest.raises(MeasureError, match="too late"):
+        cm.settle_time(t, v, 5 * NS, 2e-3, 150 * NS, [470 * NS], 50 * NS, 50 * NS)
+    with pytest.raises(MeasureError, match="too late"):
+        cm.settle_time(t, v, 5 * NS, 2e-3, 150 * NS, [400 * NS])
+
+
+def test_settle_time_refuses_a_garbled_or_empty_trace():
+    t, v = kicked_start(380 * NS)
+    v[300] = np.nan
+    with pytest.raises(MeasureError):
+        cm.settle_time(t, v, 5 * NS, 2e-3, 150 * NS)
+    with pytest.raises(MeasureError):
+        cm.settle_time(np.array([]), np.array([]), 5 * NS, 2e-3, 150 * NS)
+    t, v = kicked_start(380 * NS)
+    with pytest.raises(MeasureError, match="NaN"):
+        cm.settle_time(t, v, 5 * NS, 2e-3, 150 * NS, [np.nan], 50 * NS, 50 * NS)
+
+
+def flipping_output(t, flip, vdd=1.2):
+    """A receiver output at +vdd that flips to -vdd at `flip`, with noise smaller than the band."""
+    out = np.where(t < flip, vdd, -vdd)
+    return out + 0.02 * np.sin(t / (3 * NS))
+
+
+def test_state_flips_of_two_outputs_in_time_order():
+    t = np.arange(0.0, 500 * NS, 0.5 * NS)
+    early, late = flipping_output(t, 200 * NS), flipping_output(t, 380 * NS)
+    for outputs in ([early, late], [late, early]):
+        flips = cm.state_flips(t, outputs, 5 * NS, 500 * NS, 0.12)
+        assert flips == pytest.approx([200 * NS, 380 * NS], abs=0.5 * NS)
+    assert cm.state_flips(t, [early, late], 5 * NS, 300 * NS, 0.12) == pytest.approx([200 * NS], abs=0.5 * NS)
+    assert cm.state_flips(t, [np.full(t.size, 1.2)], 5 * NS, 500 * NS, 0.12).size == 0
+
+
+def test_state_flips_refuse_a_garbled_or_missing_output():
+    t = np.arange(0.0, 500 * NS, 0.5 * NS)
+    broken = flipping_output(t, 200 * NS)
+    broken[10] = np.nan
+    with pytest.raises(MeasureError):
+        cm.state_flips(t, [broken], 5 * NS, 500 * NS, 0.12)
+    with pytest.raises(MeasureError, match="no outputs"):
+        cm.state_flips(t, [], 5 * NS, 500 * NS, 0.12)
+    with pytest.raises(MeasureError):
+        cm.state_flips(t, [flipping_output(t, 200 * NS)[:-5]], 5 * NS, 500 * NS, 0.12)
+
+
+# Driver output resistance
+
+def test_output_resistance_pulling_up_and_down():
+    r_up, r_down = cm.output_resistance(1.2, 15e-3, -12e-3)
+    assert (r_up, r_down) == (pytest.approx(40.0), pytest.approx(50.0))
+
+
+def test_output_resistance_refuses_swapped_signs_or_no_current():
+    with pytest.raises(MeasureError, match="signs"):
+        cm.output_resistance(1.2, -12e-3, 15e-3)
+    with pytest.raises(MeasureError, match="signs"):
+        cm.output_resistance(1.2, 15e-3, 12e-3)
+    for up, down in ((0.0, -12e-3), (15e-3, np.nan)):
+        with pytest.raises(MeasureError):
+            cm.output_resistance(1.2, up, down)
+
+
 # Offset codes
 
 def test_dac_lsb_rejects_a_reversed_or_broken_table():
@@ -331,6 +428,37 @@ def test_repeat_spread_takes_the_widest_repeat(order):
     assert cm.repeat_spread(np.array([0, 8]), np.array([1.0, 1.1]) * NS) == 0.0
     with pytest.raises(MeasureError, match="one code"):
         cm.repeat_spread(seen, delays[:-1])
+
+
+def staircase():
+    """Delays of a sweep that moves 16 codes of 20.8 ps every other period, as at ss_hot."""
+    loads = np.repeat(np.arange(0, 128, 16), 2).astype(float)
+    return 2190 * PS + 20.8 * PS * loads + 3 * PS * np.sin(np.arange(loads.size)), 20.8 * PS * loads
+
+
+def test_pulse_jump_follows_the_planned_moves():
+    delays, expected = staircase()
+    assert cm.pulse_jump(delays, expected, 250 * PS) is None
+    # the same moves without their expected change are more than a quarter period
+    assert cm.pulse_jump(delays, np.zeros(delays.size), 250 * PS) == 1
+
+
+@pytest.mark.parametrize("shift", [1000 * PS, -1000 * PS])
+def test_pulse_jump_finds_a_lost_or_gained_pulse(shift):
+    delays, expected = staircase()
+    delays[9:] += shift
+    assert cm.pulse_jump(delays, expected, 250 * PS) == 8
+
+
+def test_pulse_jump_refuses_garbled_or_unequal_inputs():
+    delays, expected = staircase()
+    with pytest.raises(MeasureError):
+        cm.pulse_jump(delays[:-1], expected, 250 * PS)
+    delays[4] = np.nan
+    with pytest.raises(MeasureError):
+        cm.pulse_jump(delays, expected, 250 * PS)
+    with pytest.raises(MeasureError):
+        cm.pulse_jump([], [], 250 * PS)
 
 
 def test_code_table_interpolates_the_codes_no_edge_saw():

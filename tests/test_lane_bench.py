@@ -1,6 +1,7 @@
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -283,10 +284,25 @@ def test_receiver_duty_cycle_refuses_an_empty_window_or_garbled_trace():
         lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
 
 
+DRIVER = {"r_out": 41.0, "r_up": 40.0, "r_down": 42.0, "edge_20_80": 32e-12, "launch0": 8.6e-9}
+
+
+class FakeCharacterisation:
+    """Stands for the characterisation: the parameter file is in place, the driver comes back."""
+
+    def __init__(self, corner, report):
+        self.corner = corner
+
+    def run(self):
+        return SimpleNamespace(params={}, driver=DRIVER)
+
+
 @pytest.mark.parametrize("bench, figure", [("model", "model_cpu_s"), ("lane", "lane_cpu_s")])
 def test_bench_cpu_counts_its_own_characterisation(monkeypatch, capsys, tmp_path, bench, figure):
     class FakeCorner:
         folder = tmp_path
+
+    passed = {}
 
     parameters = tmp_path / "model_params.txt"
     parameters.write_text((CASES / "model_params_tt.txt").read_text())
@@ -295,14 +311,15 @@ def test_bench_cpu_counts_its_own_characterisation(monkeypatch, capsys, tmp_path
     monkeypatch.setattr(lane.spice_run, "Corner", FakeCorner)
     monkeypatch.setattr(lane, "built_binary", lambda: "byte_bench")
     monkeypatch.setattr(lane, "cpu_seconds", lambda: next(clock))
-    monkeypatch.setattr(lane.model_bench, "characterise", lambda corner, report: parameters)
+    monkeypatch.setattr(lane, "Characterisation", FakeCharacterisation)
     monkeypatch.setattr(lane.model_bench, "model_bench", lambda *args: None)
-    monkeypatch.setattr(lane, "lane_bench", lambda *args: None)
+    monkeypatch.setattr(lane, "lane_bench", lambda *args: passed.setdefault("driver", args[3]))
     lane.main(["--bench", bench])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["char_cpu_s"]) == pytest.approx(250.0)
     assert "char_reused" not in printed
     assert float(printed[figure]) == pytest.approx(290.0)
+    assert passed.get("driver") is (DRIVER if bench == "lane" else None)
 
 
 def test_bench_refuses_a_garbled_parameter_file(monkeypatch, tmp_path):
@@ -313,6 +330,6 @@ def test_bench_refuses_a_garbled_parameter_file(monkeypatch, tmp_path):
     parameters.write_text((CASES / "model_bad_number.txt").read_text())
     monkeypatch.setattr(lane.spice_run, "Corner", FakeCorner)
     monkeypatch.setattr(lane, "built_binary", lambda: "byte_bench")
-    monkeypatch.setattr(lane.model_bench, "characterise", lambda corner, report: parameters)
+    monkeypatch.setattr(lane, "Characterisation", FakeCharacterisation)
     with pytest.raises(lane.model_bench.ModelBenchError):
         lane.main(["--bench", "model"])
