@@ -94,20 +94,22 @@ SLEW_FACTORS = (0.5, 0.7, 1.0, 1.4, 2.0)
 EDGE_HOLD = 1.0e-9
 
 # Strobe: codes 0 and 127 first, on a coarser time step, only to time the sweep's load
-# switches. The sweep's step sets its delays within about 5 ps of a converged run; a
-# 20 ps step would add 15 ps at code 0.
-STATIC_PERIODS = 5
+# switches. Code 0 takes 2.2 ns at ss_hot, so with three periods the static run showed only two
+# output pulses, the first still disturbed by the start, and failed its drift check. The sweep's
+# 9 ps step keeps every measured code within 2.7 ps of a converged run (trtol 1, 5 ps) at tt and
+# 2.3 ps at ss_hot, where 10 ps left 3.7 ps at tt.
+STATIC_PERIODS = 4
 STATIC_DRAIN = (4e-9, 7e-9)
 STATIC_STEP = 20e-12
 STATIC_DRIFT = 10e-12
-SWEEP_STEP = 10e-12
+SWEEP_STEP = 9e-12
 STATIC_AGREEMENT = 50e-12
 
-# Strobe sweep: every eighth code measured on both clock phases and the rest interpolated. The
-# delay line's steps scatter by 1.7 ps at tt and 2.7 ps at ss_hot about a straight line through
-# the codes either side, whichever spacing up to 16 codes the line is drawn over, so the
-# interpolation adds no more than the scatter of a single measurement.
-SWEEP_CODE_STEP = 8
+# Strobe sweep: every twelfth code measured on both clock phases and the rest interpolated. At
+# the 10 ps step of commit 0216f0e the strobe tables of every code stayed within 1.0 ps of those
+# from every eighth code at tt and 1.3 ps at ss_hot, where every sixteenth code left 2.0 ps at
+# code 8 and every fourteenth 1.7 ps.
+SWEEP_CODE_STEP = 12
 SWEEP_WARMUP = 3
 SWEEP_TAIL = 2
 SWEEP_REPEAT = 3e-12
@@ -456,7 +458,7 @@ class Characterisation:
                 "rise_down_real": float(rise_down[at_real]), "fall_down_real": float(fall_down[at_real]),
                 "output_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
 
-    # strobe delay line and clock split, every eighth code measured
+    # strobe delay line and clock split, every SWEEP_CODE_STEP-th code measured
 
     def strobe_data(self, points, select_lines, stop, step):
         return [pwl_line("in", "in_src", points), f"rin in_src in {dly.STROBE_OHMS}", *select_lines,
