@@ -120,7 +120,7 @@ training-trace: setup logic-build
 	$(PYTHON) doc/plots/training_trace.py build/training-trace/phase0/pass_map.txt doc/training_trace.png
 
 # One bench at the crossed corners of bench/crossed_corners.toml, one corner at a time, outside
-# CI (dly, tx, rx_chain, rx or lane). Every corner runs, and the target fails if any did.
+# CI (dly, tx, rx_chain, rx, lane or model). Every corner runs, and the target fails if any did.
 crossed: setup
 	@mkdir -p build/crossed; failed=""; for corner in $(CROSSED); do \
 	  echo "== $(BENCH) at $$corner"; \

@@ -228,8 +228,8 @@ def settle_time(t, v, start, tolerance, tail, flips=(), kick=0.0, shortest=None)
     The final value is the mean over the checked tail, over which v must itself stay within
     tolerance, or the trace is too short to show the settling. The checked tail is the last
     `tail` seconds of the trace. flips are the instants of events that kick v (receivers
-    changing state); the checked tail starts no earlier than `kick` seconds after the last of
-    them and must then still last `shortest` seconds (tail if None), so no flip falls inside it.
+    changing state). The checked tail then starts no earlier than `kick` seconds after the last
+    of them and must still last `shortest` seconds (tail if None), so no flip falls inside it.
     """
     t, v = checked_trace(t, v)
     flips = np.asarray(flips, dtype=float).ravel()
@@ -237,7 +237,8 @@ def settle_time(t, v, start, tolerance, tail, flips=(), kick=0.0, shortest=None)
         raise MeasureError("flip instants hold NaN or infinity")
     shortest = tail if shortest is None else shortest
     if not (tolerance > 0 and tail > 0 and 0 < shortest <= tail and kick >= 0):
-        raise MeasureError("settling needs a positive tolerance, tail and shortest tail, and a kick of 0 or more")
+        raise MeasureError("settling needs a positive tolerance and tail, a shortest tail within the "
+                           "tail, and a kick of 0 or more")
     begin = t[-1] - tail
     if begin <= start:
         raise MeasureError("settling needs a tail after the start")

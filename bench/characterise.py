@@ -458,7 +458,7 @@ class Characterisation:
                 "rise_down_real": float(rise_down[at_real]), "fall_down_real": float(fall_down[at_real]),
                 "output_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
 
-    # strobe delay line and clock split, every SWEEP_CODE_STEP-th code measured
+    # strobe delay line and clock split over a sweep of the codes
 
     def strobe_data(self, points, select_lines, stop, step):
         return [pwl_line("in", "in_src", points), f"rin in_src in {dly.STROBE_OHMS}", *select_lines,
