@@ -231,8 +231,7 @@ class Characterisation:
         vdd = self.vdd
         bits = np.array([0] * 8 + list(TX_MARKER), dtype=np.uint8)
         stop = deck.CLOCK_START + bits.size / 8 * deck.FRAME + TX_LATENCY_MAX
-        data = [*deck.bench_clocks(vdd), *deck.data_sources(list(bits), vdd, deck.CLOCK_START),
-                *(f"rd{index} d{index}_src d{index} {deck.DATA_OHMS:g}" for index in range(8)),
+        data = [*deck.bench_clocks(vdd), *deck.data_inputs(list(bits), vdd, deck.CLOCK_START),
                 f".csparam tx_stop={stop:.6e}"]
         cpu, waves = self.simulate("char_tx", data)
         currents = spice_run.measures((self.folder / "char_tx.log").read_text(errors="replace"),

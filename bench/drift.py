@@ -16,6 +16,7 @@ import lane  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import model_bench  # noqa: E402
 import spice_run  # noqa: E402
+from characterise import Characterisation  # noqa: E402
 from drift_measure import (bit_slip, highest_choice, highest_trained,  # noqa: E402
                            read_byte_pass_map, sampling_margin)
 from logic_build import built_binary  # noqa: E402
@@ -72,6 +73,7 @@ class Characterised:
     parameters: Path
     cpu_s: float
     figures: list
+    driver: dict
 
 
 def characterised(corner):
@@ -85,13 +87,14 @@ def characterised(corner):
         lines.append(f"{name} = {value:.6g}")
 
     before = cpu_seconds()
-    parameters = model_bench.characterise(corner, report)
+    driver = Characterisation(corner, report).run().driver
+    parameters = Path(corner.folder) / "model_params.txt"
     try:
         read_parameters(parameters)
     except ParameterError as error:
         raise model_bench.ModelBenchError(str(error)) from None
     (Path(corner.folder) / "char_figures.txt").write_text("".join(f"{line}\n" for line in lines))
-    return Characterised(parameters, cpu_seconds() - before, lines)
+    return Characterised(parameters, cpu_seconds() - before, lines, driver)
 
 
 # Highest strobe code
@@ -271,7 +274,7 @@ def main():
 
     # the transistor lane at this supply
     decision = lane_params["sampler_decision"]
-    driver = lane.characterise_driver(corner)
+    driver = lane_char.driver
     start = lane.regulator_start(corner)
     (folder / "drift_strobe.inc").write_text("\n".join(strobe_include(skew)) + "\n")
     figures = lane.run_lane(corner, strobe_code, offset_codes, decision, driver, start, fixed=DECK)

@@ -23,9 +23,8 @@ import spice_run  # noqa: E402
 from logic_build import BuildError, built_binary  # noqa: E402
 from measure import (Figures, MeasureError, align, arrival, bit_errors, boundary_crossings,  # noqa: E402
                      checked_trace, crossings, decodable_eye, designed_bits, energy_per_bit,
-                     eye_height, eye_width, first_bit_time, interleave_words, mean_phase,
-                     phase_offset, prbs7, read_wrdata, sample_at_edges, sampling_edges,
-                     transition_times, word_decision_edges)
+                     eye_height, eye_width, interleave_words, mean_phase, phase_offset, prbs7,
+                     read_wrdata, sample_at_edges, sampling_edges, word_decision_edges)
 from model.budget import link_budget  # noqa: E402
 from model.params import ParameterError, read_parameters  # noqa: E402
 from rx_measure import duty_cycle_error, edge_delays  # noqa: E402
@@ -62,73 +61,6 @@ NEIGHBOUR_PINS = (2, 4)
 
 def emit(name, value):
     print(f"{name} = {value:.6g}", flush=True)
-
-
-# Driver edge, output impedance and launch time
-
-def driver_deck(corner, bits, stop):
-    lines = deck.transmit_side(corner, "* lane: transmitter characterisation", bits)
-    lines += [
-        "xtx d0 d1 d2 d3 d4 d5 d6 d7 ck250 ck250b ck500 ck500b ck1g ck1gb vdd_txd tx_pad vdd_txd 0 dq_tx",
-        "xpad tx_pad vdd_pad 0 interposer_pad",
-        ".control",
-        f"tran 5p {stop:.4e} 0 20p",
-        "set wr_vecnames",
-        "set wr_singlescale",
-        "wrdata driver.txt v(tx_pad)",
-        ".endc",
-        ".end",
-    ]
-    return lines
-
-
-def impedance_deck(corner):
-    """Output resistance at mid-rail, pulling up and pulling down."""
-    vdd = corner.vdd
-    return ["* lane: driver output resistance", *deck.corner_include(corner),
-            f"vdd vdd 0 {vdd}",
-            "xup vdd vdd up_pad vdd 0 tx_driver", f"vup up_pad 0 {vdd / 2}",
-            "xdown 0 vdd down_pad vdd 0 tx_driver", f"vdown down_pad 0 {vdd / 2}",
-            ".control", "op",
-            f"let rup = {vdd / 2} / i(vup)",
-            f"let rdown = {vdd / 2} / i(vdown)",
-            "echo \"r_up = $&rup\"",
-            "echo \"r_down = $&rdown\"",
-            ".endc", ".end"]
-
-
-def characterise_driver(corner):
-    path = corner.folder / "impedance.sp"
-    path.write_text("\n".join(impedance_deck(corner)) + "\n")
-    spice_run.run(path, corner.folder)
-    values = spice_run.measures((corner.folder / "impedance.log").read_text(), ["r_up", "r_down"])
-    r_up, r_down = abs(values["r_up"]), abs(values["r_down"])
-
-    # The first bit leaves about 6 ns after the first frame is taken (8 ns at ss_hot), and
-    # the launch time needs 24 bits after the serialiser has settled.
-    bits = list(prbs7(8 * 6, seed=0x55))
-    start = deck.CLOCK_START + 2 * deck.FRAME
-    stop = start + 28 * UI
-    path = corner.folder / "driver.sp"
-    path.write_text("\n".join(driver_deck(corner, bits, stop)) + "\n")
-    spice_run.run(path, corner.folder, outputs=["driver.txt"])
-    check_node_names(corner.folder / "driver.log")
-
-    waves = read_wrdata(corner.folder / "driver.txt")
-    t, pad = waves.time, waves.vector("v(tx_pad)")
-    late = t > start
-    rising, falling = transition_times(t[late], pad[late], 0.2 * corner.vdd, 0.8 * corner.vdd, UI)
-    if rising.size == 0 or falling.size == 0:
-        raise MeasureError("the driver output never switched both ways")
-    edges = np.concatenate((rising, falling))
-
-    # launch time of the first bit sent
-    launch0, errors = first_bit_time(t, pad, corner.vdd / 2, np.array(bits, dtype=np.uint8), start, UI,
-                                     min_overlap=24)
-    if errors:
-        raise MeasureError(f"serialiser output does not carry the sent bits ({errors} errors)")
-    return {"r_out": (r_up + r_down) / 2, "r_up": r_up, "r_down": r_down,
-            "edge_20_80": float(np.mean(edges)), "launch0": launch0}
 
 
 # VDDR loop start
@@ -422,16 +354,14 @@ def lane_figures(waves, driver, sent, vdd, decision):
     return figures
 
 
-def run_lane(corner, strobe_code, offset_codes, decision, driver=None, start=None, fixed=deck.LANE_DECK):
+def run_lane(corner, strobe_code, offset_codes, decision, driver, start=None, fixed=deck.LANE_DECK):
     """The whole lane at a strobe delay code and the DQ receivers' offset codes.
 
     offset_codes is a lane_deck.OffsetCodes. decision is the sampler's decision instant after
-    its clock crossing (s). The driver and the VDDR loop start are characterised here unless
-    given. fixed is the committed deck, bench/lane.sp or one that includes the same files.
+    its clock crossing (s). driver holds the DQ driver's figures from the characterisation's
+    transmitter part. The VDDR loop start is found here unless given. fixed is the committed deck, bench/lane.sp or one that includes the same files.
     Returns the lane's figures in print order.
     """
-    if driver is None:
-        driver = characterise_driver(corner)
     if start is None:
         start = regulator_start(corner)
 

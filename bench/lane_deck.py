@@ -36,31 +36,6 @@ class OffsetCodes(NamedTuple):
     others: int
 
 
-def includes(corner):
-    """The corner's header and cells, the parents and the channel, for the short decks.
-
-    The characterisation's decks take the supply from the header's vdd parameter.
-    """
-    lines = [f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {ROOT / 'spice' / (name + '.sp')}" for name in PARENTS]
-    lines.append(f".include {ROOT / 'channel' / 'interposer.sp'}")
-    return lines
-
-
-def supplies(vdd):
-    """One source for each part of the slice, so energy can be split."""
-    names = {
-        "vtxd": "vdd_txd",     # data serialiser and driver
-        "vtxs": "vdd_txs",     # strobe mux and driver
-        "vrxd": "vdd_rxd",     # data receiver chain of the victim bit
-        "vrxs": "vdd_rxs",     # strobe receiver, delay line, clock split, divider
-        "vreg": "vdd_reg",     # VDDR loop, with every first stage it feeds
-        "vload": "vdd_load",   # the seven other bits' receive chains
-        "vpad": "vdd_pad",     # ESD diodes
-    }
-    return [f"{source} {node} 0 {vdd}" for source, node in names.items()]
-
-
 def _seconds(value):
     """A time as bench/lane.sp writes it: ns or ps, without trailing zeros."""
     if abs(value) >= 1e-9 or value == 0:
@@ -87,12 +62,6 @@ def bench_clocks(vdd="{vsupply}"):
         lines += clock(name, name, period, delay, vdd)
         lines += clock(name + "b", name + "b", period, delay, vdd, inverted=True)
     return lines
-
-
-def transmit_side(corner, title, bits):
-    """Title, models, cells, supplies, bench clocks and the data inputs of a short deck."""
-    return [title, *includes(corner), *supplies(corner.vdd), *bench_clocks(str(corner.vdd)),
-            *data_inputs(bits, corner.vdd, CLOCK_START)]
 
 
 def pwl(times_values):

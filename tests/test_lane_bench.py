@@ -224,15 +224,6 @@ def test_short_decks_drive_the_serialiser_inputs_through_their_impedance():
     assert sources == {f"d{index}_src" for index in range(8)}
 
 
-def test_short_decks_keep_the_headers_supply_parameter(tmp_path):
-    class Corner:
-        header = tmp_path / "header.spice"
-        netlist = tmp_path / "cells.spice"
-
-    lines = deck.includes(Corner)
-    assert lines[:2] == [f".include {Corner.header}", f".include {Corner.netlist}"]
-
-
 def delayed_square(t, edges, rise_delay, fall_delay, low, high):
     """A waveform that switches at each edge (rising first), each switch delayed by its sense."""
     v = np.full_like(t, low)
