@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice_run  # noqa: E402
-from cal_measure import (bracket_steps, code_bits, code_of_step, count_words,  # noqa: E402
+from measure.calibration import (bracket_steps, code_bits, code_of_step, count_words,  # noqa: E402
                          filled_after, last_flip, opposite_bits, read_probes, read_start,
                          trip_step)
 from measure import MeasureError, read_wrdata  # noqa: E402

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from char_measure import offset_step
+from measure.characterisation import offset_step
 from measure import MeasureError
 
 VREF = 0.6

@@ -14,14 +14,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dly  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import spice_run  # noqa: E402
-from char_measure import (code_table, dac_lsb, decision_instant, delays_after,  # noqa: E402
+from measure.characterisation import (code_table, dac_lsb, decision_instant, delays_after,  # noqa: E402
                           delays_before, droop, format_params, launch_duty, level_at, on_slew_grid,
                           output_resistance, passing_time, plan_sweep, pulse_jump, repeat_spread,
                           sampled_response, sampler_decisions, settle_time, slope_at,
                           slowest_settling, state_flips, sweep_codes, sweep_crossing,
                           threshold_from_drop)
 from char_program import ReceiverProgram, State  # noqa: E402
-from dly_measure import load_positions, paired_delays, read_waves  # noqa: E402
+from measure.delay_line import load_positions, paired_delays, read_waves  # noqa: E402
 from measure import (MeasureError, crossings, first_bit_time, mean_phase,  # noqa: E402
                      phase_offset, transition_times)
 

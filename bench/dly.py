@@ -9,10 +9,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice_run  # noqa: E402
-from dly_measure import (StrobeEdges, antiphase_skew, code_steps, duty_errors,  # noqa: E402
+from measure.delay_line import (StrobeEdges, antiphase_skew, code_steps, duty_errors,  # noqa: E402
                          load_positions, narrowest_pulse, paired_delays, read_waves,
                          strobe_edges)
-from char_measure import passing_time  # noqa: E402
+from measure.characterisation import passing_time  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 
 CODES = 128

@@ -13,11 +13,12 @@ sys.path.insert(0, str(BENCH))
 sys.path.insert(0, str(BENCH.parent))
 
 import lane  # noqa: E402
+from measure import lane as lane_measure  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import model_bench  # noqa: E402
 import spice_run  # noqa: E402
 from characterise import Characterisation  # noqa: E402
-from drift_measure import (bit_slip, highest_choice, highest_trained,  # noqa: E402
+from measure.drift import (bit_slip, highest_choice, highest_trained,  # noqa: E402
                            read_byte_pass_map, sampling_margin)
 from logic_build import built_binary  # noqa: E402
 from measure import MeasureError, eye_width, read_wrdata  # noqa: E402
@@ -218,20 +219,20 @@ def expected_offsets(training_char, lane_char, model, strobe_changes):
 def lane_margins(folder, driver, figures, vdd, decision, slips):
     """Each sampler's margin to the nearer eye edge (s) over the lane's compared bits.
 
-    The window, the eye and the decision instants are those of lane.lane_figures. slips holds
+    The window, the eye and the decision instants are those of measure.lane.lane_figures. slips holds
     each sampler's whole UIs away from the bit it was trained on.
     """
     waves = read_wrdata(Path(folder) / "lane.txt")
     t = waves.time
     t0 = driver["launch0"] - figures["prbs_lag"] * UI
-    t1 = t0 + lane.COMPARED * UI + lane.RX_WINDOW
+    t1 = t0 + lane_measure.COMPARED * UI + lane_measure.RX_WINDOW
     data = waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)")
     eye = eye_width(t, data, UI, 0.0, t0, t1)
     if abs(eye.width / UI - figures["eye_width_ui"]) > 1e-9:
         raise MeasureError("the eye measured for the margins differs from the lane's")
     margins = {}
     for side, clock in (("even", "clke"), ("odd", "clko")):
-        instants = lane.sampling_times(t, waves.vector(f"v({clock})"), vdd, t0, t1) + decision
+        instants = lane_measure.sampling_times(t, waves.vector(f"v({clock})"), vdd, t0, t1) + decision
         margins[side] = sampling_margin(instants, eye.centre, eye.width, UI, slips[side])
     return margins
 

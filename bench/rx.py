@@ -7,7 +7,7 @@ import statistics
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import rx_measure as measure  # noqa: E402
+from measure import receiver as measure  # noqa: E402
 import spice_run  # noqa: E402
 from measure import prbs7, read_wrdata  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402

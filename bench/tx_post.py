@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dly_measure import duty_errors  # noqa: E402
+from measure.delay_line import duty_errors  # noqa: E402
 from measure import MeasureError, crossings, first_bit_time, read_wrdata, transition_times  # noqa: E402
 
 UI = 500e-12

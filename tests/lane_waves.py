@@ -5,6 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 import lane
+from measure import lane as lane_measure
 from measure import Waves
 
 UI = lane.UI
@@ -77,7 +78,7 @@ def isolated_bits(sent, first, count, number):
     return chosen[:number]
 
 
-def build(dropped=0, slip=0, late=None, compared=lane.COMPARED, load_after=LOAD_AFTER, hold=0.0):
+def build(dropped=0, slip=0, late=None, compared=lane_measure.COMPARED, load_after=LOAD_AFTER, hold=0.0):
     """A lane whose output loses `dropped` isolated bits, whose words slip by `slip` bits, and
     whose output edges in `late` (boundary index: extra delay) come late. clk4 rises load_after
     past a clke edge, and a word takes the shift on the last clke edge at least hold before it."""
@@ -97,7 +98,7 @@ def build(dropped=0, slip=0, late=None, compared=lane.COMPARED, load_after=LOAD_
     clko = clock(t, odd_edges[0], 2 * UI)
     load_first = even_edges[even_edges > lane.deck.CLOCK_START][0] + load_after
     loads = np.arange(load_first, stop, 8 * UI)
-    loads = loads[loads + lane.WORD_READ <= t[-1]]
+    loads = loads[loads + lane_measure.WORD_READ <= t[-1]]
     clk4 = clock(t, load_first, 8 * UI)
 
     out = sent.copy()

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
-import char_measure as cm  # noqa: E402
+from measure import characterisation as cm  # noqa: E402
 from characterise import ramp_points  # noqa: E402
 from measure import MeasureError  # noqa: E402
 

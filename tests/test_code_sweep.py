@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import code_sweep  # noqa: E402
+from measure import Figures  # noqa: E402
 
 
 def test_codes_around_the_chosen_one():
@@ -39,7 +40,7 @@ def test_table_lists_codes_in_order_with_failures():
 
 
 def test_a_lane_with_an_unmeasured_figure_is_a_failed_row(monkeypatch, tmp_path):
-    figures = code_sweep.lane.Figures()
+    figures = Figures()
     figures["prbs_errors"] = 18
     figures.fail("sampling_even_ui", "no phase decides every compared bit")
     monkeypatch.setattr(code_sweep.lane, "run_lane", lambda *args: figures)

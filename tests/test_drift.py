@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import drift  # noqa: E402
 import spice_run  # noqa: E402
-from drift_measure import (closed_runs, highest_choice, highest_trained, read_byte_pass_map,  # noqa: E402
+from measure.drift import (closed_runs, highest_choice, highest_trained, read_byte_pass_map,  # noqa: E402
                            sampling_margin, training_choice)
 from measure import MeasureError  # noqa: E402
 
@@ -188,12 +188,12 @@ def test_skews_fold_into_one_ui():
 @pytest.mark.parametrize("expected, measured, slip", [(0.05, -0.1, 0), (0.7, -0.3, 1), (-0.62, 0.4, -1),
                                                      (1.3, 0.25, 1)])
 def test_slip_brings_the_offset_nearest_the_expected(expected, measured, slip):
-    from drift_measure import bit_slip
+    from measure.drift import bit_slip
     assert bit_slip(expected, measured) == slip
 
 
 def test_slip_outside_one_ui_fails():
-    from drift_measure import bit_slip
+    from measure.drift import bit_slip
     with pytest.raises(MeasureError):
         bit_slip(0.2, 0.6)
     with pytest.raises(MeasureError):

@@ -9,8 +9,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 import lane  # noqa: E402
+from measure import lane as lane_measure  # noqa: E402
 import lane_deck as deck  # noqa: E402
-from measure import MeasureError, prbs7  # noqa: E402
+from measure import Figures, MeasureError, prbs7  # noqa: E402
 from model.budget import link_budget  # noqa: E402
 from model.params import read_parameters  # noqa: E402
 from model_bench import LaneTraining  # noqa: E402
@@ -119,16 +120,16 @@ def test_worst_deviation_keeps_its_sign(peak, expected):
     t = np.linspace(0, 10e-9, 1001)
     v = 0.6 + 0.01 * np.sin(2 * np.pi * t / 2e-9)
     v[500] = 0.6 + peak
-    assert lane.worst_deviation(t, v, 0.6, 1e-9, 9e-9) * 1e3 == pytest.approx(expected)
+    assert lane_measure.worst_deviation(t, v, 0.6, 1e-9, 9e-9) * 1e3 == pytest.approx(expected)
 
 
 def test_worst_deviation_ignores_points_outside_the_window():
     t = np.linspace(0, 10e-9, 1001)
     v = np.full_like(t, 0.6)
     v[50] = 0.9
-    assert lane.worst_deviation(t, v, 0.6, 1e-9, 9e-9) == 0.0
+    assert lane_measure.worst_deviation(t, v, 0.6, 1e-9, 9e-9) == 0.0
     with pytest.raises(MeasureError):
-        lane.worst_deviation(t, v, 0.6, 11e-9, 12e-9)
+        lane_measure.worst_deviation(t, v, 0.6, 11e-9, 12e-9)
 
 
 # sampling instants
@@ -136,14 +137,14 @@ def test_worst_deviation_ignores_points_outside_the_window():
 @pytest.mark.parametrize("decision, expected", [(0.0, -0.2), (40e-12, -0.12)])
 def test_sampling_offset_adds_the_decision_instant(decision, expected):
     edges = 3e-9 + np.arange(20) * 1e-9 + 100e-12
-    assert lane.sampling_offset(edges, decision, 200e-12) == pytest.approx(expected)
+    assert lane_measure.sampling_offset(edges, decision, 200e-12) == pytest.approx(expected)
 
 
 def test_sampling_offset_later_is_positive():
     edges = 3e-9 + np.arange(20) * 1e-9 + 300e-12
-    assert lane.sampling_offset(edges, 0.0, 200e-12 + 4 * UI) == pytest.approx(0.2)
+    assert lane_measure.sampling_offset(edges, 0.0, 200e-12 + 4 * UI) == pytest.approx(0.2)
     with pytest.raises(MeasureError):
-        lane.sampling_offset(np.array([]), 0.0, 200e-12)
+        lane_measure.sampling_offset(np.array([]), 0.0, 200e-12)
 
 
 # trained codes
@@ -248,7 +249,7 @@ def duty_cycle_case(rise_delay, fall_delay):
                                                   (700e-12, 600e-12, 100e-12)])
 def test_receiver_duty_cycle_known_answers(rise, fall, expected):
     t, pad, out = duty_cycle_case(rise, fall)
-    assert lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9) == pytest.approx(expected, abs=1.5e-12)
+    assert lane_measure.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9) == pytest.approx(expected, abs=1.5e-12)
 
 
 def test_receiver_duty_cycle_takes_pad_edges_in_the_window_alone():
@@ -256,23 +257,23 @@ def test_receiver_duty_cycle_takes_pad_edges_in_the_window_alone():
     late = t > 12e-9
     out = np.where(late, -1.2, out)
     with pytest.raises(MeasureError, match="has no output edge after it"):
-        lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
-    assert lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 11e-9) == pytest.approx(20e-12, abs=1.5e-12)
+        lane_measure.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
+    assert lane_measure.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 11e-9) == pytest.approx(20e-12, abs=1.5e-12)
 
 
 def test_receiver_duty_cycle_refuses_a_late_output():
     t, pad, out = duty_cycle_case(1100e-12, 1050e-12)
     with pytest.raises(MeasureError, match="past the"):
-        lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
+        lane_measure.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
 
 
 def test_receiver_duty_cycle_refuses_an_empty_window_or_garbled_trace():
     t, pad, out = duty_cycle_case(460e-12, 440e-12)
     with pytest.raises(MeasureError, match="no rising pad edge"):
-        lane.receiver_duty_cycle(t, pad, out, 1.2, 18e-9, 19e-9)
+        lane_measure.receiver_duty_cycle(t, pad, out, 1.2, 18e-9, 19e-9)
     pad[5000] = np.nan
     with pytest.raises(MeasureError):
-        lane.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
+        lane_measure.receiver_duty_cycle(t, pad, out, 1.2, 1e-9, 15e-9)
 
 
 DRIVER = {"r_out": 41.0, "r_up": 40.0, "r_down": 42.0, "edge_20_80": 32e-12, "launch0": 8.6e-9}
@@ -306,7 +307,7 @@ def test_bench_cpu_counts_its_own_characterisation(monkeypatch, capsys, tmp_path
     monkeypatch.setattr(lane.model_bench, "model_bench", lambda *args: None)
     def lane_bench(*args):
         passed["driver"] = args[3]
-        return lane.Figures()
+        return Figures()
 
     monkeypatch.setattr(lane, "lane_bench", lane_bench)
     lane.main(["--bench", bench])

@@ -9,6 +9,7 @@ sys.path.insert(0, str(TESTS.parent / "bench"))
 sys.path.insert(0, str(TESTS))
 
 import lane  # noqa: E402
+from measure import lane as lane_measure  # noqa: E402
 import lane_waves  # noqa: E402
 from measure import MeasureError, Waves, eye_width  # noqa: E402
 
@@ -16,7 +17,7 @@ UI = lane.UI
 
 
 def figures_of(run, waves=None):
-    return lane.lane_figures(waves or run.waves, run.driver, run.sent, lane_waves.VDD, lane_waves.DECISION)
+    return lane_measure.lane_figures(waves or run.waves, run.driver, run.sent, lane_waves.VDD, lane_waves.DECISION)
 
 
 def transitions(sent, first, count):
@@ -53,7 +54,7 @@ def test_a_clean_lane_prints_every_figure(clean, clean_figures):
 
 
 def test_the_designed_lag_follows_the_words_sources(clean, clean_figures):
-    received = lane.received_bits(clean.waves, lane_waves.VDD)
+    received = lane_measure.received_bits(clean.waves, lane_waves.VDD)
     np.testing.assert_array_equal(received.bits[-127:], clean.sent[clean.sources[-127:]])
     assert clean_figures["prbs_designed_lag"] == -int(clean.sources[-127])
 
@@ -85,7 +86,7 @@ def test_dropped_bits_close_the_eye(dropped):
     # the span between crossings still looks wide open
     t0 = run.driver["launch0"] - figures["prbs_lag"] * UI
     data = run.waves.vector("v(xrxv.rxp)") - run.waves.vector("v(xrxv.rxn)")
-    gaps = eye_width(run.waves.time, data, UI, 0.0, t0, t0 + 127 * UI + lane.RX_WINDOW)
+    gaps = eye_width(run.waves.time, data, UI, 0.0, t0, t0 + 127 * UI + lane_measure.RX_WINDOW)
     assert gaps.width / UI > 0.9
 
 

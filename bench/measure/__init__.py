@@ -1,4 +1,4 @@
-"""Measurements of the lane bench on ngspice waveforms."""
+"""Measurements of the benches on ngspice waveforms."""
 
 from .crossings import crossings, transition_times
 from .energy import EnergyPerBit, energy_per_bit, supply_energy

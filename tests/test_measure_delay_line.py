@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
-from dly_measure import (StrobeEdges, antiphase_skew, code_steps, duty_errors,  # noqa: E402
+from measure.delay_line import (StrobeEdges, antiphase_skew, code_steps, duty_errors,  # noqa: E402
                          load_positions, narrowest_pulse, paired_delays, read_strobe)
 from measure import MeasureError  # noqa: E402
 
@@ -241,7 +241,7 @@ def test_absent_line_fails():
 
 def test_sweep_switches_each_load_after_its_edge_passes():
     import dly
-    from dly_measure import Load
+    from measure.delay_line import Load
 
     # Positions out of order along the line, as in the drawn line's rotation over its stages
     fractions = [0.5] + [0.9] * 63 + [0.1] * 63

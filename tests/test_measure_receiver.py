@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench"))
-import rx_measure as measure  # noqa: E402
+from measure import receiver as measure  # noqa: E402
 
 
 def step_response(threshold, low=0.5, high=0.7, step=0.001, swing=1.2):

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
-from cal_measure import (Probe, Words, bracket_steps, code_bits, code_of_step,  # noqa: E402
+from measure.calibration import (Probe, Words, bracket_steps, code_bits, code_of_step,  # noqa: E402
                          count_words, filled_after, last_flip, opposite_bits, read_probes,
                          read_start, trip_step)
 from measure import MeasureError  # noqa: E402
