@@ -6,7 +6,9 @@ fast process with low temperature and high supply. The specification's ranges (1
 -40 to 125 C) also allow the crossings in between. At 1.14 V some circuits are slower at
 -40 C than at 125 C (the sampler resolving a small input at mid-rail, the delay line's largest
 step), so a slow corner at -40 C can be further out than ss_hot. Before the corners count as
-closed, each block's shortest bench runs once at four crossed corners, outside CI.
+closed, each block's shortest bench runs once at four crossed corners, outside CI. The model and
+lane benches also run at tt, 1.26 V and -40 C (tt_cold_high), where the characterisation once
+stopped in its receiver part, and at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -29,6 +31,12 @@ closed, each block's shortest bench runs once at four crossed corners, outside C
      - 125
      - bcs
      - ff_cold at 1.14 V and 125 C
+   * - tt_cold_high
+     - tt
+     - 1.26
+     - -40
+     - typical
+     -
    * - tt_rc_wcs
      - tt
      - 1.20
@@ -53,12 +61,12 @@ How to run
 The corners and the benches are in ``bench/crossed_corners.toml``, a configuration of the same
 cells and benches as ``signoff/dq_slice.toml``. It lives outside ``signoff/`` because CI runs
 every configuration there. Its rows are the specification's rows that hold at every corner, the
-delay range and step and the lane's eye rows held at every crossing, and bit-error rows for the
-two short benches below. One bench runs at every crossed corner, one corner at a time, with
+delay range and step and the lane's eye rows held at every crossing, the model bench's training
+rows, and bit-error rows for the two short benches below. One bench runs at every crossed corner, one corner at a time, with
 
 .. code-block:: sh
 
-   make crossed BENCH=dly                      # or tx, rx_chain, rx, lane
+   make crossed BENCH=dly                      # or tx, rx_chain, rx, lane, model
    make crossed BENCH=tx CROSSED="ss_cold"     # some corners only
 
 which calls ``signoff sim bench/crossed_corners.toml BENCH --corner C --samples 0 -j 1`` for

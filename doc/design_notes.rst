@@ -1339,14 +1339,17 @@ iterations for the operating point (``itl1``) in place of 100, dynamic gmin step
 VDDR settling in the characterisation at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the VDDR start-up deck on gear, the characterisation at ss, 1.14 V and 125 C on the
-schematic stopped in its receiver part ("still moving by 2.23 mV at the end of the run"). VDDR
-sat at 0.923 V until about 315 ns after enable, then rose by 7 mV within 25 ns and settled back
-to 0.929 V, so the last 0.15 us of the 0.5 us calibration window still held the tail of that
-move. With calibration lasting 0.8 us the same deck showed VDDR within 2 mV of its final value
-from 0.32 us on (scratch copy of the deck, 19 CPU s). The characterisation now holds
-calibration for 0.8 us and drives the pads to mission 0.95 us into the run. The logic's WAIT
-phase lasts 256 word clocks (2 us), so the start-up itself stays inside the architecture's bound.
+With the VDDR start-up deck on gear, the characterisation at ss, 1.14 V and 125 C on the schematic
+stopped in its receiver part ("still moving by 2.23 mV at the end of the run"). VDDR sat at 0.923 V
+until about 315 ns after enable, then rose by 7 mV within 25 ns and settled back to 0.929 V, so the
+last 0.15 us of the 0.5 us calibration window still held the tail of that move. With calibration
+lasting 0.8 us the same deck showed VDDR within 2 mV of its final value from 0.32 us on (scratch
+copy of the deck, 19 CPU s). The characterisation then held calibration for 0.8 us and drove the
+pads to mission 0.95 us into the run. A later merge went back to 0.5 us and 0.65 us. The 7 mV rise
+matches the kick of the eight calibrating receivers flipping together, and the settling check now
+starts after their last flip (Receiver settling after the calibrating receivers' flip). The logic's
+WAIT phase lasts 256 word clocks (2 us), so the start-up itself stays inside the architecture's
+bound.
 
 Sampler placement of the model against the lane
 ------------------------------------------------
@@ -1614,3 +1617,79 @@ The decisions sit near the middle of their designed bits, so the designed lag ha
 UI of margin either way. At ss_hot clk4 rises only 10 to 23 ps before the next clke edge. The
 load still comes ahead of that edge's shift there, because the shift clock's two extra inverters
 delay the shift, but that is the margin the word framing has at the slow corner.
+
+
+Receiver settling after the calibrating receivers' flip
+-------------------------------------------------------
+
+At tt, 1.26 V and -40 C the characterisation stopped in its receiver part ("receiver failed: still
+moving by 3.76 mV at the end of the run"). We reproduced it with the transmitter, line and
+receiver parts of commit 2e0ba1d on the sign-off netlist (extracted rx_afe and rx_vddr), with the
+corner's header written by hand. The eight calibrating receivers hold their pads at vref, through
+their drivers and their own calibration switches, so they sit within a fraction of a millivolt of
+their trip point. VDDR had settled to 1.0038 V by 220 ns and then crept up by another 0.15 mV.
+At 382 ns the creep carried all eight across their trip point, their outputs flipped
+together and VDDR rose to 1.0076 V, then settled at 1.0052 V, within 2 mV of it 21 ns after the flip
+and within 0.5 mV after 56 ns. The kick fell inside the checked tail, the last 0.15 us of the 0.5 us
+calibration window. The same flip came at 298 ns at tt and at 325 ns at ss_hot, where its tail
+left 1.81 mV in the checked window.
+
+Driving the calibrating pads a few millivolts off vref would not move the receivers off their trip
+point in this deck. The calibration switches (0.4 kohm at tt) tie the eight pads to vref, whose
+2 kohm source is far weaker than the eight drivers, so vref follows the pads and the receivers
+stay balanced. We did not run that variant.
+
+The receiver deck now records the eight calibrating receivers' outputs, and the settling check
+finds their flips (a sign change through a band of 0.1 VDD). The checked tail starts no earlier
+than 50 ns after the last flip before mission mode and must still last 50 ns, or the part fails
+and names the flip's time. VDDR must stay within 2 mV over that tail, and the settling time still
+runs from enable to VDDR's last exit from the 2 mV band around the tail's mean, so a late kick
+lengthens it. On the same netlist the receiver part then passed at tt, 1.26 V and -40 C with
+``vddr_settle`` at 397 ns, against the 2 us of the logic's WAIT phase. At tt the tail is unchanged
+and every figure of the part came out the same. At ss_hot the tail now starts at 375 ns, and the
+calibration level moved from 0.9295 V to 0.9293 V, with the settling time and the mission level
+unchanged.
+
+
+Strobe characterisation on fewer codes
+--------------------------------------
+
+The strobe part now measures every twelfth code in place of every eighth, with four static
+periods in place of five and a 9 ps step in place of 10 ps. The choices and their runs are in the
+strobe characterisation document. Four settings failed on the way, all in scratch runs of the
+strobe part of commit 0216f0e on the sign-off netlist.
+
+Three static periods at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With three static periods the static run stopped at ss_hot ("code 0: delay still moving
+(-25.6 ps)"). Code 0 takes 2.2 ns there, more than two strobe periods, and the first output pulse
+after the start is lost, so three input edges gave two output pulses and the first of them still
+carried the start. Four periods passed at both corners, and the sweep's tables with three or four
+static periods differed by at most 0.02 ps at tt, since the static run only times the switches.
+
+Pulse check on moves of sixteen codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every sixteenth code the sweep stopped at ss_hot ("clko lost or gained a pulse near period
+3"). The check took any change of more than a quarter period between neighbouring periods as a lost
+or gained pulse, and a move of sixteen codes adds 324 to 337 ps at ss_hot. The check now subtracts
+the change that the move should give, the line's mean step from the static run times the loads on
+at each edge, and keeps the quarter period on what is left. In the failed run what was left
+stayed within 20 ps, and a lost pulse still shows as a whole period.
+
+Sixteen codes at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Every sixteenth code kept the tables within 0.9 ps of the eighth-code ones at tt, but at ss_hot
+code 8 came out 2.0 ps off, against the 1.5 ps we allowed. Code 8 sits on one of the line's
+outliers, which an interpolation over sixteen codes cannot follow. Every fourteenth code left
+1.7 ps there and every twelfth 1.3 ps, so the sweep measures every twelfth code.
+
+Coarse time steps
+~~~~~~~~~~~~~~~~~
+
+A 40 ps step in the static run stopped it at tt ("code 0: delay still moving (28.9 ps)"), so the
+static run keeps 20 ps. The sweep's 10 ps step put the measured codes up to 3.7 ps later than a
+run at trtol 1 and 5 ps at tt, more than the 3 ps we hold them to, and 9 ps keeps them within
+2.7 ps.

@@ -19,10 +19,12 @@ Results
 
 The four runs are ``make drift`` at commits 92ba910 (sf_hot_high), c815066 (sf_hot_low), 0f5f2af
 (ss_hot_high) and 207933c (ss_hot_low), on the schematic. Their characterisation held the byte in
-calibration for 0.8 us before mission mode, because VDDR rang past the settling check's 2 mV at ss,
-1.14 V and 125 C under trap integration. The project's characterisation keeps 0.5 us and integrates
-its VDDR start-up with gear instead (design notes, Trap integration on the extracted receiver), so
-a rerun of ``make drift`` now characterises with the shorter calibration.
+calibration for 0.8 us before mission mode, because at ss, 1.14 V and 125 C VDDR jumped by 7 mV
+about 315 ns after enable and its recovery failed the settling check's 2 mV in a 0.5 us window. The
+jump matches the kick of the eight calibrating receivers flipping together, which comes at 325 ns
+at ss_hot on the extracted receiver. The project's characterisation keeps 0.5 us and starts the
+checked tail after their last flip instead (design notes, Receiver settling after the calibrating
+receivers' flip), so a rerun of ``make drift`` now characterises with the shorter calibration.
 
 Every run carried its 127 compared bits without error, and in every run both samplers had left
 the bit that training centred them on. A PRBS7 comparison aligns the received bits at any lag, so
