@@ -551,3 +551,82 @@ The lane found its operating point and carried the 127 compared bits without err
 that run, on a machine shared with other simulations, which raises the CPU figures. The short
 runs that choose the strobe code took 294 s (delay line against code) and 322 s (lane probe at
 code 0) of the whole bench's CPU.
+
+Model and lane at tt_cold_high and ff_hot
+-----------------------------------------
+
+At tt, 1.26 V and -40 C the characterisation once stopped in its receiver part, because the eight
+calibrating receivers flipped late in calibration and kicked VDDR inside the settling check's
+tail (design notes, Receiver settling after the calibrating receivers' flip). The model and lane
+benches ran at that corner and at ff_hot with
+
+.. code-block:: sh
+
+   make crossed BENCH=model CROSSED="tt_cold_high ff_hot"
+   make crossed BENCH=lane CROSSED="tt_cold_high"
+   make crossed BENCH=lane CROSSED="ff_hot"
+
+at commit b2350f1, on the schematic, the three in parallel. Both benches met every row of the
+configuration at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_cold_high
+     - ff_hot
+   * - Calibrating receivers' flip (ns after the start)
+     - 371
+     - 252
+   * - VDDR in calibration (V)
+     - 1.0053
+     - 0.8899
+   * - VDDR settling (ns)
+     - 389
+     - 313
+   * - Word clocks to train, worst skew case
+     - 2,485
+     - 2,473
+   * - Bits trained
+     - 8
+     - 8
+   * - Byte skew sweep, largest distance from the common-eye centre (UI)
+     - 0.014
+     - 0.020
+   * - Strobe code, offset codes (victim, neighbours, other bits)
+     - 34, 0, 0, 0
+     - 34, 2, 2, 2
+   * - PRBS7 errors, 127 bits compared
+     - 0
+     - 0
+   * - Eye width at the sampler input (UI)
+     - 0.931
+     - 0.939
+   * - Even and odd sampler from the eye centre (UI)
+     - -0.022, -0.019
+     - +0.020, -0.017
+   * - Pad eye height (mV)
+     - 1,260
+     - 1,138
+   * - Energy (pJ/bit)
+     - 4.00
+     - 3.42
+   * - VDDR in the lane (V)
+     - 0.998
+     - 0.882
+   * - Model eye width against the lane's (%)
+     - 5.1
+     - 1.0
+   * - Model bench CPU (s)
+     - 208
+     - 135
+   * - Lane bench CPU (s)
+     - 1,054
+     - 798
+
+At tt_cold_high VDDR moved by 3.45 mV within the last 0.15 us of calibration after the flip, which
+the former check took as still moving. The checked tail now starts 50 ns after the flip. At ff_hot
+the flip comes early enough to leave the former tail alone (0.66 mV). The CPU figures are the
+benches' own (``model_cpu_s``, ``lane_cpu_s``) on the 8-core machine that other simulations
+shared, so they read up to 1.6 times high.
+
