@@ -51,11 +51,9 @@ sampling offsets, pad eye height and energy within 0.001 UI, 0.1 mV and 0.01 % o
   so only a few bits run ahead of the compared ones.
 
 The lane bench's ``lane_cpu_s`` is now the whole bench: the characterisation, the training on
-the model, the driver and VDDR loop runs and the deck (``deck_cpu_s``). The model and lane benches
-at one corner share the characterisation through a cache under ``build/characterisation/``, and a
-bench that takes it from there counts its recorded CPU (``char_cpu_s``, with ``char_reused``
-printed beside it), so the cache saves machine time in a sign-off run but never lowers a bench's
-figure. With the lane on the default solver, the lane bench took these CPU seconds (schematic,
+the model, the driver and VDDR loop runs and the deck (``deck_cpu_s``). When the runs below were
+made, the model and lane benches at one corner shared the characterisation through a cache, which
+has since been removed (see "Benches sharing one characterisation"). With the lane on the default solver, the lane bench took these CPU seconds (schematic,
 ``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1``, runs lane-C, with up to
 three other lane runs and other simulations on the machine):
 
@@ -1693,3 +1691,22 @@ A 40 ps step in the static run stopped it at tt ("code 0: delay still moving (28
 static run keeps 20 ps. The sweep's 10 ps step put the measured codes up to 3.7 ps later than a
 run at trtol 1 and 5 ps at tt, more than the 3 ps we hold them to, and 9 ps keeps them within
 2.7 ps.
+
+Benches sharing one characterisation
+------------------------------------
+
+The model and lane benches at a corner, the code sweep and the drift bench used to read one
+characterisation from a cache under ``build/characterisation/``, keyed by a hash of what it read.
+Whichever bench ran first made it, and the others printed its figures again as their own. The key
+left out the kit's model cards and the simulator, and the release run of commit 90eaf50 took the
+entry that CI's run had made minutes before, so it showed nothing that CI had not. A bench that
+prints a figure must have measured it in its own run.
+
+The cache and everything that read or wrote it are gone. Every bench characterises the corner in
+its own run folder, and nothing a bench writes outlives its run. The characterisation now costs
+in both the model and the lane bench, so it was made cheaper. The strobe sweep measures every
+twelfth code (the strobe characterisation document has the comparison), and the lane takes the
+driver's output resistance, edge and launch time from the characterisation's transmitter part
+rather than from two decks of its own. The circuit fault ``odd_clock_from_even`` reruns a model
+bench at every corner of its row, so it now aims at ``training_bits_tt``, the same figure and
+limit as ``training_bits`` at tt alone, and costs one model bench in place of five.
