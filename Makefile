@@ -121,7 +121,7 @@ training-trace: setup logic-build
 
 # One bench at the crossed corners of bench/crossed_corners.toml, one corner at a time, outside
 # CI (dly, tx, rx_chain, rx, lane or model). Every corner runs, and the target fails if any did.
-crossed: setup
+crossed: setup extracted
 	@mkdir -p build/crossed; failed=""; for corner in $(CROSSED); do \
 	  echo "== $(BENCH) at $$corner"; \
 	  /usr/bin/time -f "cpu_s = %U user, %S system" -o build/crossed/$(BENCH)-$$corner.cpu \

@@ -6,9 +6,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Targets that simulate through signoff/dq_slice.toml, which names the drawn blocks' extraction
+# Targets that simulate through signoff/dq_slice.toml or bench/crossed_corners.toml, which name the
+# drawn blocks' extraction
 BENCH_TARGETS = ("lane", "model", "rx", "rx-mismatch", "droop", "dly", "cal", "code-sweep", "logic",
-                 "reset", "flow")
+                 "reset", "flow", "crossed")
 
 
 @pytest.fixture(scope="module")
@@ -44,13 +45,14 @@ def test_bench_target_builds_the_drawn_blocks_first(clean_tree, target):
     drawn = first(lines, "klayout -zz -r layout/rx_layout.py")
     extracted = first(lines, "signoff extract layout/extract.toml")
     reduced = first(lines, "layout/reduce_extracted.py")
-    simulated = first(lines, "signoff/dq_slice.toml")
+    simulated = min(index for index, line in enumerate(lines)
+                    if "signoff/dq_slice.toml" in line or "bench/crossed_corners.toml" in line)
     assert drawn < extracted < reduced < simulated
 
 
 def test_a_target_without_the_extraction_is_caught(clean_tree):
-    # crossed runs the schematic through its own configuration, so it draws nothing
-    lines = planned(clean_tree, "crossed")
+    # drift runs the schematic through its own configuration, so it draws nothing
+    lines = planned(clean_tree, "drift")
     assert not any("layout/rx_layout.py" in line for line in lines)
     with pytest.raises(AssertionError):
         first(lines, "signoff extract")
