@@ -307,12 +307,12 @@ on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make lane` | Installs the Python packages, characterises the blocks at tt (or takes the model bench's characterisation of the same netlist), trains a model copy of the lane bit with the logic, runs the transistor lane at the codes found and prints its figures and rows, about 25 minutes on one core. `make lane CORNER=ss_hot` runs another corner. |
+| `make lane` | Installs the Python packages, draws and extracts the receiver, builds the logic bench, characterises the blocks at tt in the bench's own run folder, trains a model copy of the lane bit with the logic, runs the transistor lane at the codes found and prints its figures and rows, about 20 minutes on one core. `make lane CORNER=ss_hot` runs another corner. |
 | `make test` | What CI runs: `make logic-build`, `make layout` and `make extracted`, the project's own tests, `signoff lock`, then `signoff run` on every configuration in `signoff/` (`rx_layout.toml` and `dq_slice.toml`), failing on FAIL or ERROR. |
 | `make layout` | Draws rx_afe and rx_vddr from the kit's PCells with `layout/rx_layout.py` into `build/gds/`. |
 | `make extracted` | Magic's extraction of both blocks (`layout/extract.toml`), reduced by `layout/reduce_extracted.py` into `build/pex/`, the netlists that both configurations simulate. |
 | `make logic-build` | Builds the logic bench's testbench with the logic and the model in Verilator (`build/logic-build/`, about 40 s), which the logic, model and lane benches and the tests share. It rebuilds only when the sources' hash differs from the stamp beside the binary, and a bench fails on a missing or stale binary. |
-| `make rx`, `make dly`, `make cal`, `make model` | The receiver, delay-line, calibration and model benches at one corner. |
+| `make rx`, `make dly`, `make cal`, `make model` | The receiver, delay-line, calibration and model benches at one corner. Every target that simulates through a configuration builds the drawn receiver's extraction first. |
 | `make logic`, `make reset` | The logic bench (training around the model, the case that must end in FAIL, user words at every divider phase) and the reset test with random initial state. |
 | `make flow` | The logic through OpenROAD-flow-scripts on ihp-sg13g2 (bench `flow`: synthesis to the routed design, and the slack at the slow and fast Liberty corners with the 5 % derate), at `FLOW_CORES` threads (at most 4 where CI is set), about 20 minutes at 4. |
 | `make logic-unit`, `make rtl-check` | The sequencer's unit testbench, and Yosys with read_slang on the logic (cell count, no latch). |
@@ -331,7 +331,7 @@ on the pending list, `signoff/pending`.
 |---|---|
 | `spice/` | One leaf block a file, and the parents that only wire leaves (`dq_tx`, `dqs_tx`, `tx_serialiser`, `dq_rx`, `dqs_rx`) |
 | `channel/` | The coupled interposer model with its pads |
-| `bench/` | The command benches (`lane.py` for the model and lane benches, `characterise.py`, `rx.py`, `dly.py`, `cal.py`, `droop.py`, `logic.py`, `reset.py`), the short transmitter and receive chain decks (`tx.sp`, `rx_chain.sp`), their measurement code (`measure/`), and the crossed-corner configuration |
+| `bench/` | The decks of every bench (`lane.sp`, `char_*.sp`, `rx_*.sp`, `tx.sp`, `rx_chain.sp` and the rest), the scripts that run them (`lane.py` for the model and lane benches, `characterise.py`, `rx.py`, `dly.py`, `cal.py`, `droop.py`, `logic.py`, `reset.py`), all their measurement code in `measure/`, and the crossed-corner and drift configurations |
 | `layout/` | The layout script of the drawn receiver, the extraction configuration and the netlist reduction |
 | `signoff/` | `dq_slice.toml`, `rx_layout.toml` (the drawn receiver: DRC, LVS, extraction and its threshold row), the copy of the locked limits, and `pending` |
 | `rtl/` | The byte logic in SystemVerilog, one module a file (`files.f` lists them), described in `doc/logic.rst` |
