@@ -3,7 +3,7 @@
 * The lane of bench/lane.sp, with the strobe transmitter on clocks of its own, which
 * drift_strobe.inc delays against the data's so that the strobe sits where training at the byte
 * skew in that file would put it. Run it from a drift bench run folder, where bench/drift.py
-* leaves the lane's four lane_*.inc files and drift_strobe.inc.
+* leaves the lane's five lane_*.inc files and drift_strobe.inc.
 
 .include lane_corner.inc
 .include ../spice/tx_serialiser.sp
@@ -16,15 +16,15 @@
 .include drift_strobe.inc
 .include lane_codes.inc
 .include lane_start.inc
+.include lane_numerics.inc
 
 * Samplers on the high clock sit in evaluate at t = 0, where the node under the input device
 * that is off is held by leakage alone. At ss and -40 C that leaves no operating point, so every
 * node gets 1 pS to ground, which takes under 1 aC from such a node in a 500 ps evaluate phase.
 * The default solver stays, because with KLU gmin stepping found no operating point at ff_cold.
-* trtol 10 in place of 7 takes 15 to 18 % off the deck and moves the sampling instants by at
-* most 0.0044 UI. With the strobe on its own clocks, gmin stepping found no operating point at
+* The lane's time step comes from lane_numerics.inc. With the strobe on its own clocks, gmin stepping found no operating point at
 * sf, 1.14 V and 125 C in the default 100 iterations, and 500 let it converge.
-.options rshunt=1e12 trtol=10 itl1=500
+.options rshunt=1e12 itl1=500
 
 * supplies, one for each part of the slice so energy can be split
 vtxd vdd_txd 0 {vsupply}
@@ -143,7 +143,7 @@ save v(dq_far) v(xrxv.rxp) v(xrxv.rxn) v(clke) v(clko) v(clk4)
 save v(vddr) v(vref) v(xreg.pg)
 save v(qv_e3) v(qv_e2) v(qv_e1) v(qv_e0) v(qv_o3) v(qv_o2) v(qv_o1) v(qv_o0)
 save i(vtxd) i(vtxs) i(vrxd) i(vrxs) i(vreg)
-tran 5p $&lane_stop 0 20p
+tran 5p $&lane_stop 0 $&lane_step
 set wr_vecnames
 set wr_singlescale
 wrdata lane.txt v(dq_far) v(xrxv.rxp) v(xrxv.rxn) v(clke) v(clko) v(clk4) v(vddr) v(vref) v(xreg.pg)

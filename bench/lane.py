@@ -158,7 +158,8 @@ def lane_bits(stop):
     return np.resize(prbs7(127), frames * 8)
 
 
-def write_lane(corner, name, driver, start, bits, stop, strobe_code, offset_codes, fixed=deck.LANE_DECK):
+def write_lane(corner, name, driver, start, bits, stop, strobe_code, offset_codes, fixed=deck.LANE_DECK,
+               numerics=deck.LANE_NUMERICS):
     """The include files of bench/lane.sp and a run deck NAME.sp that takes it (or fixed) whole."""
     folder = corner.folder
     files = {
@@ -166,6 +167,7 @@ def write_lane(corner, name, driver, start, bits, stop, strobe_code, offset_code
         "lane_stimulus.inc": deck.stimulus_include(list(bits), driver, stop, corner.vdd),
         "lane_codes.inc": deck.codes_include(strobe_code, offset_codes),
         "lane_start.inc": deck.start_include(start),
+        "lane_numerics.inc": deck.numerics_include(numerics),
     }
     for file, lines in files.items():
         (folder / file).write_text("\n".join(lines) + "\n")

@@ -1,8 +1,8 @@
 * DQ lane: one data bit and its strobe on transistors, PRBS7 through the coupled channel
 *
 * Run it from a lane bench run folder (build/signoff/.../spec/lane/CORNER), where bench/lane.py
-* leaves the four lane_*.inc files below: corner and cells, patterns, codes, and the VDDR loop's
-* start as node sets.
+* leaves the five lane_*.inc files below: corner and cells, patterns, codes, the VDDR loop's
+* start as node sets, and the time step.
 
 .include lane_corner.inc
 .include ../spice/tx_serialiser.sp
@@ -14,14 +14,14 @@
 .include lane_stimulus.inc
 .include lane_codes.inc
 .include lane_start.inc
+.include lane_numerics.inc
 
 * Samplers on the high clock sit in evaluate at t = 0, where the node under the input device
 * that is off is held by leakage alone. At ss and -40 C that leaves no operating point, so every
 * node gets 1 pS to ground, which takes under 1 aC from such a node in a 500 ps evaluate phase.
 * The default solver stays, because with KLU gmin stepping found no operating point at ff_cold.
-* trtol 10 in place of 7 takes 15 to 18 % off the deck and moves the sampling instants by at
-* most 0.0044 UI.
-.options rshunt=1e12 trtol=10
+* trtol, the integration method and the maximum step come from lane_numerics.inc.
+.options rshunt=1e12
 
 * supplies, one for each part of the slice so energy can be split
 vtxd vdd_txd 0 {vsupply}
@@ -139,7 +139,7 @@ save v(dq_far) v(xrxv.rxp) v(xrxv.rxn) v(clke) v(clko) v(clk4)
 save v(vddr) v(vref) v(xreg.pg)
 save v(qv_e3) v(qv_e2) v(qv_e1) v(qv_e0) v(qv_o3) v(qv_o2) v(qv_o1) v(qv_o0)
 save i(vtxd) i(vtxs) i(vrxd) i(vrxs) i(vreg)
-tran 5p $&lane_stop 0 20p
+tran 5p $&lane_stop 0 $&lane_step
 set wr_vecnames
 set wr_singlescale
 wrdata lane.txt v(dq_far) v(xrxv.rxp) v(xrxv.rxn) v(clke) v(clko) v(clk4) v(vddr) v(vref) v(xreg.pg)

@@ -27,6 +27,18 @@ MID_CODE = 32
 SSO_DELAY = 40e-12
 
 
+class Numerics(NamedTuple):
+    """Time-step setting of the lane's transient: truncation error tolerance, maximum step (s)
+    and integration method."""
+    trtol: float
+    max_step: float
+    method: str = "trap"
+
+
+# The lane's own setting, which bench/lane.sp and bench/drift.sp take from lane_numerics.inc
+LANE_NUMERICS = Numerics(trtol=10, max_step=20e-12)
+
+
 class OffsetCodes(NamedTuple):
     """Offset codes of the lane's DQ receivers. The two neighbours and the five bits with the
     victim's pattern are each one instance in bench/lane.sp, so each group takes one code. The
@@ -213,6 +225,17 @@ def codes_include(strobe_code, offset_codes):
 def start_include(start):
     """The VDDR loop's operating point as node sets."""
     return ["* VDDR loop start"] + [f".nodeset v({node})={value:.6g}" for node, value in start.items()]
+
+
+def numerics_include(numerics):
+    """Tolerance, method and maximum step of the lane's transient."""
+    if numerics.trtol <= 0 or numerics.max_step <= 0:
+        raise ValueError(f"time-step setting {numerics} is not positive")
+    if numerics.method not in ("trap", "gear"):
+        raise ValueError(f"integration method {numerics.method} is neither trap nor gear")
+    return [f"* trtol {numerics.trtol:g}, maximum step {_seconds(numerics.max_step)}, {numerics.method}",
+            f".options trtol={numerics.trtol:g} method={numerics.method}",
+            f".csparam lane_step={numerics.max_step:.4e}"]
 
 
 def run_deck(title, fixed=LANE_DECK):
