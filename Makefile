@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset flow rtl-check training-trace crossed drift test unit signoff lock plots eye-plots margin-plot layout extracted layout-plot clean
+.PHONY: all setup lane lane-reference code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset flow rtl-check training-trace crossed drift test unit signoff lock plots eye-plots margin-plot layout extracted layout-plot clean
 
 all: test
 
@@ -37,6 +37,15 @@ code-sweep: setup logic-build
 	SWEEP_JOBS=$(SWEEP_JOBS) $(SIGNOFF) sim signoff/dq_slice.toml code_sweep --corner tt --samples 0 -j 1 \
 	  --out build/signoff/code-sweep > build/code-sweep.log 2>&1; status=$$?; cat build/code-sweep.log; \
 	  test $$status = 0
+
+# The lane bench at one corner and its deck again at trtol 1 and 5 ps maximum step, with the
+# strobe timing of both runs, outside CI
+lane-reference: setup logic-build
+	mkdir -p build
+	/usr/bin/time -f "cpu_s = %U user, %S system" -o build/lane-reference-$(CORNER).cpu \
+	  $(SIGNOFF) sim signoff/dq_slice.toml lane_reference --corner $(CORNER) --samples 0 -j 1 \
+	  --out build/signoff/lane-reference-$(CORNER) > build/lane-reference-$(CORNER).log 2>&1; status=$$?; \
+	  cat build/lane-reference-$(CORNER).log build/lane-reference-$(CORNER).cpu; test $$status = 0
 
 rx: setup
 	$(SIGNOFF) sim signoff/dq_slice.toml rx --corner $(CORNER)
