@@ -54,7 +54,10 @@ def include_value(path, pattern, label):
     match = re.search(pattern, Path(path).read_text(), re.MULTILINE)
     if match is None:
         raise MeasureError(f"{path.name} has no {label}")
-    return float(match.group(1))
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise MeasureError(f"{path.name}: unreadable {label} {match.group(1)!r}") from None
 
 
 def lane_run(folder):

@@ -1,0 +1,1 @@
+* strobe delay code 40

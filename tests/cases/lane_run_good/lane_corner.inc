@@ -1,0 +1,2 @@
+* lane at tt
+.param vsupply=1.2

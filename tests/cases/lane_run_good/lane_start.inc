@@ -1,0 +1,2 @@
+* VDDR loop start
+.nodeset v(vddr)=0.9
