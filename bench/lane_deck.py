@@ -35,8 +35,10 @@ class Numerics(NamedTuple):
     method: str = "trap"
 
 
-# The lane's own setting, which bench/lane.sp and bench/drift.sp take from lane_numerics.inc
-LANE_NUMERICS = Numerics(trtol=10, max_step=20e-12)
+# The lane's own setting, which bench/lane.sp and bench/drift.sp take from lane_numerics.inc. The
+# maximum step sets the strobe path's error: at 20 ps both samplers sat 7.4 to 8.0 ps late of the
+# converged run (trtol 1, 5 ps), at 10 ps 2.3 to 2.8 ps, at tt and ss_hot.
+LANE_NUMERICS = Numerics(trtol=10, max_step=10e-12)
 
 
 class OffsetCodes(NamedTuple):

@@ -1529,3 +1529,22 @@ save about 650 s and bring that fault's model bench, 250 to 303 CPU s a corner i
 under the 300 s a fault's bench may take. A cheaper strobe deck would save part of the 90 s a
 corner. Neither brings the
 run under 12,000 s while the lane and the flow stay where they are.
+
+
+Lane time step judged against the previous setting
+--------------------------------------------------
+
+The lane deck ran at trtol 10 and 20 ps maximum step. trtol 10 was taken because it moved the
+sampling instants by at most 0.0044 UI from the run at trtol 7, which was the setting before it.
+That comparison showed only that the two settings agreed. At 20 ps the maximum step, not trtol,
+limits the strobe path's accuracy, so both runs carried nearly the same error, and neither was
+compared with a converged run.
+
+The lane reference (``make lane-reference``, Lane time-step convergence) runs the same deck with
+the same include files and codes at trtol 1 and 5 ps. Against it the old setting put both samplers
+7.4 to 8.0 ps late at tt and ss_hot, because the sampler clocks came out 8.5 to 9.1 ps late while
+the data at the samplers moved about 1 ps. The lane and drift decks now take their time step from
+``lane_numerics.inc``, which the lane bench writes, and run at trtol 10 and 10 ps. That keeps both
+sampling instants within 2.8 ps of the reference at both corners, for 8 % more deck CPU at tt and
+26 % at ss_hot, which takes the lane bench past its 1,000 s at the slower corners. A time-step
+setting is now judged against the reference, not against the setting it replaces.

@@ -318,6 +318,7 @@ on the pending list, `signoff/pending`.
 | `make logic-unit`, `make rtl-check` | The sequencer's unit testbench, and Yosys with read_slang on the logic (cell count, no latch). |
 | `make flow FLOW_CORES=4` | The logic through OpenROAD-flow-scripts on ihp-sg13g2 (`flow/`) to the routed design, printing the violations left after routing and the worst setup and hold slack at the slow and fast corners with a 5 % derate (the command bench flow, about 6,900 CPU s). FLOW_CORES sets its threads; it takes every core by default, and at most 4 where the environment sets CI. |
 | `make code-sweep SWEEP_JOBS=2` | The transistor lane at tt at 4 and 8 strobe codes either side of the chosen one; results in `doc/code_sweep.rst`. |
+| `make lane-reference CORNER=tt` | The lane bench at one corner and then its deck again, with the same include files and codes, at trtol 1 and 5 ps maximum step, printing both runs' sampling instants, sampler clock edges and data crossings and their differences, outside CI; results in `doc/lane_convergence.rst`. |
 | `make training-trace` | Remakes `doc/training_trace.png` from the logic bench's pass maps. |
 | `make rx-mismatch CORNER=fs_cold` | The rx bench at one corner with the 20 mismatch samples of its rows moved there from tt, two runs at a time; results in `doc/rx_trim_mismatch.rst`. |
 | `make droop CORNER=ss_hot` | VDDR droop with nine receivers, all bits falling together and the byte going from idle to toggling (row `rx_vddr_droop`, ss_hot and fs_cold). |
