@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Converged reference of the lane: the lane bench, then its deck again with the same include
-files and codes at a tight time step, and the strobe timing of the two runs compared.
-
-As a command bench (lane_reference) it runs the lane bench's characterisation, training and deck
-and then the reference in reference/ under the run folder. With --lane it runs one more setting
-on a copy of a finished lane run folder and compares it with a reference already run there."""
+"""Lane bench and its deck again at a converged time step, with the strobe timing compared."""
 
 import argparse
 import re
