@@ -224,9 +224,9 @@ concern the strobe's drift after training, which ``make drift`` measures outside
      - Blocks landing on a 2-core machine
      - The lane bench's budget covers all it does, no bench runs inside another, and every
        fault is aimed at a row whose bench runs in under 300 s a corner.
-     - The model and lane benches at one corner share one characterisation (a cache keyed by
-       everything it reads). The faults aim at ``logic_bench``, ``dly_step`` and
-       ``training_bits``. The README gives each bench's CPU and the run's total.
+     - Every bench characterises the corner in its own run folder. The faults aim at
+       ``logic_bench``, ``dly_step`` at ss_hot and ``training_bits_tt``, which costs one model
+       bench. The README gives each bench's CPU and the run's total.
    * - L7
      - The timing budget has no line for L4's drift.
      - Mission errors after drift
@@ -252,3 +252,186 @@ concern the strobe's drift after training, which ``make drift`` measures outside
        trimmed to 1.5 to 3.5 mV and one stopped on a failed operating point with the search of
        that run (see the document on the receiver trim over mismatch). At tt all 20 samples
        trim to 1.5 to 3.5 mV in CI's run.
+
+Review of the built specification
+---------------------------------
+
+Once every row of the specification was met, the whole slice was read again as at a design
+review: the netlists, the drawn receiver's reduction, the logic, the model and the flow, with a
+clean-clone sign-off run and a few cases simulated on copies (V1 to V14). The plan's section on
+sixteen bits with lane repair and more drawn blocks was then read by one reviewer by reading and
+arithmetic only (W1 to W5), and the plan's drift tracking by another (X1 to X5). The rows of the
+specification stand. These findings are where the verification was looser than the design, or
+where a case that no bench ran breaks the logic. A finding that no run covers yet says so, and
+stands in ``signoff/pending`` as an open item of the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The model, lane, code-sweep and drift benches read one characterisation from a cache
+       keyed by a hash, so whichever bench ran first at a corner made it and the others
+       printed its figures again. The key left out the kit's model cards and the simulator.
+     - Undermines verification
+     - The cache and everything that read or wrote it are gone. Every bench characterises in
+       its own run folder, and nothing a bench writes outlives its run. The characterisation
+       is cheaper, so paying it twice stays inside the budget.
+     - COVER_V1
+   * - V2
+     - clke, clko and rx_clk4 carry no wire capacitance in the lane or the strobe
+       characterisation, nor do the retiming latches' and deserialisers' outputs. The odd bit
+       reaches the deserialiser 84 ps before its shift at ss_hot.
+     - Breaks the retiming margins on silicon, unverified
+     - Estimated wire loads for the byte's span in the parents that wire the leaves.
+     - Not covered yet (``review_v2_byte_wires``).
+   * - V3
+     - At tt the lane's delay-line output was 12.2 to 12.5 ps and its sampler clocks 13.1 to
+       13.8 ps behind a run at trtol 0.5 and 2.5 ps, while data moved 1.3 ps. trtol 10 had been
+       judged against the previous setting, not against a converged run.
+     - Undermines verification
+     - A converged reference of the lane, and time-step settings of the lane and of the strobe
+       characterisation held within 3 ps of it on the sampling instants.
+     - ``make lane-reference`` runs the lane bench and then its deck at trtol 1 and 5 ps. At tt
+       and ss_hot the lane deck now runs at trtol 10 and 10 ps, and its samplers sit 2.34 to
+       2.75 ps from that reference, where trtol 10 and 20 ps put them 7.4 to 8.0 ps late (lane
+       time-step convergence document). The strobe characterisation's sweep runs at 9 ps and
+       holds every measured code within 2.71 ps of its own converged sweep at both corners
+       (strobe characterisation document).
+   * - V4
+     - No bench measures the VDDR loop's gain, phase margin or supply rejection, and Gear
+       integration in the receiver characterisation may hide real ringing.
+     - Breaks the receiver on silicon if the loop rings, unverified
+     - A loop-gain bench and a supply-step run in idle, toggling and calibration.
+     - Not covered yet (``review_v4_vddr_loop``).
+   * - V5
+     - The reduction joins each rsil chain into one strip with one pair of heads, so XRREF
+       falls 4.4 % and every DAC step is 4.6 % above the drawn one, and the rsil body
+       capacitance is star-meshed away. The schematic makes the same error.
+     - Moves the trim's step and range
+     - Strips kept as drawn, XRREF as 25 units in the schematic, body capacitance kept.
+     - Not covered yet (``review_v5_reduced_netlist``).
+   * - V6
+     - The PRBS7 checker passes a pin stuck low, and a pin low from the start ends training at
+       ALIGN by time-out.
+     - Breaks the built-in self-test
+     - Seven or more zeros in a row count as errors, and an ALIGN failure names its pins.
+     - Not covered yet (``review_v6_stuck_low``).
+   * - V7
+     - A second start during the strobe sweep extends the old run and ends in DONE with a
+       wrong centre.
+     - Breaks training
+     - Every run register cleared on start.
+     - Not covered yet (``review_v7_restart``).
+   * - V8
+     - A bit whose trim lies at the top code fails calibration, and the model's receiver
+       biases the trims one code high.
+     - Breaks calibration at the range's edge
+     - The rail code accepted on a partial crossing, noise crossings kept out of the
+       pulse-swallowing rule, the mean trim error checked.
+     - Not covered yet (``review_v8_rail_trim``).
+   * - V9
+     - The receive FIFO holds at most 4 of its 8 entries, one strobe bubble fails STROBE, the
+       training time-out can never fire, and a reset steps the delay code to 0 in one clock.
+     - Breaks training on a strobe pause
+     - FIFO depth and phase bounds from measured figures, a time-out that a case fires, the
+       code walked to zero after reset.
+     - Not covered yet (``review_v9_bounds``).
+   * - V10
+     - While eight bits trim, vref moves 22 mV at tt, 48 mV at ff_cold and 42 mV at sf_hot.
+     - Disturbs a neighbouring byte
+     - Matched DAC halves or a byte-local buffer, and a row on vref's shift.
+     - Not covered yet (``review_v10_vref_shift``). The rx bench prints the shift.
+   * - V11
+     - At tt, 1.26 V and -40 C the model and lane benches stopped in the receiver
+       characterisation ("still moving by 3.76 mV at the end of the run"), because the eight
+       calibrating receivers flip together near 380 ns and kick VDDR inside the checked tail.
+       At ss_hot the same kick left 1.81 mV of the 2 mV allowed.
+     - Breaks the model and lane benches at legal conditions
+     - The settling check finds the calibrating receivers' flips and starts its tail at least
+       50 ns after the last one, with at least 50 ns of tail. The design notes no longer give
+       the 0.8 us window.
+     - COVER_V11
+   * - V12
+     - Codes trained at tt, 1.2 V and 27 C give 32 errors in 127 bits on the lane at tt,
+       1.26 V and -40 C, and nothing senses the drift.
+     - Mission errors after drift
+     - The strobe code tracks drift in mission from a replica of the strobe path.
+     - Not covered yet (``review_v12_drift_tracking``).
+   * - V13
+     - With 2 kohm in series at the far pad, rx_afe drops 17 of 32 isolated low-swing pulses
+       that an ideal slicer would read, and nothing measures the receiver's sensitivity.
+     - Unknown margin against a weak driver or bump
+     - A bench of pulse amplitude against width at five corners, a row, and a term in the
+       model.
+     - Not covered yet (``review_v13_sensitivity``).
+   * - V14
+     - With bits dropped at the receiver the eye between crossings read 0.31 UI where no phase
+       decodes, a late edge stopped the bench with every row not measured, and the search over
+       every lag hid a one-bit latency change.
+     - Undermines verification
+     - The error count at the designed lag comes first, each later figure is measured on its
+       own, the output's crossings are counted against the transitions sent, and the lag found
+       is printed beside the designed one, which is derived from measured timing in each run.
+     - ``tests/test_lane_lost_bits.py`` and ``tests/test_measure_latency.py``: a made-up lane with
+       five dropped bits (5 errors, 10 crossings lost, eye 0), one-bit slips either way, a late
+       last edge, and missing or garbled input. A copy of the lane at tt with 2 kohm at the
+       far pad printed 18 errors, 30 crossings for 63 transitions and an eye of 0, where the
+       old bench stopped with nothing printed (design notes, Lane measurement when bits are
+       lost).
+   * - W1
+     - The two bytes' words can sit a word apart, and training still ends in DONE.
+     - Breaks the 16-bit word
+     - An alignment pattern longer than one word and a delay of zero or one word a byte.
+     - Not covered yet (``review_w1_word_alignment``).
+   * - W2
+     - Repair by a second sweep runs past the training time-out.
+     - Breaks repair
+     - One sweep keeps the nine leave-one-out eyes.
+     - Not covered yet (``review_w2_repair_sweep``).
+   * - W3
+     - A parked pin can only be tied to vref, its trip point.
+     - Disturbs vref in mission
+     - A park switch holding the pad low.
+     - Not covered yet (``review_w3_park_switch``).
+   * - W4
+     - The bytes share vref, so one byte's calibration moves the other's thresholds by 22 to
+       48 mV.
+     - Breaks the other byte's margin during a retrain
+     - Calibration moves vref by at most one DAC step, V10's row.
+     - Not covered yet (``review_w4_shared_vref``).
+   * - W5
+     - The CPU paragraph left out the plan's own new work (about 13,300 s).
+     - Blocks landing on a 2-core machine
+     - The flow hardens one byte, the FIFO sized down, CPU recorded on an idle machine.
+     - COVER_W5
+   * - X1
+     - The drift oscillator's count is far too coarse: one count moves the code by 7 to 10.
+     - Tracking adds the error it should remove
+     - A larger count, a long window, the ring running continuously, two windows agreeing.
+     - Not covered yet (``review_x1_count``).
+   * - X2
+     - The plan's K leaves out the clock split and differs from die to die by about 68 ps.
+     - Tracking error past the budget
+     - K measured on the die with the ring's unit loads off and on.
+     - Not covered yet (``review_x2_k``).
+   * - X3
+     - The trained code leaves no room below it for most byte skews at ss.
+     - Tracking fails for most skews
+     - Training picks the near-longest run with the most tracking room.
+     - Not covered yet (``review_x3_room``).
+   * - X4
+     - A supply step is tracked only after about 8.5 us of errors.
+     - Errors during every fast step
+     - Sliding windows and a stated tracked slew.
+     - Not covered yet (``review_x4_step``).
+   * - X5
+     - A second characterisation at every corner adds 1,350 to 2,700 CPU s.
+     - Blocks landing on a 2-core machine
+     - Only the strobe table and the ring's period at the second condition, in one short deck.
+     - Not covered yet (``review_x5_char_cpu``).
