@@ -630,3 +630,61 @@ the flip comes early enough to leave the former tail alone (0.66 mV). The CPU fi
 benches' own (``model_cpu_s``, ``lane_cpu_s``) on the 8-core machine that other simulations
 shared, so they read up to 1.6 times high.
 
+
+Since then the crossed configuration simulates rx_afe and rx_vddr from their reduced extraction,
+as the sign-off configuration does, and the lane deck runs at trtol 10 and a 10 ps maximum step
+(lane time-step convergence document). The same four runs were made again at commit ab3f8f8 with
+``signoff sim bench/crossed_corners.toml BENCH --corner C --samples 0 -j 1``, the four in
+parallel on a machine that one other lane run shared. Every row of the configuration was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted receiver
+     - tt_cold_high
+     - ff_hot
+   * - VDDR settling (ns)
+     - 397
+     - 321
+   * - Word clocks to train, worst skew case
+     - 2,485
+     - 2,473
+   * - Bits trained
+     - 8
+     - 8
+   * - Byte skew sweep, largest distance from the common-eye centre (UI)
+     - 0.021
+     - 0.021
+   * - Strobe code, offset codes (victim, neighbours, other bits)
+     - 34, 0, 0, 32
+     - 34, 2, 2, 2
+   * - PRBS7 errors, 127 bits compared, found and designed lag
+     - 0, 127, -6 and -6
+     - 0, 127, -6 and -6
+   * - Receiver output crossings against transitions sent
+     - 63 of 63
+     - 63 of 63
+   * - Eye width at the sampler input (UI)
+     - 0.923
+     - 0.940
+   * - Even and odd sampler from the eye centre (UI)
+     - -0.034, -0.027
+     - +0.003, -0.032
+   * - Pad eye height (mV)
+     - 1,260
+     - 1,138
+   * - Energy (pJ/bit)
+     - 3.99
+     - 3.41
+   * - VDDR in the lane (V)
+     - 0.998
+     - 0.882
+   * - Model eye width against the lane's (%)
+     - 4.9
+     - 0.7
+   * - Model bench CPU, characterisation included (s)
+     - 125
+     - 123
+   * - Lane bench CPU, characterisation 104 s included (s)
+     - 1,006
+     - 898
