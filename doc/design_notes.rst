@@ -1545,6 +1545,6 @@ the same include files and codes at trtol 1 and 5 ps. Against it the old setting
 7.4 to 8.0 ps late at tt and ss_hot, because the sampler clocks came out 8.5 to 9.1 ps late while
 the data at the samplers moved about 1 ps. The lane and drift decks now take their time step from
 ``lane_numerics.inc``, which the lane bench writes, and run at trtol 10 and 10 ps. That keeps both
-sampling instants within 2.8 ps of the reference at both corners, for 8 % more deck CPU at tt and
-26 % at ss_hot, which takes the lane bench past its 1,000 s at the slower corners. A time-step
-setting is now judged against the reference, not against the setting it replaces.
+sampling instants within 2.8 ps of the reference at both corners, for 8 to 12 % more deck CPU at
+tt and 26 to 32 % at ss_hot, which takes the lane bench past its 1,000 s at the slower corners. A
+time-step setting is now judged against the reference, not against the setting it replaces.
