@@ -110,10 +110,10 @@ at tt.
 Candidates
 ----------
 
-Each candidate's deck CPU is given as a ratio to the lane setting's deck at the same corner run
-at the same time, where such a pair exists. The ratios in parentheses come from runs that only
-partly overlapped the lane deck and are rough. A rerun of a setting gave the same waveforms to
-the last printed digit, so the differences below are the setting's and not the run's.
+Each candidate's deck CPU is given as a ratio to the lane setting's deck at the same corner run at
+the same time, where such a pair exists. The ratios in parentheses come from runs that only partly
+overlapped the lane deck, or followed it, and are rough. A rerun of a setting gave the same figures
+to the last printed digit, so the differences below are the setting's and not the run's.
 
 .. list-table:: Sampling instants from the reference (ps, lane less reference) and deck CPU
    :header-rows: 1
