@@ -15,7 +15,6 @@ sys.path.insert(0, str(BENCH.parent))
 
 import lane  # noqa: E402
 import lane_deck as deck  # noqa: E402
-import model_bench  # noqa: E402
 import spice_run  # noqa: E402
 from logic_build import built_binary  # noqa: E402
 from measure import MeasureError, read_wrdata  # noqa: E402
@@ -151,10 +150,9 @@ def reference_bench():
     binary = built_binary()
 
     # The bench characterises for itself, so no other bench's results are read
-    before = model_bench.cpu_seconds()
-    parameters = model_bench.characterise(corner, emit)
-    emit("char_cpu_s", model_bench.cpu_seconds() - before)
-    lane.lane_bench(corner, binary, parameters)
+    parameters, driver, char_cpu = lane.characterisation(corner)
+    emit("char_cpu_s", char_cpu)
+    lane.unmeasured(lane.lane_bench(corner, binary, parameters, driver))
 
     run = lane_run(corner.folder)
     emit("reference_trtol", REFERENCE.trtol)
