@@ -120,9 +120,11 @@ SAMPLER_START = 1e-9
 COARSE_OFFSETS = np.arange(-60e-12, 160e-12 + 1e-15, 10e-12)
 FINE_SPAN = 6e-12
 FINE_STEP = 0.5e-12
-# Near balance the sampler decided 42.9 ps old and 43.4 ps new at sf_hot, so decisions may
-# disagree over two fine steps at the boundary
-METASTABLE = 1e-12
+# Near balance the sampler decided 42.4 and 42.9 ps old and 43.4 ps new at sf_hot, so decisions
+# may disagree over two fine steps at the boundary. The measured offsets step by 0.47 to 0.54 ps
+# for a planned 0.5 ps at the five corners, so two steps measure up to 1.1 ps.
+OFFSET_SCATTER = 0.1e-12
+METASTABLE = 2 * FINE_STEP + OFFSET_SCATTER
 DECIDE_AFTER = 0.8e-9
 
 # Divider

@@ -356,7 +356,11 @@ stands in ``signoff/pending`` as an open item of the project's own.
      - The settling check finds the calibrating receivers' flips and starts its tail at least
        50 ns after the last one, with at least 50 ns of tail. The design notes no longer give
        the 0.8 us window.
-     - COVER_V11
+     - The model and lane benches at tt_cold_high (tt, 1.26 V, -40 C) and ff_hot (ff, 1.14 V,
+       125 C) of the crossed configuration, outside CI, on the extracted receiver at commit
+       ab3f8f8: VDDR settled 397 and 321 ns after enable, 8 bits trained, 0 errors in 127 bits
+       with eyes of 0.923 and 0.940 UI (crossed corners document). The flip that stopped the old
+       check came at 371 ns at tt_cold_high.
    * - V12
      - Codes trained at tt, 1.2 V and 27 C give 32 errors in 127 bits on the lane at tt,
        1.26 V and -40 C, and nothing senses the drift.

@@ -162,6 +162,19 @@ def test_decision_instant_near_balance(decisions, instant):
     assert cm.decision_instant(offsets, took_new, metastable=1 * PS) == pytest.approx(instant, abs=1e-15)
 
 
+def test_decision_instant_takes_two_measured_steps_of_scatter():
+    """Measured offsets of a planned 0.5 ps step, with the sf_hot pattern: old, old, new, old."""
+    import characterise
+    offsets = np.array([41.40, 41.87, 42.38, 42.89, 43.40, 43.91, 44.42]) * PS
+    took_new = np.array([1, 1, 0, 0, 1, 0, 0], dtype=bool)
+    instant = cm.decision_instant(offsets, took_new, metastable=characterise.METASTABLE)
+    assert instant == pytest.approx(42.89 * PS, abs=1e-15)
+    # three steps apart is past the metastable span
+    with pytest.raises(MeasureError, match="monotonic"):
+        cm.decision_instant(offsets, np.array([1, 1, 0, 0, 0, 1, 0], dtype=bool),
+                            metastable=characterise.METASTABLE)
+
+
 def test_decision_instant_fails_beyond_the_metastable_span():
     offsets = (40.5 + 0.5 * np.arange(8)) * PS
     with pytest.raises(MeasureError, match="monotonic"):
