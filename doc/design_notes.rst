@@ -1728,3 +1728,19 @@ the data at the samplers moved about 1 ps. The lane and drift decks now take the
 sampling instants within 2.8 ps of the reference at both corners, for 8 to 12 % more deck CPU at
 tt and 26 to 32 % at ss_hot, which takes the lane bench past its 1,000 s at the slower corners. A
 time-step setting is now judged against the reference, not against the setting it replaces.
+
+Sampler decision near balance at sf_hot
+---------------------------------------
+
+CI's run of commit 61d7fba stopped the model and lane benches at sf_hot in the characterisation's
+sampler part: "the sampler's decisions are not monotonic in the data-edge offset". On rising data
+the fine sweep read old at 42.38 and 42.89 ps and new at 43.40 ps. The sampler near balance may
+decide either way within two fine steps of its boundary, and the check allowed exactly 1 ps for
+that, but the offsets it compares are measured from the waveforms, and they step by 0.47 to
+0.54 ps for the planned 0.5 ps at the five corners. Two steps measured 1.02 ps. The strobe
+sweep's new time step moved the clock edge that the sampler part takes from the strobe part,
+which moved the balance point by a fraction of a step.
+
+The span is now two fine steps plus 0.1 ps for the measured offsets' scatter (1.1 ps), and a flip
+three steps from the boundary still fails. The decision instant at sf_hot came out 42.76 ps (rise
+42.89, fall 42.64), the midpoint of the first old and the last new decision, as before.
