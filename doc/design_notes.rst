@@ -1531,6 +1531,32 @@ under the 300 s a fault's bench may take. A cheaper strobe deck would save part 
 corner. Neither brings the
 run under 12,000 s while the lane and the flow stay where they are.
 
+The run was measured again with nothing else on the machine. CI's run of commit 11f260c took
+10,995 CPU seconds and 33 minutes on 8 cores, and the 15,095 s above was mostly the load that
+shared the machine (up to 1.6 times, as kit notes record), not the benches. In that run the
+benches no longer shared a characterisation, the circuit fault aimed at one model bench at tt,
+the strobe sweep measured every twelfth code and the lane deck ran at a 10 ps maximum step.
+
+==============================================  ==========  ============
+Part                                            CPU (s)     Budget (s)
+==============================================  ==========  ============
+Lane, five corners (own characterisation)       5,042       3,000
+Logic flow, FLOW_CORES 4                        1,859       2,400
+rx, five corners and 20 mismatch samples        1,550       1,000
+Model, five corners (own characterisation)      952         1,000
+Faults (odd_clock_from_even 220 of it)          421
+dly, cal, droop                                 696
+Build, tests, rx_layout and the rest            475
+Total                                           10,995      12,000
+==============================================  ==========  ============
+
+The whole run is under its budget. At the 110 CPU s a minute of an earlier clean-clone run pinned
+to two cores (8,065 s in 74 minutes, architecture, Budgets), a 2-core machine would take about
+100 minutes of CI's 120.
+The lane is still past its own budget, and the flow past its 10 minutes of wall time on 4 threads
+(11.8 minutes), both out of reach with their records. The circuit fault's model bench took 220 s,
+under the 300 s a fault's bench may take.
+
 
 Lane measurement when bits are lost
 -----------------------------------

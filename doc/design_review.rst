@@ -282,7 +282,11 @@ stands in ``signoff/pending`` as an open item of the project's own.
      - The cache and everything that read or wrote it are gone. Every bench characterises in
        its own run folder, and nothing a bench writes outlives its run. The characterisation
        is cheaper, so paying it twice stays inside the budget.
-     - COVER_V1
+     - CI's run of commit 11f260c on a clean clone, with no cache code or folder: every model
+       and lane bench characterised the corner for itself (``char_cpu_s`` 138 to 183 s), and
+       the README gives each bench's CPU with it. ``tests/test_make_targets.py`` shows that
+       every bench target builds the drawn receiver's extraction before it simulates, and
+       ``make lane`` ran to its rows in a fresh clone.
    * - V2
      - clke, clko and rx_clk4 carry no wire capacitance in the lane or the strobe
        characterisation, nor do the retiming latches' and deserialisers' outputs. The odd bit
@@ -413,7 +417,9 @@ stands in ``signoff/pending`` as an open item of the project's own.
      - The CPU paragraph left out the plan's own new work (about 13,300 s).
      - Blocks landing on a 2-core machine
      - The flow hardens one byte, the FIFO sized down, CPU recorded on an idle machine.
-     - COVER_W5
+     - Partly. CI's run of commit 11f260c, alone on the machine, took 10,995 CPU s with every
+       bench's own characterisation, and the README's CPU table comes from it. The flow on one
+       byte and the smaller FIFO are later work.
    * - X1
      - The drift oscillator's count is far too coarse: one count moves the code by 7 to 10.
      - Tracking adds the error it should remove

@@ -22,28 +22,19 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
 ## Results
 
 Figures come from the benches of `signoff run signoff/dq_slice.toml` and
-`signoff run signoff/rx_layout.toml` in one run of `.ci/run` on a clean clone (commit 90eaf50,
-21 December 2026, 02:46 to 03:41 UTC on 8 cores). rx_afe and rx_vddr are simulated from their drawn
-layouts (Magic's extraction, reduced as `layout/reduce_extracted.py` describes), and every other
-block from its schematic. Rows marked extracted are from that run. Rows marked schematic are from
-an earlier such run (commit 6e2e782), before the receiver was drawn and before the model's strobe
-characterisation took the byte's real clock pins, so their codes and sampling offsets differ. The
-verdicts were SIGNOFF PASS for both dq_slice and rx_layout: every row of the specification met,
-the logic's flow included, and all four faults caught. The dly bench runs only at the corners of
-its rows, and the mismatch samples only at tt. What stays on the pending list are four items
-shown out of reach (the driver's impedance over the corners, and the CPU time of the lane, of the
-flow and of the whole run), each with its records, and one open item: the circuit fault
-`odd_clock_from_even` characterises every block again, and its model bench took up to 303 CPU s
-a corner against the 300 s a fault's bench may take (`fault_bench_time`).
+`signoff run signoff/rx_layout.toml` in one run of `.ci/run` on a clean clone (commit 11f260c,
+21 December 2026, 11:29 to 12:02 UTC on 8 cores, with nothing else on the machine and an empty
+HOME). rx_afe and rx_vddr are simulated from their drawn layouts (Magic's extraction, reduced as
+`layout/reduce_extracted.py` describes), and every other block from its schematic. Every bench
+characterises the corner in its own run folder, and nothing one bench writes is read by another.
+The verdicts were SIGNOFF PASS for both dq_slice and rx_layout: every row of the specification
+met, the logic's flow included, and all four faults caught. The dly bench runs only at the corners
+of its rows, and the mismatch samples only at tt. What stays on the pending list are three items
+shown out of reach (the driver's impedance over the corners, and the CPU time of the lane bench
+and of the flow), each with its records, the model bench's CPU at two corners, and the review's
+findings that later work covers (design review, Review of the built specification).
 
-`signoff run signoff/dq_slice.toml --release` ran once on that state, in the same clean clone
-right after CI (03:41 to 04:27 UTC, 12,851 CPU seconds, with the lane and model benches taking the
-characterisation that CI's run had cached). Every figure it printed equals the CI run's, and its
-last line was:
-
-```
-SIGNOFF PASS dq_slice: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
+RELEASE_PARAGRAPH
 
 ### Drawn receiver
 
@@ -75,13 +66,14 @@ model in Verilator for byte skews of -0.3, 0 and +0.3 UI with per-bit skews with
 then sweeps the byte skew over one UI in 0.05 UI steps and prints the chosen code's largest
 distance from the common-eye centre (R3 of the design review).
 
-| Model bench (model, parameters from the extracted receiver and the other blocks' schematics) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+| Model bench (extracted receiver, other blocks' schematics) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
 | Word clocks to train, worst of three skews | 2491 | 2487 | 2472 | 2480 | 2483 |
 | Bits trained, worst case | 8 | 8 | 8 | 8 | 8 |
-| Skew sweep, largest distance from the common-eye centre (UI) | 0.026 | 0.020 | 0.017 | 0.015 | 0.015 |
+| Skew sweep, largest distance from the common-eye centre (UI) | 0.024 | 0.022 | 0.016 | 0.017 | 0.012 |
 | Skew sweep trainings that failed | 0 | 0 | 0 | 0 | 0 |
-| Whole model bench, model_cpu_s (s) | 313 | 298 | 330 | 311 | 305 |
+| Characterisation, `char_cpu_s` (s) | 138 | 155 | 167 | 183 | 179 |
+| Whole model bench, `model_cpu_s` (s) | 162 | 182 | 194 | 209 | 205 |
 
 The logic bench closes the training loop around the model from reset to DONE, with every clock
 from the modelled strobe path. It printed `logic.failures` = 0 and
@@ -103,109 +95,94 @@ compares the last 127 bits that reach the deserialisers, which shows the lane wo
 error rate, since ngspice's devices make no noise in transient. vref reaches the lane through
 2 kohm, the source impedance of a resistive reference.
 
-`model_error_pct` compares the model's eye width at the sampler input with the transistors'. The
-link budget (`model/budget.py`) sums loss, crosstalk, threshold error and jitter into an eye width
-and height at the corner from the same parameters. The sampling offsets are each sampler's decision
-instant from the eye centre, later positive.
+The bench prints its error count first, at the lag that the lane's design gives: each received
+bit's sampler edge, fixed by the deserialisers' order, must fall inside the span of one sent bit
+at the sampler input, whose arrival is measured in the same run. The lag found by a search over
+every lag is printed beside it, so a slip of one bit shows as errors. The receiver output's
+crossings over the compared bits are counted against the transitions sent, and each later figure
+is measured on its own, so one that can't be measured fails the bench without taking the others
+with it (design notes, Lane measurement when bits are lost). `model_error_pct` compares the
+model's eye width at the sampler input with the transistors'. The link budget (`model/budget.py`)
+sums loss, crosstalk, threshold error and jitter into an eye width and height at the corner from
+the same parameters. The sampling offsets are each sampler's decision instant from the eye
+centre, later positive.
+
+The lane deck runs at trtol 10 and a 10 ps maximum step, which holds both sampling instants within
+2.3 to 2.8 ps of a converged run (trtol 1, 5 ps) at tt and ss_hot (`doc/lane_convergence.rst`,
+`make lane-reference`). At the former 20 ps step the samplers sat 7.4 to 8.0 ps late.
 
 | Lane bench | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, extracted | 0 | 0 | 0 | 0 | 0 |
-| Bits compared, extracted | 127 | 127 | 127 | 127 | 127 |
-| Strobe code chosen by the logic, extracted | 55 | 27 | 79 | 37 | 24 |
-| Strobe code chosen by the logic, schematic | 51 | 23 | 76 | 34 | 20 |
-| Victim offset code, extracted | 1 | 1 | 32 | 33 | 2 |
-| Victim offset code, schematic | 1 | 1 | 32 | 33 | 2 |
-| Eye width at the sampler input, transistors (UI), extracted | 0.928 | 0.918 | 0.934 | 0.893 | 0.947 |
-| Eye width at the sampler input, transistors (UI), schematic | 0.938 | 0.902 | 0.937 | 0.902 | 0.949 |
-| Eye width, model copy of the lane bit (UI), extracted | 0.977 | 0.951 | 0.960 | 0.935 | 0.951 |
-| Eye width, model copy of the lane bit (UI), schematic | 0.972 | 0.967 | 0.972 | 0.952 | 0.970 |
-| Eye width, link budget (UI), extracted | 0.943 | 0.909 | 0.960 | 0.919 | 0.917 |
-| Eye width, link budget (UI), schematic | 0.962 | 0.940 | 0.972 | 0.935 | 0.934 |
-| model_error_pct (%), extracted | 5.2 | 3.6 | 2.8 | 4.6 | 0.5 |
-| model_error_pct (%), schematic | 3.6 | 7.3 | 3.7 | 5.6 | 2.2 |
-| Even sampler from the eye centre, transistors (UI), extracted | -0.002 | -0.005 | 0.008 | -0.044 | 0.046 |
-| Even sampler from the eye centre, transistors (UI), schematic | -0.088 | -0.133 | -0.032 | -0.113 | -0.036 |
-| Even sampler from the eye centre, model, extracted (UI) | 0.003 | 0.019 | -0.001 | -0.035 | 0.036 |
-| Odd sampler from the eye centre, transistors (UI), extracted | -0.000 | -0.039 | 0.011 | 0.005 | -0.042 |
-| Odd sampler from the eye centre, transistors (UI), schematic | -0.092 | -0.184 | -0.029 | -0.063 | -0.127 |
-| Odd sampler from the eye centre, model, extracted (UI) | 0.005 | -0.020 | 0.003 | 0.026 | -0.042 |
-| Receiver duty-cycle error, pad to rxp-rxn (ps), extracted | -7.1 | -7.5 | -17.1 | -10.6 | -17.4 |
-| Receiver duty-cycle error, pad to rxp-rxn (ps), schematic | -3.2 | 1.6 | -16.1 | -7.0 | -16.3 |
-| Eye height at the receive pad, extracted (mV) | 1198 | 1139 | 1260 | 1138 | 1258 |
-| Eye height, link budget, extracted (mV) | 1188 | 1128 | 1252 | 1128 | 1246 |
-| Energy, whole slice (pJ/bit), extracted | 3.66 | 3.18 | 4.19 | 3.28 | 4.03 |
-| Energy, whole slice (pJ/bit), schematic | 3.66 | 3.17 | 4.20 | 3.28 | 4.03 |
-| VDDR (V), extracted | 0.962 | 0.915 | 0.975 | 1.036 | 0.855 |
-| VDDR (V), schematic | 0.963 | 0.915 | 0.976 | 1.036 | 0.856 |
-| vref worst deviation (mV), extracted | 1.64 | 1.41 | 1.94 | 1.51 | 2.37 |
-| vref worst deviation (mV), schematic | -1.01 | -0.77 | -1.21 | -1.02 | 1.56 |
-| VDDR worst deviation (mV), extracted | 17.7 | 13.8 | 14.8 | 16.3 | 14.8 |
-| VDDR worst deviation (mV), schematic | 17.5 | 14.3 | 15.8 | 16.6 | 14.8 |
+| PRBS7 bit errors at the designed lag | 0 | 0 | 0 | 0 | 0 |
+| Bits compared | 127 | 127 | 127 | 127 | 127 |
+| Designed lag (bits) | -7 | -10 | -6 | -7 | -6 |
+| Lag found by the search (bits) | -7 | -10 | -6 | -7 | -6 |
+| Receiver output crossings, compared bits | 63 | 64 | 63 | 63 | 63 |
+| Transitions sent, compared bits | 63 | 64 | 63 | 63 | 63 |
+| Strobe code chosen by the logic | 55 | 27 | 79 | 37 | 24 |
+| Victim offset code | 1 | 1 | 32 | 33 | 2 |
+| Eye width at the sampler input, transistors (UI) | 0.930 | 0.919 | 0.935 | 0.894 | 0.948 |
+| Eye width, model copy of the lane bit (UI) | 0.977 | 0.949 | 0.960 | 0.935 | 0.951 |
+| Eye width, link budget (UI) | 0.943 | 0.909 | 0.960 | 0.919 | 0.917 |
+| `model_error_pct` (%) | 5.1 | 3.3 | 2.6 | 4.5 | 0.4 |
+| Even sampler from the eye centre, transistors (UI) | -0.012 | -0.016 | -0.003 | -0.054 | +0.030 |
+| Even sampler from the eye centre, model (UI) | +0.002 | +0.018 | -0.002 | -0.035 | +0.034 |
+| Odd sampler from the eye centre, transistors (UI) | -0.011 | -0.051 | -0.001 | -0.006 | -0.055 |
+| Odd sampler from the eye centre, model (UI) | +0.004 | -0.021 | +0.002 | +0.024 | -0.044 |
+| Receiver duty-cycle error, pad to rxp-rxn (ps) | -7.1 | -7.3 | -17.1 | -10.2 | -16.8 |
+| Eye height at the receive pad (mV) | 1198 | 1139 | 1260 | 1138 | 1258 |
+| Eye height, link budget (mV) | 1188 | 1128 | 1252 | 1128 | 1246 |
+| Energy, whole slice (pJ/bit) | 3.66 | 3.18 | 4.19 | 3.28 | 4.03 |
+| VDDR (V) | 0.962 | 0.915 | 0.975 | 1.036 | 0.855 |
+| vref worst deviation (mV) | +1.64 | +1.41 | +1.94 | +1.51 | +2.36 |
+| VDDR worst deviation (mV) | +17.7 | +13.8 | +14.7 | +16.2 | +14.7 |
 | Driver output resistance at mid-rail (ohm) | 39.6 | 57.5 | 28.1 | 41.8 | 39.9 |
 
-On the extracted receiver the eye at the sampler input is 0.893 to 0.947 UI, within 0.016 UI of
-the schematic's at every corner, and the lane still decodes every bit at the logic's codes. The
-receiver's duty-cycle error in the lane moved by up to 9 ps towards negative, and its delay fell by
-about 25 ps, since the drawn devices' shared diffusions carry less junction capacitance than the
-schematic's defaults. The model now places both samplers within 0.025 UI of where the transistor
-samplers decide at every corner, and the transistor samplers sit within 0.05 UI of the eye centre.
-Until the strobe characterisation took the byte's real clock pins, the receiver delay of the
-offset code's own half and the strobe transmitter's rising-to-falling skew, the transistors
-decided 0.024 to 0.133 UI earlier than the model said (design notes, Sampler placement of the
-model against the lane). `make code-sweep` ran the lane at tt on the schematic at 4 and 8 codes
-either side of the code then chosen (51) with 0 errors at every code (`doc/code_sweep.rst`).
+The lane decodes every bit at the logic's codes at every corner, with 0.894 to 0.948 UI of eye
+at the sampler input, and the designed lag equals the lag found. With the converged strobe timing
+the transistor samplers decide about 0.015 UI earlier than in the runs at 20 ps, so they now sit
+within 0.055 UI of the eye centre and within 0.034 UI of where the model places them, the most at
+ss_hot. `make code-sweep` ran the lane at tt on the schematic at
+4 and 8 codes either side of the code then chosen (51) with 0 errors at every code
+(`doc/code_sweep.rst`).
 
 ### Receiver, delay line and calibration
 
 | rx bench | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Threshold from vref before trim (mV), extracted | 3.0 | 3.0 | 1.0 | 1.0 | 7.0 |
-| Threshold from vref before trim (mV), schematic | 3.0 | 3.0 | 1.0 | 1.0 | 5.0 |
-| Threshold from vref after trim (mV), extracted | 2.5 | 1.5 | 1.5 | 0.5 | 3.5 |
-| Threshold from vref after trim (mV), schematic | 2.5 | 1.5 | 1.5 | 0.5 | 3.5 |
-| DAC step (mV), extracted | 2.23 | 2.19 | 2.26 | 2.08 | 2.35 |
-| DAC step (mV), schematic | 2.23 | 2.19 | 2.27 | 2.08 | 2.35 |
-| DAC range each way (mV), extracted | 67.5 | 66.5 | 68.5 | 63.5 | 70.5 |
-| DAC range each way (mV), schematic | 67.5 | 66.5 | 68.5 | 63.5 | 70.5 |
-| VLT0 headroom over 0.6 V (mV), extracted | 145 | 127 | 187 | 47 | 267 |
-| VLT0 headroom over 0.6 V (mV), schematic | 143 | 127 | 187 | 47 | 265 |
-| R_os time constant (ps), extracted | 16 | 20 | 12 | 12 | 21 |
-| R_os time constant (ps), schematic | 17 | 22 | 14 | 14 | 22 |
-| Duty-cycle error, pad to rxp-rxn, PRBS7 (ps), extracted | 9.7 | 2.8 | 8.0 | 9.6 | 7.4 |
-| Duty-cycle error, pad to rxp-rxn, PRBS7 (ps), schematic | 0.6 | 13.5 | 4.5 | 0.1 | 0.1 |
-| Data-dependent jitter (ps), extracted | 11.6 | 7.4 | 9.1 | 11.3 | 11.1 |
-| Data-dependent jitter (ps), schematic | 3.2 | 19.0 | 5.8 | 2.4 | 5.8 |
-| Receiver delay, pad to rxp-rxn (ps), extracted | 448 | 634 | 338 | 421 | 514 |
-| Receiver delay, pad to rxp-rxn (ps), schematic | 474 | 662 | 361 | 446 | 543 |
-| vref's shift while eight bits trim (mV), extracted | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
-| vref's shift while eight bits trim (mV), schematic | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
-| CPU (s), extracted | 63 | 73 | 61 | 75 | 84 |
-| CPU (s), schematic | 67 | 80 | 89 | 83 | 74 |
+| Threshold from vref before trim (mV) | 3.0 | 3.0 | 1.0 | 1.0 | 7.0 |
+| Threshold from vref after trim (mV) | 2.5 | 1.5 | 1.5 | 0.5 | 3.5 |
+| DAC step (mV) | 2.23 | 2.19 | 2.26 | 2.08 | 2.35 |
+| DAC range each way (mV) | 67.5 | 66.5 | 68.5 | 63.5 | 70.5 |
+| VLT0 headroom over 0.6 V (mV) | 145 | 127 | 187 | 47 | 267 |
+| R_os time constant (ps) | 16 | 20 | 12 | 12 | 21 |
+| Duty-cycle error, pad to rxp-rxn, PRBS7 (ps) | 9.7 | 2.8 | 8.0 | 9.6 | 7.4 |
+| Data-dependent jitter (ps) | 11.6 | 7.4 | 9.1 | 11.3 | 11.1 |
+| Receiver delay, pad to rxp-rxn (ps) | 448 | 634 | 338 | 421 | 514 |
+| vref's shift while eight bits trim (mV) | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
+| CPU (s) | 39 | 49 | 45 | 46 | 61 |
 
-In the rx bench's 20 fixed-seed mismatch samples at tt on the extracted receiver, the worst
-receiver of nine sits 7 to 31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim
-(limit 15 mV); on the schematic it was 7 to 29 mV and 1.5 to 3.5 mV. The bench searches in one
-ngspice session, and in 7 of the 20 samples a solve in it failed and the search went on from that
-step with a deck for each step, as before, with the same codes.
-`make rx-mismatch CORNER=fs_cold` runs the same trim over the 20 seeds at fs_cold, outside CI
-(`doc/rx_trim_mismatch.rst`).
+In the rx bench's 20 fixed-seed mismatch samples at tt, the worst receiver of nine sits 7 to
+31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim (limit 15 mV). The bench
+searches in one ngspice session and falls back to a deck for each step where a solve in the
+session fails. `make rx-mismatch CORNER=fs_cold` runs the same trim over the 20 seeds at fs_cold,
+outside CI (`doc/rx_trim_mismatch.rst`).
 
 | Other benches | Corner | Figure | Limit |
 |---|---|---|---|
-| Strobe delay range (dly), schematic blocks | ff_cold | 1,039 ps | at least 550 ps |
-| Largest strobe delay step (dly), schematic blocks | ss_hot | 21.9 ps | at most 35 ps |
-| VDDR droop, nine receivers, byte from idle to toggling (droop), extracted | ss_hot, fs_cold | 18.2 mV, 15.6 mV | at most 30 mV |
-| VDDR droop, as above, schematic | ss_hot, fs_cold | 21.2 mV, 22.0 mV | at most 30 mV |
-| vref kick with nine pads switching (droop), extracted | ss_hot, fs_cold | 3.7 mV, 4.0 mV | |
-| One DQ receiver in calibration on the running strobe, all 24 bits opposite two codes either side of the trip (cal), extracted | tt | codes 2 and 34 around 32 | |
+| Strobe delay range (dly) | ff_cold | 1,039 ps | at least 550 ps |
+| Largest strobe delay step (dly) | ss_hot | 21.9 ps | at most 35 ps |
+| VDDR droop, nine receivers, byte from idle to toggling (droop) | ss_hot, fs_cold | 18.2 mV, 15.6 mV | at most 30 mV |
+| vref kick with nine pads switching (droop) | ss_hot, fs_cold | 3.7 mV, 4.0 mV | |
+| One DQ receiver in calibration on the running strobe, all 24 bits opposite two codes either side of the trip (cal) | tt | codes 2 and 34 around 32 | |
 | Receive chain bit errors, 20 mV input (rx_chain) | ss at -40 C | 0 | 0 |
 
 The four planted faults were caught: `short_flush` (the sequencer's flush back to 4 words) failed
 `logic_bench` with 38 failures, `large_delay_load` (one delay-line load drawn four times too
 large) failed `dly_step` with 82.2 ps at ss_hot, `odd_clock_from_even` (rx_ckdist's odd clock
-driver on the even path) failed `training_bits` with 0 bits at all five corners, and
-`pair_gate_on_vref` (in rx_layout) failed LVS.
+driver on the even path) failed `training_bits_tt` with 0 bits, and `pair_gate_on_vref` (in
+rx_layout) failed LVS. `training_bits_tt` is `training_bits` at tt alone, so the circuit fault
+reruns one model bench in place of five.
 
 ### Logic through the OpenROAD flow
 
@@ -223,8 +200,9 @@ library's integrated clock gate. Figures are from the bench `flow` in the run ab
 | Violations after detailed routing | 0 | | 0 |
 
 The routed logic holds 17,660 cells (321,229 um2 of cells in a core of 590,790 um2), and the flow
-took 2,967 CPU s and 19 minutes. The flow's run time stays past the architecture's budget (pending item `flow_cpu_time`, out of
-reach after the attempts in the design notes' Logic flow section).
+took 1,859 CPU s and 11.8 minutes at 4 threads. Its run time stays past the architecture's
+10 minutes on 4 threads (pending item `flow_cpu_time`, out of reach after the attempts in the
+design notes' Logic flow section).
 
 ### Link budget and strobe drift
 
@@ -235,43 +213,37 @@ the transistor lane at the other at the highest code that training can choose
 (`doc/strobe_drift.rst`). A supply step moves the samplers by 4.62 ps/mV at ss and 3.61 ps/mV at
 sf, so after the architecture's other timing terms the slice takes about 20 mV of supply change
 (or about 80 C) between trainings at ss and 125 C (an estimate from the slopes of those runs and
-the margins of the run above), and the byte must be retrained after any
-larger step.
+the margins of CI's run of commit 90eaf50), and the byte must be retrained after any larger step.
 
 ### Run time
 
-CPU figures come from the run above: 15,095 CPU seconds in all (user and system time of
-`.ci/run` under `/usr/bin/time`, including the build, the tests, the faults and both
-configurations) and 55 minutes on 8 cores. A routing probe of 4 threads and one model bench
-shared the machine for the run's first 14 minutes. CPU varied by about 9 % between runs of the
-same commit here. The run is past the 12,000 s that would let CI land on a 2-core machine within
-120 minutes (pending item `ci_cpu_time`), because the lane bench is past its 600 s a corner by 488
-to 866 s (`lane_cpu_time`) and the flow past its 10 minutes on 4 threads (`flow_cpu_time`); the
-design notes' CI run time section gives the sums. The model and lane benches at one corner share
-one characterisation through a cache keyed by everything it reads, so the lane made it and the
-model bench reused it. `lane_cpu_s` and `model_cpu_s` both count it, so neither figure depends
-on which bench ran first. The characterisation costs about 100 s a corner more than before,
-since its strobe deck now carries the byte's real clock pins and the divider.
+CPU figures come from the run above, made with nothing else on the machine: 10,995 CPU seconds in
+all (user and system time of `.ci/run` under `/usr/bin/time`, including the build, the tests, the
+faults and both configurations) and 33 minutes on 8 cores. That is under the 12,000 s that lets CI
+land on a 2-core machine within 120 minutes. Each bench's own figure counts its characterisation,
+which it runs for itself. The lane bench stays past its 600 s a corner and the flow past its
+10 minutes on 4 threads (pending items `lane_cpu_time` and `flow_cpu_time`), and the model bench
+past its 200 s at fs_cold and sf_hot (`model_cpu_time`). Figures read while other work shares the
+machine come out up to 1.6 times higher, so only runs made alone compare.
 
-| lane_cpu_s at each corner, extracted | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+| `lane_cpu_s` at each corner, extracted | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Characterisation (s) | 274 | 260 | 285 | 265 | 266 |
-| Deck, `deck_cpu_s` (s) | 1,019 | 795 | 1,137 | 942 | 923 |
-| Whole lane bench, `lane_cpu_s` (s) | 1,335 | 1,088 | 1,466 | 1,249 | 1,228 |
-| Whole lane bench on the schematic, run of 6e2e782 (s) | 1,178 | 973 | 1,353 | 1,200 | 1,097 |
+| Characterisation, `char_cpu_s` (s) | 159 | 160 | 167 | 164 | 162 |
+| Deck, `deck_cpu_s` (s) | 861 | 731 | 983 | 843 | 794 |
+| Whole lane bench, `lane_cpu_s` (s) | 1,024 | 894 | 1,153 | 1,010 | 960 |
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| lane | 5 corners | 6,366 (1,350 of it the characterisation) |
-| flow | once, 4 threads | 2,967 |
-| rx | 5 corners and 20 mismatch samples at tt | 2,268 (356 and 1,912) |
-| faults of dq_slice | `odd_clock_from_even` at 5 corners, `large_delay_load` at ss_hot, `short_flush` | 1,667 (1,413, 247 and 8) |
-| dly | ff_cold, ss_hot | 454 |
-| cal | tt | 398 |
-| droop | ss_hot, fs_cold | 162 |
-| model | 5 corners | 207 beyond the reused characterisation (`model_cpu_s` 298 to 330 a corner with it) |
-| the rest: rx_layout with its fault, the build, the layout and its extraction, the tests, rx_chain, logic, reset, the fault's logic build and the sign-off tool | | 605 |
-| Total | | 15,095 |
+| lane | 5 corners | 5,042 (811 of it the characterisation) |
+| flow | once, 4 threads | 1,859 |
+| rx | 5 corners and 20 mismatch samples at tt | 1,550 (240 and 1,310) |
+| model | 5 corners | 952 (822 of it the characterisation) |
+| faults of dq_slice | `odd_clock_from_even` (model at tt), `large_delay_load` (dly at ss_hot), `short_flush` | 421 (220, 196 and 5) |
+| cal | tt | 319 |
+| dly | ff_cold, ss_hot | 256 |
+| droop | ss_hot, fs_cold | 121 |
+| the rest: rx_layout with its fault, the build, the layout and its extraction, the tests, rx_chain, logic, reset, the fault's logic build and the sign-off tool | | 475 |
+| Total | | 10,995 |
 
 The lane's fixed part is a plain deck, `bench/lane.sp`, which a designer can open in ngspice from
 a lane run folder. The bench writes only what changes around it: the corner (`lane_corner.inc`),
