@@ -21,7 +21,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The model's rows are not measured yet, so the lane passes when its PRBS row is met
+# make lane passes when the lane bench meets its PRBS row at the corner
 lane: setup logic-build extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml lane --corner $(CORNER) | tee build/lane-$(CORNER).log
 	grep -q '^row prbs_corners, met' build/lane-$(CORNER).log

@@ -17,12 +17,11 @@ from measure import lane as lane_measure  # noqa: E402
 import lane_deck as deck  # noqa: E402
 import model_bench  # noqa: E402
 import spice_run  # noqa: E402
-from characterise import Characterisation  # noqa: E402
 from measure.drift import (bit_slip, highest_choice, highest_trained,  # noqa: E402
                            read_byte_pass_map, sampling_margin)
 from logic_build import built_binary  # noqa: E402
 from measure import MeasureError, eye_width, read_wrdata  # noqa: E402
-from model.params import ParameterError, read_parameters  # noqa: E402
+from model.params import read_parameters  # noqa: E402
 from model_bench import cpu_seconds  # noqa: E402
 
 UI = lane.UI
@@ -87,15 +86,9 @@ def characterised(corner):
     def report(name, value):
         lines.append(f"{name} = {value:.6g}")
 
-    before = cpu_seconds()
-    driver = Characterisation(corner, report).run().driver
-    parameters = Path(corner.folder) / "model_params.txt"
-    try:
-        read_parameters(parameters)
-    except ParameterError as error:
-        raise model_bench.ModelBenchError(str(error)) from None
+    parameters, driver, cpu = lane.characterisation(corner, report)
     (Path(corner.folder) / "char_figures.txt").write_text("".join(f"{line}\n" for line in lines))
-    return Characterised(parameters, cpu_seconds() - before, lines, driver)
+    return Characterised(parameters, cpu, lines, driver)
 
 
 # Highest strobe code

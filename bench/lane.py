@@ -233,11 +233,12 @@ def unmeasured(figures):
         raise MeasureError(f"figures not measured: {reasons}")
 
 
-def characterisation(corner):
-    """The corner's characterisation in this bench's own run folder; returns the parameter file,
-    the DQ driver's figures from its transmitter part and the CPU it took."""
+def characterisation(corner, report=emit):
+    """The corner's characterisation in this bench's own run folder, its figures given to report;
+    returns the parameter file, the DQ driver's figures from its transmitter part and the CPU it
+    took."""
     before = cpu_seconds()
-    driver = Characterisation(corner, emit).run().driver
+    driver = Characterisation(corner, report).run().driver
     parameters = Path(corner.folder) / "model_params.txt"
     try:
         read_parameters(parameters)

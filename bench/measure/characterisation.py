@@ -3,6 +3,7 @@
 import numpy as np
 
 from measure import MeasureError, checked_trace, crossings, mean_phase, phase_offset
+from measure.waves import finite_values
 
 # Entries of the model parameter file and their counts; None where the bench sets the length
 PARAMETERS = {
@@ -16,15 +17,6 @@ PARAMETERS = {
 }
 SAME_LENGTH = (("line_rise", "line_fall", "couple_rise", "couple_fall"),
                ("rx_slew", "rx_delay_rise", "rx_delay_fall", "rx_delay_rise_down", "rx_delay_fall_down"))
-
-
-def _finite(values, what, least=1):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < least:
-        raise MeasureError(f"{what} needs at least {least} values")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{what} holds NaN or infinity")
-    return array
 
 
 # Responses on the model's time grid
@@ -56,7 +48,7 @@ def settling_time(response, dt, tolerance, tail=4):
 
     The final value is the mean of the last `tail` samples.
     """
-    response = _finite(response, "response", least=tail + 1)
+    response = finite_values(response, "response", least=tail + 1)
     if not (dt > 0 and tolerance > 0):
         raise MeasureError("step and tolerance must be positive")
     final = float(np.mean(response[-tail:]))
@@ -101,9 +93,9 @@ def slope_at(t, v, level, edge, after=None, span=10e-12):
 
 def on_slew_grid(grid, slews, delays):
     """Delays at the grid's slews, linear in log slew between the measured points and beyond them."""
-    grid = _finite(grid, "slew grid")
-    slews = _finite(slews, "slews", least=2)
-    delays = _finite(delays, "delays", least=2)
+    grid = finite_values(grid, "slew grid")
+    slews = finite_values(slews, "slews", least=2)
+    delays = finite_values(delays, "delays", least=2)
     if slews.shape != delays.shape:
         raise MeasureError("one delay is needed for every slew")
     if np.any(slews <= 0) or np.any(grid <= 0):
@@ -145,8 +137,8 @@ def launch_duty(rising, falling, ui):
 
 def delays_after(starts, ends, longest):
     """Delay from each start event to the first end event after it, which must come within longest."""
-    starts = _finite(starts, "start events")
-    ends = _finite(ends, "end events", least=0)
+    starts = finite_values(starts, "start events")
+    ends = finite_values(ends, "end events", least=0)
     following = np.searchsorted(ends, starts, side="right")
     if np.any(following >= ends.size):
         missing = starts[following >= ends.size][0]
@@ -161,8 +153,8 @@ def delays_after(starts, ends, longest):
 
 def delays_before(starts, ends, longest):
     """Delay to each end event from the last start event before it, within longest."""
-    starts = _finite(starts, "start events", least=0)
-    ends = _finite(ends, "end events")
+    starts = finite_values(starts, "start events", least=0)
+    ends = finite_values(ends, "end events")
     preceding = np.searchsorted(starts, ends, side="left") - 1
     if np.any(preceding < 0):
         raise MeasureError(f"no start event before the end at {ends[preceding < 0][0]:.4g} s")
@@ -183,7 +175,7 @@ def decision_instant(offsets, took_new, metastable=0.0):
     the boundary a sampler near balance may decide either way, so there the boundary is the
     midpoint of the first old and the last new decision.
     """
-    offsets = _finite(offsets, "offsets", least=2)
+    offsets = finite_values(offsets, "offsets", least=2)
     took_new = np.asarray(took_new, dtype=bool)
     if took_new.shape != offsets.shape:
         raise MeasureError("one decision is needed for every offset")
@@ -281,8 +273,8 @@ def sweep_crossing(inputs, output, others=None):
     Returns {"at": input, name: value of others[name] at that input}, all linearly
     interpolated between the two sweep points around the crossing.
     """
-    inputs = _finite(inputs, "sweep inputs", least=2)
-    output = _finite(output, "sweep output", least=2)
+    inputs = finite_values(inputs, "sweep inputs", least=2)
+    output = finite_values(output, "sweep output", least=2)
     if inputs.shape != output.shape:
         raise MeasureError("the sweep's input and output differ in length")
     if np.any(np.diff(inputs) <= 0):
@@ -298,7 +290,7 @@ def sweep_crossing(inputs, output, others=None):
     fraction = -output[k] / (output[k + 1] - output[k])
     found = {"at": float(inputs[k] + fraction * (inputs[k + 1] - inputs[k]))}
     for name, values in (others or {}).items():
-        values = _finite(values, name, least=2)
+        values = finite_values(values, name, least=2)
         if values.shape != inputs.shape:
             raise MeasureError(f"{name} differs in length from the sweep")
         found[name] = float(values[k] + fraction * (values[k + 1] - values[k]))
@@ -312,8 +304,8 @@ def threshold_from_drop(trip, pads, drops):
     by the offset current times R_os (`drops`, pad less gate). The drop is taken at two pad
     levels below the threshold and extended linearly to the pad that puts the gate at trip.
     """
-    pads = _finite(pads, "parked pads", least=2)
-    drops = _finite(drops, "drops", least=2)
+    pads = finite_values(pads, "parked pads", least=2)
+    drops = finite_values(drops, "drops", least=2)
     if pads.size != 2 or drops.size != 2 or pads[1] == pads[0]:
         raise MeasureError("two distinct parked pads are needed")
     slope = (drops[1] - drops[0]) / (pads[1] - pads[0])
@@ -334,7 +326,7 @@ def offset_step(code):
 
 def dac_lsb(thresholds):
     """Mean threshold step per offset LSB from the 64-entry table, checked for sign and order."""
-    thresholds = _finite(thresholds, "threshold table", least=64)
+    thresholds = finite_values(thresholds, "threshold table", least=64)
     if thresholds.size != 64:
         raise MeasureError("the threshold table needs exactly 64 entries")
     steps = np.array([offset_step(code) for code in range(64)])
@@ -420,7 +412,7 @@ def passing_time(fractions, on, bit, line0, line_full):
     the last stage), and each load that is on at or before that position adds an equal share
     of the delay that all loads add to the line (line_full less line0).
     """
-    fractions = _finite(fractions, "load positions")
+    fractions = finite_values(fractions, "load positions")
     on = np.asarray(on, dtype=bool)
     if on.shape != fractions.shape:
         raise MeasureError("one on state is needed for every load")
@@ -439,7 +431,7 @@ def code_table(seen, delays, codes=128):
     Returns the table and the codes that were interpolated. Codes 0 and codes-1 must be seen.
     """
     seen = np.asarray(seen)
-    delays = _finite(delays, "delays")
+    delays = finite_values(delays, "delays")
     if seen.shape != delays.shape:
         raise MeasureError("one code is needed for every delay")
     table = np.full(codes, np.nan)
@@ -458,8 +450,8 @@ def code_table(seen, delays, codes=128):
 def pulse_jump(delays, expected, limit):
     """Index of the first period after which the delay jumps by more than limit (s) beyond the
     expected change, as a lost or gained pulse does, or None."""
-    delays = _finite(delays, "delays", least=2)
-    expected = _finite(expected, "expected delays", least=2)
+    delays = finite_values(delays, "delays", least=2)
+    expected = finite_values(expected, "expected delays", least=2)
     if delays.shape != expected.shape:
         raise MeasureError("one expected delay is needed for every delay")
     jumps = np.flatnonzero(np.abs(np.diff(delays - expected)) > limit)
@@ -469,7 +461,7 @@ def pulse_jump(delays, expected, limit):
 def repeat_spread(seen, delays):
     """Largest spread of the delays of any code measured more than once (0 if none repeats)."""
     seen = np.asarray(seen)
-    delays = _finite(delays, "delays")
+    delays = finite_values(delays, "delays")
     if seen.shape != delays.shape:
         raise MeasureError("one code is needed for every delay")
     spreads = [np.ptp(delays[seen == code]) for code in np.unique(seen)]

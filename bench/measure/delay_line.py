@@ -7,6 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 from measure import MeasureError, crossings, read_wrdata
+from measure.waves import finite_values
 
 
 class Steps(NamedTuple):
@@ -32,15 +33,6 @@ class StrobeEdges(NamedTuple):
     clke_fall: np.ndarray
     clko_rise: np.ndarray
     clko_fall: np.ndarray
-
-
-def _finite(values, what, least=1):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1 or array.size < least:
-        raise MeasureError(f"{what} needs at least {least} values")
-    if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{what} holds NaN or infinity")
-    return array
 
 
 def strobe_edges(waves, vdd):
@@ -89,8 +81,8 @@ def paired_delays(start, end, count=None):
     ends. A pulse that the line loses or distorts at start-up then shifts nothing. With
     count None both lists must hold the same number of edges.
     """
-    start = _finite(start, "start edges")
-    end = _finite(end, "end edges")
+    start = finite_values(start, "start edges")
+    end = finite_values(end, "end edges")
     if count is None:
         if start.size != end.size:
             raise MeasureError(f"{start.size} edges in but {end.size} out")
@@ -106,7 +98,7 @@ def paired_delays(start, end, count=None):
 
 def code_steps(delays):
     """Range and the extreme steps of a delay table indexed by code."""
-    delays = _finite(delays, "delay table", least=2)
+    delays = finite_values(delays, "delay table", least=2)
     steps = np.diff(delays)
     worst = int(np.argmax(steps))
     return Steps(float(delays[-1] - delays[0]), float(steps[worst]), float(steps.min()), worst + 1)
@@ -114,8 +106,8 @@ def code_steps(delays):
 
 def duty_errors(rise, fall, period):
     """High time less half the period for each rising edge that a falling edge follows."""
-    rise = _finite(rise, "rising edges")
-    fall = _finite(fall, "falling edges")
+    rise = finite_values(rise, "rising edges")
+    fall = finite_values(fall, "falling edges")
     if not period > 0:
         raise MeasureError("period must be positive")
     after = np.searchsorted(fall, rise, side="right")
@@ -132,8 +124,8 @@ def antiphase_skew(edges):
     """
     pairs = []
     for odd, even in ((edges.clko_fall, edges.clke_rise), (edges.clko_rise, edges.clke_fall)):
-        odd = _finite(odd, "clko edges")
-        even = _finite(even, "clke edges")
+        odd = finite_values(odd, "clko edges")
+        even = finite_values(even, "clke edges")
         if odd.size != even.size:
             raise MeasureError(f"{even.size} clke edges but {odd.size} clko edges")
         pairs.append(odd - even)
@@ -142,8 +134,8 @@ def antiphase_skew(edges):
 
 def narrowest_pulse(rise, fall):
     """Narrowest high or low pulse (s) between alternating crossings of one signal."""
-    rise = _finite(rise, "rising edges", least=0)
-    fall = _finite(fall, "falling edges", least=0)
+    rise = finite_values(rise, "rising edges", least=0)
+    fall = finite_values(fall, "falling edges", least=0)
     edges = np.concatenate((rise, fall))
     if edges.size < 2:
         raise MeasureError("a pulse needs two edges")

@@ -24,6 +24,16 @@ class Waves(NamedTuple):
         return self.vectors[key]
 
 
+def finite_values(values, what, least=1):
+    """values as a 1-D float array of at least `least` finite numbers; what names them in errors."""
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < least:
+        raise MeasureError(f"{what} needs at least {least} values")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{what} holds NaN or infinity")
+    return array
+
+
 def checked_trace(t, *vectors):
     """Time and vectors as float arrays, checked for length, finiteness and order."""
     time = np.asarray(t, dtype=float)
