@@ -37,8 +37,8 @@ findings that later work covers (design review, Review of the built specificatio
 `signoff run signoff/dq_slice.toml --release` ran once on that state, in the same clean clone
 right after CI (12:02 to 12:35 UTC, 11,399 CPU seconds, with the project's tests running beside it
 for 14 minutes). signoff emptied the run folder first, and no bench keeps anything between runs,
-so every figure was measured again. Each equals
-the CI run's except the flow's wall time (717 s against 706 s), and its last line was:
+so every figure was measured again. Each equals the CI run's except the flow's wall time (717 s
+against 706 s), and its last line was:
 
 ```
 SIGNOFF PASS dq_slice: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
