@@ -255,3 +255,9 @@ setting tried meets 3 ps within 1,000 s at every corner, and neither did the old
 bench took under about 800 s at 20 ps stays within it at 10 ps. Keeping 20 ps would save 50 to 280 s
 a corner and leave both samplers 7.4 to 8.0 ps late. Holding 3 ps within the budget needs a cut in
 the deck's cost elsewhere, which was not tried here.
+
+In CI's run of commit 11f260c, made with nothing else on the machine, the lane deck at this setting
+took 731 to 983 CPU s a corner and the whole lane bench 894 to 1,153 s with its characterisation
+(159 to 167 s): 1,024 s at tt, 894 s at ss_hot, 1,153 s at ff_cold, 1,010 s at fs_cold and 960 s
+at sf_hot. The bench is past its 1,000 s at tt, fs_cold and ff_cold, and the whole CI run took
+10,995 CPU s against its 12,000 s.
