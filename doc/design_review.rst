@@ -286,7 +286,7 @@ stands in ``signoff/pending`` as an open item of the project's own.
        and lane bench characterised the corner for itself (``char_cpu_s`` 138 to 183 s), and
        the README gives each bench's CPU with it. ``tests/test_make_targets.py`` shows that
        every bench target builds the drawn receiver's extraction before it simulates, and
-       ``make lane`` ran to its rows in a fresh clone.
+       ``make lane`` ran to its rows in a fresh clone of commit 830c59b (0 errors, 1,086 CPU s).
    * - V2
      - clke, clko and rx_clk4 carry no wire capacitance in the lane or the strobe
        characterisation, nor do the retiming latches' and deserialisers' outputs. The odd bit
