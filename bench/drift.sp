@@ -22,8 +22,9 @@
 * that is off is held by leakage alone. At ss and -40 C that leaves no operating point, so every
 * node gets 1 pS to ground, which takes under 1 aC from such a node in a 500 ps evaluate phase.
 * The default solver stays, because with KLU gmin stepping found no operating point at ff_cold.
-* The lane's time step comes from lane_numerics.inc. With the strobe on its own clocks, gmin stepping found no operating point at
-* sf, 1.14 V and 125 C in the default 100 iterations, and 500 let it converge.
+* The lane's time step comes from lane_numerics.inc. With the strobe on its own clocks, gmin
+* stepping found no operating point at sf, 1.14 V and 125 C in the default 100 iterations, and
+* 500 let it converge.
 .options rshunt=1e12 itl1=500
 
 * supplies, one for each part of the slice so energy can be split

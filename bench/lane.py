@@ -123,7 +123,8 @@ def run_lane(corner, strobe_code, offset_codes, decision, driver, start=None, fi
 
     offset_codes is a lane_deck.OffsetCodes. decision is the sampler's decision instant after
     its clock crossing (s). driver holds the DQ driver's figures from the characterisation's
-    transmitter part. The VDDR loop start is found here unless given. fixed is the committed deck, bench/lane.sp or one that includes the same files.
+    transmitter part. The VDDR loop start is found here unless given. fixed is the committed
+    deck, bench/lane.sp or one that includes the same files.
     Returns the lane's figures in print order.
     """
     if start is None:

@@ -117,7 +117,8 @@ def timing(run, folder):
     t0 = run.launch0 - figures["prbs_lag"] * UI
     t1 = t0 + lane_measure.COMPARED * UI + lane_measure.RX_WINDOW
     t = waves.time
-    clocks = [lane_measure.sampling_times(t, waves.vector(f"v({clock})"), run.vdd, t0, t1) for clock in ("clke", "clko")]
+    clocks = [lane_measure.sampling_times(t, waves.vector(f"v({clock})"), run.vdd, t0, t1)
+              for clock in ("clke", "clko")]
     data = waves.vector("v(xrxv.rxp)") - waves.vector("v(xrxv.rxn)")
     crossings = edges_between(t, data, 0.0, "both", 0.1 * run.vdd, t0, t1)
     return Timing(figures["sampling_even_ui"] * UI, figures["sampling_odd_ui"] * UI, *clocks, crossings,

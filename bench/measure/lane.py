@@ -12,6 +12,7 @@ from measure import (Figures, MeasureError, align, arrival, bit_errors, boundary
                      eye_height, eye_width, interleave_words, mean_phase, phase_offset,
                      sample_at_edges, sampling_edges, word_decision_edges)
 from measure.receiver import duty_cycle_error, edge_delays
+from measure.timing import edges_between
 
 VREF = 0.6
 COMPARED = 127
@@ -32,8 +33,7 @@ LOAD_HOLD = 200e-12
 
 
 def sampling_times(t, clock, vdd, t_start, t_stop):
-    edges = crossings(t, clock, vdd / 2, "rising", hysteresis=0.1 * vdd)
-    return edges[(edges >= t_start) & (edges <= t_stop)]
+    return edges_between(t, clock, vdd / 2, "rising", 0.1 * vdd, t_start, t_stop)
 
 
 def sampling_offset(clock_edges, decision, centre):

@@ -119,7 +119,7 @@ The lane deck runs at trtol 10 and a 10 ps maximum step, which holds both sampli
 2.3 to 2.8 ps of a converged run (trtol 1, 5 ps) at tt and ss_hot (`doc/lane_convergence.rst`,
 `make lane-reference`). At the former 20 ps step the samplers sat 7.4 to 8.0 ps late.
 
-| Lane bench | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+| Lane bench (extracted receiver, other blocks' schematics) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
 | PRBS7 bit errors at the designed lag | 0 | 0 | 0 | 0 | 0 |
 | Bits compared | 127 | 127 | 127 | 127 | 127 |
@@ -156,7 +156,7 @@ ss_hot. `make code-sweep` ran the lane at tt on the schematic at
 
 ### Receiver, delay line and calibration
 
-| rx bench | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+| rx bench (extracted receiver) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
 | Threshold from vref before trim (mV) | 3.0 | 3.0 | 1.0 | 1.0 | 7.0 |
 | Threshold from vref after trim (mV) | 2.5 | 1.5 | 1.5 | 0.5 | 3.5 |
