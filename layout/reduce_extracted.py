@@ -1,19 +1,35 @@
-"""Reduces Magic's extracted netlist to the schematic's devices, keeping every parasitic capacitor.
+"""Reduces Magic's extracted netlist to the schematic's devices, keeping the parasitic capacitance.
 
-Magic writes every finger of a transistor and every segment of a bent resistor as a device of its
-own, which multiplies a block's PSP and r3_cmc instances and adds a node for each resistor bend.
-Two reductions follow, as a parasitic extractor's device reduction does:
-- Fingers in parallel (same model, gate, bulk, length and finger width, on the same pair of
-  source and drain nets) become one device with ng fingers, the summed width and the summed
-  junction areas and perimeters, as the kit's device takes them when its areas are given.
-  Devices with every terminal on one net (dummies) are dropped.
-- rsil segments in series, joined by a net that nothing else but capacitors touches, become one
-  resistor of the summed length. A capacitor on an inner joint is split between the chain's two
-  ends in proportion to the joint's place along the chain.
-- A net that only capacitors touch (a resistor body, a piece of metal tied to nothing) is a
-  floating conductor, which leaves ngspice's operating point singular there. It is taken out by
-  the star-mesh transform, exact for capacitors: each pair of its neighbours i, j gets
-  Ci * Cj / sum(C).
+Magic writes every finger of a transistor as a device of its own, which multiplies a block's PSP
+instances. Fingers in parallel (same model, gate, bulk, length and finger width, on the same pair
+of source and drain nets) become one device with ng fingers, the summed width and the summed
+junction areas and perimeters, as the kit's device takes them when its areas are given. Devices
+with every terminal on one net (dummies) are dropped.
+
+Every rsil strip is kept as Magic writes it, one instance a strip, with the joints of a chain kept
+as nets. Each strip of a drawn chain has its own pair of contact heads, and the kit's model adds
+their resistance once an instance, so a chain joined into one long strip loses it: with the kit
+model one 0.5 x 28 um strip is 394.9 ohm at tt, 25 of them 9,873 ohm and one 700 um strip
+9,441 ohm. The heads' resistance does not follow the sheet resistance over the corners, so no
+single strip length would reproduce the chain at every corner.
+
+Magic gives each strip's body a net of its own, which only capacitors touch. A floating net that
+couples to both end nets of a strip is taken for that strip's body (find_bodies says which strip
+where several qualify), and its capacitors are handled in two ways:
+- The one to the strip's body terminal (vss) is dropped. The kit's rsil already carries this
+  capacitance from the strip to its body terminal (2.77 fF for a 0.5 x 28 um strip, where Magic
+  finds 2.49 fF), so keeping both would count it twice.
+- Every other one (to the neighbouring strips' bodies, to wires above) is split in halves onto
+  the strip's two end nets, as the kit's model places its own body capacitance. A half that lands
+  on both plates of one net (a strip's own head, or a joint that two neighbours share) is shorted
+  and dropped.
+The heads' capacitance stays as Magic extracts it on the end nets. The kit's model counts part of
+it as well, 0.40 fF a strip that its postsim option would take out, but postsim also removes the
+head resistance, which a capacitance-only extraction does not add back, so it stays at 0.
+
+Any other net that only capacitors touch (a piece of metal tied to nothing) is a floating
+conductor, which leaves ngspice's operating point singular there. It is taken out by the
+star-mesh transform, exact for capacitors: each pair of its neighbours i, j gets Ci * Cj / sum(C).
 Every other line is written as it came.
 
 usage: reduce_extracted.py EXTRACTED.spice OUT.spice
@@ -123,67 +139,9 @@ def merge_fingers(devices):
     return merged
 
 
-def join_series(resistors, touched, ports):
-    """Series chains of resistors as one each, and where each inner joint's capacitance goes.
-
-    touched counts, for each net, the terminals of devices other than these resistors' ends.
-    Returns ({first name: line}, {inner net: [(end net, share), ...]}, dropped names).
-    """
-    ends = defaultdict(list)
-    for index, resistor in enumerate(resistors):
-        for side in (0, 1):
-            ends[resistor["nets"][side]].append((index, side))
-
-    def inner(net):
-        if net in ports or touched[net] or len(ends[net]) != 2:
-            return False
-        (a, _), (b, _) = ends[net]
-        if a == b:
-            return False
-        first, second = resistors[a], resistors[b]
-        return (first["nets"][2] == second["nets"][2] and first["model"] == second["model"]
-                and value(first["params"]["w"]) == value(second["params"]["w"]))
-
-    lines, shares, dropped, seen = {}, {}, set(), set()
-    for start, resistor in enumerate(resistors):
-        if start in seen:
-            continue
-        # walk back to the chain's outer end, then forward along it
-        index, side = start, 0
-        while inner(resistors[index]["nets"][side]):
-            net = resistors[index]["nets"][side]
-            index, entry = next(e for e in ends[net] if e[0] != index)
-            side = 1 - entry
-            if index == start:
-                raise NetlistError(f"resistor loop through {resistor['name']}")
-        chain, joints = [index], []
-        near = resistors[index]["nets"][side]
-        far_side = 1 - side
-        while inner(resistors[chain[-1]]["nets"][far_side]):
-            net = resistors[chain[-1]]["nets"][far_side]
-            nxt, entry = next(e for e in ends[net] if e[0] != chain[-1])
-            joints.append(net)
-            chain.append(nxt)
-            far_side = 1 - entry
-        seen.update(chain)
-        if len(chain) == 1:
-            continue
-        far = resistors[chain[-1]]["nets"][far_side]
-        lengths = [value(resistors[i]["params"]["l"]) for i in chain]
-        total = sum(lengths)
-        along = 0.0
-        for joint, length in zip(joints, lengths):
-            along += length
-            shares[joint] = [(near, 1 - along / total), (far, along / total)]
-        first = resistors[chain[0]]
-        lines[first["name"]] = (f"{first['name']} {near} {far} {first['nets'][2]} {first['model']} "
-                                f"l={total:.6g} w={first['params']['w']}")
-        dropped.update(resistors[i]["name"] for i in chain[1:])
-    return lines, shares, dropped
-
-
 def eliminate_floating(capacitors, ports, connected):
-    """Capacitors with every net that only capacitors touch taken out by the star-mesh transform."""
+    """Capacitors with every net that only capacitors touch taken out by the star-mesh transform,
+    and the nets taken out."""
     around = defaultdict(dict)
     for (a, b), farads in capacitors.items():
         around[a][b] = around[a].get(b, 0.0) + farads
@@ -207,11 +165,61 @@ def eliminate_floating(capacitors, ports, connected):
         for b, farads in around[a].items():
             if a < b:
                 result[(a, b)] = farads
-    return result
+    return result, set(floating)
+
+
+def find_bodies(capacitors, resistors, ports, connected):
+    """{floating net: resistor} for each floating net that couples to both end nets of a strip.
+
+    A body abuts its own strip's heads, so where more than one strip qualifies (a body under a
+    wire to a neighbour's end), the strip with more of its ends seen and then the stronger weaker
+    coupling of the two is taken. An end on the strip's body terminal net counts as unseen, since
+    the body's capacitance to that net is its area's.
+    """
+    coupling = defaultdict(dict)
+    for a, b, farads in capacitors:
+        coupling[a][b] = coupling[a].get(b, 0.0) + farads
+        coupling[b][a] = coupling[b].get(a, 0.0) + farads
+    bodies, owned = {}, set()
+    for net, around in coupling.items():
+        if net in ports or connected[net]:
+            continue
+        scores = []
+        for resistor in resistors:
+            ends = resistor["nets"][:2]
+            if not all(end in around for end in ends):
+                continue
+            seen = [around[end] for end in ends if end != resistor["nets"][2]]
+            scores.append(((len(seen), min(seen, default=0.0)), resistor))
+        if not scores:
+            continue
+        best = max(score for score, _ in scores)
+        owners = [resistor for score, resistor in scores if score == best]
+        if len(owners) > 1:
+            names = ", ".join(r["name"] for r in owners)
+            raise NetlistError(f"floating net {net} lies alike beside the ends of {names}")
+        if owners[0]["name"] in owned:
+            raise NetlistError(f"second body net {net} for {owners[0]['name']}")
+        owned.add(owners[0]["name"])
+        bodies[net] = owners[0]
+    return bodies
+
+
+def floating_tie(line):
+    """The net of a line like "Rfloat3 net_7 0 1e15", which signoff's extraction adds on every
+    floating net, or None for any other line."""
+    tokens = line.split()
+    if len(tokens) != 4 or tokens[0][:1] not in "Rr" or tokens[2] != "0":
+        return None
+    return tokens[1] if value(tokens[3]) >= 1e12 else None
 
 
 def reduce(text):
-    """The reduced netlist, with the transistor and resistor counts before and after."""
+    """The reduced netlist, the device counts and the capacitance ledger in farads.
+
+    counts: transistor fingers, transistors written, rsil strips, body nets found.
+    ledger: extracted, written, body_terminal (left to the kit's rsil), shorted.
+    """
     lines = logical_lines(text)
     subckt = [line for line in lines if line.lower().startswith(".subckt")]
     if len(subckt) != 1:
@@ -222,54 +230,68 @@ def reduce(text):
     transistors = [d for d in devices if d and d["kind"] == "mos"]
     resistors = [d for d in devices if d and d["kind"] == "res"]
 
-    touched = defaultdict(int)
+    connected = defaultdict(int)
     for line, device in zip(lines, devices):
         tokens = line.split()
-        if device is None and tokens and tokens[0][:1] in "Xx":
+        if device:
+            nets = device["nets"]
+        elif tokens and tokens[0][:1] in "Rr" and not floating_tie(line):
+            nets = tokens[1:3]
+        elif tokens and tokens[0][:1] in "Xx":
+            nets = []
             for net in tokens[1:]:
                 if "=" in net:
                     break
-                touched[net] += 1
-        elif device and device["kind"] == "mos":
-            for net in device["nets"]:
-                touched[net] += 1
-        elif device:
-            touched[device["nets"][2]] += 1
+                nets.append(net)
+        else:
+            continue
+        for net in nets:
+            connected[net] += 1
 
     fingers = merge_fingers(transistors)
-    series, shares, dropped = join_series(resistors, touched, ports)
 
-    out = []
-    capacitors = defaultdict(float)
+    out, extracted = [], []
     first_capacitor = None
     for line, device in zip(lines, devices):
         if device and device["kind"] == "mos":
             if device["name"] in fingers:
                 out.append(fingers[device["name"]])
         elif device:
-            if device["name"] not in dropped:
-                out.append(series.get(device["name"], line))
+            out.append(line)
         elif line[:1] in "Cc":
-            name, a, b, farads = parse_capacitor(line)
+            _, a, b, farads = parse_capacitor(line)
+            extracted.append((a, b, farads))
             if first_capacitor is None:
                 first_capacitor = len(out)
                 out.append(None)
-            for end_a, share_a in shares.get(a, [(a, 1.0)]):
-                for end_b, share_b in shares.get(b, [(b, 1.0)]):
-                    if end_a != end_b:
-                        capacitors[tuple(sorted((end_a, end_b)))] += farads * share_a * share_b
         else:
             out.append(line)
-    connected = defaultdict(int, touched)
-    for resistor in resistors:
-        for net in resistor["nets"][:2]:
-            connected[net] += 1
-    capacitors = eliminate_floating(capacitors, ports, connected)
+
+    # body capacitance: to the body terminal left to the kit, the rest onto the strip's ends
+    bodies = find_bodies(extracted, resistors, ports, connected)
+    halves = {net: [(r["nets"][0], 0.5), (r["nets"][1], 0.5)] for net, r in bodies.items()}
+    ledger = {"extracted": sum(f for _, _, f in extracted), "body_terminal": 0.0, "shorted": 0.0}
+    capacitors = defaultdict(float)
+    for a, b, farads in extracted:
+        if (a in bodies and b == bodies[a]["nets"][2]) or (b in bodies and a == bodies[b]["nets"][2]):
+            ledger["body_terminal"] += farads
+            continue
+        for end_a, share_a in halves.get(a, [(a, 1.0)]):
+            for end_b, share_b in halves.get(b, [(b, 1.0)]):
+                piece = farads * share_a * share_b
+                if end_a == end_b:
+                    ledger["shorted"] += piece
+                else:
+                    capacitors[tuple(sorted((end_a, end_b)))] += piece
+
+    capacitors, meshed = eliminate_floating(capacitors, ports, connected)
+    ledger["written"] = sum(capacitors.values())
+    out = [line for line in out if line is None or floating_tie(line) not in set(bodies) | meshed]
     if first_capacitor is not None:
         out[first_capacitor:first_capacitor + 1] = [f"Cw{k} {a} {b} {farads:.6g}"
                                                     for k, ((a, b), farads) in enumerate(capacitors.items())]
-    counts = (len(transistors), len(fingers), len(resistors), len(resistors) - len(dropped))
-    return "\n".join(out) + "\n", counts
+    counts = (len(transistors), len(fingers), len(resistors), len(bodies))
+    return "\n".join(out) + "\n", counts, ledger
 
 
 def main(argv):
@@ -278,13 +300,17 @@ def main(argv):
     with open(argv[1]) as handle:
         text = handle.read()
     try:
-        reduced, counts = reduce(text)
+        reduced, counts, ledger = reduce(text)
     except NetlistError as error:
         raise SystemExit(f"reduce_extracted: {argv[1]}: {error}")
     with open(argv[2], "w") as handle:
         handle.write(f"* {argv[1]} reduced by layout/reduce_extracted.py\n")
         handle.write(reduced)
-    print("{}: {} transistor fingers into {} devices, {} resistor segments into {}".format(argv[1], *counts))
+    femto = {key: farads * 1e15 for key, farads in ledger.items()}
+    print("{}: {} transistor fingers into {} devices, {} rsil strips with {} body nets".format(argv[1], *counts))
+    print("{}: {extracted:.1f} fF of wire capacitance extracted, {body_terminal:.1f} fF from strip bodies to "
+          "their body terminal left to the kit's rsil, {shorted:.1f} fF shorted, {written:.1f} fF written"
+          .format(argv[1], **femto))
 
 
 if __name__ == "__main__":

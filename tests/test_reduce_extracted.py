@@ -13,7 +13,7 @@ SECOND = "X1 b g a vss sg13_lv_nmos ad=3p pd=8u as=5p ps=10u w=1u l=0.13u pre_la
 
 
 def parsed(text):
-    reduced, counts = reduce_extracted.reduce(text)
+    reduced, counts, _ = reduce_extracted.reduce(text)
     devices, capacitors = {}, {}
     for line in reduced.splitlines():
         tokens = line.split()
@@ -60,47 +60,83 @@ def test_dummy_dropped_and_other_gate_or_width_kept_apart():
     assert counts == (5, 3, 0, 0)
 
 
-# three segments a-n1-n2-c of 10, 20 and 30 um, the joints carrying capacitors
+# three strips a-n1-n2-c of 10, 20 and 30 um with their body nets r5, r6 and r7
 CHAIN = ("X5 n1 a vss rsil l=10u w=0.5u\n"
          "X6 n1 n2 vss rsil l=20u w=0.5u\n"
          "X7 c n2 vss rsil l=30u w=0.5u\n")
+BODIES = ("Cw0 n1 vss 6e-15\n"
+          "Cw1 r5 vss 2e-15\nCw2 r5 a 1e-16\nCw3 r5 n1 1e-16\n"
+          "Cw4 r6 n1 1e-16\nCw5 r6 n2 1e-16\nCw6 r6 vss 4e-15\n"
+          "Cw7 r7 n2 1e-16\nCw8 r7 c 1e-16\nCw9 vss r7 6e-15\n"
+          "Cw10 r5 r6 8e-16\nCw11 r7 b 4e-16\n"
+          "Rfloat0 r5 0 1e15\nRfloat1 r6 0 1e15\nRfloat2 r7 0 1e15\n")
 
 
-def test_series_segments_join_and_joint_capacitance_goes_to_the_ends_by_place():
-    caps = "Cw0 n1 vss 6e-15\nCw1 n2 b 6e-15\nCw2 a c 1e-15\n"
-    devices, capacitors, counts = parsed(HEAD + CHAIN + caps + TAIL)
-    assert counts == (0, 0, 3, 1)
-    (name,) = devices
-    nets, params = devices[name]
-    assert sorted(nets[:2]) == ["a", "c"] and nets[2:] == ["vss", "rsil"]
-    assert float(params["l"]) == pytest.approx(60e-6)
-    near_a = nets[0] == "a"
-    assert near_a or nets[1] == "a"
-    # n1 sits 10 of 60 um from a, n2 30 of 60 um
-    assert capacitors[("a", "vss")] == pytest.approx(6e-15 * 50 / 60)
-    assert capacitors[("c", "vss")] == pytest.approx(6e-15 * 10 / 60)
-    assert capacitors[("a", "b")] == pytest.approx(6e-15 * 30 / 60)
-    assert capacitors[("b", "c")] == pytest.approx(6e-15 * 30 / 60)
-    assert capacitors[("a", "c")] == pytest.approx(1e-15)
+def test_strips_stay_as_drawn_and_bodies_land_on_their_ends():
+    text = HEAD + CHAIN + BODIES + TAIL
+    devices, capacitors, counts = parsed(text)
+    reduced, _, ledger = reduce_extracted.reduce(text)
+    assert counts == (0, 0, 3, 3)
+    for line in CHAIN.splitlines():
+        assert line in reduced.splitlines()
+    assert not any(line.startswith("Rfloat") for line in reduced.splitlines())
+
+    # body to vss left to the kit's rsil; the rest in halves onto each strip's ends
+    assert capacitors == {
+        ("n1", "vss"): pytest.approx(6e-15),
+        ("a", "n1"): pytest.approx(0.5e-16 + 0.5e-16 + 2e-16),
+        ("n1", "n2"): pytest.approx(0.5e-16 + 0.5e-16 + 2e-16),
+        ("c", "n2"): pytest.approx(1e-16),
+        ("a", "n2"): pytest.approx(2e-16),
+        ("b", "n2"): pytest.approx(2e-16),
+        ("b", "c"): pytest.approx(2e-16),
+    }
+    assert ledger["extracted"] == pytest.approx(19.8e-15)
+    assert ledger["body_terminal"] == pytest.approx(12e-15)
+    assert ledger["shorted"] == pytest.approx(5e-16)
+    assert ledger["written"] == pytest.approx(7.3e-15)
+    assert sum(capacitors.values()) == pytest.approx(
+        ledger["extracted"] - ledger["body_terminal"] - ledger["shorted"])
 
 
-def test_chain_order_in_the_file_does_not_matter():
+def test_strip_order_in_the_file_does_not_matter():
     lines = CHAIN.splitlines(keepends=True)
-    caps = "Cw0 n1 vss 6e-15\n"
-    for order in (lines, lines[::-1], [lines[1], lines[2], lines[0]]):
-        devices, capacitors, counts = parsed(HEAD + "".join(order) + caps + TAIL)
-        assert counts == (0, 0, 3, 1)
-        assert capacitors[("a", "vss")] == pytest.approx(6e-15 * 50 / 60)
-        assert capacitors[("c", "vss")] == pytest.approx(6e-15 * 10 / 60)
+    for order in (lines[::-1], [lines[1], lines[2], lines[0]]):
+        _, capacitors, counts = parsed(HEAD + "".join(order) + BODIES + TAIL)
+        assert counts == (0, 0, 3, 3)
+        assert capacitors[("a", "n2")] == pytest.approx(2e-16)
+        assert capacitors[("b", "c")] == pytest.approx(2e-16)
 
 
-def test_a_joint_that_a_transistor_or_port_touches_stays():
-    tapped = CHAIN + "X8 n1 g vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=1u l=0.13u pre_layout=0\n"
-    _, _, counts = parsed(HEAD + tapped + TAIL)
-    assert counts == (1, 1, 3, 2)
-    ported = ".subckt blk a n2 c vdd vss\n" + CHAIN + TAIL
-    _, _, counts = parsed(ported)
+def test_body_under_a_wire_to_a_neighbours_end_stays_with_its_own_strip():
+    # r2 lies beside both heads of X2 and under a wire of p, the far end of X1; X3 ends on vss
+    strips = ("X1 p n1 vss rsil l=28u w=0.5u\n"
+              "X2 n1 n2 vss rsil l=28u w=0.5u\n"
+              "X3 n2 vss vss rsil l=28u w=0.5u\n")
+    caps = ("Cw0 r2 n1 2e-17\nCw1 r2 n2 2e-17\nCw2 r2 p 4e-18\nCw3 r2 vss 2.5e-15\n"
+            "Cw4 r3 n2 2e-17\nCw5 r3 vss 2.5e-15\n")
+    text = ".subckt blk p vdd vss\n" + strips + caps + TAIL
+    _, capacitors, counts = parsed(text)
+    _, _, ledger = reduce_extracted.reduce(text)
     assert counts == (0, 0, 3, 2)
+    assert capacitors[("n1", "p")] == pytest.approx(2e-18)
+    assert capacitors[("n2", "p")] == pytest.approx(2e-18)
+    assert capacitors[("n1", "n2")] == pytest.approx(2e-17)
+    assert capacitors[("n2", "vss")] == pytest.approx(1e-17)
+    assert ledger["body_terminal"] == pytest.approx(5e-15)
+
+
+def test_body_alike_beside_two_strips_fails():
+    caps = "Cw0 f a 1e-17\nCw1 f n1 1e-17\nCw2 f n2 1e-17\n"
+    with pytest.raises(reduce_extracted.NetlistError):
+        reduce_extracted.reduce(HEAD + CHAIN + caps + TAIL)
+
+
+def test_a_joint_that_a_transistor_or_port_touches_is_kept_too():
+    tapped = CHAIN + "X8 n1 g vss vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=1u l=0.13u pre_layout=0\n"
+    devices, _, counts = parsed(HEAD + tapped + TAIL)
+    assert counts == (1, 1, 3, 0)
+    assert {"X5", "X6", "X7", "X8"} == set(devices)
 
 
 def test_continuation_lines_are_joined():
@@ -119,6 +155,7 @@ def test_continuation_lines_are_joined():
     HEAD + "X5 n1 a vss rsil w=0.5u\n" + TAIL,
     HEAD + "Cw0 a b\n" + TAIL,
     HEAD + "Cw0 a b 1x\n" + TAIL,
+    HEAD + CHAIN + "Cw0 r5 a 1e-16\nCw1 r5 n1 1e-16\nRfloat0 r5 0 1e1x\n" + TAIL,
 ])
 def test_garbled_netlists_fail(text):
     with pytest.raises(reduce_extracted.NetlistError):
