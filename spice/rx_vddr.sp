@@ -16,7 +16,33 @@ XMV2 pref vref vtail vss sg13_lv_nmos w=4u l=1u ng=2
 XMV3 vmir vmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMV4 pref vmir vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
 XMVR vref_r pref vdd vdd sg13_lv_pmos w=12u l=0.5u ng=10  $ ten 6 uA cells
-XRREF vref_r vss vss rsil w=0.5u l=700u  $ 25 times R_os
+* XRREF is 25 strips of the R_os unit as drawn (9,873 ohm at tt). Every strip has its own heads,
+* so one 700 um strip would be 9,441 ohm and would raise the DAC step by 4.6 %.
+XRREF1 vref_r rref1 vss rsil w=0.5u l=28u
+XRREF2 rref1 rref2 vss rsil w=0.5u l=28u
+XRREF3 rref2 rref3 vss rsil w=0.5u l=28u
+XRREF4 rref3 rref4 vss rsil w=0.5u l=28u
+XRREF5 rref4 rref5 vss rsil w=0.5u l=28u
+XRREF6 rref5 rref6 vss rsil w=0.5u l=28u
+XRREF7 rref6 rref7 vss rsil w=0.5u l=28u
+XRREF8 rref7 rref8 vss rsil w=0.5u l=28u
+XRREF9 rref8 rref9 vss rsil w=0.5u l=28u
+XRREF10 rref9 rref10 vss rsil w=0.5u l=28u
+XRREF11 rref10 rref11 vss rsil w=0.5u l=28u
+XRREF12 rref11 rref12 vss rsil w=0.5u l=28u
+XRREF13 rref12 rref13 vss rsil w=0.5u l=28u
+XRREF14 rref13 rref14 vss rsil w=0.5u l=28u
+XRREF15 rref14 rref15 vss rsil w=0.5u l=28u
+XRREF16 rref15 rref16 vss rsil w=0.5u l=28u
+XRREF17 rref16 rref17 vss rsil w=0.5u l=28u
+XRREF18 rref17 rref18 vss rsil w=0.5u l=28u
+XRREF19 rref18 rref19 vss rsil w=0.5u l=28u
+XRREF20 rref19 rref20 vss rsil w=0.5u l=28u
+XRREF21 rref20 rref21 vss rsil w=0.5u l=28u
+XRREF22 rref21 rref22 vss rsil w=0.5u l=28u
+XRREF23 rref22 rref23 vss rsil w=0.5u l=28u
+XRREF24 rref23 rref24 vss rsil w=0.5u l=28u
+XRREF25 rref24 vss vss rsil w=0.5u l=28u
 XCB pref vdd cap_cmim w=10u l=10u
 
 * nbias holds its reference sink at vref, near where the DAC array cells sit
@@ -50,7 +76,57 @@ XMA3 mir mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4  $ twice the pass device's 
 XMA4 pg mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4
 
 * lead-lag load on the pass gate: low resistance above a few MHz keeps the gate pole far above crossover
-XRZ pg pgz vss rsil w=0.5u l=1400u
+* XRZ is 50 strips of 28 um as drawn (19,746 ohm at tt)
+XRZ1 pg rz1 vss rsil w=0.5u l=28u
+XRZ2 rz1 rz2 vss rsil w=0.5u l=28u
+XRZ3 rz2 rz3 vss rsil w=0.5u l=28u
+XRZ4 rz3 rz4 vss rsil w=0.5u l=28u
+XRZ5 rz4 rz5 vss rsil w=0.5u l=28u
+XRZ6 rz5 rz6 vss rsil w=0.5u l=28u
+XRZ7 rz6 rz7 vss rsil w=0.5u l=28u
+XRZ8 rz7 rz8 vss rsil w=0.5u l=28u
+XRZ9 rz8 rz9 vss rsil w=0.5u l=28u
+XRZ10 rz9 rz10 vss rsil w=0.5u l=28u
+XRZ11 rz10 rz11 vss rsil w=0.5u l=28u
+XRZ12 rz11 rz12 vss rsil w=0.5u l=28u
+XRZ13 rz12 rz13 vss rsil w=0.5u l=28u
+XRZ14 rz13 rz14 vss rsil w=0.5u l=28u
+XRZ15 rz14 rz15 vss rsil w=0.5u l=28u
+XRZ16 rz15 rz16 vss rsil w=0.5u l=28u
+XRZ17 rz16 rz17 vss rsil w=0.5u l=28u
+XRZ18 rz17 rz18 vss rsil w=0.5u l=28u
+XRZ19 rz18 rz19 vss rsil w=0.5u l=28u
+XRZ20 rz19 rz20 vss rsil w=0.5u l=28u
+XRZ21 rz20 rz21 vss rsil w=0.5u l=28u
+XRZ22 rz21 rz22 vss rsil w=0.5u l=28u
+XRZ23 rz22 rz23 vss rsil w=0.5u l=28u
+XRZ24 rz23 rz24 vss rsil w=0.5u l=28u
+XRZ25 rz24 rz25 vss rsil w=0.5u l=28u
+XRZ26 rz25 rz26 vss rsil w=0.5u l=28u
+XRZ27 rz26 rz27 vss rsil w=0.5u l=28u
+XRZ28 rz27 rz28 vss rsil w=0.5u l=28u
+XRZ29 rz28 rz29 vss rsil w=0.5u l=28u
+XRZ30 rz29 rz30 vss rsil w=0.5u l=28u
+XRZ31 rz30 rz31 vss rsil w=0.5u l=28u
+XRZ32 rz31 rz32 vss rsil w=0.5u l=28u
+XRZ33 rz32 rz33 vss rsil w=0.5u l=28u
+XRZ34 rz33 rz34 vss rsil w=0.5u l=28u
+XRZ35 rz34 rz35 vss rsil w=0.5u l=28u
+XRZ36 rz35 rz36 vss rsil w=0.5u l=28u
+XRZ37 rz36 rz37 vss rsil w=0.5u l=28u
+XRZ38 rz37 rz38 vss rsil w=0.5u l=28u
+XRZ39 rz38 rz39 vss rsil w=0.5u l=28u
+XRZ40 rz39 rz40 vss rsil w=0.5u l=28u
+XRZ41 rz40 rz41 vss rsil w=0.5u l=28u
+XRZ42 rz41 rz42 vss rsil w=0.5u l=28u
+XRZ43 rz42 rz43 vss rsil w=0.5u l=28u
+XRZ44 rz43 rz44 vss rsil w=0.5u l=28u
+XRZ45 rz44 rz45 vss rsil w=0.5u l=28u
+XRZ46 rz45 rz46 vss rsil w=0.5u l=28u
+XRZ47 rz46 rz47 vss rsil w=0.5u l=28u
+XRZ48 rz47 rz48 vss rsil w=0.5u l=28u
+XRZ49 rz48 rz49 vss rsil w=0.5u l=28u
+XRZ50 rz49 pgz vss rsil w=0.5u l=28u
 XCZ pgz vdd cap_cmim w=40u l=40u
 
 * loop off when en is low
