@@ -1110,6 +1110,9 @@ out by the star-mesh transform, exact for capacitors, and the rx bench at tt run
 the schematic's DC figures (runs of ``signoff sim signoff/dq_slice.toml rx --corner tt`` before and
 after the change).
 
+The joining of series segments and the star-mesh of the resistor bodies were later undone (section
+Resistor heads and bodies in the reduced netlist).
+
 Trap integration on the extracted receiver
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1770,3 +1773,53 @@ which moved the balance point by a fraction of a step.
 The span is now two fine steps plus 0.1 ps for the measured offsets' scatter (1.1 ps), and a flip
 three steps from the boundary still fails. The decision instant at sf_hot came out 42.76 ps (rise
 42.89, fall 42.64), the midpoint of the first old and the last new decision, as before.
+
+Resistor heads and bodies in the reduced netlist
+------------------------------------------------
+
+The layout draws rx_vddr's XRREF as 25 rsil strips of 0.5 by 28 um and XRZ as 50, joined in
+Metal1, and every strip carries its own pair of contact heads. The reduction joined each chain
+into one strip of the summed length, and the schematic drew the same single strips (700 and
+1,400 um). The kit's rsil adds the heads' resistance once an instance, so the joined strip is
+shorter in ohms than the chain. Operating points of the kit's rsil at tt give 394.9 ohm for one
+28 um strip, 9,873 ohm for 25 of them and 9,441 ohm for one 700 um strip. XRREF therefore came out
+4.4 % low (23.9 R_os units where 25 are drawn), and since vref across XRREF sets the DAC current,
+every DAC step that the rx bench signed off was about 4.6 % above the drawn one. XRZ came out
+18,864 ohm against 19,746.
+
+The reduction also took each strip's body out as a floating conductor. Magic gives the poly
+between a strip's heads a net of its own that only capacitors touch (2.49 fF to vss, 0.68 fF to
+each neighbouring body), and the star-mesh transform left only those capacitors in series.
+rx_vddr's wire capacitance fell from 850 to 607 fF.
+
+The reduction now keeps every rsil strip as Magic writes it, so rx_vddr has 75 resistor instances
+where it had 2, and the chain's joints stay nets. The schematic draws XRREF as 25 and XRZ as 50
+strips of 28 um. A floating net beside both heads of a strip is taken for that strip's body. Its
+capacitance to vss is dropped because the kit's rsil carries the same capacitance from the strip
+to its body terminal (2.77 fF a strip at tt in an AC run of the kit's model, against Magic's
+2.49 fF). The rest of its capacitance is split in halves onto the strip's two ends, where the kit
+places its own. Of rx_vddr's 850.2 fF of extracted wire capacitance, 647.0 fF is written, 189.2 fF of body to vss is left to
+the kit's model, and 14.0 fF lands on both plates of one joint and is dropped. LVS of both blocks
+against the new schematic passed (``signoff run signoff/rx_layout.toml --only drc,lvs``, DRC
+clean too).
+
+The rx bench ran at the five corners on the extracted receiver, before the fix at commit 40c3166
+and after it at commit bb78b19 (``signoff sim signoff/dq_slice.toml rx --corner C --samples 0``).
+The before run gave the same figures as the README's table.
+
+=====================================  =====  ======  =======  =======  ======
+rx bench, extracted                    tt     ss_hot  ff_cold  fs_cold  sf_hot
+=====================================  =====  ======  =======  =======  ======
+DAC step before (mV)                   2.23   2.19    2.26     2.08     2.35
+DAC step after (mV)                    2.13   2.13    2.16     2.00     2.26
+DAC range each way before (mV)         67.5   66.5    68.5     63.5     70.5
+DAC range each way after (mV)          64.5   64.5    65.5     61.5     67.5
+=====================================  =====  ======  =======  =======  ======
+
+The step fell by 3.0 to 4.4 % (4.4 % expected from the resistance). The bench reads each threshold on a 1 mV DC sweep, so the step
+resolves to 1/62 mV. At fs_cold the bench's single-receiver deck rerun by hand at 0.05 mV steps
+gave 2.002 mV and a range of 62.0 mV, so fs_cold sits at the bottom of the architecture's 2 to
+3 mV with 0.1 % to spare. The threshold rows stay met with the same figures (before trim 3, 3, 1,
+1 and 7 mV, after trim 2.5, 1.5, 1.5, 0.5 and 3.5 mV), the duty-cycle error moved by at most
+0.1 ps, and the droop bench after the fix gave 17.6 mV at ss_hot and 15.3 mV at fs_cold (limit
+30 mV). The mismatch samples and the lane were not rerun.

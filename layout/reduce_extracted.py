@@ -30,6 +30,7 @@ head resistance, which a capacitance-only extraction does not add back, so it st
 Any other net that only capacitors touch (a piece of metal tied to nothing) is a floating
 conductor, which leaves ngspice's operating point singular there. It is taken out by the
 star-mesh transform, exact for capacitors: each pair of its neighbours i, j gets Ci * Cj / sum(C).
+The 1e15 ohm tie to ground that signoff's extraction adds on a floating net goes with the net.
 Every other line is written as it came.
 
 usage: reduce_extracted.py EXTRACTED.spice OUT.spice
