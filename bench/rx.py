@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import receiver as measure  # noqa: E402
+from measure import pulse  # noqa: E402
 import spice_run  # noqa: E402
 from measure import prbs7, read_wrdata  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
@@ -36,6 +37,16 @@ PATTERN_START = 2e-9
 LEAD_BITS = 8
 TAIL_BITS = 2
 PATTERN_STOP = 70.5e-9  # the stop time written in rx_prbs.sp
+
+# Isolated pulses in rx_pulse.sp: receivers 1 to 5 rest low and take a rising pulse, 6 to 10 rest
+# high and take a falling one. Width is the time spent past the threshold, and each edge spans the
+# driver's whole edge from rest to peak whatever the amplitude, as a band-limited channel gives.
+PULSE_WIDTHS_UI = (0.25, 0.5, 0.75, 1.0, 1.5)
+PULSE_START = 0.5e-9
+PULSE_STOP = 2.5e-9  # the stop time written in rx_pulse.sp
+PULSE_TOP = 0.4  # amplitudes past the threshold searched from 0 to this
+PULSE_STEPS = 5  # bisection steps, 12.5 mV apart at the end
+PULSE_WAIT_UI = 2  # the output may follow the pulse's end by this much
 
 
 def fail(message):
@@ -369,6 +380,99 @@ def prbs_figures(rising, falling):
     }
 
 
+# Pulse sensitivity
+
+def pulse_receivers():
+    """(receiver, width, sense) of every receiver in rx_pulse.sp."""
+    count = len(PULSE_WIDTHS_UI)
+    rising = [(k + 1, width * UI, 1) for k, width in enumerate(PULSE_WIDTHS_UI)]
+    return rising + [(count + k + 1, width * UI, -1) for k, width in enumerate(PULSE_WIDTHS_UI)]
+
+
+PULSE_DRIVEN = re.compile(r"v\((vdd|vdd_rx\d+|vref_src|src\d+|cal|code_on|code_off|en)\)$")
+
+
+def pulse_node_sets(state):
+    """Node sets for the pulse deck from a solved rest point, except nodes a source holds."""
+    lines = [f".nodeset {name}={value:.10g}" for name, value in state.items()
+             if name.startswith("v(") and "#" not in name and not PULSE_DRIVEN.match(name)]
+    if not lines:
+        raise ValueError("no circuit node in the pulse deck's operating point")
+    return lines
+
+
+def pulse_sources(threshold, amplitudes, vdd, rest=None):
+    ramp = DRIVER_EDGE / 0.6
+    lines = ["* isolated pulses about the receiver's threshold"]
+    for receiver, width, sense in pulse_receivers():
+        base = 0.0 if sense > 0 else vdd
+        points = pulse.pulse_points(base, threshold, amplitudes[receiver], width, PULSE_START, ramp)
+        if points[-1][0] + PULSE_WAIT_UI * UI > PULSE_STOP:
+            raise ValueError(f"a {1e12 * width:.0f} ps pulse leaves the output no time before the deck stops")
+        lines.append(pulse.pwl_source(f"vsrc{receiver}", f"src{receiver}", points))
+    if rest:
+        # Every step rests at the same point, and the plain solve from zero takes a gmin ladder
+        lines += ["* start from the first step's operating point"] + pulse_node_sets(rest)
+    return "\n".join(lines) + "\n"
+
+
+def pulse_step(folder, header, cells, vdd, threshold, amplitudes, rest=None):
+    """Run rx_pulse.sp once; returns which receivers took their pulse, the log and the CPU."""
+    for name in ("rx_pulse.txt", "rx_pulse_op.raw"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    with open(os.path.join(folder, "pulses.sp"), "w") as handle:
+        handle.write(pulse_sources(threshold, amplitudes, vdd, rest))
+    log, cpu = run_plain(folder, header, cells, "rx_pulse.sp")
+    receivers = pulse_receivers()
+    try:
+        waves = read_wrdata(os.path.join(folder, "rx_pulse.txt"), [f"d{k}" for k, _, _ in receivers])
+    except MeasureError as error:
+        fail(str(error))
+    outcome = {}
+    for receiver, width, sense in receivers:
+        end = PULSE_START + 2 * DRIVER_EDGE / 0.6 + width + PULSE_WAIT_UI * UI
+        outcome[receiver] = pulse.taken(waves.time, waves.vector(f"d{receiver}"), PULSE_START, end,
+                                        sense * vdd / 2)
+    return outcome, log, cpu
+
+
+def pulse_figures(folder, header, cells, vdd, threshold):
+    """Smallest amplitude past the threshold that each pulse width needs, and each receiver's static current."""
+    receivers = pulse_receivers()
+    bounds = {k: (0.0, PULSE_TOP) for k, _, _ in receivers}
+    cpu = 0.0
+    log = ""
+    rest = None
+    for _ in range(PULSE_STEPS):
+        amplitudes = {k: sum(bounds[k]) / 2 for k in bounds}
+        outcome, step_log, spent = pulse_step(folder, header, cells, vdd, threshold, amplitudes, rest)
+        if rest is None:
+            log = step_log
+            rest = measure.read_last_point(os.path.join(folder, "rx_pulse_op.raw"))
+        cpu += spent
+        bounds = {k: pulse.halve(*bounds[k], outcome[k]) for k in bounds}
+
+    figures = {}
+    for index, width in enumerate(PULSE_WIDTHS_UI):
+        rising, falling = index + 1, len(PULSE_WIDTHS_UI) + index + 1
+        worst = max(bounds[rising][1], bounds[falling][1])
+        name = "sensitivity_1ui_mv" if width == 1.0 else f"sensitivity_{round(100 * width):03d}ui_mv"
+        if worst >= PULSE_TOP:
+            print(f"rx bench: a {width} UI pulse was not taken {1e3 * PULSE_TOP:.0f} mV past the threshold; "
+                  f"{name} is not printed", file=sys.stderr)
+            continue
+        figures[name] = 1e3 * worst
+        figures[name.replace("_mv", "_rising_mv")] = 1e3 * bounds[rising][1]
+        figures[name.replace("_mv", "_falling_mv")] = 1e3 * bounds[falling][1]
+
+    # static current, from the op at the first step
+    currents = measure.parse_values(log, [f"i(vdd{k})" for k, _, _ in receivers])
+    figures["vdd_static_low_ua"] = 1e6 * max(currents[f"i(vdd{k})"] for k, _, sense in receivers if sense > 0)
+    figures["vdd_static_high_ua"] = 1e6 * max(currents[f"i(vdd{k})"] for k, _, sense in receivers if sense < 0)
+    return figures, cpu
+
+
 def mismatch_sample(environ=os.environ):
     # Only the threshold rows carry samples, so a mismatch sample skips the single-receiver deck
     # and the PRBS run, whose figures are judged at the corners alone.
@@ -376,7 +480,7 @@ def mismatch_sample(environ=os.environ):
 
 
 def single_figures(folder, header, cells):
-    """DAC step and range, VLT0 and the input pole from rx_single.sp, and the CPU it took."""
+    """DAC step and range, VLT0 and the input pole from rx_single.sp, the threshold at mid code, and the CPU."""
     log, cpu = run_plain(folder, header, cells, "rx_single.sp")
     try:
         scale, alone = measure.read_columns(os.path.join(folder, "single_mid.dat"), 2)
@@ -397,7 +501,7 @@ def single_figures(folder, header, cells):
         "dac_lsb_mv": 1e3 * lsb,
         "dac_range_mv": 1e3 * span,
     }
-    return figures, cpu
+    return figures, centre, cpu
 
 
 def solve_step(folder, header, cells, vdd, state, codes, bit, name):
@@ -523,8 +627,14 @@ def main():
         "pass_gate_v": calibrated["pg_cal"],
     }
     if not mismatch_sample():
-        single, spent = single_figures(folder, header, cells)
+        single, threshold, spent = single_figures(folder, header, cells)
         figures |= single
+        cpu += spent
+        try:
+            sensitivity, spent = pulse_figures(folder, header, cells, vdd, threshold)
+        except ValueError as error:
+            fail(f"pulse sweep: {error}")
+        figures |= sensitivity
         cpu += spent
     figures |= {
         "trim_steps_max": max(abs(step) for step in steps),

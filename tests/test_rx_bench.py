@@ -241,3 +241,74 @@ def test_session_stops_at_the_first_failed_solve():
     assert len(steps) == 6
     assert all(lines[k + 2].startswith("write step_") for k in steps)
     assert lines.index("unset dyngmin") > steps[-1]
+
+
+# pulse sensitivity
+
+def fake_receiver(monkeypatch, needs, currents):
+    """A receiver that takes a pulse when its amplitude reaches needs[receiver]."""
+    calls = []
+
+    def step(folder, header, cells, vdd, threshold, amplitudes, rest=None):
+        calls.append(rest)
+        log = "\n".join(f"i(vdd{k}) = {value:.6e}" for k, value in currents.items())
+        return {k: amplitudes[k] >= needs[k] for k in amplitudes}, log, 1.0
+
+    monkeypatch.setattr(rx, "pulse_step", step)
+    monkeypatch.setattr(rx.measure, "read_last_point", lambda path: {"v(vddr)": 1.0})
+    return calls
+
+
+def test_pulse_figures_take_the_worse_polarity_in_both_orders(monkeypatch):
+    currents = {k: 1e-8 for k in range(1, 11)}
+    needs = {k: 0.05 for k in range(1, 11)}
+    needs[4], needs[9] = 0.19, 0.11  # 1 UI rising worse
+    calls = fake_receiver(monkeypatch, needs, currents)
+    figures, cpu = rx.pulse_figures("", "", "", 1.2, 0.6)
+    assert figures["sensitivity_1ui_mv"] == pytest.approx(200.0)
+    assert figures["sensitivity_1ui_rising_mv"] == pytest.approx(200.0)
+    assert figures["sensitivity_1ui_falling_mv"] == pytest.approx(112.5)
+    assert cpu == rx.PULSE_STEPS
+    assert calls[0] is None and all(rest == {"v(vddr)": 1.0} for rest in calls[1:])
+
+    needs[4], needs[9] = 0.11, 0.19  # 1 UI falling worse
+    fake_receiver(monkeypatch, needs, currents)
+    figures, _ = rx.pulse_figures("", "", "", 1.2, 0.6)
+    assert figures["sensitivity_1ui_mv"] == pytest.approx(200.0)
+    assert figures["sensitivity_1ui_falling_mv"] == pytest.approx(200.0)
+    assert figures["sensitivity_025ui_mv"] == pytest.approx(50.0)
+
+
+def test_pulse_never_taken_is_not_printed(monkeypatch):
+    needs = {k: 0.05 for k in range(1, 11)}
+    needs[1] = 1.0
+    fake_receiver(monkeypatch, needs, {k: 1e-8 for k in range(1, 11)})
+    figures, _ = rx.pulse_figures("", "", "", 1.2, 0.6)
+    assert not any(name.startswith("sensitivity_025ui") for name in figures)
+    assert "sensitivity_1ui_mv" in figures
+
+
+def test_static_current_is_the_largest_of_each_rest_state(monkeypatch):
+    currents = {k: 1e-8 for k in range(1, 11)}
+    currents[2], currents[7] = 3e-6, 5e-6
+    fake_receiver(monkeypatch, {k: 0.05 for k in range(1, 11)}, currents)
+    figures, _ = rx.pulse_figures("", "", "", 1.2, 0.6)
+    assert figures["vdd_static_low_ua"] == pytest.approx(3.0)
+    assert figures["vdd_static_high_ua"] == pytest.approx(5.0)
+
+
+def test_static_current_missing_from_the_log_fails(monkeypatch):
+    fake_receiver(monkeypatch, {k: 0.05 for k in range(1, 11)}, {k: 1e-8 for k in range(1, 10)})
+    with pytest.raises(ValueError, match="vdd10"):
+        rx.pulse_figures("", "", "", 1.2, 0.6)
+
+
+def test_pulse_sources_cover_every_receiver_at_its_rest_level():
+    amplitudes = {k: 0.1 for k in range(1, 11)}
+    text = rx.pulse_sources(0.6, amplitudes, 1.2)
+    lines = [line for line in text.splitlines() if line.startswith("vsrc")]
+    assert [line.split()[1] for line in lines] == [f"src{k}" for k in range(1, 11)]
+    assert "0.000000e+00 0.00000" in lines[0] and "0.000000e+00 1.20000" in lines[5]
+    assert ".nodeset" not in text
+    text = rx.pulse_sources(0.6, amplitudes, 1.2, {"v(vddr)": 0.97, "v(src1)": 0.0, "v(vdd_rx3)": 1.2})
+    assert ".nodeset v(vddr)=0.97" in text and "v(src1)" not in text and "vdd_rx3" not in text
