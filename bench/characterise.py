@@ -24,6 +24,7 @@ from char_program import ReceiverProgram, State  # noqa: E402
 from measure.delay_line import load_positions, paired_delays, read_waves  # noqa: E402
 from measure import (MeasureError, crossings, first_bit_time, mean_phase,  # noqa: E402
                      phase_offset, transition_times)
+from measure import pulse  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
 UI = deck.UI
@@ -92,6 +93,17 @@ VDDR_QUIET = 50e-9
 # Receiver delay: pad ramps at multiples of the real pad slew
 SLEW_FACTORS = (0.5, 0.7, 1.0, 1.4, 2.0)
 EDGE_HOLD = 1.0e-9
+
+# Receiver pulse term: ladders of isolated pulses at two amplitudes past the mission threshold,
+# each edge the driver's whole 20-80 % edge of 55 ps from rest to peak as in the rx bench. The
+# larger amplitude's ladder sits lower. Each ladder steps by about 40 %, and the narrowest pulse
+# taken stands for its amplitude, which keeps the model on the safe side. A pulse's output has
+# settled again 0.8 ns after it at every corner.
+PULSE_AMPLITUDES = (0.3, 0.12)
+PULSE_LADDERS = (100e-12 * 1.38 ** np.arange(6), 250e-12 * 1.39 ** np.arange(6))
+PULSE_RAMP = 55e-12 / 0.6
+PULSE_GAP = 0.8e-9
+PULSE_START = 0.3e-9
 
 # Strobe: codes 0 and 127 first, on a coarser time step, only to time the sweep's load
 # switches. Code 0 takes 2.2 ns at ss_hot, so with three periods the static run showed only two
@@ -459,6 +471,40 @@ class Characterisation:
                 "rise_down_real": float(rise_down[at_real]), "fall_down_real": float(fall_down[at_real]),
                 "output_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
 
+    # isolated pulses: the model's input pole and minimum overdrive, rising and falling
+
+    def pulse(self, threshold):
+        vdd = self.vdd
+        receivers = []
+        for sense, base in ((1, 0.0), (-1, vdd)):
+            for amplitude, ladder in zip(PULSE_AMPLITUDES, PULSE_LADDERS):
+                receivers.append((sense, base, amplitude, ladder))
+        data, windows, stop = [], [], 0.0
+        for number, (sense, base, amplitude, ladder) in enumerate(receivers, start=1):
+            points, spans, when = [(0.0, base)], [], PULSE_START
+            for width in ladder:
+                shape = pulse.pulse_points(base, threshold, amplitude, width, when, PULSE_RAMP)
+                points += shape[1:]
+                spans.append((when, shape[-1][0] + PULSE_GAP))
+                when = shape[-1][0] + PULSE_GAP
+            data.append(pwl_line(f"p{number}", f"p{number}_src", points))
+            windows.append(spans)
+            stop = max(stop, when)
+        data.append(f".csparam pulse_stop={stop + 10e-12:.6e}")
+        cpu, waves = self.simulate("char_pulse", data)
+
+        fitted = {}
+        for number, (sense, base, amplitude, ladder) in enumerate(receivers, start=1):
+            output = waves.vector(f"d{number}")
+            taken = [pulse.taken(waves.time, output, start, end, sense * vdd / 2)
+                     for start, end in windows[number - 1]]
+            fitted.setdefault(sense, []).append((amplitude, pulse.boundary_width(ladder, taken)))
+        result = {}
+        for sense, base in ((1, 0.0), (-1, vdd)):
+            tau, overdrive = pulse.fit_pole(fitted[sense], base, threshold, PULSE_RAMP, DT)
+            result[sense] = {"tau": tau, "overdrive": overdrive, "boundaries": fitted[sense]}
+        return result, cpu
+
     # strobe delay line and clock split over a sweep of the codes
 
     def strobe_data(self, points, select_lines, stop, step):
@@ -664,6 +710,11 @@ class Characterisation:
         report("rx_delay_rise_down_ps", delay["rise_down_real"] * 1e12)
         report("rx_delay_fall_down_ps", delay["fall_down_real"] * 1e12)
 
+        pulses = self.part("pulse", self.pulse, mission)
+        for sense, name in ((1, "rise"), (-1, "fall")):
+            report(f"rx_pulse_tau_{name}_ps", pulses[sense]["tau"] * 1e12)
+            report(f"rx_pulse_overdrive_{name}_mv", pulses[sense]["overdrive"] * 1e3)
+
         strobe = self.part("strobe", self.strobe, line["strobe_edge"])
         report("dqs_even_interpolated", strobe["interpolated_even"])
         report("dqs_odd_interpolated", strobe["interpolated_odd"])
@@ -694,6 +745,8 @@ class Characterisation:
             "rx_delay_rise": delay["rise"], "rx_delay_fall": delay["fall"],
             "rx_delay_rise_down": delay["rise_down"], "rx_delay_fall_down": delay["fall_down"],
             "rx_sso": sso, "offset_sigma": OFFSET_SIGMA,
+            "rx_pulse_tau": [pulses[1]["tau"], pulses[-1]["tau"]],
+            "rx_pulse_overdrive": [pulses[1]["overdrive"], pulses[-1]["overdrive"]],
             "dqs_even": even, "dqs_odd": odd, "sampler_decision": sampler["decision"],
             "clk4_delay": divider["delay"], "vddr_settle": receiver["settle"],
             "rj_rms": RJ_RMS, "noise_rms": NOISE_RMS,

@@ -75,6 +75,9 @@ module byte_model (
   real rx_delay_fall_down [0:MAX_SLEW-1];
   real dqs_even [0:CODES-1];
   real dqs_odd [0:CODES-1];
+  real rx_pulse_tau [0:1];               // rising pad pulses, then falling ones
+  real rx_pulse_overdrive [0:1];
+  real pulse_gain [0:1];                 // per model step, from rx_pulse_tau
   int  response_length;
   int  slew_points;
   bit  loaded;
@@ -94,7 +97,7 @@ module byte_model (
   // ---------------------------------------------------------------------------------------------
   // Parameter file reader
 
-  localparam int NAMES = 26;
+  localparam int NAMES = 28;
   localparam int GROUP_RESPONSE = -1;
   localparam int GROUP_SLEW = -2;
   localparam int TAB = 9;
@@ -133,6 +136,8 @@ module byte_model (
       22: return "noise_rms";
       23: return "rx_delay_rise_down";
       24: return "rx_delay_fall_down";
+      26: return "rx_pulse_tau";
+      27: return "rx_pulse_overdrive";
       default: return "dqs_tx_duty";
     endcase
   endfunction
@@ -149,6 +154,7 @@ module byte_model (
       10:           return 64;
       11, 12, 13, 23, 24: return GROUP_SLEW;
       16, 17:       return CODES;
+      26, 27:       return 2;
       default:      return 1;
     endcase
   endfunction
@@ -262,6 +268,8 @@ module byte_model (
       23: for (int i = 0; i < count; i++) rx_delay_rise_down[i] = values[i];
       24: for (int i = 0; i < count; i++) rx_delay_fall_down[i] = values[i];
       16: for (int i = 0; i < CODES; i++) dqs_even[i] = values[i];
+      26: for (int i = 0; i < 2; i++) rx_pulse_tau[i] = values[i];
+      27: for (int i = 0; i < 2; i++) rx_pulse_overdrive[i] = values[i];
       default: for (int i = 0; i < CODES; i++) dqs_odd[i] = values[i];
     endcase
   endfunction
@@ -375,6 +383,11 @@ module byte_model (
     if (offset_sigma < 0.0 || rj_rms < 0.0 || noise_rms < 0.0 || vddr_settle < 0.0)
       $fatal(1, "byte_model: %0s: offset_sigma, rj_rms, noise_rms and vddr_settle must not be negative",
              path);
+    for (int i = 0; i < 2; i++) begin
+      if (!(rx_pulse_tau[i] > 0.0) || rx_pulse_overdrive[i] < 0.0)
+        $fatal(1, "byte_model: %0s: rx_pulse_tau must be positive and rx_pulse_overdrive not negative", path);
+      pulse_gain[i] = 1.0 - $exp(-DT / rx_pulse_tau[i]);
+    end
 
     // A response holds its last value after the table. Rising and falling edges settle on
     // the mean of their two final swings, so long runs do not drift on a small asymmetry.
@@ -550,6 +563,10 @@ module byte_model (
   real stage_input [0:LINES-1];
   real previous_input [0:LINES-1];
   real difference_previous [0:LINES-1];
+  real pulse_state [0:BITS-1];           // first-stage overdrive behind its input pole (V)
+  bit  pulse_taken [0:BITS-1];           // the last input crossing has carried the stage over
+  bit  pulse_rising [0:BITS-1];
+  real pulse_output [0:BITS-1];          // output instant of the last crossing, once taken
   real last_fall [0:LINES-1];
   real output_time [0:BITS-1][0:OUTPUT_RING-1];
   bit  output_level [0:BITS-1][0:OUTPUT_RING-1];
@@ -992,15 +1009,31 @@ module byte_model (
       difference = stage_input[k] - threshold;
       if (difference < NOISE_REACH * noise_rms && difference > -NOISE_REACH * noise_rms)
         difference += noise_rms * noise_sample();
-      if (first_step || now < ready_time) reset_output(k, difference > 0.0);
-      else if ((difference > 0.0) != (difference_previous[k] > 0.0)) begin
+
+      // input pole, a time constant for each sense of the overdrive
+      pulse_state[k] += pulse_gain[difference > pulse_state[k] ? 0 : 1] * (difference - pulse_state[k]);
+      if (first_step || now < ready_time) begin
+        reset_output(k, difference > 0.0);
+        pulse_state[k] = difference;
+        pulse_taken[k] = 1;
+      end else if ((difference > 0.0) != (difference_previous[k] > 0.0)) begin
         rising = difference > 0.0;
         crossing = previous + DT * difference_previous[k] / (difference_previous[k] - difference);
         slew = (stage_input[k] - previous_input[k]) / DT;
         if (slew < 0.0) slew = -slew;
         delay = interpolate_slew(slew, rising, code < MID_CODE) + rj_rms * draw_gaussian();
         if (delay < 0.0) delay = 0.0;
-        push_output(k, crossing + delay, rising);
+
+        // The output follows only once the stage has been carried over; a crossing back before
+        // then drops the pulse, as the first stage swallows it.
+        pulse_taken[k] = 0;
+        pulse_rising[k] = rising;
+        pulse_output[k] = crossing + delay;
+      end
+      if (!pulse_taken[k] && (pulse_rising[k] ? pulse_state[k] >= rx_pulse_overdrive[0]
+                                              : pulse_state[k] <= -rx_pulse_overdrive[1])) begin
+        pulse_taken[k] = 1;
+        push_output(k, pulse_output[k] > now ? pulse_output[k] : now, pulse_rising[k]);
       end
       difference_previous[k] = difference;
       previous_input[k] = stage_input[k];

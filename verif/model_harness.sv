@@ -1,4 +1,4 @@
-// Testbench of byte_model alone, one scenario a run (+scenario=edges|pattern|strobe|cal|select)
+// Testbench of byte_model alone, one scenario a run (+scenario=edges|pattern|strobe|cal|select|pulse)
 `timescale 1ps/1fs
 
 module model_harness;
@@ -91,6 +91,19 @@ module model_harness;
     wait_ns(12);
     print_real("fall_frame", fall_time);
     for (int p = 0; p < 8; p++) print_real($sformatf("fall_output_%0d", p), dut.last_transition(p));
+  endtask
+
+  // One isolated 1 bit on pin 0; the number of output transitions it made
+  task automatic run_pulse();
+    int earlier;
+    dqs_oe = 1'b0;
+    os_code = {8{6'(offset_code)}};
+    wait_ns(run_ns);
+    earlier = dut.output_count[0];
+    @(negedge ck250) tx_d = 64'h1;
+    @(negedge ck250) tx_d = '0;
+    wait_ns(12);
+    $display("pulse_transitions_0 = %0d", dut.output_count[0] - earlier);
   endtask
 
   // PRBS on every pin; eyes from the first part, then words at a fixed or the best code
@@ -202,6 +215,7 @@ module model_harness;
     else if (scenario == "strobe") run_strobe();
     else if (scenario == "cal") run_cal();
     else if (scenario == "select") run_select();
+    else if (scenario == "pulse") run_pulse();
     else $fatal(1, "model_harness: unknown scenario %0s", scenario);
     $display("dly_sel_faults = %0d", dut.dly_sel_faults);
     $display("harness done");

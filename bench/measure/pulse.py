@@ -65,3 +65,76 @@ def halve(low, high, passed):
         raise ValueError("the lower bound must lie below the upper")
     middle = (low + high) / 2
     return (low, middle) if passed else (middle, high)
+
+
+def boundary_width(widths, taken):
+    """Narrowest width of a ladder that the receiver took, an upper bound as the rx bench's is.
+
+    The ladder must ascend and be missed below one width and taken from it on.
+    """
+    widths = np.asarray(widths, dtype=float)
+    taken = np.asarray(taken, dtype=bool)
+    if widths.ndim != 1 or widths.shape != taken.shape or widths.size < 2:
+        raise ValueError("widths and outcomes must be equal-length vectors of two or more")
+    if not (np.all(np.isfinite(widths)) and np.all(np.diff(widths) > 0) and widths[0] > 0):
+        raise ValueError("widths must be positive and ascend")
+    if not taken.any():
+        raise ValueError(f"no pulse up to {1e12 * widths[-1]:.0f} ps was taken")
+    if taken.all():
+        raise ValueError(f"every pulse down to {1e12 * widths[0]:.0f} ps was taken")
+    first = int(np.argmax(taken))
+    if not taken[first:].all():
+        raise ValueError("a wider pulse was missed after a narrower one was taken")
+    return float(widths[first])
+
+
+def filtered_peak(points, threshold, tau, dt):
+    """Highest overdrive past the threshold that a first-order pole of `tau` reaches before the pulse
+    goes back through the threshold, sampled every dt from the pulse's rest, as the model steps."""
+    times, volts = (np.asarray(values, dtype=float) for values in zip(*points))
+    if not (tau > 0 and dt > 0):
+        raise ValueError("tau and dt must be positive")
+    sense = 1.0 if volts[0] < threshold else -1.0
+    overdrive = sense * (np.interp(np.arange(0.0, times[-1] + dt, dt), times, volts) - threshold)
+    gain = 1.0 - math.exp(-dt / tau)
+    state = overdrive[0]
+    peak = None
+    for value in overdrive[1:]:
+        if peak is not None and value <= 0:
+            return peak
+        state += gain * (value - state)
+        if value > 0:
+            peak = state if peak is None else max(peak, state)
+    raise ValueError("the pulse never goes past the threshold and back")
+
+
+def fit_pole(boundaries, base, threshold, ramp, dt):
+    """Pole and minimum overdrive of the model's receiver from two points of the pulse curve.
+
+    boundaries holds (amplitude, width) at which the receiver starts to take a pulse, the larger
+    amplitude first. The pole puts both boundary pulses at one peak filtered overdrive, and that
+    peak is the minimum overdrive. Returns (tau, overdrive).
+    """
+    (high, narrow), (low, wide) = boundaries
+    if not (high > low > 0 and wide > narrow > 0):
+        raise ValueError("the larger amplitude must need the narrower pulse")
+
+    def gap(tau):
+        peaks = [filtered_peak(pulse_points(base, threshold, amplitude, width, 0.0, ramp), threshold, tau, dt)
+                 for amplitude, width in ((high, narrow), (low, wide))]
+        return peaks[0] - peaks[1], peaks[0]
+
+    low_tau, high_tau = 1e-13, 1e-7
+    if not (gap(low_tau)[0] > 0 > gap(high_tau)[0]):
+        raise ValueError("no pole puts both boundary pulses at one overdrive")
+    for _ in range(80):
+        middle = math.sqrt(low_tau * high_tau)
+        if gap(middle)[0] > 0:
+            low_tau = middle
+        else:
+            high_tau = middle
+    tau = math.sqrt(low_tau * high_tau)
+    overdrive = gap(tau)[1]
+    if not overdrive > 0:
+        raise ValueError(f"the fitted minimum overdrive is {1e3 * overdrive:.1f} mV")
+    return tau, overdrive
