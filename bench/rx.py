@@ -42,8 +42,8 @@ PATTERN_STOP = 70.5e-9  # the stop time written in rx_prbs.sp
 # high and take a falling one. Width is the time spent past the threshold, and each edge spans the
 # driver's whole edge from rest to peak whatever the amplitude, as a band-limited channel gives.
 PULSE_WIDTHS_UI = (0.25, 0.5, 0.75, 1.0, 1.5)
-PULSE_START = 0.5e-9
-PULSE_STOP = 2.5e-9  # the stop time written in rx_pulse.sp
+PULSE_START = 0.2e-9
+PULSE_STOP = 2.2e-9  # the stop time written in rx_pulse.sp
 PULSE_TOP = 0.4  # amplitudes past the threshold searched from 0 to this
 PULSE_STEPS = 5  # bisection steps, 12.5 mV apart at the end
 PULSE_WAIT_UI = 2  # the output may follow the pulse's end by this much
@@ -470,6 +470,7 @@ def pulse_figures(folder, header, cells, vdd, threshold):
     currents = measure.parse_values(log, [f"i(vdd{k})" for k, _, _ in receivers])
     figures["vdd_static_low_ua"] = 1e6 * max(currents[f"i(vdd{k})"] for k, _, sense in receivers if sense > 0)
     figures["vdd_static_high_ua"] = 1e6 * max(currents[f"i(vdd{k})"] for k, _, sense in receivers if sense < 0)
+    figures["pulse_cpu_s"] = cpu
     return figures, cpu
 
 

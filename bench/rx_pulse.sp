@@ -90,8 +90,8 @@ write rx_pulse_op.raw
 print i(vdd1) i(vdd2) i(vdd3) i(vdd4) i(vdd5) i(vdd6) i(vdd7) i(vdd8) i(vdd9) i(vdd10)
 print v(vddr)
 
-* the pulses start at 0.5 ns, the widest ends by 1.5 ns
-tran 5p 2.5n 0 20p
+* the pulses start at 0.2 ns, the widest ends by 1.1 ns
+tran 5p 2.2n 0 20p
 set wr_singlescale
 set wr_vecnames
 let d1 = v(rxp1)-v(rxn1)
