@@ -471,7 +471,7 @@ class Characterisation:
                 "rise_down_real": float(rise_down[at_real]), "fall_down_real": float(fall_down[at_real]),
                 "output_edge": float(np.mean(np.concatenate((rising, falling))))}, cpu
 
-    # isolated pulses: the model's input pole and minimum overdrive, rising and falling
+    # isolated pulses: the model's dead time and area past the threshold, rising and falling
 
     def pulse(self, threshold):
         vdd = self.vdd
@@ -501,8 +501,8 @@ class Characterisation:
             fitted.setdefault(sense, []).append((amplitude, pulse.boundary_width(ladder, taken)))
         result = {}
         for sense, base in ((1, 0.0), (-1, vdd)):
-            tau, overdrive = pulse.fit_pole(fitted[sense], base, threshold, PULSE_RAMP, DT)
-            result[sense] = {"tau": tau, "overdrive": overdrive, "boundaries": fitted[sense]}
+            dead, area = pulse.fit_area(fitted[sense], base, threshold, PULSE_RAMP, DT)
+            result[sense] = {"dead": dead, "area": area, "boundaries": fitted[sense]}
         return result, cpu
 
     # strobe delay line and clock split over a sweep of the codes
@@ -712,8 +712,10 @@ class Characterisation:
 
         pulses = self.part("pulse", self.pulse, mission)
         for sense, name in ((1, "rise"), (-1, "fall")):
-            report(f"rx_pulse_tau_{name}_ps", pulses[sense]["tau"] * 1e12)
-            report(f"rx_pulse_overdrive_{name}_mv", pulses[sense]["overdrive"] * 1e3)
+            report(f"rx_pulse_dead_{name}_ps", pulses[sense]["dead"] * 1e12)
+            report(f"rx_pulse_area_{name}_mv_ns", pulses[sense]["area"] * 1e12)
+            for amplitude, width in pulses[sense]["boundaries"]:
+                report(f"rx_pulse_{name}_{amplitude * 1e3:.0f}mv_ps", width * 1e12)
 
         strobe = self.part("strobe", self.strobe, line["strobe_edge"])
         report("dqs_even_interpolated", strobe["interpolated_even"])
@@ -745,8 +747,8 @@ class Characterisation:
             "rx_delay_rise": delay["rise"], "rx_delay_fall": delay["fall"],
             "rx_delay_rise_down": delay["rise_down"], "rx_delay_fall_down": delay["fall_down"],
             "rx_sso": sso, "offset_sigma": OFFSET_SIGMA,
-            "rx_pulse_tau": [pulses[1]["tau"], pulses[-1]["tau"]],
-            "rx_pulse_overdrive": [pulses[1]["overdrive"], pulses[-1]["overdrive"]],
+            "rx_pulse_dead": [pulses[1]["dead"], pulses[-1]["dead"]],
+            "rx_pulse_area": [pulses[1]["area"], pulses[-1]["area"]],
             "dqs_even": even, "dqs_odd": odd, "sampler_decision": sampler["decision"],
             "clk4_delay": divider["delay"], "vddr_settle": receiver["settle"],
             "rj_rms": RJ_RMS, "noise_rms": NOISE_RMS,

@@ -75,9 +75,8 @@ module byte_model (
   real rx_delay_fall_down [0:MAX_SLEW-1];
   real dqs_even [0:CODES-1];
   real dqs_odd [0:CODES-1];
-  real rx_pulse_tau [0:1];               // rising pad pulses, then falling ones
-  real rx_pulse_overdrive [0:1];
-  real pulse_gain [0:1];                 // per model step, from rx_pulse_tau
+  real rx_pulse_dead [0:1];              // rising pad pulses, then falling ones
+  real rx_pulse_area [0:1];
   int  response_length;
   int  slew_points;
   bit  loaded;
@@ -136,8 +135,8 @@ module byte_model (
       22: return "noise_rms";
       23: return "rx_delay_rise_down";
       24: return "rx_delay_fall_down";
-      26: return "rx_pulse_tau";
-      27: return "rx_pulse_overdrive";
+      26: return "rx_pulse_dead";
+      27: return "rx_pulse_area";
       default: return "dqs_tx_duty";
     endcase
   endfunction
@@ -268,8 +267,8 @@ module byte_model (
       23: for (int i = 0; i < count; i++) rx_delay_rise_down[i] = values[i];
       24: for (int i = 0; i < count; i++) rx_delay_fall_down[i] = values[i];
       16: for (int i = 0; i < CODES; i++) dqs_even[i] = values[i];
-      26: for (int i = 0; i < 2; i++) rx_pulse_tau[i] = values[i];
-      27: for (int i = 0; i < 2; i++) rx_pulse_overdrive[i] = values[i];
+      26: for (int i = 0; i < 2; i++) rx_pulse_dead[i] = values[i];
+      27: for (int i = 0; i < 2; i++) rx_pulse_area[i] = values[i];
       default: for (int i = 0; i < CODES; i++) dqs_odd[i] = values[i];
     endcase
   endfunction
@@ -383,11 +382,9 @@ module byte_model (
     if (offset_sigma < 0.0 || rj_rms < 0.0 || noise_rms < 0.0 || vddr_settle < 0.0)
       $fatal(1, "byte_model: %0s: offset_sigma, rj_rms, noise_rms and vddr_settle must not be negative",
              path);
-    for (int i = 0; i < 2; i++) begin
-      if (!(rx_pulse_tau[i] > 0.0) || rx_pulse_overdrive[i] < 0.0)
-        $fatal(1, "byte_model: %0s: rx_pulse_tau must be positive and rx_pulse_overdrive not negative", path);
-      pulse_gain[i] = 1.0 - $exp(-DT / rx_pulse_tau[i]);
-    end
+    for (int i = 0; i < 2; i++)
+      if (rx_pulse_dead[i] < 0.0 || rx_pulse_area[i] < 0.0)
+        $fatal(1, "byte_model: %0s: rx_pulse_dead and rx_pulse_area must not be negative", path);
 
     // A response holds its last value after the table. Rising and falling edges settle on
     // the mean of their two final swings, so long runs do not drift on a small asymmetry.
@@ -563,8 +560,9 @@ module byte_model (
   real stage_input [0:LINES-1];
   real previous_input [0:LINES-1];
   real difference_previous [0:LINES-1];
-  real pulse_state [0:BITS-1];           // first-stage overdrive behind its input pole (V)
-  bit  pulse_taken [0:BITS-1];           // the last input crossing has carried the stage over
+  real pulse_crossing [0:BITS-1];        // last input crossing of each data receiver
+  real pulse_gathered [0:BITS-1];        // overdrive times time since its dead time (V s)
+  bit  pulse_taken [0:BITS-1];           // the last crossing has carried the first stage over
   bit  pulse_rising [0:BITS-1];
   real pulse_output [0:BITS-1];          // output instant of the last crossing, once taken
   real last_fall [0:LINES-1];
@@ -1009,12 +1007,8 @@ module byte_model (
       difference = stage_input[k] - threshold;
       if (difference < NOISE_REACH * noise_rms && difference > -NOISE_REACH * noise_rms)
         difference += noise_rms * noise_sample();
-
-      // input pole, a time constant for each sense of the overdrive
-      pulse_state[k] += pulse_gain[difference > pulse_state[k] ? 0 : 1] * (difference - pulse_state[k]);
       if (first_step || now < ready_time) begin
         reset_output(k, difference > 0.0);
-        pulse_state[k] = difference;
         pulse_taken[k] = 1;
       end else if ((difference > 0.0) != (difference_previous[k] > 0.0)) begin
         rising = difference > 0.0;
@@ -1024,14 +1018,18 @@ module byte_model (
         delay = interpolate_slew(slew, rising, code < MID_CODE) + rj_rms * draw_gaussian();
         if (delay < 0.0) delay = 0.0;
 
-        // The output follows only once the stage has been carried over; a crossing back before
-        // then drops the pulse, as the first stage swallows it.
+        // The output follows only once the first stage has gathered its area past the dead
+        // time; a crossing back before then drops the pulse, as the stage swallows it.
         pulse_taken[k] = 0;
         pulse_rising[k] = rising;
+        pulse_crossing[k] = crossing;
+        pulse_gathered[k] = 0.0;
         pulse_output[k] = crossing + delay;
       end
-      if (!pulse_taken[k] && (pulse_rising[k] ? pulse_state[k] >= rx_pulse_overdrive[0]
-                                              : pulse_state[k] <= -rx_pulse_overdrive[1])) begin
+      if (!pulse_taken[k] && now - pulse_crossing[k] >= rx_pulse_dead[pulse_rising[k] ? 0 : 1])
+        pulse_gathered[k] += (pulse_rising[k] ? difference : -difference) * DT;
+      if (!pulse_taken[k] && now - pulse_crossing[k] >= rx_pulse_dead[pulse_rising[k] ? 0 : 1]
+          && pulse_gathered[k] >= rx_pulse_area[pulse_rising[k] ? 0 : 1]) begin
         pulse_taken[k] = 1;
         push_output(k, pulse_output[k] > now ? pulse_output[k] : now, pulse_rising[k]);
       end

@@ -17,7 +17,7 @@ ENTRIES = {
     "rx_delay_rise_down": "M", "rx_delay_fall_down": "M", "rx_sso": 1, "offset_sigma": 1,
     "dqs_even": CODES, "dqs_odd": CODES,
     "sampler_decision": 1, "clk4_delay": 1, "vddr_settle": 1, "rj_rms": 1, "noise_rms": 1,
-    "rx_pulse_tau": 2, "rx_pulse_overdrive": 2,
+    "rx_pulse_dead": 2, "rx_pulse_area": 2,
 }
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
@@ -74,6 +74,6 @@ def read_parameters(path):
         raise ParameterError(f"{path.name}: rx_slew must ascend")
     if not entries["dt"] > 0:
         raise ParameterError(f"{path.name}: dt must be positive")
-    if not (np.all(entries["rx_pulse_tau"] > 0) and np.all(entries["rx_pulse_overdrive"] >= 0)):
-        raise ParameterError(f"{path.name}: rx_pulse_tau must be positive and rx_pulse_overdrive not negative")
+    if np.any(entries["rx_pulse_dead"] < 0) or np.any(entries["rx_pulse_area"] < 0):
+        raise ParameterError(f"{path.name}: rx_pulse_dead and rx_pulse_area must not be negative")
     return entries

@@ -362,9 +362,9 @@ def test_input_noise_against_the_threshold(verilator_binary):
 @pytest.mark.parametrize("case, transitions", [("model_pulse_taken.txt", 2), ("model_pulse_swallowed.txt", 0),
                                                ("model_ramp.txt", 2)])
 def test_isolated_bit_against_the_input_pole(verilator_binary, case, transitions):
-    """One 1 bit on the linear ramp, a 1.2 V triangle 500 ps wide at vref, reaches 287.7 mV of
-    overdrive behind a 200 ps pole: a minimum overdrive 3 % below that takes it, 3 % above
-    swallows it, and the cases without a pole take it."""
+    """One 1 bit on the linear ramp, a 1.2 V triangle 500 ps wide at vref, holds 138 mV ns past a
+    100 ps dead time: a receiver that needs 10 % less takes it, 10 % more swallows it, and a
+    receiver with no dead time and no area takes it."""
     outcome = run(verilator_binary, case, "+scenario=pulse", "+no_offset", "+pins=1")
     assert outcome["pulse_transitions_0"] == transitions
 

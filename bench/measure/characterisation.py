@@ -14,7 +14,7 @@ PARAMETERS = {
     "rx_delay_rise_down": None, "rx_delay_fall_down": None, "rx_sso": 1, "offset_sigma": 1,
     "dqs_even": 128, "dqs_odd": 128, "sampler_decision": 1,
     "clk4_delay": 1, "vddr_settle": 1, "rj_rms": 1, "noise_rms": 1,
-    "rx_pulse_tau": 2, "rx_pulse_overdrive": 2,
+    "rx_pulse_dead": 2, "rx_pulse_area": 2,
 }
 SAME_LENGTH = (("line_rise", "line_fall", "couple_rise", "couple_fall"),
                ("rx_slew", "rx_delay_rise", "rx_delay_fall", "rx_delay_rise_down", "rx_delay_fall_down"))

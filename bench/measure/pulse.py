@@ -88,53 +88,62 @@ def boundary_width(widths, taken):
     return float(widths[first])
 
 
-def filtered_peak(points, threshold, tau, dt):
-    """Highest overdrive past the threshold that a first-order pole of `tau` reaches before the pulse
-    goes back through the threshold, sampled every dt from the pulse's rest, as the model steps."""
+def pulse_area(points, threshold, dead, dt):
+    """Area (V s) past the threshold that a pulse gathers from `dead` after its crossing until it
+    goes back through the threshold, on the model's step from the pulse's rest.
+
+    The crossing instant is interpolated between steps and each step adds its overdrive times the
+    step, as the model does.
+    """
     times, volts = (np.asarray(values, dtype=float) for values in zip(*points))
-    if not (tau > 0 and dt > 0):
-        raise ValueError("tau and dt must be positive")
+    if not (dead >= 0 and dt > 0):
+        raise ValueError("the dead time must not be negative and the step must be positive")
     sense = 1.0 if volts[0] < threshold else -1.0
-    overdrive = sense * (np.interp(np.arange(0.0, times[-1] + dt, dt), times, volts) - threshold)
-    gain = 1.0 - math.exp(-dt / tau)
-    state = overdrive[0]
-    peak = None
-    for value in overdrive[1:]:
-        if peak is not None and value <= 0:
-            return peak
-        state += gain * (value - state)
-        if value > 0:
-            peak = state if peak is None else max(peak, state)
+    grid = np.arange(0.0, times[-1] + dt, dt)
+    overdrive = sense * (np.interp(grid, times, volts) - threshold)
+    crossing = None
+    area = 0.0
+    for index in range(1, grid.size):
+        value, last = overdrive[index], overdrive[index - 1]
+        if crossing is None and value > 0 >= last:
+            crossing = grid[index - 1] + dt * (-last) / (value - last)
+        elif crossing is not None and value <= 0:
+            return area
+        if crossing is not None and grid[index] - crossing >= dead:
+            area += value * dt
     raise ValueError("the pulse never goes past the threshold and back")
 
 
-def fit_pole(boundaries, base, threshold, ramp, dt):
-    """Pole and minimum overdrive of the model's receiver from two points of the pulse curve.
+def fit_area(boundaries, base, threshold, ramp, dt):
+    """Dead time and area of the model's receiver from two points of the pulse curve.
 
     boundaries holds (amplitude, width) at which the receiver starts to take a pulse, the larger
-    amplitude first. The pole puts both boundary pulses at one peak filtered overdrive, and that
-    peak is the minimum overdrive. Returns (tau, overdrive).
+    amplitude first. The dead time gives both boundary pulses one area past it, and that area is
+    the one a pulse must gather. Where the narrow pulse gathers no more than the wide one even
+    with no dead time, the dead time is zero and the larger area stands. Returns (dead, area).
     """
     (high, narrow), (low, wide) = boundaries
     if not (high > low > 0 and wide > narrow > 0):
         raise ValueError("the larger amplitude must need the narrower pulse")
+    shapes = [pulse_points(base, threshold, amplitude, width, 0.0, ramp)
+              for amplitude, width in ((high, narrow), (low, wide))]
 
-    def gap(tau):
-        peaks = [filtered_peak(pulse_points(base, threshold, amplitude, width, 0.0, ramp), threshold, tau, dt)
-                 for amplitude, width in ((high, narrow), (low, wide))]
-        return peaks[0] - peaks[1], peaks[0]
+    def areas(dead):
+        return [pulse_area(shape, threshold, dead, dt) for shape in shapes]
 
-    low_tau, high_tau = 1e-13, 1e-7
-    if not (gap(low_tau)[0] > 0 > gap(high_tau)[0]):
-        raise ValueError("no pole puts both boundary pulses at one overdrive")
-    for _ in range(80):
-        middle = math.sqrt(low_tau * high_tau)
-        if gap(middle)[0] > 0:
-            low_tau = middle
+    first, second = areas(0.0)
+    if first <= second:
+        return 0.0, second
+    low_dead, high_dead = 0.0, narrow
+    for _ in range(60):
+        middle = (low_dead + high_dead) / 2
+        first, second = areas(middle)
+        if first > second:
+            low_dead = middle
         else:
-            high_tau = middle
-    tau = math.sqrt(low_tau * high_tau)
-    overdrive = gap(tau)[1]
-    if not overdrive > 0:
-        raise ValueError(f"the fitted minimum overdrive is {1e3 * overdrive:.1f} mV")
-    return tau, overdrive
+            high_dead = middle
+    dead = (low_dead + high_dead) / 2
+    area = max(areas(dead))
+    if not area > 0:
+        raise ValueError("no area is left past the fitted dead time")
+    return dead, area

@@ -12,8 +12,8 @@ VDD = 1.2
 VREF = 0.6
 CODES = 128
 
-# An input pole far shorter than the model's step, and no minimum overdrive, swallow no pulse
-NO_POLE = {"rx_pulse_tau": [1e-13, 1e-13], "rx_pulse_overdrive": [0.0, 0.0]}
+# With no dead time and no area to gather, the receiver swallows no pulse
+NO_TERM = {"rx_pulse_dead": [0.0, 0.0], "rx_pulse_area": [0.0, 0.0]}
 
 
 def write(name, title, entries):
@@ -89,7 +89,7 @@ def analytic_tt():
         "rx_sso": -1.5e-3, "offset_sigma": 6.7e-3,
         "dqs_even": even, "dqs_odd": odd,
         "sampler_decision": 38e-12, "clk4_delay": 180e-12, "vddr_settle": 0.5e-6,
-        "rj_rms": 1.5e-12, "noise_rms": 1e-3, **NO_POLE,
+        "rj_rms": 1.5e-12, "noise_rms": 1e-3, **NO_TERM,
     }
 
 
@@ -114,34 +114,16 @@ def ramp_case():
         "rx_sso": 0.0, "offset_sigma": 5e-3,
         "dqs_even": 1.0e-9 + code * 10e-12, "dqs_odd": 1.002e-9 + code * 10e-12,
         "sampler_decision": 40e-12, "clk4_delay": 100e-12, "vddr_settle": 0.2e-6,
-        "rj_rms": 0.0, "noise_rms": 0.0, **NO_POLE,
+        "rj_rms": 0.0, "noise_rms": 0.0, **NO_TERM,
     }
 
 
-def pulse_peak(tau):
-    """Highest overdrive behind a pole of tau that one 1 bit on the linear ramp reaches before it
-    falls back through vref: a triangle from 250 to 1250 ps with its 1.2 V peak at 750 ps,
-    sampled on the model's step from rest, until the step at which the pad is back below vref."""
-    t = np.arange(0.0, 1400e-12, DT)
-    pad = np.interp(t, [0.0, 250e-12, 750e-12, 1250e-12], [0.0, 0.0, VDD, 0.0])
-    gain = 1 - np.exp(-DT / tau)
-    state, peak, above = pad[0] - VREF, None, False
-    for value in pad[1:] - VREF:
-        if above and value <= 0:
-            return peak
-        state += gain * (value - state)
-        if value > 0:
-            above = True
-            peak = state if peak is None else max(peak, state)
-    raise ValueError("the bit never crosses vref")
-
-
 def pulse_case(margin):
-    """The linear ramp with a 200 ps input pole, and a minimum overdrive `margin` times the peak
-    that one isolated 1 bit reaches behind it."""
+    """The linear ramp with a 100 ps dead time and an area `margin` times what one isolated 1 bit
+    gathers past it. The bit is a 1.2 V triangle from 250 to 1250 ps, 500 ps wide at vref, so
+    past the dead time it holds 150 - 12 = 138 mV ns."""
     entries = ramp_case()
-    tau = 200e-12
-    entries.update({"rx_pulse_tau": [tau, tau], "rx_pulse_overdrive": [margin * pulse_peak(tau)] * 2})
+    entries.update({"rx_pulse_dead": [100e-12, 100e-12], "rx_pulse_area": [margin * 138e-12] * 2})
     return entries
 
 
@@ -240,10 +222,10 @@ def main():
     write("model_tail.txt", "linear pad ramp with a slow last tenth, 27.8 ps of data-dependent jitter",
           tail_case())
     write("model_noise.txt", "1 mV of input noise against a 1 mV DAC step", noise_case())
-    write("model_pulse_taken.txt", "one isolated bit 3 % past the minimum overdrive behind its input pole",
-          pulse_case(0.97))
-    write("model_pulse_swallowed.txt", "one isolated bit 3 % short of the minimum overdrive behind its input pole",
-          pulse_case(1.03))
+    write("model_pulse_taken.txt", "one isolated bit with 10 % more area than the receiver needs",
+          pulse_case(0.9))
+    write("model_pulse_swallowed.txt", "one isolated bit with 10 % less area than the receiver needs",
+          pulse_case(1.1))
     faulty_files()
 
 
