@@ -100,7 +100,7 @@ EDGE_HOLD = 1.0e-9
 # taken stands for its amplitude, which keeps the model on the safe side. A pulse's output has
 # settled again 0.8 ns after it at every corner.
 PULSE_AMPLITUDES = (0.3, 0.12)
-PULSE_LADDERS = (100e-12 * 1.38 ** np.arange(6), 250e-12 * 1.39 ** np.arange(6))
+PULSE_LADDERS = (100e-12 * 1.38 ** np.arange(7), 250e-12 * 1.39 ** np.arange(6))
 PULSE_RAMP = 55e-12 / 0.6
 PULSE_GAP = 0.8e-9
 PULSE_START = 0.3e-9
