@@ -718,6 +718,21 @@ Pad to rxp-rxn delay (ps)                 448    634     338      421      514
 vref shift while eight bits trim (mV)     22.2   14.7    48.1     3.4      42.0
 ========================================  =====  ======  =======  =======  ======
 
+The receiver's AC input level is the smallest amplitude past its threshold that an isolated
+pulse at the pad needs to switch rxp-rxn, with the pad resting at a rail and the pulse arriving
+through the driver's 40 ohm and 55 ps edge (rx bench, extracted receiver, commit 6981204). It is
+given for a pulse of 1 UI, and each figure is the upper end of a 12.5 mV step. A 0.25 UI pulse is
+not taken 400 mV past the threshold at any corner. The last line is each receiver's current from
+VDD with its pad at rest.
+
+========================================  =====  ======  =======  =======  ======
+rx bench, extracted                       tt     ss_hot  ff_cold  fs_cold  sf_hot
+========================================  =====  ======  =======  =======  ======
+1 UI pulse, rising pad (mV)               200    262.5   137.5    175      212.5
+1 UI pulse, falling pad (mV)              125    187.5   87.5     100      162.5
+Static VDD current, each receiver (uA)    0.013  0.039   0.058    0.0002   4.59
+========================================  =====  ======  =======  =======  ======
+
 The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). The worst receiver of
 nine sits 7 to 31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim (limit
 15 mV). The drawn receiver's own configuration holds its threshold bench (nine receivers on
@@ -862,8 +877,9 @@ passing codes within a code at each end. The line is an estimate beyond the swep
 Not met or not built
 --------------------
 
-Every row of the specification is met. The items below stay open, and the first four stand in
-``signoff/pending`` as out of reach, each with its records in the design notes.
+Every row of the specification is met, and of the project's own rows all but the receiver's pulse
+sensitivity. The items below stay open, and the first four stand in ``signoff/pending`` as out of
+reach, each with its records in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -891,6 +907,15 @@ Every row of the specification is met. The items below stay open, and the first 
      - out of reach
      - The whole CI run took 15,095 CPU s against 12,000 s, so it would overrun 120 minutes on a
        2-core machine. The lane and the flow account for more than the excess.
+   * - Receiver pulse sensitivity (``rx_sensitivity``)
+     - not met
+     - An isolated 1 UI pulse needs 200, 262.5, 137.5, 175 and 212.5 mV past the threshold at
+       tt, ss_hot, ff_cold, fs_cold and sf_hot against 150 mV (rx bench, extracted receiver).
+       The first stage swallows it, and no sizing tried brings ss_hot under the limit.
+   * - Static VDD current at sf_hot
+     - open
+     - 4.59 uA a receiver, about 41 uA for the nine, through XM5P or XM7P, whose gate sits at
+       VDDR 0.39 V below VDD. It is 0.06 uA or less at the other corners.
    * - Strobe drift between retrainings
      - narrow
      - A supply step moves both samplers by 4.62 ps/mV at ss and 3.61 ps/mV at sf at the highest

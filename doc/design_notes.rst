@@ -1770,3 +1770,107 @@ which moved the balance point by a fraction of a step.
 The span is now two fine steps plus 0.1 ps for the measured offsets' scatter (1.1 ps), and a flip
 three steps from the boundary still fails. The decision instant at sf_hot came out 42.76 ps (rise
 42.89, fall 42.64), the midpoint of the first old and the last new decision, as before.
+
+Narrow pulses swallowed in the receiver's first stage
+-----------------------------------------------------
+
+The rx bench now sends isolated pulses to ten receivers on one VDDR loop, each pulse from a pad
+resting at a rail through the driver's 40 ohm and 180 fF, with each edge taking the driver's
+55 ps 20-80 % edge from rest to peak whatever the amplitude. The width is the time the pad spends
+past the receiver's mid-code threshold, and five bisection steps from 0 to 400 mV find the
+smallest amplitude past the threshold that flips rxp-rxn past half the supply within 2 UI of the
+pulse's end. Each figure is the upper end of its last 12.5 mV step.
+
+At every corner but ff_cold an isolated 1 UI pulse needs more than the 150 mV of the
+``rx_sensitivity`` row (rx bench, extracted receiver, commit 6981204):
+
+===============================================  =====  ======  =======  =======  ======
+mV past the threshold                            tt     ss_hot  ff_cold  fs_cold  sf_hot
+===============================================  =====  ======  =======  =======  ======
+0.75 UI, rising / falling pad                    275    362.5   200      250      300
+                                                 175    287.5   112.5    137.5    225
+1 UI, rising / falling pad                       200    262.5   137.5    175      212.5
+                                                 125    187.5   87.5     100      162.5
+1.5 UI, rising / falling pad                     112.5  162.5   75       112.5    112.5
+                                                 87.5   125     62.5     75       100
+===============================================  =====  ======  =======  =======  ======
+
+A 0.25 UI pulse was not taken 400 mV past the threshold at any corner, nor a 0.5 UI pulse except
+at ff_cold (312.5 and 175 mV) and fs_cold (375 and 225 mV).
+
+The pulse dies in the first stage. In a probe at tt on the schematic, a 1 UI rising pulse 200 mV
+past the threshold pulled n1 from 0.97 V only to 0.29 V, at about 2.6 mV/ps, and s2 reached
+0.75 V and s3 0.37 V before the pad came back. c4 rose to 0.26 V and rxp never moved, so the
+keeper and the output stages are not involved. At 100 to 200 mV of overdrive the 0.3 um XM1N
+carries a few tens of microamps more than the pull-up, and until n1 is about 0.3 V below n1p,
+XM1L also ties n1 to n1p, the drain of the 20 um XM1P, which has to come down with it. A falling
+pad pulse needs less because n1 rises through XM1P and the limiter at up to 0.7 of the NMOS's
+full current.
+
+We tried sizing alone, on the schematic at tt, where the figure was 219 mV rising and 131 mV
+falling. The whole first stage doubled (XM1N, XM1P and XM1L, so that the replica's ratios still
+hold) gave 181 mV. XM2N halved, which moves the second stage's trip towards VDDR, gave 200 and
+150 mV, and both together 162.5 mV. XM1L four times wider with the pbias diode in rx_vddr to
+match (so that n1 leaves n1p sooner) gave 275 mV, and a 6 fF MIM from s3 back to n1p 250 mV. No
+sizing brings ss_hot's 262.5 mV under 150 mV, so the receiver is unchanged and the row stands as
+a miss. The first stage needs several times its transconductance per unit of node capacitance at
+100 to 200 mV of overdrive, with the replica in rx_vddr following it.
+
+XM5P and XM7P conduct at sf_hot
+-------------------------------
+
+With its pad at rest each receiver draws 0.013 uA from VDD at tt, 0.039 at ss_hot, 0.058 at
+ff_cold and 0.0002 at fs_cold, but 4.59 uA at sf_hot (rx bench, ``vdd_static_low_ua`` and
+``vdd_static_high_ua``, extracted receiver, commit 6981204). At sf_hot VDDR sits at 0.869 V and
+VDD at 1.26 V. Whichever of x4 and x6 is high sits at VDDR, so the PMOS of XM5 or XM7 sees 0.39 V
+of gate drive, about its threshold there. An operating point on the schematic at sf_hot, with a
+zero-volt source in each of their sources, put 4.55 uA of the 4.64 uA through XM5P (pad low) or
+XM7P (pad high). Nine receivers draw about 41 uA (52 uW) from VDD this way. XM5N and XM7N hold c4
+and c6 within a few millivolts of ground, and none of the current flows in VDDR.
+
+Cross-coupling the two PMOS gates to the opposite output (XM5P's gate to c6, XM7P's to c4)
+removes the static path, but on the schematic at tt it moved the PRBS delay from 472 to 683 ps,
+the duty-cycle error from 1.8 to 23.5 ps and the data-dependent jitter from 4.1 to 37 ps, so it
+was not kept. The current is left as it is, and the datasheet states it.
+
+Pulse term in the byte model
+----------------------------
+
+The model now swallows the pulses that the receiver's first stage swallows. The first version
+filtered the overdrive with a first-order pole and took a crossing only once the filtered value
+passed a minimum overdrive, with both fitted to the pulse curve. It broke training: the model
+bench at tt (commit 4e87b00) trained 0 of 8 bits, because in calibration the input sits within a
+few millivolts of the threshold, never builds the minimum overdrive, and no receiver ever
+decided.
+
+The term now gathers area instead. After each crossing the model waits a dead time, then sums the
+overdrive times the step, and the output transition goes ahead once the sum reaches an area. A
+crossing back before then drops the pulse. Any steady overdrive still decides, after area over
+overdrive. The characterisation's pulse part runs one deck with four receivers on the VDDR loop,
+each taking a ladder of isolated pulses, 300 and 120 mV past the mission threshold for each
+polarity, with widths stepping by about 40 %. The narrowest width taken at each amplitude gives
+two points of the curve, and the dead time is the one at which both points' pulses hold the same
+area past it (zero where the narrow pulse holds no more area than the wide one even without a
+dead time, and then the larger area stands). Taking the narrowest width taken keeps the model on
+the safe side.
+
+Against the rx bench the term is pessimistic for rising pulses and close for falling ones (the
+characterisation run by hand on the rx bench's extracted netlists at commit 171623f, 1 UI):
+
+=======================================  =====  ======  =======
+                                         tt     ss_hot  ff_cold
+=======================================  =====  ======  =======
+Dead time, rising / falling pad (ps)     0      189     0
+                                         95     129     62
+Area, rising / falling pad (mV ns)       110    89      79
+                                         48     67      34
+1 UI in the model, rising (mV)           232    300     164
+1 UI in the rx bench, rising (mV)        200    262.5   137.5
+1 UI in the model, falling (mV)          119    187     80
+1 UI in the rx bench, falling (mV)       125    187.5   87.5
+=======================================  =====  ======  =======
+
+The model bench at tt with the term (commit 171623f) trained 8 of 8 bits in at most 2,491 word
+clocks, as before the term. The pulse part took 9.4 CPU s in that run, read with other work on
+the machine (up to 1.6 times high), and 5.9 to 6.2 s at ff_cold and ss_hot by hand, also on a
+shared machine.

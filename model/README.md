@@ -40,6 +40,14 @@ mean square over time at `noise_rms` squared. The receiver output (rxp above rxn
 random jitter of `rj_rms`. At codes 0 to 31 (os[5] = 0) the other DAC switch hangs on the first
 stage's input, and `rx_delay_rise_down` and `rx_delay_fall_down` take their place. A pulse shorter than the difference of the two delays is swallowed.
 
+The first stage takes a crossing only once it has gathered enough overdrive: from
+`rx_pulse_dead` after the crossing, the model sums the input's distance past the threshold over
+time, and the output transition goes ahead when the sum reaches `rx_pulse_area`. If the input
+crosses back first, the pulse is dropped and the output never moves, as in the transistor
+receiver, which swallows short low pulses in its first stage. A steady overdrive of a few
+millivolts, as in calibration, still decides after area over overdrive. The transition keeps its
+delay from the tables unless the stage decides later than that.
+
 The strobe receiver stays at mid code. Its crossings of `rx_threshold[32]` plus its own random
 offset, plus `dqs_even[code]` for a rising pad or `dqs_odd[code]` for a falling one, give the
 sampler decision instants, each with random jitter. The code is the number of ones in `dly_sel`.
@@ -100,6 +108,8 @@ length M, with `rx_slew` ascending.
 | `rx_delay_rise`, `rx_delay_fall` | M | threshold crossing to the rxp-rxn crossing at codes 32 to 63 |
 | `rx_delay_rise_down`, `rx_delay_fall_down` | M | the same at codes 0 to 31 |
 | `rx_sso` | 1 | threshold shift per other first stage whose input fell within the last UI |
+| `rx_pulse_dead` | 2 | time after a crossing before the first stage gathers overdrive, rising and falling pad |
+| `rx_pulse_area` | 2 | overdrive times time (V s) that the first stage needs to take a crossing, rising and falling pad |
 | `offset_sigma` | 1 | receiver random offset sigma |
 | `dqs_even`, `dqs_odd` | 128 each | strobe pad crossing (rising, falling) to the even and odd decision instants, per delay code |
 | `sampler_decision` | 1 | decision instant after the sampler clock crossing |
