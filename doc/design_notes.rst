@@ -1854,23 +1854,24 @@ area past it (zero where the narrow pulse holds no more area than the wide one e
 dead time, and then the larger area stands). Taking the narrowest width taken keeps the model on
 the safe side.
 
-Against the rx bench the term is pessimistic for rising pulses and close for falling ones (the
-characterisation run by hand on the rx bench's extracted netlists at commit 171623f, 1 UI):
+Against the rx bench the term is pessimistic for rising pulses and close for falling ones. The
+parameters come from the model bench at tt (commit 171623f) and ss_hot (commit 2d466b8), and at
+ff_cold from the pulse part run by hand on the rx bench's netlists at commit 171623f. The model's
+1 UI figures follow from them for the rx bench's pulse shape.
 
 =======================================  =====  ======  =======
                                          tt     ss_hot  ff_cold
 =======================================  =====  ======  =======
 Dead time, rising / falling pad (ps)     0      189     0
                                          95     129     62
-Area, rising / falling pad (mV ns)       110    89      79
-                                         48     67      34
+Area, rising / falling pad (mV ns)       110    91      79
+                                         48     63      34
 1 UI in the model, rising (mV)           232    300     164
 1 UI in the rx bench, rising (mV)        200    262.5   137.5
-1 UI in the model, falling (mV)          119    187     80
+1 UI in the model, falling (mV)          119    174     80
 1 UI in the rx bench, falling (mV)       125    187.5   87.5
 =======================================  =====  ======  =======
 
-The model bench at tt with the term (commit 171623f) trained 8 of 8 bits in at most 2,491 word
-clocks, as before the term. The pulse part took 9.4 CPU s in that run, read with other work on
-the machine (up to 1.6 times high), and 5.9 to 6.2 s at ff_cold and ss_hot by hand, also on a
-shared machine.
+With the term the model bench trained 8 of 8 bits in at most 2,491 word clocks at tt and 2,487
+at ss_hot, as before the term. The pulse part took 9.4 CPU s at tt and 7.5 s at ss_hot in those
+runs, read with other work on the machine (up to 1.6 times high).
