@@ -1,4 +1,4 @@
-"""Receiver bench: rx_vddr with nine rx_afe, threshold before and after trim, VDDR, DAC, input pole, PRBS delays."""
+"""Receiver bench: rx_vddr with nine rx_afe, threshold before and after trim, VDDR, DAC, input pole, PRBS delays, pulse sensitivity."""
 
 import os
 import re
