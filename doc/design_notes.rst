@@ -1874,4 +1874,7 @@ Area, rising / falling pad (mV ns)       110    91      79
 
 With the term the model bench trained 8 of 8 bits in at most 2,491 word clocks at tt and 2,487
 at ss_hot, as before the term. The pulse part took 9.4 CPU s at tt and 7.5 s at ss_hot in those
-runs, read with other work on the machine (up to 1.6 times high).
+runs, read with other work on the machine (up to 1.6 times high). The lane bench at ss_hot with the term
+(commit c500086, extracted receiver) met each of its rows, with 0 errors in 127 bits, strobe code
+27, an eye width of 0.914 UI at the sampler input and 3.7 % between the model copy and the
+transistor lane.
