@@ -75,6 +75,8 @@ module byte_model (
   real rx_delay_fall_down [0:MAX_SLEW-1];
   real dqs_even [0:CODES-1];
   real dqs_odd [0:CODES-1];
+  real rx_pulse_dead [0:1];              // rising pad pulses, then falling ones
+  real rx_pulse_area [0:1];
   int  response_length;
   int  slew_points;
   bit  loaded;
@@ -94,7 +96,7 @@ module byte_model (
   // ---------------------------------------------------------------------------------------------
   // Parameter file reader
 
-  localparam int NAMES = 26;
+  localparam int NAMES = 28;
   localparam int GROUP_RESPONSE = -1;
   localparam int GROUP_SLEW = -2;
   localparam int TAB = 9;
@@ -133,6 +135,8 @@ module byte_model (
       22: return "noise_rms";
       23: return "rx_delay_rise_down";
       24: return "rx_delay_fall_down";
+      26: return "rx_pulse_dead";
+      27: return "rx_pulse_area";
       default: return "dqs_tx_duty";
     endcase
   endfunction
@@ -149,6 +153,7 @@ module byte_model (
       10:           return 64;
       11, 12, 13, 23, 24: return GROUP_SLEW;
       16, 17:       return CODES;
+      26, 27:       return 2;
       default:      return 1;
     endcase
   endfunction
@@ -262,6 +267,8 @@ module byte_model (
       23: for (int i = 0; i < count; i++) rx_delay_rise_down[i] = values[i];
       24: for (int i = 0; i < count; i++) rx_delay_fall_down[i] = values[i];
       16: for (int i = 0; i < CODES; i++) dqs_even[i] = values[i];
+      26: for (int i = 0; i < 2; i++) rx_pulse_dead[i] = values[i];
+      27: for (int i = 0; i < 2; i++) rx_pulse_area[i] = values[i];
       default: for (int i = 0; i < CODES; i++) dqs_odd[i] = values[i];
     endcase
   endfunction
@@ -375,6 +382,9 @@ module byte_model (
     if (offset_sigma < 0.0 || rj_rms < 0.0 || noise_rms < 0.0 || vddr_settle < 0.0)
       $fatal(1, "byte_model: %0s: offset_sigma, rj_rms, noise_rms and vddr_settle must not be negative",
              path);
+    for (int i = 0; i < 2; i++)
+      if (rx_pulse_dead[i] < 0.0 || rx_pulse_area[i] < 0.0)
+        $fatal(1, "byte_model: %0s: rx_pulse_dead and rx_pulse_area must not be negative", path);
 
     // A response holds its last value after the table. Rising and falling edges settle on
     // the mean of their two final swings, so long runs do not drift on a small asymmetry.
@@ -550,6 +560,11 @@ module byte_model (
   real stage_input [0:LINES-1];
   real previous_input [0:LINES-1];
   real difference_previous [0:LINES-1];
+  real pulse_crossing [0:BITS-1];        // last input crossing of each data receiver
+  real pulse_gathered [0:BITS-1];        // overdrive times time since its dead time (V s)
+  bit  pulse_taken [0:BITS-1];           // the last crossing has carried the first stage over
+  bit  pulse_rising [0:BITS-1];
+  real pulse_output [0:BITS-1];          // output instant of the last crossing, once taken
   real last_fall [0:LINES-1];
   real output_time [0:BITS-1][0:OUTPUT_RING-1];
   bit  output_level [0:BITS-1][0:OUTPUT_RING-1];
@@ -992,15 +1007,31 @@ module byte_model (
       difference = stage_input[k] - threshold;
       if (difference < NOISE_REACH * noise_rms && difference > -NOISE_REACH * noise_rms)
         difference += noise_rms * noise_sample();
-      if (first_step || now < ready_time) reset_output(k, difference > 0.0);
-      else if ((difference > 0.0) != (difference_previous[k] > 0.0)) begin
+      if (first_step || now < ready_time) begin
+        reset_output(k, difference > 0.0);
+        pulse_taken[k] = 1;
+      end else if ((difference > 0.0) != (difference_previous[k] > 0.0)) begin
         rising = difference > 0.0;
         crossing = previous + DT * difference_previous[k] / (difference_previous[k] - difference);
         slew = (stage_input[k] - previous_input[k]) / DT;
         if (slew < 0.0) slew = -slew;
         delay = interpolate_slew(slew, rising, code < MID_CODE) + rj_rms * draw_gaussian();
         if (delay < 0.0) delay = 0.0;
-        push_output(k, crossing + delay, rising);
+
+        // The output follows only once the first stage has gathered its area past the dead
+        // time; a crossing back before then drops the pulse, as the stage swallows it.
+        pulse_taken[k] = 0;
+        pulse_rising[k] = rising;
+        pulse_crossing[k] = crossing;
+        pulse_gathered[k] = 0.0;
+        pulse_output[k] = crossing + delay;
+      end
+      if (!pulse_taken[k] && now - pulse_crossing[k] >= rx_pulse_dead[pulse_rising[k] ? 0 : 1])
+        pulse_gathered[k] += (pulse_rising[k] ? difference : -difference) * DT;
+      if (!pulse_taken[k] && now - pulse_crossing[k] >= rx_pulse_dead[pulse_rising[k] ? 0 : 1]
+          && pulse_gathered[k] >= rx_pulse_area[pulse_rising[k] ? 0 : 1]) begin
+        pulse_taken[k] = 1;
+        push_output(k, pulse_output[k] > now ? pulse_output[k] : now, pulse_rising[k]);
       end
       difference_previous[k] = difference;
       previous_input[k] = stage_input[k];
