@@ -707,11 +707,12 @@ def draw_rx_vddr(layout):
     block.box("Metal1", x_ref + 0.02, base - 0.33, x_ref + 0.48, rail_y[3] + rail_width / 2)
     pins.append((x_ref + 24.25, base + 28.33, "vref_r", 2))
     x_z = x_ref + 27.0
-    block.pcell("rsil", dict(segment, NumberOfSegments="50"), x_z, base + 28.0, mirror=True)
-    block.cell.shapes(extblock).insert(pya.DBox(x_z - 0.18, base - 0.53, x_z + 49.68, base + 28.53))
+    z_segments = 18
+    block.pcell("rsil", dict(segment, NumberOfSegments=str(z_segments)), x_z, base + 28.0, mirror=True)
+    block.cell.shapes(extblock).insert(pya.DBox(x_z - 0.18, base - 0.53, x_z + z_segments - 0.32, base + 28.53))
     pins.append((x_z + 0.25, base + 28.33, "pg", 2))
-    pins.append((x_z + 49.25, base + 28.33, "pgz", 2))
-    row_extent.append((x_ref - 0.6, x_z + 50.1))
+    pins.append((x_z + z_segments - 0.75, base + 28.33, "pgz", 2))
+    row_extent.append((x_ref - 0.6, x_z + z_segments + 0.1))
 
     # Metal1 verticals into the channels, Metal2 tracks
     spans = {}

@@ -50,7 +50,7 @@ XMA3 mir mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4  $ twice the pass device's 
 XMA4 pg mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4
 
 * lead-lag load on the pass gate: low resistance above a few MHz keeps the gate pole far above crossover
-XRZ pg pgz vss rsil w=0.5u l=1400u
+XRZ pg pgz vss rsil w=0.5u l=504u  $ 18 units of 28 um; 50 left 20 to 24 deg of phase margin with the byte toggling
 XCZ pgz vdd cap_cmim w=40u l=40u
 
 * loop off when en is low
