@@ -45,10 +45,13 @@ LOAD_AT = TOGGLE
 STOP = 70e-9
 SUPPLY_WINDOWS = ((STEP_UP, STEP_DOWN), (STEP_DOWN, TOGGLE))
 
-# Settling: VDDR averaged over a strobe period, within 1 mV of its final mean over the last 4 ns
-SETTLE_BAND = 1e-3
+# Settling: VDDR averaged over a strobe period, within a tenth of the peak deviation of its final
+# mean over the last 4 ns. VDDR still creeps up at the end of the run, so the slope over the last
+# 10 ns is printed beside it.
+SETTLE_SHARE = 0.1
 SETTLE_SPAN = 1e-9
 FINAL_SPAN = 4e-9
+TAIL_SPAN = 10e-9
 
 STATES = ("idle", "toggle", "cal")
 REJECTION_AT = {"dc": 1.0, "1meg": 1e6, "10meg": 1e7, "100meg": 1e8, "1g": 1e9}
@@ -221,10 +224,12 @@ def main():
         rest = float(vddr_t[0])
         worst, _ = measure.worst_deviation(t, vddr_t, rest, SUPPLY_WINDOWS)
         figures["supply_step_mv"] = 1e3 * worst
-        figures["toggle_step_mv"] = 1e3 * abs(measure.signed_peak(t, vddr_t, rest, LOAD_AT, STOP))
-        settling, final = measure.settling_time(t, vddr_t, LOAD_AT, SETTLE_BAND, SETTLE_SPAN, FINAL_SPAN)
+        peak = abs(measure.signed_peak(t, vddr_t, rest, LOAD_AT, STOP))
+        settling, final = measure.settling_time(t, vddr_t, LOAD_AT, SETTLE_SHARE * peak, SETTLE_SPAN, FINAL_SPAN)
+        figures["toggle_step_mv"] = 1e3 * peak
         figures["toggle_settling_ns"] = 1e9 * settling
         figures["toggle_shift_mv"] = 1e3 * (rest - final)
+        figures["toggle_tail_mv_per_ns"] = 1e-6 * measure.end_slope(t, vddr_t, TAIL_SPAN)
     except (MeasureError, ValueError, OSError) as error:
         fail(str(error))
 

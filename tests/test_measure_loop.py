@@ -175,3 +175,11 @@ def test_a_step_that_never_settles_or_never_moves_fails():
         measure.settling_time(t, ringing, 10e-9, 1e-3, 1e-9, 4e-9)
     with pytest.raises(MeasureError, match="never leaves"):
         measure.settling_time(t, 0.9 + 0 * t, 10e-9, 1e-3, 1e-9, 4e-9)
+
+
+def test_end_slope_of_a_ramp_and_a_short_trace():
+    t = np.linspace(0, 70e-9, 7001)
+    v = 0.9 + 0.45e6 * t
+    assert measure.end_slope(t, v, 10e-9) == pytest.approx(0.45e6, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.end_slope(t, v, 100e-9)

@@ -203,3 +203,10 @@ def settling_time(t, v, start, band, span, final_span):
     if times[last] >= t[-1] - final_span:
         raise MeasureError("still outside the band in the final span")
     return float(times[last + 1] - start), final
+
+
+def end_slope(t, v, span):
+    """Slope (V/s) of a straight-line fit to v over the last span (s) of the trace."""
+    t = np.asarray(t, dtype=float)
+    times, values = _trace(t, v, t[-1] - span, t[-1])
+    return float(np.polyfit(times - times[0], values, 1)[0])
