@@ -793,6 +793,65 @@ Strobe path, VDDR and calibration
      - 0 in 72 bits
      - 0
 
+VDDR loop
+~~~~~~~~~
+
+The loop bench breaks the VDDR loop at the gate of the error amplifier's input device and measures
+the loop gain by double injection, with the byte's nine first stages on VDDR behind the driver's
+40 ohm and 180 fF of pad and vref through 2 kohm. In mission idle every pad rests low. The
+toggling state is the idle byte with a DC sink of the extra current that the nine receivers draw
+toggling at 2 Gb/s (every bit 1010, the strobe at 1 GHz) plus a 100 uA step. In calibration the
+pads hang on vref through the calibration switch, receivers 1 to 4 sit one code past their trip
+and 5 to 8 one code short of it (the signed codes below). Supply rejection is VDDR's and the
+replica threshold's (``vlt``) response to VDD in idle. The transient steps VDD by 50 mV up and
+back down with 100 ps edges with the byte at rest, then starts every bit toggling together with
+the 100 uA step. Settling is to a tenth of that dip, VDDR averaged over 1 ns, against its mean
+over the last 4 ns of the run, and VDDR still creeps up at the end by the slope given. The
+figures come from the loop bench of commit 9afa17f at each corner, on the extracted ``rx_afe`` and
+``rx_vddr``, with the machine shared by other work, so the CPU figures may run up to 1.6 times
+high.
+
+================================================  =======  =======  =======  =======  =======
+Loop bench, extracted                             tt       ss_hot   ff_cold  fs_cold  sf_hot
+================================================  =======  =======  =======  =======  =======
+Loop gain at DC, idle (dB)                        38.7     36.6     40.1     32.9     36.4
+Crossover, idle (MHz)                             17.9     10.9     26.2     20.0     12.9
+Phase margin, idle (deg)                          56.6     59.2     53.7     58.3     59.1
+Gain margin, idle (dB)                            23.7     25.3     23.1     24.5     25.3
+Toggling byte's extra VDDR current and step (uA)  525      496      538      542      494
+Loop gain at DC, toggling (dB)                    37.9     34.2     41.3     23.8     40.9
+Crossover, toggling (MHz)                         40.7     27.3     54.5     34.5     33.5
+Phase margin, toggling (deg)                      50.5     53.1     49.9     70.5     50.5
+Gain margin, toggling (dB)                        14.7     15.4     15.0     18.6     14.8
+Calibration codes, receivers 1 to 4 and 5 to 8    +1, -2   +0, -3   +1, -2   +2, -1   +0, -3
+Loop gain at DC, calibration (dB)                 22.5     24.9     30.4     23.1     15.8
+Crossover, calibration (MHz)                      20.9     12.8     30.8     21.9     14.8
+Phase margin, calibration (deg)                   71.9     68.3     59.3     69.5     94.0
+Gain margin, calibration (dB)                     22.1     23.6     21.4     23.6     22.7
+VDDR supply rejection at 1 Hz (dB)                42.5     38.4     45.2     46.5     40.1
+VDDR supply rejection at 1 MHz (dB)               41.8     37.9     44.1     40.5     39.6
+VDDR supply rejection at 10 MHz (dB)              31.8     32.0     32.1     23.1     31.8
+VDDR supply rejection at 100 MHz (dB)             35.7     37.0     35.1     33.8     36.2
+VDDR supply rejection at 1 GHz (dB)               47.0     49.8     44.3     45.2     48.3
+Replica threshold rejection at 1 Hz (dB)          56.7     53.4     63.5     42.1     51.8
+Replica threshold rejection at 1 MHz (dB)         49.2     46.6     51.0     39.8     47.7
+Replica threshold rejection at 10 MHz (dB)        32.6     32.5     33.0     25.1     32.9
+Replica threshold rejection at 100 MHz (dB)       29.4     29.7     30.3     30.0     31.2
+Replica threshold rejection at 1 GHz (dB)         30.5     30.0     31.1     30.5     30.3
+VDDR worst deviation, 50 mV VDD step (mV)         0.89     0.78     1.06     1.91     0.87
+VDDR dip, byte to 1010 with the 100 uA step (mV)  50.0     65.8     40.0     45.3     59.7
+Settling to a tenth of the dip (ns)               31.0     32.6     22.4     29.1     34.4
+VDDR shift, idle to toggling, end of run (mV)     12.2     25.9     7.0      11.7     18.8
+VDDR slope at the end of the run (mV/ns)          0.17     0.45     0.00     0.12     0.36
+CPU, read with the machine shared (s)             79       81       102      92       86
+================================================  =======  =======  =======  =======  =======
+
+The VDD step moves VDDR by at most 1.9 mV against the 3 mV of the row ``vddr_supply_step``, a
+share derived from the threshold budget's 3 mV drift term with the threshold taken to follow VDDR
+one for one. Before XRZ went from 50 to 18 units, the same bench gave 20 to 24 degrees of phase
+margin toggling at four corners (design notes, VDDR loop margins with the byte toggling). The
+1010 pattern dips VDDR well past the 30 mV of the droop row, which holds for PRBS data only.
+
 Energy per bit
 --------------
 

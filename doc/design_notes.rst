@@ -1770,3 +1770,88 @@ which moved the balance point by a fraction of a step.
 The span is now two fine steps plus 0.1 ps for the measured offsets' scatter (1.1 ps), and a flip
 three steps from the boundary still fails. The decision instant at sf_hot came out 42.76 ps (rise
 42.89, fall 42.64), the midpoint of the first old and the last new decision, as before.
+
+VDDR loop margins with the byte toggling
+----------------------------------------
+
+The loop bench (``bench/loop.py``) breaks the VDDR loop at the gate of the error amplifier's input
+device, the NMOS on ``vlt``, and measures the loop gain by double injection (Middlebrook): a
+series voltage source and a shunt current source at the break, one AC run each, combined as
+T = (Tv Ti - 1)/(Tv + Ti + 2). The byte hangs on VDDR as in the rx bench, eight data receivers
+and the strobe's behind the driver's 40 ohm and 180 fF of pad, with vref through 2 kohm. We
+measure three states. In mission idle every pad rests low. In calibration the drivers are off,
+the pads hang on vref through the calibration switch, and a six-step search in the same session
+finds the trip code, after which receivers 1 to 4 sit one code past it and 5 to 8 one code
+short of it. Codes right next to the trip gave a loop gain of -10.8 at ff_cold, an operating
+point that only balances, so the bench keeps one code away from them. For toggling we first run every bit at
+2 Gb/s (1010, half the bits in each phase) with the strobe, read the receivers' extra VDDR
+current, and measure the idle byte with that current plus the 100 uA step drawn as a DC sink.
+
+With XRZ at 50 units of 28 um (about 19.7 kohm) the loop kept 49 to 58 degrees in idle, but with
+the toggling byte's 485 to 535 uA only 20 to 24 degrees at four corners (ff_cold 20.3, tt 19.7,
+ss_hot 23.6, sf_hot 20.5, fs_cold 41.5; the loop bench as first written, on the extracted
+netlists of commit 40c3166). VDDR rang at about 100 MHz for more than 20 ns after the byte
+started toggling at ff_cold, with trap at a 25 ps maximum step, and settled to no 1 mV band.
+
+XRZ times the pass device's gate capacitance puts a pole on ``pg`` near 50 MHz. The crossover
+rises with the pass device's transconductance, from 45 MHz idle to 86 MHz toggling at ff_cold,
+and runs into that pole, while the phase falls through -180 degrees near 120 MHz at every load.
+A hand sweep of a DC load on VDDR in the same deck at ff_cold gave 49, 40, 34, 25 and 14 degrees
+at 0, 100, 200, 400 and 800 uA.
+
+XRZ is now 18 units (about 7.1 kohm). The pole moves up by the same factor as the mid-band gain
+falls, so the crossover drops and the phase there improves. The loop bench on commit 9afa17f gives
+54 to 59 degrees idle, 50 to 70 degrees toggling and 59 to 94 degrees in calibration at the five
+corners.
+
+The slower loop costs droop. The droop bench's toggling case rose from the datasheet's 18.2 to
+25.4 mV at ss_hot and from 15.6 to 18.9 mV at fs_cold (limit 30 mV, commit 743b67e). The rx bench
+at the five corners kept every threshold and moved the duty-cycle error by at most 0.2 ps, while
+its data-dependent jitter rose by 0.3 to 1.4 ps (7.4 to 8.8 ps at ss_hot). With every bit at 1010
+and the 100 uA step at once, VDDR dips 40 to 66 mV and comes back to a tenth of the dip in 22 to
+34 ns, after which it still creeps up by as much as 0.45 mV/ns at ss_hot (loop bench, commit
+9afa17f). The change moved the lead-lag zero (XRZ with XCZ) from about 3 to about 9 MHz, away
+from the pole it was placed against, which is the likely source of that slow tail.
+
+The 1010 pattern has twice the transitions of PRBS7, and even before the change it dipped VDDR by
+26 to 43 mV without the step, past the 30 mV of the droop budget, so the droop row holds for
+random data only. A training or clock-like pattern on all eight bits needs more decoupling, or a
+compensation that keeps the crossover up without leaning on the pole of ``pg``. A larger XCZ
+would bring the zero back down, but it does not fit beside the vref capacitors without a redraw.
+
+VDDR in calibration at ff_cold: the receivers, not the integrator
+-----------------------------------------------------------------
+
+The receiver part of the characterisation (``char_rx.sp``) integrates with gear because trap
+showed VDDR moving by 5 to 7 mV in calibration at ff_cold. We ran its calibration window (enable
+at 5 ns, 0.5 us in calibration, all eight receivers at mid code with their pads on vref) at
+ff_cold on the extracted netlists of commit 40c3166 four ways, by hand from ``char_rx.sp`` with
+its data include written as the characterisation writes it.
+
+============================  =============  =============  ============  ============
+VDDR peak to peak (mV)        gear, 10 ns    trap, 10 ns    trap, 100 ps  gear, 100 ps
+============================  =============  =============  ============  ============
+200 to 300 ns                 0.06           0.80           5.39          5.41
+300 to 400 ns                 0.01           1.02           3.57          3.57
+400 to 500 ns                 0.00           4.66           1.00          1.00
+Receiver flips after 100 ns   0              1              11            11
+CPU (s)                       8              7              56            56
+============================  =============  =============  ============  ============
+
+The CPU figures were read while other work shared the machine, so they may run up to 1.6 times
+high. At a 100 ps maximum step trap and gear agree to 0.02 mV. What moves VDDR is the eight calibrating
+receivers flipping together at their trip point, in bursts about 8 ns apart, each flip kicking
+VDDR by 2 to 3 mV through their crossing current. At the characterisation's 10 ns maximum step
+gear steps over the flips, and trap adds its own point-to-point ringing of about 0.8 mV on top
+of one late flip. So the 5 to 7 mV was neither the loop ringing on its own nor trap's numerical
+ringing. It is real, it needs a small time step to show, and gear only hid it. We keep gear,
+since at a step that resolves the flips it gives trap's answer and it still starts the byte
+where trap stalled at tt. The characterisation's VDDR checks in calibration see none of this at
+10 ns. The loop bench's calibration state avoids the trip for the same reason. Right at the trip
+the AC answer has no meaning, since the bench read a loop gain of -10.8 there.
+
+With XRZ at 18 units the same run (trap, 100 ps, commit 743b67e) gives 38 flips and 10.2 mV peak
+to peak between 200 and 400 ns, twice the old figure. The lower crossover leaves VDDR's impedance
+higher in the tens of MHz, where the flips repeat. Receivers spread by mismatch or trimmed to
+within a code of their trip sit off this point, and the search reads the sampler outputs, for
+which either answer at the trip is right within an LSB.
