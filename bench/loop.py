@@ -166,28 +166,11 @@ def loop_figures(folder, name):
         raise MeasureError(f"{name}: the two injections ran at different frequencies")
 
     # i(vinj) flows from amp_in (x) to vlt (y) through the source
-    gain = measure.loop_gain(*measure.injection_ratios(vx, vy, iv))
-    crossover, margin = measure.crossover(freq, gain)
-    _, gain_margin = measure.gain_margin(freq, gain)
-    return {f"{name}_dc_gain_db": 20 * np.log10(abs(gain[0])),
+    dc_gain, crossover, phase_margin, gain_margin = measure.margins(freq, vx, vy, iv)
+    return {f"{name}_dc_gain_db": dc_gain,
             f"{name}_crossover_mhz": crossover / 1e6,
-            f"{name}_phase_margin_deg": margin,
+            f"{name}_phase_margin_deg": phase_margin,
             f"{name}_gain_margin_db": gain_margin}
-
-
-def calibration_codes(log_text):
-    """Signed codes of the two groups; receivers 1 to 4 above the trip must read low, 5 to 8 high."""
-    codes = parse_values(log_text, ["trip_above", "trip_below"])
-    above, below = int(codes["trip_above"]), int(codes["trip_below"])
-    if above != below + 1 or not -30 <= below < above <= 30:
-        raise MeasureError(f"trip search ended between codes {below} and {above}, "
-                           "with no code beyond them inside the DAC's -31 to 31")
-    values = parse_values(log_text, [f"d{bit}" for bit in range(1, DATA_BITS + 1)])
-    outputs = [values[f"d{bit}"] for bit in range(1, DATA_BITS + 1)]
-    if not (all(v < 0 for v in outputs[:4]) and all(v > 0 for v in outputs[4:])):
-        raise MeasureError(f"in calibration at codes {above + 1} and {below - 1} the receivers do not sit on "
-                           f"opposite sides of their trip (outputs {', '.join(f'{v:+.3f}' for v in outputs)} V)")
-    return above + 1, below - 1
 
 
 def main():
@@ -208,7 +191,7 @@ def main():
     try:
         figures = {}
         log_text = (folder / "loop.log").read_text(errors="replace")
-        figures["cal_code_above"], figures["cal_code_below"] = calibration_codes(log_text)
+        figures["cal_code_above"], figures["cal_code_below"] = measure.calibration_codes(log_text, DATA_BITS)
         figures["toggle_load_ua"] = 1e6 * parse_values(log_text, ["toggle_load"])["toggle_load"]
         for name in STATES:
             figures.update(loop_figures(folder, name))
@@ -219,11 +202,16 @@ def main():
         for label, frequency in REJECTION_AT.items():
             figures[f"threshold_psrr_{label}_db"] = measure.rejection_db(freq, vlt, np.ones_like(vlt), frequency)
 
-        waves = read_wrdata(folder / "steps.txt", ["v(vddr)", "v(vdd)"])
+        waves = read_wrdata(folder / "steps.txt", ["v(vddr)", "v(vlt)", "v(vref)"])
         t, vddr_t = waves.time, waves.vector("v(vddr)")
         rest = float(vddr_t[0])
         worst, _ = measure.worst_deviation(t, vddr_t, rest, SUPPLY_WINDOWS)
         figures["supply_step_mv"] = 1e3 * worst
+
+        # the replica's threshold against vref, as every receiver in mission compares them
+        threshold = waves.vector("v(vlt)") - waves.vector("v(vref)")
+        worst, _ = measure.worst_deviation(t, threshold, float(threshold[0]), SUPPLY_WINDOWS)
+        figures["supply_step_threshold_mv"] = 1e3 * worst
         peak = abs(measure.signed_peak(t, vddr_t, rest, LOAD_AT, STOP))
         settling, final = measure.settling_time(t, vddr_t, LOAD_AT, SETTLE_SHARE * peak, SETTLE_SPAN, FINAL_SPAN)
         figures["toggle_step_mv"] = 1e3 * peak

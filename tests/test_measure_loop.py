@@ -183,3 +183,47 @@ def test_end_slope_of_a_ramp_and_a_short_trace():
     assert measure.end_slope(t, v, 10e-9) == pytest.approx(0.45e6, rel=1e-6)
     with pytest.raises(MeasureError):
         measure.end_slope(t, v, 100e-9)
+
+
+# calibration codes from the log
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def calibration_log():
+    with open(os.path.join(CASES, "loop_calibration_tt.log")) as handle:
+        return handle.read()
+
+
+def test_calibration_codes_step_one_code_past_the_trip():
+    assert measure.calibration_codes(calibration_log()) == (1, -2)
+
+
+def test_calibration_outputs_on_one_side_fail():
+    text = calibration_log().replace("d5 = 1.1999998802e+00", "d5 = -1.1999998802e+00")
+    with pytest.raises(MeasureError, match="opposite sides"):
+        measure.calibration_codes(text)
+
+
+def test_calibration_trip_at_the_dac_edge_fails():
+    text = calibration_log().replace("trip_above = 0", "trip_above = 31").replace("trip_below = -1", "trip_below = 30")
+    with pytest.raises(MeasureError, match="outside|no code beyond"):
+        measure.calibration_codes(text)
+
+
+def test_calibration_log_garbled_or_missing_fails():
+    with pytest.raises(MeasureError):
+        measure.calibration_codes(calibration_log().replace("d3 = -1.199999880e+00", "d3 = abc"))
+    with pytest.raises(MeasureError):
+        measure.calibration_codes(calibration_log().replace("trip_below = -1\n", ""))
+    with pytest.raises(MeasureError, match="whole"):
+        measure.calibration_codes(calibration_log().replace("trip_above = 0", "trip_above = 0.5"))
+
+
+def test_margins_of_one_state_from_its_injections():
+    gain = 4.0 / (1 + 1j * FREQ / 1e7) ** 3
+    dc, frequency, margin, gain_db = measure.margins(FREQ, *injections(gain, 1e6 + 0 * FREQ, 1e3 + 0 * FREQ))
+    assert dc == pytest.approx(20 * math.log10(4.0), abs=1e-6)
+    assert frequency == pytest.approx(1e7 * math.sqrt(4 ** (2 / 3) - 1), rel=0.01)
+    assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(4 ** (2 / 3) - 1))), abs=0.3)
+    assert gain_db == pytest.approx(20 * math.log10(2), abs=0.05)

@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from .receiver import parse_values
 from .waves import MeasureError
 
 
@@ -210,3 +211,38 @@ def end_slope(t, v, span):
     t = np.asarray(t, dtype=float)
     times, values = _trace(t, v, t[-1] - span, t[-1])
     return float(np.polyfit(times - times[0], values, 1)[0])
+
+
+def margins(freq, v_x, v_y, i_series):
+    """DC loop gain (dB), crossover (Hz), phase margin (deg) and gain margin (dB) of one state."""
+    gain = loop_gain(*injection_ratios(v_x, v_y, i_series))
+    crossing, phase = crossover(freq, gain)
+    _, gain_db = gain_margin(freq, gain)
+    return 20 * math.log10(abs(gain[0])), crossing, phase, gain_db
+
+
+def calibration_codes(log_text, receivers=8):
+    """Signed codes of the two calibration groups from the trip search printed in the log.
+
+    The search prints trip_above and trip_below, the first code above the trip and the last one
+    below it. The first half of the receivers takes the code past trip_above and must read low
+    (d below 0), the second half the code short of trip_below and must read high.
+    """
+    try:
+        codes = parse_values(log_text, ["trip_above", "trip_below"])
+        values = parse_values(log_text, [f"d{bit}" for bit in range(1, receivers + 1)])
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
+    above, below = codes["trip_above"], codes["trip_below"]
+    if above != int(above) or below != int(below):
+        raise MeasureError(f"trip codes {below} and {above} are not whole codes")
+    above, below = int(above), int(below)
+    if above != below + 1 or not -30 <= below < above <= 30:
+        raise MeasureError(f"trip search ended between codes {below} and {above}, "
+                           "with no code beyond them inside the DAC's -31 to 31")
+    outputs = [values[f"d{bit}"] for bit in range(1, receivers + 1)]
+    half = receivers // 2
+    if not (all(v < 0 for v in outputs[:half]) and all(v > 0 for v in outputs[half:])):
+        raise MeasureError(f"in calibration at codes {above + 1} and {below - 1} the receivers do not sit on "
+                           f"opposite sides of their trip (outputs {', '.join(f'{v:+.3f}' for v in outputs)} V)")
+    return above + 1, below - 1
