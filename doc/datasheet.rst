@@ -807,7 +807,7 @@ replica threshold's (``vlt``) response to VDD in idle. The transient steps VDD b
 back down with 100 ps edges with the byte at rest, then starts every bit toggling together with
 the 100 uA step. Settling is to a tenth of that dip, VDDR averaged over 1 ns, against its mean
 over the last 4 ns of the run, and VDDR still creeps up at the end by the slope given. The
-figures come from the loop bench of commit 9afa17f at each corner, on the extracted ``rx_afe`` and
+figures come from the loop bench of commit a956f2c at each corner, on the extracted ``rx_afe`` and
 ``rx_vddr``, with the machine shared by other work, so the CPU figures may run up to 1.6 times
 high.
 
@@ -839,18 +839,21 @@ Replica threshold rejection at 10 MHz (dB)        32.6     32.5     33.0     25.
 Replica threshold rejection at 100 MHz (dB)       29.4     29.7     30.3     30.0     31.2
 Replica threshold rejection at 1 GHz (dB)         30.5     30.0     31.1     30.5     30.3
 VDDR worst deviation, 50 mV VDD step (mV)         0.89     0.78     1.06     1.91     0.87
+Replica threshold against vref, same step (mV)    1.08     1.19     0.96     1.16     1.09
 VDDR dip, byte to 1010 with the 100 uA step (mV)  50.0     65.8     40.0     45.3     59.7
 Settling to a tenth of the dip (ns)               31.0     32.6     22.4     29.1     34.4
 VDDR shift, idle to toggling, end of run (mV)     12.2     25.9     7.0      11.7     18.8
 VDDR slope at the end of the run (mV/ns)          0.17     0.45     0.00     0.12     0.36
-CPU, read with the machine shared (s)             79       81       102      92       86
+CPU, read with the machine shared (s)             70       68       97       94       97
 ================================================  =======  =======  =======  =======  =======
 
-The VDD step moves VDDR by at most 1.9 mV against the 3 mV of the row ``vddr_supply_step``, a
-share derived from the threshold budget's 3 mV drift term with the threshold taken to follow VDDR
-one for one. Before XRZ went from 50 to 18 units, the same bench gave 20 to 24 degrees of phase
-margin toggling at four corners (design notes, VDDR loop margins with the byte toggling). The
-1010 pattern dips VDDR well past the 30 mV of the droop row, which holds for PRBS data only.
+The VDD step moves VDDR by at most 1.9 mV against the 3 mV of the row ``vddr_supply_step``, a share
+derived from the threshold budget's 3 mV drift term with the threshold taken to follow VDDR one for
+one. The replica's threshold also follows VDD through the first stages' pull-up bias, and against
+vref it moves by at most 1.2 mV (row ``vddr_supply_step_threshold``). Before XRZ went from 50 to 18
+units, the same bench gave 20 to 24 degrees of phase margin toggling at four corners (design notes,
+VDDR loop margins with the byte toggling). The 1010 pattern dips VDDR well past the 30 mV of the
+droop row, which holds for PRBS data only.
 
 Energy per bit
 --------------

@@ -1800,7 +1800,7 @@ A hand sweep of a DC load on VDDR in the same deck at ff_cold gave 49, 40, 34, 2
 at 0, 100, 200, 400 and 800 uA.
 
 XRZ is now 18 units (about 7.1 kohm). The pole moves up by the same factor as the mid-band gain
-falls, so the crossover drops and the phase there improves. The loop bench on commit 9afa17f gives
+falls, so the crossover drops and the phase there improves. The loop bench on commit a956f2c gives
 54 to 59 degrees idle, 50 to 70 degrees toggling and 59 to 94 degrees in calibration at the five
 corners.
 
@@ -1819,8 +1819,8 @@ random data only. A training or clock-like pattern on all eight bits needs more 
 compensation that keeps the crossover up without leaning on the pole of ``pg``. A larger XCZ
 would bring the zero back down, but it does not fit beside the vref capacitors without a redraw.
 
-VDDR in calibration at ff_cold: the receivers, not the integrator
------------------------------------------------------------------
+Calibrating receivers moving VDDR at ff_cold
+--------------------------------------------
 
 The receiver part of the characterisation (``char_rx.sp``) integrates with gear because trap
 showed VDDR moving by 5 to 7 mV in calibration at ff_cold. We ran its calibration window (enable
@@ -1839,7 +1839,9 @@ CPU (s)                       8              7              56            56
 ============================  =============  =============  ============  ============
 
 The CPU figures were read while other work shared the machine, so they may run up to 1.6 times
-high. At a 100 ps maximum step trap and gear agree to 0.02 mV. What moves VDDR is the eight calibrating
+high. At a 100 ps maximum step trap and gear agree to 0.02 mV. Trap at a 20 ps maximum step over
+the first 300 ns (169 CPU s) gave the same 5.39 mV between 200 and 300 ns and the same 11 flips,
+each within 1.2 ns of its time at 100 ps, so 100 ps has converged. What moves VDDR is the eight calibrating
 receivers flipping together at their trip point, in bursts about 8 ns apart, each flip kicking
 VDDR by 2 to 3 mV through their crossing current. At the characterisation's 10 ns maximum step
 gear steps over the flips, and trap adds its own point-to-point ringing of about 0.8 mV on top
