@@ -39,7 +39,7 @@ OUTPUTS = [f"v({side}{bit})" for side in ("qe", "qo") for bit in (3, 2, 1, 0)]
 
 # Nodes of the trip deck handed to the transient as node sets, under the transient's names.
 # The strobe path is left to the transient's own operating point.
-SHARED = ("vref", "vddr", "nbias", "pbias", "ibias", "dq_far", "dq_near", "nba_near", "nbc_near", "x_pad")
+SHARED = ("vref", "vcal", "vddr", "nbias", "pbias", "ibias", "dq_far", "dq_near", "nba_near", "nbc_near", "x_pad")
 RENAMED = {"rxp": "xrxv.rxp", "rxn": "xrxv.rxn", "xrxp": "xrxx.rxp", "xrxn": "xrxx.rxn"}
 INSTANCES = {"xreg.": "xreg.", "xchd.": "xchd.", "xtxd.": "xtxd.", "xrxv.": "xrxv.xafe.",
              "xrxx.": "xrxx.xafe."}

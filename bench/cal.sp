@@ -55,21 +55,21 @@ xtxd ctl_low ctl_low dq_near vdd_tx 0 tx_driver
 xchd nba_near dq_near nbc_near x_pad dq_far x_pad vdd_pad 0 interposer3
 
 * The byte's seven other bits calibrate at mid code. They are identical and their pads all sit
-* on vref, so one instance with m=7 stands for them. Its pad node carries the two neighbour
+* on vcal, so one instance with m=7 stands for them. Its pad node carries the two neighbour
 * lines and the other five bits' pads.
 xpx x_pad vdd_pad 0 interposer_pad m=5
-xrxx x_pad vref ctl_high ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr clke clko clk4
+xrxx x_pad vcal ctl_high ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr clke clko clk4
 + vdd_rx 0 other_bit m=7
 
 * VDDR loop, one per byte
-xreg vref ibias vddr nbias pbias ctl_high vdd_rx 0 rx_vddr
+xreg vref vcal ibias vddr nbias pbias ctl_high vdd_rx 0 rx_vddr
 
 * measured receiver in calibration
-xrxv dq_far vref ctl_high osv5 osv4 osv3 osv2 osv1 osv0 nbias pbias vddr clke clko clk4
+xrxv dq_far vcal ctl_high osv5 osv4 osv3 osv2 osv1 osv0 nbias pbias vddr clke clko clk4
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 vdd_rx 0 dq_rx
 
 * strobe receiver, delay line at code 0, clock split and divider
-xrxs dqs_far vref ctl_low ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr
+xrxs dqs_far vcal ctl_low ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low
@@ -82,11 +82,11 @@ xrxs dqs_far vref ctl_low ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low
 + rst clke clko clk4 div2 vdd_rx 0 dqs_rx
 
-* Another bit of the byte, as a load on VDDR, vref and the strobe's clocks. Its deserialisers
+* Another bit of the byte, as a load on VDDR, vcal and the strobe's clocks. Its deserialisers
 * are stood in for by their clock input buffers (sizes as in rx_deser4), which is all the
 * clock nets see of them.
-.subckt other_bit pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss
-xafe pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss rx_afe
+.subckt other_bit pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss
+xafe pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss rx_afe
 xse rxp rxn clke se seb vdd vss rx_sampler
 xso rxp rxn clko so sob vdd vss rx_sampler
 xle se clko latched_even vdd vss rx_latch

@@ -31,21 +31,21 @@ vosv1 osv1 0 0
 vosv0 osv0 0 0
 
 * VDDR loop, one per byte
-xreg vref ibias vddr nbias pbias ctl_high vdd_rx 0 rx_vddr
+xreg vref vcal ibias vddr nbias pbias ctl_high vdd_rx 0 rx_vddr
 
 * measured receiver in calibration, its driver at oe low, and the other seven bits at mid code
 * on one instance with m=7, as in the transient
 xtxd ctl_low ctl_low dq_near vdd_rx 0 tx_driver
 xchd nba_near dq_near nbc_near x_pad dq_far x_pad vdd_pad 0 interposer3
-xrxv dq_far vref ctl_high osv5 osv4 osv3 osv2 osv1 osv0 nbias pbias vddr rxp rxn vdd_rx 0 rx_afe
+xrxv dq_far vcal ctl_high osv5 osv4 osv3 osv2 osv1 osv0 nbias pbias vddr rxp rxn vdd_rx 0 rx_afe
 xpx x_pad vdd_pad 0 interposer_pad m=5
-xrxx x_pad vref ctl_high ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr xrxp xrxn
+xrxx x_pad vcal ctl_high ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr xrxp xrxn
 + vdd_rx 0 rx_afe m=7
 
 * strobe receiver in mission mode at mid code, its pad held low by the driver
 rdqs dqs_far 0 40
 xps dqs_far vdd_pad 0 interposer_pad
-xrxs dqs_far vref ctl_low ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr
+xrxs dqs_far vcal ctl_low ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr
 + srxp srxn vdd_rx 0 rx_afe
 
 * Binary search over the signed step s of the offset code (os5 high and magnitude s for s >= 0,

@@ -14,7 +14,7 @@ vos_off os_off 0 0
 vcal_off cal_off 0 0
 
 * VDDR loop
-xreg vref ibias vddr nbias pbias vdd_rx vdd_rx 0 rx_vddr
+xreg vref vcal ibias vddr nbias pbias vdd_rx vdd_rx 0 rx_vddr
 
 * receivers behind 40 ohm drivers, with both samplers and their wire
 vclke clke 0 0
@@ -25,7 +25,7 @@ vclko clko 0 {vdd}
 * about 15 ps at tt. Both halves are measured.
 rpad pad_src pad 40
 xpad pad vdd_pad 0 interposer_pad
-xrx pad vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp rxn vdd_rx 0 rx_afe
+xrx pad vcal cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp rxn vdd_rx 0 rx_afe
 xse rxp rxn clke se seb vdd_rx 0 rx_sampler
 xso rxp rxn clko so sob vdd_rx 0 rx_sampler
 cwrxp rxp 0 15f
@@ -33,7 +33,7 @@ cwrxn rxn 0 15f
 
 rpad_down pad_src pad_down 40
 xpad_down pad_down vdd_pad 0 interposer_pad
-xrx_down pad_down vref cal_off os_off os_off os_off os_off os_off os_off nbias pbias vddr rxp_down rxn_down
+xrx_down pad_down vcal cal_off os_off os_off os_off os_off os_off os_off nbias pbias vddr rxp_down rxn_down
 + vdd_rx 0 rx_afe
 xse_down rxp_down rxn_down clke se_down seb_down vdd_rx 0 rx_sampler
 xso_down rxp_down rxn_down clko so_down sob_down vdd_rx 0 rx_sampler

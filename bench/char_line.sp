@@ -22,10 +22,10 @@ xdrv_c d_c oe c_near vdd_tx 0 tx_driver
 xch a_near v_near c_near a_far v_far c_far vdd_pad 0 interposer3
 
 * receivers in mission mode at mid code on one VDDR
-xreg vref ibias vddr nbias pbias vdd_rx vdd_rx 0 rx_vddr
-xrx_a a_far vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp_a rxn_a vdd_rx 0 rx_afe
-xrx_v v_far vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp_v rxn_v vdd_rx 0 rx_afe
-xrx_c c_far vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp_c rxn_c vdd_rx 0 rx_afe
+xreg vref vcal ibias vddr nbias pbias vdd_rx vdd_rx 0 rx_vddr
+xrx_a a_far vcal cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp_a rxn_a vdd_rx 0 rx_afe
+xrx_v v_far vcal cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp_v rxn_v vdd_rx 0 rx_afe
+xrx_c c_far vcal cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp_c rxn_c vdd_rx 0 rx_afe
 
 * The victim's receiver is loaded as the strobe receiver is, with the delay line's input
 * inverter and 50 um of wire, so its edges also give the strobe path's front end.

@@ -21,13 +21,13 @@ vos_off os_off 0 0
 vcal_off cal_off 0 0
 
 * VDDR loop, enabled by the logic
-xreg vref ibias vddr nbias pbias en vdd_rx 0 rx_vddr
+xreg vref vcal ibias vddr nbias pbias en vdd_rx 0 rx_vddr
 
 * receiver at mid code, its pad held low, with both samplers and their wire
 vp0 p0_src 0 0
 rpad0 p0_src pad0 40
 xpad0 pad0 vdd_pad 0 interposer_pad
-xrx0 pad0 vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp rxn vdd_rx 0 rx_afe
+xrx0 pad0 vcal cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp rxn vdd_rx 0 rx_afe
 xse rxp rxn clke se seb vdd_rx 0 rx_sampler
 xso rxp rxn clko so sob vdd_rx 0 rx_sampler
 vclke clke 0 0
@@ -38,42 +38,42 @@ cwrxn rxn 0 15f
 * eight other first stages; their drivers sit at vref while they calibrate
 rpad1 other_src pad1 40
 xpad1 pad1 vdd_pad 0 interposer_pad
-xrx1 pad1 vref cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp1 rxn1 vdd_rx 0 rx_afe
+xrx1 pad1 vcal cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp1 rxn1 vdd_rx 0 rx_afe
 crxp1 rxp1 0 40f
 crxn1 rxn1 0 40f
 rpad2 other_src pad2 40
 xpad2 pad2 vdd_pad 0 interposer_pad
-xrx2 pad2 vref cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp2 rxn2 vdd_rx 0 rx_afe
+xrx2 pad2 vcal cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp2 rxn2 vdd_rx 0 rx_afe
 crxp2 rxp2 0 40f
 crxn2 rxn2 0 40f
 rpad3 other_src pad3 40
 xpad3 pad3 vdd_pad 0 interposer_pad
-xrx3 pad3 vref cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp3 rxn3 vdd_rx 0 rx_afe
+xrx3 pad3 vcal cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp3 rxn3 vdd_rx 0 rx_afe
 crxp3 rxp3 0 40f
 crxn3 rxn3 0 40f
 rpad4 other_src pad4 40
 xpad4 pad4 vdd_pad 0 interposer_pad
-xrx4 pad4 vref cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp4 rxn4 vdd_rx 0 rx_afe
+xrx4 pad4 vcal cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp4 rxn4 vdd_rx 0 rx_afe
 crxp4 rxp4 0 40f
 crxn4 rxn4 0 40f
 rpad5 other_src pad5 40
 xpad5 pad5 vdd_pad 0 interposer_pad
-xrx5 pad5 vref cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp5 rxn5 vdd_rx 0 rx_afe
+xrx5 pad5 vcal cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp5 rxn5 vdd_rx 0 rx_afe
 crxp5 rxp5 0 40f
 crxn5 rxn5 0 40f
 rpad6 other_src pad6 40
 xpad6 pad6 vdd_pad 0 interposer_pad
-xrx6 pad6 vref cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp6 rxn6 vdd_rx 0 rx_afe
+xrx6 pad6 vcal cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp6 rxn6 vdd_rx 0 rx_afe
 crxp6 rxp6 0 40f
 crxn6 rxn6 0 40f
 rpad7 other_src pad7 40
 xpad7 pad7 vdd_pad 0 interposer_pad
-xrx7 pad7 vref cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp7 rxn7 vdd_rx 0 rx_afe
+xrx7 pad7 vcal cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp7 rxn7 vdd_rx 0 rx_afe
 crxp7 rxp7 0 40f
 crxn7 rxn7 0 40f
 rpad8 other_src pad8 40
 xpad8 pad8 vdd_pad 0 interposer_pad
-xrx8 pad8 vref cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp8 rxn8 vdd_rx 0 rx_afe
+xrx8 pad8 vcal cal os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp8 rxn8 vdd_rx 0 rx_afe
 crxp8 rxp8 0 40f
 crxn8 rxn8 0 40f
 

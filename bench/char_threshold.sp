@@ -18,12 +18,12 @@ ibias vdd_rx ibias 10u
 vcal_off cal_off 0 0
 
 * VDDR loop
-xreg vref ibias vddr nbias pbias vdd_rx vdd_rx 0 rx_vddr
+xreg vref vcal ibias vddr nbias pbias vdd_rx vdd_rx 0 rx_vddr
 
 * receiver behind a 40 ohm driver
 rpad0 p0_src pad0 40
 xpad0 pad0 vdd_pad 0 interposer_pad
-xrx0 pad0 vref cal_off os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd_rx 0 rx_afe
+xrx0 pad0 vcal cal_off os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd_rx 0 rx_afe
 crxp rxp 0 40f
 crxn rxn 0 40f
 

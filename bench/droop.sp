@@ -8,7 +8,7 @@ vref_src vref_src 0 0.6
 rvref vref_src vref 2k
 iib vdd ibias 10u
 ven en 0 {vdd}
-xv vref ibias vddr nbias pbias en vdd 0 rx_vddr
+xv vref vcal ibias vddr nbias pbias en vdd 0 rx_vddr
 
 * every receiver at mid code
 vcode_on code_on 0 {vdd}
@@ -33,19 +33,19 @@ c5 pad5 0 180f
 c6 pad6 0 180f
 c7 pad7 0 180f
 c8 pad8 0 180f
-xa1 pad1 vref cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p1 n1 vdd 0 rx_afe
-xa2 pad2 vref cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p2 n2 vdd 0 rx_afe
-xa3 pad3 vref cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p3 n3 vdd 0 rx_afe
-xa4 pad4 vref cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p4 n4 vdd 0 rx_afe
-xa5 pad5 vref cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p5 n5 vdd 0 rx_afe
-xa6 pad6 vref cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p6 n6 vdd 0 rx_afe
-xa7 pad7 vref cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p7 n7 vdd 0 rx_afe
-xa8 pad8 vref cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p8 n8 vdd 0 rx_afe
+xa1 pad1 vcal cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p1 n1 vdd 0 rx_afe
+xa2 pad2 vcal cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p2 n2 vdd 0 rx_afe
+xa3 pad3 vcal cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p3 n3 vdd 0 rx_afe
+xa4 pad4 vcal cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p4 n4 vdd 0 rx_afe
+xa5 pad5 vcal cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p5 n5 vdd 0 rx_afe
+xa6 pad6 vcal cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p6 n6 vdd 0 rx_afe
+xa7 pad7 vcal cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p7 n7 vdd 0 rx_afe
+xa8 pad8 vcal cal code_on code_off code_off code_off code_off code_off nbias pbias vddr p8 n8 vdd 0 rx_afe
 
 * strobe, toggling throughout in mission mode
 rs strobe pad9 40
 c9 pad9 0 180f
-xa9 pad9 vref mission code_on code_off code_off code_off code_off code_off nbias pbias vddr p9 n9 vdd 0 rx_afe
+xa9 pad9 vcal mission code_on code_off code_off code_off code_off code_off nbias pbias vddr p9 n9 vdd 0 rx_afe
 
 * two sampler inputs and 20 fF of wire on every output
 cp1 p1 0 40f

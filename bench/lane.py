@@ -57,9 +57,9 @@ def regulator_start(corner):
              ".options rshunt=1e12",
              f"vdd vdd_reg 0 {vdd}", f"vref vref 0 {VREF}", "ibias vdd_reg ibias 10u",
              f"vhigh code_high 0 {vdd}", "vlow code_low 0 0", "vcal_off cal_off 0 0",
-             "xreg vref ibias vddr nbias pbias vdd_reg vdd_reg 0 rx_vddr"]
+             "xreg vref vcal ibias vddr nbias pbias vdd_reg vdd_reg 0 rx_vddr"]
     for index in range(9):
-        lines.append(f"xfirst{index} 0 vref cal_off {offset} nbias pbias vddr rxp{index} rxn{index} "
+        lines.append(f"xfirst{index} 0 vcal cal_off {offset} nbias pbias vddr rxp{index} rxn{index} "
                      f"vdd_reg 0 rx_afe")
     lines += [".control", "op", "print all", ".endc", ".end"]
     path = corner.folder / "regulator.sp"
@@ -70,7 +70,7 @@ def regulator_start(corner):
         parts = line.split()
         if len(parts) == 3 and parts[1] == "=" and "#" not in parts[0]:
             name = parts[0].lower()
-            if name in ("vddr", "nbias", "pbias", "ibias") or name.startswith("xreg."):
+            if name in ("vddr", "vcal", "nbias", "pbias", "ibias") or name.startswith("xreg."):
                 start[name] = float(parts[2])
     if "vddr" not in start:
         raise spice_run.SimulationError("the VDDR loop start printed no vddr")

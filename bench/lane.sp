@@ -81,23 +81,23 @@ xchd nba_near dq_near nbc_near nb_far dq_far nb_far vdd_pad 0 interposer3
 xchs sa_near dqs_near sc_near sa_far dqs_far sc_far vdd_pad 0 interposer3
 
 * VDDR loop, one per byte
-xreg vref ibias vddr nbias pbias vdd_reg vdd_reg 0 rx_vddr
+xreg vref vcal ibias vddr nbias pbias vdd_reg vdd_reg 0 rx_vddr
 
 * victim receiver
-xrxv dq_far vref cal_off osv5 osv4 osv3 osv2 osv1 osv0 nbias pbias vddr clke clko clk4
+xrxv dq_far vcal cal_off osv5 osv4 osv3 osv2 osv1 osv0 nbias pbias vddr clke clko clk4
 + qv_e3 qv_e2 qv_e1 qv_e0 qv_o3 qv_o2 qv_o1 qv_o0 vdd_rxd 0 dq_rx
 
 * the byte's seven other bits as loads on VDDR and on the strobe's clocks, first the neighbours
-xrxn nb_far vref cal_off osn5 osn4 osn3 osn2 osn1 osn0 nbias pbias vddr clke clko clk4 vdd_load 0 byte_bit_load
+xrxn nb_far vcal cal_off osn5 osn4 osn3 osn2 osn1 osn0 nbias pbias vddr clke clko clk4 vdd_load 0 byte_bit_load
 + m=2
 
 * Five more bits carry the victim's pattern, the worst case for VDDR. They are identical, so one
 * instance with m=5 stands for all five with their pads, behind a fifth of the source impedance.
-xrxx x_pad vref cal_off osx5 osx4 osx3 osx2 osx1 osx0 nbias pbias vddr clke clko clk4 vdd_pad vdd_load 0
+xrxx x_pad vcal cal_off osx5 osx4 osx3 osx2 osx1 osx0 nbias pbias vddr clke clko clk4 vdd_pad vdd_load 0
 + byte_bit_copy m=5
 
 * strobe receiver, delay line, clock split and divider
-xrxs dqs_far vref cal_off oss5 oss4 oss3 oss2 oss1 oss0 nbias pbias vddr
+xrxs dqs_far vcal cal_off oss5 oss4 oss3 oss2 oss1 oss0 nbias pbias vddr
 + sel126 sel125 sel124 sel123 sel122 sel121 sel120 sel119 sel118 sel117 sel116 sel115 sel114
 + sel113 sel112 sel111 sel110 sel109 sel108 sel107 sel106 sel105 sel104 sel103 sel102 sel101
 + sel100 sel99 sel98 sel97 sel96 sel95 sel94 sel93 sel92 sel91 sel90 sel89 sel88 sel87 sel86
@@ -112,8 +112,8 @@ xrxs dqs_far vref cal_off oss5 oss4 oss3 oss2 oss1 oss0 nbias pbias vddr
 * Another bit of the byte. Its deserialisers are stood in for by their clock input buffers
 * (sizes as in rx_deser4), which is all the clock nets see of them. Each instance inside says
 * m=1, because ngspice passes a multiplier on to nested subcircuits only where that is written.
-.subckt byte_bit_load pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss
-xafe pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss rx_afe m=1
+.subckt byte_bit_load pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss
+xafe pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss rx_afe m=1
 xse rxp rxn clke se seb vdd vss rx_sampler m=1
 xso rxp rxn clko so sob vdd vss rx_sampler m=1
 xle se clko latched_even vdd vss rx_latch m=1
@@ -127,9 +127,9 @@ xdo clke clk4 vdd vss deser_clock_pins m=1
 .ends byte_bit_load
 
 * A bit of the byte with its pad
-.subckt byte_bit_copy pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd_pad vdd vss
+.subckt byte_bit_copy pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd_pad vdd vss
 xpad pad vdd_pad vss interposer_pad m=1
-xbit pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss byte_bit_load m=1
+xbit pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss byte_bit_load m=1
 .ends byte_bit_copy
 
 .include byte_clock_pins.sp

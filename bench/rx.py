@@ -86,7 +86,7 @@ def netlist(header, cells, vdd, options=OPTIONS):
               "vmission mission 0 0",
               f"vpad padsrc 0 dc {VREF} ac 1",
               "vstrobe strobe 0 0",
-              "xv vref ibias vddr nbias pbias en vdd 0 rx_vddr", ""]
+              "xv vref vcal ibias vddr nbias pbias en vdd 0 rx_vddr", ""]
 
     lines.append("* eight data receivers and the strobe's on one VDDR, mid code")
     for i in range(1, RECEIVERS + 1):
@@ -98,7 +98,7 @@ def netlist(header, cells, vdd, options=OPTIONS):
         lines += [f"vspread{i} padsrc src{i} 0",
                   f"rdrv{i} src{i} pad{i} {DRIVE}",
                   f"cpad{i} pad{i} 0 {PAD_CAP}",
-                  f"xa{i} pad{i} vref {control} {ports} nbias pbias vddr rxp{i} rxn{i} vdd 0 rx_afe",
+                  f"xa{i} pad{i} vcal {control} {ports} nbias pbias vddr rxp{i} rxn{i} vdd 0 rx_afe",
                   f"cp{i} rxp{i} 0 {LOAD}",
                   f"cn{i} rxn{i} 0 {LOAD}"]
     lines.append(f"rstb strobe pad{STROBE} {OPEN}")

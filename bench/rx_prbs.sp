@@ -8,7 +8,7 @@ vref_src vref_src 0 0.6
 rvref vref_src vref 2k
 iib vdd ibias 10u
 ven en 0 {vdd}
-xv vref ibias vddr nbias pbias en vdd 0 rx_vddr
+xv vref vcal ibias vddr nbias pbias en vdd 0 rx_vddr
 
 * mission mode at mid code
 vcal cal 0 0
@@ -18,7 +18,7 @@ vcode_off code_off 0 0
 * the driver's output resistance, then pad metal and ESD
 rdrv data pad 40
 cpad pad 0 180f
-xa pad vref cal code_on code_off code_off code_off code_off code_off nbias pbias vddr rxp rxn vdd 0 rx_afe
+xa pad vcal cal code_on code_off code_off code_off code_off code_off nbias pbias vddr rxp rxn vdd 0 rx_afe
 
 * two sampler inputs and 20 fF of wire on each output
 cp rxp 0 40f

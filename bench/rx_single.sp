@@ -7,7 +7,7 @@ vref_src vref_src 0 0.6
 rvref vref_src vref 2k
 iib vdd ibias 10u
 ven en 0 {vdd}
-xv vref ibias vddr nbias pbias en vdd 0 rx_vddr
+xv vref vcal ibias vddr nbias pbias en vdd 0 rx_vddr
 vcal cal 0 0
 vpad padsrc 0 dc 0.6 ac 1
 
@@ -28,7 +28,7 @@ rlo0 os0 0 1
 * receiver on the regulated VDDR
 rdrv padsrc pad 100
 cpad pad 0 180f
-xa pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd 0 rx_afe
+xa pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd 0 rx_afe
 cp rxp 0 40f
 cn rxn 0 40f
 
@@ -36,7 +36,7 @@ cn rxn 0 40f
 * threshold stands for VLT0 (the later stages move it by a few millivolts at most)
 vceil vceil 0 {vdd-0.03}
 rprobe padsrc probe 100
-xp probe vref cal vdd 0 0 0 0 0 nbias pbias vceil rxpp rxnp vdd 0 rx_afe
+xp probe vcal cal vdd 0 0 0 0 0 nbias pbias vceil rxpp rxnp vdd 0 rx_afe
 cpp rxpp 0 40f
 cnp rxnp 0 40f
 

@@ -12,7 +12,7 @@ vpad padsrc 0 0.6
 
 * nine receivers on one VDDR, mid code (os5 high, magnitude 0), calibration off, each pad
 * 6 mV from its neighbour so that they cross one at a time
-xv vref ibias vddr nbias pbias en vdd 0 rx_vddr
+xv vref vcal ibias vddr nbias pbias en vdd 0 rx_vddr
 vs1 src1 padsrc -0.024
 vs2 src2 padsrc -0.018
 vs3 src3 padsrc -0.012
@@ -31,15 +31,15 @@ r6 src6 pad6 100
 r7 src7 pad7 100
 r8 src8 pad8 100
 r9 src9 pad9 100
-x1 pad1 vref zero high zero zero zero zero zero nbias pbias vddr rxp1 rxn1 vdd 0 rx_afe
-x2 pad2 vref zero high zero zero zero zero zero nbias pbias vddr rxp2 rxn2 vdd 0 rx_afe
-x3 pad3 vref zero high zero zero zero zero zero nbias pbias vddr rxp3 rxn3 vdd 0 rx_afe
-x4 pad4 vref zero high zero zero zero zero zero nbias pbias vddr rxp4 rxn4 vdd 0 rx_afe
-x5 pad5 vref zero high zero zero zero zero zero nbias pbias vddr rxp5 rxn5 vdd 0 rx_afe
-x6 pad6 vref zero high zero zero zero zero zero nbias pbias vddr rxp6 rxn6 vdd 0 rx_afe
-x7 pad7 vref zero high zero zero zero zero zero nbias pbias vddr rxp7 rxn7 vdd 0 rx_afe
-x8 pad8 vref zero high zero zero zero zero zero nbias pbias vddr rxp8 rxn8 vdd 0 rx_afe
-x9 pad9 vref zero high zero zero zero zero zero nbias pbias vddr rxp9 rxn9 vdd 0 rx_afe
+x1 pad1 vcal zero high zero zero zero zero zero nbias pbias vddr rxp1 rxn1 vdd 0 rx_afe
+x2 pad2 vcal zero high zero zero zero zero zero nbias pbias vddr rxp2 rxn2 vdd 0 rx_afe
+x3 pad3 vcal zero high zero zero zero zero zero nbias pbias vddr rxp3 rxn3 vdd 0 rx_afe
+x4 pad4 vcal zero high zero zero zero zero zero nbias pbias vddr rxp4 rxn4 vdd 0 rx_afe
+x5 pad5 vcal zero high zero zero zero zero zero nbias pbias vddr rxp5 rxn5 vdd 0 rx_afe
+x6 pad6 vcal zero high zero zero zero zero zero nbias pbias vddr rxp6 rxn6 vdd 0 rx_afe
+x7 pad7 vcal zero high zero zero zero zero zero nbias pbias vddr rxp7 rxn7 vdd 0 rx_afe
+x8 pad8 vcal zero high zero zero zero zero zero nbias pbias vddr rxp8 rxn8 vdd 0 rx_afe
+x9 pad9 vcal zero high zero zero zero zero zero nbias pbias vddr rxp9 rxn9 vdd 0 rx_afe
 
 * sampler inputs and wire to them
 cp1 rxp1 0 40f

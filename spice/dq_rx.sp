@@ -1,7 +1,7 @@
 * DQ receiver: front end, even and odd samplers, retiming latches and deserialisers
-.subckt dq_rx pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4
+.subckt dq_rx pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4
 + qe3 qe2 qe1 qe0 qo3 qo2 qo1 qo0 vdd vss
-xafe pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss rx_afe
+xafe pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss rx_afe
 xse rxp rxn clke se seb vdd vss rx_sampler
 xso rxp rxn clko so sob vdd vss rx_sampler
 xle se clko latched_even vdd vss rx_latch

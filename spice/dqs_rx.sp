@@ -1,5 +1,5 @@
 * DQS receiver: front end, delay line, sampler clock split and divider
-.subckt dqs_rx pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr
+.subckt dqs_rx pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr
 + sel126 sel125 sel124 sel123 sel122 sel121 sel120 sel119 sel118 sel117 sel116 sel115 sel114
 + sel113 sel112 sel111 sel110 sel109 sel108 sel107 sel106 sel105 sel104 sel103 sel102 sel101
 + sel100 sel99 sel98 sel97 sel96 sel95 sel94 sel93 sel92 sel91 sel90 sel89 sel88 sel87 sel86
@@ -10,7 +10,7 @@
 + sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6
 + sel5 sel4 sel3 sel2 sel1 sel0
 + rst clke clko clk4 div2 vdd vss
-xafe pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr srxp srxn vdd vss rx_afe
+xafe pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr srxp srxn vdd vss rx_afe
 xdly srxp
 + sel126 sel125 sel124 sel123 sel122 sel121 sel120 sel119 sel118 sel117 sel116 sel115 sel114
 + sel113 sel112 sel111 sel110 sel109 sel108 sel107 sel106 sel105 sel104 sel103 sel102 sel101

@@ -1,15 +1,15 @@
 * rx_afe: replica-biased inverter receiver with offset DAC
-.subckt rx_afe pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss
+.subckt rx_afe pad vcal cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss
 
-* calibration switch gate drivers, held firmly so that an off switch does not couple its pad into vref
+* calibration switch gate drivers, held firmly so that an off switch does not couple its pad into vcal
 XMCBN calb cal vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMCBP calb cal vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMCGN calg calb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMCGP calg calb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* calibration switch, pad tied to vref while cal is high
-XMCN pad calg vref vss sg13_lv_nmos w=12u l=0.13u ng=6  $ 0.4 kohm at tt, 0.9 kohm at fs_cold; the DAC residue across it goes into the trim
-XMCP pad calb vref vdd sg13_lv_pmos w=24u l=0.13u ng=12
+* calibration switch, pad tied to vcal while cal is high
+XMCN pad calg vcal vss sg13_lv_nmos w=12u l=0.13u ng=6  $ 0.4 kohm at tt, 0.9 kohm at fs_cold; the DAC residue across it goes into the trim
+XMCP pad calb vcal vdd sg13_lv_pmos w=24u l=0.13u ng=12
 
 * offset resistor
 XROS pad gin vss rsil w=0.5u l=28u  $ about 400 ohm, so a 6 uA step moves the threshold 2.5 mV

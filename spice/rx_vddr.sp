@@ -1,5 +1,5 @@
 * rx_vddr: replica-biased VDDR regulator and offset DAC bias for one byte
-.subckt rx_vddr vref ibias vddr nbias pbias en vdd vss
+.subckt rx_vddr vref vcal ibias vddr nbias pbias en vdd vss
 
 * enable logic
 XMEN1 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -64,10 +64,24 @@ XMBL vddr bleedg vss vss sg13_lv_nmos w=5u l=0.5u ng=5  $ 50 uA, with the 150 uA
 XMBLG ibias en bleedg vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMBLS bleedg enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* vref decoupling against the kick of nine pads through their off calibration switches, 82 um
-* square in two halves because one MIM may not exceed 5625 um2
+* calibration buffer: vcal follows vref and carries the DAC residue of the receivers in
+* calibration, so that vref feeds gates only. A Miller cap across the output stage keeps the
+* crossover below the pole of the output stage on the vcal decoupling.
+XMCT ctail tailg vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1  $ 5 uA, half of XMB0, a small pair gm for a small Miller cap
+XMC1 cmir vcal ctail vss sg13_lv_nmos w=20u l=2u ng=4  $ the VDDR amplifier's pair, for matching
+XMC2 cg vref ctail vss sg13_lv_nmos w=20u l=2u ng=4
+XMC3 cmir cmir vdd vdd sg13_lv_pmos w=3u l=1.5u ng=1  $ low gm against the pair for matching, and cmir near the gate of XMCO
+XMC4 cg cmir vdd vdd sg13_lv_pmos w=3u l=1.5u ng=1
+XMCO vcal cg vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20  $ wide for a low gate voltage at 200 uA, so the pair keeps its headroom at 1.14 V
+XMCS vcal tailg vss vss sg13_lv_nmos w=20u l=0.5u ng=20  $ 200 uA, twice the worst residue of eight receivers at full code
+XCC cg vcal cap_cmim w=20u l=20u
+XMCOFF cg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* vcal decoupling against the kick of the pads through their off calibration switches, and vref
+* decoupling against the kick of the error amplifiers' gates, one half each (one MIM may not
+* exceed 5625 um2)
 XCVR1 vref vss cap_cmim w=70u l=48u
-XCVR2 vref vss cap_cmim w=70u l=48u
+XCVC vcal vss cap_cmim w=70u l=48u
 
 * decoupling, 51 pF of MIM over the receivers
 XCD1 vddr vss cap_cmim w=70u l=70u
