@@ -31,12 +31,12 @@ the parents (``dq_tx``, ``dqs_tx``, ``tx_serialiser``, ``dq_rx``, ``dqs_rx``) on
        the pad in high impedance.
    * - ``rx_afe``
      - 9
-     - Calibration switch from pad to vref, series R_os of about 400 ohm, offset DAC (sign and
+     - Calibration switch from pad to vcal, series R_os of about 400 ohm, offset DAC (sign and
        5 bits), three inverter stages on VDDR and a phase splitter giving ``rxp`` and ``rxn``
    * - ``rx_vddr``
      - 1
-     - Replica loop that sets VDDR, the DAC's bias from ``ibias``, and the decoupling of VDDR and
-       vref
+     - Replica loop that sets VDDR, the DAC's bias from ``ibias``, the calibration buffer that
+       drives vcal from vref, and the decoupling of VDDR, vref and vcal
    * - ``dly_line``
      - 1
      - Strobe delay of 128 codes, one switched unit load per thermometer bit
@@ -92,10 +92,17 @@ sources only to divide the energy between the parts. Every logic-level pin swing
        under Characteristics. The benches put the kit's ESD diodes (diodevdd_2kv,
        diodevss_2kv) and pad metal, about 180 fF together, at each end of a line.
    * - ``vref``
-     - ``rx_vddr``, every ``rx_afe``
+     - ``rx_vddr``
      - 0.6 V
      - Shared reference. The benches feed it through 2 kohm, the source impedance of a resistive
-       reference. ``rx_vddr`` decouples it with cap_cmim.
+       reference. It drives gates only, so it carries no DC current in calibration or in
+       mission mode. ``rx_vddr`` decouples it with cap_cmim.
+   * - ``vcal``
+     - ``rx_vddr`` to every ``rx_afe``
+     - vref within 1.2 mV
+     - Calibration level of the byte, internal to the byte. The calibration buffer in
+       ``rx_vddr`` holds it at vref and takes the DAC residue of the receivers in calibration,
+       so vref moves by less than 2 mV while the byte trims (row ``rx_vref_cal_shift``).
    * - ``ibias``
      - ``rx_vddr``
      - 10 uA into the pin
@@ -116,7 +123,7 @@ sources only to divide the energy between the parts. Every logic-level pin swing
    * - ``cal``
      - ``rx_afe``
      - logic, high calibrates
-     - Connects the pad node to vref through the calibration switch. From the logic's ``cal``
+     - Connects the pad node to vcal through the calibration switch. From the logic's ``cal``
        for the DQ receivers. The DQS receiver's is tied low.
    * - ``os5`` to ``os0``
      - ``rx_afe``

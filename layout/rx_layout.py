@@ -530,7 +530,7 @@ def draw_rx_afe(layout):
     m1(31.0, 38.8, 31.8, 39.5)
 
     # ports
-    for net, layer, x, y in (("pad", "Metal1", 12.0, 37.6), ("vref", "Metal1", 10.35, 39.0),
+    for net, layer, x, y in (("pad", "Metal1", 12.0, 37.6), ("vcal", "Metal1", 10.35, 39.0),
                              ("cal", "Metal1", 28.55, row_channel), ("os5", "Metal1", 17.45, row_channel),
                              ("nbias", "Metal2", strap_x, 45.0), ("pbias", "Metal1", 19.65, 3.35),
                              ("vddr", "Metal1", 12.0, 0.3), ("vdd", "Metal1", 30.0, 0.3),
@@ -548,7 +548,8 @@ def draw_rx_vddr(layout):
     pitch = 71.2
     height = 216.0
 
-    # device rows from the top edge: rail, channel side, left x, devices (name kind w l ng gate even odd)
+    # device rows from the top edge: rail, channel side, left x, devices (name kind w l ng gate even odd);
+    # ("at", x) starts the next device at x, so the buffer's devices leave the loop's where they were
     rows = [
         ("vddr", "down", 96.0, [
             ("XMLD", P, 2.8, 0.13, 1, "pbias", "vddr", "pbias"),
@@ -557,7 +558,9 @@ def draw_rx_vddr(layout):
             ("dummy", P, 2.5, 0.2, 1),
             ("XMRL", P, 2.0, 0.13, 1, "pbias", "vltp", "vlt"),
         ]),
-        ("vss", "up", 92.0, [
+        ("vss", "up", 64.0, [
+            ("XMCS", N, 20.0, 0.5, 20, "tailg", "vss", "vcal"),
+            ("at", 92.0),
             ("XMRN", N, 0.3, 0.13, 1, "vlt", "vss", "vlt"),
             ("XMLN", N, 0.3, 0.13, 1, "vdd", "vss", "pbias"),
             ("XMEN1", N, 0.3, 0.13, 1, "en", "vss", "enb"),
@@ -570,7 +573,15 @@ def draw_rx_vddr(layout):
             ("XMW0", N, 1.0, 0.5, 1, "ibias", "vss", "ntail"),
             ("XMN1", N, 2.4, 1.0, 2, "nbias", "vss", "nref"),
         ]),
-        ("vss", "down", 64.0, [
+        ("vss", "down", 24.0, [
+            ("XMCT", N, 0.5, 0.5, 1, "tailg", "vss", "ctail"),
+            ("dummy", N, 5.0, 2.0, 1),
+            ("XMC1", N, 10.0, 2.0, 2, "vcal", "ctail", "cmir"),
+            ("XMC2", N, 10.0, 2.0, 2, "vref", "ctail", "cg"),
+            ("XMC2", N, 10.0, 2.0, 2, "vref", "ctail", "cg"),
+            ("XMC1", N, 10.0, 2.0, 2, "vcal", "ctail", "cmir"),
+            ("dummy", N, 5.0, 2.0, 1),
+            ("at", 64.0),
             ("dummy", N, 5.0, 2.0, 1),
             ("XMA1", N, 10.0, 2.0, 2, "vlt", "tail", "mir"),
             ("XMA2", N, 10.0, 2.0, 2, "vref", "tail", "pg"),
@@ -594,6 +605,10 @@ def draw_rx_vddr(layout):
             ("XMPASS", P, 60.0, 0.13, 12, "pg", "vdd", "vddr"),
             ("XMOFF", P, 1.0, 0.13, 1, "en", "vdd", "pg"),
             ("XMEP1", P, 0.6, 0.13, 1, "en", "vdd", "enb"),
+            ("XMCOFF", P, 1.0, 0.13, 1, "en", "vdd", "cg"),
+            ("XMC3", P, 3.0, 1.5, 1, "cmir", "vdd", "cmir"),
+            ("XMC4", P, 3.0, 1.5, 1, "cmir", "vdd", "cg"),
+            ("XMCO", P, 80.0, 0.5, 20, "cg", "vdd", "vcal"),
         ]),
         ("vdd", "down", 80.0, [
             ("XMV3", P, 2.0, 0.5, 1, "vmir", "vdd", "vmir"),
@@ -608,14 +623,20 @@ def draw_rx_vddr(layout):
     # tracks of the three channels, from the row above down
     channels = [
         ["vltp", "vlt", "pbias", "vdd", "en", "enb", "tailg", "bleedg", "ibias", "vtail", "ntail", "nref",
-         "nbias"],
-        ["tail", "vlt", "vref", "tailg", "bleedg", "vtail", "vmir", "vref_r", "ntail", "nmir", "nref", "nbias",
-         "pref", "mir", "pg", "vddr", "en", "enb"],
+         "nbias", "vcal"],
+        ["tail", "ctail", "vlt", "vref", "tailg", "bleedg", "vtail", "vmir", "vref_r", "ntail", "nmir", "nref",
+         "nbias", "pref", "mir", "pg", "cmir", "cg", "vcal", "vddr", "en", "enb"],
         ["vmir", "pref", "nmir", "nref", "nbias", "vref_r", "pg", "pgz"],
     ]
     links = ["vlt", "tailg", "bleedg", "vtail", "ntail", "nref", "en", "enb", "vmir", "vref_r", "nmir", "pg",
-             "nbias", "pbias", "pref", "pgz", "vref"]
-    link_x = {net: 2 * pitch + 1.4 + 0.6 * i for i, net in enumerate(links)}
+             "nbias", "pbias", "pref", "pgz", "vref", "cg", "vcal"]
+    # the islands of vref and cg on the caps are wider than the 0.6 um pitch, so their next link
+    # keeps 1.4 um
+    link_x = {}
+    x = 2 * pitch + 1.4
+    for net in links:
+        link_x[net] = x
+        x += 1.4 if net in ("vref", "cg") else 0.6
     link_x["vss"] = link_x[links[-1]] + 1.4
     link_x["vdd"] = link_x["vss"] + 1.6
     link_x["vddr"] = link_x["vdd"] + 2.0
@@ -629,7 +650,7 @@ def draw_rx_vddr(layout):
     strap = 0.7         # channel-side reach of a gate strap and its contact
 
     def row_height(row):
-        return max(spec[2] / spec[4] for spec in row[3])
+        return max(spec[2] / spec[4] for spec in row[3] if spec[0] != "at")
 
     # heights, top down
     rail_y = [height - 2.0]
@@ -669,6 +690,9 @@ def draw_rx_vddr(layout):
         rail_edge = r_y + (rail_width / 2 if up else -rail_width / 2)
         left = None
         for spec in devices:
+            if spec[0] == "at":
+                x = spec[1]
+                continue
             name, kind, w, l, ng = spec[:5]
             gate, even, odd = spec[5:] if name != "dummy" else (rail, rail, rail)
             finger = w / ng
@@ -770,7 +794,9 @@ def draw_rx_vddr(layout):
         for r in range(3):
             vddr_caps.append(cap(70, 70, 0.6 + pitch * column, height - 0.6 - 70 - pitch * r))
     cd7 = cap(70, 70, x3 + 0.6, 0.6)
-    cvr = [cap(70, 48, x3 + 0.6, height - 45.4 - 0.6 - 48 - 49.2 * i) for i in range(2)]
+    cvc = cap(70, 48, x3 + 0.6, height - 143.2)
+    xcc = cap(20, 20, x3 + 0.6, cvc.top + 2.2)
+    cvr = cap(70, 25, x3 + 0.6, xcc.top + 2.0)
     xcz = cap(40, 40, x3 + 0.6, height - 40.6)
     xcpb = cap(20, 20, width - 20.6, height - 20.6)
     xcn = cap(10, 10, width - 10.6, height - 32.4)
@@ -793,13 +819,12 @@ def draw_rx_vddr(layout):
         island("vddr", link_x["vddr"], y)
     top_strap(cd7, link_x["vddr"], cd7.center().y, 10.0)
 
-    # The 48 um caps' TopMetal1 comes within 0.06 um of the MIM edge, so the vref halves are joined on
-    # it and CD7 sits 1 um lower, its plate bridged on Metal5.
-    block.box("Metal5", cd7.left, cd7.top, cd7.right, cvr[1].bottom)
-    block.box("TopMetal1", cvr[1].left + 0.35, cvr[1].top - 1.0, cvr[1].right - 0.35, cvr[0].bottom + 1.0)
-    for box in cvr:
-        top_strap(box, link_x["vref"], box.center().y)
-        island("vref", link_x["vref"], box.center().y)
+    # CD7 sits 1 um below the vcal cap, its plate bridged on Metal5. The Miller cap's bottom plate
+    # (vcal) keeps 1 um of Metal5 clear of the vss plates either side.
+    block.box("Metal5", cd7.left, cd7.top, cd7.right, cvc.bottom)
+    for box, net in ((cvc, "vcal"), (xcc, "cg"), (cvr, "vref")):
+        top_strap(box, link_x[net], box.center().y)
+        island(net, link_x[net], box.center().y)
     top_strap(xcz, link_x["pgz"], xcz.center().y)
     island("pgz", link_x["pgz"], xcz.center().y)
 
@@ -828,7 +853,8 @@ def draw_rx_vddr(layout):
     # bottom plates off the vss and vdd rails: Metal3 from the links
     for net, x, y in (("vddr", width - 14.0, height - 4.0), ("vss", width - 5.0, height - 29.0),
                       ("vdd", width - 5.0, height - 40.0), ("vdd", x3 + 20.0, height - 33.0),
-                      ("vss", x3 + 35.0, height - 60.0)):
+                      ("vss", x3 + 35.0, height - 60.0), ("vcal", x3 + 16.0, xcc.bottom + 3.0),
+                      ("vss", x3 + 50.0, cvc.center().y - 10.0)):
         y = clear(y, net)
         block.via(x, y, "Metal3", "Metal5", 2, 2)
         block.wire("Metal3", [(link_x[net], y), (x, y)], 0.6)
@@ -842,7 +868,7 @@ def draw_rx_vddr(layout):
             block.box("Metal4", link_x[net] - w / 2, min(ys) - 0.3, link_x[net] + w / 2, max(ys) + 0.3)
 
     # port labels
-    for net, channel in (("vref", 1), ("ibias", 0), ("nbias", 0), ("pbias", 0), ("en", 0), ("vddr", 1)):
+    for net, channel in (("vref", 1), ("vcal", 1), ("ibias", 0), ("nbias", 0), ("pbias", 0), ("en", 0), ("vddr", 1)):
         xs = spans[(net, channel)]
         block.label(net, "Metal2", min(xs), track_y[channel][net])
     block.label("vdd", "Metal1", row_extent[3][0], rail_y[2])

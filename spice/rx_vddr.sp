@@ -77,11 +77,10 @@ XMCS vcal tailg vss vss sg13_lv_nmos w=20u l=0.5u ng=20  $ 200 uA, twice the wor
 XCC cg vcal cap_cmim w=20u l=20u
 XMCOFF cg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* vcal decoupling against the kick of the pads through their off calibration switches, and vref
-* decoupling against the kick of the error amplifiers' gates, one half each (one MIM may not
-* exceed 5625 um2)
-XCVR1 vref vss cap_cmim w=70u l=48u
+* vcal decoupling against the kick of the pads through their off calibration switches; vref
+* feeds gates only and keeps a smaller cap against the kick of the error amplifiers' inputs
 XCVC vcal vss cap_cmim w=70u l=48u
+XCVR1 vref vss cap_cmim w=70u l=25u
 
 * decoupling, 51 pF of MIM over the receivers
 XCD1 vddr vss cap_cmim w=70u l=70u
