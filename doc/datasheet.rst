@@ -306,7 +306,7 @@ Modes
    * - Calibration
      - start (WAIT and OFFSET), or CTRL.cal_on outside training
      - off
-     - calibration switch, pad node on vref
+     - calibration switch, pad node on vcal
      - Offset search on the sampler outputs, clocked by the running strobe
    * - Training
      - start (STROBE, CENTRE, ALIGN)
@@ -706,24 +706,30 @@ Receiver
 ~~~~~~~~
 
 The rx bench hangs nine receivers on one VDDR loop with vref through 2 kohm, trims the eight DQ
-receivers together, and drives one pad with PRBS7 through the driver's impedance and edge.
+receivers together, and drives one pad with PRBS7 through the driver's impedance and edge. The
+figures below are from ``signoff sim signoff/dq_slice.toml rx`` at each corner on commit df7e84e
+with the calibration buffer, not yet from a CI run.
 
 ========================================  =====  ======  =======  =======  ======
 rx bench, extracted                       tt     ss_hot  ff_cold  fs_cold  sf_hot
 ========================================  =====  ======  =======  =======  ======
 Threshold from vref before trim (mV)      3.0    3.0     1.0      1.0      7.0
-Threshold from vref after trim (mV)       2.5    1.5     1.5      0.5      3.5
+Threshold from vref after trim (mV)       0.5    1.5     1.5      0.5      1.5
 DQS receiver at mid code, from vref (mV)  3.0    3.0     1.0      -1.0     5.0
-DAC step (mV)                             2.23   2.19    2.26     2.08     2.35
+DAC step (mV)                             2.23   2.19    2.26     2.08     2.36
 DAC range each way (mV)                   67.5   66.5    68.5     63.5     70.5
-VDDR (V)                                  0.971  0.929   0.980    1.044    0.867
+VDDR (V)                                  0.971  0.929   0.981    1.043    0.866
 VLT0 headroom over 0.6 V (mV)             145    127     187      47       267
 R_os time constant (ps)                   16     20      12       12       21
-Duty-cycle error, pad to rxp-rxn (ps)     9.7    2.8     8.0      9.6      7.4
-Data-dependent jitter (ps)                11.6   7.4     9.1      11.3     11.1
-Pad to rxp-rxn delay (ps)                 448    634     338      421      514
-vref shift while eight bits trim (mV)     22.2   14.7    48.1     3.4      42.0
+Duty-cycle error, pad to rxp-rxn (ps)     9.7    2.8     8.1      9.7      7.5
+Data-dependent jitter (ps)                11.9   7.4     9.3      11.3     11.2
+Pad to rxp-rxn delay (ps)                 448    634     338      421      515
+vref shift while eight bits trim (mV)     0.000  0.000   0.000    0.000    0.000
 ========================================  =====  ======  =======  =======  ======
+
+vref feeds only gates, so it moves by less than 1 uV while the byte trims (row
+``rx_vref_cal_shift``, at most 2 mV, one DAC step). The calibration buffer's offset, within
+1.7 mV of vref at every corner, goes into the trimmed threshold instead.
 
 The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). The worst receiver of
 nine sits 7 to 31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim (limit

@@ -1770,3 +1770,81 @@ which moved the balance point by a fraction of a step.
 The span is now two fine steps plus 0.1 ps for the measured offsets' scatter (1.1 ps), and a flip
 three steps from the boundary still fails. The decision instant at sf_hot came out 42.76 ps (rise
 42.89, fall 42.64), the midpoint of the first old and the last new decision, as before.
+
+DAC residue moved the shared reference during calibration
+---------------------------------------------------------
+
+While the eight DQ receivers searched their offset codes together, vref moved by 22.2 mV at tt and
+48.2 mV at ff_cold through its 2 kohm source (rx bench, extracted, commit 40c3166, figure
+``vref_cal_shift_mv``), and by 14.7, 3.4 and 42.0 mV at ss_hot, fs_cold and sf_hot in the CI
+run of that commit. VDDR and the strobe receiver's threshold moved with it, and a sixteen-bit
+version that shares vref between two bytes would carry one byte's calibration into the other's
+threshold in mission mode.
+
+We measured one receiver at code +31 with its pad on an ideal 0.6 V through the calibration
+switch, with ammeters on the PMOS diode, the mirror output and the sink array (scratch deck on
+the schematic of commit 40c3166):
+
+============================================  ===========  ===========
+One receiver at code +31                      tt           ff_cold
+============================================  ===========  ===========
+Source array into the PMOS diode (uA)         180.5        267.5
+Mirror output into the pad (uA)               176.3        262.5
+Sink array from gin (uA)                      171.2        251.0
+Net into the reference (uA)                   5.1          11.5
+Net into the reference at code -31 (uA)       3.4          8.6
+Diode (pd), sink (sn), mirror output (sp) (V) 0.59, 0.32,  0.65, 0.33,
+                                              0.79         0.80
+============================================  ===========  ===========
+
+The sink array's drains sit about 0.3 V below the source array's, so with 1 um unit cells it
+delivers 5 to 6 % less than the source array. The mirror's output has less drain voltage than
+its diode and gives back 2 % of that. Both errors are systematic, so every receiver pushes the
+same sign of current into the reference, and eight of them at 16 LSB on the search's first
+magnitude step add up to the shift above. Unit-cell mismatch adds a random part on top, which
+varies in sign between receivers. Equal drain voltages in the two halves (cascodes) would leave
+the random part, and an NMOS cascode tried earlier (DAC residue during the search) traded one
+corner's error for another's.
+
+The fix is a calibration buffer in rx_vddr, one per byte. The calibration switches of every
+rx_afe now tie the pad to a new node vcal, which the buffer holds at vref, so vref feeds only
+gates. The buffer is an NMOS pair of the VDDR amplifier's size (20u/2u) on a 5 uA tail, with a
+3u/1.5u PMOS mirror load, driving a PMOS common-source output (80u/0.5u) against a 200 uA NMOS
+sink. The sink takes twice the largest residue of eight receivers at full code, because the
+residue always flows into vcal. A 20 um square Miller cap across the output stage sets the
+crossover, and vcal carries the 70 by 48 um cap that vref had for the pads' kicks. vref keeps a
+70 by 25 um cap against the kick of the amplifiers' inputs. The mirror load's size puts its
+gate voltage near the output device's, which holds the buffer's systematic offset within 1.7 mV.
+The buffer draws 205 uA from vdd.
+
+Loop gain at the pair's feedback gate (cal_buffer bench, schematic of rx_vddr with the extracted
+rx_afe, eight receivers calibrating at code +31, then idle):
+
+=====================================  =====  ======  =======  =======  ======
+cal_buffer bench                       tt     ss_hot  ff_cold  fs_cold  sf_hot
+=====================================  =====  ======  =======  =======  ======
+Phase margin, calibrating (deg)        61.6   66.0    57.4     60.5     64.7
+Phase margin, idle (deg)               62.2   66.5    56.8     59.5     64.9
+Crossover, calibrating (MHz)           10.8   7.5     14.0     13.7     7.9
+DC loop gain, calibrating (dB)         44.2   42.1    43.1     45.6     40.6
+vcal from vref, calibrating (mV)       -0.36  -0.77   0.45     -0.96    0.60
+vcal from vref, idle (mV)              -1.15  -1.69   -0.75    -1.05    -1.26
+=====================================  =====  ======  =======  =======  ======
+
+With the buffer, vref moves by less than 1 uV while the byte trims, at every corner (rx bench,
+extracted, commit df7e84e, row ``rx_vref_cal_shift``):
+
+========================================  =====  ======  =======  =======  ======
+rx bench, extracted                       tt     ss_hot  ff_cold  fs_cold  sf_hot
+========================================  =====  ======  =======  =======  ======
+vref shift while eight bits trim (mV)     0.000  0.000   0.000    0.000    0.000
+Threshold from vref before trim (mV)      3.0    3.0     1.0      1.0      7.0
+Threshold from vref after trim (mV)       0.5    1.5     1.5      0.5      1.5
+Largest trim code (LSB)                   1      1       0        0        2
+Duty-cycle error (ps)                     9.7    2.8     8.1      9.7      7.5
+========================================  =====  ======  =======  =======  ======
+
+The buffer's own offset now goes into the trimmed threshold, which is why the trim codes are no
+longer all zero at the nominal corners. The droop bench gives 18.0 mV of VDDR droop at ss_hot and
+19.6 mV at fs_cold (limit 30 mV), and the kick on vref with nine pads switching fell from 3.7 and
+4.0 mV to 0.23 and 0.37 mV.

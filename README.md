@@ -16,7 +16,7 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
                                                                           |   |   +-- rx_sampler(o) -- rx_latch -- rx_deser4
  1 GHz -- tx_mux2 (1/0) ------------- tx_driver --[3 mm, quiet pair]-- rx_afe -- dly_line -- rx_ckdist --+-- clke, clko
                                                                           |                            +-- clk_div -- rx_clk4
-                                                  vref 0.6 V, ibias --- rx_vddr (one per byte): VDDR, DAC bias
+                                                  vref 0.6 V, ibias --- rx_vddr (one per byte): VDDR, DAC bias, vcal
 ```
 
 ## Results
