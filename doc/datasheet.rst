@@ -833,11 +833,12 @@ Whole slice (energy_pj_per_bit)         3.66  3.18    4.19     3.28     4.03
 Area
 ----
 
-rx_afe and rx_vddr are drawn. From ``signoff run signoff/rx_layout.toml`` in the CI run above,
-rx_afe takes 3,664 um2 (40.4 by 90.7 um, one per bit, nine in a byte) and rx_vddr 49,939 um2
-(231.2 by 216.0 um, one per byte, most of it the MIM decoupling over its circuits), so the byte's
-receivers take about 82,900 um2. Their extracted wiring is 184.8 fF and 606.6 fF. The logic,
-placed and routed by the flow in the same run, holds 17,660 cells with 321,229 um2 of cell area
+rx_afe and rx_vddr are drawn. From ``signoff run signoff/rx_layout.toml`` on commit df7e84e,
+with the calibration buffer (SIGNOFF PASS), rx_afe takes 3,664 um2 (40.4 by 90.7 um, one per
+bit, nine in a byte) and rx_vddr 50,544 um2 (234.0 by 216.0 um, one per byte, most of it the
+MIM decoupling over its circuits), so the byte's receivers take about 83,500 um2. Their extracted
+wiring is 184.8 fF and 759.6 fF. In the CI run above, the logic, placed and routed by the flow,
+holds 17,660 cells with 321,229 um2 of cell area
 in a core of 590,790 um2 (54 % used, with one site of padding beside every cell). The other analog
 blocks (``tx_mux2``, ``tx_driver``, ``dly_line``, ``rx_ckdist``, ``clk_div``, ``rx_sampler``,
 ``rx_latch``, ``rx_deser4``) are not drawn, so the slice has no total area yet.
