@@ -351,4 +351,6 @@ in mission mode on the same vref, moves its threshold by the same amount while t
 which shows up as strobe duty-cycle error during calibration only. Keeping the residue out of vref
 at every corner needs halves whose devices see matched drain voltages (cascodes with a bias that
 leaves headroom at 1.14 V), or a byte-local vref buffer for the calibration switches, which takes a
-new port on rx_vddr and rx_afe in every deck that places them.
+new port on rx_vddr and rx_afe in every deck that places them. The byte now has the buffer, which
+drives the switches' node vcal from vref (design notes, "DAC residue moved the shared reference
+during calibration").

@@ -29,7 +29,8 @@ a level. Rising and falling responses settle on the mean of their two final swin
 asymmetry in the tables cannot make the level drift over a long run.
 
 A DQ receiver compares its first-stage input with its threshold at every step. The input is the
-pad, or vref while `cal` is high (the calibration switch). The threshold is
+pad, or vref while `cal` is high (the calibration switch to vcal, which the calibration buffer
+holds within 1.7 mV of vref; the model leaves that offset out). The threshold is
 
     rx_threshold[os] + offset + rx_sso * (number of other first stages whose input fell through vref within the last UI)
 
