@@ -850,7 +850,8 @@ def draw_rx_vddr(layout):
         block.via(link_x[net], y, "Metal3", "Metal4")
         link_ys[net].append(y)
 
-    # bottom plates off the vss and vdd rails: Metal3 from the links
+    # bottom plates off the vss and vdd rails and the Miller cap's on vcal: Metal3 from the links. The
+    # Miller cap splits the third column's vss plate, so the vcal cap's half takes its own via.
     for net, x, y in (("vddr", width - 14.0, height - 4.0), ("vss", width - 5.0, height - 29.0),
                       ("vdd", width - 5.0, height - 40.0), ("vdd", x3 + 20.0, height - 33.0),
                       ("vss", x3 + 35.0, height - 60.0), ("vcal", x3 + 16.0, xcc.bottom + 3.0),
