@@ -731,9 +731,10 @@ vref feeds only gates, so it moves by less than 1 uV while the byte trims (row
 ``rx_vref_cal_shift``, at most 2 mV, one DAC step). The calibration buffer's offset, within
 1.7 mV of vref at every corner, goes into the trimmed threshold instead.
 
-The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). The worst receiver of
-nine sits 7 to 31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim (limit
-15 mV). The drawn receiver's own configuration holds its threshold bench (nine receivers on
+The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). On commit df7e84e
+(``--samples 20 -j 2``) the worst receiver of nine sits 9 to 35 mV from vref before trim (limit
+40 mV) and 0.5 to 5.5 mV after trim (limit 15 mV), and vref moves by less than 1 uV in every
+sample. The buffer's device count changed the draws, so these samples are not the earlier ones. The drawn receiver's own configuration holds its threshold bench (nine receivers on
 one VDDR at mid code, each pad swept through its crossing) to the same 40 mV: the worst receiver
 sat 2.5, 3.5, 1.5, 0.5 and 6.5 mV from vref at tt, ss_hot, ff_cold, fs_cold and sf_hot.
 

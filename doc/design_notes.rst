@@ -1845,6 +1845,11 @@ Duty-cycle error (ps)                     9.7    2.8     8.1      9.7      7.5
 ========================================  =====  ======  =======  =======  ======
 
 The buffer's own offset now goes into the trimmed threshold, which is why the trim codes are no
-longer all zero at the nominal corners. The droop bench gives 18.0 mV of VDDR droop at ss_hot and
+longer all zero at the nominal corners. In the 20 fixed-seed mismatch samples at tt (rx bench,
+extracted, commit df7e84e, ``--samples 20 -j 2``) vcal sits -2.5 to +1.9 mV from vref at the
+last search step, the worst receiver is 0.5 to 5.5 mV from vref after trim (limit 15 mV) and 9 to
+35 mV before it (limit 40 mV), and vref moves by less than 1 uV in every sample. The samples took
+43 to 419 CPU seconds each, 1,543 s in all, on a shared machine (up to 1.6 times what they take
+alone). The droop bench gives 18.0 mV of VDDR droop at ss_hot and
 19.6 mV at fs_cold (limit 30 mV), and the kick on vref with nine pads switching fell from 3.7 and
 4.0 mV to 0.23 and 0.37 mV.
