@@ -780,15 +780,15 @@ Strobe path, VDDR and calibration
      - ss_hot
      - 477 ps
      -
-   * - VDDR droop, nine receivers, byte from idle to toggling
+   * - VDDR droop, nine receivers, byte from idle to toggling (commit df7e84e)
      - droop, extracted
      - ss_hot, fs_cold
-     - 18.2 mV, 15.6 mV
+     - 18.0 mV, 19.6 mV
      - at most 30 mV
-   * - vref kick with nine pads switching
+   * - vref kick with nine pads switching (commit df7e84e)
      - droop, extracted
      - ss_hot, fs_cold
-     - 3.7 mV, 4.0 mV
+     - 0.23 mV, 0.37 mV
      -
    * - One DQ receiver in calibration on the running strobe: all 24 bits read one at the lower
        code and zero at the upper

@@ -1850,6 +1850,10 @@ extracted, commit df7e84e, ``--samples 20 -j 2``) vcal sits -2.5 to +1.9 mV from
 last search step, the worst receiver is 0.5 to 5.5 mV from vref after trim (limit 15 mV) and 9 to
 35 mV before it (limit 40 mV), and vref moves by less than 1 uV in every sample. The samples took
 43 to 419 CPU seconds each, 1,543 s in all, on a shared machine (up to 1.6 times what they take
-alone). The droop bench gives 18.0 mV of VDDR droop at ss_hot and
-19.6 mV at fs_cold (limit 30 mV), and the kick on vref with nine pads switching fell from 3.7 and
-4.0 mV to 0.23 and 0.37 mV.
+alone). The droop bench (extracted, commit df7e84e) gives 18.0 mV of VDDR
+droop at ss_hot and 19.6 mV at fs_cold (limit 30 mV), and the kick on vref with nine pads
+switching fell from 3.7 and 4.0 mV to 0.23 and 0.37 mV. At fs_cold the droop was 15.6 mV on
+commit 40c3166 (same bench and netlist), but the lowest VDDR while the byte toggles moved by only
+1.2 mV (1,026.7 to 1,025.5 mV). The droop is measured from VDDR just before the toggling starts,
+and there the old vref still sat 1.1 mV low from the calibration switches' kick, which held VDDR
+2.8 mV lower. On the schematic the droop went from 21.8 to 20.2 mV.
