@@ -796,6 +796,11 @@ Strobe path, VDDR and calibration
      - tt
      - codes 2 and 34 around 32
      -
+   * - The same with the calibration buffer (commit df7e84e, ``make cal``)
+     - cal, extracted
+     - ff_cold, sf_hot
+     - codes 2 and 34 around 32, codes 4 and 32 around 2
+     -
    * - Supply change tolerated between retrainings, at the highest delay code training can choose
      - make drift, schematic, and the link budget from the CI run (an estimate)
      - ss, sf at 125 C

@@ -1857,3 +1857,10 @@ commit 40c3166 (same bench and netlist), but the lowest VDDR while the byte togg
 1.2 mV (1,026.7 to 1,025.5 mV). The droop is measured from VDDR just before the toggling starts,
 and there the old vref still sat 1.1 mV low from the calibration switches' kick, which held VDDR
 2.8 mV lower. On the schematic the droop went from 21.8 to 20.2 mV.
+
+The cal bench (one DQ receiver calibrating on the running strobe, ``make cal``, extracted
+receiver, commit df7e84e) read all ones two codes below the trip and all zeros two codes above at
+ff_cold (trip code 32) and sf_hot (trip code 2), with vref within 0.23 mV over the run. The runs
+took 311 and 277 CPU seconds on a shared machine. The buffer's loop gain comes from the
+cal_buffer bench, which opens the loop at XMC1's gate in a copy of rx_vddr's schematic, because
+the extracted cell names no device to open it at.
