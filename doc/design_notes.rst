@@ -1801,10 +1801,13 @@ The sink array's drains sit about 0.3 V below the source array's, so with 1 um u
 delivers 5 to 6 % less than the source array. The mirror's output has less drain voltage than
 its diode and gives back 2 % of that. Both errors are systematic, so every receiver pushes the
 same sign of current into the reference, and eight of them at 16 LSB on the search's first
-magnitude step add up to the shift above. Unit-cell mismatch adds a random part on top, which
-varies in sign between receivers. Equal drain voltages in the two halves (cascodes) would leave
-the random part, and an NMOS cascode tried earlier (DAC residue during the search) traded one
-corner's error for another's.
+magnitude step add up to the shift above. Unit-cell mismatch adds a random part. With the kit's
+mismatch at 20 fixed seeds at tt (the same scratch deck with eight receivers at code +31), a
+receiver's residue is 5.0 uA on average with a standard deviation of 1.9 uA (0.5 to 9.7 uA), and
+the byte's eight add to 31 to 50 uA. Equal drain voltages in the two halves (cascodes) would take
+out the mean, but the random part alone would still move vref by about 11 mV (one standard
+deviation of the byte's sum, through 2 kohm), far above one DAC step. An NMOS cascode tried
+earlier (DAC residue during the search) also traded one corner's error for another's.
 
 The fix is a calibration buffer in rx_vddr, one per byte. The calibration switches of every
 rx_afe now tie the pad to a new node vcal, which the buffer holds at vref, so vref feeds only
