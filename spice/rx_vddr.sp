@@ -74,7 +74,7 @@ XMC3 cmir cmir vdd vdd sg13_lv_pmos w=3u l=1.5u ng=1  $ low gm against the pair 
 XMC4 cg cmir vdd vdd sg13_lv_pmos w=3u l=1.5u ng=1
 XMCO vcal cg vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20  $ wide for a low gate voltage at 200 uA, so the pair keeps its headroom at 1.14 V
 XMCS vcal tailg vss vss sg13_lv_nmos w=20u l=0.5u ng=20  $ 200 uA, twice the worst residue of eight receivers at full code
-XCC cg vcal cap_cmim w=20u l=20u
+XCC cg vcal cap_cmim w=20u l=20u  $ about 0.6 pF, for 57 degrees or more of phase margin over the corners
 XMCOFF cg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * vcal decoupling against the kick of the pads through their off calibration switches; vref
