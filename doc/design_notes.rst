@@ -1867,3 +1867,9 @@ ff_cold (trip code 32) and sf_hot (trip code 2), with vref within 0.23 mV over t
 took 311 and 277 CPU seconds on a shared machine. The buffer's loop gain comes from the
 cal_buffer bench, which opens the loop at XMC1's gate in a copy of rx_vddr's schematic, because
 the extracted cell names no device to open it at.
+
+The lane bench at tt (extracted receiver, commit cb2e9c3, whose circuits are those of df7e84e)
+carried its 127 bits without error with an eye 0.93 UI wide, and vref stayed within 0.33 mV of
+0.6 V. The slice's energy rose from 3.66 to 3.79 pJ/bit (limit 12), about what the buffer's
+205 uA from vdd adds. The run took 719 CPU seconds on a shared machine. The model bench at tt on
+the same commit trained all eight bits. The lane and model benches ran at tt only.
