@@ -1861,12 +1861,12 @@ commit 40c3166 (same bench and netlist), but the lowest VDDR while the byte togg
 and there the old vref still sat 1.1 mV low from the calibration switches' kick, which held VDDR
 2.8 mV lower. On the schematic the droop went from 21.8 to 20.2 mV.
 
-The cal bench (one DQ receiver calibrating on the running strobe, run as ``make cal`` runs it, extracted
-receiver, commit df7e84e) read all ones two codes below the trip and all zeros two codes above at
-ff_cold (trip code 32) and sf_hot (trip code 2), with vref within 0.23 mV over the run. The runs
-took 311 and 277 CPU seconds on a shared machine. The buffer's loop gain comes from the
-cal_buffer bench, which opens the loop at XMC1's gate in a copy of rx_vddr's schematic, because
-the extracted cell names no device to open it at.
+The cal bench (one DQ receiver calibrating on the running strobe, run as ``make cal`` runs it,
+extracted receiver, commit df7e84e) read all ones two codes below the trip and all zeros two codes
+above at ff_cold (trip code 32) and sf_hot (trip code 2), with vref within 0.23 mV over the run.
+The runs took 311 and 277 CPU seconds on a shared machine. The buffer's loop gain comes from the
+cal_buffer bench, which opens the loop at XMC1's gate in a copy of rx_vddr's schematic, because the
+extracted cell names no device to open it at.
 
 The lane bench at tt (extracted receiver, commit cb2e9c3, whose circuits are those of df7e84e)
 carried its 127 bits without error with an eye 0.93 UI wide, and vref stayed within 0.33 mV of
