@@ -15,27 +15,27 @@ vos_off os_off 0 0
 vcal_off cal_off 0 0
 
 * VDDR loop
-xreg vref ibias vddr nbias pbias vdd_rx vdd_rx 0 rx_vddr
+xreg vref vcal ibias vddr nbias pbias vdd_rx vdd_rx 0 rx_vddr
 
 * receivers at mid code behind the driver's 40 ohm, with two sampler inputs and 20 fF of wire
 rpad1 p1_src pad1 40
 xpad1 pad1 vdd_pad 0 interposer_pad
-xrx1 pad1 vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp1 rxn1 vdd_rx 0 rx_afe
+xrx1 pad1 vcal cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp1 rxn1 vdd_rx 0 rx_afe
 crxp1 rxp1 0 40f
 crxn1 rxn1 0 40f
 rpad2 p2_src pad2 40
 xpad2 pad2 vdd_pad 0 interposer_pad
-xrx2 pad2 vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp2 rxn2 vdd_rx 0 rx_afe
+xrx2 pad2 vcal cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp2 rxn2 vdd_rx 0 rx_afe
 crxp2 rxp2 0 40f
 crxn2 rxn2 0 40f
 rpad3 p3_src pad3 40
 xpad3 pad3 vdd_pad 0 interposer_pad
-xrx3 pad3 vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp3 rxn3 vdd_rx 0 rx_afe
+xrx3 pad3 vcal cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp3 rxn3 vdd_rx 0 rx_afe
 crxp3 rxp3 0 40f
 crxn3 rxn3 0 40f
 rpad4 p4_src pad4 40
 xpad4 pad4 vdd_pad 0 interposer_pad
-xrx4 pad4 vref cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp4 rxn4 vdd_rx 0 rx_afe
+xrx4 pad4 vcal cal_off os_on os_off os_off os_off os_off os_off nbias pbias vddr rxp4 rxn4 vdd_rx 0 rx_afe
 crxp4 rxp4 0 40f
 crxn4 rxn4 0 40f
 

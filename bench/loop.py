@@ -17,7 +17,7 @@ from measure.waves import MeasureError  # noqa: E402
 BENCH = Path(__file__).resolve().parent
 
 # rx_vddr's ports and the bench nets they take; a port missing here stops the bench
-REGULATOR_NETS = {"vref": "vref", "ibias": "ibias", "vddr": "vddr", "nbias": "nbias",
+REGULATOR_NETS = {"vref": "vref", "vcal": "vcal", "ibias": "ibias", "vddr": "vddr", "nbias": "nbias",
                   "pbias": "pbias", "en": "en", "vdd": "vdd", "vss": "0"}
 
 # The loop is broken at the gate of the error amplifier's input device (the NMOS on vlt whose

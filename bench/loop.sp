@@ -54,15 +54,15 @@ cpad6 pad6 0 180f
 cpad7 pad7 0 180f
 cpad8 pad8 0 180f
 cpad9 pad9 0 180f
-xa1 pad1 vref cal a5 a4 a3 a2 a1 a0 nbias pbias vddr_rx p1 n1 vdd 0 rx_afe
-xa2 pad2 vref cal a5 a4 a3 a2 a1 a0 nbias pbias vddr_rx p2 n2 vdd 0 rx_afe
-xa3 pad3 vref cal a5 a4 a3 a2 a1 a0 nbias pbias vddr_rx p3 n3 vdd 0 rx_afe
-xa4 pad4 vref cal a5 a4 a3 a2 a1 a0 nbias pbias vddr_rx p4 n4 vdd 0 rx_afe
-xa5 pad5 vref cal b5 b4 b3 b2 b1 b0 nbias pbias vddr_rx p5 n5 vdd 0 rx_afe
-xa6 pad6 vref cal b5 b4 b3 b2 b1 b0 nbias pbias vddr_rx p6 n6 vdd 0 rx_afe
-xa7 pad7 vref cal b5 b4 b3 b2 b1 b0 nbias pbias vddr_rx p7 n7 vdd 0 rx_afe
-xa8 pad8 vref cal b5 b4 b3 b2 b1 b0 nbias pbias vddr_rx p8 n8 vdd 0 rx_afe
-xa9 pad9 vref mission high 0 0 0 0 0 nbias pbias vddr_rx p9 n9 vdd 0 rx_afe
+xa1 pad1 vcal cal a5 a4 a3 a2 a1 a0 nbias pbias vddr_rx p1 n1 vdd 0 rx_afe
+xa2 pad2 vcal cal a5 a4 a3 a2 a1 a0 nbias pbias vddr_rx p2 n2 vdd 0 rx_afe
+xa3 pad3 vcal cal a5 a4 a3 a2 a1 a0 nbias pbias vddr_rx p3 n3 vdd 0 rx_afe
+xa4 pad4 vcal cal a5 a4 a3 a2 a1 a0 nbias pbias vddr_rx p4 n4 vdd 0 rx_afe
+xa5 pad5 vcal cal b5 b4 b3 b2 b1 b0 nbias pbias vddr_rx p5 n5 vdd 0 rx_afe
+xa6 pad6 vcal cal b5 b4 b3 b2 b1 b0 nbias pbias vddr_rx p6 n6 vdd 0 rx_afe
+xa7 pad7 vcal cal b5 b4 b3 b2 b1 b0 nbias pbias vddr_rx p7 n7 vdd 0 rx_afe
+xa8 pad8 vcal cal b5 b4 b3 b2 b1 b0 nbias pbias vddr_rx p8 n8 vdd 0 rx_afe
+xa9 pad9 vcal mission high 0 0 0 0 0 nbias pbias vddr_rx p9 n9 vdd 0 rx_afe
 
 * two sampler inputs and 20 fF of wire on every output
 cp1 p1 0 40f

@@ -31,12 +31,12 @@ the parents (``dq_tx``, ``dqs_tx``, ``tx_serialiser``, ``dq_rx``, ``dqs_rx``) on
        the pad in high impedance.
    * - ``rx_afe``
      - 9
-     - Calibration switch from pad to vref, series R_os of about 400 ohm, offset DAC (sign and
+     - Calibration switch from pad to vcal, series R_os of about 400 ohm, offset DAC (sign and
        5 bits), three inverter stages on VDDR and a phase splitter giving ``rxp`` and ``rxn``
    * - ``rx_vddr``
      - 1
-     - Replica loop that sets VDDR, the DAC's bias from ``ibias``, and the decoupling of VDDR and
-       vref
+     - Replica loop that sets VDDR, the DAC's bias from ``ibias``, the calibration buffer that
+       drives vcal from vref, and the decoupling of VDDR, vref and vcal
    * - ``dly_line``
      - 1
      - Strobe delay of 128 codes, one switched unit load per thermometer bit
@@ -92,10 +92,17 @@ sources only to divide the energy between the parts. Every logic-level pin swing
        under Characteristics. The benches put the kit's ESD diodes (diodevdd_2kv,
        diodevss_2kv) and pad metal, about 180 fF together, at each end of a line.
    * - ``vref``
-     - ``rx_vddr``, every ``rx_afe``
+     - ``rx_vddr``
      - 0.6 V
      - Shared reference. The benches feed it through 2 kohm, the source impedance of a resistive
-       reference. ``rx_vddr`` decouples it with cap_cmim.
+       reference. It drives gates only, so it carries no DC current in calibration or in
+       mission mode. ``rx_vddr`` decouples it with cap_cmim.
+   * - ``vcal``
+     - ``rx_vddr`` to every ``rx_afe``
+     - vref within 1.2 mV
+     - Calibration level of the byte, internal to the byte. The calibration buffer in
+       ``rx_vddr`` holds it at vref and takes the DAC residue of the receivers in calibration,
+       so vref moves by less than 2 mV while the byte trims (row ``rx_vref_cal_shift``).
    * - ``ibias``
      - ``rx_vddr``
      - 10 uA into the pin
@@ -116,7 +123,7 @@ sources only to divide the energy between the parts. Every logic-level pin swing
    * - ``cal``
      - ``rx_afe``
      - logic, high calibrates
-     - Connects the pad node to vref through the calibration switch. From the logic's ``cal``
+     - Connects the pad node to vcal through the calibration switch. From the logic's ``cal``
        for the DQ receivers. The DQS receiver's is tied low.
    * - ``os5`` to ``os0``
      - ``rx_afe``
@@ -299,7 +306,7 @@ Modes
    * - Calibration
      - start (WAIT and OFFSET), or CTRL.cal_on outside training
      - off
-     - calibration switch, pad node on vref
+     - calibration switch, pad node on vcal
      - Offset search on the sampler outputs, clocked by the running strobe
    * - Training
      - start (STROBE, CENTRE, ALIGN)
@@ -699,23 +706,25 @@ Receiver
 ~~~~~~~~
 
 The rx bench hangs nine receivers on one VDDR loop with vref through 2 kohm, trims the eight DQ
-receivers together, and drives one pad with PRBS7 through the driver's impedance and edge.
+receivers together, and drives one pad with PRBS7 through the driver's impedance and edge. The
+figures below are from ``signoff sim signoff/dq_slice.toml rx`` at each corner on commit df7e84e
+with the calibration buffer, not yet from a CI run.
 
 ========================================  =====  ======  =======  =======  ======
 rx bench, extracted                       tt     ss_hot  ff_cold  fs_cold  sf_hot
 ========================================  =====  ======  =======  =======  ======
 Threshold from vref before trim (mV)      3.0    3.0     1.0      1.0      7.0
-Threshold from vref after trim (mV)       2.5    1.5     1.5      0.5      3.5
+Threshold from vref after trim (mV)       0.5    1.5     1.5      0.5      1.5
 DQS receiver at mid code, from vref (mV)  3.0    3.0     1.0      -1.0     5.0
-DAC step (mV)                             2.23   2.19    2.26     2.08     2.35
+DAC step (mV)                             2.23   2.19    2.26     2.08     2.36
 DAC range each way (mV)                   67.5   66.5    68.5     63.5     70.5
-VDDR (V)                                  0.971  0.929   0.980    1.044    0.867
+VDDR (V)                                  0.971  0.929   0.981    1.043    0.866
 VLT0 headroom over 0.6 V (mV)             145    127     187      47       267
 R_os time constant (ps)                   16     20      12       12       21
-Duty-cycle error, pad to rxp-rxn (ps)     9.7    2.8     8.0      9.6      7.4
-Data-dependent jitter (ps)                11.6   7.4     9.1      11.3     11.1
-Pad to rxp-rxn delay (ps)                 448    634     338      421      514
-vref shift while eight bits trim (mV)     22.2   14.7    48.1     3.4      42.0
+Duty-cycle error, pad to rxp-rxn (ps)     9.7    2.8     8.1      9.7      7.5
+Data-dependent jitter (ps)                11.9   7.4     9.3      11.3     11.2
+Pad to rxp-rxn delay (ps)                 448    634     338      421      515
+vref shift while eight bits trim (mV)     0.000  0.000   0.000    0.000    0.000
 ========================================  =====  ======  =======  =======  ======
 
 The receiver's AC input level is the smallest amplitude past its threshold that an isolated
@@ -733,9 +742,14 @@ rx bench, extracted                       tt     ss_hot  ff_cold  fs_cold  sf_ho
 Static VDD current, each receiver (uA)    0.013  0.039   0.058    0.0002   4.59
 ========================================  =====  ======  =======  =======  ======
 
-The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). The worst receiver of
-nine sits 7 to 31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim (limit
-15 mV). The drawn receiver's own configuration holds its threshold bench (nine receivers on
+vref feeds only gates, so it moves by less than 1 uV while the byte trims (row
+``rx_vref_cal_shift``, at most 2 mV, one DAC step). The calibration buffer's offset, within
+1.7 mV of vref at every corner, goes into the trimmed threshold instead.
+
+The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). On commit df7e84e
+(``--samples 20 -j 2``) the worst receiver of nine sits 9 to 35 mV from vref before trim (limit
+40 mV) and 0.5 to 5.5 mV after trim (limit 15 mV), and vref moves by less than 1 uV in every
+sample. The buffer's device count changed the draws, so these samples are not the earlier ones. The drawn receiver's own configuration holds its threshold bench (nine receivers on
 one VDDR at mid code, each pad swept through its crossing) to the same 40 mV: the worst receiver
 sat 2.5, 3.5, 1.5, 0.5 and 6.5 mV from vref at tt, ss_hot, ff_cold, fs_cold and sf_hot.
 
@@ -781,21 +795,26 @@ Strobe path, VDDR and calibration
      - ss_hot
      - 477 ps
      -
-   * - VDDR droop, nine receivers, byte from idle to toggling
+   * - VDDR droop, nine receivers, byte from idle to toggling (commit df7e84e)
      - droop, extracted
      - ss_hot, fs_cold
-     - 18.2 mV, 15.6 mV
+     - 18.0 mV, 19.6 mV
      - at most 30 mV
-   * - vref kick with nine pads switching
+   * - vref kick with nine pads switching (commit df7e84e)
      - droop, extracted
      - ss_hot, fs_cold
-     - 3.7 mV, 4.0 mV
+     - 0.23 mV, 0.37 mV
      -
    * - One DQ receiver in calibration on the running strobe: all 24 bits read one at the lower
        code and zero at the upper
      - cal, extracted
      - tt
      - codes 2 and 34 around 32
+     -
+   * - The same with the calibration buffer (commit df7e84e, ``make cal``)
+     - cal, extracted
+     - ff_cold, sf_hot
+     - codes 2 and 34 around 32, codes 4 and 32 around 2
      -
    * - Supply change tolerated between retrainings, at the highest delay code training can choose
      - make drift, schematic, and the link budget from the CI run (an estimate)
@@ -897,11 +916,12 @@ Whole slice (energy_pj_per_bit)         3.66  3.18    4.19     3.28     4.03
 Area
 ----
 
-rx_afe and rx_vddr are drawn. From ``signoff run signoff/rx_layout.toml`` in the CI run above,
-rx_afe takes 3,664 um2 (40.4 by 90.7 um, one per bit, nine in a byte) and rx_vddr 49,939 um2
-(231.2 by 216.0 um, one per byte, most of it the MIM decoupling over its circuits), so the byte's
-receivers take about 82,900 um2. Their extracted wiring is 184.8 fF and 606.6 fF. The logic,
-placed and routed by the flow in the same run, holds 17,660 cells with 321,229 um2 of cell area
+rx_afe and rx_vddr are drawn. From ``signoff run signoff/rx_layout.toml`` on commit df7e84e,
+with the calibration buffer (SIGNOFF PASS), rx_afe takes 3,664 um2 (40.4 by 90.7 um, one per
+bit, nine in a byte) and rx_vddr 50,544 um2 (234.0 by 216.0 um, one per byte, most of it the
+MIM decoupling over its circuits), so the byte's receivers take about 83,500 um2. Their extracted
+wiring is 184.8 fF and 759.6 fF. In the CI run above, the logic, placed and routed by the flow,
+holds 17,660 cells with 321,229 um2 of cell area
 in a core of 590,790 um2 (54 % used, with one site of padding beside every cell). The other analog
 blocks (``tx_mux2``, ``tx_driver``, ``dly_line``, ``rx_ckdist``, ``clk_div``, ``rx_sampler``,
 ``rx_latch``, ``rx_deser4``) are not drawn, so the slice has no total area yet.

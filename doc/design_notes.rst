@@ -2018,3 +2018,106 @@ to peak between 200 and 400 ns, twice the old figure. The lower crossover leaves
 higher in the tens of MHz, where the flips repeat. Receivers spread by mismatch or trimmed to
 within a code of their trip sit off this point, and the search reads the sampler outputs, for
 which either answer at the trip is right within an LSB.
+
+DAC residue moved the shared reference during calibration
+---------------------------------------------------------
+
+While the eight DQ receivers searched their offset codes together, vref moved by 22.2 mV at tt and
+48.2 mV at ff_cold through its 2 kohm source (rx bench, extracted, commit 40c3166, figure
+``vref_cal_shift_mv``), and by 14.7, 3.4 and 42.0 mV at ss_hot, fs_cold and sf_hot in the CI
+run of that commit. VDDR and the strobe receiver's threshold moved with it, and a sixteen-bit
+version that shares vref between two bytes would carry one byte's calibration into the other's
+threshold in mission mode.
+
+We measured one receiver at code +31 with its pad on an ideal 0.6 V through the calibration
+switch, with ammeters on the PMOS diode, the mirror output and the sink array (scratch deck on
+the schematic of commit 40c3166):
+
+============================================  ===========  ===========
+One receiver at code +31                      tt           ff_cold
+============================================  ===========  ===========
+Source array into the PMOS diode (uA)         180.5        267.5
+Mirror output into the pad (uA)               176.3        262.5
+Sink array from gin (uA)                      171.2        251.0
+Net into the reference (uA)                   5.1          11.5
+Net into the reference at code -31 (uA)       3.4          8.6
+Diode (pd), sink (sn), mirror output (sp) (V) 0.59, 0.32,  0.65, 0.33,
+                                              0.79         0.80
+============================================  ===========  ===========
+
+The sink array's drains sit about 0.3 V below the source array's, so with 1 um unit cells it
+delivers 5 to 6 % less than the source array. The mirror's output has less drain voltage than
+its diode and gives back 2 % of that. Both errors are systematic, so every receiver pushes the
+same sign of current into the reference, and eight of them at 16 LSB on the search's first
+magnitude step add up to the shift above. Unit-cell mismatch adds a random part. With the kit's
+mismatch at 20 fixed seeds at tt (the same scratch deck with eight receivers at code +31), a
+receiver's residue is 5.0 uA on average with a standard deviation of 1.9 uA (0.5 to 9.7 uA), and
+the byte's eight add to 31 to 50 uA. Equal drain voltages in the two halves (cascodes) would take
+out the mean, but the random part alone would still move vref by about 11 mV (one standard
+deviation of the byte's sum, through 2 kohm), far above one DAC step. An NMOS cascode tried
+earlier (DAC residue during the search) also traded one corner's error for another's.
+
+The fix is a calibration buffer in rx_vddr, one per byte. The calibration switches of every
+rx_afe now tie the pad to a new node vcal, which the buffer holds at vref, so vref feeds only
+gates. The buffer is an NMOS pair of the VDDR amplifier's size (20u/2u) on a 5 uA tail, with a
+3u/1.5u PMOS mirror load, driving a PMOS common-source output (80u/0.5u) against a 200 uA NMOS
+sink. The sink takes twice the largest residue of eight receivers at full code, because the
+residue always flows into vcal. A 20 um square Miller cap across the output stage sets the
+crossover, and vcal carries the 70 by 48 um cap that vref had for the pads' kicks. vref keeps a
+70 by 25 um cap against the kick of the amplifiers' inputs. The mirror load's size puts its
+gate voltage near the output device's, which holds the buffer's systematic offset within 1.7 mV.
+The buffer draws 205 uA from vdd.
+
+Loop gain at the pair's feedback gate (cal_buffer bench, schematic of rx_vddr with the extracted
+rx_afe, eight receivers calibrating at code +31, then idle):
+
+=====================================  =====  ======  =======  =======  ======
+cal_buffer bench                       tt     ss_hot  ff_cold  fs_cold  sf_hot
+=====================================  =====  ======  =======  =======  ======
+Phase margin, calibrating (deg)        61.6   66.0    57.4     60.5     64.7
+Phase margin, idle (deg)               62.2   66.5    56.8     59.5     64.9
+Crossover, calibrating (MHz)           10.8   7.5     14.0     13.7     7.9
+DC loop gain, calibrating (dB)         44.2   42.1    43.1     45.6     40.6
+vcal from vref, calibrating (mV)       -0.36  -0.77   0.45     -0.96    0.60
+vcal from vref, idle (mV)              -1.15  -1.69   -0.75    -1.05    -1.26
+=====================================  =====  ======  =======  =======  ======
+
+With the buffer, vref moves by less than 1 uV while the byte trims, at every corner (rx bench,
+extracted, commit df7e84e, row ``rx_vref_cal_shift``):
+
+========================================  =====  ======  =======  =======  ======
+rx bench, extracted                       tt     ss_hot  ff_cold  fs_cold  sf_hot
+========================================  =====  ======  =======  =======  ======
+vref shift while eight bits trim (mV)     0.000  0.000   0.000    0.000    0.000
+Threshold from vref before trim (mV)      3.0    3.0     1.0      1.0      7.0
+Threshold from vref after trim (mV)       0.5    1.5     1.5      0.5      1.5
+Largest trim code (LSB)                   1      1       0        0        2
+Duty-cycle error (ps)                     9.7    2.8     8.1      9.7      7.5
+========================================  =====  ======  =======  =======  ======
+
+The buffer's own offset now goes into the trimmed threshold, which is why the trim codes are no
+longer all zero at the nominal corners. In the 20 fixed-seed mismatch samples at tt (rx bench,
+extracted, commit df7e84e, ``--samples 20 -j 2``) vcal sits -2.5 to +1.9 mV from vref at the
+last search step, the worst receiver is 0.5 to 5.5 mV from vref after trim (limit 15 mV) and 9 to
+35 mV before it (limit 40 mV), and vref moves by less than 1 uV in every sample. The samples took
+43 to 419 CPU seconds each, 1,543 s in all, on a shared machine (up to 1.6 times what they take
+alone). The droop bench (extracted, commit df7e84e) gives 18.0 mV of VDDR
+droop at ss_hot and 19.6 mV at fs_cold (limit 30 mV), and the kick on vref with nine pads
+switching fell from 3.7 and 4.0 mV to 0.23 and 0.37 mV. At fs_cold the droop was 15.6 mV on
+commit 40c3166 (same bench and netlist), but the lowest VDDR while the byte toggles moved by only
+1.2 mV (1,026.7 to 1,025.5 mV). The droop is measured from VDDR just before the toggling starts,
+and there the old vref still sat 1.1 mV low from the calibration switches' kick, which held VDDR
+2.8 mV lower. On the schematic the droop went from 21.8 to 20.2 mV.
+
+The cal bench (one DQ receiver calibrating on the running strobe, run as ``make cal`` runs it,
+extracted receiver, commit df7e84e) read all ones two codes below the trip and all zeros two codes
+above at ff_cold (trip code 32) and sf_hot (trip code 2), with vref within 0.23 mV over the run.
+The runs took 311 and 277 CPU seconds on a shared machine. The buffer's loop gain comes from the
+cal_buffer bench, which opens the loop at XMC1's gate in a copy of rx_vddr's schematic, because the
+extracted cell names no device to open it at.
+
+The lane bench at tt (extracted receiver, commit cb2e9c3, whose circuits are those of df7e84e)
+carried its 127 bits without error with an eye 0.93 UI wide, and vref stayed within 0.33 mV of
+0.6 V. The slice's energy rose from 3.66 to 3.79 pJ/bit (limit 12), about what the buffer's
+205 uA from vdd adds. The run took 719 CPU seconds on a shared machine. The model bench at tt on
+the same commit trained all eight bits. The lane and model benches ran at tt only.
