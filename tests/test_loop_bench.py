@@ -29,8 +29,8 @@ def test_break_moves_only_the_amplifier_input_gate():
 def test_instance_names_every_port_and_the_break():
     _, ports = loop.broken_loop(netlist())
     assert loop.regulator(ports) == "xv vref ibias vddr nbias pbias en vdd 0 vlt amp_in rx_vddr_loop"
-    with pytest.raises(ValueError, match="vcal"):
-        loop.regulator(ports[:-1] + ["vcal", "vss"])
+    with pytest.raises(ValueError, match="vtrim"):
+        loop.regulator(ports[:-1] + ["vtrim", "vss"])
 
 
 def test_no_or_two_amplifier_inputs_fail():
