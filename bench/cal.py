@@ -17,7 +17,8 @@ from measure import MeasureError, read_wrdata  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parent
-PARENTS = ("dqs_tx", "dq_rx", "dqs_rx")
+PARENTS = ("dqs_tx", "dq_rx", "dq_rx_retime", "dq_rx_sample", "dq_rx_load", "dq_rx_clock_load",
+           "dqs_rx", "dqs_clocks")
 
 # The measured receiver starts at the lower code and steps to the upper one at STEP_AT. A
 # deserialiser word holds only sampled bits once the sampler clock has risen FILL_EDGES times

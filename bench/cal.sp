@@ -59,7 +59,7 @@ xchd nba_near dq_near nbc_near x_pad dq_far x_pad vdd_pad 0 interposer3
 * lines and the other five bits' pads.
 xpx x_pad vdd_pad 0 interposer_pad m=5
 xrxx x_pad vref ctl_high ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias pbias vddr clke clko clk4
-+ vdd_rx 0 other_bit m=7
++ vdd_rx 0 dq_rx_load m=7
 
 * VDDR loop, one per byte
 xreg vref ibias vddr nbias pbias ctl_high vdd_rx 0 rx_vddr
@@ -81,34 +81,6 @@ xrxs dqs_far vref ctl_low ctl_high ctl_low ctl_low ctl_low ctl_low ctl_low nbias
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low
 + ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low ctl_low
 + rst clke clko clk4 div2 vdd_rx 0 dqs_rx
-
-* Another bit of the byte, as a load on VDDR, vref and the strobe's clocks. Its deserialisers
-* are stood in for by their clock input buffers (sizes as in rx_deser4), which is all the
-* clock nets see of them.
-.subckt other_bit pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss
-xafe pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss rx_afe
-xse rxp rxn clke se seb vdd vss rx_sampler
-xso rxp rxn clko so sob vdd vss rx_sampler
-xle se clko latched_even vdd vss rx_latch
-xlo so clko latched_odd vdd vss rx_latch
-cwrxp rxp vss 15f
-cwrxn rxn vss 15f
-cwse se vss 4f
-cwso so vss 4f
-xde clke clk4 vdd vss deser_clock_pins
-xdo clke clk4 vdd vss deser_clock_pins
-.ends other_bit
-
-.subckt deser_clock_pins clk clk4 vdd vss
-xp1 shift_delay1 clk vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn1 shift_delay1 clk vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp2 shift_delay2 shift_delay1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xn2 shift_delay2 shift_delay1 vss vss sg13_lv_nmos w=0.8u l=0.13u
-xp5 load_delay1 clk4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xn5 load_delay1 clk4 vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp6 load_delay2 load_delay1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xn6 load_delay2 load_delay1 vss vss sg13_lv_nmos w=0.8u l=0.13u
-.ends deser_clock_pins
 
 .control
 save v(clk4) v(clke) v(vddr) v(vref) v(dq_far) v(dqs_far) v(xrxv.rxp) v(xrxv.rxn)

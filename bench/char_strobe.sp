@@ -1,6 +1,6 @@
 * char: strobe delay line and clock split with the byte's clock load, a code sweep in one run
 * char_strobe_data.inc holds the line input (standing for the strobe receiver's output), the
-* 127 select waveforms, the run length and the byte's clock pins (byte_clock_pins.sp).
+* 127 select waveforms and the run length.
 .include char_corner.inc
 .include char_strobe_data.inc
 
@@ -20,28 +20,12 @@ xdly in
 + sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10
 + sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
 + line vdd_ck 0 dly_line
-cwline line 0 10f
-xck line clke clko vdd_ck 0 rx_ckdist
 
-* Clock load of the whole byte, the same pins the lane bench hangs on clke and clko. Capacitor
-* estimates of these pins with a clock wire put clke 23 ps later at tt than the pins themselves.
+* clock split and divider with the byte's clock trunk, and the eight DQ bits' clock pins with
+* their branches, the same parents as in the lane
 vrst rst 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
-xdiv clko rst div2 div4 vdd_ck 0 clk_div
-xbyte clke clko div4 vdd_ck 0 bit_clock_pins m=8
-
-* One bit's clock pins: both samplers, the retiming latches and the deserialisers' clock
-* buffers (sizes as in rx_deser4). Each instance inside says m=1, so the multiplier reaches it.
-.subckt bit_clock_pins clke clko clk4 vdd vss
-xse vdd vss clke se seb vdd vss rx_sampler m=1
-xso vdd vss clko so sob vdd vss rx_sampler m=1
-xle se clko latched_even vdd vss rx_latch m=1
-xlo so clko latched_odd vdd vss rx_latch m=1
-cwse se vss 4f
-cwso so vss 4f
-xde clke clk4 vdd vss deser_clock_pins m=1
-xdo clke clk4 vdd vss deser_clock_pins m=1
-.ends bit_clock_pins
-
+xclocks line rst clke clko div4 div2 vdd_ck 0 dqs_clocks
+xbyte vdd_ck 0 clke clko div4 vdd_ck 0 dq_rx_clock_load m=8
 
 .control
 set wr_vecnames

@@ -463,8 +463,7 @@ class Characterisation:
 
     def strobe_data(self, points, select_lines, stop, step):
         return [pwl_line("in", "in_src", points), f"rin in_src in {dly.STROBE_OHMS}", *select_lines,
-                f".csparam strobe_stop={stop:.6e}", f".csparam strobe_max_step={step:.3e}",
-                f".include {BENCH / 'byte_clock_pins.sp'}"]
+                f".csparam strobe_stop={stop:.6e}", f".csparam strobe_max_step={step:.3e}"]
 
     def strobe(self, edge):
         vdd = self.vdd

@@ -9,7 +9,12 @@
 .include ../spice/dq_tx.sp
 .include ../spice/dqs_tx.sp
 .include ../spice/dq_rx.sp
+.include ../spice/dq_rx_retime.sp
+.include ../spice/dq_rx_sample.sp
+.include ../spice/dq_rx_load.sp
+.include ../spice/dq_rx_clock_load.sp
 .include ../spice/dqs_rx.sp
+.include ../spice/dqs_clocks.sp
 .include ../channel/interposer.sp
 .include lane_stimulus.inc
 .include lane_codes.inc
@@ -88,7 +93,7 @@ xrxv dq_far vref cal_off osv5 osv4 osv3 osv2 osv1 osv0 nbias pbias vddr clke clk
 + qv_e3 qv_e2 qv_e1 qv_e0 qv_o3 qv_o2 qv_o1 qv_o0 vdd_rxd 0 dq_rx
 
 * the byte's seven other bits as loads on VDDR and on the strobe's clocks, first the neighbours
-xrxn nb_far vref cal_off osn5 osn4 osn3 osn2 osn1 osn0 nbias pbias vddr clke clko clk4 vdd_load 0 byte_bit_load
+xrxn nb_far vref cal_off osn5 osn4 osn3 osn2 osn1 osn0 nbias pbias vddr clke clko clk4 vdd_load 0 dq_rx_load
 + m=2
 
 * Five more bits carry the victim's pattern, the worst case for VDDR. They are identical, so one
@@ -109,35 +114,20 @@ xrxs dqs_far vref cal_off oss5 oss4 oss3 oss2 oss1 oss0 nbias pbias vddr
 + sel5 sel4 sel3 sel2 sel1 sel0
 + rst clke clko clk4 div2 vdd_rxs 0 dqs_rx
 
-* Another bit of the byte. Its deserialisers are stood in for by their clock input buffers
-* (sizes as in rx_deser4), which is all the clock nets see of them. Each instance inside says
-* m=1, because ngspice passes a multiplier on to nested subcircuits only where that is written.
-.subckt byte_bit_load pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss
-xafe pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr rxp rxn vdd vss rx_afe m=1
-xse rxp rxn clke se seb vdd vss rx_sampler m=1
-xso rxp rxn clko so sob vdd vss rx_sampler m=1
-xle se clko latched_even vdd vss rx_latch m=1
-xlo so clko latched_odd vdd vss rx_latch m=1
-cwrxp rxp vss 15f
-cwrxn rxn vss 15f
-cwse se vss 4f
-cwso so vss 4f
-xde clke clk4 vdd vss deser_clock_pins m=1
-xdo clke clk4 vdd vss deser_clock_pins m=1
-.ends byte_bit_load
-
 * A bit of the byte with its pad
 .subckt byte_bit_copy pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd_pad vdd vss
 xpad pad vdd_pad vss interposer_pad m=1
-xbit pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss byte_bit_load m=1
+xbit pad vref cal os5 os4 os3 os2 os1 os0 nbias pbias vddr clke clko clk4 vdd vss dq_rx_load m=1
 .ends byte_bit_copy
-
-.include byte_clock_pins.sp
 
 .control
 save v(dq_far) v(xrxv.rxp) v(xrxv.rxn) v(clke) v(clko) v(clk4)
 save v(vddr) v(vref) v(xreg.pg)
 save v(qv_e3) v(qv_e2) v(qv_e1) v(qv_e0) v(qv_o3) v(qv_o2) v(qv_o1) v(qv_o0)
+save v(xrxv.xretime.xsample.se) v(xrxv.xretime.xsample.so) v(xrxv.xretime.latched_even)
+save v(xrxv.xretime.latched_odd) v(xrxv.xretime.xsample.xle.clk_d) v(xrxv.xretime.xsample.xlo.clk_d)
+save v(xrxv.xretime.xde.shift_clk) v(xrxv.xretime.xdo.shift_clk) v(xrxv.xretime.xde.load_clk)
+save v(xrxv.xretime.xdo.load_clk)
 save i(vtxd) i(vtxs) i(vrxd) i(vrxs) i(vreg)
 tran 5p $&lane_stop 0 $&lane_step
 set wr_vecnames
@@ -145,6 +135,10 @@ set wr_singlescale
 wrdata lane.txt v(dq_far) v(xrxv.rxp) v(xrxv.rxn) v(clke) v(clko) v(clk4) v(vddr) v(vref) v(xreg.pg)
 + v(qv_e3) v(qv_e2) v(qv_e1) v(qv_e0) v(qv_o3) v(qv_o2) v(qv_o1) v(qv_o0)
 + i(vtxd) i(vtxs) i(vrxd) i(vrxs) i(vreg)
++ v(xrxv.xretime.xsample.se) v(xrxv.xretime.xsample.so) v(xrxv.xretime.latched_even)
++ v(xrxv.xretime.latched_odd) v(xrxv.xretime.xsample.xle.clk_d) v(xrxv.xretime.xsample.xlo.clk_d)
++ v(xrxv.xretime.xde.shift_clk) v(xrxv.xretime.xdo.shift_clk) v(xrxv.xretime.xde.load_clk)
++ v(xrxv.xretime.xdo.load_clk)
 .endc
 
 .end

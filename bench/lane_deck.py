@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LANE_DECK = ROOT / "bench" / "lane.sp"
 UI = 500e-12
 FRAME = 8 * UI
-PARENTS = ("tx_serialiser", "dq_tx", "dqs_tx", "dq_rx", "dqs_rx")
+PARENTS = ("tx_serialiser", "dq_tx", "dqs_tx", "dq_rx", "dq_rx_retime", "dq_rx_sample", "dq_rx_load",
+           "dq_rx_clock_load", "dqs_rx", "dqs_clocks")
 
 # Bench clock phasing against the 250 MHz rising edge at CLOCK_START. bench/lane.sp carries
 # the same clocks as literal sources.

@@ -22,10 +22,8 @@ xdly srxp
 + sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6
 + sel5 sel4 sel3 sel2 sel1 sel0
 + dly vdd vss dly_line
-xck dly clke clko vdd vss rx_ckdist
-xdiv clko rst div2 clk4 vdd vss clk_div
+xclocks dly rst clke clko clk4 div2 vdd vss dqs_clocks
 
 * wire loads
 cwsrxp srxp vss 10f $ 50 um to the delay line
-cwdly dly vss 10f $ 50 um to the clock splitter
 .ends dqs_rx
