@@ -21,6 +21,7 @@ import spice_run  # noqa: E402
 from logic_build import BuildError, built_binary  # noqa: E402
 from measure import MeasureError, prbs7, read_wrdata  # noqa: E402
 from measure.lane import COMPARED, VREF, lane_figures  # noqa: E402
+from measure.retiming import RETIMING_FIGURES, RetimingNodes, retiming_figures  # noqa: E402
 from model.budget import link_budget  # noqa: E402
 from model.params import ParameterError, read_parameters  # noqa: E402
 
@@ -34,6 +35,10 @@ UI = deck.UI
 # started 0 or 40 UI after the first bit.
 SETTLE_UI = 4
 WORD_TAIL = 7.5e-9
+
+# The victim's retiming path, timed from about when its first bits reach the samplers
+RETIMING_NODES = RetimingNodes.of("xrxv.xretime")
+RETIMING_START = 2e-9
 
 # The lane's victim is the model's pin 3, its neighbours pins 2 and 4, and the five bits with the
 # victim's pattern the other five.
@@ -136,7 +141,13 @@ def run_lane(corner, strobe_code, offset_codes, decision, driver, start=None, fi
     started = time.process_time()
     cpu = spice_run.run(path, corner.folder, outputs=["lane.txt"])
     check_node_names(corner.folder / "lane.log")
-    figures = lane_figures(read_wrdata(corner.folder / "lane.txt"), driver, sent, corner.vdd, decision)
+    waves = read_wrdata(corner.folder / "lane.txt")
+    figures = lane_figures(waves, driver, sent, corner.vdd, decision)
+    with figures.group(*RETIMING_FIGURES):
+        start = driver["launch0"] + SETTLE_UI * UI + RETIMING_START
+        margins = retiming_figures(waves, RETIMING_NODES, corner.vdd, start, waves.time[-1] - 3 * UI, 2 * UI)
+        for name, value in margins.items():
+            figures[name] = value
     figures["deck_cpu_s"] = cpu + time.process_time() - started
     return figures
 

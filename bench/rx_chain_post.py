@@ -11,9 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, align, crossings, interleave_words, read_wrdata,  # noqa: E402
                      sample_at_edges)
+from measure.retiming import RetimingNodes, retiming_figures  # noqa: E402
 
 UI = 500e-12
 CLK4_PERIOD = 8 * UI
+STROBE_PERIOD = 2 * UI
 
 # One period of the bits at the sampler inputs
 PATTERN = (1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 0, 1, 1, 0)
@@ -23,6 +25,8 @@ SETTLED = 12e-9
 LEAST_BITS = 48
 
 WORDS = ["v(qe3)", "v(qe2)", "v(qe1)", "v(qe0)", "v(qo3)", "v(qo2)", "v(qo1)", "v(qo0)"]
+NODES = RetimingNodes.of("xretime")
+NAMES = ["v(strobe)", "v(clke)", "v(clko)", "v(clk4)", *WORDS, *NODES.names()]
 
 
 def delays_after(clock, events):
@@ -57,7 +61,7 @@ def chain_figures(waves, vdd):
     late = {}
     for side, clock in (("even", "v(clke)"), ("odd", "v(clko)")):
         edges = crossings(t, waves.vector(clock), vdd / 2, "rising")
-        output = crossings(t, waves.vector("v(se)" if side == "even" else "v(so)"), vdd / 2, "both")
+        output = crossings(t, waves.vector(NODES.sampler[side]), vdd / 2, "both")
         late[side] = delays_after(edges[edges > SETTLED - 2 * UI], output[output > SETTLED])
         figures[f"{side}_decision_ps"] = float(late[side].max()) * 1e12
     figures["decision_ps"] = max(figures["even_decision_ps"], figures["odd_decision_ps"])
@@ -65,6 +69,8 @@ def chain_figures(waves, vdd):
     strobe = crossings(t, waves.vector("v(strobe)"), vdd / 2, "rising")
     clke = crossings(t, waves.vector("v(clke)"), vdd / 2, "rising")
     figures["clke_delay_ps"] = float(np.median(delays_after(strobe, clke[clke > SETTLED]))) * 1e12
+    figures.update(retiming_figures(waves, NODES, vdd, SETTLED, t[-1] - 1.5 * STROBE_PERIOD,
+                                    STROBE_PERIOD))
     return figures
 
 
@@ -74,8 +80,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"not started by signoff: {error}") from None
-    waves = read_wrdata(folder / "rx_chain.txt",
-                        names=["v(strobe)", "v(clke)", "v(clko)", "v(clk4)", "v(se)", "v(so)", *WORDS])
+    waves = read_wrdata(folder / "rx_chain.txt", names=NAMES)
     for name, value in chain_figures(waves, vdd).items():
         print(f"{name} = {value:.6g}")
 

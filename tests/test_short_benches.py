@@ -115,8 +115,14 @@ def word_edges(levels, loads):
     return edges
 
 
-def chain_waves(flip=None, even_delay=200 * PS, odd_delay=300 * PS, stop=50 * NS):
-    """Clocks and outputs of a chain that carries PATTERN, one word pair each clk4 period."""
+def chain_waves(flip=None, even_delay=200 * PS, odd_delay=300 * PS, stop=50 * NS, latch_delay=100 * PS,
+                shift_delay=200 * PS):
+    """Clocks and outputs of a chain that carries PATTERN, one word pair each clk4 period.
+
+    Both latches' delayed clocks follow clko by latch_delay, the even latch passes its bit 50 ps
+    after opening and the odd latch 60 ps after its sampler, and each deserialiser's shift clock
+    follows clke by shift_delay and its load clock follows clk4 by 150 ps.
+    """
     t = np.arange(0.0, stop, STEP)
     pattern = np.array(rx_chain_post.PATTERN)
     clke_delay = 300 * PS
@@ -143,7 +149,24 @@ def chain_waves(flip=None, even_delay=200 * PS, odd_delay=300 * PS, stop=50 * NS
     clk4 = ramp_wave(t, [edge for rise in clk4_rise for edge in (rise, rise + 2 * NS)], 0,
                      50 * PS, 50 * PS)
     vectors = {"v(strobe)": strobe, "v(clke)": clke, "v(clko)": clko, "v(clk4)": clk4,
-               "v(se)": even, "v(so)": odd}
+               rx_chain_post.NODES.sampler["even"]: even, rx_chain_post.NODES.sampler["odd"]: odd}
+
+    # retiming latches and the deserialisers' own clocks
+    clko_rise = clke_rise + 0.5 * NS
+    latch_clock = ramp_wave(t, [edge for rise in clko_rise - NS for edge in (rise, rise + 0.5 * NS)]
+                            + [clko_rise[-1]], 0, 50 * PS, 50 * PS)
+    latch_clock = np.interp(t - latch_delay, t, latch_clock)
+    shift_clock = np.interp(t - shift_delay, t, clke)
+    load_clock = np.interp(t - 150 * PS, t, clk4)
+    latched_even = ramp_wave(t, nrz_edges(list(even_bits), clko_rise[0] + latch_delay + 50 * PS, NS),
+                             even_bits[0], 40 * PS, 40 * PS)
+    latched_odd = np.interp(t - 60 * PS, t, odd)
+    for side in ("even", "odd"):
+        vectors[rx_chain_post.NODES.latch_clock[side]] = latch_clock
+        vectors[rx_chain_post.NODES.shift[side]] = shift_clock
+        vectors[rx_chain_post.NODES.load[side]] = load_clock
+    vectors[rx_chain_post.NODES.latched["even"]] = latched_even
+    vectors[rx_chain_post.NODES.latched["odd"]] = latched_odd
     for side, bits in (("e", even_bits), ("o", odd_bits)):
         for q in range(4):
             levels = [bits[4 * word + q] for word in range(len(clk4_rise))]
@@ -168,6 +191,44 @@ def test_chain_slower_even_side_is_the_worst():
 
 def test_chain_flipped_bit_is_counted():
     assert rx_chain_post.chain_figures(chain_waves(flip=41), VDD)["bit_errors"] == 1
+
+
+def test_chain_retiming_margins():
+    figures = rx_chain_post.chain_figures(chain_waves(), VDD)
+
+    # odd bit 300 ps after clko rises, its latch closing 600 ps after that; even bit 200 ps
+    # after clke rises, its latch closing 1,100 ps after that
+    assert figures["odd_latch_setup_ps"] == pytest.approx(300, abs=3)
+    assert figures["even_latch_setup_ps"] == pytest.approx(900, abs=3)
+    assert figures["latch_setup_ps"] == pytest.approx(300, abs=3)
+
+    # shift edges 700 ps after clko rises; latched bits at 360 ps (odd) and 150 ps (even)
+    assert figures["odd_shift_setup_ps"] == pytest.approx(340, abs=3)
+    assert figures["even_shift_setup_ps"] == pytest.approx(550, abs=3)
+    assert figures["shift_setup_ps"] == pytest.approx(340, abs=3)
+    assert figures["even_load_shift_gap_ps"] == pytest.approx(50, abs=3)
+    assert figures["odd_load_shift_gap_ps"] == pytest.approx(50, abs=3)
+
+
+def test_chain_retiming_worst_side_either_way():
+    slow_even = rx_chain_post.chain_figures(chain_waves(even_delay=820 * PS, odd_delay=150 * PS), VDD)
+    assert slow_even["even_latch_setup_ps"] == pytest.approx(280, abs=3)
+    assert slow_even["latch_setup_ps"] == pytest.approx(280, abs=3)
+    slow_odd = rx_chain_post.chain_figures(chain_waves(even_delay=150 * PS, odd_delay=420 * PS), VDD)
+    assert slow_odd["odd_latch_setup_ps"] == pytest.approx(180, abs=3)
+    assert slow_odd["latch_setup_ps"] == pytest.approx(180, abs=3)
+
+
+def test_chain_late_odd_bit_gives_a_negative_margin():
+    figures = rx_chain_post.chain_figures(chain_waves(odd_delay=300 * PS, shift_delay=-160 * PS), VDD)
+    assert figures["odd_shift_setup_ps"] == pytest.approx(-20, abs=3)
+
+
+def test_chain_missing_latch_clock_fails():
+    waves = chain_waves()
+    del waves.vectors[rx_chain_post.NODES.latch_clock["odd"]]
+    with pytest.raises(MeasureError, match="absent"):
+        rx_chain_post.chain_figures(waves, VDD)
 
 
 def test_chain_missing_word_fails():
