@@ -43,5 +43,7 @@ wrdata rx_chain.txt v(strobe) v(clke) v(clko) v(clk4) v(xretime.xsample.se) v(xr
 + v(qe3) v(qe2) v(qe1) v(qe0) v(qo3) v(qo2) v(qo1) v(qo0)
 + v(xretime.latched_even) v(xretime.latched_odd) v(xretime.xsample.xle.clk_d) v(xretime.xsample.xlo.clk_d)
 + v(xretime.xde.shift_clk) v(xretime.xdo.shift_clk) v(xretime.xde.load_clk) v(xretime.xdo.load_clk)
++ v(xretime.xde.shift1) v(xretime.xde.shift2) v(xretime.xde.shift3) v(xretime.xde.shift4)
++ v(xretime.xdo.shift1) v(xretime.xdo.shift2) v(xretime.xdo.shift3) v(xretime.xdo.shift4)
 .endc
 .end

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, align, crossings, interleave_words, read_wrdata,  # noqa: E402
                      sample_at_edges)
-from measure.retiming import RetimingNodes, retiming_figures  # noqa: E402
+from measure.retiming import RetimingNodes, load_margins, retiming_figures  # noqa: E402
 
 UI = 500e-12
 CLK4_PERIOD = 8 * UI
@@ -26,7 +26,9 @@ LEAST_BITS = 48
 
 WORDS = ["v(qe3)", "v(qe2)", "v(qe1)", "v(qe0)", "v(qo3)", "v(qo2)", "v(qo1)", "v(qo0)"]
 NODES = RetimingNodes.of("xretime")
-NAMES = ["v(strobe)", "v(clke)", "v(clko)", "v(clk4)", *WORDS, *NODES.names()]
+STAGES = {side: [f"v(xretime.{deser}.shift{stage})" for stage in range(1, 5)]
+          for side, deser in (("even", "xde"), ("odd", "xdo"))}
+NAMES = ["v(strobe)", "v(clke)", "v(clko)", "v(clk4)", *WORDS, *NODES.names(), *STAGES["even"], *STAGES["odd"]]
 
 
 def delays_after(clock, events):
@@ -69,8 +71,16 @@ def chain_figures(waves, vdd):
     strobe = crossings(t, waves.vector("v(strobe)"), vdd / 2, "rising")
     clke = crossings(t, waves.vector("v(clke)"), vdd / 2, "rising")
     figures["clke_delay_ps"] = float(np.median(delays_after(strobe, clke[clke > SETTLED]))) * 1e12
-    figures.update(retiming_figures(waves, NODES, vdd, SETTLED, t[-1] - 1.5 * STROBE_PERIOD,
-                                    STROBE_PERIOD))
+    stop = t[-1] - 1.5 * STROBE_PERIOD
+    figures.update(retiming_figures(waves, NODES, vdd, SETTLED, stop, STROBE_PERIOD))
+
+    # parallel register against the shift register's outputs
+    for side in ("even", "odd"):
+        loads = crossings(t, waves.vector(NODES.load[side]), vdd / 2, "rising")
+        outputs = np.concatenate([crossings(t, waves.vector(name), vdd / 2, "both") for name in STAGES[side]])
+        setup, hold = load_margins(loads[(loads > SETTLED) & (loads < stop)], outputs)
+        figures[f"{side}_load_setup_ps"] = setup * 1e12
+        figures[f"{side}_load_hold_ps"] = hold * 1e12
     return figures
 
 

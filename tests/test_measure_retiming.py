@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 
 from measure import MeasureError  # noqa: E402
-from measure.retiming import load_shift_gap, setup_margins, worst_margin  # noqa: E402
+from measure.retiming import load_margins, load_shift_gap, setup_margins, worst_margin  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9
@@ -54,6 +54,20 @@ def test_load_shift_gap_either_side():
     assert load_shift_gap(shifts, after) == pytest.approx(20 * PS)
     with pytest.raises(MeasureError, match="no load edge"):
         load_shift_gap(shifts, [])
+
+
+def test_load_margins_either_order():
+    outputs = np.concatenate([CLKE + 150 * PS, CLKE[2:5] + 160 * PS])
+    setup, hold = load_margins(CLKE[3:5] + np.array([100, 130]) * PS, outputs)
+    assert setup == pytest.approx(940 * PS)
+    assert hold == pytest.approx(20 * PS)
+    setup, hold = load_margins(CLKE[3:5] + np.array([200, 170]) * PS, outputs)
+    assert setup == pytest.approx(10 * PS)
+    assert hold == pytest.approx(950 * PS)
+    with pytest.raises(MeasureError, match="before every"):
+        load_margins([0.5 * NS], outputs)
+    with pytest.raises(MeasureError, match="after every"):
+        load_margins([20 * NS], outputs)
 
 
 def test_garbled_edges_fail():

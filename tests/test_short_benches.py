@@ -167,6 +167,13 @@ def chain_waves(flip=None, even_delay=200 * PS, odd_delay=300 * PS, stop=50 * NS
         vectors[rx_chain_post.NODES.load[side]] = load_clock
     vectors[rx_chain_post.NODES.latched["even"]] = latched_even
     vectors[rx_chain_post.NODES.latched["odd"]] = latched_odd
+
+    # the first shift stage toggles 120 ps after every shift edge, the others hold
+    stage = ramp_wave(t, list(clke_rise + shift_delay + 120 * PS), 0, 40 * PS, 40 * PS)
+    for side in ("even", "odd"):
+        vectors[rx_chain_post.STAGES[side][0]] = stage
+        for name in rx_chain_post.STAGES[side][1:]:
+            vectors[name] = np.full_like(t, VDD)
     for side, bits in (("e", even_bits), ("o", odd_bits)):
         for q in range(4):
             levels = [bits[4 * word + q] for word in range(len(clk4_rise))]
@@ -208,6 +215,8 @@ def test_chain_retiming_margins():
     assert figures["shift_setup_ps"] == pytest.approx(340, abs=3)
     assert figures["even_load_shift_gap_ps"] == pytest.approx(50, abs=3)
     assert figures["odd_load_shift_gap_ps"] == pytest.approx(50, abs=3)
+    assert figures["even_load_hold_ps"] == pytest.approx(70, abs=3)
+    assert figures["odd_load_setup_ps"] == pytest.approx(930, abs=3)
 
 
 def test_chain_retiming_worst_side_either_way():

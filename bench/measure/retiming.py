@@ -136,3 +136,20 @@ def load_shift_gap(shifts, loads):
         if index < shifts.size:
             gaps.append(shifts[index] - load)
     return float(min(gaps))
+
+
+def load_margins(loads, outputs):
+    """Setup and hold (s) of the parallel register against the shift register's output edges.
+
+    For each load edge, setup is the time since the latest output edge before it and hold the
+    time to the first output edge after it; the least of each over the loads is returned.
+    """
+    loads = _edges(loads, "load")
+    outputs = np.unique(np.asarray(outputs, dtype=float))
+    outputs = _edges(outputs, "shift register output")
+    after = np.searchsorted(outputs, loads)
+    if np.any(after == 0):
+        raise MeasureError("a load edge comes before every shift register output edge")
+    if np.any(after == outputs.size):
+        raise MeasureError("a load edge comes after every shift register output edge")
+    return float(np.min(loads - outputs[after - 1])), float(np.min(outputs[after] - loads))
