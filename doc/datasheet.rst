@@ -793,6 +793,53 @@ Strobe path, VDDR and calibration
      - 0 in 72 bits
      - 0
 
+Retiming
+~~~~~~~~
+
+Each sampler's bit passes a retiming latch that is open while clko is high, and enters its
+deserialiser's first flip-flop on the deserialiser's own shift clock, which follows clke through
+six inverters. The even bit waits for the latch to open and then has about half a strobe period to
+the shift edge. The odd bit leaves its sampler late in clko's high phase, so it has the least
+margin at both the latch and the deserialiser. Each margin is the least over the run, from a data
+edge at mid-rail to the edge that takes it at mid-rail: the latch's delayed clock (``clk_d``)
+falling, and the deserialiser's shift clock rising. rx_chain drives both samplers with 20 mV about
+mid-rail, their slowest decision, and carries the byte's clock trunks and the seven other bits'
+clock pins with their branches. The lane's samplers see the full receiver output.
+
+The parallel register loads on rx_clk4, which comes from clko through the divider, so its edge
+moves against the shift edge over the corners (before it at tt, after it at ss). The last rows
+give the load edge's distance from the nearest shift edge, and the register's setup and hold
+against the shift register's outputs.
+
+=================================================  ======  ======  =======  =======  ======  ===========
+rx_chain, schematic, commit 8918bd4 (ps)           tt      ss_hot  ff_cold  fs_cold  sf_hot  ss at -40 C
+=================================================  ======  ======  =======  =======  ======  ===========
+Odd bit at its latch before the latch closes       327     229     379      307      330     195
+Even bit at its latch before the latch closes      826     729     882      805      833     687
+Odd bit at its deserialiser before the shift       338     242     387      322      335     211
+Even bit at its deserialiser before the shift      505     505     503      502      503     507
+Load edge to the nearest shift edge                114     40      219      64       143     19
+Parallel register setup                            759     863     686      801      730     851
+Parallel register hold                             211     92      290      174      232     112
+Bit errors in 72                                   0       0       0        0        0       0
+=================================================  ======  ======  =======  =======  ======  ===========
+
+=================================================  ======  ======  =======
+Lane bench, extracted, commit b2a5df8 (ps)         tt      ss_hot  fs_cold
+=================================================  ======  ======  =======
+Odd bit at its latch before the latch closes       412     387     FSL
+Even bit at its latch before the latch closes      911     870     FSE
+Odd bit at its deserialiser before the shift       427     405     FSO
+Even bit at its deserialiser before the shift      499     514     FSV
+Load edge to the nearest shift edge                110     15      FSG
+=================================================  ======  ======  =======
+
+The rx_chain runs were ``signoff sim signoff/dq_slice.toml rx_chain --corner C --at temp=T`` at
+each corner's own temperature, and the row's own run at ss and -40 C. The lane bench prints the
+same margins for the victim bit (``latch_setup_ps``, ``shift_setup_ps`` and the rest). The
+figures come from wire loads that are estimates (design notes, Clock and retiming wires), not
+from an extracted layout.
+
 Energy per bit
 --------------
 

@@ -1770,3 +1770,82 @@ which moved the balance point by a fraction of a step.
 The span is now two fine steps plus 0.1 ps for the measured offsets' scatter (1.1 ps), and a flip
 three steps from the boundary still fails. The decision instant at sf_hot came out 42.76 ps (rise
 42.89, fall 42.64), the midpoint of the first old and the last new decision, as before.
+
+Clock and retiming wires
+------------------------
+
+The sampler clocks clke and clko, rx_clk4 and each bit's retiming nets carried no wire
+capacitance in the lane, the drift and cal benches or the strobe characterisation, although
+clk_div's output buffer was sized for 500 um of wire and the deserialiser outputs for 25 fF.
+rx_chain hung lumped capacitors of its own on the clocks (390, 310 and 164 fF), and four benches
+each carried a private copy of another bit's clock load. The wires now sit in the parents that
+wire the leaves, and every bench takes them from there.
+
+================  ===================================================================  ===========================
+Parent            Holds                                                                Used by
+================  ===================================================================  ===========================
+dqs_clocks        rx_ckdist, clk_div and the trunks of clke, clko and rx_clk4          dqs_rx, char_strobe, rx_chain
+dq_rx_sample      both samplers and retiming latches with the bit's own wires          dq_rx_retime, dq_rx_clock_load
+dq_rx_retime      dq_rx_sample, both deserialisers and their output wires              dq_rx, rx_chain
+dq_rx_clock_load  dq_rx_sample and the deserialisers' clock buffers, as a bit's load   dq_rx_load, char_strobe, rx_chain
+dq_rx_load        rx_afe and dq_rx_clock_load, as another bit on VDDR and the clocks   lane, drift, cal
+================  ===================================================================  ===========================
+
+The byte's nine bumps (eight DQ bits and the strobe) sit at a 55 um pitch, as an interposer's
+micro-bumps in two staggered rows do, and each receiver is placed in its own 55 um lane behind its
+bump (Drawn receiver), so the byte spans about 500 um. The strobe's lane is in the middle. Its
+clock split drives three trunks that run the byte's length on Metal3, and each bit takes a short
+Metal2 branch into its lane. We took the capacitance per um from the kit's Magic extraction rules
+for a 1 um track over Metal2 that covers half of it, with neighbours 1 um away on both sides:
+39.6 aF/um of area (67.2 aF/um2 to Metal2, 12.0 to the substrate), 80.9 aF/um of fringe on two
+edges, and 78.9 aF/um of sidewall (37.7/(s - 0.045) aF/um a side at s = 1 um), about 0.2 fF/um.
+Metal2 comes out alike, so every wire below is taken at 0.2 fF/um.
+
+=================================  ================  ===========================  =======
+Net                                Parent            Length                       C (fF)
+=================================  ================  ===========================  =======
+clke, clko, rx_clk4 trunk, each    dqs_clocks        500 um, Metal3               100
+Delay line to the clock split      dqs_clocks        50 um, Metal2                10
+clke, clko, rx_clk4 branch, each   dq_rx_sample      40 um, Metal2                8
+rxp, rxn                           dq_rx_sample      80 um, Metal2                15
+se, so                             dq_rx_sample      20 um, Metal2                4
+latched_even, latched_odd          dq_rx_sample      20 um, Metal2                4
+qe3 to qo0                         dq_rx_retime      110 um, Metal2, a flip-flop  25
+=================================  ================  ===========================  =======
+
+Each sampler clock and rx_clk4 thus carry 164 fF of wire in a byte of eight bits. The capacitors are
+lumped at the nodes. Metal3's 88 mohm/sq puts 22 ohm between the clock split and the farthest bit,
+about 2 ps across the trunk and its share of the pins, which the lumped estimate leaves out.
+
+With the wires the lane bench met every one of its rows at tt and ss_hot. Against the CI run of
+commit 11f260c in the README, the strobe path's extra load moved the trained code from 55 to 53 at
+tt and from 27 to 25 at ss_hot, and the eye width stayed within 0.001 UI. The model's strobe path
+carries the same wires, so it still places the samplers where the transistors put them (the
+sampling errors moved by at most 0.001 UI). The wires cost 0.26 to 0.28 pJ/bit.
+
+==========================================  ==============  ==============  ===============  ==============
+Lane bench, extracted receiver              tt, 11f260c     tt, wires       ss_hot, 11f260c  ss_hot, wires
+==========================================  ==============  ==============  ===============  ==============
+PRBS7 bit errors in 127                     0               0               0                0
+Strobe code, victim offset code             55, 1           53, 1           27, 1            25, 2
+Eye width at the sampler input (UI)         0.930           0.930           0.919            0.919
+Even, odd sampler from the eye centre (UI)  -0.012, -0.011  -0.025, -0.023  -0.016, -0.051   -0.043, -0.076
+Sampling error against the model (UI)       -0.014, -0.015  -0.014, -0.015  -0.034, -0.030   -0.035, -0.030
+Energy, whole slice (pJ/bit)                3.66            3.94            3.18             3.44
+==========================================  ==============  ==============  ===============  ==============
+
+The runs were ``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1`` of commit
+b2a5df8 with rx_afe and rx_vddr extracted, while other simulations shared the machine. The model
+bench at tt of commit 8918bd4 trained every skew case in at most 2,483 word clocks, with the skew
+sweep's largest distance from the common-eye centre 0.019 UI and no failed training.
+
+The retiming margins all stay positive (datasheet, Retiming). The one that the wires move most is
+the parallel load against the shift. rx_clk4 comes from clko through the divider, so its edge moves
+against the shift edge with the load on either path. In the CI run clk4 rose 10 to 23 ps before
+the next clke edge at ss_hot (Lane measurement when bits are lost). With the wires it rises 57 to
+70 ps after that edge, and the deserialisers' load clock comes 15 ps after
+their shift clock in the lane and 40 ps after it in rx_chain. The lane bench's designed lag then
+had to choose between the two word framings, and the bits fit the lag that the search found. The
+parallel register still takes its bits before the shift register's outputs move, with 92 ps of
+hold at ss_hot and 112 ps at ss and -40 C in rx_chain, and 211 ps at tt, where the load comes
+114 ps before the shift. No buffer was resized.

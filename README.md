@@ -261,6 +261,9 @@ the codes (`lane_codes.inc`) and the VDDR loop's start as node sets (`lane_start
 The seven other bits of the byte are in the lane as loads. Their receivers hang on VDDR (nine first
 stages in all with the victim, the strobe, both neighbours and five driven with the victim's
 pattern), and their samplers, latches and deserialiser clock inputs load the strobe's clocks.
+The clock trunks, each bit's clock branches, its retiming nets and its deserialiser outputs carry
+estimated wire capacitance, which the lane, the drift and cal benches, the strobe characterisation
+and rx_chain take from the same parents in `spice/` (design notes, Clock and retiming wires).
 The energy counts the data transmitter, the strobe transmitter, the victim's receive chain, the
 strobe receiver with the delay line, clock split and divider (which drive the whole byte's clock
 load), and the VDDR loop with all nine first stages, all charged to the one data bit.
@@ -310,7 +313,7 @@ on the pending list, `signoff/pending`.
 
 | Folder | Holds |
 |---|---|
-| `spice/` | One leaf block a file, and the parents that only wire leaves (`dq_tx`, `dqs_tx`, `tx_serialiser`, `dq_rx`, `dqs_rx`) |
+| `spice/` | One leaf block a file, and the parents that only wire leaves with their estimated wire loads (`dq_tx`, `dqs_tx`, `tx_serialiser`, `dq_rx`, `dq_rx_retime`, `dq_rx_sample`, `dqs_rx`, `dqs_clocks`, and `dq_rx_load` and `dq_rx_clock_load` for the byte's other bits) |
 | `channel/` | The coupled interposer model with its pads |
 | `bench/` | The decks of every bench (`lane.sp`, `char_*.sp`, `rx_*.sp`, `tx.sp`, `rx_chain.sp` and the rest), the scripts that run them (`lane.py` for the model and lane benches, `characterise.py`, `rx.py`, `dly.py`, `cal.py`, `droop.py`, `logic.py`, `reset.py`), all their measurement code in `measure/`, and the crossed-corner and drift configurations |
 | `layout/` | The layout script of the drawn receiver, the extraction configuration and the netlist reduction |
