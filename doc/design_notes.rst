@@ -1817,35 +1817,38 @@ Each sampler clock and rx_clk4 thus carry 164 fF of wire in a byte of eight bits
 lumped at the nodes. Metal3's 88 mohm/sq puts 22 ohm between the clock split and the farthest bit,
 about 2 ps across the trunk and its share of the pins, which the lumped estimate leaves out.
 
-With the wires the lane bench met every one of its rows at tt and ss_hot. Against the CI run of
-commit 11f260c in the README, the strobe path's extra load moved the trained code from 55 to 53 at
-tt and from 27 to 25 at ss_hot, and the eye width stayed within 0.001 UI. The model's strobe path
-carries the same wires, so it still places the samplers where the transistors put them (the
-sampling errors moved by at most 0.001 UI). The wires cost 0.26 to 0.28 pJ/bit.
+With the wires the lane bench met every one of its rows at tt, ss_hot and fs_cold. Against the CI
+run of commit 11f260c in the README, the strobe path's extra load moved the trained code down by
+two at each of them, and the eye width stayed within 0.001 UI. The model's strobe path carries the
+same wires, so it still places the samplers where the transistors put them (the sampling errors
+moved by at most 0.001 UI). The wires cost 0.26 to 0.28 pJ/bit. The cal bench at tt gave codes 2
+and 34 around 32 as before, and rx_chain decoded every bit at the five corners and at ss and
+-40 C.
 
-==========================================  ==============  ==============  ===============  ==============
-Lane bench, extracted receiver              tt, 11f260c     tt, wires       ss_hot, 11f260c  ss_hot, wires
-==========================================  ==============  ==============  ===============  ==============
-PRBS7 bit errors in 127                     0               0               0                0
-Strobe code, victim offset code             55, 1           53, 1           27, 1            25, 2
-Eye width at the sampler input (UI)         0.930           0.930           0.919            0.919
-Even, odd sampler from the eye centre (UI)  -0.012, -0.011  -0.025, -0.023  -0.016, -0.051   -0.043, -0.076
-Sampling error against the model (UI)       -0.014, -0.015  -0.014, -0.015  -0.034, -0.030   -0.035, -0.030
-Energy, whole slice (pJ/bit)                3.66            3.94            3.18             3.44
-==========================================  ==============  ==============  ===============  ==============
+==========================================  ==============  ==============  ===============  ==============  ================  ==============
+Lane bench, extracted receiver              tt, 11f260c     tt, wires       ss_hot, 11f260c  ss_hot, wires   fs_cold, 11f260c  fs_cold, wires
+==========================================  ==============  ==============  ===============  ==============  ================  ==============
+PRBS7 bit errors in 127                     0               0               0                0               0                 0
+Strobe code, victim offset code             55, 1           53, 1           27, 1            25, 2           37, 33            35, 33
+Eye width at the sampler input (UI)         0.930           0.930           0.919            0.919           0.894             0.894
+Even, odd sampler from the eye centre (UI)  -0.012, -0.011  -0.025, -0.023  -0.016, -0.051   -0.043, -0.076  -0.054, -0.006    -0.068, -0.019
+Sampling error against the model (UI)       -0.014, -0.015  -0.014, -0.015  -0.034, -0.030   -0.035, -0.030  -0.019, -0.030    -0.020, -0.031
+Energy, whole slice (pJ/bit)                3.66            3.94            3.18             3.44            3.28              3.54
+==========================================  ==============  ==============  ===============  ==============  ================  ==============
 
 The runs were ``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1`` of commit
-b2a5df8 with rx_afe and rx_vddr extracted, while other simulations shared the machine. The model
+b2a5df8 (tt, ss_hot) and 8918bd4 (fs_cold, the same lane), with rx_afe and rx_vddr extracted,
+while other simulations shared the machine. The model
 bench at tt of commit 8918bd4 trained every skew case in at most 2,483 word clocks, with the skew
 sweep's largest distance from the common-eye centre 0.019 UI and no failed training.
 
 The retiming margins all stay positive (datasheet, Retiming). The one that the wires move most is
 the parallel load against the shift. rx_clk4 comes from clko through the divider, so its edge moves
-against the shift edge with the load on either path. In the CI run clk4 rose 10 to 23 ps before
-the next clke edge at ss_hot (Lane measurement when bits are lost). With the wires it rises 57 to
-70 ps after that edge, and the deserialisers' load clock comes 15 ps after
-their shift clock in the lane and 40 ps after it in rx_chain. The lane bench's designed lag then
-had to choose between the two word framings, and the bits fit the lag that the search found. The
-parallel register still takes its bits before the shift register's outputs move, with 92 ps of
-hold at ss_hot and 112 ps at ss and -40 C in rx_chain, and 211 ps at tt, where the load comes
-114 ps before the shift. No buffer was resized.
+against the shift edge with the load on either path. In the CI run clk4 rose 10 to 23 ps before the
+next clke edge at ss_hot (Lane measurement when bits are lost). With the wires it rises 57 to 70 ps
+after that edge, and the deserialisers' load clock comes 15 ps after their shift clock in the lane
+at ss_hot (36 ps at fs_cold) and 40 ps after it in rx_chain. The lane bench's designed lag at ss_hot
+then had to choose between the two word framings, and the bits fit the lag that the search found.
+The parallel register still takes its bits before the shift register's outputs move, with 92 ps of
+hold at ss_hot and 112 ps at ss and -40 C in rx_chain, and 211 ps at tt, where the load comes 114 ps
+before the shift. No buffer was resized.
