@@ -28,7 +28,8 @@ WORDS = ["v(qe3)", "v(qe2)", "v(qe1)", "v(qe0)", "v(qo3)", "v(qo2)", "v(qo1)", "
 NODES = RetimingNodes.of("xretime")
 STAGES = {side: [f"v(xretime.{deser}.shift{stage})" for stage in range(1, 5)]
           for side, deser in (("even", "xde"), ("odd", "xdo"))}
-NAMES = ["v(strobe)", "v(clke)", "v(clko)", "v(clk4)", *WORDS, *NODES.names(), *STAGES["even"], *STAGES["odd"]]
+NAMES = ["v(strobe)", "v(clke)", "v(clko)", "v(clk4)", *WORDS, *NODES.names(),
+         *STAGES["even"], *STAGES["odd"]]
 
 
 def delays_after(clock, events):

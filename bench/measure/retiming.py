@@ -119,8 +119,8 @@ def retiming_figures(waves, nodes, vdd, start, stop, period):
             figures[f"{side}_{stage}_setup_ps"] = float(margins[side].min()) * 1e12
         figures[f"{stage}_setup_ps"] = worst_margin(margins)[1] * 1e12
     for side in SIDES:
-        figures[f"{side}_load_shift_gap_ps"] = load_shift_gap(edges(nodes.shift[side], "rising"),
-                                                              inside(edges(nodes.load[side], "rising"))) * 1e12
+        gap = load_shift_gap(edges(nodes.shift[side], "rising"), inside(edges(nodes.load[side], "rising")))
+        figures[f"{side}_load_shift_gap_ps"] = gap * 1e12
     return figures
 
 
