@@ -824,20 +824,20 @@ Parallel register hold                             211     92      290      174 
 Bit errors in 72                                   0       0       0        0        0       0
 =================================================  ======  ======  =======  =======  ======  ===========
 
-=================================================  ======  ======  =======
-Lane bench, extracted (ps)                         tt      ss_hot  fs_cold
-=================================================  ======  ======  =======
-Odd bit at its latch before the latch closes       412     387     379
-Even bit at its latch before the latch closes      911     870     903
-Odd bit at its deserialiser before the shift       427     405     401
-Even bit at its deserialiser before the shift      499     514     474
-Load edge to the nearest shift edge                110     15      36
-=================================================  ======  ======  =======
+=============================================  ===  ======  =======  ======
+Lane bench, extracted (ps)                     tt   ss_hot  fs_cold  sf_hot
+=============================================  ===  ======  =======  ======
+Odd bit at its latch before the latch closes   412  387     379      456
+Even bit at its latch before the latch closes  911  870     903      912
+Odd bit at its deserialiser before the shift   427  405     401      463
+Even bit at its deserialiser before the shift  499  514     474      543
+Load edge to the nearest shift edge            110  15      36       183
+=============================================  ===  ======  =======  ======
 
 The rx_chain runs were ``signoff sim signoff/dq_slice.toml rx_chain --corner C --at temp=T`` at
 each corner's own temperature, and the row's own run at ss and -40 C. The lane runs at tt and
-ss_hot were of commit b2a5df8 and at fs_cold of commit 8918bd4, whose lane deck and bench are the
-same. The lane bench prints the
+ss_hot were of commit b2a5df8, at fs_cold of commit 8918bd4 and at sf_hot of commit e540059, whose
+lane deck and bench are the same. The lane bench prints the
 same margins for the victim bit (``latch_setup_ps``, ``shift_setup_ps`` and the rest). The
 figures come from wire loads that are estimates (design notes, Clock and retiming wires), not
 from an extracted layout.

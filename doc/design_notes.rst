@@ -1817,28 +1817,34 @@ Each sampler clock and rx_clk4 thus carry 164 fF of wire in a byte of eight bits
 lumped at the nodes. Metal3's 88 mohm/sq puts 22 ohm between the clock split and the farthest bit,
 about 2 ps across the trunk and its share of the pins, which the lumped estimate leaves out.
 
-With the wires the lane bench met every one of its rows at tt, ss_hot and fs_cold. Against the CI
-run of commit 11f260c in the README, the strobe path's extra load moved the trained code down by
-two at each of them, and the eye width stayed within 0.001 UI. The model's strobe path carries the
-same wires, so it still places the samplers where the transistors put them (the sampling errors
-moved by at most 0.001 UI). The wires cost 0.26 to 0.28 pJ/bit. The cal bench at tt gave codes 2
-and 34 around 32 as before, and rx_chain decoded every bit at the five corners and at ss and
--40 C.
+With the wires the lane bench met every one of its rows at tt, ss_hot, fs_cold and sf_hot, with no
+bit error in 127 at the designed lag. Against the CI run of commit 11f260c in the README, the strobe
+path's extra load moved the trained code down by two at each corner, and the eye width at the
+sampler input stayed within 0.001 UI. The model's strobe path carries the same wires, so it still
+places the samplers where the transistors put them (the sampling errors against the model moved by
+at most 0.001 UI). The wires cost 0.26 to 0.30 pJ/bit. The table gives each sampler's decision
+instant from the eye centre and its error against the model. The cal bench at tt gave codes 2 and 34
+around 32 as before, rx_chain decoded every bit at the five corners and at ss and -40 C, and the
+drift bench at ss_hot_low (trained at 1.26 V, the lane at 1.14 V and code 43) made no error in 127
+bits.
 
-==========================================  ==============  ==============  ===============  ==============  ================  ==============
-Lane bench, extracted receiver              tt, 11f260c     tt, wires       ss_hot, 11f260c  ss_hot, wires   fs_cold, 11f260c  fs_cold, wires
-==========================================  ==============  ==============  ===============  ==============  ================  ==============
-PRBS7 bit errors in 127                     0               0               0                0               0                 0
-Strobe code, victim offset code             55, 1           53, 1           27, 1            25, 2           37, 33            35, 33
-Eye width at the sampler input (UI)         0.930           0.930           0.919            0.919           0.894             0.894
-Even, odd sampler from the eye centre (UI)  -0.012, -0.011  -0.025, -0.023  -0.016, -0.051   -0.043, -0.076  -0.054, -0.006    -0.068, -0.019
-Sampling error against the model (UI)       -0.014, -0.015  -0.014, -0.015  -0.034, -0.030   -0.035, -0.030  -0.019, -0.030    -0.020, -0.031
-Energy, whole slice (pJ/bit)                3.66            3.94            3.18             3.44            3.28              3.54
-==========================================  ==============  ==============  ===============  ==============  ================  ==============
+=====================  ===================  ========  ======================  ======================  ===============
+Lane bench, extracted  Strobe, offset code  Eye (UI)  Even, odd sampler (UI)  Against the model (UI)  Energy (pJ/bit)
+=====================  ===================  ========  ======================  ======================  ===============
+tt, 11f260c            55, 1                0.930     -0.012, -0.011          -0.014, -0.015          3.66
+tt, wires              53, 1                0.930     -0.025, -0.023          -0.014, -0.015          3.94
+ss_hot, 11f260c        27, 1                0.919     -0.016, -0.051          -0.034, -0.030          3.18
+ss_hot, wires          25, 2                0.919     -0.043, -0.076          -0.035, -0.030          3.44
+fs_cold, 11f260c       37, 33               0.894     -0.054, -0.006          -0.019, -0.030          3.28
+fs_cold, wires         35, 33               0.894     -0.068, -0.019          -0.020, -0.031          3.54
+sf_hot, 11f260c        24, 2                0.948     +0.030, -0.055          -0.004, -0.011          4.03
+sf_hot, wires          22, 2                0.948     +0.019, -0.066          -0.004, -0.012          4.33
+=====================  ===================  ========  ======================  ======================  ===============
 
 The runs were ``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1`` of commit
-b2a5df8 (tt, ss_hot) and 8918bd4 (fs_cold, the same lane), with rx_afe and rx_vddr extracted,
-while other simulations shared the machine. The model
+b2a5df8 (tt, ss_hot), 8918bd4 (fs_cold) and e540059 (sf_hot), all with the same lane deck and bench,
+with rx_afe and rx_vddr extracted, while other simulations shared the machine. The drift run was
+``signoff sim bench/drift_corners.toml drift --corner ss_hot_low`` of commit e540059. The model
 bench at tt of commit 8918bd4 trained every skew case in at most 2,483 word clocks, with the skew
 sweep's largest distance from the common-eye centre 0.019 UI and no failed training.
 
@@ -1847,8 +1853,16 @@ the parallel load against the shift. rx_clk4 comes from clko through the divider
 against the shift edge with the load on either path. In the CI run clk4 rose 10 to 23 ps before the
 next clke edge at ss_hot (Lane measurement when bits are lost). With the wires it rises 57 to 70 ps
 after that edge, and the deserialisers' load clock comes 15 ps after their shift clock in the lane
-at ss_hot (36 ps at fs_cold) and 40 ps after it in rx_chain. The lane bench's designed lag at ss_hot
-then had to choose between the two word framings, and the bits fit the lag that the search found.
-The parallel register still takes its bits before the shift register's outputs move, with 92 ps of
-hold at ss_hot and 112 ps at ss and -40 C in rx_chain, and 211 ps at tt, where the load comes 114 ps
+at ss_hot, 9 to 22 ps after it in the drift run at ss and 1.14 V and 40 ps after it in rx_chain at
+ss_hot, while at fs_cold it comes 36 ps before it. The lane bench's designed lag at ss_hot then had
+to choose between the two word framings, and the bits fit the lag that the search found. The
+parallel register still takes its bits before the shift register's outputs move, with 92 ps of hold
+at ss_hot and 112 ps at ss and -40 C in rx_chain, and 211 ps at tt, where the load comes 114 ps
 before the shift. No buffer was resized.
+
+Note that the order of the two edges is not held over the corners. The load comes before the shift
+at tt, fs_cold and sf_hot and after it at ss, and at ss_hot it sits within tens of ps of it, so a
+supply or temperature change in mission can move the load across the shift. Each word then slips by
+one bit of each deserialiser against the alignment that training found. Holding the load clock half
+a strobe period from the shift clock at every corner (for instance by taking rx_clk4's edge on
+clke's falling edge in rx_deser4) would remove the ambiguity, and has not been done.
