@@ -11,9 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, align, crossings, interleave_words, read_wrdata,  # noqa: E402
                      sample_at_edges)
+from measure.retiming import RetimingNodes, load_margins, retiming_figures  # noqa: E402
 
 UI = 500e-12
 CLK4_PERIOD = 8 * UI
+STROBE_PERIOD = 2 * UI
 
 # One period of the bits at the sampler inputs
 PATTERN = (1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 0, 1, 1, 0)
@@ -23,6 +25,11 @@ SETTLED = 12e-9
 LEAST_BITS = 48
 
 WORDS = ["v(qe3)", "v(qe2)", "v(qe1)", "v(qe0)", "v(qo3)", "v(qo2)", "v(qo1)", "v(qo0)"]
+NODES = RetimingNodes.of("xretime")
+STAGES = {side: [f"v(xretime.{deser}.shift{stage})" for stage in range(1, 5)]
+          for side, deser in (("even", "xde"), ("odd", "xdo"))}
+NAMES = ["v(strobe)", "v(clke)", "v(clko)", "v(clk4)", *WORDS, *NODES.names(),
+         *STAGES["even"], *STAGES["odd"]]
 
 
 def delays_after(clock, events):
@@ -57,7 +64,7 @@ def chain_figures(waves, vdd):
     late = {}
     for side, clock in (("even", "v(clke)"), ("odd", "v(clko)")):
         edges = crossings(t, waves.vector(clock), vdd / 2, "rising")
-        output = crossings(t, waves.vector("v(se)" if side == "even" else "v(so)"), vdd / 2, "both")
+        output = crossings(t, waves.vector(NODES.sampler[side]), vdd / 2, "both")
         late[side] = delays_after(edges[edges > SETTLED - 2 * UI], output[output > SETTLED])
         figures[f"{side}_decision_ps"] = float(late[side].max()) * 1e12
     figures["decision_ps"] = max(figures["even_decision_ps"], figures["odd_decision_ps"])
@@ -65,6 +72,16 @@ def chain_figures(waves, vdd):
     strobe = crossings(t, waves.vector("v(strobe)"), vdd / 2, "rising")
     clke = crossings(t, waves.vector("v(clke)"), vdd / 2, "rising")
     figures["clke_delay_ps"] = float(np.median(delays_after(strobe, clke[clke > SETTLED]))) * 1e12
+    stop = t[-1] - 1.5 * STROBE_PERIOD
+    figures.update(retiming_figures(waves, NODES, vdd, SETTLED, stop, STROBE_PERIOD))
+
+    # parallel register against the shift register's outputs
+    for side in ("even", "odd"):
+        loads = crossings(t, waves.vector(NODES.load[side]), vdd / 2, "rising")
+        outputs = np.concatenate([crossings(t, waves.vector(name), vdd / 2, "both") for name in STAGES[side]])
+        setup, hold = load_margins(loads[(loads > SETTLED) & (loads < stop)], outputs)
+        figures[f"{side}_load_setup_ps"] = setup * 1e12
+        figures[f"{side}_load_hold_ps"] = hold * 1e12
     return figures
 
 
@@ -74,8 +91,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
         raise MeasureError(f"not started by signoff: {error}") from None
-    waves = read_wrdata(folder / "rx_chain.txt",
-                        names=["v(strobe)", "v(clke)", "v(clko)", "v(clk4)", "v(se)", "v(so)", *WORDS])
+    waves = read_wrdata(folder / "rx_chain.txt", names=NAMES)
     for name, value in chain_figures(waves, vdd).items():
         print(f"{name} = {value:.6g}")
 

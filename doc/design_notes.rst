@@ -2121,3 +2121,99 @@ carried its 127 bits without error with an eye 0.93 UI wide, and vref stayed wit
 0.6 V. The slice's energy rose from 3.66 to 3.79 pJ/bit (limit 12), about what the buffer's
 205 uA from vdd adds. The run took 719 CPU seconds on a shared machine. The model bench at tt on
 the same commit trained all eight bits. The lane and model benches ran at tt only.
+
+Clock and retiming wires
+------------------------
+
+The sampler clocks clke and clko, rx_clk4 and each bit's retiming nets carried no wire
+capacitance in the lane, the drift and cal benches or the strobe characterisation, although
+clk_div's output buffer was sized for 500 um of wire and the deserialiser outputs for 25 fF.
+rx_chain hung lumped capacitors of its own on the clocks (390, 310 and 164 fF), and four benches
+each carried a private copy of another bit's clock load. The wires now sit in the parents that
+wire the leaves, and every bench takes them from there.
+
+================  ===================================================================  ===========================
+Parent            Holds                                                                Used by
+================  ===================================================================  ===========================
+dqs_clocks        rx_ckdist, clk_div and the trunks of clke, clko and rx_clk4          dqs_rx, char_strobe, rx_chain
+dq_rx_sample      both samplers and retiming latches with the bit's own wires          dq_rx_retime, dq_rx_clock_load
+dq_rx_retime      dq_rx_sample, both deserialisers and their output wires              dq_rx, rx_chain
+dq_rx_clock_load  dq_rx_sample and the deserialisers' clock buffers, as a bit's load   dq_rx_load, char_strobe, rx_chain
+dq_rx_load        rx_afe and dq_rx_clock_load, as another bit on VDDR and the clocks   lane, drift, cal
+================  ===================================================================  ===========================
+
+The byte's nine bumps (eight DQ bits and the strobe) sit at a 55 um pitch, as an interposer's
+micro-bumps in two staggered rows do, and each receiver is placed in its own 55 um lane behind its
+bump (Drawn receiver), so the byte spans about 500 um. The strobe's lane is in the middle. Its
+clock split drives three trunks that run the byte's length on Metal3, and each bit takes a short
+Metal2 branch into its lane. We took the capacitance per um from the kit's Magic extraction rules
+for a 1 um track over Metal2 that covers half of it, with neighbours 1 um away on both sides:
+39.6 aF/um of area (67.2 aF/um2 to Metal2, 12.0 to the substrate), 80.9 aF/um of fringe on two
+edges, and 78.9 aF/um of sidewall (37.7/(s - 0.045) aF/um a side at s = 1 um), about 0.2 fF/um.
+Metal2 comes out alike, so every wire below is taken at 0.2 fF/um.
+
+=================================  ================  ===========================  =======
+Net                                Parent            Length                       C (fF)
+=================================  ================  ===========================  =======
+clke, clko, rx_clk4 trunk, each    dqs_clocks        500 um, Metal3               100
+Delay line to the clock split      dqs_clocks        50 um, Metal2                10
+clke, clko, rx_clk4 branch, each   dq_rx_sample      40 um, Metal2                8
+rxp, rxn                           dq_rx_sample      80 um, Metal2                15
+se, so                             dq_rx_sample      20 um, Metal2                4
+latched_even, latched_odd          dq_rx_sample      20 um, Metal2                4
+qe3 to qo0                         dq_rx_retime      110 um, Metal2, a flip-flop  25
+=================================  ================  ===========================  =======
+
+Each sampler clock and rx_clk4 thus carry 164 fF of wire in a byte of eight bits. The capacitors are
+lumped at the nodes. Metal3's 88 mohm/sq puts 22 ohm between the clock split and the farthest bit,
+about 2 ps across the trunk and its share of the pins, which the lumped estimate leaves out.
+
+With the wires the lane bench met every one of its rows at tt, ss_hot, fs_cold and sf_hot, with no
+bit error in 127 at the designed lag. Against the CI run of commit 11f260c in the README, the strobe
+path's extra load moved the trained code down by two at each corner, and the eye width at the
+sampler input stayed within 0.001 UI. The model's strobe path carries the same wires, so it still
+places the samplers where the transistors put them (the sampling errors against the model moved by
+at most 0.001 UI). The wires cost 0.26 to 0.30 pJ/bit. The table gives each sampler's decision
+instant from the eye centre and its error against the model. The cal bench at tt gave codes 2 and 34
+around 32 as before, rx_chain decoded every bit at the five corners and at ss and -40 C, and the
+drift bench at ss_hot_low (trained at 1.26 V, the lane at 1.14 V and code 43) made no error in 127
+bits.
+
+=====================  ===================  ========  ======================  ======================  ===============
+Lane bench, extracted  Strobe, offset code  Eye (UI)  Even, odd sampler (UI)  Against the model (UI)  Energy (pJ/bit)
+=====================  ===================  ========  ======================  ======================  ===============
+tt, 11f260c            55, 1                0.930     -0.012, -0.011          -0.014, -0.015          3.66
+tt, wires              53, 1                0.930     -0.025, -0.023          -0.014, -0.015          3.94
+ss_hot, 11f260c        27, 1                0.919     -0.016, -0.051          -0.034, -0.030          3.18
+ss_hot, wires          25, 2                0.919     -0.043, -0.076          -0.035, -0.030          3.44
+fs_cold, 11f260c       37, 33               0.894     -0.054, -0.006          -0.019, -0.030          3.28
+fs_cold, wires         35, 33               0.894     -0.068, -0.019          -0.020, -0.031          3.54
+sf_hot, 11f260c        24, 2                0.948     +0.030, -0.055          -0.004, -0.011          4.03
+sf_hot, wires          22, 2                0.948     +0.019, -0.066          -0.004, -0.012          4.33
+=====================  ===================  ========  ======================  ======================  ===============
+
+The runs were ``signoff sim signoff/dq_slice.toml lane --corner C --samples 0 -j 1`` of commit
+b2a5df8 (tt, ss_hot), 8918bd4 (fs_cold) and e540059 (sf_hot), all with the same lane deck and bench,
+with rx_afe and rx_vddr extracted, while other simulations shared the machine. The drift run was
+``signoff sim bench/drift_corners.toml drift --corner ss_hot_low`` of commit e540059. The model
+bench at tt of commit 8918bd4 trained every skew case in at most 2,483 word clocks, with the skew
+sweep's largest distance from the common-eye centre 0.019 UI and no failed training.
+
+The retiming margins all stay positive (datasheet, Retiming). The one that the wires move most is
+the parallel load against the shift. rx_clk4 comes from clko through the divider, so its edge moves
+against the shift edge with the load on either path. In the CI run clk4 rose 10 to 23 ps before the
+next clke edge at ss_hot (Lane measurement when bits are lost). With the wires it rises 57 to 70 ps
+after that edge, and the deserialisers' load clock comes 15 ps after their shift clock in the lane
+at ss_hot, 9 to 22 ps after it in the drift run at ss and 1.14 V and 40 ps after it in rx_chain at
+ss_hot, while at fs_cold it comes 36 ps before it. The lane bench's designed lag at ss_hot then had
+to choose between the two word framings, and the bits fit the lag that the search found. The
+parallel register still takes its bits before the shift register's outputs move, with 92 ps of hold
+at ss_hot and 112 ps at ss and -40 C in rx_chain, and 211 ps at tt, where the load comes 114 ps
+before the shift. No buffer was resized.
+
+Note that the order of the two edges is not held over the corners. The load comes before the shift
+at tt, fs_cold and sf_hot and after it at ss, and at ss_hot it sits within tens of ps of it, so a
+supply or temperature change in mission can move the load across the shift. Each word then slips by
+one bit of each deserialiser against the alignment that training found. Holding the load clock half
+a strobe period from the shift clock at every corner (for instance by taking rx_clk4's edge on
+clke's falling edge in rx_deser4) would remove the ambiguity, and has not been done.
