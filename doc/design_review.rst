@@ -293,7 +293,13 @@ stands in ``signoff/pending`` as an open item of the project's own.
        reaches the deserialiser 84 ps before its shift at ss_hot.
      - Breaks the retiming margins on silicon, unverified
      - Estimated wire loads for the byte's span in the parents that wire the leaves.
-     - Not covered yet (``review_v2_byte_wires``).
+     - The byte's nine bumps at a 55 um pitch give 500 um trunks of Metal3 (100 fF each on
+       clke, clko and rx_clk4) and Metal2 branches, retiming and output wires, all in the
+       parents (``dqs_clocks``, ``dq_rx_sample``, ``dq_rx_retime``, ``dq_rx_clock_load``,
+       ``dq_rx_load``) that the lane, the drift and cal benches, the strobe characterisation
+       and rx_chain include. rx_chain at the five corners and at ss and -40 C, and the lane at
+       every corner in CI, print the latch and deserialiser setup margins and the parallel
+       load against the shift (design notes, Clock and retiming wires; datasheet, Retiming).
    * - V3
      - At tt the lane's delay-line output was 12.2 to 12.5 ps and its sampler clocks 13.1 to
        13.8 ps behind a run at trtol 0.5 and 2.5 ps, while data moved 1.3 ps. trtol 10 had been
@@ -312,14 +318,25 @@ stands in ``signoff/pending`` as an open item of the project's own.
        integration in the receiver characterisation may hide real ringing.
      - Breaks the receiver on silicon if the loop rings, unverified
      - A loop-gain bench and a supply-step run in idle, toggling and calibration.
-     - Not covered yet (``review_v4_vddr_loop``).
+     - The loop bench (double injection at the error amplifier's input) holds phase margin in
+       idle, toggling and calibration to at least 45 degrees and VDDR and the replica threshold
+       to 3 mV for a 50 mV VDD step, at every corner. With XRZ at 50 strips the toggling byte
+       left 20 to 24 degrees, so XRZ is now 18 strips. The calibration ringing was rerun with
+       trap at 100 and 20 ps: it is the eight receivers at their trip flipping together, the
+       same with gear and trap, neither loop ringing nor the integrator (design notes, VDDR
+       loop margins with the byte toggling, and Calibrating receivers moving VDDR at
+       ff_cold).
    * - V5
      - The reduction joins each rsil chain into one strip with one pair of heads, so XRREF
        falls 4.4 % and every DAC step is 4.6 % above the drawn one, and the rsil body
        capacitance is star-meshed away. The schematic makes the same error.
      - Moves the trim's step and range
      - Strips kept as drawn, XRREF as 25 units in the schematic, body capacitance kept.
-     - Not covered yet (``review_v5_reduced_netlist``).
+     - The reduction keeps every rsil strip as drawn and puts each body's capacitance on its
+       strip's ends, leaving the part to the substrate to the kit's own rsil, and its tests
+       carry a chain of three strips with known answers. The schematic draws XRREF as 25 and
+       XRZ as 18 strips. The rx bench's DAC step came out 2.00 to 2.26 mV on the corrected
+       netlists (design notes, Resistor heads and bodies in the reduced netlist).
    * - V6
      - The PRBS7 checker passes a pin stuck low, and a pin low from the start ends training at
        ALIGN by time-out.
@@ -350,7 +367,12 @@ stands in ``signoff/pending`` as an open item of the project's own.
      - While eight bits trim, vref moves 22 mV at tt, 48 mV at ff_cold and 42 mV at sf_hot.
      - Disturbs a neighbouring byte
      - Matched DAC halves or a byte-local buffer, and a row on vref's shift.
-     - Not covered yet (``review_v10_vref_shift``). The rx bench prints the shift.
+     - A calibration buffer in rx_vddr drives the calibration switches' node, vcal, so vref
+       feeds only gates. The row ``rx_vref_cal_shift`` holds the rx bench's shift to 2 mV at
+       every corner (under 1 uV in the helper runs and in the 20 mismatch samples at tt), and
+       ``cal_buffer_phase_margin`` the buffer's loop to 45 degrees. Matched halves alone were
+       ruled out because the random residue (5.0 +-1.9 uA a receiver) would still move vref
+       about 11 mV (design notes, DAC residue moved the shared reference during calibration). The cal bench ran at ff_cold and sf_hot.
    * - V11
      - At tt, 1.26 V and -40 C the model and lane benches stopped in the receiver
        characterisation ("still moving by 3.76 mV at the end of the run"), because the eight
@@ -377,7 +399,14 @@ stands in ``signoff/pending`` as an open item of the project's own.
      - Unknown margin against a weak driver or bump
      - A bench of pulse amplitude against width at five corners, a row, and a term in the
        model.
-     - Not covered yet (``review_v13_sensitivity``).
+     - Partly. The rx bench sweeps pulse amplitude against width at every corner and the row
+       ``rx_sensitivity`` holds the 1 UI figure to 150 mV, which it misses at four corners
+       (200, 262.5, 175 and 212.5 mV at tt, ss_hot, fs_cold and sf_hot). The model takes a dead
+       time and an area past the threshold from the characterisation. The first stage
+       swallows the pulse and is not mended yet, and 4.6 uA a receiver flows from VDD at
+       sf_hot through the splitter's VDD inverters (``rx_sensitivity`` and
+       ``review_v13_sensitivity`` in ``signoff/pending``; design notes, Narrow pulses
+       swallowed in the receiver's first stage).
    * - V14
      - With bits dropped at the receiver the eye between crossings read 0.31 UI where no phase
        decodes, a late edge stopped the bench with every row not measured, and the search over
@@ -412,7 +441,9 @@ stands in ``signoff/pending`` as an open item of the project's own.
        48 mV.
      - Breaks the other byte's margin during a retrain
      - Calibration moves vref by at most one DAC step, V10's row.
-     - Not covered yet (``review_w4_shared_vref``).
+     - V10's calibration buffer and row. The buffer's offset (within 1.7 mV at the corners,
+       -2.5 to +1.9 mV in the mismatch samples) goes into the trimmed threshold, which
+       ``rx_trimmed`` holds to 15 mV.
    * - W5
      - The CPU paragraph left out the plan's own new work (about 13,300 s).
      - Blocks landing on a 2-core machine
