@@ -10,7 +10,7 @@ CROSSED ?= ss_cold ff_hot tt_rc_wcs tt_rc_bcs
 
 export TMPDIR ?= /tmp
 
-.PHONY: all setup lane lane-reference code-sweep rx rx-mismatch droop dly cal model logic logic-build logic-unit reset flow rtl-check training-trace crossed drift test unit signoff lock plots eye-plots margin-plot layout extracted layout-plot clean
+.PHONY: all setup lane lane-reference code-sweep rx rx-mismatch droop loop cal-buffer rx-chain dly cal model logic logic-build logic-unit reset flow rtl-check training-trace crossed drift test unit signoff lock plots eye-plots margin-plot layout extracted layout-plot clean
 
 all: test
 
@@ -62,6 +62,17 @@ droop: setup extracted
 
 dly: setup extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml dly --corner $(CORNER)
+
+loop: setup extracted
+	$(SIGNOFF) sim signoff/dq_slice.toml loop --corner $(CORNER)
+
+cal-buffer: setup extracted
+	$(SIGNOFF) sim signoff/dq_slice.toml cal_buffer --corner $(CORNER)
+
+# rx_chain at ss and -40 C is the row rx_chain_bits_ss_cold; this runs it at the corner's own
+# temperature
+rx-chain: setup extracted
+	$(SIGNOFF) sim signoff/dq_slice.toml rx_chain --corner $(CORNER)
 
 cal: setup extracted
 	$(SIGNOFF) sim signoff/dq_slice.toml cal --corner $(CORNER)

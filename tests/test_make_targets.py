@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Targets that simulate through signoff/dq_slice.toml or bench/crossed_corners.toml, which name the
 # drawn blocks' extraction
-BENCH_TARGETS = ("lane", "model", "rx", "rx-mismatch", "droop", "dly", "cal", "code-sweep", "logic",
+BENCH_TARGETS = ("lane", "model", "rx", "rx-mismatch", "droop", "loop", "cal-buffer", "rx-chain", "dly", "cal", "code-sweep", "logic",
                  "reset", "flow", "crossed", "lane-reference")
 
 
