@@ -2212,8 +2212,13 @@ at ss_hot and 112 ps at ss and -40 C in rx_chain, and 211 ps at tt, where the lo
 before the shift. No buffer was resized.
 
 Note that the order of the two edges is not held over the corners. The load comes before the shift
-at tt, fs_cold and sf_hot and after it at ss, and at ss_hot it sits within tens of ps of it, so a
-supply or temperature change in mission can move the load across the shift. Each word then slips by
-one bit of each deserialiser against the alignment that training found. Holding the load clock half
-a strobe period from the shift clock at every corner (for instance by taking rx_clk4's edge on
-clke's falling edge in rx_deser4) would remove the ambiguity, and has not been done.
+at tt, fs_cold and sf_hot and after it at ss, but which bits a word holds does not follow that
+order. The parallel register takes the shift register's outputs as they were before the shift edge
+as long as the load comes earlier than the shift register's clock-to-output delay less the
+register's hold, and the 92 ps of hold at ss_hot (the latest load of the five corners, since the
+load's path through the divider is the longer one) is the margin that a supply or temperature
+change in mission must not use up. A word would slip by one bit of each deserialiser only past it.
+The load edge sits about 400 ps from the centre of its window, so taking the divider's clock from
+clke in place of clko (load edge about 400 to 500 ps after the shift at every corner) would centre
+it. That moves the word framing that the model, the characterisation and the lane's designed lag
+assume, and has not been done.
