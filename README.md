@@ -305,6 +305,9 @@ on the pending list, `signoff/pending`.
 | `make training-trace` | Remakes `doc/training_trace.png` from the logic bench's pass maps. |
 | `make rx-mismatch CORNER=fs_cold` | The rx bench at one corner with the 20 mismatch samples of its rows moved there from tt, two runs at a time; results in `doc/rx_trim_mismatch.rst`. |
 | `make droop CORNER=ss_hot` | VDDR droop with nine receivers, all bits falling together and the byte going from idle to toggling (row `rx_vddr_droop`, ss_hot and fs_cold). |
+| `make loop CORNER=ff_cold` | The VDDR loop's gain by double injection at the error amplifier's input in idle, toggling and calibration, its supply rejection, a 50 mV VDD step and the byte starting to toggle with a 100 uA step (rows `vddr_loop_margin_*` and `vddr_supply_step*`). |
+| `make cal-buffer CORNER=tt` | The calibration buffer's loop gain and its offset from vref, with eight receivers calibrating at full code and idle (row `cal_buffer_phase_margin`). |
+| `make rx-chain CORNER=ss_hot` | Samplers, retiming latches and deserialisers on the strobe's clocks with the byte's clock wires, 20 mV input, printing bit errors and the retiming margins at the corner's own temperature (the row `rx_chain_bits_ss_cold` runs it at ss and -40 C). |
 | `make crossed BENCH=dly` | One bench (`dly`, `tx`, `rx_chain`, `rx` or `lane`) at the crossed corners of `bench/crossed_corners.toml`, outside CI; results in `doc/crossed_corners.rst`. |
 | `make drift` | Trains the logic on the model at one end of the supply range and runs the transistor lane at the other, at ss and sf at 125 C with the strobe at the highest code that training can choose, two corners at a time, outside CI; results in `doc/strobe_drift.rst`. |
 | `make plots` | Remakes the PNGs in `doc/`. `make eye-plots` and `make margin-plot` take the lane bench's folders at tt and ss_hot from the last `make signoff` (or `LANE_RUN=...`), and `make layout-plot` remakes `doc/layout.png` alone. |
@@ -315,7 +318,7 @@ on the pending list, `signoff/pending`.
 |---|---|
 | `spice/` | One leaf block a file, and the parents that only wire leaves with their estimated wire loads (`dq_tx`, `dqs_tx`, `tx_serialiser`, `dq_rx`, `dq_rx_retime`, `dq_rx_sample`, `dqs_rx`, `dqs_clocks`, and `dq_rx_load` and `dq_rx_clock_load` for the byte's other bits) |
 | `channel/` | The coupled interposer model with its pads |
-| `bench/` | The decks of every bench (`lane.sp`, `char_*.sp`, `rx_*.sp`, `tx.sp`, `rx_chain.sp` and the rest), the scripts that run them (`lane.py` for the model and lane benches, `characterise.py`, `rx.py`, `dly.py`, `cal.py`, `cal_buffer.py`, `droop.py`, `logic.py`, `reset.py`), all their measurement code in `measure/`, and the crossed-corner and drift configurations |
+| `bench/` | The decks of every bench (`lane.sp`, `char_*.sp`, `rx_*.sp`, `tx.sp`, `rx_chain.sp` and the rest), the scripts that run them (`lane.py` for the model and lane benches, `characterise.py`, `rx.py`, `dly.py`, `cal.py`, `cal_buffer.py`, `droop.py`, `loop.py`, `logic.py`, `reset.py`), all their measurement code in `measure/`, and the crossed-corner and drift configurations |
 | `layout/` | The layout script of the drawn receiver, the extraction configuration and the netlist reduction |
 | `signoff/` | `dq_slice.toml`, `rx_layout.toml` (the drawn receiver: DRC, LVS, extraction and its threshold row), the copy of the locked limits, and `pending` |
 | `rtl/` | The byte logic in SystemVerilog, one module a file (`files.f` lists them), described in `doc/logic.rst` |
