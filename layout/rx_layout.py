@@ -544,8 +544,10 @@ def draw_rx_vddr(layout):
     block = Block(layout, "rx_vddr")
     P, N = "pmos", "nmos"
 
-    # decoupling grid: two columns of 70 um caps, a channel of links, a third column
+    # decoupling grid: two columns of 70 um caps over the devices, a channel of links, a third
+    # column, and more columns of VDDR decoupling to the left of the first
     pitch = 71.2
+    decap_columns_left = 5
     height = 216.0
 
     # device rows from the top edge: rail, channel side, left x, devices (name kind w l ng gate even odd);
@@ -589,7 +591,7 @@ def draw_rx_vddr(layout):
             ("XMA1", N, 10.0, 2.0, 2, "vlt", "tail", "mir"),
             ("dummy", N, 5.0, 2.0, 1),
             ("XMT", N, 20.0, 0.5, 20, "tailg", "vss", "tail"),
-            ("XMBL", N, 5.0, 0.5, 5, "bleedg", "vss", "vddr"),
+            ("XMBL", N, 15.0, 0.5, 5, "bleedg", "vss", "vddr"),
             ("XMV1", N, 4.0, 1.0, 2, "vref_r", "vtail", "vmir"),
             ("XMV2", N, 4.0, 1.0, 2, "vref", "vtail", "pref"),
             ("XMW1", N, 4.0, 1.0, 2, "nref", "ntail", "nmir"),
@@ -724,14 +726,14 @@ def draw_rx_vddr(layout):
     # segments' own boxes sit 0.14 um apart at this pitch (EXTB.b).
     segment = {"w": "0.5u", "l": "28u", "SegmentConnection": "Serial", "SegmentSpacing": "1u"}
     base = resistor_top - 28.33
-    x_ref = 64.0
+    x_ref = 30.0
     block.pcell("rsil", dict(segment, NumberOfSegments="25"), x_ref, base)
     extblock = block.layout.layer(111, 0)
     block.cell.shapes(extblock).insert(pya.DBox(x_ref - 0.18, base - 0.53, x_ref + 24.68, base + 28.53))
     block.box("Metal1", x_ref + 0.02, base - 0.33, x_ref + 0.48, rail_y[3] + rail_width / 2)
     pins.append((x_ref + 24.25, base + 28.33, "vref_r", 2))
     x_z = x_ref + 27.0
-    z_segments = 18
+    z_segments = 54
     block.pcell("rsil", dict(segment, NumberOfSegments=str(z_segments)), x_z, base + 28.0, mirror=True)
     block.cell.shapes(extblock).insert(pya.DBox(x_z - 0.18, base - 0.53, x_z + z_segments - 0.32, base + 28.53))
     pins.append((x_z + 0.25, base + 28.33, "pg", 2))
@@ -790,10 +792,8 @@ def draw_rx_vddr(layout):
         block.pcell("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"}, x, y)
         return pya.DBox(x, y, x + w, y + l)
 
-    vddr_caps = []
-    for column in range(2):
-        for r in range(3):
-            vddr_caps.append(cap(70, 70, 0.6 + pitch * column, height - 0.6 - 70 - pitch * r))
+    vddr_rows = [[cap(70, 70, 0.6 + pitch * column, height - 0.6 - 70 - pitch * r)
+                  for column in range(-decap_columns_left, 2)] for r in range(3)]
     cd7 = cap(70, 70, x3 + 0.6, 0.6)
     cvc = cap(70, 48, x3 + 0.6, height - 143.2)
     xcc = cap(20, 20, x3 + 0.6, cvc.top + 2.2)
@@ -812,11 +812,10 @@ def draw_rx_vddr(layout):
         x1 = max(x, box.center().x)
         block.box("TopMetal1", x0, y - width_tm / 2, x1, y + width_tm / 2)
 
-    # vddr tops: rows of bridges across both columns and the link channel
-    for r in range(3):
-        left_cap, right_cap = vddr_caps[r], vddr_caps[3 + r]
-        y = right_cap.center().y
-        top_strap(left_cap, link_x["vddr"], y, 10.0)
+    # vddr tops: rows of bridges across the columns and the link channel
+    for row in vddr_rows:
+        y = row[-1].center().y
+        top_strap(row[0], link_x["vddr"], y, 10.0)
         island("vddr", link_x["vddr"], y)
     top_strap(cd7, link_x["vddr"], cd7.center().y, 10.0)
 

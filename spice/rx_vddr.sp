@@ -76,8 +76,8 @@ XMA3 mir mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4  $ twice the pass device's 
 XMA4 pg mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4
 
 * lead-lag load on the pass gate: low resistance above a few MHz keeps the gate pole far above crossover
-* XRZ is 18 strips of 28 um as drawn (about 7,110 ohm at tt); 50 strips left 20 to 24 deg of
-* phase margin with the byte toggling, from the pass gate's pole near 50 MHz
+* XRZ is 54 strips of 28 um as drawn (about 21 kohm at tt), for the mid-band gain that holds the
+* toggling byte's droop. The decap is large enough that the crossover stays below the pass gate's pole.
 XRZ1 pg rz1 vss rsil w=0.5u l=28u
 XRZ2 rz1 rz2 vss rsil w=0.5u l=28u
 XRZ3 rz2 rz3 vss rsil w=0.5u l=28u
@@ -95,7 +95,43 @@ XRZ14 rz13 rz14 vss rsil w=0.5u l=28u
 XRZ15 rz14 rz15 vss rsil w=0.5u l=28u
 XRZ16 rz15 rz16 vss rsil w=0.5u l=28u
 XRZ17 rz16 rz17 vss rsil w=0.5u l=28u
-XRZ18 rz17 pgz vss rsil w=0.5u l=28u
+XRZ18 rz17 rz18 vss rsil w=0.5u l=28u
+XRZ19 rz18 rz19 vss rsil w=0.5u l=28u
+XRZ20 rz19 rz20 vss rsil w=0.5u l=28u
+XRZ21 rz20 rz21 vss rsil w=0.5u l=28u
+XRZ22 rz21 rz22 vss rsil w=0.5u l=28u
+XRZ23 rz22 rz23 vss rsil w=0.5u l=28u
+XRZ24 rz23 rz24 vss rsil w=0.5u l=28u
+XRZ25 rz24 rz25 vss rsil w=0.5u l=28u
+XRZ26 rz25 rz26 vss rsil w=0.5u l=28u
+XRZ27 rz26 rz27 vss rsil w=0.5u l=28u
+XRZ28 rz27 rz28 vss rsil w=0.5u l=28u
+XRZ29 rz28 rz29 vss rsil w=0.5u l=28u
+XRZ30 rz29 rz30 vss rsil w=0.5u l=28u
+XRZ31 rz30 rz31 vss rsil w=0.5u l=28u
+XRZ32 rz31 rz32 vss rsil w=0.5u l=28u
+XRZ33 rz32 rz33 vss rsil w=0.5u l=28u
+XRZ34 rz33 rz34 vss rsil w=0.5u l=28u
+XRZ35 rz34 rz35 vss rsil w=0.5u l=28u
+XRZ36 rz35 rz36 vss rsil w=0.5u l=28u
+XRZ37 rz36 rz37 vss rsil w=0.5u l=28u
+XRZ38 rz37 rz38 vss rsil w=0.5u l=28u
+XRZ39 rz38 rz39 vss rsil w=0.5u l=28u
+XRZ40 rz39 rz40 vss rsil w=0.5u l=28u
+XRZ41 rz40 rz41 vss rsil w=0.5u l=28u
+XRZ42 rz41 rz42 vss rsil w=0.5u l=28u
+XRZ43 rz42 rz43 vss rsil w=0.5u l=28u
+XRZ44 rz43 rz44 vss rsil w=0.5u l=28u
+XRZ45 rz44 rz45 vss rsil w=0.5u l=28u
+XRZ46 rz45 rz46 vss rsil w=0.5u l=28u
+XRZ47 rz46 rz47 vss rsil w=0.5u l=28u
+XRZ48 rz47 rz48 vss rsil w=0.5u l=28u
+XRZ49 rz48 rz49 vss rsil w=0.5u l=28u
+XRZ50 rz49 rz50 vss rsil w=0.5u l=28u
+XRZ51 rz50 rz51 vss rsil w=0.5u l=28u
+XRZ52 rz51 rz52 vss rsil w=0.5u l=28u
+XRZ53 rz52 rz53 vss rsil w=0.5u l=28u
+XRZ54 rz53 pgz vss rsil w=0.5u l=28u
 XCZ pgz vdd cap_cmim w=40u l=40u
 
 * loop off when en is low
@@ -105,7 +141,7 @@ XMOFF pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMPASS vddr pg vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12  $ 30 mV dropout at about 600 uA, above the byte's 470 uA
 
 * minimum load keeps pass gm and the crossover up while the byte is idle
-XMBL vddr bleedg vss vss sg13_lv_nmos w=5u l=0.5u ng=5  $ 50 uA, with the 150 uA of the pull-up bias
+XMBL vddr bleedg vss vss sg13_lv_nmos w=15u l=0.5u ng=5  $ 150 uA, with the 150 uA of the pull-up bias
 XMBLG ibias en bleedg vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMBLS bleedg enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
@@ -127,7 +163,7 @@ XMCOFF cg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XCVC vcal vss cap_cmim w=70u l=48u
 XCVR1 vref vss cap_cmim w=70u l=25u
 
-* decoupling, 51 pF of MIM over the receivers
+* decoupling, 160 pF of MIM, seven caps over the devices and fifteen beside them
 XCD1 vddr vss cap_cmim w=70u l=70u
 XCD2 vddr vss cap_cmim w=70u l=70u
 XCD3 vddr vss cap_cmim w=70u l=70u
@@ -135,5 +171,20 @@ XCD4 vddr vss cap_cmim w=70u l=70u
 XCD5 vddr vss cap_cmim w=70u l=70u
 XCD6 vddr vss cap_cmim w=70u l=70u
 XCD7 vddr vss cap_cmim w=70u l=70u
+XCD8 vddr vss cap_cmim w=70u l=70u
+XCD9 vddr vss cap_cmim w=70u l=70u
+XCD10 vddr vss cap_cmim w=70u l=70u
+XCD11 vddr vss cap_cmim w=70u l=70u
+XCD12 vddr vss cap_cmim w=70u l=70u
+XCD13 vddr vss cap_cmim w=70u l=70u
+XCD14 vddr vss cap_cmim w=70u l=70u
+XCD15 vddr vss cap_cmim w=70u l=70u
+XCD16 vddr vss cap_cmim w=70u l=70u
+XCD17 vddr vss cap_cmim w=70u l=70u
+XCD18 vddr vss cap_cmim w=70u l=70u
+XCD19 vddr vss cap_cmim w=70u l=70u
+XCD20 vddr vss cap_cmim w=70u l=70u
+XCD21 vddr vss cap_cmim w=70u l=70u
+XCD22 vddr vss cap_cmim w=70u l=70u
 
 .ends rx_vddr
