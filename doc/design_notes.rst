@@ -2217,3 +2217,58 @@ supply or temperature change in mission can move the load across the shift. Each
 one bit of each deserialiser against the alignment that training found. Holding the load clock half
 a strobe period from the shift clock at every corner (for instance by taking rx_clk4's edge on
 clke's falling edge in rx_deser4) would remove the ambiguity, and has not been done.
+
+VDDR dip with every bit toggling 1010
+-------------------------------------
+
+With every bit toggling 1010 and the 100 uA step at once, the loop bench showed VDDR dipping 40 to
+66 mV below its rest value over the five corners (commit 9afa17f), against the 30 mV of the droop
+budget, which the row ``vddr_toggle_droop`` now holds at every corner. The byte's step is about
+500 uA at ss_hot and 560 uA at ff_cold. Two parts add up in the dip, since it is taken from VDDR at
+rest. The first is the load regulation. An operating point at ss_hot (the loop bench's deck,
+schematic) put VDDR 15 mV lower with 500 uA more load, with the pass gate moved by 157 mV and VLT
+9.5 mV below vref, so the amplifier gives a gain of only about 17 there. The second is the
+transient, set by the decap and by the mid-band gain of the pass gate's load (XRZ), because the
+crossover cannot rise past the pass gate's pole.
+
+We tried each candidate in the loop bench at ss_hot, the corner with the largest dip, on the
+schematics of rx_vddr and rx_afe from a scratch configuration (commit 9151eed with the change
+applied, one run each with ``--schematic``). Each change is from the block as it was, with 51 pF
+of decap, XRZ of 18 strips, XCZ of 40 um and a 50 uA bleed, which gave 65.8 mV there (extracted,
+commit a956f2c).
+
+===============================================  ========  =================  ==============
+Change, loop bench at ss_hot, schematic          Dip (mV)  Toggling PM (deg)  End shift (mV)
+===============================================  ========  =================  ==============
+XCZ 70 um (lead-lag zero from 9 to 3 MHz)        68.5      61.1               45.8
+102 pF, XRZ 36                                   42.1      57.0               28.0
+102 pF, XRZ 36, 400 uA amplifier tail            40.2      54.2               26.5
+102 pF, XRZ 36, mirror load 32u/0.64u            41.8      51.2               25.3
+102 pF, XRZ 36, mirror load 48u/1u               43.3      45.5               24.5
+102 pF, XRZ 36, XCZ 28 um                        41.5      53.0               21.2
+102 pF, XRZ 36, 150 uA bleed                     35.4      55.8               22.1
+153 pF, XRZ 54                                   33.7      57.9               26.0
+153 pF, XRZ 54, XCZ 23 um                        33.2      53.4               19.7
+153 pF, XRZ 54, pass device 90 um                32.0      50.2               22.7
+153 pF, XRZ 54, pass device 90 um, XCZ 23 um     31.7      46.8               17.0
+153 pF, XRZ 54, pass device 90 um, 150 uA bleed  26.7      47.8               17.8
+138 pF, XRZ 54, 150 uA bleed                     29.2      54.2               20.6
+153 pF, XRZ 54, 150 uA bleed                     28.2      56.7               20.6
+160 pF, XRZ 54, 150 uA bleed                     27.8      57.7               20.7
+===============================================  ========  =================  ==============
+
+The end shift is VDDR's distance from rest at the end of the run, 49 ns after the step. The larger
+XCZ alone made the dip worse, because the lower zero slows the recovery from the mid-band level to
+the DC level, and the dip had not bottomed out before the zero took over. A longer mirror load
+raised the DC loop gain by 1.5 to 2 dB only and cost phase margin. What works is the decap and XRZ
+scaled up together, which holds the crossover where it was while the mid-band output impedance
+falls, and a larger bleed, which raises the pass device's transconductance before the step. The
+400 uA tail moved the dip by 2 mV only. The 90 um pass device took 1.7 mV off but cost 7.7 degrees
+of toggling phase margin and would need the vdd row redrawn, so neither was kept. With 138 pF the
+drawn block (extracted, not committed) gave 29.6 mV at ss_hot, too close to the limit.
+
+rx_vddr now carries 160 pF of decap (22 caps of 70 um, fifteen of them in five columns beside the
+two over the circuits), XRZ of 54 strips (about 21 kohm at tt), and a 15u/0.5u bleed device for
+150 uA. The strips and the DAC reference's 25 strips moved left in their row to make room. The
+block grows from 50,544 to 127,440 um2 (589 by 216 um), and the byte's VDDR current rises by
+100 uA at every corner.
