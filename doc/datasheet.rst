@@ -795,15 +795,15 @@ Strobe path, VDDR and calibration
      - ss_hot
      - 477 ps
      -
-   * - VDDR droop, nine receivers, byte from idle to toggling (commit df7e84e)
+   * - VDDR droop, nine receivers, byte from idle to toggling (commit 7177d91)
      - droop, extracted
      - ss_hot, fs_cold
-     - 18.0 mV, 19.6 mV
+     - 11.0 mV, 9.3 mV
      - at most 30 mV
-   * - vref kick with nine pads switching (commit df7e84e)
+   * - vref kick with nine pads switching (commit 7177d91)
      - droop, extracted
      - ss_hot, fs_cold
-     - 0.23 mV, 0.37 mV
+     - 0.15 mV, 0.20 mV
      -
    * - One DQ receiver in calibration on the running strobe: all 24 bits read one at the lower
        code and zero at the upper
@@ -841,53 +841,54 @@ replica threshold's (``vlt``) response to VDD in idle. The transient steps VDD b
 back down with 100 ps edges with the byte at rest, then starts every bit toggling together with
 the 100 uA step. Settling is to a tenth of that dip, VDDR averaged over 1 ns, against its mean
 over the last 4 ns of the run, and VDDR still creeps up at the end by the slope given. The
-figures come from the loop bench of commit a956f2c at each corner, on the extracted ``rx_afe`` and
+figures come from the loop bench of commit 7177d91 at each corner, on the extracted ``rx_afe`` and
 ``rx_vddr``, with the machine shared by other work, so the CPU figures may run up to 1.6 times
 high.
 
 ================================================  =======  =======  =======  =======  =======
 Loop bench, extracted                             tt       ss_hot   ff_cold  fs_cold  sf_hot
 ================================================  =======  =======  =======  =======  =======
-Loop gain at DC, idle (dB)                        38.7     36.6     40.1     32.9     36.4
-Crossover, idle (MHz)                             17.9     10.9     26.2     20.0     12.9
-Phase margin, idle (deg)                          56.6     59.2     53.7     58.3     59.1
-Gain margin, idle (dB)                            23.7     25.3     23.1     24.5     25.3
-Toggling byte's extra VDDR current and step (uA)  525      496      538      542      494
-Loop gain at DC, toggling (dB)                    37.9     34.2     41.3     23.8     40.9
-Crossover, toggling (MHz)                         40.7     27.3     54.5     34.5     33.5
-Phase margin, toggling (deg)                      50.5     53.1     49.9     70.5     50.5
-Gain margin, toggling (dB)                        14.7     15.4     15.0     18.6     14.8
-Calibration codes, receivers 1 to 4 and 5 to 8    +1, -2   +0, -3   +1, -2   +2, -1   +0, -3
-Loop gain at DC, calibration (dB)                 22.5     24.9     30.4     23.1     15.8
-Crossover, calibration (MHz)                      20.9     12.8     30.8     21.9     14.8
-Phase margin, calibration (deg)                   71.9     68.3     59.3     69.5     94.0
-Gain margin, calibration (dB)                     22.1     23.6     21.4     23.6     22.7
-VDDR supply rejection at 1 Hz (dB)                42.5     38.4     45.2     46.5     40.1
-VDDR supply rejection at 1 MHz (dB)               41.8     37.9     44.1     40.5     39.6
-VDDR supply rejection at 10 MHz (dB)              31.8     32.0     32.1     23.1     31.8
-VDDR supply rejection at 100 MHz (dB)             35.7     37.0     35.1     33.8     36.2
-VDDR supply rejection at 1 GHz (dB)               47.0     49.8     44.3     45.2     48.3
-Replica threshold rejection at 1 Hz (dB)          56.7     53.4     63.5     42.1     51.8
-Replica threshold rejection at 1 MHz (dB)         49.2     46.6     51.0     39.8     47.7
-Replica threshold rejection at 10 MHz (dB)        32.6     32.5     33.0     25.1     32.9
-Replica threshold rejection at 100 MHz (dB)       29.4     29.7     30.3     30.0     31.2
-Replica threshold rejection at 1 GHz (dB)         30.5     30.0     31.1     30.5     30.3
-VDDR worst deviation, 50 mV VDD step (mV)         0.89     0.78     1.06     1.91     0.87
-Replica threshold against vref, same step (mV)    1.08     1.19     0.96     1.16     1.09
-VDDR dip, byte to 1010 with the 100 uA step (mV)  50.0     65.8     40.0     45.3     59.7
-Settling to a tenth of the dip (ns)               31.0     32.6     22.4     29.1     34.4
-VDDR shift, idle to toggling, end of run (mV)     12.2     25.9     7.0      11.7     18.8
-VDDR slope at the end of the run (mV/ns)          0.17     0.45     0.00     0.12     0.36
-CPU, read with the machine shared (s)             70       68       97       94       97
+Loop gain at DC, idle (dB)                        38.8     36.5     40.6     29.5     38.5
+Crossover, idle (MHz)                             17.8     11.5     24.6     18.0     13.3
+Phase margin, idle (deg)                          63.0     66.0     61.5     68.3     65.7
+Gain margin, idle (dB)                            19.7     20.5     19.9     21.4     21.1
+Toggling byte's extra VDDR current and step (uA)  524      496      537      540      493
+Loop gain at DC, toggling (dB)                    36.8     32.7     40.7     22.0     40.6
+Crossover, toggling (MHz)                         30.2     19.7     41.3     24.7     25.3
+Phase margin, toggling (deg)                      51.0     54.8     50.6     70.2     49.7
+Gain margin, toggling (dB)                        14.0     14.8     14.2     18.1     14.1
+Calibration codes, receivers 1 to 4 and 5 to 8    +1, -2   +1, -2   +2, -1   +3, +0   +0, -3
+Loop gain at DC, calibration (dB)                 29.8     23.4     24.0     18.7     24.6
+Crossover, calibration (MHz)                      19.2     12.5     27.8     19.1     15.1
+Phase margin, calibration (deg)                   64.8     71.6     68.5     80.0     70.0
+Gain margin, calibration (dB)                     19.1     19.8     19.0     20.9     20.0
+VDDR supply rejection at 1 Hz (dB)                52.7     50.2     51.9     33.8     45.2
+VDDR supply rejection at 1 MHz (dB)               45.9     42.2     47.8     31.7     43.1
+VDDR supply rejection at 10 MHz (dB)              31.9     29.6     33.0     23.6     30.2
+VDDR supply rejection at 100 MHz (dB)             34.0     36.1     32.1     31.5     35.1
+VDDR supply rejection at 1 GHz (dB)               53.8     56.5     51.0     50.5     55.6
+Replica threshold rejection at 1 Hz (dB)          54.1     49.5     57.1     34.5     78.1
+Replica threshold rejection at 1 MHz (dB)         46.6     42.3     49.6     32.9     47.3
+Replica threshold rejection at 10 MHz (dB)        32.5     30.5     33.7     25.6     31.6
+Replica threshold rejection at 100 MHz (dB)       35.2     32.9     35.1     36.1     36.1
+Replica threshold rejection at 1 GHz (dB)         29.6     29.6     29.6     29.3     29.9
+VDDR worst deviation, 50 mV VDD step (mV)         1.57     1.55     1.70     2.55     1.56
+Replica threshold against vref, same step (mV)    1.22     1.29     1.13     1.81     1.20
+VDDR dip, byte to 1010 with the 100 uA step (mV)  22.0     28.0     18.2     21.1     26.0
+Settling to a tenth of the dip (ns)               24.1     29.2     30.7     29.9     25.6
+VDDR shift, idle to toggling, end of run (mV)     12.8     19.9     8.3      13.3     17.1
+VDDR slope at the end of the run (mV/ns)          0.11     0.04     0.08     0.10     0.08
+CPU, read with the machine shared (s)             96       91       93       127      114
 ================================================  =======  =======  =======  =======  =======
 
-The VDD step moves VDDR by at most 1.9 mV against the 3 mV of the row ``vddr_supply_step``, a share
+The VDD step moves VDDR by at most 2.6 mV against the 3 mV of the row ``vddr_supply_step``, a share
 derived from the threshold budget's 3 mV drift term with the threshold taken to follow VDDR one for
 one. The replica's threshold also follows VDD through the first stages' pull-up bias, and against
-vref it moves by at most 1.2 mV (row ``vddr_supply_step_threshold``). Before XRZ went from 50 to 18
-units, the same bench gave 20 to 24 degrees of phase margin toggling at four corners (design notes,
-VDDR loop margins with the byte toggling). The 1010 pattern dips VDDR well past the 30 mV of the
-droop row, which holds for PRBS data only.
+vref it moves by at most 1.8 mV (row ``vddr_supply_step_threshold``). With every bit toggling 1010
+and the 100 uA step, VDDR dips by at most 28.0 mV (at ss_hot) against the 30 mV of the row
+``vddr_toggle_droop``. The dip is taken from VDDR at rest, so it holds the load's DC shift as well.
+It takes 160 pF of decap, XRZ of 54 strips and a 150 uA bleed (design notes, VDDR dip with every
+bit toggling 1010). Before that change the dip was 40 to 66 mV (commit a956f2c).
 
 Retiming
 ~~~~~~~~

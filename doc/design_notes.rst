@@ -2272,3 +2272,27 @@ two over the circuits), XRZ of 54 strips (about 21 kohm at tt), and a 15u/0.5u b
 150 uA. The strips and the DAC reference's 25 strips moved left in their row to make room. The
 block grows from 50,544 to 127,440 um2 (589 by 216 um), and the byte's VDDR current rises by
 100 uA at every corner.
+
+On the drawn block (commit 7177d91, extracted rx_afe and rx_vddr, one ``signoff sim`` run a corner)
+every loop row holds at the five corners:
+
+=================================================  =====  ======  =======  =======  ======
+Loop bench, extracted, commit 7177d91              tt     ss_hot  ff_cold  fs_cold  sf_hot
+=================================================  =====  ======  =======  =======  ======
+VDDR dip, byte to 1010 with the 100 uA step (mV)   22.0   28.0    18.2     21.1     26.0
+Phase margin, idle (deg)                           63.0   66.0    61.5     68.3     65.7
+Phase margin, toggling (deg)                       51.0   54.8    50.6     70.2     49.7
+Phase margin, calibration (deg)                    64.8   71.6    68.5     80.0     70.0
+VDDR worst deviation, 50 mV VDD step (mV)          1.57   1.55    1.70     2.55     1.56
+Replica threshold against vref, same step (mV)     1.22   1.29    1.13     1.81     1.20
+=================================================  =====  ======  =======  =======  ======
+
+The VDD step at fs_cold moved from 1.91 to 2.55 mV (limit 3 mV), and VDDR's supply rejection at
+1 Hz there fell from 46.5 to 33.8 dB, because the bleed takes more of the pass device's headroom
+where VDDR sits highest. The droop bench (PRBS7, same commit) gives 11.0 mV at ss_hot and 9.3 mV
+at fs_cold, down from 18.0 and 19.6 mV, with the vref kick at 0.15 and 0.20 mV. The rx bench at
+ss_hot and ff_cold keeps its thresholds (1.0 mV from vref before trim and 0.5 mV after, at both),
+its duty-cycle error (4.0 and 8.3 ps) and vref's shift while the byte trims (below 1 uV). VDDR is
+5 mV lower at ss_hot (0.924 V) and 3 mV lower at ff_cold, and the 1 UI pulse at ss_hot now needs
+275 mV past the threshold instead of 262.5 mV, one step of the search, against a limit of 150 mV
+that was already missed there. The other three corners of the rx bench were not rerun.
