@@ -2288,8 +2288,9 @@ Replica threshold against vref, same step (mV)     1.22   1.29    1.13     1.81 
 =================================================  =====  ======  =======  =======  ======
 
 The VDD step at fs_cold moved from 1.91 to 2.55 mV (limit 3 mV), and VDDR's supply rejection at
-1 Hz there fell from 46.5 to 33.8 dB, because the bleed takes more of the pass device's headroom
-where VDDR sits highest. The droop bench (PRBS7, same commit) gives 11.0 mV at ss_hot and 9.3 mV
+1 Hz there fell from 46.5 to 33.8 dB. The likely cause is the extra 100 uA of bleed, which takes
+the pass device closer to the edge of saturation where VDDR sits highest (1.04 V), but that was
+not checked on its own. The droop bench (PRBS7, same commit) gives 11.0 mV at ss_hot and 9.3 mV
 at fs_cold, down from 18.0 and 19.6 mV, with the vref kick at 0.15 and 0.20 mV. The rx bench at
 ss_hot and ff_cold keeps its thresholds (1.0 mV from vref before trim and 0.5 mV after, at both),
 its duty-cycle error (4.0 and 8.3 ps) and vref's shift while the byte trims (below 1 uV). VDDR is
