@@ -2270,7 +2270,7 @@ drawn block (extracted, not committed) gave 29.6 mV at ss_hot, too close to the 
 rx_vddr now carries 160 pF of decap (22 caps of 70 um, fifteen of them in five columns beside the
 two over the circuits), XRZ of 54 strips (about 21 kohm at tt), and a 15u/0.5u bleed device for
 150 uA. The strips and the DAC reference's 25 strips moved left in their row to make room. The
-block grows from 50,544 to 127,440 um2 (589 by 216 um), and the byte's VDDR current rises by
+block grows from 50,544 to 127,440 um2 (590 by 216 um), and the byte's VDDR current rises by
 100 uA at every corner.
 
 On the drawn block (commit 7177d91, extracted rx_afe and rx_vddr, one ``signoff sim`` run a corner)
