@@ -75,9 +75,9 @@ XMA2 pg vref tail vss sg13_lv_nmos w=20u l=2u ng=4
 XMA3 mir mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4  $ twice the pass device's length for gain, still close enough for mir to track pg
 XMA4 pg mir vdd vdd sg13_lv_pmos w=16u l=0.32u ng=4
 
-* lead-lag load on the pass gate: low resistance above a few MHz keeps the gate pole far above crossover
-* XRZ is 54 strips of 28 um as drawn (about 21 kohm at tt), for the mid-band gain that holds the
-* toggling byte's droop. The decap is large enough that the crossover stays below the pass gate's pole.
+* lead-lag load on the pass gate. XRZ is 54 strips of 28 um as drawn (about 21 kohm at tt), for the
+* mid-band gain that holds the toggling byte's dip, and the decap keeps the crossover below the
+* pole that XRZ makes with the pass gate.
 XRZ1 pg rz1 vss rsil w=0.5u l=28u
 XRZ2 rz1 rz2 vss rsil w=0.5u l=28u
 XRZ3 rz2 rz3 vss rsil w=0.5u l=28u
@@ -141,7 +141,7 @@ XMOFF pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMPASS vddr pg vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12  $ 30 mV dropout at about 600 uA, above the byte's 470 uA
 
 * minimum load keeps pass gm and the crossover up while the byte is idle
-XMBL vddr bleedg vss vss sg13_lv_nmos w=15u l=0.5u ng=5  $ 150 uA, with the 150 uA of the pull-up bias
+XMBL vddr bleedg vss vss sg13_lv_nmos w=15u l=0.5u ng=5  $ 150 uA beside the 150 uA of the pull-up bias, so the pass device meets the byte's step with its gm up
 XMBLG ibias en bleedg vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMBLS bleedg enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
