@@ -2297,3 +2297,7 @@ its duty-cycle error (4.0 and 8.3 ps) and vref's shift while the byte trims (bel
 5 mV lower at ss_hot (0.924 V) and 3 mV lower at ff_cold, and the 1 UI pulse at ss_hot now needs
 275 mV past the threshold instead of 262.5 mV, one step of the search, against a limit of 150 mV
 that was already missed there. The other three corners of the rx bench were not rerun.
+
+The 36 extra strips and 15 extra caps do not slow the loop bench. At fs_cold, run side by side on a
+shared machine (so both up to 1.6 times high), commit 9151eed took 134 CPU seconds and commit
+7177d91 took 132 s. The old block dipped 47.5 mV there in the same run.
