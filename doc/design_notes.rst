@@ -2222,3 +2222,87 @@ The load edge sits about 400 ps from the centre of its window, so taking the div
 clke in place of clko (load edge about 400 to 500 ps after the shift at every corner) would centre
 it. That moves the word framing that the model, the characterisation and the lane's designed lag
 assume, and has not been done.
+
+VDDR dip with every bit toggling 1010
+-------------------------------------
+
+With every bit toggling 1010 and the 100 uA step at once, the loop bench showed VDDR dipping 40 to
+66 mV below its rest value over the five corners (commit 9afa17f), against the 30 mV of the droop
+budget, which the row ``vddr_toggle_droop`` now holds at every corner. The byte's step is about
+500 uA at ss_hot and 560 uA at ff_cold. Two parts add up in the dip, since it is taken from VDDR at
+rest. The first is the load regulation. An operating point at ss_hot (the loop bench's deck,
+schematic) put VDDR 15 mV lower with 500 uA more load, with the pass gate moved by 157 mV and VLT
+9.5 mV below vref, so the amplifier gives a gain of only about 17 there. The second is the
+transient, set by the decap and by the mid-band gain of the pass gate's load (XRZ), because the
+crossover cannot rise past the pass gate's pole.
+
+We tried each candidate in the loop bench at ss_hot, the corner with the largest dip, on the
+schematics of rx_vddr and rx_afe from a scratch configuration (commit 9151eed with the change
+applied, one run each with ``--schematic``). Each change is from the block as it was, with 51 pF
+of decap, XRZ of 18 strips, XCZ of 40 um and a 50 uA bleed, which gave 65.8 mV there (extracted,
+commit a956f2c).
+
+===============================================  ========  =================  ==============
+Change, loop bench at ss_hot, schematic          Dip (mV)  Toggling PM (deg)  End shift (mV)
+===============================================  ========  =================  ==============
+XCZ 70 um (lead-lag zero from 9 to 3 MHz)        68.5      61.1               45.8
+102 pF, XRZ 36                                   42.1      57.0               28.0
+102 pF, XRZ 36, 400 uA amplifier tail            40.2      54.2               26.5
+102 pF, XRZ 36, mirror load 32u/0.64u            41.8      51.2               25.3
+102 pF, XRZ 36, mirror load 48u/1u               43.3      45.5               24.5
+102 pF, XRZ 36, XCZ 28 um                        41.5      53.0               21.2
+102 pF, XRZ 36, 150 uA bleed                     35.4      55.8               22.1
+153 pF, XRZ 54                                   33.7      57.9               26.0
+153 pF, XRZ 54, XCZ 23 um                        33.2      53.4               19.7
+153 pF, XRZ 54, pass device 90 um                32.0      50.2               22.7
+153 pF, XRZ 54, pass device 90 um, XCZ 23 um     31.7      46.8               17.0
+153 pF, XRZ 54, pass device 90 um, 150 uA bleed  26.7      47.8               17.8
+138 pF, XRZ 54, 150 uA bleed                     29.2      54.2               20.6
+153 pF, XRZ 54, 150 uA bleed                     28.2      56.7               20.6
+160 pF, XRZ 54, 150 uA bleed                     27.8      57.7               20.7
+===============================================  ========  =================  ==============
+
+The end shift is VDDR's distance from rest at the end of the run, 49 ns after the step. The larger
+XCZ alone made the dip worse, because the lower zero slows the recovery from the mid-band level to
+the DC level, and the dip had not bottomed out before the zero took over. A longer mirror load
+raised the DC loop gain by 1.5 to 2 dB only and cost phase margin. What works is the decap and XRZ
+scaled up together, which holds the crossover where it was while the mid-band output impedance
+falls, and a larger bleed, which raises the pass device's transconductance before the step. The
+400 uA tail moved the dip by 2 mV only. The 90 um pass device took 1.7 mV off but cost 7.7 degrees
+of toggling phase margin and would need the vdd row redrawn, so neither was kept. With 138 pF the
+drawn block (extracted, not committed) gave 29.6 mV at ss_hot, too close to the limit.
+
+rx_vddr now carries 160 pF of decap (22 caps of 70 um, fifteen of them in five columns beside the
+two over the circuits), XRZ of 54 strips (about 21 kohm at tt), and a 15u/0.5u bleed device for
+150 uA. The strips and the DAC reference's 25 strips moved left in their row to make room. The
+block grows from 50,544 to 127,440 um2 (590 by 216 um), and the byte's VDDR current rises by
+100 uA at every corner.
+
+On the drawn block (commit 7177d91, extracted rx_afe and rx_vddr, one ``signoff sim`` run a corner)
+every loop row holds at the five corners:
+
+=================================================  =====  ======  =======  =======  ======
+Loop bench, extracted, commit 7177d91              tt     ss_hot  ff_cold  fs_cold  sf_hot
+=================================================  =====  ======  =======  =======  ======
+VDDR dip, byte to 1010 with the 100 uA step (mV)   22.0   28.0    18.2     21.1     26.0
+Phase margin, idle (deg)                           63.0   66.0    61.5     68.3     65.7
+Phase margin, toggling (deg)                       51.0   54.8    50.6     70.2     49.7
+Phase margin, calibration (deg)                    64.8   71.6    68.5     80.0     70.0
+VDDR worst deviation, 50 mV VDD step (mV)          1.57   1.55    1.70     2.55     1.56
+Replica threshold against vref, same step (mV)     1.22   1.29    1.13     1.81     1.20
+=================================================  =====  ======  =======  =======  ======
+
+The VDD step at fs_cold moved from 1.91 to 2.55 mV (limit 3 mV), and VDDR's supply rejection at
+1 Hz there fell from 46.5 to 33.8 dB. The likely cause is the extra 100 uA of bleed, which takes
+the pass device closer to the edge of saturation where VDDR sits highest (1.04 V), but that was
+not checked on its own. The droop bench (PRBS7, same commit) gives 11.0 mV at ss_hot and 9.3 mV
+at fs_cold, down from 18.0 and 19.6 mV, with the vref kick at 0.15 and 0.20 mV. The rx bench at
+ss_hot and ff_cold keeps its thresholds (1.0 mV from vref before trim and 0.5 mV after, at both),
+its duty-cycle error (4.0 and 8.3 ps) and vref's shift while the byte trims (below 1 uV). VDDR is
+5 mV lower at ss_hot (0.924 V) and 3 mV lower at ff_cold, and the 1 UI pulse at ss_hot now needs
+275 mV past the threshold instead of 262.5 mV, one step of the search, against a limit of 150 mV
+that was already missed there. The other three corners of the rx bench were not rerun.
+
+The 36 extra strips and 15 extra caps do not slow the loop bench. At fs_cold, run side by side on a
+shared machine (so both up to 1.6 times high), commit 9151eed took 134 CPU seconds and commit
+7177d91 took 132 s. The old block dipped 47.5 mV there in the same run.
