@@ -369,7 +369,7 @@ stands in ``signoff/pending`` as an open item of the project's own.
      - Matched DAC halves or a byte-local buffer, and a row on vref's shift.
      - A calibration buffer in rx_vddr drives the calibration switches' node, vcal, so vref
        feeds only gates. The row ``rx_vref_cal_shift`` holds the rx bench's shift to 2 mV at
-       every corner (under 1 uV in the helper runs and in the 20 mismatch samples at tt), and
+       every corner (under 1 uV at the corners and in the 20 mismatch samples at tt), and
        ``cal_buffer_phase_margin`` the buffer's loop to 45 degrees. Matched halves alone were
        ruled out because the random residue (5.0 +-1.9 uA a receiver) would still move vref
        about 11 mV (design notes, DAC residue moved the shared reference during calibration). The cal bench ran at ff_cold and sf_hot.
