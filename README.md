@@ -49,8 +49,11 @@ SIGNOFF PASS dq_slice: 3 passed; not applicable: logic, liberty, arcs, reference
 `layout/rx_layout.py` draws both blocks from the kit's PCells (`doc/layout.png`). rx_afe is one
 receiver, placed nine times in the byte at the bump pitch with its first stage at the edge that
 faces rx_vddr. rx_vddr carries the replica first stage at its edge towards the receivers, in the
-same orientation and finger as the receivers' first stages, and 71 pF of MIM decoupling over its
-circuits. Both have zero DRC errors and match their schematics in LVS. The planted layout fault
+same orientation and finger as the receivers' first stages, the calibration buffer that drives
+the calibration switches' node (vcal), and 160 pF of MIM decoupling on VDDR (22 squares of
+70 um) beside 5 pF on vcal and 2.6 pF on vref. The decoupling sets rx_vddr's size. It holds VDDR
+within the droop budget when every bit starts toggling 1010 with a 100 uA step, where the 51 pF
+drawn before let it dip 40 to 66 mV (design notes, VDDR dip with every bit toggling 1010). Both have zero DRC errors and match their schematics in LVS. The planted layout fault
 (`pair_gate_on_vref`, one gate strap of the regulator's common-centroid pair on the wrong track)
 failed LVS.
 
