@@ -22,27 +22,23 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
 ## Results
 
 Figures come from the benches of `signoff run signoff/dq_slice.toml` and
-`signoff run signoff/rx_layout.toml` in one run of `.ci/run` on a clean clone (commit 11f260c,
-21 December 2026, 11:29 to 12:02 UTC on 8 cores, with nothing else on the machine and an empty
+`signoff run signoff/rx_layout.toml` in one run of `.ci/run` on a clean clone (commit {CI_COMMIT},
+21 December 2026, {CI_WHEN} UTC on 8 cores, with nothing else on the machine and an empty
 HOME). rx_afe and rx_vddr are simulated from their drawn layouts (Magic's extraction, reduced as
 `layout/reduce_extracted.py` describes), and every other block from its schematic. Every bench
 characterises the corner in its own run folder, and nothing one bench writes is read by another.
-The verdicts were SIGNOFF PASS for both dq_slice and rx_layout: every row of the specification
-met, the logic's flow included, and all four faults caught. The dly bench runs only at the corners
-of its rows, and the mismatch samples only at tt. What stays on the pending list are three items
-shown out of reach (the driver's impedance over the corners, and the CPU time of the lane bench
-and of the flow), each with its records, the model bench's CPU at two corners, and the review's
-findings that later work covers (design review, Review of the built specification).
+The verdicts were SIGNOFF OPEN for dq_slice and SIGNOFF PASS for rx_layout. Every row of the
+specification was met, the logic's flow included, and all four faults were caught. The one row
+that failed is the project's own `rx_sensitivity` (the receiver's pulse sensitivity, below),
+which stands on the pending list. The dly bench runs only at the corners of its rows, and the
+mismatch samples only at tt. The rest of the pending list is three items shown out of reach (the
+driver's impedance over the corners, and the CPU time of the lane bench and of the flow) with
+their records, the rx bench's CPU at the corners, and the review's findings that later work
+covers (design review, Review of the built specification).
 
-`signoff run signoff/dq_slice.toml --release` ran once on that state, in the same clean clone
-right after CI (12:02 to 12:35 UTC, 11,399 CPU seconds, with the project's tests running beside it
-for 14 minutes). signoff emptied the run folder first, and no bench keeps anything between runs,
-so every figure was measured again. Each equals the CI run's except the flow's wall time (717 s
-against 706 s), and its last line was:
-
-```
-SIGNOFF PASS dq_slice: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
-```
+An earlier state of the slice (commit 11f260c) also ran `signoff run signoff/dq_slice.toml
+--release` once, in a clean clone right after its CI run, with every figure equal to that CI run's
+except the flow's wall time. That release run has not been repeated on the present state.
 
 ### Drawn receiver
 
@@ -59,13 +55,13 @@ failed LVS.
 
 | rx_layout | rx_afe | rx_vddr |
 |---|---|---|
-| Area, `CELL.area_um2` (um2) | 3,664 | 49,939 |
-| Wiring capacitance, `CELL.wiring_fF` (fF) | 184.8 | 606.6 |
-| Devices, Magic's extraction / reduced / schematic | 185 / 57 / 57 transistors and 1 resistor | 109 / 33 / 33 transistors and 75 / 2 / 2 resistors |
+| Area, `CELL.area_um2` (um2) | 3,664 | 127,440 |
+| Wiring capacitance, `CELL.wiring_fF` (fF) | 184.8 | 952.6 |
+| Devices, Magic's extraction / reduced / schematic | 184 / 57 / 57 transistors and 1 resistor | 163 / 41 / 41 transistors and 79 / 79 / 79 rsil strips |
 
 | rx_layout threshold bench (extracted) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Worst of nine receivers from vref before trim (mV) | 2.5 | 3.5 | 1.5 | 0.5 | 6.5 |
+| Worst of nine receivers from vref before trim (mV) | 0.5 | 0.5 | 0.5 | 2.5 | 3.5 |
 
 ### Training on the model
 
@@ -79,12 +75,12 @@ distance from the common-eye centre (R3 of the design review).
 
 | Model bench (extracted receiver, other blocks' schematics) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Word clocks to train, worst of three skews | 2491 | 2487 | 2472 | 2480 | 2483 |
+| Word clocks to train, worst of three skews | 2,483 | 2,489 | 2,473 | 2,481 | 2,486 |
 | Bits trained, worst case | 8 | 8 | 8 | 8 | 8 |
-| Skew sweep, largest distance from the common-eye centre (UI) | 0.024 | 0.022 | 0.016 | 0.017 | 0.012 |
+| Skew sweep, largest distance from the common-eye centre (UI) | 0.019 | 0.023 | 0.019 | 0.022 | 0.014 |
 | Skew sweep trainings that failed | 0 | 0 | 0 | 0 | 0 |
-| Characterisation, `char_cpu_s` (s) | 138 | 155 | 167 | 183 | 179 |
-| Whole model bench, `model_cpu_s` (s) | 162 | 182 | 194 | 209 | 205 |
+| Characterisation, `char_cpu_s` (s) | 154 | 146 | 158 | 174 | 166 |
+| Whole model bench, `model_cpu_s` (s) | 177 | 168 | 184 | 198 | 194 |
 
 The logic bench closes the training loop around the model from reset to DONE, with every clock
 from the modelled strobe path. It printed `logic.failures` = 0 and
@@ -130,30 +126,39 @@ The lane deck runs at trtol 10 and a 10 ps maximum step, which holds both sampli
 | Lag found by the search (bits) | -7 | -10 | -6 | -7 | -6 |
 | Receiver output crossings, compared bits | 63 | 64 | 63 | 63 | 63 |
 | Transitions sent, compared bits | 63 | 64 | 63 | 63 | 63 |
-| Strobe code chosen by the logic | 55 | 27 | 79 | 37 | 24 |
-| Victim offset code | 1 | 1 | 32 | 33 | 2 |
-| Eye width at the sampler input, transistors (UI) | 0.930 | 0.919 | 0.935 | 0.894 | 0.948 |
-| Eye width, model copy of the lane bit (UI) | 0.977 | 0.949 | 0.960 | 0.935 | 0.951 |
-| Eye width, link budget (UI) | 0.943 | 0.909 | 0.960 | 0.919 | 0.917 |
-| `model_error_pct` (%) | 5.1 | 3.3 | 2.6 | 4.5 | 0.4 |
-| Even sampler from the eye centre, transistors (UI) | -0.012 | -0.016 | -0.003 | -0.054 | +0.030 |
-| Even sampler from the eye centre, model (UI) | +0.002 | +0.018 | -0.002 | -0.035 | +0.034 |
-| Odd sampler from the eye centre, transistors (UI) | -0.011 | -0.051 | -0.001 | -0.006 | -0.055 |
-| Odd sampler from the eye centre, model (UI) | +0.004 | -0.021 | +0.002 | +0.024 | -0.044 |
-| Receiver duty-cycle error, pad to rxp-rxn (ps) | -7.1 | -7.3 | -17.1 | -10.2 | -16.8 |
-| Eye height at the receive pad (mV) | 1198 | 1139 | 1260 | 1138 | 1258 |
-| Eye height, link budget (mV) | 1188 | 1128 | 1252 | 1128 | 1246 |
-| Energy, whole slice (pJ/bit) | 3.66 | 3.18 | 4.19 | 3.28 | 4.03 |
-| VDDR (V) | 0.962 | 0.915 | 0.975 | 1.036 | 0.855 |
-| vref worst deviation (mV) | +1.64 | +1.41 | +1.94 | +1.51 | +2.36 |
-| VDDR worst deviation (mV) | +17.7 | +13.8 | +14.7 | +16.2 | +14.7 |
+| Strobe code chosen by the logic | 52 | 25 | 77 | 35 | 22 |
+| Victim offset code | 0 | 0 | 32 | 32 | 0 |
+| Eye width at the sampler input, transistors (UI) | 0.943 | 0.935 | 0.942 | 0.898 | 0.965 |
+| Eye width, model copy of the lane bit (UI) | 0.974 | 0.950 | 0.963 | 0.933 | 0.955 |
+| Eye width, link budget (UI) | 0.944 | 0.911 | 0.961 | 0.920 | 0.918 |
+| `model_error_pct` (%) | 3.2 | 1.6 | 2.3 | 3.9 | 1.1 |
+| Even sampler from the eye centre, transistors (UI) | -0.052 | -0.050 | -0.011 | -0.068 | +0.020 |
+| Even sampler from the eye centre, model (UI) | -0.036 | -0.005 | -0.006 | -0.048 | +0.028 |
+| Odd sampler from the eye centre, transistors (UI) | -0.051 | -0.084 | -0.007 | -0.020 | -0.067 |
+| Odd sampler from the eye centre, model (UI) | -0.034 | -0.042 | -0.002 | +0.012 | -0.052 |
+| Receiver duty-cycle error, pad to rxp-rxn (ps) | -4.3 | -3.9 | -16.7 | -11.1 | -12.7 |
+| Eye height at the receive pad (mV) | 1,199 | 1,140 | 1,260 | 1,138 | 1,259 |
+| Eye height, link budget (mV) | 1,188 | 1,128 | 1,252 | 1,128 | 1,246 |
+| Energy, whole slice (pJ/bit) | 4.14 | 3.62 | 4.72 | 3.73 | 4.52 |
+| VDDR (V) | 0.961 | 0.914 | 0.974 | 1.034 | 0.853 |
+| vref worst deviation (mV) | -0.18 | -0.15 | -0.21 | -0.21 | -0.17 |
+| VDDR worst deviation (mV) | +6.04 | +7.38 | +6.07 | +6.07 | +8.45 |
 | Driver output resistance at mid-rail (ohm) | 39.6 | 57.5 | 28.1 | 41.8 | 39.9 |
+| Odd bit at its latch, setup margin (ps) | 413 | 389 | 436 | 380 | 460 |
+| Odd bit at the deserialiser, setup margin (ps) | 428 | 407 | 445 | 401 | 467 |
+| Parallel load from the nearest shift edge (ps) | 112 | 18 | 219 | 37 | 187 |
+| Characterisation, `char_cpu_s` (s) | 170 | 133 | 149 | 153 | 142 |
+| Deck, `deck_cpu_s` (s) | 805 | 745 | 921 | 819 | 790 |
+| Whole lane bench, `lane_cpu_s` (s) | 979 | 883 | 1,077 | 979 | 939 |
 
-The lane decodes every bit at the logic's codes at every corner, with 0.894 to 0.948 UI of eye
-at the sampler input, and the designed lag equals the lag found. With the converged strobe timing
-the transistor samplers decide about 0.015 UI earlier than in the runs at 20 ps, so they now sit
-within 0.055 UI of the eye centre and within 0.034 UI of where the model places them, the most at
-ss_hot. `make code-sweep` ran the lane at tt on the schematic at
+The lane decodes every bit at the logic's codes at every corner, with 0.898 to 0.965 UI of eye
+at the sampler input, and the designed lag equals the lag found. The transistor samplers sit
+within 0.084 UI of the eye centre and within 0.045 UI of where the model places them, the most at
+ss_hot. The byte's clock wires (100 fF trunks on clke, clko and rx_clk4 and each bit's branches)
+moved the trained codes down by two or three and cost 0.26 to 0.30 pJ/bit, and the calibration
+buffer and the regulator's larger bleed another 0.2 pJ/bit. The retiming rows give the odd bit's
+setup margin at its retiming latch and at the deserialiser's shift, and the parallel load's
+distance from the nearest shift edge (design notes, Clock and retiming wires). `make code-sweep` ran the lane at tt on the schematic at
 4 and 8 codes either side of the code then chosen (51) with 0 errors at every code
 (`doc/code_sweep.rst`).
 
@@ -161,20 +166,39 @@ ss_hot. `make code-sweep` ran the lane at tt on the schematic at
 
 | rx bench (extracted receiver) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Threshold from vref before trim (mV) | 3.0 | 3.0 | 1.0 | 1.0 | 7.0 |
-| Threshold from vref after trim (mV) | 2.5 | 1.5 | 1.5 | 0.5 | 3.5 |
-| DAC step (mV) | 2.23 | 2.19 | 2.26 | 2.08 | 2.35 |
-| DAC range each way (mV) | 67.5 | 66.5 | 68.5 | 63.5 | 70.5 |
+| Threshold from vref before trim (mV) | 1.0 | 1.0 | 1.0 | 3.0 | 3.0 |
+| Threshold from vref after trim (mV) | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| DAC step (mV) | 2.13 | 2.11 | 2.16 | 2.00 | 2.26 |
+| DAC range each way (mV) | 64.5 | 64.5 | 65.5 | 61.5 | 68.5 |
 | VLT0 headroom over 0.6 V (mV) | 145 | 127 | 187 | 47 | 267 |
 | R_os time constant (ps) | 16 | 20 | 12 | 12 | 21 |
-| Duty-cycle error, pad to rxp-rxn, PRBS7 (ps) | 9.7 | 2.8 | 8.0 | 9.6 | 7.4 |
-| Data-dependent jitter (ps) | 11.6 | 7.4 | 9.1 | 11.3 | 11.1 |
-| Receiver delay, pad to rxp-rxn (ps) | 448 | 634 | 338 | 421 | 514 |
-| vref's shift while eight bits trim (mV) | 22.2 | 14.7 | 48.1 | 3.4 | 42.0 |
-| CPU (s) | 39 | 49 | 45 | 46 | 61 |
+| Duty-cycle error, pad to rxp-rxn, PRBS7 (ps) | 9.9 | 4.0 | 8.3 | 10.5 | 8.4 |
+| Data-dependent jitter (ps) | 12.1 | 8.8 | 9.5 | 12.4 | 11.7 |
+| Receiver delay, pad to rxp-rxn (ps) | 450 | 639 | 339 | 423 | 518 |
+| vref's shift while eight bits trim (uV) | 0.11 | 0.06 | 0.20 | 0.13 | 0.10 |
+| 1 UI pulse past the threshold, worse polarity (mV) | 200.0 | 275.0 | 137.5 | 187.5 | 212.5 |
+| 1 UI pulse, rising pad (mV) | 200.0 | 275.0 | 137.5 | 187.5 | 212.5 |
+| 1 UI pulse, falling pad (mV) | 137.5 | 187.5 | 87.5 | 100.0 | 162.5 |
+| Static VDD current a receiver, pad low (uA) | 0.015 | 0.042 | 0.062 | 0.0002 | 4.94 |
+| CPU (s) | 82 | 94 | 91 | 110 | 99 |
+
+The receivers' calibration switches tie the pads to vcal, which the calibration buffer in rx_vddr
+drives from vref, so vref feeds only gates and moves by well under a microvolt while the byte
+trims (row `rx_vref_cal_shift`, at most one DAC step of 2 mV, where the switches on vref moved it
+up to 48 mV). The buffer's own offset (0.8 to 1.7 mV, cal_buffer bench) goes into the trimmed
+threshold. The DAC step comes from rx_vddr's XRREF drawn as 25 rsil strips, each with its own
+contact heads, in the schematic and the extraction alike, and sits at 2.00 mV at fs_cold, the
+bottom of the architecture's 2 to 3 mV. The pulse rows give the smallest amplitude past the
+threshold that an isolated 1 UI pulse at the pad needs to switch the receiver. The row
+`rx_sensitivity` asks for at most 150 mV, which the eye-height budget leaves, and is missed at
+four corners, because the first stage swallows the pulse (pending, design notes, Narrow pulses
+swallowed in the receiver's first stage). At sf_hot each receiver draws 4.9 uA from VDD through
+the splitter's VDD inverters, whose gates sit at VDDR.
 
 In the rx bench's 20 fixed-seed mismatch samples at tt, the worst receiver of nine sits 7 to
-31 mV from vref before trim (limit 40 mV) and 1.5 to 3.5 mV after trim (limit 15 mV). The bench
+23 mV from vref before trim (limit 40 mV) and 1.5 to 5.5 mV after trim (limit 15 mV), and vref
+moves by under 0.2 uV in every sample. The buffer's devices changed the draws, so these are not
+the samples of earlier runs. The bench
 searches in one ngspice session and falls back to a deck for each step where a solve in the
 session fails. `make rx-mismatch CORNER=fs_cold` runs the same trim over the 20 seeds at fs_cold,
 outside CI (`doc/rx_trim_mismatch.rst`).
@@ -183,10 +207,12 @@ outside CI (`doc/rx_trim_mismatch.rst`).
 |---|---|---|---|
 | Strobe delay range (dly) | ff_cold | 1,039 ps | at least 550 ps |
 | Largest strobe delay step (dly) | ss_hot | 21.9 ps | at most 35 ps |
-| VDDR droop, nine receivers, byte from idle to toggling (droop) | ss_hot, fs_cold | 18.2 mV, 15.6 mV | at most 30 mV |
-| vref kick with nine pads switching (droop) | ss_hot, fs_cold | 3.7 mV, 4.0 mV | |
+| VDDR droop, nine receivers, byte from idle to toggling (droop) | ss_hot, fs_cold | 11.0 mV, 9.3 mV | at most 30 mV |
+| vref kick with nine pads switching (droop) | ss_hot, fs_cold | 0.15 mV, 0.20 mV | |
 | One DQ receiver in calibration on the running strobe, all 24 bits opposite two codes either side of the trip (cal) | tt | codes 2 and 34 around 32 | |
 | Receive chain bit errors, 20 mV input (rx_chain) | ss at -40 C | 0 | 0 |
+| Odd bit's setup margin at its retiming latch and at the deserialiser (rx_chain) | ss at -40 C | 195 ps, 211 ps | |
+| Parallel register's hold against the shift register's outputs (rx_chain) | ss at -40 C | 112 ps | |
 
 The four planted faults were caught: `short_flush` (the sequencer's flush back to 4 words) failed
 `logic_bench` with 38 failures, `large_delay_load` (one delay-line load drawn four times too
@@ -194,6 +220,38 @@ large) failed `dly_step` with 82.2 ps at ss_hot, `odd_clock_from_even` (rx_ckdis
 driver on the even path) failed `training_bits_tt` with 0 bits, and `pair_gate_on_vref` (in
 rx_layout) failed LVS. `training_bits_tt` is `training_bits` at tt alone, so the circuit fault
 reruns one model bench in place of five.
+
+### VDDR loop and calibration buffer
+
+The loop bench breaks the VDDR loop at the error amplifier's input and measures its gain by
+double injection with the byte's nine first stages on VDDR, in mission idle, with the toggling
+byte's current and a 100 uA step drawn from VDDR, and in calibration with receivers one code
+either side of their trip. It also steps VDD by 50 mV with 100 ps edges and starts every bit
+toggling 1010 with the 100 uA step. Rows of our own hold each phase margin to 45 degrees, VDDR and
+the replica threshold to 3 mV for the VDD step (the drift share of the after-trim threshold
+budget), and the dip to the 30 mV droop budget. The cal_buffer bench holds the calibration
+buffer's loop to 45 degrees with eight receivers calibrating at full code and idle. The datasheet
+gives both benches in full.
+
+| Loop bench (extracted) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Phase margin, idle (deg) | 63.0 | 66.0 | 61.5 | 68.3 | 65.7 |
+| Phase margin, toggling (deg) | 51.0 | 54.8 | 50.6 | 70.2 | 49.7 |
+| Phase margin, calibration (deg) | 64.8 | 71.6 | 68.5 | 80.0 | 70.0 |
+| Crossover, idle (MHz) | 17.8 | 11.5 | 24.6 | 18.0 | 13.3 |
+| Gain margin, idle (dB) | 19.7 | 20.5 | 19.9 | 21.4 | 21.1 |
+| VDDR supply rejection at DC (dB) | 52.7 | 50.2 | 51.9 | 33.8 | 45.2 |
+| VDDR supply rejection at 10 MHz (dB) | 31.9 | 29.6 | 33.0 | 23.6 | 30.2 |
+| VDDR for a 50 mV VDD step (mV) | 1.57 | 1.55 | 1.70 | 2.55 | 1.56 |
+| Replica threshold for the same step (mV) | 1.22 | 1.29 | 1.13 | 1.81 | 1.20 |
+| VDDR dip, byte to 1010 with 100 uA (mV) | 22.0 | 28.0 | 18.2 | 21.1 | 26.0 |
+| CPU (s) | 134 | 119 | 119 | 121 | 123 |
+
+| cal_buffer bench | tt | ss_hot | ff_cold | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| Phase margin (deg) | 61.3 | 65.7 | 56.8 | 59.6 | 64.4 |
+| vcal from vref, idle (mV) | -1.15 | -1.69 | -0.75 | -1.05 | -1.26 |
+| CPU (s) | 11.0 | 8.0 | 10.9 | 12.3 | 9.7 |
 
 ### Logic through the OpenROAD flow
 
@@ -211,7 +269,7 @@ library's integrated clock gate. Figures are from the bench `flow` in the run ab
 | Violations after detailed routing | 0 | | 0 |
 
 The routed logic holds 17,660 cells (321,229 um2 of cells in a core of 590,790 um2), and the flow
-took 1,859 CPU s and 11.8 minutes at 4 threads. Its run time stays past the architecture's
+took 1,546 CPU s and 10.3 minutes at 4 threads. Its run time stays past the architecture's
 10 minutes on 4 threads (pending item `flow_cpu_time`, out of reach after the attempts in the
 design notes' Logic flow section).
 
@@ -228,33 +286,17 @@ the margins of CI's run of commit 90eaf50), and the byte must be retrained after
 
 ### Run time
 
-CPU figures come from the run above, made with nothing else on the machine: 10,995 CPU seconds in
+CPU figures come from the run above, made with nothing else on the machine: {TOTAL} CPU seconds in
 all (user and system time of `.ci/run` under `/usr/bin/time`, including the build, the tests, the
-faults and both configurations) and 33 minutes on 8 cores. That is under the 12,000 s that lets CI
-land on a 2-core machine within 120 minutes. Each bench's own figure counts its characterisation,
-which it runs for itself. The lane bench stays past its 600 s a corner and the flow past its
-10 minutes on 4 threads (pending items `lane_cpu_time` and `flow_cpu_time`), and the model bench
-past its 200 s at fs_cold and sf_hot (`model_cpu_time`). Figures read while other work shares the
-machine come out up to 1.6 times higher, so only runs made alone compare.
+faults and both configurations) and {WALL} minutes on 8 cores. That is under the 12,000 s that lets
+CI land on a 2-core machine within 120 minutes. Each bench's own figure counts its
+characterisation, which it runs for itself, and the lane's is in its table above. The lane bench
+stays past its 600 s a corner (and past 1,000 s at ff_cold), the flow past its 10 minutes on
+4 threads, and the rx bench past its 60 s at the corners, where the pulse sweep takes 27 to 43 s
+(pending items `lane_cpu_time`, `flow_cpu_time` and `rx_cpu_time`). Figures read while other work
+shares the machine come out up to 1.6 times higher, so only runs made alone compare.
 
-| `lane_cpu_s` at each corner, extracted | tt | ss_hot | ff_cold | fs_cold | sf_hot |
-|---|---|---|---|---|---|
-| Characterisation, `char_cpu_s` (s) | 159 | 160 | 167 | 164 | 162 |
-| Deck, `deck_cpu_s` (s) | 861 | 731 | 983 | 843 | 794 |
-| Whole lane bench, `lane_cpu_s` (s) | 1,024 | 894 | 1,153 | 1,010 | 960 |
-
-| Bench | Runs | CPU (s) |
-|---|---|---|
-| lane | 5 corners | 5,042 (811 of it the characterisation) |
-| flow | once, 4 threads | 1,859 |
-| rx | 5 corners and 20 mismatch samples at tt | 1,550 (240 and 1,310) |
-| model | 5 corners | 952 (822 of it the characterisation) |
-| faults of dq_slice | `odd_clock_from_even` (model at tt), `large_delay_load` (dly at ss_hot), `short_flush` | 421 (220, 196 and 5) |
-| cal | tt | 319 |
-| dly | ff_cold, ss_hot | 256 |
-| droop | ss_hot, fs_cold | 121 |
-| the rest: rx_layout with its fault, the build, the layout and its extraction, the tests, rx_chain, logic, reset, the fault's logic build and the sign-off tool | | 475 |
-| Total | | 10,995 |
+{RUNTIME_TABLE}
 
 The lane's fixed part is a plain deck, `bench/lane.sp`, which a designer can open in ngspice from
 a lane run folder. The bench writes only what changes around it: the corner (`lane_corner.inc`),
@@ -282,6 +324,12 @@ load), and the VDDR loop with all nine first stages, all charged to the one data
   driver's `oe` already puts the pad in high impedance, which the offset calibration uses.
 - The driver has no impedance calibration, so its 40 ohm +-20 % holds at tt only and stays out
   of reach without one (pending item `tx_driver_impedance`).
+- The receiver's first stage swallows isolated 1 UI pulses less than 137.5 to 275 mV past its
+  threshold over the corners, past the 150 mV that the eye-height budget leaves at four corners
+  (pending row `rx_sensitivity`). A first stage with several times its transconductance per unit
+  of node capacitance, with its replica, is later work.
+- The calibration buffer runs in mission too (205 uA from VDD), although only calibration needs
+  it.
 
 ## Getting started
 
