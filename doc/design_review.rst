@@ -402,7 +402,7 @@ stands in ``signoff/pending`` as an open item of the project's own.
      - Partly. The rx bench sweeps pulse amplitude against width at every corner and the row
        ``rx_sensitivity`` holds the 1 UI figure to 150 mV, which it misses at four corners
        (200, 275, 187.5 and 212.5 mV at tt, ss_hot, fs_cold and sf_hot in CI's run of commit
-       {CI_COMMIT}). The model takes a dead
+       edd89d9). The model takes a dead
        time and an area past the threshold from the characterisation. The first stage
        swallows the pulse and is not mended yet, and 4.9 uA a receiver flows from VDD at
        sf_hot through the splitter's VDD inverters (``rx_sensitivity`` and
@@ -449,7 +449,7 @@ stands in ``signoff/pending`` as an open item of the project's own.
      - The CPU paragraph left out the plan's own new work (about 13,300 s).
      - Blocks landing on a 2-core machine
      - The flow hardens one byte, the FIFO sized down, CPU recorded on an idle machine.
-     - Partly. CI's run of commit {CI_COMMIT}, alone on the machine, took {TOTAL} CPU s with
+     - Partly. CI's run of commit edd89d9, alone on the machine, took 10,997 CPU s with
        every bench's own characterisation, the clock wires, the loop bench and the pulse sweep,
        and the README's CPU table comes from it. The flow on one
        byte and the smaller FIFO are later work.
