@@ -99,7 +99,7 @@ sources only to divide the energy between the parts. Every logic-level pin swing
        mission mode. ``rx_vddr`` decouples it with cap_cmim.
    * - ``vcal``
      - ``rx_vddr`` to every ``rx_afe``
-     - vref within 1.2 mV
+     - vref within 1.7 mV
      - Calibration level of the byte, internal to the byte. The calibration buffer in
        ``rx_vddr`` holds it at vref and takes the DAC residue of the receivers in calibration,
        so vref moves by less than 2 mV while the byte trims (row ``rx_vref_cal_shift``).
@@ -109,7 +109,7 @@ sources only to divide the energy between the parts. Every logic-level pin swing
      - Bias of the loop's error amplifier and of the offset DAC
    * - ``vddr``
      - ``rx_vddr`` to every ``rx_afe``
-     - 0.85 to 1.04 V
+     - 0.85 to 1.03 V
      - Regulated supply of the inverter stages of the nine receivers, internal to the byte. The
        range is the lane's mean VDDR over the five corners.
    * - ``nbias``, ``pbias``
@@ -347,16 +347,17 @@ Specification                                                                   
 The model bench trains the logic on the byte model with parameters from the corner's
 characterisation, at byte skews of -0.3, 0 and +0.3 UI with per-bit skews within +-0.1 UI, and
 prints the most word clocks taken (``training_cycles``). The lane bench's own training of the
-lane bit, with both neighbours in opposite phase and no skew, is given beside it.
+lane bit, with both neighbours in opposite phase and no skew, is given beside it. Both come from
+the CI run named under Characteristics.
 
 =================================================================  =====  ======  =======  =======  ======
 Training, model                                                    tt     ss_hot  ff_cold  fs_cold  sf_hot
 =================================================================  =====  ======  =======  =======  ======
-Word clocks, worst of three skews                                  2,484  2,490   2,475    2,483    2,487
-Time at 125 MHz (us)                                               19.87  19.92   19.80    19.86    19.90
+Word clocks, worst of three skews                                  2,483  2,489   2,473    2,481    2,486
+Time at 125 MHz (us)                                               19.86  19.91   19.78    19.85    19.89
 Bits trained, worst case                                           8      8       8        8        8
-Lane bit's training, word clocks                                   2,455  2,482   2,430    2,471    2,486
-Byte skew sweep, largest distance from the common-eye centre (UI)  0.016  0.031   0.018    0.020    0.023
+Lane bit's training, word clocks                                   2,454  2,481   2,429    2,471    2,484
+Byte skew sweep, largest distance from the common-eye centre (UI)  0.019  0.023   0.019    0.022    0.014
 Byte skew sweep, trainings that failed                             0      0       0        0        0
 =================================================================  =====  ======  =======  =======  ======
 
@@ -464,23 +465,25 @@ Phase  Name    Cause  Name
 
 A pin has trained when its offset search saw a crossing and its rotation was found. For example,
 the lane bench's training of the lane bit at tt in the CI run (see Characteristics) took the
-closed run of 36 codes from code 34 and chose its centre, code 51, so EYE reads 0x00242233.
+closed run of 36 codes from code 35 and chose its centre, code 52, so EYE reads 0x00242334.
 
 Characteristics
 ---------------
 
-Every figure below comes from the CI run of commit 90eaf50 on a clean clone (``.ci/run``, which
-runs ``make test``, 21 December 2026 from 02:46 UTC, 55 minutes and 15,095 CPU seconds on
-8 cores), from its ``signoff run signoff/dq_slice.toml`` and ``signoff run
-signoff/rx_layout.toml``, unless a table names another run. The verdicts were SIGNOFF PASS for
-the slice and SIGNOFF PASS for the drawn receiver (DRC, LVS, extraction and its threshold row).
+Every figure below comes from the CI run of commit edd89d9 on a clean clone (``.ci/run``, which
+runs ``make test``, 21 December 2026 from 16:37:58 to 17:09:26 UTC, 31.5 minutes and
+10,997 CPU seconds on 8 cores with nothing else on the machine), from its ``signoff run
+signoff/dq_slice.toml`` and ``signoff run signoff/rx_layout.toml``, unless a table names another
+run. The verdicts were SIGNOFF OPEN for the slice, where the only failing row is the project's own
+``rx_sensitivity``, which stands on the pending list, and SIGNOFF PASS for the drawn receiver (DRC,
+LVS, extraction and its threshold row).
 
 Each figure is marked with the netlist that made it:
 
 - extracted: rx_afe and rx_vddr from Magic's extraction of the drawn cells, reduced by
   ``make extracted``, and every other block from its schematic. This is what every row of the
-  slice's configuration simulates wherever a receiver is present. The sign-off report calls the
-  lane's stretch rows met on the schematic, because the lane's other blocks have no layout.
+  slice's configuration simulates wherever a receiver is present. The sign-off report calls a
+  row met on the schematic wherever a block without layout takes part.
 - schematic: the blocks' transistor netlists with junction areas and estimated wire loads, where
   no drawn block takes part.
 - model: the real-number byte model, with parameters from the corner's characterisation on the
@@ -524,52 +527,52 @@ Specification
      - met
    * - ``eye_width``
      - Eye width at the sampler input, extracted receiver
-     - 0.917851 UI (at least 0.5) at ss_hot
+     - 0.934723 UI (at least 0.5) at ss_hot
      - extracted
      - met
    * - ``eye_width_stretch``
      - Eye width at the sampler input, extracted receiver (stretch)
-     - 0.917547 UI (at least 0.6) at ss_hot
+     - 0.934723 UI (at least 0.6) at ss_hot
      - extracted
      - met (stretch)
    * - ``pad_eye_height``
      - Eye height at the receive pad, with aggressors
-     - 1139.47 mV (at least 400) at ss_hot
+     - 1139.92 mV (at least 400) at ss_hot
      - extracted
      - met
    * - ``energy``
      - Energy per bit of the whole slice, strobe path counted in full
-     - 3.66322 pJ/bit (at most 12) at tt
+     - 4.13652 pJ/bit (at most 12) at tt
      - extracted
      - met
    * - ``energy_stretch``
      - Energy per bit of the whole slice, strobe path counted in full (stretch)
-     - 3.65373 pJ/bit (at most 6) at tt
+     - 4.13652 pJ/bit (at most 6) at tt
      - extracted
      - met (stretch)
    * - ``model_agreement``
      - Model eye width against the transistor lane
-     - 5.23759 % (at most 20) at tt; 5 values from 0.47281 to 5.2376
+     - 3.90868 % (at most 20) at fs_cold; 5 values from 1.0542 to 3.9087
      - extracted
      - met
    * - ``rx_threshold``
      - Receiver threshold from the reference, before trim
-     - 7 mV (at most 40) at sf_hot; 5 values from 1 to 7
+     - 3 mV (at most 40) at fs_cold; 5 values from 1 to 3
      - extracted
      - met
    * - ``rx_threshold_mismatch``
      - Receiver threshold from the reference, before trim, mismatch
-     - 31 mV (at most 40) at tt sample 11; 20 values from 7 to 31
+     - 23 mV (at most 40) at tt sample 11; 20 values from 7 to 23
      - extracted
      - met
    * - ``rx_trimmed``
      - Receiver threshold from the reference, after offset trim
-     - 3.5 mV (at most 15) at sf_hot; 5 values from 0.5 to 3.5
+     - 0.5 mV (at most 15) at tt; 5 values from 0.5 to 0.5
      - extracted
      - met
    * - ``rx_trimmed_mismatch``
      - Receiver threshold from the reference, after offset trim, mismatch
-     - 3.5 mV (at most 15) at tt sample 4; 20 values from 1.5 to 3.5
+     - 5.5 mV (at most 15) at tt sample 12; 20 values from 1.5 to 5.5
      - extracted
      - met
    * - ``dly_range``
@@ -584,7 +587,7 @@ Specification
      - met
    * - ``training_cycles``
      - Word clocks to train the byte, +-0.3 UI byte skew and +-0.1 UI bit skew
-     - 2491 cycles (at most 4096) at tt; 5 values from 2472 to 2491
+     - 2489 cycles (at most 4096) at ss_hot; 5 values from 2473 to 2489
      - model
      - met
    * - ``training_bits``
@@ -604,7 +607,7 @@ Specification
      - met
    * - ``reset_unknowns``
      - Logic outputs unknown after reset, in Icarus
-     - 0 (at most 0), routed logic
+     - 0 (at most 0) at tt
      - logic
      - met
    * - ``route_violations``
@@ -614,46 +617,104 @@ Specification
      - met
    * - ``setup_slack_slow``
      - Logic setup slack, slow corner, 5 % derate
-     - 0.620 ns (at least 0), slow Liberty corner
+     - 0.62 ns (at least 0) at tt
      - logic
      - met
    * - ``hold_slack_slow``
      - Logic hold slack, slow corner, 5 % derate
-     - 0.187 ns (at least 0), slow Liberty corner
+     - 0.1866 ns (at least 0) at tt
      - logic
      - met
    * - ``setup_slack_fast``
      - Logic setup slack, fast corner, 5 % derate
-     - 2.151 ns (at least 0), fast Liberty corner
+     - 2.151 ns (at least 0) at tt
      - logic
      - met
    * - ``hold_slack_fast``
      - Logic hold slack, fast corner, 5 % derate
-     - 0.035 ns (at least 0), fast Liberty corner
+     - 0.0345 ns (at least 0) at tt
      - logic
      - met
    * - ``cal_on_strobe``
-     - A DQ receiver in calibration, clocked by the running strobe, reads all ones two offset codes
-       below its trip and all zeros two above
+     - A DQ receiver in calibration, clocked by the running strobe, reads all ones two
+       offset codes below its trip and all zeros two above
      - 1 (at least 1) at tt
      - extracted
      - met
+   * - ``training_bits_tt``
+     - Bits of the byte that trained, in the worst skew case, at the typical corner
+     - 8 (at least 8) at tt
+     - model
+     - met
    * - ``rx_chain_bits_ss_cold``
-     - Bit errors through samplers, retiming latches and deserialisers, 20 mV input, ss at -40 C
+     - Bit errors through samplers, retiming latches and deserialisers, 20 mV input, ss at
+       -40 C
      - 0 (at most 0) at ss_hot temp=-40
      - schematic
      - met
    * - ``rx_duty_cycle``
-     - Receiver duty-cycle error, pad to rxp-rxn, PRBS7 at 2 Gb/s through the driver's impedance and
-       edge
-     - 9.653 ps (at most 25) at tt; 5 values from 2.781 to 9.653
+     - Receiver duty-cycle error, pad to rxp-rxn, PRBS7 at 2 Gb/s through the driver's
+       impedance and edge
+     - 10.49 ps (at most 25) at fs_cold; 5 values from 3.994 to 10.49
      - extracted
      - met
    * - ``rx_vddr_droop``
-     - Peak VDDR deviation with nine receivers, all bits falling together and a byte going from idle
-       to toggling
-     - 18.16 mV (at most 30) at ss_hot; 2 values from 15.63 to 18.16
+     - Peak VDDR deviation with nine receivers, all bits falling together and a byte going
+       from idle to toggling
+     - 11.04 mV (at most 30) at ss_hot; 2 values from 9.251 to 11.04
      - extracted
+     - met
+   * - ``rx_sensitivity``
+     - Smallest amplitude past the threshold that an isolated 1 UI pad pulse of either
+       polarity needs to switch rxp-rxn, through the driver's impedance and edge
+     - 275 mV (at most 150) at ss_hot; 5 values from 137.5 to 275, 4 outside
+     - extracted
+     - missed, pending
+   * - ``vddr_loop_margin_idle``
+     - VDDR loop phase margin, mission idle, every pad at rest
+     - 61.55 deg (at least 45) at ff_cold; 5 values from 61.55 to 68.26
+     - extracted
+     - met
+   * - ``vddr_loop_margin_cal``
+     - VDDR loop phase margin in calibration, eight receivers one code either side of their
+       trip
+     - 64.75 deg (at least 45) at tt; 5 values from 64.75 to 79.96
+     - extracted
+     - met
+   * - ``vddr_loop_margin_toggle``
+     - VDDR loop phase margin with the toggling byte's current and a 100 uA step drawn from
+       VDDR
+     - 49.74 deg (at least 45) at sf_hot; 5 values from 49.74 to 70.24
+     - extracted
+     - met
+   * - ``vddr_supply_step``
+     - Worst VDDR deviation for a 50 mV VDD step up and back down, 100 ps edges, byte at
+       rest
+     - 2.551 mV (at most 3) at fs_cold; 5 values from 1.552 to 2.551
+     - extracted
+     - met
+   * - ``vddr_supply_step_threshold``
+     - Worst move of the replica threshold against vref for the same 50 mV VDD steps
+     - 1.809 mV (at most 3) at fs_cold; 5 values from 1.128 to 1.809
+     - extracted
+     - met
+   * - ``vddr_toggle_droop``
+     - Peak VDDR dip from rest when every bit starts toggling 1010 together with a 100 uA
+       step drawn from VDDR
+     - 28.01 mV (at most 30) at ss_hot; 5 values from 18.21 to 28.01
+     - extracted
+     - met
+   * - ``rx_vref_cal_shift``
+     - Largest move of vref while eight receivers search their offset codes together, vref
+       through 2 kohm
+     - 0.0002008 mV (at most 2) at ff_cold; 5 values from 5.676e-05 to 0.0002008
+     - extracted
+     - met
+   * - ``cal_buffer_phase_margin``
+     - Phase margin of the calibration buffer's loop, eight receivers calibrating at full
+       code and idle
+     - 56.78 deg (at least 45) at ff_cold; 5 values from 56.78 to 65.66
+     - extracted rx_afe
      - met
 
 Lane
@@ -670,33 +731,36 @@ Lane bench, extracted                             tt      ss_hot  ff_cold  fs_co
 ================================================  ======  ======  =======  =======  ======
 PRBS7 bit errors                                  0       0       0        0        0
 Bits compared                                     127     127     127      127      127
-Strobe code from the logic                        55      27      79       37       24
-Victim offset code from the logic                 1       1       32       33       2
-Eye width at the sampler input (UI)               0.928   0.918   0.934    0.893    0.947
-Eye width, model copy of the lane bit (UI)        0.977   0.951   0.960    0.935    0.951
-Eye width, link budget (UI)                       0.943   0.909   0.960    0.919    0.917
-Model against transistors, eye width (%)          5.2     3.6     2.8      4.6      0.5
-Even sampler from the eye centre (UI)             -0.002  -0.005  +0.008   -0.044   +0.046
-Even sampler, model (UI)                          +0.003  +0.019  -0.001   -0.035   +0.036
-Odd sampler from the eye centre (UI)              0.000   -0.039  +0.011   +0.005   -0.042
-Odd sampler, model (UI)                           +0.005  -0.020  +0.003   +0.026   -0.042
-Receiver duty-cycle error, pad to rxp-rxn (ps)    -7.1    -7.5    -17.1    -10.6    -17.4
-Eye height at the receive pad (mV)                1,198   1,139   1,260    1,138    1,258
+Strobe code from the logic                        52      25      77       35       22
+Victim offset code from the logic                 0       0       32       32       0
+Eye width at the sampler input (UI)               0.943   0.935   0.942    0.898    0.965
+Eye width, model copy of the lane bit (UI)        0.974   0.950   0.963    0.933    0.955
+Eye width, link budget (UI)                       0.944   0.911   0.961    0.920    0.918
+Model against transistors, eye width (%)          3.2     1.6     2.3      3.9      1.1
+Even sampler from the eye centre (UI)             -0.052  -0.050  -0.011   -0.068   +0.020
+Even sampler, model (UI)                          -0.036  -0.005  -0.006   -0.048   +0.028
+Odd sampler from the eye centre (UI)              -0.051  -0.084  -0.007   -0.020   -0.067
+Odd sampler, model (UI)                           -0.034  -0.042  -0.002   +0.012   -0.052
+Receiver duty-cycle error, pad to rxp-rxn (ps)    -4.3    -3.9    -16.7    -11.1    -12.7
+Eye height at the receive pad (mV)                1,199   1,140   1,260    1,138    1,259
 Eye height, link budget (mV)                      1,188   1,128   1,252    1,128    1,246
 Pad swing (mV)                                    1,200   1,140   1,260    1,140    1,260
 Driver output resistance at mid-rail (ohm)        39.6    57.5    28.1     41.8     39.9
-Driver edge, 20 to 80 % (ps)                      28      40      21       29       29
-VDDR (V)                                          0.962   0.915   0.975    1.036    0.855
-VDDR worst deviation (mV)                         17.7    13.8    14.8     16.3     14.8
-vref worst deviation (mV)                         +1.64   +1.41   +1.94    +1.51    +2.37
-Largest strobe delay step, characterisation (ps)  13.4    21.1    8.4      14.9     12.5
+Driver edge, 20 to 80 % (ps)                      28      39      21       28       29
+VDDR (V)                                          0.961   0.914   0.974    1.034    0.853
+VDDR worst deviation (mV)                         6.04    7.38    6.07     6.07     8.45
+vref worst deviation (mV)                         -0.18   -0.15   -0.21    -0.21    -0.17
+Largest strobe delay step, characterisation (ps)  13.3    21.1    8.3      15.0     12.5
+Characterisation CPU, ``char_cpu_s`` (s)          146     135     155      168      149
+Deck CPU, ``deck_cpu_s`` (s)                      828     729     916      807      769
+Whole bench CPU, ``lane_cpu_s`` (s)               980     868     1,075    980      923
 ================================================  ======  ======  =======  =======  ======
 
 .. figure:: eye_tt.png
 
    The lane's eye at tt, at the receive pad and at the sampler input, folded over 2 UI and
-   centred on the eye, from the lane bench of the CI run above (extracted receiver, ``make
-   eye-plots``).
+   centred on the eye, from the lane bench of the CI run of commit 90eaf50 (extracted receiver,
+   ``make eye-plots``). The plot was not drawn again from the run above.
 
 .. figure:: eye_ss_hot.png
 
@@ -706,52 +770,55 @@ Receiver
 ~~~~~~~~
 
 The rx bench hangs nine receivers on one VDDR loop with vref through 2 kohm, trims the eight DQ
-receivers together, and drives one pad with PRBS7 through the driver's impedance and edge. The
-figures below are from ``signoff sim signoff/dq_slice.toml rx`` at each corner on commit df7e84e
-with the calibration buffer, not yet from a CI run.
+receivers together, and drives one pad with PRBS7 through the driver's impedance and edge.
 
 ========================================  =====  ======  =======  =======  ======
 rx bench, extracted                       tt     ss_hot  ff_cold  fs_cold  sf_hot
 ========================================  =====  ======  =======  =======  ======
-Threshold from vref before trim (mV)      3.0    3.0     1.0      1.0      7.0
-Threshold from vref after trim (mV)       0.5    1.5     1.5      0.5      1.5
-DQS receiver at mid code, from vref (mV)  3.0    3.0     1.0      -1.0     5.0
-DAC step (mV)                             2.23   2.19    2.26     2.08     2.36
-DAC range each way (mV)                   67.5   66.5    68.5     63.5     70.5
-VDDR (V)                                  0.971  0.929   0.981    1.043    0.866
+Threshold from vref before trim (mV)      1.0    1.0     1.0      3.0      3.0
+Threshold from vref after trim (mV)       0.5    0.5     0.5      0.5      0.5
+DQS receiver at mid code, from vref (mV)  1.0    1.0     -1.0     -3.0     3.0
+DAC step (mV)                             2.13   2.11    2.16     2.00     2.26
+DAC range each way (mV)                   64.5   64.5    65.5     61.5     68.5
+VDDR (V)                                  0.968  0.924   0.978    1.041    0.861
 VLT0 headroom over 0.6 V (mV)             145    127     187      47       267
 R_os time constant (ps)                   16     20      12       12       21
-Duty-cycle error, pad to rxp-rxn (ps)     9.7    2.8     8.1      9.7      7.5
-Data-dependent jitter (ps)                11.9   7.4     9.3      11.3     11.2
-Pad to rxp-rxn delay (ps)                 448    634     338      421      515
-vref shift while eight bits trim (mV)     0.000  0.000   0.000    0.000    0.000
+Duty-cycle error, pad to rxp-rxn (ps)     9.9    4.0     8.3      10.5     8.4
+Data-dependent jitter (ps)                12.1   8.8     9.5      12.4     11.7
+Pad to rxp-rxn delay (ps)                 449.9  638.6   338.8    422.7    518.5
+vref shift while eight bits trim (uV)     0.11   0.06    0.20     0.13     0.10
+CPU (s)                                   90     96      96       94       80
 ========================================  =====  ======  =======  =======  ======
 
 The receiver's AC input level is the smallest amplitude past its threshold that an isolated
 pulse at the pad needs to switch rxp-rxn, with the pad resting at a rail and the pulse arriving
-through the driver's 40 ohm and 55 ps edge (rx bench, extracted receiver, commit 6981204). It is
-given for a pulse of 1 UI, and each figure is the upper end of a 12.5 mV step. A 0.25 UI pulse is
-not taken 400 mV past the threshold at any corner. The last line is each receiver's current from
-VDD with its pad at rest.
+through the driver's 40 ohm and 55 ps edge. It is given for pulses of 0.75, 1 and 1.5 UI, and
+each figure is the upper end of a 12.5 mV step. The row ``rx_sensitivity`` holds the worse
+polarity of the 1 UI pulse to 150 mV. In an earlier run (rx bench, extracted receiver, commit
+6981204) a 0.25 UI pulse was not taken 400 mV past the threshold at any corner. The last line is
+each receiver's current from VDD with its pad low.
 
 ========================================  =====  ======  =======  =======  ======
 rx bench, extracted                       tt     ss_hot  ff_cold  fs_cold  sf_hot
 ========================================  =====  ======  =======  =======  ======
-1 UI pulse, rising pad (mV)               200    262.5   137.5    175      212.5
-1 UI pulse, falling pad (mV)              125    187.5   87.5     100      162.5
-Static VDD current, each receiver (uA)    0.013  0.039   0.058    0.0002   4.59
+0.75 UI pulse, worse polarity (mV)        275    375     200      250      312.5
+1 UI pulse, rising pad (mV)               200    275     137.5    187.5    212.5
+1 UI pulse, falling pad (mV)              137.5  187.5   87.5     100      162.5
+1.5 UI pulse, worse polarity (mV)         125    162.5   75       112.5    112.5
+Static VDD current, each receiver (uA)    0.015  0.042   0.062    0.0002   4.94
 ========================================  =====  ======  =======  =======  ======
 
 vref feeds only gates, so it moves by less than 1 uV while the byte trims (row
 ``rx_vref_cal_shift``, at most 2 mV, one DAC step). The calibration buffer's offset, within
-1.7 mV of vref at every corner, goes into the trimmed threshold instead.
+1.7 mV of vref at every corner (cal_buffer bench, under VDDR loop), goes into the trimmed
+threshold instead.
 
-The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). On commit df7e84e
-(``--samples 20 -j 2``) the worst receiver of nine sits 9 to 35 mV from vref before trim (limit
-40 mV) and 0.5 to 5.5 mV after trim (limit 15 mV), and vref moves by less than 1 uV in every
-sample. The buffer's device count changed the draws, so these samples are not the earlier ones. The drawn receiver's own configuration holds its threshold bench (nine receivers on
-one VDDR at mid code, each pad swept through its crossing) to the same 40 mV: the worst receiver
-sat 2.5, 3.5, 1.5, 0.5 and 6.5 mV from vref at tt, ss_hot, ff_cold, fs_cold and sf_hot.
+The rx bench also runs 20 fixed-seed mismatch samples at tt (extracted). The worst receiver of
+nine sits 7 to 23 mV from vref before trim (limit 40 mV) and 1.5 to 5.5 mV after trim (limit
+15 mV), and vref moves by less than 0.2 uV in every sample. The drawn receiver's own
+configuration holds its threshold bench (nine receivers on one VDDR at mid code, each pad swept
+through its crossing) to the same 40 mV. The worst receiver sat 0.5, 0.5, 0.5, 2.5 and 3.5 mV
+from vref at tt, ss_hot, ff_cold, fs_cold and sf_hot.
 
 Strobe path, VDDR and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -795,12 +862,12 @@ Strobe path, VDDR and calibration
      - ss_hot
      - 477 ps
      -
-   * - VDDR droop, nine receivers, byte from idle to toggling (commit 7177d91)
+   * - VDDR droop, nine receivers, byte from idle to toggling
      - droop, extracted
      - ss_hot, fs_cold
      - 11.0 mV, 9.3 mV
      - at most 30 mV
-   * - vref kick with nine pads switching (commit 7177d91)
+   * - vref kick with nine pads switching
      - droop, extracted
      - ss_hot, fs_cold
      - 0.15 mV, 0.20 mV
@@ -817,7 +884,8 @@ Strobe path, VDDR and calibration
      - codes 2 and 34 around 32, codes 4 and 32 around 2
      -
    * - Supply change tolerated between retrainings, at the highest delay code training can choose
-     - make drift, schematic, and the link budget from the CI run (an estimate)
+     - make drift, schematic, and the link budget from the CI run of commit 90eaf50 (an
+       estimate)
      - ss, sf at 125 C
      - 22.6 mV, 30.0 mV (or about 80 C alone at ss)
      -
@@ -841,9 +909,7 @@ replica threshold's (``vlt``) response to VDD in idle. The transient steps VDD b
 back down with 100 ps edges with the byte at rest, then starts every bit toggling together with
 the 100 uA step. Settling is to a tenth of that dip, VDDR averaged over 1 ns, against its mean
 over the last 4 ns of the run, and VDDR still creeps up at the end by the slope given. The
-figures come from the loop bench of commit 7177d91 at each corner, on the extracted ``rx_afe`` and
-``rx_vddr``, with the machine shared by other work, so the CPU figures may run up to 1.6 times
-high.
+figures come from the loop bench of the CI run, on the extracted ``rx_afe`` and ``rx_vddr``.
 
 ================================================  =======  =======  =======  =======  =======
 Loop bench, extracted                             tt       ss_hot   ff_cold  fs_cold  sf_hot
@@ -878,7 +944,7 @@ VDDR dip, byte to 1010 with the 100 uA step (mV)  22.0     28.0     18.2     21.
 Settling to a tenth of the dip (ns)               24.1     29.2     30.7     29.9     25.6
 VDDR shift, idle to toggling, end of run (mV)     12.8     19.9     8.3      13.3     17.1
 VDDR slope at the end of the run (mV/ns)          0.11     0.04     0.08     0.10     0.08
-CPU, read with the machine shared (s)             96       91       93       127      114
+CPU (s)                                           127      110      117      119      114
 ================================================  =======  =======  =======  =======  =======
 
 The VDD step moves VDDR by at most 2.6 mV against the 3 mV of the row ``vddr_supply_step``, a share
@@ -889,6 +955,21 @@ and the 100 uA step, VDDR dips by at most 28.0 mV (at ss_hot) against the 30 mV 
 ``vddr_toggle_droop``. The dip is taken from VDDR at rest, so it holds the load's DC shift as well.
 It takes 160 pF of decap, XRZ of 54 strips and a 150 uA bleed (design notes, VDDR dip with every
 bit toggling 1010). Before that change the dip was 40 to 66 mV (commit a956f2c).
+
+The cal_buffer bench opens the calibration buffer's loop at its input pair's gate on rx_vddr's
+schematic, with the eight extracted DQ receivers in calibration at full code and with every
+calibration switch off (idle). The row ``cal_buffer_phase_margin`` takes the lower of the two.
+
+=========================================  =====  ======  =======  =======  ======
+cal_buffer bench                           tt     ss_hot  ff_cold  fs_cold  sf_hot
+=========================================  =====  ======  =======  =======  ======
+Phase margin, full code (deg)              61.3   65.7    56.9     59.9     64.4
+Phase margin, idle (deg)                   62.3   66.6    56.8     59.6     64.9
+Crossover, full code (MHz)                 10.9   7.6     14.2     13.9     8.0
+vcal from vref, full code (mV)             -0.38  -0.84   +0.40    -0.99    +0.53
+vcal from vref, idle (mV)                  -1.15  -1.69   -0.75    -1.05    -1.26
+CPU (s)                                    11.3   8.9     13.3     12.2     9.4
+=========================================  =====  ======  =======  =======  ======
 
 Retiming
 ~~~~~~~~
@@ -921,21 +1002,21 @@ Parallel register hold                             211     92      290      174 
 Bit errors in 72                                   0       0       0        0        0       0
 =================================================  ======  ======  =======  =======  ======  ===========
 
-=============================================  ===  ======  =======  ======
-Lane bench, extracted (ps)                     tt   ss_hot  fs_cold  sf_hot
-=============================================  ===  ======  =======  ======
-Odd bit at its latch before the latch closes   412  387     379      456
-Even bit at its latch before the latch closes  911  870     903      912
-Odd bit at its deserialiser before the shift   427  405     401      463
-Even bit at its deserialiser before the shift  499  514     474      543
-Load edge to the nearest shift edge            110  15      36       183
-=============================================  ===  ======  =======  ======
+=============================================  ===  ======  =======  =======  ======
+Lane bench, extracted (ps)                     tt   ss_hot  ff_cold  fs_cold  sf_hot
+=============================================  ===  ======  =======  =======  ======
+Odd bit at its latch before the latch closes   413  389     436      380      460
+Even bit at its latch before the latch closes  913  872     937      903      915
+Odd bit at its deserialiser before the shift   428  407     445      401      467
+Even bit at its deserialiser before the shift  500  517     503      475      547
+Load edge to the nearest shift edge            112  18      219      37       187
+=============================================  ===  ======  =======  =======  ======
 
 The rx_chain runs were ``signoff sim signoff/dq_slice.toml rx_chain --corner C --at temp=T`` at
-each corner's own temperature, and the row's own run at ss and -40 C. The lane runs at tt and
-ss_hot were of commit b2a5df8, at fs_cold of commit 8918bd4 and at sf_hot of commit e540059, whose
-lane deck and bench are the same. The lane bench prints the
-same margins for the victim bit (``latch_setup_ps``, ``shift_setup_ps`` and the rest). The
+each corner's own temperature, and the row's own run at ss and -40 C. The row's run in the CI
+run gave the same figures at ss and -40 C within a picosecond. The lane figures are from the lane
+bench of the CI run, which prints the same margins for the victim bit (``latch_setup_ps``,
+``shift_setup_ps`` and the rest). The
 figures come from wire loads that are estimates (design notes, Clock and retiming wires), not
 from an extracted layout.
 
@@ -957,24 +1038,23 @@ Energy, lane bench, extracted (pJ/bit)  tt    ss_hot  ff_cold  fs_cold  sf_hot
 ======================================  ====  ======  =======  =======  ======
 Data transmitter (energy_vtxd_pj)       0.72  0.64    0.80     0.64     0.80
 Strobe transmitter (energy_vtxs_pj)     1.22  1.10    1.37     1.10     1.37
-Data receiver (energy_vrxd_pj)          0.31  0.27    0.34     0.28     0.36
-Strobe receiver (energy_vrxs_pj)        1.02  0.84    1.21     0.87     1.12
-VDDR loop (energy_vreg_pj)              0.40  0.32    0.47     0.40     0.38
-Whole slice (energy_pj_per_bit)         3.66  3.18    4.19     3.28     4.03
+Data receiver (energy_vrxd_pj)          0.31  0.27    0.35     0.28     0.36
+Strobe receiver (energy_vrxs_pj)        1.28  1.08    1.50     1.11     1.40
+VDDR loop (energy_vreg_pj)              0.60  0.51    0.70     0.60     0.59
+Whole slice (energy_pj_per_bit)         4.14  3.62    4.72     3.73     4.52
 ======================================  ====  ======  =======  =======  ======
 
 Area
 ----
 
-rx_afe and rx_vddr are drawn. From ``signoff run signoff/rx_layout.toml`` on commit df7e84e,
-with the calibration buffer (SIGNOFF PASS), rx_afe takes 3,664 um2 (40.4 by 90.7 um, one per
-bit, nine in a byte) and rx_vddr 50,544 um2 (234.0 by 216.0 um, one per byte, most of it the
-MIM decoupling over its circuits), so the byte's receivers take about 83,500 um2. Their extracted
-wiring is 184.8 fF and 759.6 fF. In the CI run above, the logic, placed and routed by the flow,
-holds 17,660 cells with 321,229 um2 of cell area
-in a core of 590,790 um2 (54 % used, with one site of padding beside every cell). The other analog
-blocks (``tx_mux2``, ``tx_driver``, ``dly_line``, ``rx_ckdist``, ``clk_div``, ``rx_sampler``,
-``rx_latch``, ``rx_deser4``) are not drawn, so the slice has no total area yet.
+rx_afe and rx_vddr are drawn. In the CI run's ``signoff run signoff/rx_layout.toml``, rx_afe
+takes 3,664 um2 (one per bit, nine in a byte) and rx_vddr 127,440 um2 (one per byte, most of it
+the 160 pF of MIM decoupling on VDDR), so the byte's receivers take about 160,400 um2. Their
+extracted wiring is 184.8 fF and 952.6 fF. In the same CI run the logic, placed and routed by the
+flow, holds 17,660 cells with 321,229 um2 of cell area in a core of 590,790 um2 (54 % used,
+with one site of padding beside every cell). The other analog blocks (``tx_mux2``,
+``tx_driver``, ``dly_line``, ``rx_ckdist``, ``clk_div``, ``rx_sampler``, ``rx_latch``,
+``rx_deser4``) are not drawn, so the slice has no total area yet.
 
 .. figure:: layout.png
 
@@ -985,33 +1065,38 @@ Margin
 
 The strobe margin plot puts the model's strobe sweep of the lane bit beside the transistor lane.
 The upper panel is the pass map that the lane bench's own training of the lane bit produced at tt
-in the CI run above (model, parameters from the extracted receiver), with the code that the logic
-chose. The lower panel is the strobe code sweep at tt on the schematic (the document on the strobe
-code sweep, ``make code-sweep``), which ran the transistor lane at 4 and 8 codes either side of
-the code then chosen, and gives each sampler's decision instant from the transistor eye centre.
-A straight line through those instants shows where the transistor samplers would leave the eye.
+(model, parameters from the extracted receiver), with the code that the logic chose. The plot was
+drawn from the CI run of commit 90eaf50 and not again from the run above. The lower panel is the
+strobe code sweep at tt on the schematic (the document on the strobe code sweep, ``make
+code-sweep``), which ran the transistor lane at 4 and 8 codes either side of the code then chosen,
+and gives each sampler's decision instant from the transistor eye centre. A straight line through
+those instants shows where the transistor samplers would leave the eye.
 
 .. figure:: strobe_margin.png
 
    Strobe margin at tt (``make margin-plot``). Above, the model's pass map of the lane bit and
-   of the byte against delay code, from the lane bench of the CI run (model). Below, the
-   transistor lane's sampling instants against code, from the strobe code sweep (schematic).
+   of the byte against delay code, from the lane bench of the CI run of commit 90eaf50 (model).
+   Below, the transistor lane's sampling instants against code, from the strobe code sweep
+   (schematic).
 
-In the CI run the model's lane bit at tt passes codes 37 to 73 between failures at 36 and 74,
-and the logic chose code 55, the centre of that run. The transistor lane at code 55 decides 0.002
-UI (even) and 0.000 UI (odd) before the eye centre, against 0.003 and 0.005 UI after it in the
-model. The code sweep in the lower panel ran on the schematic around code 51, the code chosen
-before the strobe characterisation took the byte's real clock pins. It gave no error at any swept
-code (43 to 59), and its sampling instants move 0.026 UI a code. The straight line through them
-leaves the transistor eye of 0.930 UI at codes 36.5 and 72.2, which matches the model's run of
-passing codes within a code at each end. The line is an estimate beyond the swept codes.
+In the CI run of commit edd89d9 every bit of the model at tt passes codes 35 to 70 between
+failures at 34 and 71, and the logic chose code 52, the centre of that run. The transistor lane
+at code 52 decides 0.052 UI (even) and 0.051 UI (odd) before the eye centre, against 0.036 and
+0.034 UI before it in the model. The code sweep in the lower panel ran on the schematic around
+code 51, the code chosen before the strobe characterisation took the byte's real clock pins. It
+gave no error at any swept code (43 to 59), and its sampling instants move 0.026 UI a code. The
+straight line through them leaves the transistor eye of 0.930 UI at codes 36.5 and 72.2, within
+two codes of the model's run of passing codes at each end. The line is an estimate beyond the swept codes.
 
 Not met or not built
 --------------------
 
 Every row of the specification is met, and of the project's own rows all but the receiver's pulse
-sensitivity. The items below stay open, and the first four stand in ``signoff/pending`` as out of
-reach, each with its records in the design notes.
+sensitivity. The items below stay open. The driver impedance, the lane bench's CPU time and the
+flow's run time stand in the pending list as out of reach, each with its records in the design
+notes, and the pulse sensitivity, the rx bench's CPU time and the review's uncovered findings
+stand there as open. The CI run's 10,997 CPU seconds are within the 12,000 s that lets CI land on
+a 2-core machine within 120 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1020,42 +1105,60 @@ reach, each with its records in the design notes.
    * - Item
      - State
      - Figures
+   * - Receiver pulse sensitivity (``rx_sensitivity``)
+     - not met
+     - An isolated 1 UI pulse needs 200, 275, 137.5, 187.5 and 212.5 mV past the threshold at
+       tt, ss_hot, ff_cold, fs_cold and sf_hot against 150 mV (rx bench, extracted receiver).
+       The first stage swallows it. Five sizings of the first stage at tt on the schematic left
+       it at 162.5 mV or more (design notes, Narrow pulses swallowed in the receiver's first
+       stage), and a first stage with several times its transconductance per unit of node
+       capacitance is not built yet (design review, V13).
+   * - Static VDD current at sf_hot
+     - open
+     - 4.94 uA a receiver, 44.5 uA for the nine, through XM5P or XM7P, whose gate sits at
+       VDDR 0.39 V below VDD. It is 0.062 uA or less at the other corners. Cross-coupling their
+       gates removed it but moved the duty-cycle error at tt from 1.8 to 23.5 ps (design notes,
+       XM5P and XM7P conduct at sf_hot).
    * - Driver impedance
      - out of reach
      - The architecture's 40 ohm +-20 % at mid-rail holds at tt (39.6 ohm) but not at ss_hot
-       (57.5 ohm) or ff_cold (28.1 ohm) (lane bench, schematic driver). The devices' on-resistance
-       moves by a factor of 2.0 to 2.1 from ff_cold to ss_hot and rsil's by 2.2, against 1.5 in
-       the window. An impedance calibration would hold it but needs a reference resistor, a pin
-       and a code port that the byte does not have.
+       (57.5 ohm) or ff_cold (28.1 ohm) (lane bench, schematic driver). The devices'
+       on-resistance moves by a factor of 2.0 to 2.1 from ff_cold to ss_hot and rsil's by 2.2,
+       against 1.5 in the window. An impedance calibration would hold it but needs a reference
+       resistor, a pin and a code port that the byte does not have (design notes, Driver
+       impedance over the corners).
    * - Lane bench CPU time
      - out of reach
-     - ``lane_cpu_s`` was 1,088 to 1,466 s a corner (795 to 1,137 s of it the transistor deck)
-       against the architecture's 600 s.
+     - ``lane_cpu_s`` was 868 to 1,075 s a corner (its own characterisation 135 to 168 s and the
+       deck 729 to 916 s) against the architecture's 600 s, and past the 1,000 s allowed with
+       its own characterisation at ff_cold (design notes, Lane run time).
    * - Logic flow run time
      - out of reach
-     - The flow took 2,967 CPU s and 19 minutes at 4 threads against the architecture's
-       10 minutes on 4 threads.
-   * - CI run time
-     - out of reach
-     - The whole CI run took 15,095 CPU s against 12,000 s, so it would overrun 120 minutes on a
-       2-core machine. The lane and the flow account for more than the excess.
-   * - Receiver pulse sensitivity (``rx_sensitivity``)
-     - not met
-     - An isolated 1 UI pulse needs 200, 262.5, 137.5, 175 and 212.5 mV past the threshold at
-       tt, ss_hot, ff_cold, fs_cold and sf_hot against 150 mV (rx bench, extracted receiver).
-       The first stage swallows it, and no sizing tried brings ss_hot under the limit.
-   * - Static VDD current at sf_hot
+     - The flow took 1,573 CPU s and 651 s (10.9 minutes) at 4 threads against the
+       architecture's 10 minutes on 4 threads (design notes, Logic flow).
+   * - rx bench CPU time
      - open
-     - 4.59 uA a receiver, about 41 uA for the nine, through XM5P or XM7P, whose gate sits at
-       VDDR 0.39 V below VDD. It is 0.06 uA or less at the other corners.
+     - The rx bench took 80 to 96 CPU s at the corners against the architecture's 60 s a run,
+       of which the pulse sweep took 32 to 36 s. The 20 mismatch samples, which skip the pulse
+       sweep and the PRBS run, took 27 to 83 s each. Nothing has been tried yet.
+   * - Review findings not covered
+     - open
+     - The PRBS7 checker counts no error on a pin stuck low (V6). A second start during the
+       strobe sweep can end in DONE with a wrong centre (V7). A bit whose trim lies at the top
+       code fails calibration (V8). The FIFO depth, phase bounds and training time-out are not
+       set from measured figures (V9). The strobe code does not track drift in mission (V12,
+       X1, X2, X4), and training picks the lowest closed run rather than the one with the most
+       tracking room (X3). Sixteen bits, word alignment across bytes, lane repair and a park
+       switch are not built (W1 to W3), and no second characterisation condition exists (X5).
    * - Strobe drift between retrainings
      - narrow
      - A supply step moves both samplers by 4.62 ps/mV at ss and 3.61 ps/mV at sf at the highest
        code that training can choose (``make drift``, transistor lane, schematic, before the model's
        strobe characterisation took the byte's real clock pins). After the architecture's other
        timing terms, about 20 mV of supply change (or about 80 C) at ss and 125 C is allowed
-       between trainings (``doc/link_budget.rst``), against a supply range of 120 mV. The byte must
-       be retrained (CTRL.start) after any larger supply or temperature step.
+       between trainings (the link budget, from the CI run of commit 90eaf50), against a supply
+       range of 120 mV. The byte must be retrained (CTRL.start) after any larger supply or
+       temperature step.
    * - Other blocks drawn
      - not built
      - Only rx_afe and rx_vddr are drawn, so every other analog block runs from its schematic and
