@@ -1086,7 +1086,8 @@ at code 52 decides 0.052 UI (even) and 0.051 UI (odd) before the eye centre, aga
 code 51, the code chosen before the strobe characterisation took the byte's real clock pins. It
 gave no error at any swept code (43 to 59), and its sampling instants move 0.026 UI a code. The
 straight line through them leaves the transistor eye of 0.930 UI at codes 36.5 and 72.2, within
-two codes of the model's run of passing codes at each end. The line is an estimate beyond the swept codes.
+two codes of the model's run of passing codes at each end. The line is an estimate beyond the
+swept codes.
 
 Not met or not built
 --------------------
