@@ -759,8 +759,8 @@ Whole bench CPU, ``lane_cpu_s`` (s)               980     868     1,075    980  
 .. figure:: eye_tt.png
 
    The lane's eye at tt, at the receive pad and at the sampler input, folded over 2 UI and
-   centred on the eye, from the lane bench of the CI run of commit 90eaf50 (extracted receiver,
-   ``make eye-plots``). The plot was not drawn again from the run above.
+   centred on the eye, from the lane bench of the CI run above (commit edd89d9, extracted
+   receiver, ``make eye-plots LANE_RUN=...`` on that run's folder).
 
 .. figure:: eye_ss_hot.png
 
@@ -1075,9 +1075,10 @@ those instants shows where the transistor samplers would leave the eye.
 .. figure:: strobe_margin.png
 
    Strobe margin at tt (``make margin-plot``). Above, the model's pass map of the lane bit and
-   of the byte against delay code, from the lane bench of the CI run of commit 90eaf50 (model).
-   Below, the transistor lane's sampling instants against code, from the strobe code sweep
-   (schematic).
+   of the byte against delay code, from the lane bench of the CI run above (commit edd89d9,
+   model), with the code it chose. Below, the transistor lane's sampling instants against code,
+   from the earlier strobe code sweep around code 51 (schematic, code sweep document), which was
+   not run again.
 
 In the CI run of commit edd89d9 every bit of the model at tt passes codes 35 to 70 between
 failures at 34 and 71, and the logic chose code 52, the centre of that run. The transistor lane
