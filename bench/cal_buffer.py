@@ -2,36 +2,31 @@
 """Calibration buffer bench: loop gain and phase margin of rx_vddr's vcal buffer."""
 
 import os
-import re
 import shutil
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import loop  # noqa: E402
 import spice_run  # noqa: E402
 from measure.receiver import parse_values  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent
-ROOT = BENCH.parent
 STATES = ("full", "idle")
 
-# The pair's feedback gate is the one place where the loop can be opened, so the bench takes the
-# schematic of rx_vddr and gives that gate a port of its own. The extracted cell has no device
-# names to find it by.
-FEEDBACK = re.compile(r"^(XMC1 \S+ )vcal( )", re.M)
-PORTS = ".subckt rx_vddr vref vcal "
+# The buffer's loop opens at the gate of its pair's feedback device, found in the configured
+# rx_vddr by its nets as the loop bench finds the regulator's. The deck's instance names the ports
+# in this order.
+PORTS = ["vref", "vcal", "ibias", "vddr", "nbias", "pbias", "en", "vdd", "vss"]
 
 
 def loop_cell(text):
-    """rx_vddr as rx_vddr_loop, with XMC1's gate on a new port vcal_loop after vcal."""
-    if text.count(PORTS) != 1:
-        raise ValueError("rx_vddr's port line does not start with vref vcal")
-    opened, count = FEEDBACK.subn(r"\1vcal_loop\2", text)
-    if count != 1:
-        raise ValueError(f"XMC1's gate on vcal found {count} times, expected once")
-    opened = opened.replace(PORTS, ".subckt rx_vddr_loop vref vcal vcal_loop ")
-    return opened.replace(".ends rx_vddr", ".ends rx_vddr_loop")
+    """rx_vddr as rx_vddr_loop, with the buffer pair's feedback gate on a port vcal_loop after vss."""
+    cell, ports = loop.broken_loop(text, gate="vcal", terminal="ctail", new_gate="vcal_loop")
+    if ports != PORTS:
+        raise ValueError(f"rx_vddr's ports are {' '.join(ports)}, the deck expects {' '.join(PORTS)}")
+    return cell
 
 
 def main():
@@ -39,7 +34,7 @@ def main():
         corner = spice_run.Corner()
         (corner.folder / "corner.sp").write_text(f"* corner and cells\n.include {corner.header}\n"
                                                  f".include {corner.netlist}\n")
-        (corner.folder / "rx_vddr_loop.sp").write_text(loop_cell((ROOT / "spice/rx_vddr.sp").read_text()))
+        (corner.folder / "rx_vddr_loop.sp").write_text(loop_cell(corner.netlist.read_text()))
         deck = corner.folder / "cal_buffer.sp"
         shutil.copyfile(BENCH / "cal_buffer.sp", deck)
         cpu = spice_run.run(deck, corner.folder)

@@ -9,7 +9,7 @@ rvref vref_src vref 2k
 iib vdd ibias 10u
 ven en 0 {vdd}
 vcal_ctl cal 0 {vdd}
-xv vref vcal vcal_loop ibias vddr nbias pbias en vdd 0 rx_vddr_loop
+xv vref vcal ibias vddr nbias pbias en vdd 0 vcal_loop rx_vddr_loop
 
 * The injection sits between vcal and the pair's gate, which draws no current, so one voltage
 * source gives the loop gain directly.

@@ -80,27 +80,30 @@ def subcircuit(text, name):
     raise ValueError(f"{name} has no .ends")
 
 
-def broken_loop(text):
-    """A copy of rx_vddr as rx_vddr_loop, with the error amplifier's input gate on a port of its own.
+def broken_loop(text, gate=REPLICA, terminal=TAIL, new_gate=AMPLIFIER_INPUT, cell=LOOP_CELL):
+    """A copy of rx_vddr as `cell`, with one NMOS's gate moved from `gate` to a port of its own.
 
-    Returns the copy and the original's port list.
+    The device is the one NMOS whose gate is on `gate` with `terminal` on its source or drain, found
+    by its nets, since the extracted cell has no device names. The copy's ports are the original's,
+    then `gate` if it is not a port already, then `new_gate`. Returns the copy and the original's
+    port list.
     """
     lines = subcircuit(text, "rx_vddr")
     ports = lines[0].split()[2:]
-    if REPLICA in ports or AMPLIFIER_INPUT in ports:
-        raise ValueError(f"rx_vddr already has a port {REPLICA} or {AMPLIFIER_INPUT}")
+    if new_gate in ports:
+        raise ValueError(f"rx_vddr already has a port {new_gate}")
     found = []
     for k, line in enumerate(lines[1:-1], start=1):
         fields = line.split()
         if len(fields) > 5 and fields[0][0].lower() == "x" and fields[5] == "sg13_lv_nmos" \
-                and fields[2] == REPLICA and TAIL in (fields[1], fields[3]):
-            fields[2] = AMPLIFIER_INPUT
+                and fields[2] == gate and terminal in (fields[1], fields[3]):
+            fields[2] = new_gate
             lines[k] = " ".join(fields)
             found.append(fields[0])
     if len(found) != 1:
-        raise ValueError(f"{len(found)} error amplifier input devices (NMOS, gate {REPLICA}, source {TAIL})")
-    lines[0] = " ".join([".subckt", LOOP_CELL] + ports + [REPLICA, AMPLIFIER_INPUT])
-    lines[-1] = f".ends {LOOP_CELL}"
+        raise ValueError(f"{len(found)} loop input devices (NMOS, gate {gate}, source {terminal})")
+    lines[0] = " ".join([".subckt", cell] + ports + ([] if gate in ports else [gate]) + [new_gate])
+    lines[-1] = f".ends {cell}"
     return "\n".join(lines) + "\n", ports
 
 

@@ -21,7 +21,7 @@ XMCO vcal cg vdd vdd sg13_lv_pmos w=80u l=0.5u ng=20
 
 def test_only_the_pair_gate_moves():
     opened = cal_buffer.loop_cell(CELL)
-    assert ".subckt rx_vddr_loop vref vcal vcal_loop ibias" in opened
+    assert ".subckt rx_vddr_loop vref vcal ibias vddr nbias pbias en vdd vss vcal_loop" in opened
     assert "XMC1 cmir vcal_loop ctail vss" in opened
     assert "XMC2 cg vref ctail vss" in opened
     assert "XMCO vcal cg vdd vdd" in opened
@@ -33,10 +33,17 @@ def test_the_project_cell_opens():
     assert opened.count("vcal_loop") == 2
 
 
+def test_an_extracted_cell_opens_by_its_nets():
+    # Magic names devices by number and may swap drain and source
+    extracted = CELL.replace("XMC1 cmir vcal ctail", "X25 ctail vcal cmir")
+    opened = cal_buffer.loop_cell(extracted)
+    assert "X25 ctail vcal_loop cmir vss" in opened
+
+
 @pytest.mark.parametrize("text, message", [
-    (CELL.replace("XMC1 cmir vcal ", "XMC1 cmir vref "), "found 0 times"),
-    (CELL + CELL.splitlines()[1] + "\n", "found 2 times"),
-    (CELL.replace("vref vcal ibias", "vcal vref ibias"), "port line"),
+    (CELL.replace("XMC1 cmir vcal ", "XMC1 cmir vref "), "0 loop input"),
+    (CELL.replace("XMC2 cg vref ctail", "XMC2 cg vcal ctail"), "2 loop input"),
+    (CELL.replace("vref vcal ibias", "vcal vref ibias"), "the deck expects"),
 ])
 def test_a_changed_cell_fails(text, message):
     with pytest.raises(ValueError, match=message):

@@ -34,9 +34,9 @@ def test_instance_names_every_port_and_the_break():
 
 
 def test_no_or_two_amplifier_inputs_fail():
-    with pytest.raises(ValueError, match="0 error amplifier"):
+    with pytest.raises(ValueError, match="0 loop input"):
         loop.broken_loop(netlist().replace("X14 mir vlt tail", "X14 mir vlx tail"))
-    with pytest.raises(ValueError, match="2 error amplifier"):
+    with pytest.raises(ValueError, match="2 loop input"):
         loop.broken_loop(netlist().replace("X37 pg vref tail", "X37 pg vlt tail"))
 
 

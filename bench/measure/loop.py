@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from .receiver import parse_values
-from .waves import MeasureError
+from .waves import MeasureError, checked_trace
 
 
 def _complex(values, what):
@@ -148,14 +148,7 @@ def rejection_db(freq, output, supply, frequency):
 
 
 def _trace(t, v, start, stop):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise MeasureError("time and values must be equal-length vectors of two or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("non-finite values in the trace")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time is not increasing")
+    t, v = checked_trace(t, v)
     if not (start < stop and t[0] <= start and stop <= t[-1]):
         raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the trace")
     inside = (t >= start) & (t <= stop)

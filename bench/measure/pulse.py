@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from .waves import MeasureError, checked_trace
+
 
 def pulse_points(base, threshold, amplitude, width, start, ramp):
     """PWL points (time, volts) of one trapezoid pulse from `base` to `amplitude` past `threshold`.
@@ -41,14 +43,10 @@ def taken(t, out, start, stop, level):
     on the other side of zero at the start, so that a receiver which never left its rest state, or
     which rested on the wrong side, is not counted as taking the pulse.
     """
-    t = np.asarray(t, dtype=float)
-    out = np.asarray(out, dtype=float)
-    if t.ndim != 1 or t.shape != out.shape or t.size < 2:
-        raise ValueError("time and output must be equal-length vectors of two or more points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(out))):
-        raise ValueError("non-finite values in the output")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time is not increasing")
+    try:
+        t, out = checked_trace(t, out)
+    except MeasureError as error:
+        raise ValueError(f"output trace: {error}") from None
     if not (level != 0 and t[0] <= start < stop <= t[-1]):
         raise ValueError(f"window {start:.4g} to {stop:.4g} s outside the trace, or a zero level")
     rest = np.interp(start, t, out)
