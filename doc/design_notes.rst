@@ -2112,9 +2112,13 @@ and there the old vref still sat 1.1 mV low from the calibration switches' kick,
 The cal bench (one DQ receiver calibrating on the running strobe, run as ``make cal`` runs it,
 extracted receiver, commit df7e84e) read all ones two codes below the trip and all zeros two codes
 above at ff_cold (trip code 32) and sf_hot (trip code 2), with vref within 0.23 mV over the run.
-The runs took 311 and 277 CPU seconds on a shared machine. The buffer's loop gain comes from the
-cal_buffer bench, which opens the loop at XMC1's gate in a copy of rx_vddr's schematic, because the
-extracted cell names no device to open it at.
+The runs took 311 and 277 CPU seconds on a shared machine. The table of loop gain above came from a
+first form of the cal_buffer bench, which opened the loop at XMC1's gate in a copy of rx_vddr's
+schematic, taking the extracted cell for one without names. The extracted cell keeps its net
+names, so the bench now finds the pair's feedback device by its nets (gate vcal, source ctail), as
+the loop bench finds the regulator's, and opens the loop in the configured, extracted rx_vddr. On
+commit f7b7fa4 that gave 60.2, 64.6, 55.4, 58.2 and 63.4 degrees at tt, ss_hot, ff_cold, fs_cold
+and sf_hot, within 1.4 degrees of the schematic.
 
 The lane bench at tt (extracted receiver, commit cb2e9c3, whose circuits are those of df7e84e)
 carried its 127 bits without error with an eye 0.93 UI wide, and vref stayed within 0.33 mV of
