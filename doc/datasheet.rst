@@ -476,7 +476,10 @@ runs ``make test``, 21 December 2026 from 16:37:58 to 17:09:26 UTC, 31.5 minutes
 signoff/dq_slice.toml`` and ``signoff run signoff/rx_layout.toml``, unless a table names another
 run. The verdicts were SIGNOFF OPEN for the slice, where the only failing row is the project's own
 ``rx_sensitivity``, which stands on the pending list, and SIGNOFF PASS for the drawn receiver (DRC,
-LVS, extraction and its threshold row).
+LVS, extraction and its threshold row). CI ran once more on commit 041ba31 (17:19 to 17:53 UTC,
+alone on the machine), after the cal_buffer bench moved from rx_vddr's schematic to the extracted
+cell. Every figure was the same except the cal_buffer bench's, which come from that run below, and
+the CPU readings, which the README gives from it (12,244 CPU s in all).
 
 Each figure is marked with the netlist that made it:
 
@@ -956,19 +959,19 @@ and the 100 uA step, VDDR dips by at most 28.0 mV (at ss_hot) against the 30 mV 
 It takes 160 pF of decap, XRZ of 54 strips and a 150 uA bleed (design notes, VDDR dip with every
 bit toggling 1010). Before that change the dip was 40 to 66 mV (commit a956f2c).
 
-The cal_buffer bench opens the calibration buffer's loop at its input pair's gate on rx_vddr's
-schematic, with the eight extracted DQ receivers in calibration at full code and with every
-calibration switch off (idle). The row ``cal_buffer_phase_margin`` takes the lower of the two.
+The cal_buffer bench opens the calibration buffer's loop at its input pair's gate in the extracted
+rx_vddr, found by its nets, with the eight extracted DQ receivers in calibration at full code and
+with every calibration switch off (idle). The row ``cal_buffer_phase_margin`` takes the lower of the two.
 
 =========================================  =====  ======  =======  =======  ======
-cal_buffer bench                           tt     ss_hot  ff_cold  fs_cold  sf_hot
+cal_buffer bench, CI run of 041ba31        tt     ss_hot  ff_cold  fs_cold  sf_hot
 =========================================  =====  ======  =======  =======  ======
-Phase margin, full code (deg)              61.3   65.7    56.9     59.9     64.4
-Phase margin, idle (deg)                   62.3   66.6    56.8     59.6     64.9
-Crossover, full code (MHz)                 10.9   7.6     14.2     13.9     8.0
+Phase margin, full code (deg)              60.2   64.6    55.8     58.7     63.4
+Phase margin, idle (deg)                   60.9   65.4    55.4     58.2     63.6
+Crossover, full code (MHz)                 10.7   7.4     13.9     13.6     7.8
 vcal from vref, full code (mV)             -0.38  -0.84   +0.40    -0.99    +0.53
-vcal from vref, idle (mV)                  -1.15  -1.69   -0.75    -1.05    -1.26
-CPU (s)                                    11.3   8.9     13.3     12.2     9.4
+vcal from vref, idle (mV)                  -1.15  -1.69   -0.75    -1.05    -1.25
+CPU (s)                                    11.5   9.7     17.7     19.0     11.9
 =========================================  =====  ======  =======  =======  ======
 
 Retiming
@@ -1097,8 +1100,9 @@ Every row of the specification is met, and of the project's own rows all but the
 sensitivity. The items below stay open. The driver impedance, the lane bench's CPU time and the
 flow's run time stand in the pending list as out of reach, each with its records in the design
 notes, and the pulse sensitivity, the rx bench's CPU time and the review's uncovered findings
-stand there as open. The CI run's 10,997 CPU seconds are within the 12,000 s that lets CI land on
-a 2-core machine within 120 minutes.
+stand there as open. The CI run's 10,997 CPU seconds were within the 12,000 s that lets CI land on
+a 2-core machine within 120 minutes, but the run of commit 041ba31 an hour later, with the same
+figures, read 12,244 s, and the model bench's 166 to 191 s a corner read 213 to 235 s there.
 
 .. list-table::
    :header-rows: 1
@@ -1138,6 +1142,12 @@ a 2-core machine within 120 minutes.
      - out of reach
      - The flow took 1,573 CPU s and 651 s (10.9 minutes) at 4 threads against the
        architecture's 10 minutes on 4 threads (design notes, Logic flow).
+   * - CI and model bench CPU time
+     - open
+     - The whole CI run took 10,997 CPU s on commit edd89d9 and 12,244 s on commit 041ba31, both
+       alone on the machine, against 12,000 s; every bench moved by -18 to +24 % between the
+       two, so the margin lies inside the machine's own spread. The model bench took 166 to 191 s
+       and 213 to 235 s a corner against 200 s.
    * - rx bench CPU time
      - open
      - The rx bench took 80 to 96 CPU s at the corners against the architecture's 60 s a run,

@@ -2041,8 +2041,9 @@ Mirror output into the pad (uA)               176.3        262.5
 Sink array from gin (uA)                      171.2        251.0
 Net into the reference (uA)                   5.1          11.5
 Net into the reference at code -31 (uA)       3.4          8.6
-Diode (pd), sink (sn), mirror output (sp) (V) 0.59, 0.32,  0.65, 0.33,
-                                              0.79         0.80
+Diode pd (V)                                  0.59         0.65
+Sink sn (V)                                   0.32         0.33
+Mirror output sp (V)                          0.79         0.80
 ============================================  ===========  ===========
 
 The sink array's drains sit about 0.3 V below the source array's, so with 1 um unit cells it

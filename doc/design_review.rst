@@ -451,8 +451,10 @@ stands in ``signoff/pending`` as an open item of the project's own.
      - The flow hardens one byte, the FIFO sized down, CPU recorded on an idle machine.
      - Partly. CI's run of commit edd89d9, alone on the machine, took 10,997 CPU s with
        every bench's own characterisation, the clock wires, the loop bench and the pulse sweep,
-       and the README's CPU table comes from it. The flow on one
-       byte and the smaller FIFO are later work.
+       and the run of commit 041ba31 an hour later, also alone and with the same figures,
+       12,244 s, from which the README's CPU table comes. Every bench moved by -18 to +24 %
+       between the two, so the margin is not held (``ci_cpu_time``). The flow on one byte and
+       the smaller FIFO are later work.
    * - X1
      - The drift oscillator's count is far too coarse: one count moves the code by 7 to 10.
      - Tracking adds the error it should remove

@@ -22,8 +22,8 @@ Submicron CMOS Technologies using Inverters" (sections II-C and II-D).
 ## Results
 
 Figures come from the benches of `signoff run signoff/dq_slice.toml` and
-`signoff run signoff/rx_layout.toml` in one run of `.ci/run` on a clean clone (commit edd89d9,
-21 December 2026, 16:37 to 17:09 UTC on 8 cores, with nothing else on the machine and an empty
+`signoff run signoff/rx_layout.toml` in one run of `.ci/run` on a clean clone (commit 041ba31,
+21 December 2026, 17:19 to 17:53 UTC on 8 cores, with nothing else on the machine and an empty
 HOME). rx_afe and rx_vddr are simulated from their drawn layouts (Magic's extraction, reduced as
 `layout/reduce_extracted.py` describes), and every other block from its schematic. Every bench
 characterises the corner in its own run folder, and nothing one bench writes is read by another.
@@ -33,7 +33,7 @@ that failed is the project's own `rx_sensitivity` (the receiver's pulse sensitiv
 which stands on the pending list. The dly bench runs only at the corners of its rows, and the
 mismatch samples only at tt. The rest of the pending list is three items shown out of reach (the
 driver's impedance over the corners, and the CPU time of the lane bench and of the flow) with
-their records, the rx bench's CPU at the corners, and the review's findings that later work
+their records, the CPU time of the whole run, of the model bench and of the rx bench, and the review's findings that later work
 covers (design review, Review of the built specification).
 
 An earlier state of the slice (commit 11f260c) also ran `signoff run signoff/dq_slice.toml
@@ -79,8 +79,8 @@ distance from the common-eye centre (R3 of the design review).
 | Bits trained, worst case | 8 | 8 | 8 | 8 | 8 |
 | Skew sweep, largest distance from the common-eye centre (UI) | 0.019 | 0.023 | 0.019 | 0.022 | 0.014 |
 | Skew sweep trainings that failed | 0 | 0 | 0 | 0 | 0 |
-| Characterisation, `char_cpu_s` (s) | 163 | 144 | 149 | 158 | 163 |
-| Whole model bench, `model_cpu_s` (s) | 183 | 166 | 172 | 185 | 191 |
+| Characterisation, `char_cpu_s` (s) | 194 | 186 | 207 | 201 | 186 |
+| Whole model bench, `model_cpu_s` (s) | 223 | 213 | 235 | 224 | 213 |
 
 The logic bench closes the training loop around the model from reset to DONE, with every clock
 from the modelled strobe path. It printed `logic.failures` = 0 and
@@ -147,9 +147,9 @@ The lane deck runs at trtol 10 and a 10 ps maximum step, which holds both sampli
 | Odd bit at its latch, setup margin (ps) | 413 | 389 | 436 | 380 | 460 |
 | Odd bit at the deserialiser, setup margin (ps) | 428 | 407 | 445 | 401 | 467 |
 | Parallel load from the nearest shift edge (ps) | 112 | 18 | 219 | 37 | 187 |
-| Characterisation, `char_cpu_s` (s) | 146 | 135 | 155 | 168 | 149 |
-| Deck, `deck_cpu_s` (s) | 828 | 729 | 916 | 807 | 769 |
-| Whole lane bench, `lane_cpu_s` (s) | 980 | 868 | 1,075 | 980 | 923 |
+| Characterisation, `char_cpu_s` (s) | 164 | 142 | 164 | 171 | 153 |
+| Deck, `deck_cpu_s` (s) | 929 | 840 | 1,042 | 923 | 897 |
+| Whole lane bench, `lane_cpu_s` (s) | 1,100 | 987 | 1,211 | 1,100 | 1,055 |
 
 The lane decodes every bit at the logic's codes at every corner, with 0.898 to 0.965 UI of eye
 at the sampler input, and the designed lag equals the lag found. The transistor samplers sit
@@ -180,7 +180,7 @@ distance from the nearest shift edge (design notes, Clock and retiming wires). `
 | 1 UI pulse, rising pad (mV) | 200.0 | 275.0 | 137.5 | 187.5 | 212.5 |
 | 1 UI pulse, falling pad (mV) | 137.5 | 187.5 | 87.5 | 100.0 | 162.5 |
 | Static VDD current a receiver, pad low (uA) | 0.015 | 0.042 | 0.062 | 0.0002 | 4.94 |
-| CPU (s) | 90 | 96 | 96 | 94 | 80 |
+| CPU (s) | 86 | 98 | 96 | 119 | 101 |
 
 The receivers' calibration switches tie the pads to vcal, which the calibration buffer in rx_vddr
 drives from vref, so vref feeds only gates and moves by well under a microvolt while the byte
@@ -245,13 +245,13 @@ gives both benches in full.
 | VDDR for a 50 mV VDD step (mV) | 1.57 | 1.55 | 1.70 | 2.55 | 1.56 |
 | Replica threshold for the same step (mV) | 1.22 | 1.29 | 1.13 | 1.81 | 1.20 |
 | VDDR dip, byte to 1010 with 100 uA (mV) | 22.0 | 28.0 | 18.2 | 21.1 | 26.0 |
-| CPU (s) | 127 | 110 | 117 | 119 | 114 |
+| CPU (s) | 136 | 122 | 133 | 140 | 134 |
 
 | cal_buffer bench | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| Phase margin (deg) | 61.3 | 65.7 | 56.8 | 59.6 | 64.4 |
-| vcal from vref, idle (mV) | -1.15 | -1.69 | -0.75 | -1.05 | -1.26 |
-| CPU (s) | 11.3 | 8.9 | 13.3 | 12.2 | 9.4 |
+| Phase margin (deg) | 60.2 | 64.6 | 55.4 | 58.2 | 63.4 |
+| vcal from vref, idle (mV) | -1.15 | -1.69 | -0.75 | -1.05 | -1.25 |
+| CPU (s) | 11.5 | 9.7 | 17.7 | 19.0 | 11.9 |
 
 ### Logic through the OpenROAD flow
 
@@ -269,7 +269,7 @@ library's integrated clock gate. Figures are from the bench `flow` in the run ab
 | Violations after detailed routing | 0 | | 0 |
 
 The routed logic holds 17,660 cells (321,229 um2 of cells in a core of 590,790 um2), and the flow
-took 1,573 CPU s and 10.9 minutes at 4 threads. Its run time stays past the architecture's
+took 1,658 CPU s and 11.3 minutes at 4 threads. Its run time stays past the architecture's
 10 minutes on 4 threads (pending item `flow_cpu_time`, out of reach after the attempts in the
 design notes' Logic flow section).
 
@@ -286,30 +286,37 @@ the margins of CI's run of commit 90eaf50), and the byte must be retrained after
 
 ### Run time
 
-CPU figures come from the run above, made with nothing else on the machine: 10,997 CPU seconds in
+CPU figures come from the run above, made with nothing else on the machine: 12,244 CPU seconds in
 all (user and system time of `.ci/run` under `/usr/bin/time`, including the build, the tests, the
-faults and both configurations) and 31 minutes on 8 cores. That is under the 12,000 s that lets
-CI land on a 2-core machine within 120 minutes. Each bench's own figure counts its
+faults and both configurations) and 33 minutes on 8 cores. That is past the 12,000 s that lets CI
+land on a 2-core machine within 120 minutes (pending item `ci_cpu_time`). The run before it, of
+commit edd89d9 on the same day (16:37 to 17:09 UTC, also alone on the machine), gave every figure
+of this one except the cal_buffer bench's, which then opened the loop on rx_vddr's schematic, in
+10,997 CPU s and 31 minutes. Between the two every bench's CPU moved by -18 to +24 %, the dly
+bench's too, whose circuits and deck did not change, so the machine's own speed moves a reading
+by that much and the margin to 12,000 s is not held. Each bench's own figure counts its
 characterisation, which it runs for itself, and the lane's is in its table above. The lane bench
-stays past its 600 s a corner (and past 1,000 s at ff_cold), the flow past its 10 minutes on
-4 threads, and the rx bench past its 60 s at the corners, where the pulse sweep takes 32 to 36 s
-(pending items `lane_cpu_time`, `flow_cpu_time` and `rx_cpu_time`). Figures read while other work
-shares the machine come out up to 1.6 times higher, so only runs made alone compare.
+stays past its 600 s a corner (and past 1,000 s at four corners in this run), the flow past its
+10 minutes on 4 threads, the model bench past its 200 s (213 to 235 s here, 166 to 191 s in the
+run before), and the rx bench past its 60 s at the corners, where the pulse sweep takes 33 to
+42 s (pending items `lane_cpu_time`, `flow_cpu_time`, `model_cpu_time` and `rx_cpu_time`).
+Figures read while other work shares the machine come out up to 1.6 times higher, so only runs
+made alone compare.
 
 | Bench | Runs | CPU (s) |
 |---|---|---|
-| lane | 5 corners | 4,825 (752 of it the characterisation) |
-| flow | once, 4 threads | 1,573 |
-| rx | 5 corners and 20 mismatch samples at tt | 1,518 (457 and 1,061) |
-| model | 5 corners | 897 (776 of it the characterisation) |
-| loop | 5 corners | 587 |
-| faults of dq_slice | `odd_clock_from_even` (model at tt), `large_delay_load` (dly at ss_hot), `short_flush` | 429 (229, 195 and about 5) |
-| cal | tt | 272 |
-| dly | ff_cold, ss_hot | 250 |
-| droop | ss_hot, fs_cold | 128 |
-| cal_buffer | 5 corners | 55 |
-| the rest: rx_layout with its fault, the build, the layout and its extraction, the tests, rx_chain, logic, reset, the fault's logic build and the sign-off tool | | 461 |
-| Total | | 10,997 |
+| lane | 5 corners | 5,453 (792 of it the characterisation) |
+| flow | once, 4 threads | 1,658 |
+| rx | 5 corners and 20 mismatch samples at tt | 1,829 (501 and 1,328) |
+| model | 5 corners | 1,109 (974 of it the characterisation) |
+| loop | 5 corners | 666 |
+| faults of dq_slice | `odd_clock_from_even` (model at tt), `large_delay_load` (dly at ss_hot), `short_flush` | 316 (173, 139 and about 5) |
+| cal | tt | 275 |
+| dly | ff_cold, ss_hot | 311 |
+| droop | ss_hot, fs_cold | 105 |
+| cal_buffer | 5 corners | 70 |
+| the rest: rx_layout with its fault, the build, the layout and its extraction, the tests, rx_chain, logic, reset, the fault's logic build and the sign-off tool | | 453 |
+| Total | | 12,244 |
 
 The lane's fixed part is a plain deck, `bench/lane.sp`, which a designer can open in ngspice from
 a lane run folder. The bench writes only what changes around it: the corner (`lane_corner.inc`),
