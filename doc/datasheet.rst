@@ -71,7 +71,9 @@ Pins and levels
 
 The slice has one supply, ``vdd``, for every block. The lane bench splits it into separate
 sources only to divide the energy between the parts. Every logic-level pin swings from ``vss`` to
-``vdd``.
+``vdd``. A deck that instantiates ``dqs_rx`` or ``dly_line`` must not define a parameter named
+``vdd``, because ngspice 45 can then read the delay line's ``vdd`` node as that parameter and leave
+the line unpowered.
 
 .. list-table::
    :header-rows: 1
@@ -715,7 +717,7 @@ Specification
      - met
    * - ``cal_buffer_phase_margin``
      - Phase margin of the calibration buffer's loop, eight receivers calibrating at full
-       code and idle
+       code, each pad on 180 fF of pad and ESD without its line, and idle
      - 56.78 deg (at least 45) at ff_cold; 5 values from 56.78 to 65.66
      - extracted rx_afe
      - met
@@ -961,7 +963,10 @@ bit toggling 1010). Before that change the dip was 40 to 66 mV (commit a956f2c).
 
 The cal_buffer bench opens the calibration buffer's loop at its input pair's gate in the extracted
 rx_vddr, found by its nets, with the eight extracted DQ receivers in calibration at full code and
-with every calibration switch off (idle). The row ``cal_buffer_phase_margin`` takes the lower of the two.
+with every calibration switch off (idle). The row ``cal_buffer_phase_margin`` takes the lower of
+the two. Each calibrating pad carries 180 fF, its pad metal and ESD diodes alone. In the byte the
+drivers are off in calibration, so each pad also carries its 3 mm line and the far-end pad, a load
+that the bench leaves out.
 
 =========================================  =====  ======  =======  =======  ======
 cal_buffer bench, CI run of 041ba31        tt     ss_hot  ff_cold  fs_cold  sf_hot

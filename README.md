@@ -230,8 +230,8 @@ either side of their trip. It also steps VDD by 50 mV with 100 ps edges and star
 toggling 1010 with the 100 uA step. Rows of our own hold each phase margin to 45 degrees, VDDR and
 the replica threshold to 3 mV for the VDD step (the drift share of the after-trim threshold
 budget), and the dip to the 30 mV droop budget. The cal_buffer bench holds the calibration
-buffer's loop to 45 degrees with eight receivers calibrating at full code and idle. The datasheet
-gives both benches in full.
+buffer's loop to 45 degrees with eight receivers calibrating at full code, each pad on 180 fF of
+pad and ESD without its line, and idle. The datasheet gives both benches in full.
 
 | Loop bench (extracted) | tt | ss_hot | ff_cold | fs_cold | sf_hot |
 |---|---|---|---|---|---|
@@ -355,9 +355,11 @@ load), and the VDDR loop with all nine first stages, all charged to the one data
 
 The project needs the machine's EDA tools on PATH (ngspice 45 with the kit's OSDI models, KLayout
 with the kit's PCells, Magic and netgen for `signoff`'s DRC, LVS and extraction, and `signoff`,
-the project's sign-off command) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last
-line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure is
-on the pending list, `signoff/pending`.
+the project's sign-off command) and the IHP SG13G2 kit under `$PDK_ROOT`. A deck that
+instantiates `dqs_rx` or `dly_line` must not define a parameter named `vdd`, because ngspice 45
+can then read the delay line's `vdd` node as that parameter and leave the line unpowered. Only a
+last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failure
+is on the pending list, `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -377,7 +379,7 @@ on the pending list, `signoff/pending`.
 | `make rx-mismatch CORNER=fs_cold` | The rx bench at one corner with the 20 mismatch samples of its rows moved there from tt, two runs at a time; results in `doc/rx_trim_mismatch.rst`. |
 | `make droop CORNER=ss_hot` | VDDR droop with nine receivers, all bits falling together and the byte going from idle to toggling (row `rx_vddr_droop`, ss_hot and fs_cold). |
 | `make loop CORNER=ff_cold` | The VDDR loop's gain by double injection at the error amplifier's input in idle, toggling and calibration, its supply rejection, a 50 mV VDD step and the byte starting to toggle with a 100 uA step (rows `vddr_loop_margin_*` and `vddr_supply_step*`). |
-| `make cal-buffer CORNER=tt` | The calibration buffer's loop gain and its offset from vref, with eight receivers calibrating at full code and idle (row `cal_buffer_phase_margin`). |
+| `make cal-buffer CORNER=tt` | The calibration buffer's loop gain and its offset from vref, with eight receivers calibrating at full code, each pad on 180 fF of pad and ESD without its line, and idle (row `cal_buffer_phase_margin`). |
 | `make rx-chain CORNER=ss_hot` | Samplers, retiming latches and deserialisers on the strobe's clocks with the byte's clock wires, 20 mV input, printing bit errors and the retiming margins at the corner's own temperature (the row `rx_chain_bits_ss_cold` runs it at ss and -40 C). |
 | `make crossed BENCH=dly` | One bench (`dly`, `tx`, `rx_chain`, `rx` or `lane`) at the crossed corners of `bench/crossed_corners.toml`, outside CI; results in `doc/crossed_corners.rst`. |
 | `make drift` | Trains the logic on the model at one end of the supply range and runs the transistor lane at the other, at ss and sf at 125 C with the strobe at the highest code that training can choose, two corners at a time, outside CI; results in `doc/strobe_drift.rst`. |
