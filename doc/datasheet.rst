@@ -964,9 +964,8 @@ bit toggling 1010). Before that change the dip was 40 to 66 mV (commit a956f2c).
 The cal_buffer bench opens the calibration buffer's loop at its input pair's gate in the extracted
 rx_vddr, found by its nets, with the eight extracted DQ receivers in calibration at full code and
 with every calibration switch off (idle). The row ``cal_buffer_phase_margin`` takes the lower of
-the two. Each calibrating pad carries 180 fF, its pad metal and ESD diodes alone. In the byte the
-drivers are off in calibration, so each pad also carries its 3 mm line and the far-end pad, a load
-that the bench leaves out.
+the two. Each calibrating pad carries 180 fF, its pad metal and ESD diodes, without the 3 mm line
+and far-end pad that it carries in the byte.
 
 =========================================  =====  ======  =======  =======  ======
 cal_buffer bench, CI run of 041ba31        tt     ss_hot  ff_cold  fs_cold  sf_hot
